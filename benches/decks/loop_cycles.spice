@@ -1,0 +1,51 @@
+* loop_cycles: every analog block on transistors, started near lock at 600 MHz
+@INCLUDES@
+.include @ROOT@/circuits/sscg_analog.spice
+
+* ----------------------------------------------------------------------------
+* supply, reference and controls
+* ----------------------------------------------------------------------------
+vdd     vdd 0 @VDD@
+vref    ref_src 0 pulse(0 @VDD@ @REF_DELAY@ 50p 50p 19.95n 40n)
+xrefbuf ref ref_src vdd 0 sg13g2_buf_2
+vcpen   cp_en_src 0 pwl(0 0 @PUMP_START@ 0 '@PUMP_START@ + 100p' @PUMP_LEVEL@)
+xcpen   cp_en cp_en_src vdd 0 sg13g2_buf_2
+@SETTINGS@
+
+* ----------------------------------------------------------------------------
+* analog top with the output load
+* ----------------------------------------------------------------------------
+xtop    ref clk_out fdiv vdd cp_en cp3_en cp3_up @CP3_CODE_NODES@ @BAND_NODES@
++       p4 p3 p2 p1 p0 0 0 vdd 0 sscg_analog
+cload   clk_out 0 0.5p
+
+* ----------------------------------------------------------------------------
+* modulation logic, clocked by fdiv
+* ----------------------------------------------------------------------------
+vrst    rst_n 0 pwl(0 0 @RESET_RELEASE@ 0 '@RESET_RELEASE@ + 100p' @VDD@)
+vspread spread_en 0 0
+@LOGIC@
+xbufp4  p4 p4_raw vdd 0 sg13g2_buf_2
+xbufp3  p3 p3_raw vdd 0 sg13g2_buf_2
+xbufp2  p2 p2_raw vdd 0 sg13g2_buf_2
+xbufp1  p1 p1_raw vdd 0 sg13g2_buf_2
+xbufp0  p0 p0_raw vdd 0 sg13g2_buf_2
+xbufup  cp3_up cp3_up_raw vdd 0 sg13g2_buf_2
+xbufen  cp3_en cp3_en_raw vdd 0 sg13g2_buf_2
+
+* The ring starts from its off state, which an operating point with en high
+* would put at the unstable middle.
+.ic v(xtop.vc)=@VC_START@ v(xtop.vx)=@VC_START@
+.ic v(xtop.xvco.q0)=0 v(xtop.xvco.q1)=@VDD@ v(xtop.xvco.q2)=@VDD@ v(xtop.xvco.q3)=0
+
+.options method=gear abstol=1e-10
+.tran 2p @STOP@ 0 40p
+
+.control
+set xtrtol=7
+@WRDATA_OPTIONS@
+save v(ref) v(fdiv) v(xtop.vc) v(xtop.vx) v(clk_out) i(vdd)
+run
+wrdata @DATA@.dat v(ref) v(fdiv) v(xtop.vc) v(xtop.vx) i(vdd)
+.endc
+.end

@@ -1,0 +1,303 @@
+# ----------------------------------------------------------------------------
+# loop.py: settling run and ten transistor cycles
+# ----------------------------------------------------------------------------
+import threading
+
+import numpy as np
+
+from model.dual_path import Loop
+from . import logic
+from . import measure as readers
+from .spice import ROOT, WRDATA_OPTIONS, SimulationError, load_deck, read_wrdata, run_deck
+
+F_REF = 25e6
+N_LOOP = 24
+F_OUT = N_LOOP * F_REF
+DEPTH = 0.005
+F_MOD = F_REF / 800
+REF_DELAY = 10e-9
+SETTLE_STOP = 40e-6          # settling from the phase step, spreading off
+SPREAD_START = 1e-6          # spreading run: enable, then a spread period and a bit
+SPREAD_STOP = SPREAD_START + 1.15 / F_MOD
+PHASE_STEP = 2e-9
+CYCLE_OFFSET = 1e-9
+TRIM_STEP = 5e-3
+
+
+# ----------------------------------------------------------------------------
+# Fits from the block runs
+# ----------------------------------------------------------------------------
+def fit_oscillator(vco):
+    """Quadratic f(vc) of the band nearest 600 MHz, centred where it gives F_OUT."""
+    band = vco["band_600"]
+    vc = np.asarray(vco["vc"], dtype=float)
+    freq = np.asarray(vco["freq_hz"][band], dtype=float)
+    c2, c1, c0 = np.polyfit(vc, freq, 2)
+    roots = np.roots([c2, c1, c0 - F_OUT])
+    roots = [r.real for r in roots if abs(r.imag) < 1e-12 and vc[0] - 0.2 <= r.real <= vc[-1] + 0.2]
+    if not roots:
+        raise SimulationError(f"band {band} does not reach {F_OUT / 1e6:.0f} MHz near the window")
+    vc0 = min(roots, key=lambda r: abs(r - 0.6))
+    slope = 2 * c2 * vc0 + c1
+    residual = np.max(np.abs(np.polyval([c2, c1, c0], vc) - freq) / freq)
+    return dict(band=band, vc0=float(vc0), f0=F_OUT, f1=float(slope), f2=float(c2),
+                kvco=float(slope), fit_residual=float(residual))
+
+
+def cp3_preset(cp3, pumps, kvco):
+    """CP3 code whose up and down currents come nearest the two-point match."""
+    target = DEPTH * F_OUT * 2 * F_MOD * (pumps["c1"] + pumps["c2"]) / kvco
+    up = np.abs(np.asarray(cp3["i_up"], dtype=float))
+    down = np.abs(np.asarray(cp3["i_dn"], dtype=float))
+    code = int(np.argmin(np.abs(0.5 * (up + down) - target)))
+    return code, float(target), float(0.5 * (up[code] + down[code]))
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def setting_sources(vdd):
+    """Divider setting and depth of the loop runs, as supply-level sources."""
+    lines = []
+    for name, value, width in (("n", N_LOOP, 5), ("depth", round(DEPTH * 1e4), 8)):
+        for k, bit in zip(reversed(range(width)), bits(value, width)):
+            lines.append(f"v{name}{k} {name}{k} 0 {vdd if bit else 0}")
+    return "\n".join(lines)
+
+
+def logic_nodes():
+    return dict(clk_div="fdiv", rst_n="rst_n", spread_en="spread_en",
+                n=[f"n{k}" for k in reversed(range(5))],
+                depth=[f"depth{k}" for k in reversed(range(8))],
+                div_p=[f"p{k}_raw" for k in reversed(range(5))],
+                cp3_up="cp3_up_raw", cp3_en="cp3_en_raw")
+
+
+# ----------------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------------
+def settle_deck(ctx, oscillator, code, mmd, phase_step, spread_start, stop):
+    nodes = logic_nodes()
+    # the behavioural divider reads div_p before the kit buffers
+    nodes["div_p"] = [f"p{k}" for k in reversed(range(5))]
+    lag = mmd["delay"] * F_REF
+    # first fdiv edge phase_step after the first reference edge
+    phase_start = 1.0 - (REF_DELAY + phase_step) * F_REF + lag
+    return load_deck(
+        "loop_settle", includes=ctx.includes(), vdd=ctx.vdd, ref_delay=REF_DELAY,
+        f0=oscillator["f0"], f1=oscillator["f1"], f2=oscillator["f2"], vc0=oscillator["vc0"],
+        mmd_lag=lag, pulse=mmd["pulse"] * F_REF, reset_release=5e-9, spread_start=spread_start,
+        settings=setting_sources(ctx.vdd),
+        logic=logic.netlist_lines(ctx, nodes, ctx.vdd, folder_name=f"logic_{'spread' if spread_start < stop else 'settle'}"),
+        cp3_code_nodes=" ".join("vdd" if b else "0" for b in bits(code, 6)),
+        vc_start=oscillator["vc0"], phase_start=phase_start, stop=stop,
+        wrdata_options=WRDATA_OPTIONS)
+
+
+def settle_waves(ctx, folder):
+    wave = read_wrdata(folder / "settle.dat")
+    t = wave["time"]
+    half = ctx.vdd / 2
+    ref_edges = readers.edge_times(t, wave["v(ref)"], half)
+    div_edges = readers.edge_times(t, wave["v(fdiv)"], half)
+    errors, ref_times = readers.phase_error(ref_edges, div_edges)
+    return wave, ref_edges, errors, ref_times
+
+
+def settle_result(ctx, folder):
+    """Largest phase error over the last ten cycles of the settling run."""
+    _, _, errors, ref_times = settle_waves(ctx, folder)
+    if len(errors) < 20:
+        raise SimulationError(f"settling run: only {len(errors)} compared cycles")
+    return dict(lock_error=float(np.max(np.abs(errors[-10:]))), errors=errors,
+                ref_times=ref_times, start_error=float(errors[0]))
+
+
+def spread_result(ctx, folder, oscillator):
+    """Frequency profile of the fitted oscillator with both modulation paths on."""
+    wave, ref_edges, errors, ref_times = settle_waves(ctx, folder)
+    t = wave["time"]
+    dv = wave["v(vc)"] - oscillator["vc0"]
+    f_vco = oscillator["f0"] + oscillator["f1"] * dv + oscillator["f2"] * dv * dv
+    mid, f_avg = readers.cycle_average(t, f_vco, ref_edges)
+    spreading = mid > SPREAD_START
+    read = readers.spread(mid[spreading], f_avg[spreading], F_OUT, F_MOD)
+    return dict(spread=read, profile=(mid, f_avg), errors=errors, ref_times=ref_times)
+
+
+# ----------------------------------------------------------------------------
+# Ten transistor cycles
+# ----------------------------------------------------------------------------
+def cycles_deck(ctx, name, vc_start, band, code, pump_start, pump_level, ref_delay, stop):
+    return load_deck(
+        "loop_cycles", includes=ctx.includes(), root=ROOT, vdd=ctx.vdd, data=name,
+        ref_delay=ref_delay, pump_start=pump_start, pump_level=pump_level,
+        settings=setting_sources(ctx.vdd),
+        cp3_code_nodes=" ".join("vdd" if b else "0" for b in bits(code, 6)),
+        band_nodes=" ".join("vdd" if b else "0" for b in bits(band, 5)),
+        reset_release=1e-9,
+        logic=logic.netlist_lines(ctx, logic_nodes(), ctx.vdd, folder_name="logic_cycles"),
+        vc_start=vc_start, stop=stop, wrdata_options=WRDATA_OPTIONS)
+
+
+def edges_of(ctx, folder, name):
+    wave = read_wrdata(folder / f"{name}.dat")
+    t = wave["time"]
+    half = ctx.vdd / 2
+    return wave, readers.edge_times(t, wave["v(ref)"], half), readers.edge_times(t, wave["v(fdiv)"], half)
+
+
+CYCLES_STOP = 520e-9
+TRIM_SKIP = 2                # divided cycles left for start-up
+TRIM_PERIODS = 4             # periods averaged for the trim
+
+
+def trim_runs(ctx, oscillator, code):
+    """Two open-loop runs a few millivolts apart place vc for N x fref.
+
+    They run as long as the ten cycles, so that their fdiv edges, taken
+    between the two, give the open-loop phase that the pumps then correct.
+    """
+    joins = []
+    for k, vc in enumerate((oscillator["vc0"], oscillator["vc0"] + TRIM_STEP)):
+        name = f"loop_trim{k}"
+        deck = cycles_deck(ctx, name, vc, oscillator["band"], code, 1.0, 0, REF_DELAY, CYCLES_STOP)
+        joins.append((name, vc, start(ctx, name, deck)))
+    runs = []
+    for name, vc, join in joins:
+        folder = join()
+        wave, ref_edges, div_edges = edges_of(ctx, folder, name)
+        if len(div_edges) < TRIM_SKIP + TRIM_PERIODS + 1:
+            raise SimulationError(f"{name}: only {len(div_edges)} fdiv edges")
+        used = div_edges[TRIM_SKIP:TRIM_SKIP + TRIM_PERIODS + 1]
+        period = (used[-1] - used[0]) / TRIM_PERIODS
+        runs.append(dict(vc=vc, period=period, edges=div_edges, ref_edges=ref_edges))
+    f_a, f_b = (N_LOOP / r["period"] for r in runs)
+    kvco = (f_b - f_a) / TRIM_STEP
+    if kvco <= 0:
+        raise SimulationError(f"trim runs: oscillator gain {kvco:.3g} Hz/V is not positive")
+    vc_trim = runs[0]["vc"] + (F_OUT - f_a) / kvco
+    share = (vc_trim - runs[0]["vc"]) / TRIM_STEP
+    count = min(len(runs[0]["edges"]), len(runs[1]["edges"]))
+    edges = runs[0]["edges"][:count] + share * (runs[1]["edges"][:count] - runs[0]["edges"][:count])
+    ref_lag = runs[0]["ref_edges"][0] - REF_DELAY
+    return dict(vc=float(vc_trim), kvco=float(kvco), f_a=f_a, f_b=f_b, edges=edges,
+                ref_lag=float(ref_lag), runs=runs)
+
+
+def ten_cycles(ctx, oscillator, code, trim, pumps):
+    period = 1 / F_REF
+    first = trim["edges"][TRIM_SKIP]
+    ref_delay = first - CYCLE_OFFSET - trim["ref_lag"]
+    pump_start = first + 0.5 * period
+    deck = cycles_deck(ctx, "loop_cycles", trim["vc"], oscillator["band"], code,
+                       pump_start, ctx.vdd, ref_delay, CYCLES_STOP)
+    folder, _ = run_deck(ctx, "loop_cycles", deck, timeout=6000)
+    wave, ref_edges, div_edges = edges_of(ctx, folder, "loop_cycles")
+    errors, ref_times = readers.phase_error(ref_edges, div_edges)
+    # the ten cycles start at the first reference edge with the pumps on
+    counted = ref_times > pump_start
+    errors, ref_times = errors[counted][:11], ref_times[counted][:11]
+    if len(errors) < 11:
+        raise SimulationError(f"ten cycles: only {len(errors)} compared edges after the pumps started")
+    t = wave["time"]
+    vc_before = np.interp(ref_times - 1e-9, t, wave["v(xtop.vc)"])
+
+    # open-loop phase at the trimmed vc, from the trim runs' edges
+    open_edges = trim["edges"]
+    index = [int(np.argmin(np.abs(open_edges - r))) for r in ref_times]
+    open_errors = open_edges[index] - ref_times
+    if np.max(np.abs(open_errors - errors[0])) > 0.5 * period:
+        raise SimulationError("ten cycles: the trim runs' edges do not pair with the reference")
+
+    loop = Loop(ip1_up=pumps["ip1_up"], ip1_dn=pumps["ip1_dn"], ip2_up=pumps["ip2_up"],
+                ip2_dn=pumps["ip2_dn"], r1=pumps["r1"], c1=pumps["c1"], c2=pumps["c2"],
+                kvco=trim["kvco"], ratio=N_LOOP)
+    linear, vc_linear = loop.transient(errors[0], 10, reset=pumps["pfd_reset"],
+                                       vc_start=vc_before[0])
+    # superposition: open-loop drift plus the linear loop's correction
+    predicted = open_errors + (linear - linear[0])
+    departure = float(np.max(np.abs(errors - predicted)))
+    change = vc_before[-1] - vc_before[0]
+    change_predicted = vc_linear[-1] - vc_linear[0]
+    if change_predicted == 0:
+        raise SimulationError("linear loop predicts no change of vc")
+    power = readers.power_mw(t, -wave["i(vdd)"], ctx.vdd, ref_times[0], ref_times[-1])
+    return dict(errors=errors, predicted=predicted, open_errors=open_errors, departure=departure,
+                vc=vc_before, vc_predicted=vc_linear, gain=float(change / change_predicted),
+                power_mw=power, ref_times=ref_times, phase_margin=loop.phase_margin())
+
+
+# ----------------------------------------------------------------------------
+# Bench step
+# ----------------------------------------------------------------------------
+SETTLE_RUN = ("loop_settle (schematic: transistor PFD, pumps, CP3, filter and bias; "
+              "fitted oscillator and divider; logic in d_cosim; 2 ns step, spreading off)")
+SPREAD_RUN = ("loop_spread (schematic: as loop_settle, started in lock, "
+              "spreading on for a spread period)")
+CYCLES_RUN = "loop_cycles (schematic: every analog block on transistors, 600 MHz, 1 ns start)"
+TRIM_RUN = "loop_trim0 and loop_trim1 (schematic: open loop, 5 mV apart)"
+
+
+def start(ctx, name, deck):
+    """An ngspice run in a thread of its own; join() gives its folder or raises."""
+    outcome = {}
+
+    def work():
+        try:
+            outcome["folder"], _ = run_deck(ctx, name, deck, timeout=6000)
+        except Exception as exc:  # re-raised in the caller's thread
+            outcome["error"] = exc
+
+    thread = threading.Thread(target=work, name=name)
+    thread.start()
+
+    def join():
+        thread.join()
+        if "error" in outcome:
+            raise outcome["error"]
+        return outcome["folder"]
+    return join
+
+
+def measure(ctx, blocks, later_steps=()):
+    """Loop runs from the block results; later_steps run while the settling runs go on."""
+    for step in ("vco", "pumps", "cp3", "mmd_timing"):
+        if step not in blocks:
+            raise SimulationError(f"the loop needs the {step} block results")
+    vco, pumps, cp3, mmd = (blocks[s]["data"] for s in ("vco", "pumps", "cp3", "mmd_timing"))
+    oscillator = fit_oscillator(vco)
+    code, target, chosen = cp3_preset(cp3, pumps, oscillator["kvco"])
+
+    # the two fitted runs go on in their own threads, one ngspice thread each
+    settle_join = start(ctx, "loop_settle",
+                        settle_deck(ctx, oscillator, code, mmd, PHASE_STEP, SETTLE_STOP + 1e-6, SETTLE_STOP))
+    spread_join = start(ctx, "loop_spread",
+                        settle_deck(ctx, oscillator, code, mmd, 0.0, SPREAD_START, SPREAD_STOP))
+
+    for step in later_steps:
+        step()
+    trim = trim_runs(ctx, oscillator, code)
+    cycles = ten_cycles(ctx, oscillator, code, trim, pumps)
+    settle = settle_result(ctx, settle_join())
+    spread = spread_result(ctx, spread_join(), oscillator)
+
+    lock_error = max(settle["lock_error"], cycles["departure"])
+    figures = {
+        "lock_error_ps": (lock_error * 1e12, f"larger of {SETTLE_RUN} and {CYCLES_RUN}"),
+        "lock_error_settle_ps": (settle["lock_error"] * 1e12, SETTLE_RUN),
+        "lock_error_cycles_ps": (cycles["departure"] * 1e12, CYCLES_RUN),
+        "correction_gain": (cycles["gain"], CYCLES_RUN),
+        "spread_pp_pct": (spread["spread"]["spread_pp_pct"], SPREAD_RUN),
+        "loop_spread_top_pct": (spread["spread"]["spread_top_pct"], SPREAD_RUN),
+        "power_mw": (cycles["power_mw"], CYCLES_RUN + ", analog blocks only"),
+        "loop_phase_margin_deg": (cycles["phase_margin"],
+                                  "linear dual-path loop from the measured pumps and filter and the trim runs' gain (model)"),
+        "cp3_code": (code, "CP3 DAC table and oscillator fit (schematic)"),
+        "vc_trim_v": (trim["vc"], TRIM_RUN),
+        "kvco_trim_mhz_per_v": (trim["kvco"] / 1e6, TRIM_RUN),
+    }
+    return dict(figures=figures, data=dict(oscillator=oscillator, settle=settle, spread=spread,
+                                           trim=trim, cycles=cycles, cp3_target=target,
+                                           cp3_chosen=chosen))

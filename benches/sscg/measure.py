@@ -1,0 +1,296 @@
+# ----------------------------------------------------------------------------
+# measure.py: edge, frequency, spread and power readers
+# ----------------------------------------------------------------------------
+import numpy as np
+
+# shortest window that the spread reader accepts, in modulation periods
+MIN_SPREAD_PERIODS = 1.1
+# shortest cut half period that gets its own line, in half periods
+MIN_SEGMENT_SPAN = 0.25
+
+
+# ----------------------------------------------------------------------------
+# input checks
+# ----------------------------------------------------------------------------
+def _array(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{name}: not a numeric array") from exc
+    if array.ndim != 1:
+        raise ValueError(f"{name}: expected one dimension, got {array.ndim}")
+    if array.size == 0:
+        raise ValueError(f"{name}: empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: holds NaN or infinite values")
+    return array
+
+
+def _increasing(array, name, minimum):
+    if array.size < minimum:
+        raise ValueError(f"{name}: {array.size} values, need at least {minimum}")
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name}: not strictly increasing")
+    return array
+
+
+def _series(t, *columns):
+    """Time and waveform columns of one run, checked."""
+    t = _increasing(_array(t, "t"), "t", 2)
+    checked = []
+    for index, column in enumerate(columns):
+        column = _array(column, f"column {index + 1}")
+        if column.size != t.size:
+            raise ValueError(f"column {index + 1}: {column.size} samples for {t.size} times")
+        checked.append(column)
+    return (t, *checked)
+
+
+def _edges(edges, name="edges", minimum=2):
+    return _increasing(_array(edges, name), name, minimum)
+
+
+def _scalar(value, name, positive=False):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{name}: not a number") from exc
+    if not np.isfinite(value):
+        raise ValueError(f"{name}: not finite")
+    if positive and value <= 0:
+        raise ValueError(f"{name}: must be positive, got {value}")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# edges and periods
+# ----------------------------------------------------------------------------
+def edge_times(t, v, level, rising=True):
+    """Times where v crosses level, interpolated linearly between samples."""
+    t, v = _series(t, v)
+    level = _scalar(level, "level")
+    before, after = v[:-1], v[1:]
+    if rising:
+        index = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        index = np.nonzero((before > level) & (after <= level))[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def periods(edges):
+    """Mid-times and lengths of the cycles between consecutive edges."""
+    edges = _edges(edges)
+    return 0.5 * (edges[:-1] + edges[1:]), np.diff(edges)
+
+
+def frequency(edges):
+    """Mid-times and frequencies of the cycles between consecutive edges."""
+    middle, period = periods(edges)
+    return middle, 1.0 / period
+
+
+def phase_error(ref_edges, div_edges):
+    """div - ref at each reference edge with a divided edge within half a
+    reference period (positive when the divided clock lags), and those
+    reference edge times, in that order."""
+    ref_edges = _edges(ref_edges, "ref_edges")
+    div_edges = _edges(div_edges, "div_edges", minimum=1)
+    half = 0.5 * np.median(np.diff(ref_edges))
+
+    after = np.clip(np.searchsorted(div_edges, ref_edges), 0, div_edges.size - 1)
+    before = np.clip(after - 1, 0, div_edges.size - 1)
+    error_after = div_edges[after] - ref_edges
+    error_before = div_edges[before] - ref_edges
+    error = np.where(np.abs(error_before) < np.abs(error_after), error_before, error_after)
+
+    keep = np.abs(error) < half
+    return error[keep], ref_edges[keep]
+
+
+# ----------------------------------------------------------------------------
+# averages
+# ----------------------------------------------------------------------------
+def _integral_at(t, y, times):
+    """Integral of the piecewise-linear y(t) from t[0] to each of times."""
+    if np.any(times < t[0]) or np.any(times > t[-1]):
+        raise ValueError(f"times outside the waveform's span {t[0]:.6g} to {t[-1]:.6g}")
+    running = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    index = np.clip(np.searchsorted(t, times, side="right") - 1, 0, t.size - 2)
+    step = times - t[index]
+    slope = (y[index + 1] - y[index]) / (t[index + 1] - t[index])
+    y_at = y[index] + slope * step
+    return running[index] + 0.5 * (y[index] + y_at) * step
+
+
+def cycle_average(t, y, edges):
+    """Mid-times and time averages of y over each interval between consecutive edges."""
+    t, y = _series(t, y)
+    edges = _edges(edges)
+    area = _integral_at(t, y, edges)
+    return 0.5 * (edges[:-1] + edges[1:]), np.diff(area) / np.diff(edges)
+
+
+def power_mw(t, i_supply, vdd, t_start, t_stop):
+    """Mean supply power in mW from t_start to t_stop.
+
+    i_supply is the current drawn from the supply, positive. ngspice counts a
+    source's current positive into its + terminal, so pass -i(vdd). vdd is a
+    number or a waveform on the same time points.
+    """
+    t, i_supply = _series(t, i_supply)
+    if np.ndim(vdd) == 0:
+        v_supply = np.full_like(t, _scalar(vdd, "vdd", positive=True))
+    else:
+        (v_supply,) = _series(t, vdd)[1:]
+    t_start = _scalar(t_start, "t_start")
+    t_stop = _scalar(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise ValueError(f"window ends at {t_stop:.6g} before it starts at {t_start:.6g}")
+
+    energy = np.diff(_integral_at(t, v_supply * i_supply, np.array([t_start, t_stop])))[0]
+    power = energy / (t_stop - t_start)
+    # A supply never delivers net power back, so a negative mean is a sign slip.
+    if power < 0:
+        raise ValueError(f"mean power {power * 1e3:.6g} mW is negative; pass the current "
+                         "drawn, which is -i(vdd) in ngspice")
+    return power * 1e3
+
+
+# ----------------------------------------------------------------------------
+# spread
+# ----------------------------------------------------------------------------
+def _segment_sums(x, y):
+    zero = np.zeros(1)
+    return {key: np.concatenate((zero, np.cumsum(values))) for key, values in
+            (("n", np.ones_like(x)), ("x", x), ("xx", x * x),
+             ("y", y), ("xy", x * y), ("yy", y * y))}
+
+
+def _segment_fits(sums, first, last):
+    """Least-squares lines over samples first..last-1: count, mean x, mean y,
+    slope and residual sum of squares."""
+    part = {key: values[last] - values[first] for key, values in sums.items()}
+    count = part["n"]
+    safe = np.maximum(count, 1)
+    mean_x = part["x"] / safe
+    mean_y = part["y"] / safe
+    sxx = part["xx"] - part["x"] * mean_x
+    sxy = part["xy"] - part["x"] * mean_y
+    syy = part["yy"] - part["y"] * mean_y
+    valid = (count >= 3) & (sxx > 0)
+    slope = np.where(valid, sxy / np.where(valid, sxx, 1), 0.0)
+    residual = np.where(valid, np.maximum(syy - slope * sxy, 0.0), 0.0)
+    return count, mean_x, mean_y, slope, residual
+
+
+def _turns(x, sums):
+    """Phase of the turns, in half periods, that best fits a line to each half period."""
+    end = x[-1]
+    fractions = np.unique(np.mod(x, 1.0))
+    # SSE only changes when a turn crosses a sample, so try one phase between each pair
+    candidates = 0.5 * (fractions + np.roll(fractions, -1))
+    candidates[-1] = 0.5 * (fractions[-1] + fractions[0] + 1.0)
+    candidates = np.mod(candidates, 1.0)
+
+    count = int(np.ceil(end)) + 1
+    breaks = candidates[:, None] + np.arange(count)[None, :]
+    inside = breaks < end
+    index = np.searchsorted(x, np.where(inside, breaks, end + 1.0))
+    bounds = np.concatenate((np.zeros((candidates.size, 1), int), index,
+                             np.full((candidates.size, 1), x.size)), axis=1)
+    residual = _segment_fits(sums, bounds[:, :-1], bounds[:, 1:])[4].sum(axis=1)
+    return candidates[np.argmin(residual)]
+
+
+def spread(t, f, f_nominal, f_mod):
+    """Triangle depth from lines fitted to each half period of a frequency profile.
+
+    Returns spread_pp_pct, spread_top_pct and mean_offset_pct (all of
+    f_nominal) and the top and bottom vertices as rows of (time, frequency).
+    """
+    t, f = _series(t, f)
+    f_nominal = _scalar(f_nominal, "f_nominal", positive=True)
+    f_mod = _scalar(f_mod, "f_mod", positive=True)
+    period = 1.0 / f_mod
+    span = t[-1] - t[0]
+    if span < MIN_SPREAD_PERIODS * period:
+        raise ValueError(f"window of {span / period:.3g} modulation periods, "
+                         f"need at least {MIN_SPREAD_PERIODS}")
+
+    # work in half periods and relative deviation, centred for the running sums
+    x = (t - t[0]) * 2.0 * f_mod
+    deviation = f / f_nominal - 1.0
+    centre = deviation.mean()
+    y = deviation - centre
+    sums = _segment_sums(x, y)
+
+    phase = _turns(x, sums)
+    turns = phase + np.arange(int(np.ceil(x[-1])) + 1)
+    turns = turns[turns < x[-1]]
+    bounds = np.concatenate(([0], np.searchsorted(x, turns), [x.size]))
+    count, mean_x, mean_y, slope, _ = _segment_fits(sums, bounds[:-1], bounds[1:])
+    last = np.maximum(bounds[1:] - 1, bounds[:-1])
+    fitted = (count >= 3) & (x[last] - x[bounds[:-1]] >= MIN_SEGMENT_SPAN)
+
+    # rising and falling halves alternate; choose the parity that the slopes favour
+    sign = np.where(np.arange(slope.size) % 2 == 0, 1.0, -1.0)
+    even_rising = np.sum(sign[fitted] * slope[fitted]) >= 0
+
+    def line(segment, at):
+        return mean_y[segment] + slope[segment] * (at - mean_x[segment])
+
+    def crossing(left, right):
+        difference = slope[left] - slope[right]
+        if difference == 0:
+            return None
+        at = (mean_y[right] - mean_y[left] + slope[left] * mean_x[left]
+              - slope[right] * mean_x[right]) / difference
+        # A flat or garbled profile can put the crossing far away, so it is
+        # used only near its own turn.
+        return at if abs(at - turns[left]) < 0.5 else None
+
+    # interior turns first, whose crossings also place the one-sided turns
+    places = {}
+    for k in range(turns.size):
+        if fitted[k] and fitted[k + 1]:
+            places[k] = crossing(k, k + 1)
+    shifts = [at - turns[k] for k, at in places.items() if at is not None]
+    shift = float(np.mean(shifts)) if shifts else 0.0
+
+    tops, bottoms = [], []
+    for k, turn in enumerate(turns):
+        left, right = k, k + 1
+        if places.get(k) is not None:
+            turn_x = places[k]
+            value = line(left, turn_x)
+        elif fitted[left] and fitted[right]:
+            turn_x = turn + shift
+            value = 0.5 * (line(left, turn_x) + line(right, turn_x))
+        elif fitted[left] or fitted[right]:
+            turn_x = turn + shift
+            value = line(left if fitted[left] else right, turn_x)
+        else:
+            continue
+        vertex = (t[0] + turn_x / (2.0 * f_mod), f_nominal * (1.0 + centre + value))
+        rising_before = (left % 2 == 0) == even_rising
+        (tops if rising_before else bottoms).append(vertex)
+
+    if not tops or not bottoms:
+        raise ValueError(f"found {len(tops)} top and {len(bottoms)} bottom vertices, "
+                         "need one of each")
+    tops = np.array(tops)
+    bottoms = np.array(bottoms)
+
+    # mean over the whole periods from the start of the window
+    whole = min(np.floor(span / period + 1e-9) * period, span)
+    area = np.diff(_integral_at(t, f, np.array([t[0], t[0] + whole])))[0]
+    mean_f = area / whole
+
+    return {
+        "spread_pp_pct":   float((tops[:, 1].mean() - bottoms[:, 1].mean()) / f_nominal * 100.0),
+        "spread_top_pct":  float((tops[:, 1].max() - f_nominal) / f_nominal * 100.0),
+        "mean_offset_pct": float((mean_f - f_nominal) / f_nominal * 100.0),
+        "top_vertices":    tops,
+        "bottom_vertices": bottoms,
+    }

@@ -1,0 +1,312 @@
+# ----------------------------------------------------------------------------
+# mmd.py: divider ratios, latency, delay and power
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from .measure import edge_times, power_mw
+from .spice import WRDATA_OPTIONS, SimulationError, load_deck, read_wrdata, run_deck
+
+# ----------------------------------------------------------------------------
+# bench settings
+# ----------------------------------------------------------------------------
+F_SWEEP       = 660e6           # 110 % of 600 MHz
+F_POWER       = 600e6
+POWER_RATIO   = 24
+RATIOS        = tuple(range(8, 32))
+# large steps both ways and across the three- and four-cell ranges
+ORDER         = (8, 31, 9, 30, 10, 29, 11, 28, 12, 27, 13, 26,
+                 14, 25, 15, 23, 16, 22, 17, 21, 18, 20, 19, 24)
+HOLD          = 2               # intervals checked per ratio
+PLAN_LATENCY  = 1               # latency assumed when the writes are placed
+LATENCIES     = (0, 1, 2, 3)
+WRITE_AFTER   = (0.2e-9, 0.85e-9)  # p changes this long after fdiv rises, alternately
+WRITE_LIMIT   = 1e-9
+P_EDGE        = 60e-12
+START_STOP    = 55e-9           # start run, long enough for two settled intervals of 8
+SETTLED       = 2
+END_AFTER     = 2e-9            # the sweep stops this long after its last planned edge
+POWER_STOP    = 3.4             # power run length, in intervals of 24
+PRINT_STEP    = 50e-12
+# The start and sweep runs only count edges, so their step is bounded at
+# 100 ps and the edges are placed to some 20 ps. The power run keeps 50
+# steps a cycle for the delay.
+SWEEP_STEP    = 100e-12
+POWER_STEPS   = 50
+
+SWEEP_RUN     = "mmd_sweep (schematic, 660 MHz)"
+POWER_RUN     = "mmd_power (schematic, 600 MHz, ratio 24)"
+
+
+# ----------------------------------------------------------------------------
+# input checks
+# ----------------------------------------------------------------------------
+def _edges(values, name, minimum=2):
+    try:
+        edges = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{name}: not numeric") from exc
+    if edges.ndim != 1:
+        raise ValueError(f"{name}: expected one dimension")
+    if edges.size < minimum:
+        raise ValueError(f"{name}: {edges.size} edges, need at least {minimum}")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name}: holds NaN or infinite values")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name}: not strictly increasing")
+    return edges
+
+
+def _ratio(value, name="ratio"):
+    if isinstance(value, bool) or int(value) != value or not RATIOS[0] <= value <= RATIOS[-1]:
+        raise ValueError(f"{name}: {value!r} is not a ratio from {RATIOS[0]} to {RATIOS[-1]}")
+    return int(value)
+
+
+# ----------------------------------------------------------------------------
+# measurements
+# ----------------------------------------------------------------------------
+def count_ratios(ck_edges, div_edges):
+    """Number of ck rising edges in each interval between fdiv rising edges."""
+    ck_edges = _edges(ck_edges, "ck_edges")
+    div_edges = _edges(div_edges, "div_edges")
+    if div_edges[0] < ck_edges[0] or div_edges[-1] > ck_edges[-1]:
+        raise ValueError("fdiv edges outside the span of the ck edges")
+    after = np.searchsorted(ck_edges, div_edges, side="right")
+    return np.diff(after)
+
+
+def ck_to_div_delay(ck_edges, div_edges):
+    """Delay of each fdiv rising edge from the last ck rising edge before it."""
+    ck_edges = _edges(ck_edges, "ck_edges", minimum=1)
+    div_edges = _edges(div_edges, "div_edges", minimum=1)
+    before = np.searchsorted(ck_edges, div_edges, side="left") - 1
+    if np.any(before < 0):
+        raise ValueError("an fdiv edge comes before the first ck edge")
+    return div_edges - ck_edges[before]
+
+
+def decode(t, bits, vdd, times):
+    """Binary value of the bit waveforms (MSB first) at each of times."""
+    t = _edges(t, "t")
+    if not bits:
+        raise ValueError("no bit waveforms")
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if np.any(times < t[0]) or np.any(times > t[-1]):
+        raise ValueError("decode times outside the waveform")
+    value = np.zeros(times.size, dtype=int)
+    for bit in bits:
+        bit = np.asarray(bit, dtype=float)
+        if bit.shape != t.shape:
+            raise ValueError(f"bit waveform of {bit.size} samples for {t.size} times")
+        value = 2 * value + (np.interp(times, t, bit) > 0.5 * vdd)
+    return value
+
+
+def misplaced_writes(change_times, div_edges, limit=WRITE_LIMIT):
+    """For each fdiv interval, whether p changed in it later than limit after its edge."""
+    div_edges = _edges(div_edges, "div_edges")
+    changes = np.asarray(change_times, dtype=float).ravel()
+    late = np.zeros(div_edges.size - 1, dtype=bool)
+    for time in changes:
+        k = np.searchsorted(div_edges, time, side="right") - 1
+        if 0 <= k < late.size and time - div_edges[k] > limit:
+            late[k] = True
+    return late
+
+
+def check_ratios(measured, written, late, latency, first=0):
+    """Per ratio, the intervals checked and those that missed, for one latency.
+
+    Interval k is expected to divide by the value written after edge
+    k - latency; intervals before first + latency are not checked.
+    """
+    measured = np.asarray(measured, dtype=int)
+    written = np.asarray(written, dtype=int)
+    late = np.asarray(late, dtype=bool)
+    if not measured.size == written.size == late.size:
+        raise ValueError("measured, written and late differ in length")
+    if latency < 0:
+        raise ValueError("latency must not be negative")
+    checked = {ratio: 0 for ratio in RATIOS}
+    missed = {ratio: 0 for ratio in RATIOS}
+    for k in range(first + latency, measured.size):
+        source = k - latency
+        expected = int(written[source])
+        if expected not in checked:
+            raise ValueError(f"written value {expected} after edge {source} is not a ratio")
+        checked[expected] += 1
+        if late[source] or measured[k] != expected:
+            missed[expected] += 1
+    return checked, missed
+
+
+def fit_latency(measured, written, late, latencies=LATENCIES, first=0):
+    """Latency with the fewest missed intervals, compared over the same intervals."""
+    latencies = sorted(latencies)
+    start = first + latencies[-1]
+    scores = []
+    for latency in latencies:
+        _, missed = check_ratios(measured, written, late, latency, first=start - latency)
+        scores.append(sum(missed.values()))
+    return latencies[int(np.argmin(scores))]
+
+
+def ratio_errors(checked, missed, hold=HOLD):
+    """Ratios that missed an interval or were checked fewer than hold times."""
+    return sorted(ratio for ratio in RATIOS if missed[ratio] or checked[ratio] < hold)
+
+
+# ----------------------------------------------------------------------------
+# p schedule
+# ----------------------------------------------------------------------------
+def plan_writes(anchor, period, initial, values, latency=PLAN_LATENCY):
+    """Predicted fdiv edges from anchor and the change time after each of them.
+
+    Value j is written after edge j, and the interval after edge k divides by
+    the value written after edge k - latency (initial before the first).
+    Returns the edges up to the end of the first interval that divides by the
+    last value, and the write times.
+    """
+    initial = _ratio(initial, "initial")
+    values = [_ratio(value) for value in values]
+    if period <= 0:
+        raise ValueError("period must be positive")
+    edges = [float(anchor)]
+    for k in range(len(values) + latency):
+        ratio = values[k - latency] if k >= latency else initial
+        edges.append(edges[-1] + ratio * period)
+    writes = [edges[j] + WRITE_AFTER[j % len(WRITE_AFTER)] for j in range(len(values))]
+    return np.array(edges), np.array(writes)
+
+
+def pwl_bits(initial, values, writes, vdd, width=5):
+    """PWL point lists of each p bit, MSB first, changing at the write times."""
+    lists = []
+    for bit in reversed(range(width)):
+        level = (initial >> bit) & 1
+        points = [(0.0, level)]
+        for value, time in zip(values, writes):
+            new = (value >> bit) & 1
+            if new != level:
+                points += [(time - P_EDGE / 2, level), (time + P_EDGE / 2, new)]
+                level = new
+        points.append((points[-1][0] + 1.0, level))
+        lists.append(" ".join(f"{time:.6e} {level * vdd:g}" for time, level in points))
+    return lists
+
+
+def bit_changes(t, bits, vdd):
+    """Times where any bit waveform crosses half the supply."""
+    times = []
+    for bit in bits:
+        times += list(edge_times(t, bit, 0.5 * vdd, rising=True))
+        times += list(edge_times(t, bit, 0.5 * vdd, rising=False))
+    return np.sort(np.array(times))
+
+
+# ----------------------------------------------------------------------------
+# runs
+# ----------------------------------------------------------------------------
+def _run(ctx, name, frequency, initial, values=(), writes=(), stop=None, max_step=SWEEP_STEP):
+    pwl = pwl_bits(initial, list(values), list(writes), ctx.vdd)
+    fields = {f"pwl{4 - k}": text for k, text in enumerate(pwl)}
+    deck = load_deck("mmd_divider", includes=ctx.includes(), vdd=ctx.vdd,
+                     half=ctx.vdd / 2, frequency=frequency,
+                     step=PRINT_STEP, stop=stop, max_step=max_step,
+                     wrdata_options=WRDATA_OPTIONS, out="mmd.txt", **fields)
+    folder, _ = run_deck(ctx, name, deck)
+    data = read_wrdata(folder / "mmd.txt")
+    t = data["time"]
+    half = 0.5 * ctx.vdd
+    ck = edge_times(t, data["v(ck)"], half)
+    div = edge_times(t, data["v(fdiv)"], half)
+    # only edges inside the ck record can be counted
+    div = div[(div > ck[0]) & (div < ck[-1])] if ck.size else div[:0]
+    if div.size < SETTLED + 1:
+        raise SimulationError(f"{name}: fdiv has {div.size} rising edges")
+    bits = [data[f"v(p{k}_raw)"] for k in reversed(range(5))]
+    return t, data, ck, div, bits
+
+
+def _settled(name, ck, div, ratio):
+    counts = count_ratios(ck, div)
+    if counts.size < SETTLED or np.any(counts[-SETTLED:] != ratio):
+        raise SimulationError(f"{name}: intervals {counts.tolist()} do not settle at {ratio}")
+
+
+def sweep(ctx):
+    """Every ratio for HOLD intervals at F_SWEEP, p changed within 1 ns after fdiv."""
+    initial = ORDER[0]
+    values = [ratio for ratio in ORDER for _ in range(HOLD)]
+    period = 1.0 / F_SWEEP
+
+    # fdiv phase after power-up, which the sweep repeats up to its first write
+    _, _, ck, div, _ = _run(ctx, "mmd_start", F_SWEEP, initial, stop=START_STOP)
+    _settled("mmd_start", ck, div, initial)
+    anchor = div[-1]
+
+    planned, writes = plan_writes(anchor, period, initial, values)
+    t, _, ck, div, bits = _run(ctx, "mmd_sweep", F_SWEEP, initial, values, writes,
+                               stop=planned[-1] + END_AFTER)
+    first = int(np.argmin(np.abs(div - anchor)))
+    if abs(div[first] - anchor) > 0.25 * period:
+        raise SimulationError("mmd_sweep: no fdiv edge where the start run had its last one")
+
+    measured = count_ratios(ck, div)
+    written = decode(t, bits, ctx.vdd, div[1:] - 10e-12)
+    late = misplaced_writes(bit_changes(t, bits, ctx.vdd), div)
+    latency = fit_latency(measured, written, late, first=first)
+    checked, missed = check_ratios(measured, written, late, latency, first=first)
+    return latency, checked, missed
+
+
+def power(ctx):
+    """Delay and mean power over the last whole interval at ratio 24 and F_POWER."""
+    period = 1.0 / F_POWER
+    t, data, ck, div, _ = _run(ctx, "mmd_power", F_POWER, POWER_RATIO,
+                               stop=POWER_STOP * POWER_RATIO * period,
+                               max_step=period / POWER_STEPS)
+    _settled("mmd_power", ck, div, POWER_RATIO)
+    delay = float(np.mean(ck_to_div_delay(ck, div[-2:])))
+    watts = float(power_mw(t, data["i_mmd"], ctx.vdd, div[-2], div[-1])) * 1e-3
+    pulse = pulse_width(edge_times(t, data["v(fdiv)"], 0.5 * ctx.vdd, rising=False), div[-2:])
+    return delay, watts, pulse
+
+
+def pulse_width(falling, rising):
+    """High time of fdiv after each rising edge, averaged."""
+    falling = _edges(falling, "falling edges", minimum=1)
+    rising = _edges(rising, "rising edges", minimum=1)
+    widths = []
+    for edge in rising:
+        later = falling[falling > edge]
+        if later.size:
+            widths.append(later[0] - edge)
+    if not widths:
+        raise ValueError("no falling edge follows a rising edge")
+    return float(np.mean(widths))
+
+
+def measure(ctx):
+    latency, checked, missed = sweep(ctx)
+    errors = ratio_errors(checked, missed)
+    delay, watts, pulse = power(ctx)
+    return {
+        "figures": {
+            "mmd_ratio_errors":   (len(errors), SWEEP_RUN),
+            "mmd_latency_cycles": (latency, SWEEP_RUN),
+            "mmd_delay_ps":       (delay * 1e12, POWER_RUN),
+            "mmd_power_mw":       (watts * 1e3, POWER_RUN),
+            "mmd_pulse_ps":       (pulse * 1e12, POWER_RUN),
+        },
+        "data": {
+            "delay": delay,
+            "pulse": pulse,
+            "latency": latency,
+            "ratios_checked": sorted(r for r in RATIOS if checked[r] >= HOLD),
+            "ratios_failed": errors,
+            "power_w": watts,
+            "f_sweep": F_SWEEP,
+            "f_power": F_POWER,
+        },
+    }

@@ -1,0 +1,175 @@
+# ----------------------------------------------------------------------------
+# spice.py: corner context and ngspice runs
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+CIRCUITS = ROOT / "circuits"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+STDCELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+LEAF_BLOCKS = ["pfd", "cp12", "cp3", "lf", "vco", "mmd", "bias", "outbuf"]
+
+# corners of the locked limits, for runs outside signoff
+CORNERS = {
+    "tt_1v20_27C":  dict(process="tt", vdd=1.20, temp=27,  res="typ", cap="typ"),
+    "ss_1v14_125C": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs"),
+    "ff_1v26_m40C": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs"),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Context:
+    corner: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+    seed: str = ""
+    log: list = field(default_factory=list)
+
+    @classmethod
+    def from_signoff(cls):
+        env = os.environ
+        return cls(corner=env["SIGNOFF_CORNER"], vdd=float(env["SIGNOFF_VDD"]),
+                   temp=float(env["SIGNOFF_TEMP"]), header=Path(env["SIGNOFF_HEADER"]),
+                   netlist=Path(env["SIGNOFF_NETLIST"]), workdir=Path(env["SIGNOFF_DIR"]),
+                   seed=env.get("SIGNOFF_SEED", ""))
+
+    @classmethod
+    def standalone(cls, corner, workdir):
+        """Header and netlist written here, for block work outside signoff."""
+        if corner not in CORNERS:
+            raise SystemExit(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+        spec = CORNERS[corner]
+        workdir = Path(workdir).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        process = spec["process"]
+        header = workdir / "header.spice"
+        header.write_text(
+            f"* {corner}\n"
+            f".lib {MODELS}/cornerMOSlv.lib mos_{process}\n"
+            f".lib {MODELS}/cornerMOShv.lib mos_{process}\n"
+            f".lib {MODELS}/cornerRES.lib res_{spec['res']}\n"
+            f".lib {MODELS}/cornerCAP.lib cap_{spec['cap']}\n"
+            f".lib {MODELS}/cornerHBT.lib hbt_{spec['res']}\n"
+            f".lib {MODELS}/cornerDIO.lib dio_{process}\n"
+            f".temp {spec['temp']}\n.param vdd={spec['vdd']}\n")
+        netlist = workdir / "cells.spice"
+        parts = [STDCELLS.read_text()]
+        for block in LEAF_BLOCKS:
+            path = CIRCUITS / f"{block}.spice"
+            if path.exists():
+                parts.append(path.read_text())
+        netlist.write_text("\n".join(parts))
+        return cls(corner=corner, vdd=spec["vdd"], temp=spec["temp"], header=header,
+                   netlist=netlist, workdir=workdir)
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+osdi '{osdi}/psp103.osdi'
+osdi '{osdi}/psp103_nqs.osdi'
+osdi '{osdi}/r3_cmc.osdi'
+osdi '{osdi}/mosvar.osdi'
+"""
+
+# ngspice prints these for conditions that void a run
+ERROR_PATTERNS = [
+    re.compile(r"^\s*error", re.I | re.M),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"could not find a valid modelname", re.I),
+    re.compile(r"unknown subckt", re.I),
+    re.compile(r"no such vector", re.I),
+    re.compile(r"measure .* failed", re.I),
+    # a co-simulation that failed to load leaves its outputs low and goes on
+    re.compile(r"mismatched XSPICE/co-simulator", re.I),
+    re.compile(r"unable to open", re.I),
+]
+
+
+def run_deck(ctx, name, deck, timeout=1800, allow=()):
+    """Write DECK as NAME.spice in its own folder under the run folder and run ngspice."""
+    folder = ctx.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    path = folder / f"{name}.spice"
+    path.write_text(deck)
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {folder}/{name}.log")
+    for pattern in ERROR_PATTERNS:
+        for match in pattern.finditer(log):
+            line = log[log.rfind("\n", 0, match.start()) + 1:log.find("\n", match.end())]
+            if not any(word in line for word in allow):
+                raise SimulationError(f"{name}: {line.strip()}; see {folder}/{name}.log")
+    ctx.log.append(name)
+    return folder, log
+
+
+def read_wrdata(path):
+    """Columns written by wrdata with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.size == 0 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(names)} names")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def read_measures(log, names):
+    """Values of .meas or print lines 'name = value' in an ngspice log; a missing one fails."""
+    values = {}
+    for name in names:
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if not match:
+            raise SimulationError(f"no value for {name} in the log")
+        values[name] = float(match.group(1))
+    return values
+
+
+WRDATA_OPTIONS = "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+
+
+DECKS = ROOT / "benches" / "decks"
+
+
+def load_deck(name, **values):
+    """A bench deck from benches/decks with its @KEY@ fields filled in."""
+    path = DECKS / f"{name}.spice"
+    if not path.exists():
+        raise SimulationError(f"missing deck {path}")
+    text = path.read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key.upper()}@", str(value))
+    left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
+    if left:
+        raise SimulationError(f"{path.name}: no value for {', '.join(left)}")
+    return text

@@ -1,0 +1,168 @@
+// ----------------------------------------------------------------------------
+// sscg_mod.sv: spread triangle, MASH-1-1 and slicer
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module sscg_mod (
+    input  logic       clk_div,
+    input  logic       rst_n,
+    input  logic [4:0] n,
+    input  logic [7:0] depth,
+    input  logic       spread_en,
+    output logic [4:0] div_p,
+    output logic       cp3_up,
+    output logic       cp3_en
+);
+
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+    localparam int HALF       = 400;     // count steps a half period
+    localparam int FRAC       = 24;      // modulator fraction bits
+    localparam int STEP_W     = 16;
+    localparam int DEV_W      = 24;
+    localparam int GAIN_SHIFT = 15;
+    localparam int PIPE       = 2;       // count to div_p, in clk_div cycles
+
+    // ------------------------------------------------------------------------
+    // Step per count, from the inputs taken at the top turn
+    // ------------------------------------------------------------------------
+    // step = (depth x n x 137439 + 2^14) >> 15, which is exactly
+    // round(depth x 1e-4 x n / 400 x 2^24) for depth <= 50 and n <= 24. The
+    // gain is written in signed digits, about half the adders of a plain
+    // constant multiply.
+    logic [12:0]       depth_n;
+    logic [30:0]       step_scaled;
+    logic [STEP_W-1:0] step_next;
+
+    assign depth_n     = depth * n;
+    assign step_scaled = (31'(depth_n) << 17) + (31'(depth_n) << 13) - (31'(depth_n) << 11)
+                       + (31'(depth_n) << 8)  - (31'(depth_n) << 5)  - 31'(depth_n)
+                       + 31'(1 << (GAIN_SHIFT - 1));
+    assign step_next   = step_scaled[GAIN_SHIFT +: STEP_W];
+
+    // ------------------------------------------------------------------------
+    // Triangle count
+    // ------------------------------------------------------------------------
+    // falling: the next step raises the count, so the frequency falls.
+    // dev holds count x step, updated by adding or removing one step.
+    logic [8:0]        count;
+    logic              falling;
+    logic              active;
+    logic [STEP_W-1:0] step;
+    logic [DEV_W-1:0]  dev;
+    logic              at_top;
+
+    assign at_top = !falling && (count <= 9'd1);
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            count   <= '0;
+            falling <= 1'b0;
+            active  <= 1'b0;
+            step    <= '0;
+            dev     <= '0;
+        end else begin
+            if (falling) begin
+                count <= count + 9'd1;
+                dev   <= dev + DEV_W'(step);
+            end else if (count != '0) begin
+                count <= count - 9'd1;
+                dev   <= dev - DEV_W'(step);
+            end
+
+            if (at_top) begin
+                active  <= spread_en;
+                falling <= spread_en;
+                step    <= step_next;
+            end else if (falling && count == 9'(HALF - 1)) begin
+                falling <= 1'b0;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Extended-range MASH-1-1
+    // ------------------------------------------------------------------------
+    // The extended-range form of "A Low-Power and High-Precision Spread
+    // Spectrum Clock Generator for Serial Advanced Technology Attachment
+    // Applications Using Two-Point Modulation", section II-C. Stage 1 adds
+    // u = 1 - count x step with two carry bits, stage 2 adds the registered
+    // stage-1 residue with one, and y = c1(n-1) + c2(n) - c2(n-1).
+    logic [FRAC-1:0]   acc1, acc2;
+    logic [1:0]        carry1_q;
+    logic              carry2_q;
+    logic signed [3:0] y;
+    logic              running;
+    logic [FRAC:0]     u;
+    logic [FRAC+1:0]   sum1;
+    logic [FRAC:0]     sum2;
+    logic              settled;
+
+    assign u    = (FRAC + 1)'(1 << FRAC) - (FRAC + 1)'(dev);
+    assign sum1 = (FRAC + 2)'(acc1) + (FRAC + 2)'(u);
+    assign sum2 = (FRAC + 1)'(acc2) + (FRAC + 1)'(acc1);
+
+    // After spreading stops, u = 1 and the phase left by the modulator is
+    // c2 - acc1. The state is cleared on a cycle where that is at most half
+    // a VCO period, which comes within two cycles, to keep the phase step small.
+    assign settled = (sum2[FRAC] == acc1[FRAC-1]);
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            acc1     <= '0;
+            acc2     <= '0;
+            carry1_q <= 2'd1;
+            carry2_q <= 1'b0;
+            y        <= 4'sd1;
+            running  <= 1'b0;
+        end else if (active || running) begin
+            y <= $signed({2'b00, carry1_q}) + $signed({3'b000, sum2[FRAC]})
+                 - $signed({3'b000, carry2_q});
+            if (!active && settled) begin
+                acc1     <= '0;
+                acc2     <= '0;
+                carry1_q <= 2'd1;
+                carry2_q <= 1'b0;
+                running  <= 1'b0;
+            end else begin
+                acc1     <= sum1[FRAC-1:0];
+                acc2     <= sum2[FRAC-1:0];
+                carry1_q <= sum1[FRAC+1:FRAC];
+                carry2_q <= sum2[FRAC];
+                running  <= 1'b1;
+            end
+        end else begin
+            y <= 4'sd1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Divider ratio
+    // ------------------------------------------------------------------------
+    // div_p is formed from n itself rather than a register, so it equals n in
+    // reset and whenever y is held at 1.
+    logic signed [6:0] ratio;
+
+    assign ratio = $signed({2'b00, n}) + $signed({{3{y[3]}}, y}) - 7'sd1;
+    assign div_p = ratio[4:0];
+
+    // ------------------------------------------------------------------------
+    // Slicer, delayed to turn with the divider
+    // ------------------------------------------------------------------------
+    logic [PIPE-1:0] up_pipe, en_pipe;
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            up_pipe <= '0;
+            en_pipe <= '0;
+        end else begin
+            up_pipe <= {up_pipe[PIPE-2:0], active && !falling};
+            en_pipe <= {en_pipe[PIPE-2:0], active};
+        end
+    end
+
+    assign cp3_up = up_pipe[PIPE-1];
+    assign cp3_en = en_pipe[PIPE-1];
+
+endmodule

@@ -1,0 +1,115 @@
+# ----------------------------------------------------------------------------
+# test_bias.py: bias start-up and force-level measurements
+# ----------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from sscg.bias import crossing_time, settle_time, source_resistance  # noqa: E402
+from sscg.spice import SimulationError, read_wrdata  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FINAL = 2.5e-6
+
+
+# ----------------------------------------------------------------------------
+# crossings
+# ----------------------------------------------------------------------------
+def test_crossing_rising_and_falling_are_apart():
+    t = np.linspace(0, 4e-6, 401)
+    v = np.interp(t, [0, 1e-6, 2e-6, 3e-6, 4e-6], [0, 1.2, 1.2, 0, 0])
+    assert crossing_time(t, v, 0.6, rising=True) == pytest.approx(0.5e-6, rel=1e-9)
+    assert crossing_time(t, v, 0.6, rising=False) == pytest.approx(2.5e-6, rel=1e-9)
+
+
+def test_crossing_missing_fails():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        crossing_time(t, np.zeros(11), 0.6)
+
+
+def test_crossing_rejects_garbled_input():
+    t = np.linspace(0, 1e-6, 11)
+    v = np.linspace(0, 1.2, 11)
+    with pytest.raises(ValueError):
+        crossing_time(t[::-1], v, 0.6)
+    with pytest.raises(ValueError):
+        crossing_time(t, v[:5], 0.6)
+    v[3] = np.nan
+    with pytest.raises(ValueError):
+        crossing_time(t, v, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# settling
+# ----------------------------------------------------------------------------
+def test_settle_of_an_exponential():
+    tau = 100e-9
+    t = np.linspace(0, 2e-6, 20001)
+    y = FINAL * (1 - np.exp(-t / tau))
+    assert settle_time(t, y, FINAL) == pytest.approx(tau * math.log(20), rel=1e-4)
+
+
+def test_settle_counts_from_start():
+    tau = 100e-9
+    t = np.linspace(0, 2e-6, 20001)
+    y = np.where(t < 0.5e-6, 0.0, FINAL * (1 - np.exp(-(t - 0.5e-6) / tau)))
+    assert settle_time(t, y, FINAL, start=0.5e-6) == pytest.approx(tau * math.log(20), rel=1e-4)
+
+
+def test_settle_waits_out_an_overshoot():
+    # reaches 95 % at 0.19 us, peaks 20 % high at 0.3 us, back inside 105 % at 0.375 us
+    t = np.linspace(0, 1e-6, 1001)
+    y = np.interp(t, [0, 0.2e-6, 0.3e-6, 0.4e-6, 1e-6],
+                  [0, FINAL, 1.2 * FINAL, FINAL, FINAL])
+    assert settle_time(t, y, FINAL) == pytest.approx(0.375e-6, rel=1e-9)
+
+
+def test_settle_from_above():
+    t = np.linspace(0, 1e-6, 1001)
+    y = np.interp(t, [0, 0.4e-6, 1e-6], [2 * FINAL, FINAL, FINAL])
+    assert settle_time(t, y, FINAL) == pytest.approx(0.38e-6, rel=1e-9)
+
+
+def test_settle_fails_when_unsettled_or_already_settled():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        settle_time(t, FINAL * t / 1e-6 * 0.5, FINAL)
+    with pytest.raises(ValueError):
+        settle_time(t, np.full(101, FINAL), FINAL)
+    with pytest.raises(ValueError):
+        settle_time(t, np.full(101, FINAL), 0.0)
+
+
+def test_settle_of_the_start_case_file():
+    wave = read_wrdata(CASES / "bias_start.dat")
+    t_en = crossing_time(wave["time"], wave["v(en)"], 0.6)
+    assert t_en == pytest.approx(0.2e-6, rel=1e-9)
+    start = settle_time(wave["time"], wave["i(vmcp)"], FINAL, start=t_en)
+    assert start == pytest.approx(0.29e-6, rel=1e-9)
+
+
+def test_garbled_wrdata_fails():
+    with pytest.raises(SimulationError):
+        read_wrdata(CASES / "cp3_garbled.dat")
+
+
+# ----------------------------------------------------------------------------
+# tap resistance
+# ----------------------------------------------------------------------------
+def test_source_resistance():
+    assert source_resistance(0.60, 0.55, 1e-6) == pytest.approx(50e3, rel=1e-9)
+    assert source_resistance(0.60, 0.55, 2e-6) == pytest.approx(25e3, rel=1e-9)
+
+
+def test_source_resistance_rejects_a_rising_tap():
+    with pytest.raises(ValueError):
+        source_resistance(0.55, 0.60, 1e-6)
+    with pytest.raises(ValueError):
+        source_resistance(0.60, 0.55, 0.0)

@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# test_cp3.py: CP3 DAC measurements
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from sscg.cp3 import (_sweep, dnl_worst_lsb, inl_lsb, monotonic, step_lsq,  # noqa: E402
+                      updown_pct, window_error_pct)
+from sscg.spice import SimulationError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+STEP = 2.2e-9
+CODE = np.arange(64)
+
+
+# ----------------------------------------------------------------------------
+# step
+# ----------------------------------------------------------------------------
+def test_step_ignores_codes_below_16():
+    current = STEP * CODE + 3e-12
+    current[:16] = 0.0                  # wildly wrong low codes must not count
+    assert step_lsq(CODE, current) == pytest.approx(STEP, rel=1e-9)
+
+
+def test_step_keeps_sign_and_scale():
+    assert step_lsq(CODE, -2 * STEP * CODE) == pytest.approx(-2 * STEP, rel=1e-9)
+
+
+def test_step_needs_two_codes_in_range():
+    with pytest.raises(ValueError):
+        step_lsq([10, 16], [1e-9, 2e-9])
+
+
+def test_step_rejects_garbled_input():
+    current = STEP * CODE
+    current[30] = np.nan
+    with pytest.raises(ValueError):
+        step_lsq(CODE, current)
+    with pytest.raises(ValueError):
+        step_lsq(CODE[:10], STEP * CODE)
+    with pytest.raises(ValueError):
+        step_lsq(CODE + 0.5, STEP * CODE)
+    with pytest.raises(ValueError):
+        step_lsq(CODE[::-1], STEP * CODE)
+
+
+# ----------------------------------------------------------------------------
+# linearity and monotonicity
+# ----------------------------------------------------------------------------
+def bow(inl):
+    """A symmetric parabola about code 31.5 whose best-line INL is exactly inl LSB."""
+    shape = (CODE - 31.5) ** 2
+    shape = shape - shape.mean()        # best line through it is flat and zero
+    return STEP * CODE + inl * STEP * shape / np.max(np.abs(shape))
+
+
+@pytest.mark.parametrize("inl", [0.25, 0.5, 1.0])
+def test_inl_of_a_known_bow(inl):
+    assert inl_lsb(CODE, bow(inl)) == pytest.approx(inl, rel=1e-9)
+
+
+def test_inl_is_the_same_for_the_down_direction():
+    assert inl_lsb(CODE, -bow(0.5)) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_inl_rejects_a_flat_transfer():
+    with pytest.raises(ValueError):
+        inl_lsb(CODE, np.zeros(64))
+
+
+def test_dnl_of_one_wide_step():
+    current = STEP * CODE.astype(float)
+    current[32:] += 0.3 * STEP          # step 31 to 32 is 1.3 LSB
+    mean = (current[-1] - current[0]) / 63
+    expected = max(abs(1.3 * STEP / mean - 1), abs(STEP / mean - 1))
+    assert dnl_worst_lsb(CODE, current) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(1.3 * 63 / 63.3 - 1, rel=1e-9)
+
+
+def test_monotonic_both_directions():
+    assert monotonic(CODE, STEP * CODE) == 1
+    assert monotonic(CODE, -STEP * CODE) == 1
+
+
+def test_monotonic_catches_one_reversal_either_way():
+    up = STEP * CODE.astype(float)
+    up[32] = up[31] - 1e-12
+    assert monotonic(CODE, up) == 0
+    assert monotonic(CODE, -up) == 0
+    flat = STEP * CODE.astype(float)
+    flat[40] = flat[39]
+    assert monotonic(CODE, flat) == 0
+
+
+def test_monotonic_needs_consecutive_codes():
+    with pytest.raises(ValueError):
+        monotonic(CODE[::2], STEP * CODE[::2])
+
+
+# ----------------------------------------------------------------------------
+# up against down
+# ----------------------------------------------------------------------------
+def test_updown_picks_the_worst_code_in_either_order():
+    up = STEP * CODE.astype(float)
+    down = -STEP * CODE.astype(float)
+    up[20] *= 1.05                      # up larger by 5 %
+    down[40] *= 1.03                    # down larger by 3 %
+    expected = 100 * 0.05 / 1.025
+    assert updown_pct(CODE, up, down) == pytest.approx(expected, rel=1e-9)
+    assert updown_pct(CODE, -down, -up) == pytest.approx(expected, rel=1e-9)
+
+
+def test_updown_ignores_codes_below_16():
+    up = STEP * CODE.astype(float)
+    down = -STEP * CODE.astype(float)
+    up[5] *= 2
+    assert updown_pct(CODE, up, down) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_updown_rejects_swapped_signs():
+    with pytest.raises(ValueError):
+        updown_pct(CODE, -STEP * CODE, STEP * CODE)
+
+
+# ----------------------------------------------------------------------------
+# window error
+# ----------------------------------------------------------------------------
+def test_window_error_takes_the_larger_departure():
+    current = STEP * CODE.astype(float)
+    current[16] *= 1.08
+    current[63] *= 0.96
+    assert window_error_pct(CODE, current) == pytest.approx(8.0, rel=1e-9)
+    current[16] = STEP * 16 * 0.92
+    current[63] = STEP * 63 * 1.04
+    assert window_error_pct(CODE, -current) == pytest.approx(8.0, rel=1e-9)
+
+
+def test_window_error_needs_a_judged_code():
+    with pytest.raises(ValueError):
+        window_error_pct([1, 2, 3], [1e-9, 2e-9, 3e-9])
+
+
+# ----------------------------------------------------------------------------
+# files
+# ----------------------------------------------------------------------------
+def test_sweep_file_gives_the_written_step():
+    code, current = _sweep(CASES, "cp3_up_600", "v(code)")
+    assert code.size == 64
+    assert step_lsq(code, current) == pytest.approx(2.222e-9, rel=1e-6)
+
+
+def test_garbled_sweep_file_fails():
+    with pytest.raises(SimulationError):
+        _sweep(CASES, "cp3_garbled", "v(code)")
+
+
+def test_missing_sweep_file_fails():
+    with pytest.raises(SimulationError):
+        _sweep(CASES, "cp3_no_such_run", "v(code)")

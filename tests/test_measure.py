@@ -1,0 +1,310 @@
+# ----------------------------------------------------------------------------
+# test_measure.py: tests of the loop's measurement readers
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from sscg.measure import (cycle_average, edge_times, frequency, periods,  # noqa: E402
+                          phase_error, power_mw, spread)
+
+CASES = ROOT / "tests" / "cases"
+
+F_NOMINAL = 600e6
+F_MOD     = 31.25e3
+PERIOD    = 1.0 / F_MOD
+SAMPLE    = 40e-9
+DEPTH     = 0.005
+
+
+# ----------------------------------------------------------------------------
+# synthesised waveforms
+# ----------------------------------------------------------------------------
+def square_wave(t, period, high_start, high_stop, edge, low=0.0, high=1.2):
+    """Trapezoid clock whose 50 % crossings fall at high_start and high_stop of each period."""
+    count = int(np.ceil(t[-1] / period)) + 1
+    knots_t, knots_v = [], []
+    for k in range(-1, count):
+        start = k * period + high_start
+        stop = k * period + high_stop
+        knots_t += [start - edge / 2, start + edge / 2, stop - edge / 2, stop + edge / 2]
+        knots_v += [low, high, high, low]
+    return np.interp(t, knots_t, knots_v)
+
+
+def triangle(t, phase):
+    """0 at the top of a down-spread, 1 at its bottom, phase in periods."""
+    position = np.mod(t / PERIOD + phase, 1.0)
+    return 1.0 - np.abs(2.0 * position - 1.0)
+
+
+def windows(periods_long):
+    t = np.arange(0.0, periods_long * PERIOD, SAMPLE)
+    for step in range(20):
+        yield 0.05 * step, t
+
+
+def noisy(t, f, rng):
+    ripple = 1e-4 * np.sin(2 * np.pi * 1e6 * t + 0.4)
+    return f * (1.0 + ripple + 2e-4 * rng.standard_normal(t.size))
+
+
+# ----------------------------------------------------------------------------
+# edges, periods and frequency
+# ----------------------------------------------------------------------------
+def test_square_wave_edges():
+    period = 1.0 / 600e6
+    t = np.arange(0.0, 20 * period, 7e-12) + 3e-12
+    v = square_wave(t, period, 0.3e-9, 0.3e-9 + 0.4 * period, 60e-12)
+    k = np.arange(20)
+    rising = edge_times(t, v, 0.6, rising=True)
+    falling = edge_times(t, v, 0.6, rising=False)
+    expected_rising = k * period + 0.3e-9
+    expected_falling = expected_rising + 0.4 * period
+    expected_falling = expected_falling[expected_falling < t[-1]]
+    assert rising == pytest.approx(expected_rising, abs=1e-15)
+    assert falling == pytest.approx(expected_falling, abs=1e-15)
+
+
+def test_sine_edges():
+    f = 25e6
+    theta = 0.7
+    t = np.arange(0.0, 10 / f, 2e-12)
+    v = 0.6 + 0.5 * np.sin(2 * np.pi * f * t + theta)
+    k = np.arange(1, 11)
+    rising = edge_times(t, v, 0.6)
+    falling = edge_times(t, v, 0.6, rising=False)
+    assert rising == pytest.approx((k - theta / (2 * np.pi)) / f, abs=1e-14)
+    assert falling == pytest.approx((k - 0.5 - theta / (2 * np.pi)) / f, abs=1e-14)
+
+
+def test_chirp_frequency():
+    f_start, rate = 100e6, 100e6 / 1e-6
+    t = np.arange(0.0, 1e-6, 5e-12)
+    v = np.sin(2 * np.pi * (f_start * t + 0.5 * rate * t * t))
+    middle, f = frequency(edge_times(t, v, 0.0))
+    assert f.size > 100
+    assert f == pytest.approx(f_start + rate * middle, rel=1e-5)
+    middle_p, period = periods(edge_times(t, v, 0.0))
+    assert middle_p == pytest.approx(middle)
+    assert period == pytest.approx(1.0 / f)
+
+
+def test_edge_inputs_raise():
+    t = np.linspace(0.0, 1e-9, 11)
+    v = np.linspace(0.0, 1.2, 11)
+    for bad_t, bad_v in [(t, v[:-1]), ([], []), (t[::-1], v), (np.r_[t[:5], t[4:-1]], v),
+                         (t, np.where(t > 5e-10, np.nan, v)), (None, v), (t, "garbled")]:
+        with pytest.raises(ValueError):
+            edge_times(bad_t, bad_v, 0.6)
+    with pytest.raises(ValueError):
+        edge_times(t, v, np.nan)
+    for bad_edges in [[1e-9], [], [2e-9, 1e-9], [1e-9, np.nan, 3e-9]]:
+        with pytest.raises(ValueError):
+            periods(bad_edges)
+        with pytest.raises(ValueError):
+            frequency(bad_edges)
+
+
+# ----------------------------------------------------------------------------
+# phase error
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("delay", [1.3e-9, -0.7e-9])
+def test_phase_error_sign(delay):
+    ref = np.arange(50) * 40e-9 + 5e-9
+    error, times = phase_error(ref, ref + delay)
+    assert times == pytest.approx(ref)
+    assert error == pytest.approx(np.full(ref.size, delay), abs=1e-15)
+
+
+def test_phase_error_skips_unmatched_edges():
+    ref = np.arange(10) * 40e-9 + 5e-9
+    div = np.r_[ref[:3] + 2e-9, ref[5:] - 3e-9, ref[-1] + 30e-9]
+    error, times = phase_error(ref, div)
+    assert times == pytest.approx(np.r_[ref[:3], ref[5:]])
+    assert error == pytest.approx(np.r_[np.full(3, 2e-9), np.full(5, -3e-9)], abs=1e-15)
+
+    # a divided clock 25 ns late is nearer the next reference edge, 15 ns early
+    error, times = phase_error(ref, ref + 25e-9)
+    assert error == pytest.approx(np.full(times.size, -15e-9), abs=1e-15)
+
+
+def test_phase_error_inputs_raise():
+    ref = np.arange(10) * 40e-9
+    for bad_ref, bad_div in [(ref, []), ([], ref), (ref[:1], ref), (ref[::-1], ref),
+                             (ref, np.r_[ref[:4], np.nan]), (ref, None)]:
+        with pytest.raises(ValueError):
+            phase_error(bad_ref, bad_div)
+
+
+# ----------------------------------------------------------------------------
+# cycle average
+# ----------------------------------------------------------------------------
+def test_cycle_average_of_ramp_and_steps():
+    t = np.linspace(0.0, 10e-9, 101)
+    ramp = 3.0 * t / 1e-9
+    edges = np.array([0.25e-9, 1.33e-9, 4.07e-9, 9.5e-9])
+    middle, average = cycle_average(t, ramp, edges)
+    assert middle == pytest.approx(0.5 * (edges[:-1] + edges[1:]))
+    assert average == pytest.approx(3.0 * middle / 1e-9, rel=1e-12)
+
+    # piecewise-linear current, 2 mA for the first 3 ns and 0.5 mA after
+    t = np.array([0.0, 3e-9, 3e-9 + 1e-15, 8e-9])
+    current = np.array([2e-3, 2e-3, 0.5e-3, 0.5e-3])
+    _, average = cycle_average(t, current, [1e-9, 3e-9, 7e-9])
+    assert average == pytest.approx([2e-3, 0.5e-3], rel=1e-5)
+    _, average = cycle_average(t, current, [0.0, 6e-9])
+    assert average == pytest.approx([(6e-12 + 1.5e-12) / 6e-9], rel=1e-5)
+
+
+def test_cycle_average_inputs_raise():
+    t = np.linspace(0.0, 10e-9, 11)
+    y = np.ones(11)
+    for bad in [[2e-9], [1e-9, 11e-9], [-1e-9, 2e-9], [3e-9, 2e-9], [1e-9, np.nan]]:
+        with pytest.raises(ValueError):
+            cycle_average(t, y, bad)
+    with pytest.raises(ValueError):
+        cycle_average(t, y[:-1], [1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        cycle_average(t, np.r_[y[:-1], np.nan], [1e-9, 2e-9])
+
+
+# ----------------------------------------------------------------------------
+# power
+# ----------------------------------------------------------------------------
+def supply_case():
+    data = np.loadtxt(CASES / "measure_supply_current.csv", delimiter=",", comments="#")
+    return data[:, 0], data[:, 1]
+
+
+def test_power_of_known_current():
+    t, i_vdd = supply_case()
+    # mean drawn current over 0 to 4 ns is 2 mA, over 0.5 to 3.5 ns 2.25 mA
+    assert power_mw(t, -i_vdd, 1.2, 0.0, 4e-9) == pytest.approx(2.4, rel=1e-12)
+    assert power_mw(t, -i_vdd, 1.2, 0.5e-9, 3.5e-9) == pytest.approx(2.7, rel=1e-12)
+    assert power_mw(t, -i_vdd, np.full(t.size, 1.2), 0.0, 4e-9) == pytest.approx(2.4, rel=1e-12)
+    assert power_mw(t, -i_vdd, 1.26, 0.0, 4e-9) == pytest.approx(2.52, rel=1e-12)
+
+
+def test_power_sign_and_inputs_raise():
+    t, i_vdd = supply_case()
+    with pytest.raises(ValueError, match="negative"):
+        power_mw(t, i_vdd, 1.2, 0.0, 4e-9)
+    for window in [(3e-9, 1e-9), (0.0, 6e-9), (-1e-9, 2e-9), (1e-9, np.nan)]:
+        with pytest.raises(ValueError):
+            power_mw(t, -i_vdd, 1.2, *window)
+    with pytest.raises(ValueError):
+        power_mw(t, -i_vdd[:-1], 1.2, 0.0, 4e-9)
+    with pytest.raises(ValueError):
+        power_mw(t, -i_vdd, np.full(t.size - 1, 1.2), 0.0, 4e-9)
+    with pytest.raises(ValueError):
+        power_mw(t, -i_vdd, -1.2, 0.0, 4e-9)
+    with pytest.raises(ValueError):
+        power_mw(t, np.r_[-i_vdd[:-1], np.nan], 1.2, 0.0, 4e-9)
+
+
+# ----------------------------------------------------------------------------
+# spread
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("periods_long", [1.25, 2.5])
+def test_spread_ideal_down_spread(periods_long):
+    for phase, t in windows(periods_long):
+        f = F_NOMINAL * (1.0 - DEPTH * triangle(t, phase))
+        found = spread(t, f, F_NOMINAL, F_MOD)
+        assert found["spread_pp_pct"] == pytest.approx(0.5, abs=0.005), phase
+        assert found["spread_top_pct"] == pytest.approx(0.0, abs=0.005), phase
+        assert found["mean_offset_pct"] == pytest.approx(-0.25, abs=0.005), phase
+        assert found["top_vertices"][:, 1] == pytest.approx(F_NOMINAL, rel=1e-7)
+        assert found["bottom_vertices"][:, 1] == pytest.approx(F_NOMINAL * (1 - DEPTH), rel=1e-7)
+
+
+def test_spread_vertex_times():
+    t = np.arange(0.0, 2.5 * PERIOD, SAMPLE)
+    f = F_NOMINAL * (1.0 - DEPTH * triangle(t, 0.1))
+    found = spread(t, f, F_NOMINAL, F_MOD)
+    # tops at 0.9 and 1.9 periods, bottoms at 0.4, 1.4 and 2.4
+    assert found["top_vertices"][:, 0] / PERIOD == pytest.approx([0.9, 1.9], abs=1e-6)
+    assert found["bottom_vertices"][:, 0] / PERIOD == pytest.approx([0.4, 1.4, 2.4], abs=1e-6)
+
+
+@pytest.mark.parametrize("top_values", [(1.001, 1.0), (1.0, 1.001)])
+def test_spread_top_is_the_highest_vertex(top_values):
+    # tops at 0.5 and 1.5 periods, one of them 0.1 % above nominal
+    t = np.arange(0.0, 2.5 * PERIOD, SAMPLE)
+    corner_t = np.array([0.0, 0.5, 1.0, 1.5, 2.0, 2.5]) * PERIOD
+    corner_f = F_NOMINAL * np.array([1 - DEPTH, top_values[0], 1 - DEPTH, top_values[1],
+                                     1 - DEPTH, 1.0])
+    found = spread(t, np.interp(t, corner_t, corner_f), F_NOMINAL, F_MOD)
+    assert found["spread_top_pct"] == pytest.approx(0.1, abs=1e-6)
+    assert found["spread_pp_pct"] == pytest.approx(0.55, abs=1e-6)
+
+
+@pytest.mark.parametrize("periods_long", [1.25, 2.5])
+def test_spread_with_ripple_and_noise(periods_long):
+    # 0.02 % rms white noise gives each window a spread error of about
+    # 0.003 % rms at 1.25 periods, so single windows get 0.01 and the mean
+    # over every phase is held to 0.002.
+    rng = np.random.default_rng(20240)
+    spreads, tops = [], []
+    for phase, t in windows(periods_long):
+        f = noisy(t, F_NOMINAL * (1.0 - DEPTH * triangle(t, phase)), rng)
+        found = spread(t, f, F_NOMINAL, F_MOD)
+        assert found["spread_pp_pct"] == pytest.approx(0.5, abs=0.01), phase
+        assert found["spread_top_pct"] == pytest.approx(0.0, abs=0.01), phase
+        assert found["mean_offset_pct"] == pytest.approx(-0.25, abs=0.005), phase
+        spreads.append(found["spread_pp_pct"])
+        tops.append(found["spread_top_pct"])
+    assert np.mean(spreads) == pytest.approx(0.5, abs=0.002)
+    assert np.mean(tops) == pytest.approx(0.0, abs=0.002)
+
+
+@pytest.mark.parametrize("periods_long", [1.25, 2.5])
+def test_spread_halved_depth_fails_the_limit(periods_long):
+    rng = np.random.default_rng(7)
+    for phase, t in windows(periods_long):
+        f = noisy(t, F_NOMINAL * (1.0 - 0.5 * DEPTH * triangle(t, phase)), rng)
+        found = spread(t, f, F_NOMINAL, F_MOD)
+        assert found["spread_pp_pct"] == pytest.approx(0.25, abs=0.01), phase
+        assert not 0.45 <= found["spread_pp_pct"] <= 0.55
+
+
+@pytest.mark.parametrize("periods_long", [1.25, 2.5])
+def test_spread_inverted_triangle(periods_long):
+    for phase, t in windows(periods_long):
+        f = F_NOMINAL * (1.0 + DEPTH * triangle(t, phase))
+        found = spread(t, f, F_NOMINAL, F_MOD)
+        assert found["spread_pp_pct"] == pytest.approx(0.5, abs=0.005), phase
+        assert found["spread_top_pct"] == pytest.approx(0.5, abs=0.005), phase
+        assert found["mean_offset_pct"] == pytest.approx(0.25, abs=0.005), phase
+
+
+def test_spread_flat_profile_reads_zero():
+    rng = np.random.default_rng(11)
+    t = np.arange(0.0, 2.5 * PERIOD, SAMPLE)
+    found = spread(t, noisy(t, np.full(t.size, F_NOMINAL), rng), F_NOMINAL, F_MOD)
+    assert found["spread_pp_pct"] == pytest.approx(0.0, abs=0.01)
+    assert found["spread_top_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_spread_inputs_raise():
+    for periods_long in [0.9, 1.05]:
+        t = np.arange(0.0, periods_long * PERIOD, SAMPLE)
+        f = F_NOMINAL * (1.0 - DEPTH * triangle(t, 0.3))
+        with pytest.raises(ValueError, match="periods"):
+            spread(t, f, F_NOMINAL, F_MOD)
+
+    t = np.arange(0.0, 1.5 * PERIOD, SAMPLE)
+    f = F_NOMINAL * (1.0 - DEPTH * triangle(t, 0.3))
+    bad_f = f.copy()
+    bad_f[100] = np.nan
+    for args in [(t, bad_f, F_NOMINAL, F_MOD), ([], [], F_NOMINAL, F_MOD),
+                 (t, f[:-1], F_NOMINAL, F_MOD), (t[::-1], f, F_NOMINAL, F_MOD),
+                 (t, f, 0.0, F_MOD), (t, f, F_NOMINAL, -F_MOD), (t, f, np.nan, F_MOD),
+                 (None, f, F_NOMINAL, F_MOD)]:
+        with pytest.raises(ValueError):
+            spread(*args)

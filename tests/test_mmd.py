@@ -1,0 +1,238 @@
+# ----------------------------------------------------------------------------
+# test_mmd.py: divider ratio, latency and delay readers
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sscg.mmd import (RATIOS, WRITE_LIMIT, bit_changes, check_ratios, ck_to_div_delay,
+                      count_ratios, decode, fit_latency, misplaced_writes, plan_writes,
+                      pwl_bits, ratio_errors)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+VDD    = 1.2
+PERIOD = 1 / 660e6
+DELAY  = 190e-12
+
+
+def divider(ratios, first=3, period=PERIOD, offset=0.2e-9, delay=DELAY):
+    """ck and fdiv rising edges of an ideal divider stepping through ratios."""
+    index = np.cumsum([first] + list(ratios))
+    ck = offset + np.arange(index[-1] + 5) * period
+    return ck, ck[index] + delay
+
+
+def load_case():
+    lines = (CASES / "mmd_fdiv_edges.txt").read_text().splitlines()
+    ratios = [int(word) for word in lines[2].split()[2:]]
+    edges = np.array([float(line) for line in lines if not line.startswith("#")])
+    return ratios, edges
+
+
+def pwl_waves(lists, t):
+    """Sampled waveforms of PWL point lists as written into the deck."""
+    waves = []
+    for text in lists:
+        numbers = np.array(text.split(), dtype=float)
+        waves.append(np.interp(t, numbers[0::2], numbers[1::2]))
+    return waves
+
+
+# ----------------------------------------------------------------------------
+# counting and delay
+# ----------------------------------------------------------------------------
+def test_case_file_ratios():
+    ratios, div = load_case()
+    ck = 0.2e-9 + np.arange(400) * PERIOD
+    assert count_ratios(ck, div).tolist() == ratios
+
+
+def test_counts_every_ratio():
+    ratios = list(RATIOS)
+    ck, div = divider(ratios)
+    assert count_ratios(ck, div).tolist() == ratios
+
+
+def test_delay_longer_than_a_ck_cycle_counts_the_same():
+    ck, div = divider([8, 31, 9], delay=1.3 * PERIOD)
+    assert count_ratios(ck, div).tolist() == [8, 31, 9]
+
+
+def test_fdiv_outside_the_ck_record_fails():
+    ck, div = divider([8, 9])
+    with pytest.raises(ValueError):
+        count_ratios(ck[5:], div)
+    with pytest.raises(ValueError):
+        count_ratios(ck, div[::-1])
+    with pytest.raises(ValueError):
+        count_ratios(ck, [div[0]])
+
+
+def test_delay_from_the_last_ck_edge():
+    ck, div = divider([8, 24, 31], delay=DELAY)
+    assert ck_to_div_delay(ck, div) == pytest.approx(np.full(4, DELAY), abs=1e-15)
+    # a delay longer than one ck cycle is read modulo the cycle
+    ck, div = divider([8, 24], delay=PERIOD + DELAY)
+    assert ck_to_div_delay(ck, div) == pytest.approx(np.full(3, DELAY), abs=1e-15)
+
+
+def test_delay_before_the_first_ck_edge_fails():
+    with pytest.raises(ValueError):
+        ck_to_div_delay([1e-9, 2e-9], [0.5e-9])
+    with pytest.raises(ValueError):
+        ck_to_div_delay([1e-9, np.nan], [1.5e-9])
+
+
+# ----------------------------------------------------------------------------
+# decoding p
+# ----------------------------------------------------------------------------
+def test_decode_is_msb_first():
+    t = np.array([0.0, 1.0])
+    bits = [np.full(2, VDD * b) for b in (1, 0, 1, 1, 0)]
+    assert decode(t, bits, VDD, [0.5]).tolist() == [22]
+
+
+def test_decode_without_bits_fails():
+    t = np.array([0.0, 1.0])
+    with pytest.raises(ValueError):
+        decode(t, [], VDD, [0.5])
+    with pytest.raises(ValueError):
+        decode(t, [np.zeros(3)], VDD, [0.5])
+    with pytest.raises(ValueError):
+        decode(t, [np.zeros(2)], VDD, [2.0])
+
+
+def test_bit_changes_in_both_directions():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    rising = np.array([0.0, 0.0, VDD, VDD, VDD])
+    falling = np.array([VDD, VDD, VDD, 0.0, 0.0])
+    assert bit_changes(t, [rising, falling], VDD) == pytest.approx([1.5e-9, 2.5e-9], abs=1e-15)
+
+
+def test_late_write_marks_its_interval():
+    div = np.array([0.0, 10e-9, 20e-9, 30e-9])
+    changes = [0.5e-9, 10e-9 + 1.5 * WRITE_LIMIT, 20e-9 + 0.9 * WRITE_LIMIT]
+    assert misplaced_writes(changes, div).tolist() == [False, True, False]
+
+
+# ----------------------------------------------------------------------------
+# ratio check and latency
+# ----------------------------------------------------------------------------
+def shifted(written, latency, first=8):
+    """Intervals of a divider that applies each written value latency intervals later."""
+    return np.array([written[k - latency] if k >= latency else first
+                     for k in range(len(written))])
+
+
+WRITTEN = np.array([r for r in RATIOS for _ in range(2)] + [24, 24, 24])
+
+
+@pytest.mark.parametrize("latency", [0, 1, 2])
+def test_latency_found_either_way(latency):
+    measured = shifted(WRITTEN, latency)
+    late = np.zeros(WRITTEN.size, dtype=bool)
+    assert fit_latency(measured, WRITTEN, late) == latency
+    checked, missed = check_ratios(measured, WRITTEN, late, latency)
+    assert sum(missed.values()) == 0
+    assert ratio_errors(checked, missed) == []
+
+
+def test_one_wrong_interval_is_one_ratio_error():
+    measured = shifted(WRITTEN, 1)
+    wrong = int(np.nonzero(WRITTEN == 17)[0][1]) + 1
+    measured[wrong] = 16
+    late = np.zeros(WRITTEN.size, dtype=bool)
+    checked, missed = check_ratios(measured, WRITTEN, late, 1)
+    assert ratio_errors(checked, missed) == [17]
+    assert missed[17] == 1 and missed[16] == 0
+
+
+def test_late_write_counts_against_its_ratio():
+    measured = shifted(WRITTEN, 1)
+    late = np.zeros(WRITTEN.size, dtype=bool)
+    late[int(np.nonzero(WRITTEN == 30)[0][0])] = True
+    checked, missed = check_ratios(measured, WRITTEN, late, 1)
+    assert ratio_errors(checked, missed) == [30]
+
+
+def test_ratio_seen_once_is_an_error():
+    written = np.array([8, 8, 9, 10, 10])
+    measured = shifted(written, 0)
+    late = np.zeros(written.size, dtype=bool)
+    checked, missed = check_ratios(measured, written, late, 0)
+    assert 9 in ratio_errors(checked, missed)
+    assert 8 not in ratio_errors(checked, missed) and 10 not in ratio_errors(checked, missed)
+
+
+def test_written_value_that_is_no_ratio_fails():
+    written = np.array([8, 8, 3, 3])
+    with pytest.raises(ValueError):
+        check_ratios(written, written, np.zeros(4, dtype=bool), 0)
+    with pytest.raises(ValueError):
+        check_ratios(written[:3], written, np.zeros(4, dtype=bool), 0)
+
+
+# ----------------------------------------------------------------------------
+# schedule, read back through the same readers
+# ----------------------------------------------------------------------------
+def test_planned_edges_and_writes():
+    edges, writes = plan_writes(100e-9, PERIOD, 8, [31, 31, 9])
+    steps = np.round(np.diff(edges) / PERIOD).astype(int).tolist()
+    assert steps == [8, 31, 31, 9]
+    offsets = writes - edges[:3]
+    assert np.all(offsets > 0) and np.all(offsets < WRITE_LIMIT)
+    assert offsets[0] != offsets[1]
+
+
+def test_plan_refuses_a_ratio_out_of_range():
+    with pytest.raises(ValueError):
+        plan_writes(0.0, PERIOD, 8, [32])
+    with pytest.raises(ValueError):
+        plan_writes(0.0, PERIOD, 7, [9])
+
+
+def test_schedule_round_trip():
+    values = [r for r in (8, 31, 9, 30, 24) for _ in range(2)]
+    anchor = 20e-9 + DELAY
+    edges, writes = plan_writes(anchor, PERIOD, 8, values)
+    lists = pwl_bits(8, values, writes, VDD)
+    assert len(lists) == 5
+
+    t = np.linspace(0, edges[-1] + 5e-9, 200001)
+    waves = pwl_waves(lists, t)
+    written = decode(t, waves, VDD, edges[1:] - 10e-12)
+    assert written.tolist() == values + [24]
+    ck = anchor - DELAY + np.arange(-20, int((edges[-1] - anchor) / PERIOD) + 20) * PERIOD
+    measured = count_ratios(ck, edges)
+    assert measured.tolist() == [8] + values
+    late = misplaced_writes(writes, edges)
+    assert not late.any()
+    assert fit_latency(measured, written, late) == 1
+
+
+# ----------------------------------------------------------------------------
+# fdiv pulse width
+# ----------------------------------------------------------------------------
+def test_pulse_width_of_known_pulses():
+    from sscg.mmd import pulse_width
+    rising = np.array([10e-9, 50e-9, 90e-9])
+    falling = rising + 3.3e-9
+    assert pulse_width(falling, rising) == pytest.approx(3.3e-9, rel=1e-9)
+
+
+def test_pulse_width_swapped_edges_reads_the_low_time():
+    from sscg.mmd import pulse_width
+    rising = np.array([10e-9, 50e-9, 90e-9])
+    falling = rising + 3.3e-9
+    # swapping the edge lists gives the low time, far from the high time
+    assert pulse_width(rising[1:], falling) == pytest.approx(36.7e-9, rel=1e-9)
+
+
+def test_pulse_width_without_falling_edge_raises():
+    from sscg.mmd import pulse_width
+    with pytest.raises(ValueError):
+        pulse_width(np.array([5e-9]), np.array([10e-9]))
+    with pytest.raises(ValueError):
+        pulse_width(np.array([]), np.array([10e-9]))

@@ -1,0 +1,284 @@
+# ----------------------------------------------------------------------------
+# test_pumps.py: detector, pump and filter measurements
+# ----------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from sscg.pumps import (clock_pwl, code_pwl, compliance_pct, complement_skew,  # noqa: E402
+                        crossings, currents_at, cycle_charge, cycle_pulses, detector_gain,
+                        detector_widths, pump_currents, pump_ratio, resistance_capacitance,
+                        settle_time)
+from sscg.spice import SimulationError, read_wrdata  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+VDD    = 1.2
+HALF   = 0.6
+PERIOD = 40e-9
+EDGE   = 40e-12
+STEP   = 2e-12
+
+
+# ----------------------------------------------------------------------------
+# synthesised waveforms
+# ----------------------------------------------------------------------------
+def pulses(t, starts, widths, edge=EDGE, high=VDD):
+    """Trapezoid pulses whose half-level crossings fall at start and start + width."""
+    knots_t, knots_v = [t[0]], [0.0]
+    for start, width in zip(starts, widths):
+        knots_t += [start - edge / 2, start + edge / 2,
+                    start + width - edge / 2, start + width + edge / 2]
+        knots_v += [0.0, high, high, 0.0]
+    knots_t.append(t[-1])
+    knots_v.append(0.0)
+    return np.interp(t, knots_t, knots_v)
+
+
+def time_axis(cycles=3):
+    return np.arange(0.0, cycles * PERIOD, STEP)
+
+
+def windows(cycles=3, guard=4e-9, first=5e-9):
+    return [(first + k * PERIOD - guard, first + k * PERIOD - guard + PERIOD) for k in range(cycles)]
+
+
+# ----------------------------------------------------------------------------
+# crossings and pulses
+# ----------------------------------------------------------------------------
+def test_crossings_rising_and_falling_are_apart():
+    t = time_axis(1)
+    v = pulses(t, [5e-9], [2e-9])
+    assert crossings(t, v, HALF, rising=True) == pytest.approx([5e-9], abs=1e-13)
+    assert crossings(t, v, HALF, rising=False) == pytest.approx([7e-9], abs=1e-13)
+
+
+def test_cycle_pulses_width_and_start():
+    t = time_axis()
+    starts = [5.2e-9, 45.1e-9, 85.3e-9]
+    widths = [0.5e-9, 1.5e-9, 0.25e-9]
+    found_starts, found_widths = cycle_pulses(t, pulses(t, starts, widths), HALF, windows())
+    assert found_starts == pytest.approx(starts, abs=1e-13)
+    assert found_widths == pytest.approx(widths, abs=1e-13)
+
+
+def test_cycle_pulses_missing_pulse_fails():
+    t = time_axis()
+    v = pulses(t, [5.2e-9, 85.3e-9], [0.5e-9, 0.5e-9])
+    with pytest.raises(ValueError, match="0 pulses"):
+        cycle_pulses(t, v, HALF, windows())
+
+
+def test_cycle_pulses_two_pulses_in_a_window_fail():
+    t = time_axis()
+    v = pulses(t, [5.2e-9, 7e-9, 45e-9, 85e-9], [0.5e-9] * 4)
+    with pytest.raises(ValueError, match="2 pulses"):
+        cycle_pulses(t, v, HALF, windows())
+
+
+def test_cycle_pulses_stuck_high_fails():
+    t = time_axis()
+    v = pulses(t, [5e-9, 45e-9, 85e-9], [0.5e-9, 0.5e-9, 60e-9])
+    with pytest.raises(ValueError, match="does not end"):
+        cycle_pulses(t, v, HALF, windows())
+
+
+def test_detector_widths_overlap_is_the_reset():
+    t = time_axis()
+    # ref leads by 1 ns in the middle cycle, fdiv leads by 1 ns in the last
+    up = pulses(t, [5e-9, 45e-9, 86e-9], [0.5e-9, 1.5e-9, 0.5e-9])
+    dn = pulses(t, [5e-9, 46e-9, 85e-9], [0.5e-9, 0.5e-9, 1.5e-9])
+    up_widths, dn_widths, overlaps = detector_widths(t, up, dn, HALF, windows())
+    assert up_widths == pytest.approx([0.5e-9, 1.5e-9, 0.5e-9], abs=1e-13)
+    assert dn_widths == pytest.approx([0.5e-9, 0.5e-9, 1.5e-9], abs=1e-13)
+    assert overlaps == pytest.approx([0.5e-9] * 3, abs=1e-13)
+
+
+def test_detector_widths_reject_garbled_input():
+    t = time_axis()
+    up = pulses(t, [5e-9, 45e-9, 85e-9], [0.5e-9] * 3)
+    with pytest.raises(ValueError, match="samples"):
+        detector_widths(t, up, up[:-1], HALF, windows())
+    broken = up.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        detector_widths(t, up, broken, HALF, windows())
+    with pytest.raises(ValueError, match="increasing"):
+        detector_widths(t[::-1], up, up, HALF, windows())
+
+
+def test_detector_gain_sign():
+    lags = [0.0, 1e-9, -1e-9]
+    up = [0.5e-9, 1.5e-9, 0.5e-9]
+    dn = [0.5e-9, 0.5e-9, 1.5e-9]
+    assert detector_gain(up, dn, lags) == pytest.approx([1.0, 1.0])
+    # swapped outputs read as a detector of the wrong sign
+    assert detector_gain(dn, up, lags) == pytest.approx([-1.0, -1.0])
+    # a detector of half the gain is not mistaken for a good one
+    assert detector_gain([0.5e-9, 1.0e-9, 0.5e-9], [0.5e-9, 0.5e-9, 1.0e-9], lags) == pytest.approx([0.5, 0.5])
+
+
+def test_detector_gain_needs_a_lag_and_equal_lengths():
+    with pytest.raises(ValueError, match="no cycle"):
+        detector_gain([1e-9], [1e-9], [0.0])
+    with pytest.raises(ValueError, match="length"):
+        detector_gain([1e-9, 1e-9], [1e-9], [1e-9, 0.0])
+
+
+def test_complement_skew():
+    t = time_axis()
+    starts = [5e-9, 45e-9, 85e-9]
+    true = pulses(t, starts, [0.5e-9] * 3)
+    late = VDD - pulses(t, [s + 20e-12 for s in starts], [0.5e-9] * 3)
+    assert complement_skew(t, true, late, HALF, windows()) == pytest.approx(20e-12, abs=1e-13)
+    aligned = VDD - true
+    assert complement_skew(t, true, aligned, HALF, windows()) == pytest.approx(0.0, abs=1e-13)
+
+
+# ----------------------------------------------------------------------------
+# charge
+# ----------------------------------------------------------------------------
+def test_cycle_charge_of_pulses():
+    t = time_axis(4)
+    current = 2.5e-6 * pulses(t, [5e-9, 45e-9, 85e-9], [1e-9, 2e-9, 0.5e-9], high=1.0)
+    current -= 1.875e-6 * pulses(t, [5e-9, 45e-9, 85e-9], [1e-9, 1e-9, 1e-9], high=1.0)
+    charges = cycle_charge(t, current, windows())
+    expected = [2.5e-15 - 1.875e-15, 5.0e-15 - 1.875e-15, 1.25e-15 - 1.875e-15]
+    assert charges == pytest.approx(expected, rel=1e-3)
+
+
+def test_cycle_charge_window_outside_record_fails():
+    t = time_axis(1)
+    with pytest.raises(ValueError, match="outside"):
+        cycle_charge(t, np.zeros_like(t), [(-1e-9, 10e-9)])
+
+
+# ----------------------------------------------------------------------------
+# pump currents, ratio and compliance
+# ----------------------------------------------------------------------------
+def test_currents_at_levels_and_range():
+    v = np.linspace(0.4, 0.8, 21)
+    current = 2.5e-6 * (1 + 0.01 * (v - 0.6))
+    assert currents_at(v, current, [0.4, 0.6, 0.8]) == pytest.approx(
+        2.5e-6 * np.array([0.998, 1.0, 1.002]))
+    with pytest.raises(ValueError, match="outside"):
+        currents_at(v, current, [0.3])
+
+
+def test_compliance_worst_end_in_both_orders():
+    v = np.linspace(0.4, 0.8, 21)
+    low_worst = 2.5e-6 * np.interp(v, [0.4, 0.6, 0.8], [0.97, 1.0, 1.01])
+    high_worst = 2.5e-6 * np.interp(v, [0.4, 0.6, 0.8], [1.01, 1.0, 0.97])
+    assert compliance_pct(v, low_worst, (0.4, 0.8), 0.6) == pytest.approx(3.0, rel=1e-6)
+    assert compliance_pct(v, high_worst, (0.4, 0.8), 0.6) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_compliance_sees_a_dip_inside_the_window():
+    v = np.linspace(0.4, 0.8, 21)
+    current = 2.5e-6 * np.ones_like(v)
+    current[5] *= 0.9
+    assert compliance_pct(v, current, (0.4, 0.8), 0.6) == pytest.approx(10.0, rel=1e-6)
+
+
+def test_compliance_needs_the_whole_window():
+    v = np.linspace(0.5, 0.8, 16)
+    with pytest.raises(ValueError, match="does not cover"):
+        compliance_pct(v, np.ones_like(v), (0.4, 0.8), 0.6)
+    with pytest.raises(ValueError, match="no current"):
+        compliance_pct(np.linspace(0.4, 0.8, 5), np.zeros(5), (0.4, 0.8), 0.6)
+
+
+def test_pump_currents_from_a_written_sweep():
+    columns = read_wrdata(CASES / "pumps_static.txt")
+    currents = pump_currents(columns)
+    v = columns["v-sweep"]
+    assert currents_at(v, currents["ip1_up"], [0.6])[0] == pytest.approx(2.5e-6)
+    assert currents_at(v, currents["ip2_up"], [0.6])[0] == pytest.approx(1.875e-6)
+    assert currents_at(v, currents["ip1_dn"], [0.4])[0] == pytest.approx(2.45e-6)
+    assert compliance_pct(v, currents["ip1_dn"], (0.4, 0.8), 0.6) == pytest.approx(2.0)
+    assert compliance_pct(v, currents["ip2_dn"], (0.4, 0.8), 0.6) == pytest.approx(0.0)
+
+
+def test_pump_currents_missing_column_fails():
+    columns = read_wrdata(CASES / "pumps_static_missing.txt")
+    with pytest.raises(ValueError, match="i\\(vmxa\\)"):
+        pump_currents(columns)
+
+
+def test_pump_currents_wrong_direction_fails():
+    columns = read_wrdata(CASES / "pumps_static.txt")
+    columns["i(vmca)"] = -columns["i(vmca)"]
+    with pytest.raises(ValueError, match="ip1_up"):
+        pump_currents(columns)
+
+
+def test_garbled_sweep_file_fails():
+    with pytest.raises(SimulationError):
+        read_wrdata(CASES / "pumps_no_such_file.txt")
+
+
+def test_pump_ratio():
+    assert pump_ratio(2.5e-6, 2.5e-6, 1.875e-6, 1.875e-6) == pytest.approx(0.75)
+    assert pump_ratio(2.5e-6, 2.4e-6, 1.9e-6, 1.8e-6) == pytest.approx(3.7 / 4.9)
+    # CP1 and CP2 swapped is caught
+    assert pump_ratio(1.875e-6, 1.875e-6, 2.5e-6, 2.5e-6) == pytest.approx(4 / 3)
+    with pytest.raises(ValueError):
+        pump_ratio(2.5e-6, 0.0, 1.875e-6, 1.875e-6)
+    with pytest.raises(ValueError):
+        pump_ratio(2.5e-6, float("nan"), 1.875e-6, 1.875e-6)
+
+
+# ----------------------------------------------------------------------------
+# filter
+# ----------------------------------------------------------------------------
+def test_resistance_capacitance_from_admittance():
+    frequency = 100e3
+    r1, c2 = 18e3, 12e-12
+    resistance, capacitance = resistance_capacitance(1 / r1, 2 * math.pi * frequency * c2, frequency)
+    assert resistance == pytest.approx(r1)
+    assert capacitance == pytest.approx(c2)
+    with pytest.raises(ValueError):
+        resistance_capacitance(-1 / r1, 1e-6, frequency)
+    with pytest.raises(ValueError):
+        resistance_capacitance(1 / r1, -1e-6, frequency)
+    with pytest.raises(ValueError):
+        resistance_capacitance(float("inf"), 1e-6, frequency)
+
+
+def test_settle_time_of_an_exponential():
+    tau = 150e-9
+    t = np.linspace(0, 2e-6, 20001)
+    v = 0.5 + 0.1 * np.exp(-t / tau)
+    assert settle_time(t, v, 0.0, 2e-6, 1e-3) == pytest.approx(tau * math.log(100), rel=1e-3)
+    rising = 0.7 - 0.2 * np.exp(-t / (2 * tau))
+    final = 0.2 * math.exp(-2e-6 / (2 * tau))
+    expected = 2 * tau * math.log(0.2 / (1e-3 + final))
+    assert settle_time(t, rising, 0.0, 2e-6, 1e-3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_fails_when_never_settled_or_outside():
+    t = np.linspace(0, 1e-6, 1001)
+    ramp = 0.5 + 0.1 * t / 1e-6
+    with pytest.raises(ValueError, match="never settles"):
+        settle_time(t, ramp, 0.0, 1e-6, 1e-3)
+    with pytest.raises(ValueError, match="inside the record"):
+        settle_time(t, ramp, 0.0, 2e-6, 1e-3)
+
+
+def test_clock_and_code_pwl():
+    text = clock_pwl([5e-9, 45e-9], PERIOD, 80e-12, VDD)
+    values = [float(x) for x in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert all(b >= a for a, b in zip(times, times[1:]))
+    assert times[2] == pytest.approx(5e-9 + 80e-12) and levels[2] == VDD
+    assert times[3] == pytest.approx(25e-9) and levels[4] == 0.0
+    with pytest.raises(ValueError):
+        clock_pwl([5e-9, 10e-9], PERIOD, 80e-12, VDD)
+    code = [float(x) for x in code_pwl([1, 0, 1], 2e-6, 80e-12, VDD).split()]
+    assert code[1] == VDD and code[5] == 0.0 and code[-1] == VDD

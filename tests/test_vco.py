@@ -1,0 +1,264 @@
+# ----------------------------------------------------------------------------
+# test_vco.py: oscillator tuning table readers
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sscg import vco
+from sscg.spice import SimulationError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+VDD = 1.2
+
+
+def sine(freq, stop, points_per_cycle=30, phase=0.0):
+    time = np.linspace(0.0, stop, int(stop * freq * points_per_cycle) + 1)
+    return time, VDD / 2 * (1 + np.sin(2 * np.pi * freq * time + phase))
+
+
+def square(edges, period, duty, rise=50e-12):
+    """Trapezoid clock whose rising edges cross VDD/2 exactly at EDGES."""
+    knots_t, knots_v = [0.0], [0.0]
+    for edge in edges:
+        fall = edge + duty * period
+        knots_t += [edge - rise / 2, edge + rise / 2, fall - rise / 2, fall + rise / 2]
+        knots_v += [0.0, VDD, VDD, 0.0]
+    return np.array(knots_t), np.array(knots_v)
+
+
+def staircase(start, segment, levels, step=0.1e-9):
+    """vc held at each level, the first one also through the start-up."""
+    time = np.arange(0.0, start + segment * len(levels), step)
+    index = np.clip(np.floor((time - start) / segment), 0, len(levels) - 1).astype(int)
+    return time, np.array(levels)[index]
+
+
+# ----------------------------------------------------------------------------
+# edges and frequency
+# ----------------------------------------------------------------------------
+def test_rising_edges_of_a_sine():
+    freq = 600e6
+    time, wave = sine(freq, 10e-9, phase=-np.pi / 3)
+    edges = vco.rising_edges(time, wave, VDD / 2)
+    expected = (np.arange(edges.size) + 1 / 6) / freq
+    assert edges == pytest.approx(expected, abs=2e-12)
+
+
+def test_rising_edges_not_falling():
+    period = 2e-9
+    time, wave = square([1e-9, 3e-9, 5e-9], period, duty=0.3)
+    assert vco.rising_edges(time, wave, VDD / 2) == pytest.approx([1e-9, 3e-9, 5e-9], abs=1e-15)
+
+
+def test_frequency_over_whole_cycles():
+    time, wave = sine(600e6, 20e-9)
+    found = vco.frequency(time, wave, VDD / 2, 2e-9, 18e-9)
+    assert found == pytest.approx(600e6, rel=1e-4)
+    time, wave = sine(300e6, 40e-9)
+    assert vco.frequency(time, wave, VDD / 2, 2e-9, 38e-9) == pytest.approx(300e6, rel=1e-4)
+
+
+def test_frequency_ignores_edges_outside_the_window():
+    edges = [1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 5.5e-9, 6e-9, 6.5e-9, 7e-9]
+    time, wave = square(edges, 0.5e-9, duty=0.4)
+    assert vco.frequency(time, wave, VDD / 2, 0.5e-9, 4.2e-9) == pytest.approx(1e9, rel=1e-9)
+    assert vco.frequency(time, wave, VDD / 2, 4.8e-9, 7.2e-9) == pytest.approx(2e9, rel=1e-9)
+
+
+def test_frequency_needs_three_cycles():
+    time, wave = sine(600e6, 20e-9)
+    with pytest.raises(SimulationError):
+        vco.frequency(time, wave, VDD / 2, 2e-9, 2e-9 + 2.5 / 600e6)
+
+
+def test_flat_waveform_raises():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(SimulationError):
+        vco.frequency(time, np.full_like(time, VDD), VDD / 2, 0, 10e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "order", "short"])
+def test_garbled_waveform_raises(garble):
+    time, wave = sine(600e6, 10e-9)
+    if garble == "nan":
+        wave[40] = np.nan
+    elif garble == "length":
+        wave = wave[:-1]
+    elif garble == "order":
+        time[[10, 11]] = time[[11, 10]]
+    else:
+        time, wave = time[:1], wave[:1]
+    with pytest.raises(SimulationError):
+        vco.rising_edges(time, wave, VDD / 2)
+
+
+# ----------------------------------------------------------------------------
+# control steps and power
+# ----------------------------------------------------------------------------
+def test_level_windows_skip_start_and_settling():
+    time, vc = staircase(6e-9, 10e-9, vco.VC)
+    windows = vco.level_windows(time, vc, vco.VC, 3e-9)
+    starts = [start for start, _ in windows]
+    stops = [stop for _, stop in windows]
+    assert starts == pytest.approx([9e-9, 19e-9, 29e-9, 39e-9, 49e-9], abs=0.2e-9)
+    assert stops == pytest.approx([16e-9, 26e-9, 36e-9, 46e-9, 56e-9], abs=0.2e-9)
+
+
+def test_level_windows_missing_level_raises():
+    time, vc = staircase(6e-9, 10e-9, [0.4, 0.5, 0.7, 0.8])
+    with pytest.raises(SimulationError):
+        vco.level_windows(time, vc, vco.VC, 3e-9)
+
+
+def test_level_windows_repeated_level_raises():
+    time, vc = staircase(6e-9, 10e-9, [0.4, 0.5, 0.6, 0.5, 0.7, 0.8])
+    with pytest.raises(SimulationError):
+        vco.level_windows(time, vc, vco.VC, 3e-9)
+
+
+def test_level_windows_settling_longer_than_segment_raises():
+    time, vc = staircase(6e-9, 2e-9, vco.VC)
+    with pytest.raises(SimulationError):
+        vco.level_windows(time, vc, vco.VC, 3e-9)
+
+
+def test_average_power_sign_and_value():
+    time = np.linspace(0, 10e-9, 201)
+    current = np.where(time < 5e-9, -1e-3, -3e-3)
+    assert vco.average_power(time, current, VDD, 0, 4e-9) == pytest.approx(1.2e-3, rel=1e-9)
+    assert vco.average_power(time, current, VDD, 6e-9, 10e-9) == pytest.approx(3.6e-3, rel=1e-9)
+    assert vco.average_power(time, -current, VDD, 0, 4e-9) == pytest.approx(-1.2e-3, rel=1e-9)
+
+
+def test_average_power_empty_window_raises():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(SimulationError):
+        vco.average_power(time, np.full_like(time, -1e-3), VDD, 3.1e-9, 3.9e-9)
+
+
+# ----------------------------------------------------------------------------
+# one band's run from a file
+# ----------------------------------------------------------------------------
+# vco_band_case.txt is a synthesised run: 500 to 660 MHz in 40 MHz steps
+# while the supply draws 1.0 to 1.4 mA, segments of 12 ns after 6 ns of start.
+def test_read_band_case():
+    freq, power, off = vco.read_band(CASES / "vco_band_case.txt", VDD)
+    assert freq == pytest.approx([500e6, 540e6, 580e6, 620e6, 660e6], rel=1e-6)
+    assert power == pytest.approx([1.2e-3, 1.32e-3, 1.44e-3, 1.56e-3, 1.68e-3], rel=1e-6)
+    assert off == pytest.approx(1.2e-3, rel=1e-6)
+
+
+def test_read_band_missing_column_raises():
+    with pytest.raises(SimulationError):
+        vco.read_band(CASES / "vco_band_no_vc.txt", VDD)
+
+
+def test_read_band_missing_file_raises(tmp_path):
+    with pytest.raises(SimulationError):
+        vco.read_band(tmp_path / "vco_band_7", VDD)
+
+
+# ----------------------------------------------------------------------------
+# bands
+# ----------------------------------------------------------------------------
+def test_band_overlap_known_value_both_orders():
+    upper = [500, 520, 540, 560, 580]
+    lower = [450, 470, 490, 510, 530]
+    assert vco.band_overlap(upper, lower) == pytest.approx(37.5)
+    assert vco.band_overlap(lower, upper) == pytest.approx(37.5)
+
+
+def test_band_overlap_uses_the_narrower_band():
+    wide = [400, 450, 500, 550, 600]
+    narrow = [560, 570, 580, 590, 620]
+    assert vco.band_overlap(wide, narrow) == pytest.approx(40 / 60 * 100)
+
+
+def test_band_gap_is_negative():
+    assert vco.band_overlap([500, 600], [400, 480]) == pytest.approx(-25.0)
+
+
+def test_band_without_range_raises():
+    with pytest.raises(SimulationError):
+        vco.band_overlap([500, 500], [450, 520])
+
+
+def test_band_overlap_garbled_raises():
+    with pytest.raises(SimulationError):
+        vco.band_overlap([500, np.nan, 600], [450, 520, 560])
+    with pytest.raises(SimulationError):
+        vco.band_overlap([500], [450, 520])
+
+
+def test_least_overlap_finds_worst_pair_either_order():
+    # pairs overlap by 20 %, 80 % and 60 %
+    table = np.array([[700, 800], [620, 720], [560, 700], [500, 600]], dtype=float)
+    assert vco.least_overlap(table) == (pytest.approx(20.0), 0)
+    assert vco.least_overlap(table[::-1]) == (pytest.approx(20.0), 2)
+
+
+def test_least_overlap_worst_pair_inside():
+    # pairs overlap by 50 %, 83 % and 33 %
+    table = np.array([[700, 800], [650, 750], [640, 700], [550, 660]], dtype=float)
+    assert vco.least_overlap(table) == (pytest.approx(100 / 3), 2)
+    assert vco.least_overlap(table[::-1]) == (pytest.approx(100 / 3), 0)
+
+
+def test_least_overlap_garbled_table_raises():
+    with pytest.raises(SimulationError):
+        vco.least_overlap([[700, 800], [650, np.nan]])
+    with pytest.raises(SimulationError):
+        vco.least_overlap([[700, 800], [650, 0]])
+    with pytest.raises(SimulationError):
+        vco.least_overlap([700, 800, 650])
+
+
+# ----------------------------------------------------------------------------
+# gain and the 600 MHz band
+# ----------------------------------------------------------------------------
+def test_kvco_over_f_of_a_line():
+    vc = np.array(vco.VC)
+    band = 600e6 * (1 + 0.7 * (vc - 0.6))
+    assert vco.kvco_over_f(vc, band) == pytest.approx(0.7, rel=1e-9)
+    assert vco.kvco_over_f(vc, 600e6 * (1 + 0.35 * (vc - 0.6))) == pytest.approx(0.35, rel=1e-9)
+
+
+def test_kvco_over_f_slope_at_centre_of_a_curve():
+    vc = np.array(vco.VC)
+    band = 500e6 + 300e6 * vc + 200e6 * vc ** 2
+    slope = 300e6 + 400e6 * 0.6
+    assert vco.kvco_over_f(vc, band) == pytest.approx(slope / band[2], rel=1e-9)
+
+
+def test_kvco_over_f_sign():
+    vc = np.array(vco.VC)
+    assert vco.kvco_over_f(vc, 600e6 * (1 - 0.7 * (vc - 0.6))) == pytest.approx(-0.7, rel=1e-9)
+
+
+def test_kvco_over_f_bad_input_raises():
+    vc = np.array(vco.VC)
+    band = 600e6 * (1 + 0.7 * (vc - 0.6))
+    with pytest.raises(SimulationError):
+        vco.kvco_over_f(vc[:-1], band)
+    with pytest.raises(SimulationError):
+        vco.kvco_over_f(vc + 0.05, band)
+    band[3] = np.nan
+    with pytest.raises(SimulationError):
+        vco.kvco_over_f(vc, band)
+
+
+def test_nearest_band_either_order():
+    table = np.array([[700, 760, 820], [640, 615, 660], [560, 590, 630], [500, 540, 580]], dtype=float) * 1e6
+    vc = [0.5, 0.6, 0.7]
+    assert vco.nearest_band(table, vc, 600e6) == 2
+    assert vco.nearest_band(table[::-1], vc, 600e6) == 1
+    assert vco.nearest_band(table, vc, 560e6) == 3
+
+
+def test_nearest_band_without_centre_column_raises():
+    table = np.array([[700, 760], [640, 700]], dtype=float) * 1e6
+    with pytest.raises(SimulationError):
+        vco.nearest_band(table, [0.5, 0.7], 600e6)

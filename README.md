@@ -1,0 +1,114 @@
+<!-- ---------------------------------------------------------------------------
+  README.md: point-spread spread-spectrum clock generator
+---------------------------------------------------------------------------- -->
+# point-spread
+
+point-spread is a spread-spectrum clock generator IP for the core clock of a
+system on chip, in IHP SG13G2 1.2 V CMOS. From a 25 MHz reference it makes one
+clock of 300 to 600 MHz (N = 12 to 24) with a 0.5 % triangular down-spread at
+31.25 kHz. The spread is applied by two-point modulation: an extended-range
+MASH-1-1 modulator steps the divider, and a slicer with the charge pump CP3
+ramps the control voltage on the filter's integrating capacitors, so a loop of
+about 100 kHz passes the whole triangle and still filters the modulator's
+noise.
+
+## 1 Block diagram
+
+```
+           +------+  up/dn  +-----------+  vc   +---------------------+  ckp  +--------+
+ ref ----->| pfd  |-------->|   cp12    |------>| vco: V2I, 2-stage   |------>| outbuf |--> clk_out (0.5 pF)
+ 25 MHz    +------+         +-----------+   |   | ring, 5-bit C bank  |   |   +--------+
+              ^                  +------+   |   +---------------------+   |
+              |          cp3_up->| cp3  |-->|  lf: R1 C1 C2, vc force    |
+              | fdiv             +------+                                 |
+              |     +---------------------------+                        |
+              +-----| mmd, TSPC 2/3 cells, 8-31 |<-----------------------+
+                    +---------------------------+
+                         ^ div_p[4:0]      | fdiv
+              +----------+-----------------v-------------+
+              | sscg_mod: triangle, slicer, MASH-1-1     |
+              +------------------------------------------+
+   bias (beta multiplier) feeds cp12, cp3, the V2I and the force levels
+```
+
+## 2 Results
+
+The table below gives every figure of the specification that is measured so
+far, at the typical corner (tt, 1.20 V, 27 C), with its source and the run that
+made it. Figures at the slow and fast corners are printed by `signoff run`.
+
+@RESULTS@
+
+Items that are not met or not built yet are listed in `signoff/pending`, which
+CI prints.
+
+## 3 Use
+
+Two commands set up a fresh machine and run the work. The first runs the loop
+bench at the typical corner (about an hour on one machine), the second passes
+the tests and the whole sign-off, as CI does.
+
+```
+make loop          # CORNER=ss_1v14_125C or ff_1v26_m40C for the other corners
+make test
+```
+
+Both need the `signoff` command, which the project uses as its sign-off tool
+and does not ship. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. While items stand in `signoff/pending` the verdict is
+`SIGNOFF OPEN`. The benches also need ngspice 45 with d_cosim, Icarus Verilog,
+Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python packages are
+installed into `.venv` by the first make target.
+
+| Target | Runs |
+|---|---|
+| `make loop` | the loop bench at `CORNER`: every block bench, the settling and spreading runs, the trim runs and ten transistor cycles |
+| `make blocks` | every block bench at `CORNER` |
+| `make unit` | the measurement and model tests (pytest, no ngspice) |
+| `make test` | `unit`, the pending list, then `signoff run signoff/sscg.toml` |
+
+## 4 Blocks
+
+Each analog block is one hand-written subcircuit in `circuits/`. The analog top
+`sscg_analog` only instantiates them. The ports are listed below.
+
+| Block | Ports | Design |
+|---|---|---|
+| pfd | ref fdiv up upb dn dnb vdd vss | two kit flip-flops, reset through a kit delay cell (360 to 707 ps overlap) |
+| cp12 | up upb dn dnb en vc vx ibias vdd vss | cascoded current steering, unit 0.625 uA, CP1 4 units into vc, CP2 3 units out of vx (K1 = 0.75) |
+| cp3 | cp3_up en code5..code0 vx iref3 vdd vss | 6-bit binary DAC, 2.2 nA step, steered into or out of vx |
+| lf | vc vx force1 force0 vlo vmid vhi vdd vss | R1 18 kohm rppd, C1 120 pF and C2 12 pF cmim, per-level force switches |
+| vco | vc band4..band0 en ibias ckp ckn vdd vss | V2I, two-stage pseudo-differential starved ring with latches at 0.7, 5-bit MIM bank |
+| mmd | ck p4..p0 fdiv vdd vss | four TSPC 2/3 cells with extension, ratios 8 to 31, p registered, latency one cycle |
+| bias | en ibias_cp ibias_vco iref3 vlo vmid vhi vdd vss | beta multiplier with start-up, force levels from an rppd string |
+| outbuf | ck clk_out vdd vss | four tapered inverters into 0.5 pF |
+
+The oscillator takes its fixed current from the bias block through its own
+`ibias` port. Frequency falls as the band code rises, and `ckn` is a spare
+output of the same buffer as `ckp`. The logic in `rtl/` runs in the loop decks
+through ngspice's d_cosim, and its outputs reach the blocks through kit
+buffers.
+
+## 5 Benches
+
+`benches/sscg_bench.py` is the one driver behind the two command benches of
+`signoff/sscg.toml`. `blocks` measures every block at the corner. `loop` runs
+the blocks the loop needs, then four kinds of run:
+
+1. The settling run: transistor detector, pumps, CP3, filter and bias around
+   an oscillator and divider fitted to the block runs of the same bench, with
+   the logic in d_cosim, from a 2 ns phase step for 40 us with spreading off.
+2. The spreading run: the same circuit started in lock, with spreading on for
+   1.15 spread periods. It runs beside the settling run.
+3. Two open-loop trim runs of every block on transistors, 5 mV apart on vc,
+   which place the preset within 0.01 % of 600 MHz.
+4. Ten reference cycles of every block on transistors at 600 MHz, started
+   with fdiv 1 ns behind ref and spreading off, compared with the linear
+   dual-path loop for the same start (`model/dual_path.py`).
+
+lock_error_ps is the larger of the settling run's largest phase error over its
+last ten cycles and the transistor cycles' largest departure from the linear
+loop. correction_gain is the change of vc over the ten cycles over the linear
+loop's. power_mw is the supply power of the analog blocks over the ten cycles,
+the output buffer into 0.5 pF included. The logic's power comes from the flow
+report, which is not built yet.

@@ -1,0 +1,132 @@
+<!-- ---------------------------------------------------------------------------
+  design_notes.md: design failures, their causes and fixes
+---------------------------------------------------------------------------- -->
+# point-spread design notes
+
+Each note records a failure met while the first loop was built, its cause and
+its fix. Figures are from schematic runs at the corner named.
+
+## 1 Oscillator
+
+1. **Tuning squeezed at high vc.** The tuning transistor first drew its current
+   straight from the PMOS starve diode, went into triode with vbp near 0.4 V and
+   cut Kvco/f to 0.38 /V at tt. It now has its own diode, mirrored into the vbn
+   diode, and vbp is taken from vbn.
+2. **Lightly starved ring.** With the first sizing the starve devices sat mostly
+   in triode and frequency rose only as current to the power 0.65, so Kvco/f
+   spread from 0.45 (ss) to 0.85 (ff). The inverters were rebalanced against the
+   starve ratios (X 8/16 um, starve 4.5x and 2.25x).
+3. **Slow V2I settling.** About 1.1 pF of starve gates on a 56 uA diode gave a
+   1.2 ns pole on vbp and 10 ns of start-up. The vbp branch was doubled and the
+   tuning diode moved to 0.26 um.
+4. **en switch in the degeneration.** The enable switch in series with the
+   tuning resistor added 6 to 8 % resistance that moved with vc. It was moved to
+   the drain side.
+5. **Top margin at ss.** The first sizing reached 666 MHz at ss. Starve widths
+   went up 12.5 % (698 MHz), and the tuning resistor from 46 to 50 um to hold
+   Kvco/f near 0.7 /V at tt.
+6. **Full divider as the bench load.** With the TSPC divider in the tuning
+   deck the operating point failed, and a supply ramp made the bench 5.6 times
+   slower. ckp and ckn are loaded with copies of the divider's and buffer's
+   input stages, which moved the frequency by 0.3 % at most.
+7. **Bench time.** 50 steps a cycle over five-cycle windows took 250 s at tt.
+   Windows now follow the previous band's period, hold four cycles after 3 ns,
+   at 30 steps a cycle (within 0.4 % of a 100-step run on bands 0 and 1 at ff).
+
+## 2 Detector, pumps and filter
+
+1. **Gate-switched cascodes.** Switching the cascode gates took over 1 ns to
+   reach full current and lost 25 to 33 % of the charge at a 1 ns lead. The
+   pumps now steer with switch pairs at the cascode drains into a dummy held at
+   vc.
+2. **Enable by cutting the bias.** 5 to 18 nA still reached vc at ss 125 C
+   through the low-Vt sources. en now gates the switch drives.
+3. **Follower offset.** The kit NMOS at L = 2 um has an intrinsic gain near 33,
+   so the first 5-transistor follower had a 9 to 10 mV offset and put 0.12 fC a
+   cycle on each node. A two-stage follower at matched current density holds it
+   under 0.5 mV.
+4. **Charge offsets times four.** The dual-path filter integrates only
+   Ip1 - Ip2, so 0.127 fC of same-sign charge a cycle gave about 200 ps of
+   static phase offset. The follower fix, equal switch widths and
+   make-before-break drives tuned per pair removed it at vc = 0.6 V.
+5. **Follower overshoot.** An L = 2 um output device loaded the first stage with
+   0.55 pF and overshot 24 %. L = 0.5 um brought it to 6 %.
+6. **C2 of 15 pF.** Two 7.5 pF cells were an arithmetic slip. The unit is now a
+   6 pF MIM cell, 20 for C1 and 2 for C2.
+7. **Slow force.** A shared force bus with small gates did not settle in 2 us
+   at ss. Each level now has its own switch, mostly NMOS (0.8 us at ss).
+8. **Released leakage.** A 4 um PMOS leaked 0.29 nA at 125 C whatever its
+   length, because the drain junction leaks. Only the hi level has a PMOS.
+9. **Wide single-finger PMOS.** A 40u/2u single-finger PMOS needs more Vsg than
+   a 10u/2u one in the kit model, so fingers are kept at 4 um or less.
+10. **Operating point at ff -40 C.** The filter's AC deck warned of a singular
+    matrix. A .nodeset on the decoder nodes fixed it.
+
+## 3 CP3 and bias
+
+1. **NMOS output conductance.** The kit NMOS loses about 35 %/V in weak
+   inversion even at L = 10 um, so the first DAC was 44 % and 17 % off. Every
+   NMOS mirror is now cascoded from stacked diodes.
+2. **Down units at 125 C.** A 1u/10u unit had 50 mV of gate drive at ss 125 C
+   and its diode left saturation (19 % high). The units are 0.15u/100u.
+3. **Width effect.** One 24 um device carried 9 nA where 25 devices of 1 um
+   carried 40 nA, so mirror ratios are set by m of equal units only.
+4. **DC sweep convergence.** Nanoamp nodes behind strong switches made every
+   code step fall back to gmin stepping (55 s a sweep). PMOS dumps on the down
+   side, gminfactor and fewer window points brought it to 6 to 8 s.
+5. **Rail-dump leakage.** Rail dumps leaked 0.5 nA a bit at ss 125 C (INL
+   0.87 LSB). The up side returned to reverse-biased followers, and the down
+   side dumps are L = 2 um PMOS.
+6. **Bias start-up stall.** The start-up sense watched the node the kick
+   raises and stalled for 1 us. It now senses the M1 gate (0.43 us).
+
+## 4 Divider and output buffer
+
+1. **OR extension.** A plain OR on the third cell's modulus input made the
+   first cycle after a switch to 16 to 31 short. The last cell is parked
+   instead.
+2. **p read by the cells.** Cell 0 read p about one ck cycle after its m rose,
+   racing the logic's change. p is now registered on the rising edge of m2,
+   which gives a latency of one cycle.
+3. **Slow-corner speed.** The first sizing failed at 850 MHz at ss (ratio 9
+   gave 8). The critical path was upsized and cell 0's m flip-flop clocked on a
+   delayed clock (1.0 GHz at ss).
+4. **Operating point of dynamic nodes.** It took 13 s, so divider benches start
+   with uic, and the divider's clock is a squared sine to avoid PULSE corners.
+5. **p write placement.** Writes planned from measured ck edges drifted past
+   1 ns after fdiv. They now follow the source period.
+
+## 5 Modulation logic
+
+1. **Yosys top.** slang picked the d_cosim wrapper as top; synthesis passes
+   `--top sscg_mod`.
+2. **Lower-cased image path.** ngspice lower-cases the deck, quoted paths
+   included, so the image at a corner folder with capitals could not be
+   opened. ngspice only warned and the logic's outputs stayed low. The image is
+   named relative to the run folder, and the bench fails on that warning.
+3. **Constant multiply.** The step's constant multiply mapped to 1548 cells;
+   signed digits save about 280 cells.
+4. **Stopping the modulator at once** left up to one oscillator period of
+   phase. It is cleared on a cycle where the phase left is at most half a
+   period.
+
+## 6 Loop
+
+1. **Ratio below 8 at start.** Before the logic's first event its outputs are
+   0, and the fitted divider divided by zero. The ratio is held at 8 or more.
+2. **Step functions in the fitted divider.** u() of each bit made the phase
+   node's current jump and stopped the run with timestep too small. The bridges'
+   levels are exact, so the bits are summed as voltages.
+3. **trtol cut by the co-simulation.** Any XSPICE device cuts trtol to 1 for
+   the whole circuit, which doubled the time points. `set xtrtol=7` keeps it.
+4. **MIM series resistance.** The kit's cap_cmim has 55 mohm in series. On
+   120 pF with trap, or at some control voltages with gear, the settling run
+   stopped with timestep too small. Gear with abstol = 100 pA runs through
+   (about 0.2 % of the smallest CP3 current in use).
+5. **Ring at its operating point.** With en high the operating point puts the
+   ring at its unstable middle and the transistor loop did not oscillate. The
+   loop decks set the ring's off state as initial conditions.
+6. **Run time.** The settling run costs about a minute of CPU a microsecond,
+   because the PSP model takes about 10 us a device evaluation and switching
+   events need 7 Newton iterations a point. The plan's 40 us of settling and
+   the spread period are run as two runs side by side.
