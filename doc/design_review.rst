@@ -106,9 +106,9 @@ short, with what was done about it.
    * - S1
      - A band chosen at one temperature and supply loses lock when the part warms or the supply moves.
      - high
-     - @S1_FIX@
-     - @S1_TEST@
-     - @S1_STATUS@
+     - Temperature compensation of the V2I, or a wider window, so that a band chosen at any temperature and supply holds the target at all others; the run below shows the case holds for the first-cut oscillator.
+     - VCO tuning table at the typical process at 27 C 1.20 V and at -40 and 125 C with 1.14 and 1.26 V, run once outside CI: a band chosen at -40 C for 600 MHz covers 607 to 750 MHz over the window at 125 C, and the same holds at 300 and 450 MHz. Supply alone keeps the target inside the window. A bench that keeps the band and moves temperature is still to come.
+     - still open
    * - S2
      - Search and calibration clock the core above 600 MHz through an ungated output.
      - high

@@ -77,22 +77,45 @@ def logic_nodes():
 # ----------------------------------------------------------------------------
 # Settling run
 # ----------------------------------------------------------------------------
-def settle_deck(ctx, oscillator, code, mmd, phase_step, spread_start, stop):
+def filter_with_plain_r1(r1):
+    """lf as drawn, with R1 as a plain resistor of the value measured at the corner.
+
+    The kit's rppd stops the settling runs with timestep too small at detector
+    events (see the design notes), so these runs alone take R1 from the lf
+    bench. The MIM capacitors and force switches stay the kit's.
+    """
+    text = (ROOT / "circuits" / "lf.spice").read_text()
+    lines = [line for line in text.splitlines() if line.split()[:1] and line.split()[0].upper() == "XR1"]
+    if len(lines) != 1 or "rppd" not in lines[0]:
+        raise SimulationError("lf.spice: expected one rppd line XR1 for R1")
+    parts = lines[0].split()
+    plain = f"R1 {parts[1]} {parts[2]} {r1:.6g}"
+    text = text.replace(lines[0], plain)
+    text = text.replace(".subckt lf ", ".subckt lf_plain_r1 ").replace(".ends lf", ".ends lf_plain_r1")
+    if "lf_plain_r1" not in text:
+        raise SimulationError("lf.spice: no subcircuit lf")
+    return text
+
+
+def settle_deck(ctx, oscillator, code, mmd, r1, phase_step, spread_start, stop):
     nodes = logic_nodes()
     # the behavioural divider reads div_p before the kit buffers
     nodes["div_p"] = [f"p{k}" for k in reversed(range(5))]
-    lag = mmd["delay"] * F_REF
-    # first fdiv edge phase_step after the first reference edge
-    phase_start = 1.0 - (REF_DELAY + phase_step) * F_REF + lag
+    duty = mmd["pulse"] * F_REF
+    # first fdiv edge phase_step after the first reference edge; the
+    # oscillator rises at the phase 1 - duty, before the divider's delay
+    first = REF_DELAY + phase_step - mmd["delay"]
+    phase_start = ((1.0 - duty) - first * F_REF) % 1.0
     return load_deck(
         "loop_settle", includes=ctx.includes(), vdd=ctx.vdd, ref_delay=REF_DELAY,
         f0=oscillator["f0"], f1=oscillator["f1"], f2=oscillator["f2"], vc0=oscillator["vc0"],
-        mmd_lag=lag, pulse=mmd["pulse"] * F_REF, reset_release=5e-9, spread_start=spread_start,
+        mmd_delay=mmd["delay"], duty=duty, phase_deg=360 * phase_start, n=N_LOOP,
+        reset_release=5e-9, spread_start=spread_start,
         settings=setting_sources(ctx.vdd),
         logic=logic.netlist_lines(ctx, nodes, ctx.vdd, folder_name=f"logic_{'spread' if spread_start < stop else 'settle'}"),
         cp3_code_nodes=" ".join("vdd" if b else "0" for b in bits(code, 6)),
-        vc_start=oscillator["vc0"], phase_start=phase_start, stop=stop,
-        wrdata_options=WRDATA_OPTIONS)
+        vc_start=oscillator["vc0"], stop=stop,
+        filter=filter_with_plain_r1(r1), wrdata_options=WRDATA_OPTIONS)
 
 
 def settle_waves(ctx, folder):
@@ -232,8 +255,9 @@ def ten_cycles(ctx, oscillator, code, trim, pumps):
 # ----------------------------------------------------------------------------
 # Bench step
 # ----------------------------------------------------------------------------
-SETTLE_RUN = ("loop_settle (schematic: transistor PFD, pumps, CP3, filter and bias; "
-              "fitted oscillator and divider; logic in d_cosim; 2 ns step, spreading off)")
+SETTLE_RUN = ("loop_settle (schematic: transistor PFD, pumps, CP3, bias and filter switches, "
+              "kit MIMs, R1 plain at its measured value; fitted oscillator and divider; "
+              "logic in d_cosim; 2 ns step, spreading off)")
 SPREAD_RUN = ("loop_spread (schematic: as loop_settle, started in lock, "
               "spreading on for a spread period)")
 CYCLES_RUN = "loop_cycles (schematic: every analog block on transistors, 600 MHz, 1 ns start)"
@@ -272,9 +296,11 @@ def measure(ctx, blocks, later_steps=()):
 
     # the two fitted runs go on in their own threads, one ngspice thread each
     settle_join = start(ctx, "loop_settle",
-                        settle_deck(ctx, oscillator, code, mmd, PHASE_STEP, SETTLE_STOP + 1e-6, SETTLE_STOP))
+                        settle_deck(ctx, oscillator, code, mmd, pumps["r1"], PHASE_STEP,
+                                    SETTLE_STOP + 1e-6, SETTLE_STOP))
     spread_join = start(ctx, "loop_spread",
-                        settle_deck(ctx, oscillator, code, mmd, 0.0, SPREAD_START, SPREAD_STOP))
+                        settle_deck(ctx, oscillator, code, mmd, pumps["r1"], 0.0,
+                                    SPREAD_START, SPREAD_STOP))
 
     for step in later_steps:
         step()

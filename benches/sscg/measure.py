@@ -12,7 +12,7 @@ MIN_SEGMENT_SPAN = 0.25
 # ----------------------------------------------------------------------------
 # input checks
 # ----------------------------------------------------------------------------
-def _array(values, name):
+def checked_array(values, name):
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as exc:
@@ -34,12 +34,12 @@ def _increasing(array, name, minimum):
     return array
 
 
-def _series(t, *columns):
+def checked_series(t, *columns):
     """Time and waveform columns of one run, checked."""
-    t = _increasing(_array(t, "t"), "t", 2)
+    t = _increasing(checked_array(t, "t"), "t", 2)
     checked = []
     for index, column in enumerate(columns):
-        column = _array(column, f"column {index + 1}")
+        column = checked_array(column, f"column {index + 1}")
         if column.size != t.size:
             raise ValueError(f"column {index + 1}: {column.size} samples for {t.size} times")
         checked.append(column)
@@ -47,7 +47,7 @@ def _series(t, *columns):
 
 
 def _edges(edges, name="edges", minimum=2):
-    return _increasing(_array(edges, name), name, minimum)
+    return _increasing(checked_array(edges, name), name, minimum)
 
 
 def _scalar(value, name, positive=False):
@@ -67,7 +67,7 @@ def _scalar(value, name, positive=False):
 # ----------------------------------------------------------------------------
 def edge_times(t, v, level, rising=True):
     """Times where v crosses level, interpolated linearly between samples."""
-    t, v = _series(t, v)
+    t, v = checked_series(t, v)
     level = _scalar(level, "level")
     before, after = v[:-1], v[1:]
     if rising:
@@ -125,7 +125,7 @@ def _integral_at(t, y, times):
 
 def cycle_average(t, y, edges):
     """Mid-times and time averages of y over each interval between consecutive edges."""
-    t, y = _series(t, y)
+    t, y = checked_series(t, y)
     edges = _edges(edges)
     area = _integral_at(t, y, edges)
     return 0.5 * (edges[:-1] + edges[1:]), np.diff(area) / np.diff(edges)
@@ -138,11 +138,11 @@ def power_mw(t, i_supply, vdd, t_start, t_stop):
     source's current positive into its + terminal, so pass -i(vdd). vdd is a
     number or a waveform on the same time points.
     """
-    t, i_supply = _series(t, i_supply)
+    t, i_supply = checked_series(t, i_supply)
     if np.ndim(vdd) == 0:
         v_supply = np.full_like(t, _scalar(vdd, "vdd", positive=True))
     else:
-        (v_supply,) = _series(t, vdd)[1:]
+        (v_supply,) = checked_series(t, vdd)[1:]
     t_start = _scalar(t_start, "t_start")
     t_stop = _scalar(t_stop, "t_stop")
     if t_stop <= t_start:
@@ -209,7 +209,7 @@ def spread(t, f, f_nominal, f_mod):
     Returns spread_pp_pct, spread_top_pct and mean_offset_pct (all of
     f_nominal) and the top and bottom vertices as rows of (time, frequency).
     """
-    t, f = _series(t, f)
+    t, f = checked_series(t, f)
     f_nominal = _scalar(f_nominal, "f_nominal", positive=True)
     f_mod = _scalar(f_mod, "f_mod", positive=True)
     period = 1.0 / f_mod

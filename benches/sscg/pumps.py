@@ -5,6 +5,7 @@ import math
 
 import numpy as np
 
+from .measure import checked_array, checked_series
 from .spice import WRDATA_OPTIONS, load_deck, read_measures, read_wrdata, run_deck
 
 # ----------------------------------------------------------------------------
@@ -41,31 +42,6 @@ FILTER_RUN    = "lf_ac (schematic)"
 # ----------------------------------------------------------------------------
 # input checks
 # ----------------------------------------------------------------------------
-def _array(values, name):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name}: not numeric") from exc
-    if array.ndim != 1 or array.size < 2:
-        raise ValueError(f"{name}: need a vector of two or more values")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name}: holds NaN or infinite values")
-    return array
-
-
-def _series(t, *columns):
-    t = _array(t, "t")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("t: not strictly increasing")
-    checked = []
-    for index, column in enumerate(columns):
-        column = _array(column, f"column {index + 1}")
-        if column.size != t.size:
-            raise ValueError(f"column {index + 1}: {column.size} samples for {t.size} times")
-        checked.append(column)
-    return (t, *checked)
-
-
 def _windows(windows):
     windows = [(float(start), float(stop)) for start, stop in windows]
     if not windows:
@@ -81,7 +57,7 @@ def _windows(windows):
 # ----------------------------------------------------------------------------
 def crossings(t, v, level, rising=True):
     """Times where v crosses level in one direction, interpolated linearly."""
-    t, v = _series(t, v)
+    t, v = checked_series(t, v)
     before, after = v[:-1], v[1:]
     if rising:
         index = np.nonzero((before < level) & (after >= level))[0]
@@ -111,7 +87,7 @@ def cycle_pulses(t, v, level, windows):
 
 def complement_skew(t, true, complement, level, windows):
     """Largest time between each edge of true and the opposite edge of its complement."""
-    t, true, complement = _series(t, true, complement)
+    t, true, complement = checked_series(t, true, complement)
     rise, width = cycle_pulses(t, true, level, windows)
     fall, width_low = cycle_pulses(t, 2 * level - complement, level, windows)
     return float(np.max(np.abs(np.concatenate((rise - fall, (rise + width) - (fall + width_low))))))
@@ -119,7 +95,7 @@ def complement_skew(t, true, complement, level, windows):
 
 def detector_widths(t, up, dn, level, windows):
     """Widths of up, dn and of their overlap (the reset pulse) in each window."""
-    t, up, dn = _series(t, up, dn)
+    t, up, dn = checked_series(t, up, dn)
     _, up_widths = cycle_pulses(t, up, level, windows)
     _, dn_widths = cycle_pulses(t, dn, level, windows)
     _, overlaps = cycle_pulses(t, np.minimum(up, dn), level, windows)
@@ -141,7 +117,7 @@ def detector_gain(up_widths, dn_widths, lags):
 
 def cycle_charge(t, current, windows):
     """Charge of current over each window, trapezoidal."""
-    t, current = _series(t, current)
+    t, current = checked_series(t, current)
     charges = []
     for start, stop in _windows(windows):
         if start < t[0] or stop > t[-1]:
@@ -159,7 +135,7 @@ def cycle_charge(t, current, windows):
 # ----------------------------------------------------------------------------
 def currents_at(v, current, levels):
     """Current at each level of a DC sweep; a level outside the sweep fails."""
-    v, current = _series(v, current)
+    v, current = checked_series(v, current)
     levels = np.asarray(levels, dtype=float)
     span = 1e-9 + 1e-6 * (v[-1] - v[0])
     if np.any(levels < v[0] - span) or np.any(levels > v[-1] + span):
@@ -169,7 +145,7 @@ def currents_at(v, current, levels):
 
 def compliance_pct(v, current, window, centre):
     """Largest departure over the window from the value at centre, in percent."""
-    v, current = _series(v, current)
+    v, current = checked_series(v, current)
     low, high = window
     reference = currents_at(v, current, [centre])[0]
     if reference == 0:
@@ -193,7 +169,7 @@ def pump_currents(columns):
     for name, (column, sign) in signs.items():
         if column not in columns:
             raise ValueError(f"no column {column}")
-        values = sign * _array(columns[column], column)
+        values = sign * checked_array(columns[column], column)
         if np.any(values <= 0):
             raise ValueError(f"{name} flows the wrong way or not at all")
         currents[name] = values
@@ -223,7 +199,7 @@ def resistance_capacitance(conductance, susceptance, frequency):
 
 def settle_time(t, v, start, stop, band):
     """Time from start until v stays within band of its value at stop."""
-    t, v = _series(t, v)
+    t, v = checked_series(t, v)
     slack = 1e-9 * (t[-1] - t[0])
     if not (t[0] - slack <= start < stop <= t[-1] + slack):
         raise ValueError(f"{start:g} to {stop:g} s is not inside the record")

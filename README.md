@@ -89,7 +89,40 @@ output of the same buffer as `ckp`. The logic in `rtl/` runs in the loop decks
 through ngspice's d_cosim, and its outputs reach the blocks through kit
 buffers.
 
-## 5 Benches
+## 5 Logic
+
+`rtl/sscg_mod.sv` is the fdiv-domain logic that acts in the loop. An up/down
+count of 400 steps a half period makes the triangle (31.25 kHz at 25 MHz), and
+the modulator's input is u = 1 - count x step, with the step held as a 24-bit
+fraction. Spread enable and depth are taken only at the top turn, where both
+paths are at zero deviation. The extended-range MASH-1-1 gives y = -1 to +2
+and div_p = N - 1 + y, so div_p = N in reset and with spreading off. The
+slicer's cp3_up is the count's direction delayed by the modulator's two-cycle
+pipeline, so both paths turn at the same fdiv edge. Its ports are listed below.
+
+| Port | Dir | Meaning |
+|---|---|---|
+| clk_div, rst_n | in | divided clock, asynchronous reset |
+| n[4:0] | in | N, 12 to 24 |
+| depth[7:0] | in | down-spread in units of 0.01 %, 0 to 50 |
+| spread_en | in | spreading on |
+| div_p[4:0] | out | divider ratio, 10 to 25 in use |
+| cp3_up, cp3_en | out | CP3 direction and enable |
+
+The sequencer, band search, gain calibration, lock detection and register
+block are not built yet. They must keep the rules below, which come from the
+reviews of the plan.
+
+1. The output is gated glitch-free at the output buffer. The gate is closed
+   before the loop is opened for band search or calibration, on every restart
+   after loss of lock, and opened only after lock.
+2. A write of N during the bias wait updates N only. The 200-cycle bias wait
+   always completes before the band search starts.
+3. The calibration keeps its count difference, and cp3_code is recomputed on
+   every write of the depth. Depth and code cross into the fdiv domain as one
+   word and are applied together at the top turn.
+
+## 6 Benches
 
 `benches/sscg_bench.py` is the one driver behind the two command benches of
 `signoff/sscg.toml`. `blocks` measures every block at the corner. `loop` runs

@@ -119,10 +119,15 @@ its fix. Figures are from schematic runs at the corner named.
    levels are exact, so the bits are summed as voltages.
 3. **trtol cut by the co-simulation.** Any XSPICE device cuts trtol to 1 for
    the whole circuit, which doubled the time points. `set xtrtol=7` keeps it.
-4. **MIM series resistance.** The kit's cap_cmim has 55 mohm in series. On
-   120 pF with trap, or at some control voltages with gear, the settling run
-   stopped with timestep too small. Gear with abstol = 100 pA runs through
-   (about 0.2 % of the smallest CP3 current in use).
+4. **R1 in one piece.** The settling run stopped with timestep too small at a
+   detector event after 0.05 to 3.4 us, at every corner and with trap or gear,
+   abstol up to 1 nA, gmin 0.1 nS or backward Euler. With a plain 18 kohm
+   resistor and the kit's MIM capacitors the deck ran through, while the kit's
+   rppd with plain capacitors failed at once, and the rppd alone between two
+   capacitors ran well. The cause inside the model was not found. R1 is now two
+   rppd halves in series (17.996 kohm at tt), which ran through @SPLIT_RUNS@.
+   The runs keep gear and an abstol of 100 pA (about 0.2 % of the smallest CP3
+   current in use).
 5. **Ring at its operating point.** With en high the operating point puts the
    ring at its unstable middle and the transistor loop did not oscillate. The
    loop decks set the ring's off state as initial conditions.
