@@ -59,7 +59,7 @@ xbufen  cp3_en cp3_en_raw vdd 0 sg13g2_buf_2
 * Without pivrel 1e-2, gear and a 100 pA abstol these runs stopped with
 * timestep too small at random points after 0.1 to 5 us.
 .options method=gear abstol=1e-10 pivrel=1e-2
-.tran 0.4n @STOP@ 0 4n
+.tran 0.4n @STOP@ 0 @MAX_STEP@
 
 .control
 set xtrtol=7

@@ -65,9 +65,20 @@ def _port_nodes(nodes, ports):
 
 
 def netlist_lines(ctx, nodes, vdd=None, prefix="logic", delay=BRIDGE_DELAY, edge=BRIDGE_EDGE,
-                  folder_name="logic"):
-    """Bridges and the d_cosim instance that tie the deck's nodes to sscg_mod."""
+                  folder_name="logic", digital=None):
+    """Bridges and the d_cosim instance that tie the deck's nodes to sscg_mod.
+
+    DIGITAL maps an input port to an event node of the deck that drives it
+    directly, with no bridge (a digital oscillator's output, for example).
+    """
     vdd = ctx.vdd if vdd is None else float(vdd)
+    digital = dict(digital or {})
+    unknown = set(digital) - {name for name, _ in INPUTS}
+    if unknown:
+        raise SimulationError(f"logic hook-up: no input port {', '.join(sorted(unknown))}")
+    nodes = dict(nodes)
+    for name in digital:
+        nodes.setdefault(name, digital[name])
     inputs = _port_nodes(nodes, INPUTS)
     outputs = _port_nodes(nodes, OUTPUTS)
     # ngspice lowercases the netlist, quoted strings too, so the image is
@@ -78,10 +89,21 @@ def netlist_lines(ctx, nodes, vdd=None, prefix="logic", delay=BRIDGE_DELAY, edge
         raise SimulationError(f"logic image path {sim_path} is not lower case")
     digital_in = [f"{prefix}_d{k}" for k in range(len(inputs))]
     digital_out = [f"{prefix}_q{k}" for k in range(len(outputs))]
+    # event inputs given directly replace their bridge
+    direct = {}
+    index = 0
+    for name, width in INPUTS:
+        if name in digital:
+            direct[index] = digital[name]
+        index += width
+    for position, node in direct.items():
+        digital_in[position] = node
+    bridged = [(node, event) for position, (node, event) in enumerate(zip(inputs, digital_in))
+               if position not in direct]
     # One threshold at mid-supply: an unknown state between two thresholds
     # would reach Icarus as x, and 0 -> x is already a rising clock edge.
     return "\n".join([
-        f"a{prefix}_in [{' '.join(inputs)}] [{' '.join(digital_in)}] {prefix}_adc",
+        f"a{prefix}_in [{' '.join(n for n, _ in bridged)}] [{' '.join(e for _, e in bridged)}] {prefix}_adc",
         f"a{prefix} [{' '.join(digital_in)}] [{' '.join(digital_out)}] {prefix}_cosim",
         f"a{prefix}_out [{' '.join(digital_out)}] [{' '.join(outputs)}] {prefix}_dac",
         f".model {prefix}_adc adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} "

@@ -264,22 +264,39 @@ CYCLES_RUN = "loop_cycles (schematic: every analog block on transistors, 600 MHz
 TRIM_RUN = "loop_trim0 and loop_trim1 (schematic: open loop, 5 mV apart)"
 
 
-def start(ctx, name, deck):
+# ngspice stops these runs now and then with timestep too small at a detector
+# event; the same run with another step limit goes through
+MAX_STEPS = ("4n", "3.3n", "2.7n")
+
+
+def start(ctx, name, deck, retry=False):
     """An ngspice run in a thread of its own; join() gives its folder or raises."""
     outcome = {}
 
     def work():
-        try:
-            outcome["folder"], _ = run_deck(ctx, name, deck, timeout=6000)
-        except Exception as exc:  # re-raised in the caller's thread
-            outcome["error"] = exc
+        steps = MAX_STEPS if retry else MAX_STEPS[:1]
+        for attempt, step in enumerate(steps, 1):
+            try:
+                outcome["folder"], _ = run_deck(ctx, name, deck.replace("@MAX_STEP@", step),
+                                                timeout=6000)
+                outcome["attempts"] = attempt
+                return
+            except SimulationError as exc:
+                outcome["error"] = exc
+                if "timestep too small" not in str(exc).lower() or attempt == len(steps):
+                    return
+                print(f"{name}: attempt {attempt} with a {step}s step limit stopped ({exc}); "
+                      f"run again with {steps[attempt]}s", flush=True)
+            except Exception as exc:  # re-raised in the caller's thread
+                outcome["error"] = exc
+                return
 
     thread = threading.Thread(target=work, name=name)
     thread.start()
 
     def join():
         thread.join()
-        if "error" in outcome:
+        if "folder" not in outcome:
             raise outcome["error"]
         return outcome["folder"]
     return join
@@ -295,12 +312,11 @@ def measure(ctx, blocks, later_steps=()):
     code, target, chosen = cp3_preset(cp3, pumps, oscillator["kvco"])
 
     # the two fitted runs go on in their own threads, one ngspice thread each
-    settle_join = start(ctx, "loop_settle",
-                        settle_deck(ctx, oscillator, code, mmd, pumps["r1"], PHASE_STEP,
-                                    SETTLE_STOP + 1e-6, SETTLE_STOP))
-    spread_join = start(ctx, "loop_spread",
-                        settle_deck(ctx, oscillator, code, mmd, pumps["r1"], 0.0,
-                                    SPREAD_START, SPREAD_STOP))
+    settle = settle_deck(ctx, oscillator, code, mmd, pumps["r1"], PHASE_STEP,
+                         SETTLE_STOP + 1e-6, SETTLE_STOP)
+    spread = settle_deck(ctx, oscillator, code, mmd, pumps["r1"], 0.0, SPREAD_START, SPREAD_STOP)
+    settle_join = start(ctx, "loop_settle", settle, retry=True)
+    spread_join = start(ctx, "loop_spread", spread, retry=True)
 
     for step in later_steps:
         step()

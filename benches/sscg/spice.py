@@ -69,7 +69,7 @@ class Context:
             f".lib {MODELS}/cornerDIO.lib dio_{process}\n"
             f".temp {spec['temp']}\n.param vdd={spec['vdd']}\n")
         netlist = workdir / "cells.spice"
-        parts = [STDCELLS.read_text()]
+        parts = []
         for block in LEAF_BLOCKS:
             path = CIRCUITS / f"{block}.spice"
             if path.exists():
@@ -79,7 +79,9 @@ class Context:
                    netlist=netlist, workdir=workdir)
 
     def includes(self):
-        return f".include {self.header}\n.include {self.netlist}\n"
+        # the kit's cells that only the benches use (drivers, loads) come last;
+        # cells the netlist already holds keep its copy
+        return f".include {self.header}\n.include {self.netlist}\n.include {STDCELLS}\n"
 
 
 SPICEINIT = """set num_threads=1
