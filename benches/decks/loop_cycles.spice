@@ -38,7 +38,7 @@ xbufen  cp3_en cp3_en_raw vdd 0 sg13g2_buf_2
 .ic v(xtop.vc)=@VC_START@ v(xtop.vx)=@VC_START@
 .ic v(xtop.xvco.q0)=0 v(xtop.xvco.q1)=@VDD@ v(xtop.xvco.q2)=@VDD@ v(xtop.xvco.q3)=0
 
-.options method=gear abstol=1e-10 pivrel=1e-2
+.options method=gear abstol=1e-10
 .tran 2p @STOP@ 0 40p
 
 .control

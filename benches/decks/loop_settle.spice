@@ -32,9 +32,10 @@ cvc     vc 0 30f
 * its output is the divided clock. Its rising edge falls at the phase
 * 1 - duty, delayed by the divider's measured delay, and it stays high for
 * the divider's pulse width. The bridges' levels are exact, so the bits are
-* summed as voltages. Below 8 (the logic's outputs before their first event)
-* the divider divides by N, as the logic does in reset.
-bctl    fctl 0 v = 1e-6 * (@F0@ + @F1@ * (v(vc) - @VC0@) + @F2@ * (v(vc) - @VC0@) * (v(vc) - @VC0@)) / ((16 * v(p4) + 8 * v(p3) + 4 * v(p2) + 2 * v(p1) + v(p0)) / @VDD@ > 7.5 ? (16 * v(p4) + 8 * v(p3) + 4 * v(p2) + 2 * v(p1) + v(p0)) / @VDD@ : @N@)
+* summed as voltages. Until the logic's outputs are known (the bridges give
+* half the supply before their first event) the divider divides by N, as the
+* logic does in reset.
+bctl    fctl 0 v = 1e-6 * (@F0@ + @F1@ * (v(vc) - @VC0@) + @F2@ * (v(vc) - @VC0@) * (v(vc) - @VC0@)) / (time > @RATIO_VALID@ ? (16 * v(p4) + 8 * v(p3) + 4 * v(p2) + 2 * v(p1) + v(p0)) / @VDD@ : @N@)
 aosc    fctl fdiv_d fitted_divider
 .model  fitted_divider d_osc(cntl_array=[1 1000] freq_array=[1e6 1e9] duty_cycle=@DUTY@
 +       init_phase=@PHASE_DEG@ rise_delay=@MMD_DELAY@ fall_delay=@MMD_DELAY@)

@@ -99,22 +99,28 @@ def filter_with_plain_r1(r1):
 
 def settle_deck(ctx, oscillator, code, mmd, r1, phase_step, spread_start, stop):
     nodes = logic_nodes()
-    # the behavioural divider reads div_p before the kit buffers
+    # The logic is clocked by the fitted divider's event output. Through a
+    # bridge with one threshold the clock could flip between Newton
+    # iterations, and the runs stopped with timestep too small. The fitted
+    # divider reads div_p before the kit buffers.
     nodes["div_p"] = [f"p{k}" for k in reversed(range(5))]
     duty = mmd["pulse"] * F_REF
     # first fdiv edge phase_step after the first reference edge; the
-    # oscillator rises at the phase 1 - duty, before the divider's delay
-    first = REF_DELAY + phase_step - mmd["delay"]
+    # oscillator rises at the phase 1 - duty
+    first = REF_DELAY + phase_step
     phase_start = ((1.0 - duty) - first * F_REF) % 1.0
     return load_deck(
         "loop_settle", includes=ctx.includes(), vdd=ctx.vdd, ref_delay=REF_DELAY,
         f0=oscillator["f0"], f1=oscillator["f1"], f2=oscillator["f2"], vc0=oscillator["vc0"],
         mmd_delay=mmd["delay"], duty=duty, phase_deg=360 * phase_start, n=N_LOOP,
+        ratio_valid=REF_DELAY / 2,
         reset_release=5e-9, spread_start=spread_start,
         settings=setting_sources(ctx.vdd),
-        logic=logic.netlist_lines(ctx, nodes, ctx.vdd, folder_name=f"logic_{'spread' if spread_start < stop else 'settle'}"),
+        logic=logic.netlist_lines(ctx, nodes, ctx.vdd,
+                                  folder_name=f"logic_{'spread' if spread_start < stop else 'settle'}",
+                                  digital={"clk_div": "fdiv_d"}),
         cp3_code_nodes=" ".join("vdd" if b else "0" for b in bits(code, 6)),
-        vc_start=oscillator["vc0"], stop=stop,
+        vc_start=oscillator["vc0"], stop=stop, max_step=STEP_FIELD,
         filter=filter_with_plain_r1(r1), wrdata_options=WRDATA_OPTIONS)
 
 
@@ -171,21 +177,18 @@ def edges_of(ctx, folder, name):
     return wave, readers.edge_times(t, wave["v(ref)"], half), readers.edge_times(t, wave["v(fdiv)"], half)
 
 
-CYCLES_STOP = 520e-9
-TRIM_SKIP = 2                # divided cycles left for start-up
+CYCLES_STOP = 470e-9
+TRIM_SKIP = 1                # divided cycles left for start-up
 TRIM_PERIODS = 4             # periods averaged for the trim
+TRIM_STOP = 230e-9
 
 
 def trim_runs(ctx, oscillator, code):
-    """Two open-loop runs a few millivolts apart place vc for N x fref.
-
-    They run as long as the ten cycles, so that their fdiv edges, taken
-    between the two, give the open-loop phase that the pumps then correct.
-    """
+    """Two short open-loop runs a few millivolts apart place vc for N x fref."""
     joins = []
     for k, vc in enumerate((oscillator["vc0"], oscillator["vc0"] + TRIM_STEP)):
         name = f"loop_trim{k}"
-        deck = cycles_deck(ctx, name, vc, oscillator["band"], code, 1.0, 0, REF_DELAY, CYCLES_STOP)
+        deck = cycles_deck(ctx, name, vc, oscillator["band"], code, 1.0, 0, REF_DELAY, TRIM_STOP)
         joins.append((name, vc, start(ctx, name, deck)))
     runs = []
     for name, vc, join in joins:
@@ -202,6 +205,7 @@ def trim_runs(ctx, oscillator, code):
         raise SimulationError(f"trim runs: oscillator gain {kvco:.3g} Hz/V is not positive")
     vc_trim = runs[0]["vc"] + (F_OUT - f_a) / kvco
     share = (vc_trim - runs[0]["vc"]) / TRIM_STEP
+    # first edges at the trimmed vc, between the two runs
     count = min(len(runs[0]["edges"]), len(runs[1]["edges"]))
     edges = runs[0]["edges"][:count] + share * (runs[1]["edges"][:count] - runs[0]["edges"][:count])
     ref_lag = runs[0]["ref_edges"][0] - REF_DELAY
@@ -210,36 +214,38 @@ def trim_runs(ctx, oscillator, code):
 
 
 def ten_cycles(ctx, oscillator, code, trim, pumps):
+    """Ten cycles with the pumps on, beside the same start left open."""
     period = 1 / F_REF
     first = trim["edges"][TRIM_SKIP]
     ref_delay = first - CYCLE_OFFSET - trim["ref_lag"]
     pump_start = first + 0.5 * period
-    deck = cycles_deck(ctx, "loop_cycles", trim["vc"], oscillator["band"], code,
-                       pump_start, ctx.vdd, ref_delay, CYCLES_STOP)
-    folder, _ = run_deck(ctx, "loop_cycles", deck, timeout=6000)
-    wave, ref_edges, div_edges = edges_of(ctx, folder, "loop_cycles")
+    closed = start(ctx, "loop_cycles", cycles_deck(ctx, "loop_cycles", trim["vc"], oscillator["band"],
+                                                   code, pump_start, ctx.vdd, ref_delay, CYCLES_STOP))
+    opened = start(ctx, "loop_open", cycles_deck(ctx, "loop_open", trim["vc"], oscillator["band"],
+                                                 code, pump_start, 0, ref_delay, CYCLES_STOP))
+    wave, ref_edges, div_edges = edges_of(ctx, closed(), "loop_cycles")
+    _, open_ref, open_div = edges_of(ctx, opened(), "loop_open")
+
     errors, ref_times = readers.phase_error(ref_edges, div_edges)
+    open_errors, open_times = readers.phase_error(open_ref, open_div)
     # the ten cycles start at the first reference edge with the pumps on
     counted = ref_times > pump_start
     errors, ref_times = errors[counted][:11], ref_times[counted][:11]
     if len(errors) < 11:
         raise SimulationError(f"ten cycles: only {len(errors)} compared edges after the pumps started")
+    index = [int(np.argmin(np.abs(open_times - r))) for r in ref_times]
+    if np.max(np.abs(open_times[index] - ref_times)) > 1e-12 * 100:
+        raise SimulationError("ten cycles: the open run's reference edges do not pair")
+    open_errors = open_errors[index]
     t = wave["time"]
     vc_before = np.interp(ref_times - 1e-9, t, wave["v(xtop.vc)"])
-
-    # open-loop phase at the trimmed vc, from the trim runs' edges
-    open_edges = trim["edges"]
-    index = [int(np.argmin(np.abs(open_edges - r))) for r in ref_times]
-    open_errors = open_edges[index] - ref_times
-    if np.max(np.abs(open_errors - errors[0])) > 0.5 * period:
-        raise SimulationError("ten cycles: the trim runs' edges do not pair with the reference")
 
     loop = Loop(ip1_up=pumps["ip1_up"], ip1_dn=pumps["ip1_dn"], ip2_up=pumps["ip2_up"],
                 ip2_dn=pumps["ip2_dn"], r1=pumps["r1"], c1=pumps["c1"], c2=pumps["c2"],
                 kvco=trim["kvco"], ratio=N_LOOP)
     linear, vc_linear = loop.transient(errors[0], 10, reset=pumps["pfd_reset"],
                                        vc_start=vc_before[0])
-    # superposition: open-loop drift plus the linear loop's correction
+    # superposition: the open run's drift plus the linear loop's correction
     predicted = open_errors + (linear - linear[0])
     departure = float(np.max(np.abs(errors - predicted)))
     change = vc_before[-1] - vc_before[0]
@@ -249,7 +255,8 @@ def ten_cycles(ctx, oscillator, code, trim, pumps):
     power = readers.power_mw(t, -wave["i(vdd)"], ctx.vdd, ref_times[0], ref_times[-1])
     return dict(errors=errors, predicted=predicted, open_errors=open_errors, departure=departure,
                 vc=vc_before, vc_predicted=vc_linear, gain=float(change / change_predicted),
-                power_mw=power, ref_times=ref_times, phase_margin=loop.phase_margin())
+                power_mw=power, ref_times=ref_times, phase_margin=loop.phase_margin(),
+                start_offset=float(errors[0]))
 
 
 # ----------------------------------------------------------------------------
@@ -262,11 +269,13 @@ SPREAD_RUN = ("loop_spread (schematic: as loop_settle, started in lock, "
               "spreading on for a spread period)")
 CYCLES_RUN = "loop_cycles (schematic: every analog block on transistors, 600 MHz, 1 ns start)"
 TRIM_RUN = "loop_trim0 and loop_trim1 (schematic: open loop, 5 mV apart)"
+OPEN_RUN = "loop_open (schematic: every block on transistors, pumps off, same start)"
 
 
 # ngspice stops these runs now and then with timestep too small at a detector
 # event; the same run with another step limit goes through
 MAX_STEPS = ("4n", "3.3n", "2.7n")
+STEP_FIELD = "max_step_of_this_attempt"
 
 
 def start(ctx, name, deck, retry=False):
@@ -277,7 +286,7 @@ def start(ctx, name, deck, retry=False):
         steps = MAX_STEPS if retry else MAX_STEPS[:1]
         for attempt, step in enumerate(steps, 1):
             try:
-                outcome["folder"], _ = run_deck(ctx, name, deck.replace("@MAX_STEP@", step),
+                outcome["folder"], _ = run_deck(ctx, name, deck.replace(STEP_FIELD, step),
                                                 timeout=6000)
                 outcome["attempts"] = attempt
                 return

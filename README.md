@@ -128,9 +128,12 @@ reviews of the plan.
 `signoff/sscg.toml`. `blocks` measures every block at the corner. `loop` runs
 the blocks the loop needs, then four kinds of run:
 
-1. The settling run: transistor detector, pumps, CP3, filter and bias around
-   an oscillator and divider fitted to the block runs of the same bench, with
-   the logic in d_cosim, from a 2 ns phase step for 40 us with spreading off.
+1. The settling run: transistor detector, pumps, CP3, bias and the filter's
+   MIM capacitors and switches around an oscillator and divider fitted to the
+   block runs of the same bench, with the logic in d_cosim, from a 2 ns phase
+   step for 40 us with spreading off. R1 is a plain resistor at the value the
+   lf bench measures, because the kit's rppd stopped this run in ngspice (see
+   `doc/design_notes.md`).
 2. The spreading run: the same circuit started in lock, with spreading on for
    1.15 spread periods. It runs beside the settling run.
 3. Two open-loop trim runs of every block on transistors, 5 mV apart on vc,
