@@ -94,7 +94,6 @@ osdi '{osdi}/mosvar.osdi'
 
 # ngspice prints these for conditions that void a run
 ERROR_PATTERNS = [
-    re.compile(r"^\s*error", re.I | re.M),
     re.compile(r"timestep too small", re.I),
     re.compile(r"singular matrix", re.I),
     re.compile(r"could not find a valid modelname", re.I),
@@ -104,6 +103,7 @@ ERROR_PATTERNS = [
     # a co-simulation that failed to load leaves its outputs low and goes on
     re.compile(r"mismatched XSPICE/co-simulator", re.I),
     re.compile(r"unable to open", re.I),
+    re.compile(r"^\s*error", re.I | re.M),
 ]
 
 
@@ -122,13 +122,14 @@ def run_deck(ctx, name, deck, timeout=1800, allow=()):
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {folder}/{name}.log")
+    # the cause first, so that callers can tell one stop from another
     for pattern in ERROR_PATTERNS:
         for match in pattern.finditer(log):
             line = log[log.rfind("\n", 0, match.start()) + 1:log.find("\n", match.end())]
             if not any(word in line for word in allow):
-                raise SimulationError(f"{name}: {line.strip()}; see {folder}/{name}.log")
+                raise SimulationError(f"{name}: {line.strip()[-200:]}; see {folder}/{name}.log")
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {folder}/{name}.log")
     ctx.log.append(name)
     return folder, log
 

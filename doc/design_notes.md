@@ -112,35 +112,40 @@ its fix. Figures are from schematic runs at the corner named.
 
 ## 6 Loop
 
-1. **Ratio below 8 at start.** Before the logic's first event its outputs are
-   0, and the fitted divider divided by zero. Below 8 the fitted divider now
-   divides by N, as the logic does in reset.
-2. **Step functions in the fitted divider.** u() of each bit made the
+1. **Step functions in the fitted divider.** u() of each bit made the
    oscillator's current jump and stopped the run with timestep too small. The
    bridges' levels are exact, so the bits are summed as voltages.
-3. **trtol cut by the co-simulation.** Any XSPICE device cuts trtol to 1 for
+2. **trtol cut by the co-simulation.** Any XSPICE device cuts trtol to 1 for
    the whole circuit, which doubled the time points. `set xtrtol=7` keeps it.
-4. **Phase node growing without bound.** The first fitted oscillator
+3. **Phase node growing without bound.** The first fitted oscillator
    integrated its phase on a capacitor, which reached hundreds of volts, where
    reltol no longer resolves an edge. It is now XSPICE's d_osc driven by
    f(vc) over the ratio, with the divider's delay and pulse width.
-5. **Timestep too small at detector events.** The settling runs stopped at
-   random points between 0.05 and 9 us, at every corner, with trap or gear,
-   abstol up to 1 nA, gmin 0.1 nS, backward Euler, KLU or a MIM in one piece.
-   A plain 18 kohm resistor in place of the kit's rppd moved the stops later,
-   and pivrel = 0.01 later still. The cause was not found. The settling and
-   spreading runs now take R1 as a plain resistor at the value the lf bench
-   measures at the corner, use gear, an abstol of 100 pA (0.2 % of the
-   smallest CP3 current in use) and pivrel = 0.01, and run again with a
-   smaller step limit when ngspice stops. The ten transistor cycles keep the
-   kit's rppd.
-6. **Ring at its operating point.** With en high the operating point puts the
+4. **Timestep too small at detector events.** The settling runs stopped at
+   points between 0.05 and 9 us, at every corner, with trap or gear, abstol up
+   to 1 nA, gmin 0.1 nS, itl4 100, backward Euler, KLU or a MIM in one piece.
+   A plain 18 kohm resistor in place of the kit's rppd and pivrel = 0.01 moved
+   the stops later. The stops went away (10 us at tt) once the logic was
+   clocked by the fitted divider's event output: through a bridge with a
+   single threshold the clock could flip between Newton iterations. The
+   settling and spreading runs keep R1 as a plain resistor at the value the
+   lf bench measures, gear, an abstol of 100 pA (0.2 % of the smallest CP3
+   current in use) and pivrel = 0.01, and run again with a smaller step limit
+   if ngspice still stops. The ten transistor cycles keep the kit's rppd.
+   pivrel = 0.01 made the full-chip operating point ignore its initial
+   conditions, so those decks do without it.
+5. **Ring at its operating point.** With en high the operating point puts the
    ring at its unstable middle and the transistor loop did not oscillate. The
    loop decks set the ring's off state as initial conditions.
-7. **Open-loop drift.** In the trim runs the oscillator's period still moved
-   by 5 ps a cycle after 100 ns, with vc steady to 0.1 uV. The ten cycles are
-   compared with the open-loop edges of the trim runs plus the linear loop's
-   correction, so the drift does not count as a lock error.
+6. **Open-loop drift.** In the trim runs the oscillator's period still moved
+   by 5 ps a cycle after 100 ns, with vc steady to 0.1 uV. The ten cycles run
+   beside an open run from the same start with the pumps off, and are
+   compared with its edges plus the linear loop's correction, so the drift
+   does not count as a lock error.
+7. **Ratio at start.** Before the logic's first event the bridges give 0 and
+   then half the supply, so the fitted divider first divided by zero, then by
+   15.5, and the first edge came 10 ns early. It divides by N for the first
+   5 ns.
 8. **Kit cells under signoff.** signoff's netlist holds only the cells that the
    listed blocks use, so the benches' own drivers (sg13g2_buf_2 and others)
    were unknown. The benches include the kit's cell library after the netlist.
