@@ -39,7 +39,7 @@ xbufen  cp3_en cp3_en_raw vdd 0 sg13g2_buf_2
 .ic v(xtop.xvco.q0)=0 v(xtop.xvco.q1)=@VDD@ v(xtop.xvco.q2)=@VDD@ v(xtop.xvco.q3)=0
 
 .options method=gear abstol=1e-10
-.tran 2p @STOP@ 0 40p
+.tran 2p @STOP@ 0 60p
 
 .control
 set xtrtol=7
