@@ -11,8 +11,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+from sscg.measure import edge_times
 from sscg.pumps import (clock_pwl, code_pwl, compliance_pct, complement_skew,  # noqa: E402
-                        crossings, currents_at, cycle_charge, cycle_pulses, detector_gain,
+                        currents_at, cycle_charge, cycle_pulses, detector_gain,
                         detector_widths, pump_currents, pump_ratio, resistance_capacitance,
                         settle_time)
 from sscg.spice import SimulationError, read_wrdata  # noqa: E402
@@ -52,11 +53,11 @@ def windows(cycles=3, guard=4e-9, first=5e-9):
 # ----------------------------------------------------------------------------
 # crossings and pulses
 # ----------------------------------------------------------------------------
-def test_crossings_rising_and_falling_are_apart():
+def test_edges_rising_and_falling_are_apart():
     t = time_axis(1)
     v = pulses(t, [5e-9], [2e-9])
-    assert crossings(t, v, HALF, rising=True) == pytest.approx([5e-9], abs=1e-13)
-    assert crossings(t, v, HALF, rising=False) == pytest.approx([7e-9], abs=1e-13)
+    assert edge_times(t, v, HALF, rising=True) == pytest.approx([5e-9], abs=1e-13)
+    assert edge_times(t, v, HALF, rising=False) == pytest.approx([7e-9], abs=1e-13)
 
 
 def test_cycle_pulses_width_and_start():

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from .measure import checked_array, checked_series
+from .measure import checked_array, checked_series, edge_times
 from .spice import WRDATA_OPTIONS, load_deck, read_measures, read_wrdata, run_deck
 
 # ----------------------------------------------------------------------------
@@ -55,23 +55,11 @@ def _windows(windows):
 # ----------------------------------------------------------------------------
 # detector: pulses and charge per cycle
 # ----------------------------------------------------------------------------
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level in one direction, interpolated linearly."""
-    t, v = checked_series(t, v)
-    before, after = v[:-1], v[1:]
-    if rising:
-        index = np.nonzero((before < level) & (after >= level))[0]
-    else:
-        index = np.nonzero((before > level) & (after <= level))[0]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
-
-
 def cycle_pulses(t, v, level, windows):
     """Start and width of the one pulse that rises in each window."""
     windows = _windows(windows)
-    rises = crossings(t, v, level, rising=True)
-    falls = crossings(t, v, level, rising=False)
+    rises = edge_times(t, v, level, rising=True)
+    falls = edge_times(t, v, level, rising=False)
     starts, widths = [], []
     for start, stop in windows:
         inside = rises[(rises >= start) & (rises < stop)]

@@ -37,15 +37,40 @@ The table below gives every figure of the specification that is measured so
 far, at the typical corner (tt, 1.20 V, 27 C), with its source and the run that
 made it. Figures at the slow and fast corners are printed by `signoff run`.
 
-@RESULTS@
+| Figure | Value at tt | Limit | Source | Run |
+|---|---|---|---|---|
+| vco_low_mhz | 222.8 | 298.5 max | schematic | blocks, vco_tuning |
+| vco_high_mhz | 767.0 | 600 min | schematic | blocks, vco_tuning |
+| band_overlap_pct | 84.7 | 10 min | schematic | blocks, vco_tuning |
+| Kvco/f over the bands | 0.70 to 0.74 /V | | schematic | blocks, vco_tuning |
+| Ip1 up, down | 2.513, 2.498 uA | | schematic | blocks, cp12_static |
+| K1 | 0.7501 | 0.75 | schematic | blocks, cp12_static |
+| R1, C1, C2 | 18.00 kohm, 120.05 pF, 12.02 pF | | schematic | blocks, lf_ac |
+| CP3 step | 2.233 nA | 2.2 nA | schematic | blocks, cp3_dac |
+| MMD ratios 8 to 31 at 660 MHz | 0 errors | | schematic | blocks, mmd_sweep |
+| lock_error_ps, settling run | 24.2 | 250 max | schematic, fitted oscillator and divider | loop, loop_settle |
+| spread_pp_pct, both paths | 0.507 | 0.45 to 0.55 | schematic, fitted oscillator and divider | loop, loop_spread |
+| highest deviation above N x fref | 0.008 % | | schematic, fitted oscillator and divider | loop, loop_spread |
+| lock_error_ps, ten transistor cycles | @CYC_LOCK@ | 250 max | schematic, every block on transistors | loop, loop_cycles and loop_open |
+| correction_gain | @CYC_GAIN@ | 0.5 to 2 | schematic, every block on transistors | loop, loop_cycles |
+| power_mw, analog blocks | @CYC_POWER@ | 10 max | schematic, every block on transistors | loop, loop_cycles |
+| loop phase margin at 600 MHz | @CYC_PM@ | | model from measured pumps, filter and gain | loop, linear loop |
+
+The figures come from one `signoff run` of this configuration (the loop bench
+at tt_1v20_27C). The block power at 600 MHz from the block runs is 1.72 mW for
+the oscillator, 0.11 mW for the divider, 0.53 mW for the output buffer and
+0.03 mW for the bias. The logic's power is not in power_mw, because the flow
+that reports it is not built yet.
 
 Items that are not met or not built yet are listed in `signoff/pending`, which
-CI prints.
+CI prints. The plots in `doc/plots` (tuning curves, settling from the 2 ns step,
+frequency profile with spreading on) are made by `doc/plots/make_plots.py` from
+the same loop bench run at tt_1v20_27C.
 
 ## 3 Use
 
 Two commands set up a fresh machine and run the work. The first runs the loop
-bench at the typical corner (about an hour on one machine), the second passes
+bench at the typical corner (about an hour and a half), the second passes
 the tests and the whole sign-off, as CI does.
 
 ```

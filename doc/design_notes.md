@@ -153,3 +153,9 @@ its fix. Figures are from schematic runs at the corner named.
    because the PSP model takes about 10 us a device evaluation and switching
    events need 7 Newton iterations a point. The 40 us of settling and the
    spread period run side by side, beside the trim runs and the ten cycles.
+   In the signoff run at tt the settling run took 33 minutes. The full-chip
+   runs are slower than their length suggests: a 230 ns trim run took from 8
+   to over 26 minutes. Their operating point fails gmin and source stepping
+   before the transient operating point succeeds; how the time splits was
+   not measured. At ff (-40 C) the transient operating point failed too, so
+   the loop bench stops there.
