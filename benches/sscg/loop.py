@@ -166,7 +166,7 @@ def cycles_deck(ctx, name, vc_start, band, code, pump_start, pump_level, ref_del
         cp3_code_nodes=" ".join("vdd" if b else "0" for b in bits(code, 6)),
         band_nodes=" ".join("vdd" if b else "0" for b in bits(band, 5)),
         reset_release=1e-9,
-        logic=logic.netlist_lines(ctx, logic_nodes(), ctx.vdd, folder_name="logic_cycles"),
+        logic=logic.netlist_lines(ctx, logic_nodes(), ctx.vdd, folder_name=f"logic_{name}"),
         vc_start=vc_start, stop=stop, wrdata_options=WRDATA_OPTIONS)
 
 
