@@ -179,8 +179,8 @@ def edges_of(ctx, folder, name):
 
 CYCLES_STOP = 470e-9
 TRIM_SKIP = 1                # divided cycles left for start-up
-TRIM_PERIODS = 4             # periods averaged for the trim
-TRIM_STOP = 230e-9
+TRIM_PERIODS = 2             # periods averaged for the trim
+TRIM_STOP = 150e-9
 
 
 def trim_runs(ctx, oscillator, code):

@@ -149,7 +149,10 @@ its fix. Figures are from schematic runs at the corner named.
 8. **Kit cells under signoff.** signoff's netlist holds only the cells that the
    listed blocks use, so the benches' own drivers (sg13g2_buf_2 and others)
    were unknown. The benches include the kit's cell library after the netlist.
-9. **Run time.** The settling run costs about a minute of CPU a microsecond,
+9. **One logic image for runs side by side.** The two trim runs, and the ten
+   cycles beside their open run, rebuilt one Icarus image while the other run
+   could be loading it. Each run now builds its own.
+10. **Run time.** The settling run costs about a minute of CPU a microsecond,
    because the PSP model takes about 10 us a device evaluation and switching
    events need 7 Newton iterations a point. The 40 us of settling and the
    spread period run side by side, beside the trim runs and the ten cycles.
