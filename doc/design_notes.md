@@ -157,8 +157,10 @@ its fix. Figures are from schematic runs at the corner named.
    events need 7 Newton iterations a point. The 40 us of settling and the
    spread period run side by side, beside the trim runs and the ten cycles.
    In the signoff run at tt the settling run took 33 minutes. The full-chip
-   runs are slower than their length suggests: a 230 ns trim run took from 8
-   to over 26 minutes. Their operating point fails gmin and source stepping
-   before the transient operating point succeeds; how the time splits was
-   not measured. At ff (-40 C) the transient operating point failed too, so
+   runs are slower than their length suggests: a 230 ns trim run took from 6
+   to over 40 minutes. Their operating point fails gmin and source stepping
+   before the transient operating point succeeds, and it is solved more than
+   once as the logic's first events arrive; a 10 ns run of the slow trim deck
+   was still in its operating points after 10 minutes. Skipping the stepping
+   straight to the transient operating point failed. At ff (-40 C) the transient operating point failed too, so
    the loop bench stops there.
