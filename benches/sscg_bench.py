@@ -16,6 +16,9 @@ from sscg.spice import Context, SimulationError  # noqa: E402
 
 # block measurements in the order they run
 BLOCK_STEPS = ["bias", "pumps", "cp3", "vco", "mmd", "outbuf"]
+# A mismatch sample measures where matching matters: the bias, CP1 and CP2
+# with their ratio, and the CP3 DAC (the specification's mismatch rows).
+MISMATCH_STEPS = ["bias", "pumps", "cp3"]
 
 
 def emit(name, value, run):
@@ -27,7 +30,12 @@ def emit(name, value, run):
 
 def run_blocks(ctx, only=None):
     results = {}
-    for step in BLOCK_STEPS:
+    steps = BLOCK_STEPS
+    if ctx.seed:
+        steps = MISMATCH_STEPS
+        print(f"mismatch sample {ctx.seed}: runs {', '.join(steps)} only; "
+              f"{', '.join(s for s in BLOCK_STEPS if s not in steps)} are not run")
+    for step in steps:
         if only and step not in only:
             continue
         module = importlib.import_module(f"sscg.{step}")
@@ -47,15 +55,18 @@ def run_step(ctx, step, results):
 
 
 def run_loop(ctx):
-    """Blocks the loop needs first, the rest while the settling runs go on."""
+    """The block runs that the loop is fitted to, then the loop runs.
+
+    The divider's ratio sweep and the output buffer's load run belong to the
+    blocks bench; the loop needs only the divider's delay and pulse width.
+    """
     from sscg import loop, mmd
     blocks = {}
     for step in ["bias", "pumps", "cp3", "vco"]:
         run_step(ctx, step, blocks)
     delay, _, pulse = mmd.power(ctx)
     blocks["mmd_timing"] = {"data": {"delay": delay, "pulse": pulse}}
-    later = [lambda: run_step(ctx, "mmd", blocks), lambda: run_step(ctx, "outbuf", blocks)]
-    found = loop.measure(ctx, blocks, later)
+    found = loop.measure(ctx, blocks)
     for name, (value, run) in found["figures"].items():
         emit(name, value, run)
     return found

@@ -50,6 +50,8 @@ let op_vmid = v(vmid)
 let op_vhi  = v(vhi)
 let op_idd  = -i(vdd)
 print op_icp op_ivco op_ir3 op_vlo op_vmid op_vhi op_idd
+* every node of this operating point: the loop decks start their own from it
+print all > bias_nodes.txt
 
 * each tap again under a 1 uA test load, for its source resistance
 alter itlo dc = 1u

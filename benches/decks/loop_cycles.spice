@@ -33,6 +33,9 @@ xbufp0  p0 p0_raw vdd 0 sg13g2_buf_2
 xbufup  cp3_up cp3_up_raw vdd 0 sg13g2_buf_2
 xbufen  cp3_en cp3_en_raw vdd 0 sg13g2_buf_2
 
+* operating point handed on from an earlier run, as the solver's first guess
+@NODESET@
+
 * The ring starts from its off state, which an operating point with en high
 * would put at the unstable middle.
 .ic v(xtop.vc)=@VC_START@ v(xtop.vx)=@VC_START@

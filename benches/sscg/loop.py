@@ -8,7 +8,8 @@ import numpy as np
 from model.dual_path import Loop
 from . import logic
 from . import measure as readers
-from .spice import ROOT, WRDATA_OPTIONS, SimulationError, load_deck, read_wrdata, run_deck
+from .spice import (ROOT, WRDATA_OPTIONS, SimulationError, initial_solution, load_deck, nodeset_lines,
+                    read_print_all, read_wrdata, run_deck)
 
 F_REF = 25e6
 N_LOOP = 24
@@ -158,7 +159,7 @@ def spread_result(ctx, folder, oscillator):
 # ----------------------------------------------------------------------------
 # Ten transistor cycles
 # ----------------------------------------------------------------------------
-def cycles_deck(ctx, name, vc_start, band, code, pump_start, pump_level, ref_delay, stop):
+def cycles_deck(ctx, name, vc_start, band, code, pump_start, pump_level, ref_delay, stop, nodeset):
     return load_deck(
         "loop_cycles", includes=ctx.includes(), root=ROOT, vdd=ctx.vdd, data=name,
         ref_delay=ref_delay, pump_start=pump_start, pump_level=pump_level,
@@ -167,7 +168,36 @@ def cycles_deck(ctx, name, vc_start, band, code, pump_start, pump_level, ref_del
         band_nodes=" ".join("vdd" if b else "0" for b in bits(band, 5)),
         reset_release=1e-9,
         logic=logic.netlist_lines(ctx, logic_nodes(), ctx.vdd, folder_name=f"logic_{name}"),
-        vc_start=vc_start, stop=stop, wrdata_options=WRDATA_OPTIONS)
+        vc_start=vc_start, stop=stop, nodeset=nodeset, wrdata_options=WRDATA_OPTIONS)
+
+
+# nodes that each transistor run sets by .ic, left out of the handed-on guess
+IC_NODES = ["xtop.vc", "xtop.vx", "xtop.xvco.q0", "xtop.xvco.q1", "xtop.xvco.q2", "xtop.xvco.q3"]
+BIAS_OUTPUTS = ["ibias_cp", "ibias_vco", "iref3", "vlo", "vmid", "vhi"]
+OP_STOP = 10e-12
+
+
+def bias_guess(ctx):
+    """The bias bench's operating point at this corner, named as in the analog top.
+
+    Without it the full chip's operating point failed gmin and source stepping
+    and took minutes in the transient operating point, or failed it at ff.
+    """
+    values = read_print_all(ctx.workdir / "bias_op" / "bias_nodes.txt")
+    guess = {f"xtop.{name}": value for name, value in values.items()
+             if name.startswith("xbias.") or name in BIAS_OUTPUTS}
+    missing = [name for name in BIAS_OUTPUTS if f"xtop.{name}" not in guess]
+    if missing:
+        raise SimulationError(f"bias_nodes.txt: no {', '.join(missing)}")
+    return guess
+
+
+def operating_point(ctx, oscillator, code):
+    """The full chip's operating point, solved once and handed to every transistor run."""
+    deck = cycles_deck(ctx, "loop_op", oscillator["vc0"], oscillator["band"], code, 1.0, 0,
+                       REF_DELAY, OP_STOP, nodeset_lines(bias_guess(ctx)))
+    _, log = run_deck(ctx, "loop_op", deck)
+    return nodeset_lines(initial_solution(log), exclude=IC_NODES)
 
 
 def edges_of(ctx, folder, name):
@@ -183,12 +213,13 @@ TRIM_PERIODS = 2             # periods averaged for the trim
 TRIM_STOP = 150e-9
 
 
-def trim_runs(ctx, oscillator, code):
+def trim_runs(ctx, oscillator, code, nodeset):
     """Two short open-loop runs a few millivolts apart place vc for N x fref."""
     joins = []
     for k, vc in enumerate((oscillator["vc0"], oscillator["vc0"] + TRIM_STEP)):
         name = f"loop_trim{k}"
-        deck = cycles_deck(ctx, name, vc, oscillator["band"], code, 1.0, 0, REF_DELAY, TRIM_STOP)
+        deck = cycles_deck(ctx, name, vc, oscillator["band"], code, 1.0, 0, REF_DELAY, TRIM_STOP,
+                           nodeset)
         joins.append((name, vc, start(ctx, name, deck)))
     runs = []
     for name, vc, join in joins:
@@ -213,16 +244,18 @@ def trim_runs(ctx, oscillator, code):
                 ref_lag=float(ref_lag), runs=runs)
 
 
-def ten_cycles(ctx, oscillator, code, trim, pumps):
+def ten_cycles(ctx, oscillator, code, trim, pumps, nodeset):
     """Ten cycles with the pumps on, beside the same start left open."""
     period = 1 / F_REF
     first = trim["edges"][TRIM_SKIP]
     ref_delay = first - CYCLE_OFFSET - trim["ref_lag"]
     pump_start = first + 0.5 * period
     closed = start(ctx, "loop_cycles", cycles_deck(ctx, "loop_cycles", trim["vc"], oscillator["band"],
-                                                   code, pump_start, ctx.vdd, ref_delay, CYCLES_STOP))
+                                                   code, pump_start, ctx.vdd, ref_delay, CYCLES_STOP,
+                                                   nodeset))
     opened = start(ctx, "loop_open", cycles_deck(ctx, "loop_open", trim["vc"], oscillator["band"],
-                                                 code, pump_start, 0, ref_delay, CYCLES_STOP))
+                                                 code, pump_start, 0, ref_delay, CYCLES_STOP,
+                                                 nodeset))
     wave, ref_edges, div_edges = edges_of(ctx, closed(), "loop_cycles")
     _, open_ref, open_div = edges_of(ctx, opened(), "loop_open")
 
@@ -311,8 +344,8 @@ def start(ctx, name, deck, retry=False):
     return join
 
 
-def measure(ctx, blocks, later_steps=()):
-    """Loop runs from the block results; later_steps run while the settling runs go on."""
+def measure(ctx, blocks):
+    """Loop runs from the block results: the fitted runs beside the transistor runs."""
     for step in ("vco", "pumps", "cp3", "mmd_timing"):
         if step not in blocks:
             raise SimulationError(f"the loop needs the {step} block results")
@@ -327,10 +360,9 @@ def measure(ctx, blocks, later_steps=()):
     settle_join = start(ctx, "loop_settle", settle, retry=True)
     spread_join = start(ctx, "loop_spread", spread, retry=True)
 
-    for step in later_steps:
-        step()
-    trim = trim_runs(ctx, oscillator, code)
-    cycles = ten_cycles(ctx, oscillator, code, trim, pumps)
+    nodeset = operating_point(ctx, oscillator, code)
+    trim = trim_runs(ctx, oscillator, code, nodeset)
+    cycles = ten_cycles(ctx, oscillator, code, trim, pumps, nodeset)
     settle = settle_result(ctx, settle_join())
     spread = spread_result(ctx, spread_join(), oscillator)
 

@@ -4,6 +4,8 @@
 import os
 import re
 import subprocess
+import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -115,11 +117,14 @@ def run_deck(ctx, name, deck, timeout=1800, allow=()):
     path = folder / f"{name}.spice"
     path.write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    began = time.monotonic()
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
                               capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    # run times go to stderr, for the design notes; they gate nothing
+    print(f"{name}: ngspice took {time.monotonic() - began:.0f} s", file=sys.stderr, flush=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     # the cause first, so that callers can tell one stop from another
@@ -176,3 +181,70 @@ def load_deck(name, **values):
     if left:
         raise SimulationError(f"{path.name}: no value for {', '.join(left)}")
     return text
+
+
+# ----------------------------------------------------------------------------
+# Operating points handed from one run to the next
+# ----------------------------------------------------------------------------
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_print_all(path):
+    """Node voltages that 'print all > FILE' wrote after an op, by node name.
+
+    Device-internal nodes (n.*, names with #) and branch currents are left
+    out; any other line that is not 'name = number' fails.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"\s*(\S+)\s*=\s*({_NUMBER})\s*", line)
+        if not match:
+            raise SimulationError(f"{path}:{number}: not 'name = number': {line.strip()[:80]}")
+        name = match.group(1)
+        if name.startswith("n.") or "#" in name or name.startswith("i("):
+            continue
+        values[name] = float(match.group(2))
+    if not values:
+        raise SimulationError(f"{path}: no node voltages")
+    return values
+
+
+def initial_solution(log):
+    """Node voltages of the 'Initial Transient Solution' table in an ngspice log."""
+    head = log.find("Initial Transient Solution")
+    if head < 0:
+        raise SimulationError("no Initial Transient Solution in the log")
+    lines = log[head:].splitlines()[1:]
+    values = {}
+    started = False
+    for line in lines:
+        parts = line.split()
+        if not started:
+            if parts[:2] == ["Node", "Voltage"]:
+                started = True
+            continue
+        if not parts:
+            if values:
+                break
+            continue
+        if set(parts[0]) == {"-"}:
+            continue
+        if len(parts) != 2 or not re.fullmatch(_NUMBER, parts[1]):
+            raise SimulationError(f"initial solution: unreadable row {line.strip()[:80]!r}")
+        if "#" not in parts[0]:
+            values[parts[0]] = float(parts[1])
+    if not values:
+        raise SimulationError("initial solution: no node voltages")
+    return values
+
+
+def nodeset_lines(values, exclude=()):
+    """.nodeset lines for ngspice, one a node, leaving out the nodes in exclude."""
+    skip = {name.lower() for name in exclude}
+    return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in sorted(values.items())
+                     if name.lower() not in skip and name != "0")

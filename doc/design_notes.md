@@ -156,11 +156,26 @@ its fix. Figures are from schematic runs at the corner named.
    because the PSP model takes about 10 us a device evaluation and switching
    events need 7 Newton iterations a point. The 40 us of settling and the
    spread period run side by side, beside the trim runs and the ten cycles.
-   In the signoff run at tt the settling run took 33 minutes. The full-chip
-   runs are slower than their length suggests: a 230 ns trim run took from 6
-   to over 40 minutes. Their operating point fails gmin and source stepping
-   before the transient operating point succeeds, and it is solved more than
-   once as the logic's first events arrive; a 10 ns run of the slow trim deck
-   was still in its operating points after 10 minutes. Skipping the stepping
-   straight to the transient operating point failed. At ff (-40 C) the transient operating point failed too, so
-   the loop bench stops there.
+   In the first signoff run at tt the settling run took 33 minutes.
+11. **Full-chip operating point.** The full-chip runs took from 6 to over 40
+   minutes for 150 to 230 ns. Their operating point failed gmin and source
+   stepping before the transient operating point (10 us of pseudo-transient)
+   found one, and it was solved again as the logic's first events arrived: a
+   killed 150 ns trim run at tt had spent 20 CPU minutes in three operating
+   points without one accepted time point. At ff (-40 C) the transient
+   operating point failed, so the loop bench stopped there. Skipping the
+   stepping (optran 0 0 0) failed at tt and ff. The cause is the beta
+   multiplier, whose zero-current state the stepping falls into: with only
+   the bias block's node voltages as .nodeset, source stepping succeeds at ff.
+   The bias bench now writes every node of its operating point, one short
+   full-chip run (loop_op) solves the operating point from those, and every
+   transistor run takes all of loop_op's node voltages (less those it sets by
+   .ic) as .nodeset. Their operating points then converge on the first
+   iteration, and a 150 ns trim run took 5 minutes at tt and ff with 13 runs
+   sharing 8 cores (standalone runs, schematic).
+12. **Loop bench and samples.** The loop bench ran the divider's ratio sweep
+   and the output buffer's load run, which the blocks bench at the same corner
+   also runs, and which the loop does not use. It now runs only the block runs
+   it is fitted to (bias, pumps, CP3, the tuning table and the divider's
+   timing), and a mismatch sample of the blocks bench runs the bias, pumps and
+   CP3 only, where the specification's mismatch rows bear.
