@@ -6,7 +6,13 @@
 * supply, reference and controls
 * ----------------------------------------------------------------------------
 vdd     vdd 0 @VDD@
-vref    ref_src 0 pulse(0 @VDD@ @REF_DELAY@ 50p 50p 19.95n 40n)
+* The divider's first output edge comes within a nanosecond of power-up, before
+* any reference edge, and leaves the detector's dn set. One short reference
+* pulse after it clears the detector, so the runs start in lock: with dn left
+* set, the next fdiv edge after each reset set it again and the detector read
+* a lead of nearly a whole cycle (seen at ff).
+vref    ref_src ref_clr pulse(0 @VDD@ @REF_DELAY@ 50p 50p 19.95n 40n)
+vclr    ref_clr 0 pulse(0 @VDD@ @CLEAR_START@ 50p 50p 2n 1)
 xrefbuf ref ref_src vdd 0 sg13g2_buf_2
 vcpen   cp_en_src 0 pwl(0 0 @PUMP_START@ 0 '@PUMP_START@ + 100p' @PUMP_LEVEL@)
 xcpen   cp_en cp_en_src vdd 0 sg13g2_buf_2

@@ -159,10 +159,16 @@ def spread_result(ctx, folder, oscillator):
 # ----------------------------------------------------------------------------
 # Ten transistor cycles
 # ----------------------------------------------------------------------------
+CLEAR_START = 3e-9           # reference pulse that clears the detector after power-up
+
+
 def cycles_deck(ctx, name, vc_start, band, code, pump_start, pump_level, ref_delay, stop, nodeset):
+    if ref_delay < CLEAR_START + 4e-9:
+        raise SimulationError(f"{name}: first reference edge at {ref_delay * 1e9:.1f} ns, "
+                              f"too close to the clearing pulse at {CLEAR_START * 1e9:.0f} ns")
     return load_deck(
         "loop_cycles", includes=ctx.includes(), root=ROOT, vdd=ctx.vdd, data=name,
-        ref_delay=ref_delay, pump_start=pump_start, pump_level=pump_level,
+        ref_delay=ref_delay, clear_start=CLEAR_START, pump_start=pump_start, pump_level=pump_level,
         settings=setting_sources(ctx.vdd),
         cp3_code_nodes=" ".join("vdd" if b else "0" for b in bits(code, 6)),
         band_nodes=" ".join("vdd" if b else "0" for b in bits(band, 5)),
@@ -207,7 +213,7 @@ def edges_of(ctx, folder, name):
     return wave, readers.edge_times(t, wave["v(ref)"], half), readers.edge_times(t, wave["v(fdiv)"], half)
 
 
-CYCLES_STOP = 470e-9
+CYCLES = 10                  # reference cycles compared after the pumps start
 TRIM_SKIP = 1                # divided cycles left for start-up
 TRIM_PERIODS = 2             # periods averaged for the trim
 TRIM_STOP = 150e-9
@@ -239,7 +245,12 @@ def trim_runs(ctx, oscillator, code, nodeset):
     # first edges at the trimmed vc, between the two runs
     count = min(len(runs[0]["edges"]), len(runs[1]["edges"]))
     edges = runs[0]["edges"][:count] + share * (runs[1]["edges"][:count] - runs[0]["edges"][:count])
-    ref_lag = runs[0]["ref_edges"][0] - REF_DELAY
+    # the reference buffer's delay, from the edge nearest the source's first
+    # (the clearing pulse comes before it)
+    ref_edges = runs[0]["ref_edges"]
+    ref_lag = ref_edges[np.argmin(np.abs(ref_edges - REF_DELAY))] - REF_DELAY
+    if not 0 < ref_lag < 1e-9:
+        raise SimulationError(f"trim runs: reference buffer delay {ref_lag * 1e12:.0f} ps")
     return dict(vc=float(vc_trim), kvco=float(kvco), f_a=f_a, f_b=f_b, edges=edges,
                 ref_lag=float(ref_lag), runs=runs)
 
@@ -250,11 +261,14 @@ def ten_cycles(ctx, oscillator, code, trim, pumps, nodeset):
     first = trim["edges"][TRIM_SKIP]
     ref_delay = first - CYCLE_OFFSET - trim["ref_lag"]
     pump_start = first + 0.5 * period
+    # the ring's first divided edge comes later at some corners (27 ns at ff
+    # against 14 ns at tt), so the run's end follows the start
+    stop = ref_delay + (CYCLES + 1.5) * period
     closed = start(ctx, "loop_cycles", cycles_deck(ctx, "loop_cycles", trim["vc"], oscillator["band"],
-                                                   code, pump_start, ctx.vdd, ref_delay, CYCLES_STOP,
+                                                   code, pump_start, ctx.vdd, ref_delay, stop,
                                                    nodeset))
     opened = start(ctx, "loop_open", cycles_deck(ctx, "loop_open", trim["vc"], oscillator["band"],
-                                                 code, pump_start, 0, ref_delay, CYCLES_STOP,
+                                                 code, pump_start, 0, ref_delay, stop,
                                                  nodeset))
     wave, ref_edges, div_edges = edges_of(ctx, closed(), "loop_cycles")
     _, open_ref, open_div = edges_of(ctx, opened(), "loop_open")
@@ -263,8 +277,8 @@ def ten_cycles(ctx, oscillator, code, trim, pumps, nodeset):
     open_errors, open_times = readers.phase_error(open_ref, open_div)
     # the ten cycles start at the first reference edge with the pumps on
     counted = ref_times > pump_start
-    errors, ref_times = errors[counted][:11], ref_times[counted][:11]
-    if len(errors) < 11:
+    errors, ref_times = errors[counted][:CYCLES + 1], ref_times[counted][:CYCLES + 1]
+    if len(errors) < CYCLES + 1:
         raise SimulationError(f"ten cycles: only {len(errors)} compared edges after the pumps started")
     index = [int(np.argmin(np.abs(open_times - r))) for r in ref_times]
     if np.max(np.abs(open_times[index] - ref_times)) > 1e-12 * 100:
@@ -276,7 +290,7 @@ def ten_cycles(ctx, oscillator, code, trim, pumps, nodeset):
     loop = Loop(ip1_up=pumps["ip1_up"], ip1_dn=pumps["ip1_dn"], ip2_up=pumps["ip2_up"],
                 ip2_dn=pumps["ip2_dn"], r1=pumps["r1"], c1=pumps["c1"], c2=pumps["c2"],
                 kvco=trim["kvco"], ratio=N_LOOP)
-    linear, vc_linear = loop.transient(errors[0], 10, reset=pumps["pfd_reset"],
+    linear, vc_linear = loop.transient(errors[0], CYCLES, reset=pumps["pfd_reset"],
                                        vc_start=vc_before[0])
     # superposition: the open run's drift plus the linear loop's correction
     predicted = open_errors + (linear - linear[0])

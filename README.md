@@ -151,8 +151,11 @@ reviews of the plan.
 ## 6 Benches
 
 `benches/sscg_bench.py` is the one driver behind the two command benches of
-`signoff/sscg.toml`. `blocks` measures every block at the corner. `loop` runs
-the blocks the loop needs, then four kinds of run:
+`signoff/sscg.toml`. `blocks` measures every block at the corner (a mismatch
+sample measures the bias, pumps and CP3 only, where the specification's
+mismatch rows bear). `loop` runs the block runs that the loop is fitted to
+(bias, pumps, CP3, the tuning table, the divider's delay and pulse width),
+then five kinds of run:
 
 1. The settling run: transistor detector, pumps, CP3, bias and the filter's
    MIM capacitors and switches around an oscillator and divider fitted to the
@@ -162,11 +165,16 @@ the blocks the loop needs, then four kinds of run:
    `doc/design_notes.md`).
 2. The spreading run: the same circuit started in lock, with spreading on for
    1.15 spread periods. It runs beside the settling run.
-3. Two open-loop trim runs of every block on transistors, 5 mV apart on vc,
+3. One short run of every block on transistors (loop_op) that solves the
+   whole chip's operating point from the bias bench's; every later transistor
+   run starts its own from it.
+4. Two open-loop trim runs of every block on transistors, 5 mV apart on vc,
    which place the preset within 0.01 % of 600 MHz.
-4. Ten reference cycles of every block on transistors at 600 MHz, started
+5. Ten reference cycles of every block on transistors at 600 MHz, started
    with fdiv 1 ns behind ref and spreading off, compared with the linear
-   dual-path loop for the same start (`model/dual_path.py`).
+   dual-path loop for the same start (`model/dual_path.py`), beside the same
+   start with the pumps off (loop_open). One short reference pulse after
+   power-up clears the detector, so that the cycles start in lock.
 
 lock_error_ps is the larger of the settling run's largest phase error over its
 last ten cycles and the transistor cycles' largest departure from the linear

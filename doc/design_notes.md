@@ -179,3 +179,25 @@ its fix. Figures are from schematic runs at the corner named.
    it is fitted to (bias, pumps, CP3, the tuning table and the divider's
    timing), and a mismatch sample of the blocks bench runs the bias, pumps and
    CP3 only, where the specification's mismatch rows bear.
+13. **Detector state at the start of the ten cycles.** At ff the first ten
+   cycles pulled vc down by 29 mV while fdiv lagged. The divider's first
+   output edge comes within a nanosecond of power-up, before any reference
+   edge, and sets the detector's dn. Each reference edge then reset the
+   detector, and the fdiv edge 1 ns later set dn again for the rest of the
+   cycle: the detector read a lead of 39 ns. At tt the reset pulse was still
+   on when that fdiv edge came and swallowed it, so the start was right by
+   luck. The cycle decks now give one short reference pulse at 3 ns, which
+   clears the detector before the first divided edge. With it the ten cycles
+   gave correction_gain 0.965 at tt and 0.578 at ff (standalone runs,
+   schematic).
+14. **Ten cycles' end.** The ring's first divided edge comes at 14 ns at tt and
+   at 27 ns at ff, so the fixed 470 ns end cut the tenth cycle at ff. The end
+   follows the start now: the first reference edge plus 11.5 periods.
+15. **Fitted runs at ff.** In a standalone loop bench at ff the settling run
+   passed on its third step limit, and the spreading run stopped with
+   timestep too small on all three (at 12.8 and 34.2 us among them). Each
+   stop whose time was read lay 3.3 to 4.1 ns after a reference edge, where
+   the fitted divider's output falls. The step had been cut to 4e-21 s,
+   which points to Newton failing again and again at one point; the cause was
+   not found. Not solved: lock_corners, correction_corners and spread_loop
+   stay pending at ff.
