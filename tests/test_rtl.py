@@ -256,3 +256,24 @@ def test_triangle_figures_refuse_short_or_broken_runs():
     early[5 + 399] = 1                                  # turn one cycle early
     with pytest.raises(ValueError):
         logic.triangle_figures(ideal, early, en, 24, 50)
+
+
+def test_netlist_lines_give_reset_levels_before_the_first_event(tmp_path):
+    text = logic.netlist_lines(context(tmp_path), NODES, 1.2,
+                               reset={"div_p": 24, "cp3_up": 0, "cp3_en": 1})
+    lines = text.splitlines()
+    high = next(line for line in lines if line.startswith("alogic_out1 "))
+    low = next(line for line in lines if line.startswith("alogic_out0 "))
+    assert high.split("] [")[1].split("]")[0].split() == ["p4", "p3", "cp3_en"]
+    assert low.split("] [")[1].split("]")[0].split() == ["p2", "p1", "p0", "cp3_up"]
+    assert "logic_dac1 dac_bridge" in text and "out_undef=1.2" in text
+    assert "logic_dac0 dac_bridge" in text and "out_undef=0" in text
+    assert "out_undef=0.6" not in text
+
+
+def test_netlist_lines_refuse_bad_reset_values(tmp_path):
+    for reset in ({"div_p": 32, "cp3_up": 0, "cp3_en": 0},
+                  {"div_p": 24, "cp3_up": 0},
+                  {"div_p": 24, "cp3_up": 0, "cp3_en": 0, "spare": 1}):
+        with pytest.raises(SimulationError):
+            logic.netlist_lines(context(tmp_path), NODES, 1.2, reset=reset)

@@ -65,11 +65,15 @@ def _port_nodes(nodes, ports):
 
 
 def netlist_lines(ctx, nodes, vdd=None, prefix="logic", delay=BRIDGE_DELAY, edge=BRIDGE_EDGE,
-                  folder_name="logic", digital=None):
+                  folder_name="logic", digital=None, reset=None):
     """Bridges and the d_cosim instance that tie the deck's nodes to sscg_mod.
 
     DIGITAL maps an input port to an event node of the deck that drives it
     directly, with no bridge (a digital oscillator's output, for example).
+    RESET maps every output port to its value in reset; the output bridges
+    then give those levels before the logic's first event, in place of half
+    the supply, so that the operating point does not change when the logic's
+    outputs first become known.
     """
     vdd = ctx.vdd if vdd is None else float(vdd)
     digital = dict(digital or {})
@@ -102,16 +106,44 @@ def netlist_lines(ctx, nodes, vdd=None, prefix="logic", delay=BRIDGE_DELAY, edge
                if position not in direct]
     # One threshold at mid-supply: an unknown state between two thresholds
     # would reach Icarus as x, and 0 -> x is already a rising clock edge.
-    return "\n".join([
+    lines = [
         f"a{prefix}_in [{' '.join(n for n, _ in bridged)}] [{' '.join(e for _, e in bridged)}] {prefix}_adc",
         f"a{prefix} [{' '.join(digital_in)}] [{' '.join(digital_out)}] {prefix}_cosim",
-        f"a{prefix}_out [{' '.join(digital_out)}] [{' '.join(outputs)}] {prefix}_dac",
+    ]
+    models = [
         f".model {prefix}_adc adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} "
         f"rise_delay={delay:.3g} fall_delay={delay:.3g}",
         f'.model {prefix}_cosim d_cosim simulation="ivlng" sim_args=["{sim_path}"] delay={delay:.3g}',
-        f".model {prefix}_dac dac_bridge out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g} "
-        f"input_load=1e-15 t_rise={edge:.3g} t_fall={edge:.3g}",
-    ])
+    ]
+    dac = f"dac_bridge out_low=0 out_high={vdd:.6g} input_load=1e-15 t_rise={edge:.3g} t_fall={edge:.3g}"
+    if reset is None:
+        lines.append(f"a{prefix}_out [{' '.join(digital_out)}] [{' '.join(outputs)}] {prefix}_dac")
+        models.append(f".model {prefix}_dac {dac} out_undef={vdd / 2:.6g}")
+    else:
+        levels = _reset_bits(reset)
+        for bit in (0, 1):
+            chosen = [k for k, level in enumerate(levels) if level == bit]
+            if not chosen:
+                continue
+            lines.append(f"a{prefix}_out{bit} [{' '.join(digital_out[k] for k in chosen)}] "
+                         f"[{' '.join(outputs[k] for k in chosen)}] {prefix}_dac{bit}")
+            models.append(f".model {prefix}_dac{bit} {dac} out_undef={bit * vdd:.6g}")
+    return "\n".join(lines + models)
+
+
+def _reset_bits(reset):
+    """Reset level of every output bit, in the order of OUTPUTS, MSB first."""
+    unknown = set(reset) - {name for name, _ in OUTPUTS}
+    missing = {name for name, _ in OUTPUTS} - set(reset)
+    if unknown or missing:
+        raise SimulationError(f"logic reset values: unknown {sorted(unknown)}, missing {sorted(missing)}")
+    levels = []
+    for name, width in OUTPUTS:
+        value = reset[name]
+        if not isinstance(value, int) or not 0 <= value < 2 ** width:
+            raise SimulationError(f"logic reset value of {name}: {value!r} does not fit {width} bits")
+        levels.extend((value >> k) & 1 for k in reversed(range(width)))
+    return levels
 
 
 # ngspice reports a co-simulation that did not load only as a warning, and

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # loop.py: settling run and ten transistor cycles
 # ----------------------------------------------------------------------------
+import sys
 import threading
 
 import numpy as np
@@ -159,6 +160,8 @@ def spread_result(ctx, folder, oscillator):
 # ----------------------------------------------------------------------------
 # Ten transistor cycles
 # ----------------------------------------------------------------------------
+# the logic's outputs in reset, which the operating point sees before its first event
+LOGIC_RESET = {"div_p": N_LOOP, "cp3_up": 0, "cp3_en": 0}
 CLEAR_START = 3e-9           # reference pulse that clears the detector after power-up
 
 
@@ -173,7 +176,8 @@ def cycles_deck(ctx, name, vc_start, band, code, pump_start, pump_level, ref_del
         cp3_code_nodes=" ".join("vdd" if b else "0" for b in bits(code, 6)),
         band_nodes=" ".join("vdd" if b else "0" for b in bits(band, 5)),
         reset_release=1e-9,
-        logic=logic.netlist_lines(ctx, logic_nodes(), ctx.vdd, folder_name=f"logic_{name}"),
+        logic=logic.netlist_lines(ctx, logic_nodes(), ctx.vdd, folder_name=f"logic_{name}",
+                                  reset=LOGIC_RESET),
         vc_start=vc_start, stop=stop, nodeset=nodeset, wrdata_options=WRDATA_OPTIONS)
 
 
@@ -198,11 +202,21 @@ def bias_guess(ctx):
     return guess
 
 
+OP_TIMEOUT = 900
+
+
 def operating_point(ctx, oscillator, code):
-    """The full chip's operating point, solved once and handed to every transistor run."""
+    """The full chip's operating point, solved once and handed to every transistor run.
+
+    ngspice's own sequence (Newton, gmin and source stepping, then a 10 us
+    pseudo-transient) starts from the bias bench's node voltages. The runs
+    that follow start from all of this run's node voltages and converge at
+    the first Newton iteration (tt and ff). At ss the pseudo-transient has not
+    finished within the time allowed here (design notes, loop).
+    """
     deck = cycles_deck(ctx, "loop_op", oscillator["vc0"], oscillator["band"], code, 1.0, 0,
                        REF_DELAY, OP_STOP, nodeset_lines(bias_guess(ctx)))
-    _, log = run_deck(ctx, "loop_op", deck)
+    _, log = run_deck(ctx, "loop_op", deck, timeout=OP_TIMEOUT)
     return nodeset_lines(initial_solution(log), exclude=IC_NODES)
 
 
@@ -342,7 +356,7 @@ def start(ctx, name, deck, retry=False):
                 if "timestep too small" not in str(exc).lower() or attempt == len(steps):
                     return
                 print(f"{name}: attempt {attempt} with a {step}s step limit stopped ({exc}); "
-                      f"run again with {steps[attempt]}s", flush=True)
+                      f"run again with {steps[attempt]}s", file=sys.stderr, flush=True)
             except Exception as exc:  # re-raised in the caller's thread
                 outcome["error"] = exc
                 return

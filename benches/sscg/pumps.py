@@ -253,17 +253,18 @@ def _detector(ctx):
     folder, _ = run_deck(ctx, "pfd_sign", deck)
     columns = read_wrdata(folder / "pfd_sign.txt")
     t = columns["time"]
-    windows = [(ref - GUARD, ref - GUARD + PERIOD) for ref in refs]
+    # The flip-flops' state at the operating point is either one (under
+    # mismatch up started high), so the leading cycles are not read at all.
+    windows = [(ref - GUARD, ref - GUARD + PERIOD) for ref in refs][SETTLING:]
     up, dn, overlap = detector_widths(t, columns["v(up)"], columns["v(dn)"], ctx.vdd / 2, windows)
     skew = max(complement_skew(t, columns["v(up)"], columns["v(upb)"], ctx.vdd / 2, windows),
                complement_skew(t, columns["v(dn)"], columns["v(dnb)"], ctx.vdd / 2, windows))
-    lags = np.array(DIVIDER_LAG)
-    kept = slice(SETTLING, None)
-    gain = detector_gain(up[kept], dn[kept], lags[kept])
+    lags = np.array(DIVIDER_LAG)[SETTLING:]
+    gain = detector_gain(up, dn, lags)
     if np.any(gain < GAIN_LIMITS[0]) or np.any(gain > GAIN_LIMITS[1]):
         raise ValueError(f"detector: width difference per lead {np.round(gain, 3)}, "
                          f"expected {GAIN_LIMITS[0]} to {GAIN_LIMITS[1]}")
-    zero = np.nonzero(lags[kept] == 0)[0] + SETTLING
+    zero = np.nonzero(lags == 0)[0]
     q_vc = -cycle_charge(t, columns["i(vmc)"], windows)
     q_vx = -cycle_charge(t, columns["i(vmx)"], windows)
     return dict(lags=lags, up=up, dn=dn, skew=skew, overlap=overlap, gain=gain,

@@ -72,6 +72,34 @@ def spread_profile(run, out, vdd, vc0, slope, curve):
     plt.close()
 
 
+def ten_cycles(run, out, vdd):
+    """Phase error of the ten transistor cycles beside the same start with the pumps off."""
+    deck = (run / "loop_cycles" / "loop_cycles.spice").read_text()
+    found = re.search(r"^vcpen\s+\S+\s+0\s+pwl\(0 0 ([-+0-9.eE]+) ", deck, re.M)
+    if not found:
+        raise SystemExit("no pump start in the cycles deck")
+    pump_start = float(found.group(1))
+    fig, axes = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
+    for name, label in (("loop_cycles", "pumps on"), ("loop_open", "pumps off")):
+        wave = read_wrdata(run / name / f"{name}.dat")
+        t = wave["time"]
+        ref = measure.edge_times(t, wave["v(ref)"], vdd / 2)
+        div = measure.edge_times(t, wave["v(fdiv)"], vdd / 2)
+        errors, times = measure.phase_error(ref, div)
+        kept = times > pump_start
+        axes[0].plot(times[kept] * 1e9, errors[kept] * 1e12, "o-", ms=3, lw=0.8, label=label)
+        axes[1].plot(t * 1e9, wave["v(xtop.vc)"] * 1e3, lw=0.6, label=label)
+    axes[0].set_ylabel("fdiv lag (ps)")
+    axes[0].legend(fontsize=7)
+    axes[1].set_ylabel("vc (mV)")
+    axes[1].set_xlabel("time (ns)")
+    axes[0].set_title(f"Ten cycles at 600 MHz from a 1 ns start (schematic, all transistors)\n{run.name}",
+                      fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "ten_cycles.png", dpi=110)
+    plt.close(fig)
+
+
 def main():
     if len(sys.argv) < 2:
         raise SystemExit(__doc__)
@@ -90,6 +118,7 @@ def main():
         raise SystemExit("no fitted oscillator in the spreading deck")
     _, f1, vc0, f2 = (float(x) for x in found.groups())
     spread_profile(run, out, vdd, vc0, f1, f2)
+    ten_cycles(run, out, vdd)
 
 
 if __name__ == "__main__":

@@ -51,14 +51,15 @@ made it. Figures at the slow and fast corners are printed by `signoff run`.
 | lock_error_ps, settling run | 24.2 | 250 max | schematic, fitted oscillator and divider | loop, loop_settle |
 | spread_pp_pct, both paths | 0.507 | 0.45 to 0.55 | schematic, fitted oscillator and divider | loop, loop_spread |
 | highest deviation above N x fref | 0.008 % | | schematic, fitted oscillator and divider | loop, loop_spread |
-| lock_error_ps, ten transistor cycles | not read yet | 250 max | schematic, every block on transistors | loop, loop_cycles and loop_open |
-| correction_gain | not read yet | 0.5 to 2 | schematic, every block on transistors | loop, loop_cycles |
-| power_mw, analog blocks | not read yet | 10 max | schematic, every block on transistors | loop, loop_cycles |
-| loop phase margin at 600 MHz | not read yet | | model from measured pumps, filter and gain | loop, linear loop |
+| lock_error_ps, ten transistor cycles (departure from the linear loop) | 28.9 | 250 max | schematic, every block on transistors | loop, loop_cycles and loop_open |
+| lock_error_ps (larger of the two) | 28.9 | 250 max | schematic | loop |
+| correction_gain | 0.965 | 0.5 to 2 | schematic, every block on transistors | loop, loop_cycles |
+| power_mw, analog blocks | 2.378 | 10 max | schematic, every block on transistors | loop, loop_cycles |
+| loop phase margin at 600 MHz | 72.8 deg | | model from measured pumps, filter and the trim runs' gain | loop, linear loop |
 
-The figures come from the first `signoff run` of this configuration (its loop
-bench at tt_1v20_27C). That run was stopped before its transistor runs at 600
-MHz had finished, so the ten-cycle figures were not read from it. The block power at 600 MHz from the block runs is 1.72 mW for
+The figures come from the loop bench at tt_1v20_27C inside the `signoff run` of
+CI (`bash .ci/run` on a clean clone); standalone runs of the same bench gave
+the same values. The block power at 600 MHz from the block runs is 1.72 mW for
 the oscillator, 0.11 mW for the divider, 0.53 mW for the output buffer and
 0.03 mW for the bias. The logic's power is not in power_mw, because the flow
 that reports it is not built yet.

@@ -61,6 +61,12 @@ its fix. Figures are from schematic runs at the corner named.
    a 10u/2u one in the kit model, so fingers are kept at 4 um or less.
 10. **Operating point at ff -40 C.** The filter's AC deck warned of a singular
     matrix. A .nodeset on the decoder nodes fixed it.
+11. **Detector's state at power-up.** In mismatch sample 4 at tt (signoff run
+    of the CI) the detector bench stopped: up was already high at the
+    operating point, so its first window held no rising edge. The flip-flops
+    may start in either state, so the bench no longer reads its leading
+    settling cycle at all; sample 4 then read K1 0.747 and a 496 ps reset
+    (standalone rerun on that sample's header, schematic).
 
 ## 3 CP3 and bias
 
@@ -197,7 +203,26 @@ its fix. Figures are from schematic runs at the corner named.
    passed on its third step limit, and the spreading run stopped with
    timestep too small on all three (at 12.8 and 34.2 us among them). Each
    stop whose time was read lay 3.3 to 4.1 ns after a reference edge, where
-   the fitted divider's output falls. The step had been cut to 4e-21 s,
-   which points to Newton failing again and again at one point; the cause was
-   not found. Not solved: lock_corners, correction_corners and spread_loop
+   the fitted divider's output falls. The step had been cut to 3 to 4e-21 s,
+   about one unit of the last place of a double at those times. XSPICE's
+   d_osc (read in ngspice's source, not run apart) recomputes the time of its
+   next edge from the control input at every analog call and queues it again,
+   and takes the edge only where that time equals the event time exactly; a
+   control input that moves between calls can queue the edge again less than
+   one unit of time ahead, which would fit these stops. This was not tested
+   and the cause is not settled. Not solved: lock_corners, correction_corners and spread_loop
    stay pending at ff.
+16. **Full-chip operating point at ss.** In the CI's signoff run the loop_op run
+   at ss (125 C) ran past its 30 minutes. Runs of its deck alone showed why:
+   gmin and source stepping fail in about 3 minutes, the 10 us
+   pseudo-transient that follows had not ended after 19 minutes, and with
+   the co-simulation in the deck ngspice solves the operating point again
+   each time the logic's outputs first become known (three solutions seen).
+   Tried, none enough: output bridges that give the logic's reset levels
+   before its first event (kept, it removes the change in levels); a 200 ns
+   pseudo-transient in 1 ns steps, which found a point at tt and ss in about
+   3 minutes but failed at ff, and whose end was not close enough to the
+   operating point for the later runs to converge from it at tt or ss; the
+   logic held by sources in the loop_op run. loop_op now stops after 15
+   minutes, so at ss the loop bench stops there, and lock_corners,
+   correction_corners and spread_loop stay pending at ss too.
