@@ -56,8 +56,11 @@ and runs in CI, and *to come* where it does not exist yet.
      - A preset from a 0.1 V table drifts 160 ps in 400 ns; a 100 ps start is below the solver's tolerance.
      - medium
      - Trim the preset by two open-loop transistor runs, start 1 ns off, read the correction on vc.
-     - Loop bench ``loop_trim0``, ``loop_trim1`` and ``loop_cycles`` at every corner. The
-       runs at 0 and -1 ns starts outside CI are still to come.
+     - Loop bench ``loop_trim0``, ``loop_trim1`` and ``loop_cycles`` at every corner
+       (met at tt; ss and ff pending). Once outside CI at tt (standalone driver, schematic):
+       the +1 ns start moved vc by +0.748 mV against +0.775 mV of the linear loop (gain
+       0.965), the -1 ns start by -0.849 mV against -0.757 mV (gain 1.12), so the two signs
+       are opposite. The 0 ns start is not run yet.
      - covered in part
    * - R6
      - 1 us smoothing reads 0.469 to 0.484 %; 16-bit step rounding reads 0.450 %; a dead CP3 is unseen.

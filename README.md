@@ -58,21 +58,25 @@ made it. Figures at the slow and fast corners are printed by `signoff run`.
 | loop phase margin at 600 MHz | 72.8 deg | | model from measured pumps, filter and the trim runs' gain | loop, linear loop |
 
 The figures come from the loop bench at tt_1v20_27C inside the `signoff run` of
-CI (`bash .ci/run` on a clean clone); standalone runs of the same bench gave
-the same values. The block power at 600 MHz from the block runs is 1.72 mW for
+CI (`bash .ci/run` on a clean clone with an empty HOME, 57 minutes, verdict
+SIGNOFF OPEN with lock_typical, correction_typical and power met); standalone
+runs of the same bench gave the same values. The block power at 600 MHz from the block runs is 1.72 mW for
 the oscillator, 0.11 mW for the divider, 0.53 mW for the output buffer and
 0.03 mW for the bias. The logic's power is not in power_mw, because the flow
 that reports it is not built yet.
 
 Items that are not met or not built yet are listed in `signoff/pending`, which
-CI prints. The plots in `doc/plots` (tuning curves, settling from the 2 ns step,
-frequency profile with spreading on) are made by `doc/plots/make_plots.py` from
-the same loop bench run at tt_1v20_27C.
+CI prints. At ss_1v14_125C and ff_1v26_m40C the loop bench does not finish yet
+(the full chip's operating point at ss, a fitted run at ff; see the design
+notes). The plots in `doc/plots` (tuning curves, settling from the 2 ns step,
+frequency profile with spreading on, the ten transistor cycles) are made by
+`doc/plots/make_plots.py` from the same loop bench run at tt_1v20_27C.
 
 ## 3 Use
 
 Two commands set up a fresh machine and run the work. The first runs the loop
-bench at the typical corner (about an hour and a half), the second passes
+bench at the typical corner (about 40 minutes on 8 cores, most of it the
+settling and spreading runs side by side), the second passes
 the tests and the whole sign-off, as CI does.
 
 ```
@@ -89,7 +93,7 @@ installed into `.venv` by the first make target.
 
 | Target | Runs |
 |---|---|
-| `make loop` | the loop bench at `CORNER`: every block bench, the settling and spreading runs, the trim runs and ten transistor cycles |
+| `make loop` | the loop bench at `CORNER`: the block runs the loop is fitted to, the settling and spreading runs, the full-chip operating point, the trim runs and ten transistor cycles |
 | `make blocks` | every block bench at `CORNER` |
 | `make unit` | the measurement and model tests (pytest, no ngspice) |
 | `make test` | `unit`, the pending list, then `signoff run signoff/sscg.toml` |
