@@ -253,8 +253,8 @@ def _detector(ctx):
     folder, _ = run_deck(ctx, "pfd_sign", deck)
     columns = read_wrdata(folder / "pfd_sign.txt")
     t = columns["time"]
-    # The flip-flops' state at the operating point is either one (under
-    # mismatch up started high), so the leading cycles are not read at all.
+    # The flip-flops may start in either state at the operating point (in a
+    # mismatch sample up started high), so the leading cycles are not read.
     windows = [(ref - GUARD, ref - GUARD + PERIOD) for ref in refs][SETTLING:]
     up, dn, overlap = detector_widths(t, columns["v(up)"], columns["v(dn)"], ctx.vdd / 2, windows)
     skew = max(complement_skew(t, columns["v(up)"], columns["v(upb)"], ctx.vdd / 2, windows),

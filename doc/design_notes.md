@@ -170,8 +170,8 @@ its fix. Figures are from schematic runs at the corner named.
    killed 150 ns trim run at tt had spent 20 CPU minutes in three operating
    points without one accepted time point. At ff (-40 C) the transient
    operating point failed, so the loop bench stopped there. Skipping the
-   stepping (optran 0 0 0) failed at tt and ff. The cause is the beta
-   multiplier, whose zero-current state the stepping falls into: with only
+   stepping (optran 0 0 0) failed at tt and ff. The beta multiplier looks
+   like the cause (its zero-current state; not shown directly): with only
    the bias block's node voltages as .nodeset, source stepping succeeds at ff.
    The bias bench now writes every node of its operating point, one short
    full-chip run (loop_op) solves the operating point from those, and every
