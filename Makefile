@@ -6,7 +6,7 @@ VENV   := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: loop blocks test unit signoff pending
+.PHONY: loop blocks model logic tables test unit signoff pending
 
 # python environment
 $(VENV)/.ready: requirements.txt
@@ -16,11 +16,28 @@ $(VENV)/.ready: requirements.txt
 	touch $@
 
 # benches at one corner
+LOOP_DIR := build/loop/$(CORNER)
+LOOP_RUN := $(LOOP_DIR)/spec/loop/$(CORNER)
+
 loop: $(VENV)/.ready
-	signoff sim signoff/sscg.toml loop --corner $(CORNER) --samples 0
+	signoff sim signoff/sscg.toml loop --corner $(CORNER) --samples 0 --out $(LOOP_DIR)
 
 blocks: $(VENV)/.ready
 	signoff sim signoff/sscg.toml blocks --corner $(CORNER) --samples 0
+
+# model fitted at CORNER against the loop's settling run there, which the
+# loop bench makes first when no run of it is found
+model: $(VENV)/.ready
+	test -f $(LOOP_RUN)/loop_settle/settle.dat || $(MAKE) --no-print-directory loop
+	PYTHONPATH=$(CURDIR)/benches:$(CURDIR) python3 -m sscg.model_step --corner $(CORNER) \
+		--dir build/model/$(CORNER) --loop-run $(LOOP_RUN)
+
+# logic bench and reset test; tables remakes the bench's tuning tables
+logic: $(VENV)/.ready
+	signoff sim signoff/sscg.toml logic --corner tt_1v20_27C
+
+tables: $(VENV)/.ready
+	python3 benches/logic/tuning_tables.py
 
 # tests and the whole sign-off
 unit: $(VENV)/.ready

@@ -4,21 +4,29 @@
 # ----------------------------------------------------------------------------
 import argparse
 import importlib
+import inspect
 import os
 import sys
+import threading
+import time
 import traceback
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from sscg import spice  # noqa: E402
 from sscg.spice import Context, SimulationError  # noqa: E402
 
+# ngspice runs at once in the loop bench
+LOOP_SLOTS = 4
+
 # block measurements in the order they run
-BLOCK_STEPS = ["bias", "pumps", "cp3", "vco", "mmd", "outbuf"]
+BLOCK_STEPS = ["bias", "pumps", "cp3", "vco", "band_hold", "mmd", "outbuf"]
 # A mismatch sample measures where matching matters: the bias, CP1 and CP2
-# with their ratio, and the CP3 DAC (the specification's mismatch rows).
-MISMATCH_STEPS = ["bias", "pumps", "cp3"]
+# with their ratio, and the CP3 DAC (the specification's mismatch rows), and
+# the tuning table, because the model behind the mismatch rows needs it.
+MISMATCH_STEPS = ["bias", "pumps", "cp3", "vco"]
 
 
 def emit(name, value, run):
@@ -26,6 +34,13 @@ def emit(name, value, run):
     print(f"{name} = {value:.6g}")
     print(f"  made by: {run}")
     sys.stdout.flush()
+
+
+def measure_step(module, ctx, results):
+    """A step's measure, given the results so far where it takes them."""
+    if len(inspect.signature(module.measure).parameters) > 1:
+        return module.measure(ctx, results)
+    return module.measure(ctx)
 
 
 def run_blocks(ctx, only=None):
@@ -39,16 +54,21 @@ def run_blocks(ctx, only=None):
         if only and step not in only:
             continue
         module = importlib.import_module(f"sscg.{step}")
-        found = module.measure(ctx)
+        found = measure_step(module, ctx, results)
         results[step] = found
         for name, (value, run) in found.get("figures", {}).items():
+            emit(name, value, run)
+    if not only or "model" in only:
+        from sscg import model_step
+        found = model_step.measure(ctx, results)
+        for name, (value, run) in found["figures"].items():
             emit(name, value, run)
     return results
 
 
 def run_step(ctx, step, results):
     module = importlib.import_module(f"sscg.{step}")
-    found = module.measure(ctx)
+    found = measure_step(module, ctx, results)
     results[step] = found
     for name, (value, run) in found.get("figures", {}).items():
         emit(name, value, run)
@@ -57,18 +77,37 @@ def run_step(ctx, step, results):
 def run_loop(ctx):
     """The block runs that the loop is fitted to, then the loop runs.
 
-    The divider's ratio sweep and the output buffer's load run belong to the
-    blocks bench; the loop needs only the divider's delay and pulse width.
+    The divider's and output buffer's runs belong to the blocks bench; the
+    loop's fitted divider takes nothing from them. The block steps run side
+    by side, sharing the bench's ngspice slots, and print their figures in the
+    usual order once all have finished.
     """
-    from sscg import loop, mmd
+    from concurrent.futures import ThreadPoolExecutor
+
+    from sscg import loop
+
+    began = time.monotonic()
+    steps = ["bias", "pumps", "cp3", "vco"]
+    # The oscillator's runs take the filter's mid level from the pumps, and
+    # pumps and cp3 run the filter's decks in one folder, so the pumps go
+    # first beside the bias block, then CP3 beside the oscillator.
+    stages = [["bias", "pumps"], ["cp3", "vco"]]
     blocks = {}
-    for step in ["bias", "pumps", "cp3", "vco"]:
-        run_step(ctx, step, blocks)
-    delay, _, pulse = mmd.power(ctx)
-    blocks["mmd_timing"] = {"data": {"delay": delay, "pulse": pulse}}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for stage in stages:
+            known = dict(blocks)
+            futures = {name: pool.submit(measure_step, importlib.import_module(f"sscg.{name}"), ctx, known)
+                       for name in stage}
+            blocks.update({name: future.result() for name, future in futures.items()})
+    for step in steps:
+        for name, (value, run) in blocks[step].get("figures", {}).items():
+            emit(name, value, run)
     found = loop.measure(ctx, blocks)
     for name, (value, run) in found["figures"].items():
         emit(name, value, run)
+    emit("loop_bench_cpu_s", sum(ctx.cpu.values()),
+         "loop bench (CPU time of all its ngspice runs, blocks included)")
+    emit("loop_bench_wall_s", time.monotonic() - began, "loop bench (wall time)")
     return found
 
 
@@ -89,6 +128,10 @@ def main():
 
     try:
         if args.bench == "loop":
+            # The spreading and settling runs' segments follow one another, so
+            # they keep a slot each beside the two transistor runs.
+            if "SSCG_NGSPICE_SLOTS" not in os.environ:
+                spice.RUN_SLOTS = threading.BoundedSemaphore(LOOP_SLOTS)
             run_loop(ctx)
         else:
             run_blocks(ctx, args.only)

@@ -8,11 +8,12 @@ XMenn  enb   en    vss  vss sg13_lv_nmos w=0.5u   l=0.13u  ng=1  m=1  as=0.17p  
 XMenp  enb   en    vdd  vdd sg13_lv_pmos w=1u     l=0.13u  ng=1  m=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 
 * --------------------------------------------------------------------- V2I ----
-* fixed part, ibias x 8 into the vbn diode
-XMib   ibias ibias vss  vss sg13_lv_nmos w=1u     l=0.5u   ng=1  m=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u     $ 10 uA, short for a fast start
-XMfix  vf    ibias vss  vss sg13_lv_nmos w=1u     l=0.5u   ng=1  m=2  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u     $ 20 uA
+* fixed part, ibias x 8 into the vbn diode; ibias falls with temperature (bias
+* block) so that the ring holds its frequency at vc = vmid
+XMib   ibias ibias vss  vss sg13_lv_nmos w=1u     l=0.5u   ng=1  m=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u     $ 11 uA at 27 C, short for a fast start
+XMfix  vf    ibias vss  vss sg13_lv_nmos w=1u     l=0.5u   ng=1  m=2  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u     $ 22 uA
 XMfd   vf    vf    vdd  vdd sg13_lv_pmos w=2u     l=0.5u   ng=1  m=2  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
-XMfm   vbn   vf    vdd  vdd sg13_lv_pmos w=2u     l=0.5u   ng=1  m=8  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u     $ 80 uA
+XMfm   vbn   vf    vdd  vdd sg13_lv_pmos w=2u     l=0.5u   ng=1  m=8  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u     $ 88 uA
 
 * tuning part, (vc - vgs) / 13 kohm, doubled into the vbn diode
 XMten  vt    en    td   vss sg13_lv_nmos w=4u     l=0.13u  ng=1  m=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u     $ drain side, outside the degeneration
@@ -78,52 +79,53 @@ XMr1   q1    en    vdd  vdd sg13_lv_pmos w=0.3u   l=0.13u  ng=1  m=1  as=0.102p 
 XMr2   q2    en    vdd  vdd sg13_lv_pmos w=0.3u   l=0.13u  ng=1  m=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 
 * --------------------------------------------------------------- band bank ----
-* Binary 10 fF cmim units on every ring node, code 31 slowest. The bottom
-* plate floats when its switch is off. R x C of a unit is under 0.06 rad at
-* 600 MHz.
-XCq0b0 q0    q0b0           cap_cmim     w=2.5e-6 l=2.5e-6 m=1
-XCq0b1 q0    q0b1           cap_cmim     w=2.5e-6 l=2.5e-6 m=2
-XCq0b2 q0    q0b2           cap_cmim     w=2.5e-6 l=2.5e-6 m=4
-XCq0b3 q0    q0b3           cap_cmim     w=2.5e-6 l=2.5e-6 m=8
-XCq0b4 q0    q0b4           cap_cmim     w=2.5e-6 l=2.5e-6 m=16
-XMq0b0 q0b0  band0 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=1  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq0b1 q0b1  band1 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=2  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq0b2 q0b2  band2 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=4  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq0b3 q0b3  band3 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=8  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq0b4 q0b4  band4 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=16 as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
+* Binary 11 fF cmim units on every ring node, code 31 slowest. The unit puts
+* code 31 at 284 MHz at ff with vc = 0.4725 V, the lowest level that
+* placement accepts at 1.26 V. The bottom plate floats when its switch is
+* off. R x C of a unit is under 0.06 rad at 600 MHz.
+XCq0b0 q0    q0b0           cap_cmim     w=2.65e-6 l=2.65e-6 m=1
+XCq0b1 q0    q0b1           cap_cmim     w=2.65e-6 l=2.65e-6 m=2
+XCq0b2 q0    q0b2           cap_cmim     w=2.65e-6 l=2.65e-6 m=4
+XCq0b3 q0    q0b3           cap_cmim     w=2.65e-6 l=2.65e-6 m=8
+XCq0b4 q0    q0b4           cap_cmim     w=2.65e-6 l=2.65e-6 m=16
+XMq0b0 q0b0  band0 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq0b1 q0b1  band1 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=2  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq0b2 q0b2  band2 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=4  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq0b3 q0b3  band3 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=8  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq0b4 q0b4  band4 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=16 as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
 
-XCq1b0 q1    q1b0           cap_cmim     w=2.5e-6 l=2.5e-6 m=1
-XCq1b1 q1    q1b1           cap_cmim     w=2.5e-6 l=2.5e-6 m=2
-XCq1b2 q1    q1b2           cap_cmim     w=2.5e-6 l=2.5e-6 m=4
-XCq1b3 q1    q1b3           cap_cmim     w=2.5e-6 l=2.5e-6 m=8
-XCq1b4 q1    q1b4           cap_cmim     w=2.5e-6 l=2.5e-6 m=16
-XMq1b0 q1b0  band0 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=1  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq1b1 q1b1  band1 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=2  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq1b2 q1b2  band2 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=4  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq1b3 q1b3  band3 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=8  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq1b4 q1b4  band4 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=16 as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
+XCq1b0 q1    q1b0           cap_cmim     w=2.65e-6 l=2.65e-6 m=1
+XCq1b1 q1    q1b1           cap_cmim     w=2.65e-6 l=2.65e-6 m=2
+XCq1b2 q1    q1b2           cap_cmim     w=2.65e-6 l=2.65e-6 m=4
+XCq1b3 q1    q1b3           cap_cmim     w=2.65e-6 l=2.65e-6 m=8
+XCq1b4 q1    q1b4           cap_cmim     w=2.65e-6 l=2.65e-6 m=16
+XMq1b0 q1b0  band0 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq1b1 q1b1  band1 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=2  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq1b2 q1b2  band2 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=4  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq1b3 q1b3  band3 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=8  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq1b4 q1b4  band4 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=16 as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
 
-XCq2b0 q2    q2b0           cap_cmim     w=2.5e-6 l=2.5e-6 m=1
-XCq2b1 q2    q2b1           cap_cmim     w=2.5e-6 l=2.5e-6 m=2
-XCq2b2 q2    q2b2           cap_cmim     w=2.5e-6 l=2.5e-6 m=4
-XCq2b3 q2    q2b3           cap_cmim     w=2.5e-6 l=2.5e-6 m=8
-XCq2b4 q2    q2b4           cap_cmim     w=2.5e-6 l=2.5e-6 m=16
-XMq2b0 q2b0  band0 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=1  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq2b1 q2b1  band1 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=2  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq2b2 q2b2  band2 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=4  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq2b3 q2b3  band3 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=8  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq2b4 q2b4  band4 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=16 as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
+XCq2b0 q2    q2b0           cap_cmim     w=2.65e-6 l=2.65e-6 m=1
+XCq2b1 q2    q2b1           cap_cmim     w=2.65e-6 l=2.65e-6 m=2
+XCq2b2 q2    q2b2           cap_cmim     w=2.65e-6 l=2.65e-6 m=4
+XCq2b3 q2    q2b3           cap_cmim     w=2.65e-6 l=2.65e-6 m=8
+XCq2b4 q2    q2b4           cap_cmim     w=2.65e-6 l=2.65e-6 m=16
+XMq2b0 q2b0  band0 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq2b1 q2b1  band1 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=2  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq2b2 q2b2  band2 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=4  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq2b3 q2b3  band3 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=8  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq2b4 q2b4  band4 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=16 as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
 
-XCq3b0 q3    q3b0           cap_cmim     w=2.5e-6 l=2.5e-6 m=1
-XCq3b1 q3    q3b1           cap_cmim     w=2.5e-6 l=2.5e-6 m=2
-XCq3b2 q3    q3b2           cap_cmim     w=2.5e-6 l=2.5e-6 m=4
-XCq3b3 q3    q3b3           cap_cmim     w=2.5e-6 l=2.5e-6 m=8
-XCq3b4 q3    q3b4           cap_cmim     w=2.5e-6 l=2.5e-6 m=16
-XMq3b0 q3b0  band0 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=1  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq3b1 q3b1  band1 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=2  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq3b2 q3b2  band2 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=4  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq3b3 q3b3  band3 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=8  as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
-XMq3b4 q3b4  band4 vss  vss sg13_lv_nmos w=0.7u   l=0.13u  ng=1  m=16 as=0.238p  ad=0.238p  ps=2.08u   pd=2.08u
+XCq3b0 q3    q3b0           cap_cmim     w=2.65e-6 l=2.65e-6 m=1
+XCq3b1 q3    q3b1           cap_cmim     w=2.65e-6 l=2.65e-6 m=2
+XCq3b2 q3    q3b2           cap_cmim     w=2.65e-6 l=2.65e-6 m=4
+XCq3b3 q3    q3b3           cap_cmim     w=2.65e-6 l=2.65e-6 m=8
+XCq3b4 q3    q3b4           cap_cmim     w=2.65e-6 l=2.65e-6 m=16
+XMq3b0 q3b0  band0 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq3b1 q3b1  band1 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=2  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq3b2 q3b2  band2 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=4  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq3b3 q3b3  band3 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=8  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMq3b4 q3b4  band4 vss  vss sg13_lv_nmos w=0.8u   l=0.13u  ng=1  m=16 as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
 
 * ---------------------------------------------------------- output buffers ----
 Xbp1 ckpb q0   vdd vss sg13g2_inv_1

@@ -13,7 +13,7 @@ The plan was reviewed against the specification before design work began.
 Each finding below was shown with a concrete failing case and is fixed in the
 plan. The table gives the case, its severity, the fix and the test or run that
 covers it. A finding is marked *covered* only where that test or run exists
-and runs in CI, and *to come* where it does not exist yet.
+and runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -29,72 +29,74 @@ and runs in CI, and *to come* where it does not exist yet.
      - Bands 28 % wide with a 19.6 % step shrink to 18 % at Kvco/f = 0.45 /V and leave a gap.
      - high
      - Adjacent step at most 16 %, five bank bits, bank resized after the first extraction.
-     - ``band_overlap_pct`` in the blocks bench at every corner (schematic). The extracted
-       oscillator and the crossings are still to come.
+     - ``band_overlap_pct`` in the blocks bench at every corner and at the crossings
+       (schematic). The extracted oscillator comes with the layout.
      - covered (schematic)
    * - R2
      - One-sided bisection with 5 % acceptance rejects healthy bands and closes without spreading.
      - high
      - Count the neighbouring band too, keep the nearer, accept on the placed control voltage.
-     - Logic bench sweeping N with shifted VCO tables; untunable VCO sets ``cal_error``.
-     - to come
+     - Logic bench: every N from 12 to 24 at the three corners' tuning tables and at tables
+       shifted half a band step both ways (no ``cal_error``, placed vc inside the window);
+       an oscillator that no band can tune sets ``cal_error`` and closes without spreading.
+     - covered
    * - R3
      - Release from force = hi to a lock point at 0.40 V takes 126 us; cold start exceeds 150 us.
      - high
      - Force the level nearest the target for 1 us before release.
-     - Model ``cold_lock_us`` at every corner and N; logic bench checks the level at release.
-     - to come
+     - Model ``cold_lock_us`` at every corner, slowest N, band and release level; the logic
+       bench checks the forced level at release; the filter's slowest forced step settles
+       inside the 1 us at every locked corner (own row ``lf_force_settle``, 0.51, 0.70 and
+       0.36 us, schematic), and takes 1.37 us at the ss, -40 C crossing (listed).
+     - covered (model)
    * - R4
      - Proportional gain is R1 C1/(C1 + C2), so the margin falls to 50 deg at the fast corner.
      - high
      - Ip1 2.5 uA, Ip2 1.875 uA, R1 18 kohm, C1 120 pF, C2 12 pF.
-     - Pump currents, K1, R1, C1 and C2 measured by the blocks bench at every corner
-       (schematic); ``loop_phase_margin_deg`` of the linear loop from them at the loop's
-       operating point. ``phase_margin_deg`` over every band and N comes with the model.
-     - covered in part
+     - Model ``phase_margin_deg``, lowest over every band and N with its lock point in
+       0.4 to 0.8 V, at every corner and on the mismatch samples.
+     - covered (model)
    * - R5
      - A preset from a 0.1 V table drifts 160 ps in 400 ns; a 100 ps start is below the solver's tolerance.
      - medium
      - Trim the preset by two open-loop transistor runs, start 1 ns off, read the correction on vc.
-     - Loop bench ``loop_trim0``, ``loop_trim1`` and ``loop_cycles`` at every corner
-       (met at tt; ss and ff pending). Once outside CI at tt (standalone driver, schematic):
-       the +1 ns start moved vc by +0.748 mV against +0.775 mV of the linear loop (gain
-       0.965), the -1 ns start by -0.849 mV against -0.757 mV (gain 1.12), so the two signs
-       are opposite. The 0 ns start is not run yet.
-     - covered in part
+     - Loop bench ``loop_trim0``, ``loop_trim1``, ``loop_cycles`` and ``loop_open`` at every
+       corner (``correction_gain``, ``lock_error_cycles_ps``).
+     - covered (schematic)
    * - R6
      - 1 us smoothing reads 0.469 to 0.484 %; 16-bit step rounding reads 0.450 %; a dead CP3 is unseen.
      - medium
      - Vertex reader, 24-bit count x step, row ``gain_match``.
-     - Spread reader tests at every window phase with halved and inverted triangles;
-       24-bit step in the modulation logic and its testbench. Model at N = 13 and 14 and
-       ``gain_match`` come with the model.
-     - covered in part
+     - Spread reader tests at every window phase with halved and inverted triangles; 24-bit
+       step in the modulation logic; model ``spread_pp_pct`` and ``gain_match`` at every
+       corner, and the circuit fault on CP3's reference caught by ``gain_match``.
+     - covered (model)
    * - R7
      - Register words crossing at a triangle turn leave the search at the old N or load a mixed word.
      - high
      - Toggle request and acknowledge for every word; any write of N restarts at band search.
-     - Logic bench cases for writes after a turn and during the bias wait.
-     - to come
+     - Logic bench: writes of N just after a turn while spreading and during the bias wait,
+       and a synchroniser that resolves bits at random, showing only whole old or new words.
+     - covered
    * - R8
      - Spreading switched off at the bottom turn lifts the clock 0.09 to 0.14 % above N x fref.
      - medium
      - Enable and depth taken only at the top turn; triangle as count x step.
-     - Modulation logic testbench toggles enable and depth before each turn. The model
-       case comes with the model.
-     - covered in part
+     - Logic bench depth writes and enable changes just before each turn; model
+       ``toggle_peak_pct`` at every corner.
+     - covered
    * - R9
      - The same triangle reads 12.7 dB averaged and 4.9 dB with peak-hold.
      - high
      - ``emission_reduction_db`` is the average reading; peak-hold printed beside it.
-     - Spectrum reader tests on an ideal triangle.
-     - to come
+     - Spectrum reader tests on an ideal triangle (12.67 and 4.86 dB); model
+       ``emission_reduction_db`` and ``emission_peak_hold_db`` at every corner.
+     - covered (model)
 
 2 Second review
 ===============
 
-A second reading of the plan found the cases below. Each is entered here in
-short, with what was done about it.
+A second reading of the plan found the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -109,25 +111,204 @@ short, with what was done about it.
    * - S1
      - A band chosen at one temperature and supply loses lock when the part warms or the supply moves.
      - high
-     - Temperature compensation of the V2I, or a wider window, so that a band chosen at any temperature and supply holds the target at all others; the run below shows the case holds for the first-cut oscillator.
-     - VCO tuning table at the typical process at 27 C 1.20 V and at -40 and 125 C with 1.14 and 1.26 V, run once outside CI: a band chosen at -40 C for 600 MHz covers 607 to 750 MHz over the window at 125 C, and the same holds at 300 and 450 MHz. Supply alone keeps the target inside the window. A bench that keeps the band and moves temperature is still to come.
-     - still open
+     - Bias block with PTAT and CTAT currents, the oscillator's share weighted so that the
+       frequency at vc = vmid is flat over temperature (F1).
+     - Blocks bench band-hold run at every corner: ``vco_drift_pct``, ``band_hold_vc_min_v``
+       and ``band_hold_vc_max_v`` (own rows).
+     - fixed
    * - S2
      - Search and calibration clock the core above 600 MHz through an ungated output.
      - high
-     - Glitch-free gate at the output buffer, closed by the sequencer before the loop opens.
-     - Logic bench for writes of N and loss of lock.
-     - to come
+     - Glitch-free gate at the output buffer (``clk_en`` retimed by two flip-flops cleared
+       only while the ring is stopped), closed before the loop is opened, opened 256
+       cycles after lock.
+     - Logic bench loss-of-lock case; blocks bench gate runs at 139 phases (own rows
+       ``outbuf_gate_*``).
+     - fixed
    * - S3
      - A write of N during the bias wait starts the band search on an unsettled bias.
      - medium
      - A write during the bias wait updates N only; the 200 cycles always complete.
-     - Logic bench write during the bias wait, with bias settling in its model.
-     - to come
+     - Logic bench write during the bias wait.
+     - fixed
    * - S4
      - A depth change in lock leaves CP3 at the old depth's current, so G_m becomes 2 or 0.5.
      - medium
      - Keep the count difference, recompute cp3_code on each depth write, apply depth and
        code together at the top turn.
-     - Logic bench depth changes in lock.
-     - to come
+     - Logic bench depth writes in lock, G_m checked after each.
+     - fixed
+
+3 Review of the first transistor loop
+=====================================
+
+The first closed loop was read as at a design review, from its netlists,
+benches, plots and notes, with a clean-clone CI run and standalone runs of
+the oscillator and bias subcircuits. The faults found are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 25 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - Band 1 at vc = 0.6 V runs at 558 MHz at -40 C and 828 MHz at 125 C fed by the bias
+       block, so a part that locks cold loses lock hot.
+     - high
+     - PTAT plus CTAT bias, the oscillator's share weighted for a flat frequency at
+       vc = vmid; the band pair counted over 256 cycles.
+     - Band-hold run of the blocks bench at every corner. ``vco_drift_pct`` 2.11, 3.77 and 1.31 % at tt, ss and ff, band hold 0.503 to 0.709 V (clean-clone CI run of commit 80d3ffd, schematic).
+     - fixed
+   * - F2
+     - Every block bench took its bias from an ideal source, so range, Kvco, pump currents,
+       CP3 step and the fitted loop were taken at currents the chip does not have.
+     - high
+     - Each block bench is fed by the bias block at the same corner, through the same port
+       and load as in the chip.
+     - Blocks and loop benches at every corner (schematic).
+     - fixed
+   * - F3
+     - The loop did not finish at ss or ff, and CI took 57 minutes.
+     - high
+     - No whole-chip operating point: each block's point is taken alone with its ports
+       held, and the transistor runs start from them held by .ic. The fitted oscillator
+       is a phase integrator that the divided clock reads as a smooth function, with no
+       queued edge; the logic runs alone and is replayed. Fitted runs go in 3 us segments.
+     - Loop bench at every corner, each run printing its CPU time. In a clean-clone CI run it
+       printed lock errors of 93.6, 114.3 and 75.2 ps at tt, ss and ff, but its runs at tt and
+       ff were voided because fitted segments had stopped and run again. With trtol 1 in the
+       fitted runs, the clean-clone CI run of commit 80d3ffd gave lock errors of 107.3, 151.3 and 86.8 ps,
+       correction gains of 1.031, 1.021 and 1.024, spreads of 0.510, 0.512 and 0.509 %
+       and model errors of 0.7, 1.0 and 0.8 % (schematic; design notes, loop, notes 32 to 37).
+     - fixed in part; CI time listed; a fitted segment can still stop (design notes, loop, note 38)
+   * - F4
+     - Ten transistor cycles at ff moved vc by 0.578 of the linear loop's prediction.
+     - medium
+     - No charge was lost (``pump_charge_ratio_min`` 0.999 to 1.003). The prediction lacked
+       the open run's frequency offset, which the linear loop now starts with.
+     - Pumps bench pulse run at every corner (own row ``pump_charge``); loop bench
+       ``correction_gain``. ``pump_charge_ratio_min`` 1.001, 1.005 and 0.997 and ``correction_gain`` 1.031, 1.021 and 1.024 at tt, ss and ff (clean-clone CI run of commit 80d3ffd, schematic).
+     - fixed
+   * - F5
+     - CP3's unit current followed the beta multiplier (+21 % at ss, -10 % at ff), so G_m
+       carried its whole spread.
+     - medium
+     - Switched-capacitor reference clocked by ref, a 106 fF MIM across 1/6 of vdd, so
+       CP3's step tracks the MIM and the force-level step.
+     - ``cp3_tracking_pct`` (own row) and model ``gain_match`` at every corner. ``cp3_tracking_pct`` -1.36, -0.65 and -1.02 %, ``gain_match`` 0.966, 0.995 and 0.996 at tt, ss and ff (clean-clone CI run of commit 80d3ffd, schematic). The fitted runs now also take R1 as the kit's rppd.
+     - fixed
+
+4 Review of the changed plan
+============================
+
+The plan as changed after the first loop was worked through by arithmetic
+against the specification. The findings, checked here, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 25 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - A differential V2I needs vc above 0.55 V (NMOS pair) or below it (PMOS pair) at 1.14 V
+       and -40 C; a complementary pair changes Kvco 2:1.
+     - high
+     - The differential V2I was dropped. The first-cut V2I stays and the bias block's
+       oscillator output is weighted for a flat frequency at vc = vmid.
+     - Tuning table prints Kvco at 0.4, 0.6 and 0.8 V at every corner.
+     - fixed
+   * - C2
+     - +-4 % about the 27 C value allowed 8.3 % between cold start-up and hot operation,
+       which with placement and spread put vc at 0.37 V.
+     - high
+     - Limit the largest frequency ratio over the whole box to 5.5 %; count the final band
+       pair over 256 cycles.
+     - Own rows ``band_drift``, ``band_hold_low`` and ``band_hold_high``; model
+       ``cold_lock_us`` with the longer count.
+     - fixed
+   * - C3
+     - A reference voltage in the V2I would carry reference-rate charge to the oscillator.
+     - high
+     - No string tap enters the V2I. The force levels come from the filter's own string,
+       live only while forcing.
+     - The reference spur bench, with the bias block and CP3's reference running, is not
+       built yet.
+     - open, listed
+   * - C4
+     - 40 us of settling and a 32 us spread period at a CPU minute a microsecond is 72 CPU
+       minutes a corner.
+     - high
+     - The cost is the transistor blocks, not the fitted oscillator. Settling shortened to
+       14 us, spreading to 1.11 periods, each run prints its CPU time. The spreading run reads one falling half period and 4 us of the rise (20.6 us), the operating point is taken block by block, and the loop bench keeps four ngspice slots.
+     - Loop bench CPU times; CI time.
+     - open, listed
+   * - C5
+     - A depth write between calibration and lock left a stale CP3 code (G_m 2.0 or 0.49).
+     - medium
+     - Every accepted depth write from the end of calibration on recomputes the code; depth
+       and code are formed as one word.
+     - Logic bench depth write during the lock wait, G_m checked after lock.
+     - fixed
+
+5 Review of the logic, model and corners
+========================================
+
+The logic, the model and the circuits changed for the corners were read
+again against the plan, with a few short model runs. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 25 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - The placement window in units of hi - lo moves with the supply, because the force
+       levels are shares of vdd, so a lock point accepted at 1.26 V can lie outside 0.4 to
+       0.8 V at 1.14 V. Two of the cases given were wrong: the bank steps are small, and
+       0.407 V at ff was the bottom of the range, not drift.
+     - high
+     - Window x from -1/4 to 5/4, inside 0.4 to 0.8 V at every supply.
+     - Logic bench placement cases; model ``gain_match_cal_1v26_run_1v14`` and
+       ``gain_match_cal_1v14_run_1v26``.
+     - fixed
+   * - E2
+     - The output gate's flip-flops were cleared by ``clk_en`` itself, so a close at a
+       random phase could cut a pulse.
+     - high
+     - ``clk_en`` retimed through both flip-flops in the ck domain, cleared only by ``en``.
+     - Gate runs at 139 phases: no runt, shortest pulse over 90 % (own rows).
+     - fixed
+   * - E3
+     - A band override written while locked was not covered.
+     - medium
+     - Case added to the logic bench.
+     - Logic bench override case.
+     - fixed
+   * - E4
+     - The G_m budget left out the count's and the supply's terms.
+     - low
+     - The model prints G_m at N = 12 with the count two off either way, and calibrated at
+       one supply and run at the other.
+     - Model ``gain_match_count_n12`` and ``gain_match_supply_count_worst`` at every corner.
+     - fixed
+   * - E5
+     - The divider was swept at 660 MHz only, below the top of the tuning table.
+     - low
+     - Ratio sweep at 1.05 times the top of the corner's tuning table.
+     - Own rows ``mmd_ratios`` and ``mmd_latency``.
+     - fixed

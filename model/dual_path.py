@@ -16,7 +16,9 @@ Modulation", section II-D, equation (16)).
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.linalg import expm
+
+from .cycle_loop import CycleLoop
+from .oscillator import LinearOscillator
 
 
 @dataclass
@@ -72,87 +74,41 @@ class Loop:
     # ------------------------------------------------------------------------
     # Cycle by cycle, from a phase offset
     # ------------------------------------------------------------------------
-    def _segment_matrix(self, i_vc, i_vx, f_start, vc_start):
-        """State [vc, vx, phase, 1]; phase in oscillator cycles."""
-        matrix = np.zeros((4, 4))
-        matrix[0, 0] = -1 / (self.r1 * self.c2)
-        matrix[0, 1] = 1 / (self.r1 * self.c2)
-        matrix[0, 3] = i_vc / self.c2
-        matrix[1, 0] = 1 / (self.r1 * self.c1)
-        matrix[1, 1] = -1 / (self.r1 * self.c1)
-        matrix[1, 3] = i_vx / self.c1
-        matrix[2, 0] = self.kvco
-        matrix[2, 3] = f_start - self.kvco * vc_start
-        return matrix
-
     def transient(self, offset, cycles, f_offset=0.0, reset=0.0, vc_start=0.0, samples_before=1e-9):
         """Phase error and vc of the linear loop started with fdiv lagging ref by OFFSET.
 
         A negative OFFSET starts with fdiv leading. The oscillator runs at
-        ratio x f_ref + f_offset at vc_start. Each cycle the earlier edge turns
-        its pump on, the later edge turns the other on, and both stay on for
-        RESET after it, as in a tri-state detector. Returns the phase error
-        (fdiv minus ref, s) at every reference edge and vc sampled
-        SAMPLES_BEFORE ahead of every reference edge.
+        ratio x f_ref + f_offset at vc_start and its gain is kvco. Each cycle
+        the earlier edge turns its pump on, the later edge turns the other on,
+        and both stay on for RESET after it, as in a tri-state detector.
+        Returns the phase error (fdiv minus ref, s) at every reference edge
+        and vc sampled SAMPLES_BEFORE ahead of every reference edge. The loop
+        is the cycle model of model.cycle_loop on a linear oscillator.
         """
         period = 1 / self.f_ref
         if abs(offset) >= period / 2 - reset - samples_before:
             raise ValueError("the start offset must lie well inside half a reference period")
         f_start = self.ratio * self.f_ref + f_offset
-        up = (self.ip1_up, -self.ip2_up)
-        down = (-self.ip1_dn, self.ip2_dn)
-        both = (self.ip1_up - self.ip1_dn, self.ip2_dn - self.ip2_up)
-        idle = (0.0, 0.0)
+        oscillator = LinearOscillator(f_start, self.kvco, vc_start)
 
-        def advance(state, duration, currents):
-            if duration == 0:
-                return state
-            matrix = self._segment_matrix(currents[0], currents[1], f_start, vc_start)
-            return expm(matrix * duration) @ state
-
-        def time_to_phase(state, target, currents, horizon):
-            """Time until the phase reaches target, or None beyond horizon."""
-            if horizon <= 0 or advance(state, horizon, currents)[2] < target:
-                return None
-            low, high = 0.0, horizon
-            for _ in range(80):
-                mid = 0.5 * (low + high)
-                if advance(state, mid, currents)[2] < target:
-                    low = mid
-                else:
-                    high = mid
-            return 0.5 * (low + high)
-
-        # start half a period early; fdiv edge k is due when the phase reaches k x ratio
-        time = -period / 2
-        state = np.array([vc_start, vc_start, (time - offset) * f_start, 1.0])
-        errors, vc_samples = [], []
+        # start half a period early with the detector clear; fdiv edge 0 comes at OFFSET
+        start = -period / 2
+        loop = CycleLoop(oscillator, r1=self.r1, c1=self.c1, c2=self.c2,
+                         ip1_up=self.ip1_up, ip1_dn=self.ip1_dn,
+                         ip2_up=self.ip2_up, ip2_dn=self.ip2_dn, reset=reset,
+                         f_ref=self.f_ref, vc=vc_start, remaining=(offset - start) * f_start,
+                         time=start)
+        edges, _, probed = loop.run(0.0, self.ratio, probes=[-samples_before])
+        edges, vc_samples = list(edges), [probed[0]]
         for k in range(cycles + 1):
-            t_ref = k * period
-            target = k * self.ratio
-            sample_at = t_ref - samples_before
-            lead = time_to_phase(state, target, idle, t_ref - time)
-            if lead is None:
-                # fdiv lags: coast to ref, then up until fdiv
-                vc_samples.append(advance(state, sample_at - time, idle)[0])
-                state = advance(state, t_ref - time, idle)
-                wait = time_to_phase(state, target, up, period / 2)
-                if wait is None:
-                    raise ValueError(f"no fdiv edge within half a period after reference edge {k}")
-                state = advance(state, wait, up)
-                time = t_ref + wait
-                errors.append(wait)
-            else:
-                # fdiv leads: coast to fdiv, then down until ref
-                t_div = time + lead
-                state = advance(state, lead, idle)
-                if sample_at < t_div:
-                    vc_samples.append(advance(state, sample_at - t_div, idle)[0])
-                else:
-                    vc_samples.append(advance(state, sample_at - t_div, down)[0])
-                state = advance(state, t_ref - t_div, down)
-                time = t_ref
-                errors.append(t_div - t_ref)
-            state = advance(state, reset, both)
-            time += reset
-        return np.array(errors), np.array(vc_samples)
+            cycle = loop.step(self.ratio, probes=[period - samples_before])
+            edges.extend(cycle.edges)
+            if k < cycles:
+                vc_samples.append(cycle.probes[0])
+        if len(edges) < cycles + 1:
+            raise ValueError(f"only {len(edges)} fdiv edges in {cycles + 1} reference cycles")
+        errors = np.array(edges[:cycles + 1]) - period * np.arange(cycles + 1)
+        if np.any(np.abs(errors) >= period / 2):
+            slip = int(np.argmax(np.abs(errors) >= period / 2))
+            raise ValueError(f"no fdiv edge within half a period of reference edge {slip}")
+        return errors, np.array(vc_samples)

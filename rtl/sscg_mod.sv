@@ -3,7 +3,9 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module sscg_mod (
+module sscg_mod #(
+    parameter bit BLEED = 1'b0
+) (
     input  logic       clk_div,
     input  logic       rst_n,
     input  logic [4:0] n,
@@ -11,7 +13,8 @@ module sscg_mod (
     input  logic       spread_en,
     output logic [4:0] div_p,
     output logic       cp3_up,
-    output logic       cp3_en
+    output logic       cp3_en,
+    output logic       turn
 );
 
     // ------------------------------------------------------------------------
@@ -23,6 +26,7 @@ module sscg_mod (
     localparam int DEV_W      = 24;
     localparam int GAIN_SHIFT = 15;
     localparam int PIPE       = 2;       // count to div_p, in clk_div cycles
+    localparam int BLEED_STEP = 1 << (FRAC - 10);
 
     // ------------------------------------------------------------------------
     // Step per count, from the inputs taken at the top turn
@@ -54,6 +58,7 @@ module sscg_mod (
     logic              at_top;
 
     assign at_top = !falling && (count <= 9'd1);
+    assign turn   = at_top;
 
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
@@ -94,19 +99,28 @@ module sscg_mod (
     logic              carry2_q;
     logic signed [3:0] y;
     logic              running;
-    logic [FRAC:0]     u;
+    logic [FRAC+1:0]   u;
     logic [FRAC+1:0]   sum1;
     logic [FRAC:0]     sum2;
     logic              settled;
+    logic              bleeding, drained;
 
-    assign u    = (FRAC + 1)'(1 << FRAC) - (FRAC + 1)'(dev);
-    assign sum1 = (FRAC + 2)'(acc1) + (FRAC + 2)'(u);
+    assign u    = (FRAC + 2)'(1 << FRAC) - (FRAC + 2)'(dev)
+                + (bleeding ? (acc1[FRAC-1] ? (FRAC + 2)'(BLEED_STEP) : -(FRAC + 2)'(BLEED_STEP))
+                            : '0);
+    assign sum1 = (FRAC + 2)'(acc1) + u;
     assign sum2 = (FRAC + 1)'(acc2) + (FRAC + 1)'(acc1);
 
     // After spreading stops, u = 1 and the phase left by the modulator is
     // c2 - acc1. The state is cleared on a cycle where that is at most half
     // a VCO period, which comes within two cycles, to keep the phase step small.
     assign settled = (sum2[FRAC] == acc1[FRAC-1]);
+
+    // With BLEED, u first runs 1/1024 above or below 1 until acc1 reaches a
+    // whole period, so that the phase left reaches the loop as a ramp of at
+    // most 512 cycles and not as a step of up to half a VCO period.
+    assign drained  = !BLEED || (!acc1[FRAC-1] && acc1 < FRAC'(BLEED_STEP));
+    assign bleeding = BLEED && !active && running && !drained;
 
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
@@ -119,7 +133,7 @@ module sscg_mod (
         end else if (active || running) begin
             y <= $signed({2'b00, carry1_q}) + $signed({3'b000, sum2[FRAC]})
                  - $signed({3'b000, carry2_q});
-            if (!active && settled) begin
+            if (!active && settled && drained) begin
                 acc1     <= '0;
                 acc2     <= '0;
                 carry1_q <= 2'd1;

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_bias.py: bias start-up and force-level measurements
+# test_bias.py: bias start-up and output current measurements
 # ----------------------------------------------------------------------------
 import math
 import sys
@@ -11,7 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from sscg.bias import crossing_time, settle_time, source_resistance  # noqa: E402
+from sscg.bias import (BOX_SUPPLIES, BOX_TEMPS, crossing_time, departure_pct, read_box,  # noqa: E402
+                       settle_time)
 from sscg.spice import SimulationError, read_wrdata  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -101,15 +102,65 @@ def test_garbled_wrdata_fails():
 
 
 # ----------------------------------------------------------------------------
-# tap resistance
+# temperature and supply box
 # ----------------------------------------------------------------------------
-def test_source_resistance():
-    assert source_resistance(0.60, 0.55, 1e-6) == pytest.approx(50e3, rel=1e-9)
-    assert source_resistance(0.60, 0.55, 2e-6) == pytest.approx(25e3, rel=1e-9)
+def box_log(points, logged=None):
+    """A sweep log: each box_point line after the analysis that ran it."""
+    lines = ["Circuit: * bias_op"]
+    for k, (temp, supply) in enumerate(points):
+        shown = temp if logged is None else logged[k]
+        lines += [f"Doing analysis at TEMP = {shown:f} and TNOM = 27.000000",
+                  "Note: Dynamic gmin stepping completed",
+                  f"box_point {temp:g} {supply:.2f} {2.5e-6 * (1 + temp / 1e4):.6E} "
+                  f"{1.0e-6 * (1 - supply / 100):.6E} 1.1E-05"]
+    return "\n".join(lines) + "\n"
 
 
-def test_source_resistance_rejects_a_rising_tap():
-    with pytest.raises(ValueError):
-        source_resistance(0.55, 0.60, 1e-6)
-    with pytest.raises(ValueError):
-        source_resistance(0.60, 0.55, 0.0)
+EVERY = [(t, v) for t in BOX_TEMPS for v in BOX_SUPPLIES]
+
+
+def test_read_box_every_point():
+    box = read_box(box_log(EVERY))
+    assert len(box) == len(BOX_TEMPS) * len(BOX_SUPPLIES)
+    assert box[(125.0, 1.14)]["ibias_cp"] == pytest.approx(2.5e-6 * 1.0125, rel=1e-6)
+    assert box[(-40.0, 1.26)]["iref3"] == pytest.approx(1.0e-6 * (1 - 0.0126), rel=1e-6)
+    assert box[(27.0, 1.2)]["ibias_vco"] == pytest.approx(1.1e-5)
+
+
+def test_read_box_wrong_temperature_fails():
+    logged = [t for t, _ in EVERY]
+    logged[4] = 27.0
+    with pytest.raises(SimulationError):
+        read_box(box_log(EVERY, logged))
+
+
+def test_read_box_missing_or_repeated_point_fails():
+    with pytest.raises(SimulationError):
+        read_box(box_log(EVERY[:-1]))
+    with pytest.raises(SimulationError):
+        read_box(box_log(EVERY + EVERY[:1]))
+
+
+def test_read_box_garbled_line_fails():
+    log = box_log(EVERY).replace("box_point 60 1.20", "box_point 60 1.20 nan", 1)
+    with pytest.raises(SimulationError):
+        read_box(log)
+    with pytest.raises(SimulationError):
+        read_box(box_log(EVERY).replace("Doing analysis", "Doing", 1))
+
+
+def test_departure_both_orders():
+    assert departure_pct([2.4e-6, 2.6e-6], 2.5e-6) == pytest.approx(4.0)
+    assert departure_pct([2.6e-6, 2.4e-6], 2.5e-6) == pytest.approx(4.0)
+    assert departure_pct([2.45e-6, 2.7e-6], 2.5e-6) == pytest.approx(8.0)
+    assert departure_pct([2.7e-6, 2.45e-6], 2.5e-6) == pytest.approx(8.0)
+    assert departure_pct([5.0e-6], 2.5e-6) == pytest.approx(100.0)
+
+
+def test_departure_bad_input_fails():
+    with pytest.raises(SimulationError):
+        departure_pct([], 2.5e-6)
+    with pytest.raises(SimulationError):
+        departure_pct([2.5e-6, np.nan], 2.5e-6)
+    with pytest.raises(SimulationError):
+        departure_pct([2.5e-6], 0.0)

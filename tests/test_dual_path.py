@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_dual_path.py: linear dual-path loop
 # ----------------------------------------------------------------------------
+import itertools
+
 import numpy as np
 import pytest
 
@@ -76,3 +78,16 @@ def test_start_beyond_half_a_period_is_refused():
 def test_no_crossing_is_refused():
     with pytest.raises(ValueError):
         plan_loop(kvco=1e-3).crossover()
+
+
+def test_margin_over_the_plan_grid():
+    # Kvco/f 0.45 to 0.9 /V, R and C +-10 %, pump current -16 to +26 %, K1 +-5 %
+    margins = []
+    for gain, r, c, current, k1 in itertools.product((0.45, 0.9), (0.9, 1.1), (0.9, 1.1),
+                                                      (0.84, 1.26), (0.95, 1.05)):
+        ip1, ip2 = 2.5e-6 * current, 2.5e-6 * current * 0.75 * k1
+        loop = plan_loop(ip1_up=ip1, ip1_dn=ip1, ip2_up=ip2, ip2_dn=ip2, r1=18e3 * r,
+                         c1=120e-12 * c, c2=12e-12 * c, kvco=gain * 600e6)
+        margins.append(loop.phase_margin())
+    assert min(margins) == pytest.approx(63, abs=1)
+    assert min(margins) > 55

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from sscg.measure import (cycle_average, edge_times, frequency, periods,  # noqa: E402
-                          phase_error, power_mw, spread)
+                          phase_error, power_mw, ramp_spread, spread)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -308,3 +308,53 @@ def test_spread_inputs_raise():
                  (None, f, F_NOMINAL, F_MOD)]:
         with pytest.raises(ValueError):
             spread(*args)
+
+
+# ----------------------------------------------------------------------------
+# spread from one falling half period
+# ----------------------------------------------------------------------------
+def ramp_profile(depth=0.005, f0=600e6, top=0.2e-6, half=16e-6, stop=20.7e-6, lead=0.0):
+    t = np.arange(0.0, stop, 40e-9)
+    x = np.clip(t - top, 0.0, None)
+    falling = np.minimum(x, half) / half
+    rising = np.clip(x - half, 0.0, None) / half
+    f = f0 * (1.0 + lead - depth * (falling - rising))
+    return t, f
+
+
+def test_ramp_spread_reads_depth_and_vertices():
+    t, f = ramp_profile()
+    read = ramp_spread(t, f, 600e6, 0.2e-6, 16.2e-6, 1e-6)
+    assert read["spread_pp_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert read["spread_top_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert read["bottom_vertex"][0] == pytest.approx(16.2e-6, abs=1e-9)
+
+
+def test_ramp_spread_catches_halved_depth_and_lifted_top():
+    t, f = ramp_profile(depth=0.0025, lead=0.001)
+    read = ramp_spread(t, f, 600e6, 0.2e-6, 16.2e-6, 1e-6)
+    assert read["spread_pp_pct"] == pytest.approx(0.25, rel=1e-6)
+    assert read["spread_top_pct"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_ramp_spread_refuses_an_inverted_triangle():
+    t, f = ramp_profile()
+    with pytest.raises(ValueError, match="down-spread"):
+        ramp_spread(t, 1.2e9 - f, 600e6, 0.2e-6, 16.2e-6, 1e-6)
+
+
+def test_ramp_spread_refuses_swapped_turns_and_short_or_garbled_input():
+    t, f = ramp_profile()
+    with pytest.raises(ValueError):
+        ramp_spread(t, f, 600e6, 16.2e-6, 0.2e-6, 1e-6)
+    with pytest.raises(ValueError, match="ends"):
+        ramp_spread(t[t < 17e-6], f[t < 17e-6], 600e6, 0.2e-6, 16.2e-6, 1e-6)
+    f[100] = np.nan
+    with pytest.raises(ValueError):
+        ramp_spread(t, f, 600e6, 0.2e-6, 16.2e-6, 1e-6)
+
+
+def test_ramp_spread_refuses_turns_far_from_the_crossing():
+    t, f = ramp_profile()
+    with pytest.raises(ValueError, match="cross"):
+        ramp_spread(t, f, 600e6, 0.2e-6, 14.0e-6, 0.5e-6)

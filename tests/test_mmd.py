@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sscg.mmd import (RATIOS, WRITE_LIMIT, bit_changes, check_ratios, ck_to_div_delay,
-                      count_ratios, decode, fit_latency, misplaced_writes, plan_writes,
-                      pwl_bits, ratio_errors)
+from sscg.mmd import (CHAINS, F_FLOOR, INITIAL, RATIOS, WRITE_LIMIT, bit_changes, check_ratios,
+                      ck_to_div_delay, count_ratios, decode, fit_latency, merge_chains,
+                      misplaced_writes, plan_writes, pwl_bits, ratio_errors, settled_anchor,
+                      sweep_frequency)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -172,6 +173,83 @@ def test_written_value_that_is_no_ratio_fails():
         check_ratios(written, written, np.zeros(4, dtype=bool), 0)
     with pytest.raises(ValueError):
         check_ratios(written[:3], written, np.zeros(4, dtype=bool), 0)
+
+
+def chain_result(latency, missed_ratio=None, ratios=RATIOS):
+    checked = {ratio: 0 for ratio in RATIOS}
+    missed = {ratio: 0 for ratio in RATIOS}
+    for ratio in ratios:
+        checked[ratio] = 2
+    if missed_ratio:
+        missed[missed_ratio] = 1
+    return latency, checked, missed
+
+
+@pytest.mark.parametrize("bad_chain", [0, 2])
+def test_chains_merge_into_one_check(bad_chain):
+    results = [chain_result(1, ratios=chain) for chain in CHAINS]
+    latency, checked, missed = merge_chains(results)
+    assert latency == 1 and ratio_errors(checked, missed) == []
+    results[bad_chain] = chain_result(1, missed_ratio=CHAINS[bad_chain][-1], ratios=CHAINS[bad_chain])
+    assert ratio_errors(*merge_chains(results)[1:]) == [CHAINS[bad_chain][-1]]
+
+
+def test_chains_cover_every_ratio_once():
+    ratios = sorted(ratio for chain in CHAINS for ratio in chain)
+    assert ratios == list(RATIOS)
+    # a chain left out leaves its ratios unchecked
+    results = [chain_result(1, ratios=chain) for chain in CHAINS[:2]]
+    assert ratio_errors(*merge_chains(results)[1:]) == sorted(CHAINS[2])
+
+
+def test_chains_that_disagree_on_the_latency_fail():
+    with pytest.raises(ValueError):
+        merge_chains([chain_result(1, ratios=CHAINS[0]), chain_result(2, ratios=CHAINS[1])])
+    with pytest.raises(ValueError):
+        merge_chains([])
+
+
+# ----------------------------------------------------------------------------
+# sweep frequency and the start run's anchor
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("where", [0, -1])
+def test_sweep_frequency_above_the_table_top(where):
+    table = np.full((32, 5), 300e6)
+    table[where, where] = 912e6
+    assert sweep_frequency(table) == pytest.approx(957.6e6, rel=1e-9)
+
+
+def test_sweep_frequency_never_below_the_floor():
+    table = np.array([[250e6, 400e6], [300e6, 600e6]])
+    assert sweep_frequency(table) == pytest.approx(F_FLOOR)
+    assert sweep_frequency([[700e6]]) == pytest.approx(735e6, rel=1e-9)
+
+
+def test_garbled_tuning_table_fails():
+    for table in ([], [[600e6, np.nan]], [[600e6, -1.0]], "table"):
+        with pytest.raises(ValueError):
+            sweep_frequency(table)
+
+
+def test_anchor_is_the_first_settled_edge():
+    ck, div = divider([9, 8, 8, 8], first=3)
+    assert settled_anchor(ck, div, INITIAL) == pytest.approx(div[1])
+    ck, div = divider([8, 8, 8], first=3)
+    assert settled_anchor(ck, div, INITIAL) == pytest.approx(div[0])
+
+
+def test_anchor_after_a_late_slip():
+    ck, div = divider([8, 9, 8, 8], first=3)
+    assert settled_anchor(ck, div, INITIAL) == pytest.approx(div[2])
+
+
+def test_start_that_never_settles_fails():
+    ck, div = divider([9, 8, 9], first=3)
+    with pytest.raises(ValueError):
+        settled_anchor(ck, div, INITIAL)
+    ck, div = divider([10, 8], first=3)
+    with pytest.raises(ValueError):
+        settled_anchor(ck, div, INITIAL)
 
 
 # ----------------------------------------------------------------------------

@@ -70,3 +70,58 @@ def test_print_all_missing_or_garbled_fails(tmp_path):
     path.write_text("\n")
     with pytest.raises(SimulationError):
         read_print_all(path)
+
+
+# ----------------------------------------------------------------------------
+# singular matrix on a first Newton attempt
+# ----------------------------------------------------------------------------
+def test_singular_matrix_then_stepping_stands():
+    from sscg.spice import recovered
+    log = ("Note: ven: dc value used for op\n"
+           "Warning: singular matrix:  check node xcp3.xref.v2\n\n"
+           "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert recovered(log, log.index("singular"))
+
+
+def test_singular_matrix_without_stepping_fails():
+    from sscg.spice import recovered
+    bare = "Warning: singular matrix:  check node a\nop failed\n"
+    assert not recovered(bare, bare.index("singular"))
+    failed = ("Warning: singular matrix:  check node a\n"
+              "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+              "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert not recovered(failed, failed.index("singular"))
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs: log, CPU time and time limit
+# ----------------------------------------------------------------------------
+def fake_ngspice(tmp_path, body):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\n" + body)
+    tool.chmod(0o755)
+    return tool
+
+
+def test_ngspice_run_gives_log_and_cpu_time(tmp_path, monkeypatch):
+    from sscg.spice import _ngspice
+    tool = fake_ngspice(tmp_path, "i=0\nwhile [ $i -lt 20000 ]; do i=$((i+1)); done\n"
+                                  "echo run of $2\necho warning here >&2\nexit 3\n")
+    monkeypatch.setenv("PATH", f"{tool.parent}:/usr/bin:/bin")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    code, log, cpu, wall = _ngspice(folder, "deck.spice", dict(PATH=f"{tool.parent}:/usr/bin:/bin"), 60)
+    assert code == 3
+    assert "run of deck.spice" in log and "warning here" in log
+    assert 0 < cpu <= wall + 0.5
+    assert not any(folder.iterdir())
+
+
+def test_ngspice_run_past_its_limit_fails(tmp_path):
+    from sscg.spice import _ngspice
+    tool = fake_ngspice(tmp_path, "sleep 5\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(SimulationError):
+        _ngspice(folder, "deck.spice", dict(PATH=f"{tool.parent}:/usr/bin:/bin"), 0.5)

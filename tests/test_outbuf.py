@@ -6,7 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sscg.outbuf import duty_cycle, transition_times, worst
+from sscg.outbuf import (CLOSED, CYCLE, FINE_REACH, FINE_STEP, closed_windows, duty_cycle,
+                         edge_phases, inverted_clock_pwl, largest_gap, level_pwl, missing_pulses, pin_phases,
+                         open_windows, peak_in, pulse_widths, runt_pulses, schedule,
+                         sweep_phases, transition_times, worst)
 from sscg.measure import edge_times
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -128,3 +131,266 @@ def test_duty_without_edges_fails():
         duty_cycle([0.0, 1.0], [])
     with pytest.raises(ValueError):
         duty_cycle([1.0, 0.0], [0.5])
+
+
+# ----------------------------------------------------------------------------
+# gate: pulse widths, closed and open spans
+# ----------------------------------------------------------------------------
+PERIOD = 1 / 600e6
+
+
+def train(highs, stop, edge=20e-12):
+    """A waveform high over each span, with linear edges centred on the span ends."""
+    t, v = [0.0], [0.0]
+    for start, end in highs:
+        t += [start - edge / 2, start + edge / 2, end - edge / 2, end + edge / 2]
+        v += [0.0, VDD, VDD, 0.0]
+    t.append(stop)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+def regular(count, skip=(), short=None, width=0.5):
+    highs = []
+    for k in range(count):
+        if k in skip:
+            continue
+        high = short[1] if short and short[0] == k else width
+        highs.append(((k + 0.25) * PERIOD, (k + 0.25 + high) * PERIOD))
+    return highs
+
+
+@pytest.mark.parametrize("where", [1, 6])
+def test_short_high_pulse_found_anywhere(where):
+    t, v = train(regular(8, short=(where, 0.3)), 8.5 * PERIOD)
+    highs, lows = pulse_widths(t, v, 0.5 * VDD)
+    assert highs.size == 8 and lows.size == 7
+    assert np.min(highs) == pytest.approx(0.3 * PERIOD, rel=1e-6)
+    assert np.max(highs) == pytest.approx(0.5 * PERIOD, rel=1e-6)
+    # the pulse after the short one starts its low early, so one low is longer
+    assert np.min(lows) == pytest.approx(0.5 * PERIOD, rel=1e-6)
+    assert np.max(lows) == pytest.approx(0.7 * PERIOD, rel=1e-6)
+
+
+def test_missing_pulse_gives_a_long_low():
+    t, v = train(regular(6, skip=(3,)), 6.5 * PERIOD)
+    highs, lows = pulse_widths(t, v, 0.5 * VDD)
+    assert highs.size == 5
+    assert np.max(lows) == pytest.approx(1.5 * PERIOD, rel=1e-6)
+
+
+def test_pulse_widths_of_garbled_waveform_fail():
+    t, v = train(regular(4), 4.5 * PERIOD)
+    v[5] = np.nan
+    with pytest.raises(ValueError):
+        pulse_widths(t, v, 0.5 * VDD)
+
+
+def test_closed_and_open_spans():
+    enable_t = np.array([0, 10, 10.1, 30, 30.1, 60]) * PERIOD
+    enable_v = np.array([VDD, VDD, 0, 0, VDD, VDD])
+    closed = closed_windows(enable_t, enable_v, 0.5 * VDD, PERIOD)
+    assert len(closed) == 1
+    assert closed[0][0] == pytest.approx((10.05 + 3.25) * PERIOD, rel=1e-9)
+    assert closed[0][1] == pytest.approx((30.05 + 1.0) * PERIOD, rel=1e-9)
+    opened = open_windows(enable_t, enable_v, 0.5 * VDD, PERIOD)
+    assert len(opened) == 1
+    assert opened[0] == pytest.approx(((30.05 + 3.5) * PERIOD, 60 * PERIOD), rel=1e-9)
+
+
+def test_enable_that_never_falls_fails():
+    t = np.array([0.0, 10 * PERIOD])
+    with pytest.raises(ValueError):
+        closed_windows(t, np.array([VDD, VDD]), 0.5 * VDD, PERIOD)
+    with pytest.raises(ValueError):
+        open_windows(t, np.array([0.0, 0.0]), 0.5 * VDD, PERIOD)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_peak_in_windows_any_order(first):
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.zeros_like(t)
+    v[(t > 2e-9) & (t < 2.5e-9)] = 0.3 if first else 0.1
+    v[(t > 6e-9) & (t < 6.5e-9)] = 0.1 if first else 0.3
+    v[(t > 8.5e-9) & (t < 9e-9)] = VDD                  # outside every window
+    assert peak_in(t, v, [(1e-9, 3e-9), (5e-9, 7e-9)]) == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        peak_in(t, v, [(9e-9, 11e-9)])
+
+
+def test_missing_pulses_counted():
+    t, v = train(regular(10, skip=(4, 7)), 10.5 * PERIOD)
+    assert missing_pulses(t, v, 0.5 * VDD, PERIOD, [(0.0, 10 * PERIOD)]) == 2
+    t, v = train(regular(10), 10.5 * PERIOD)
+    assert missing_pulses(t, v, 0.5 * VDD, PERIOD, [(0.0, 10 * PERIOD)]) == 0
+
+
+def test_enable_low_from_the_start_is_a_closed_span():
+    enable_t = np.array([0, 5, 5.1, 20]) * PERIOD
+    enable_v = np.array([0, 0, VDD, VDD])
+    closed = closed_windows(enable_t, enable_v, 0.5 * VDD, PERIOD)
+    assert closed == [pytest.approx((0.0, (5.05 + 1.0) * PERIOD), rel=1e-9)]
+
+
+# ----------------------------------------------------------------------------
+# gate: runts and phases
+# ----------------------------------------------------------------------------
+def bumps(spans, stop, edge=20e-12):
+    """Waveform of trapezoids given as (start, end, peak) in periods and volts."""
+    t, v = [0.0], [0.0]
+    for start, end, peak in spans:
+        t += [start * PERIOD - edge / 2, start * PERIOD + edge / 2,
+              end * PERIOD - edge / 2, end * PERIOD + edge / 2]
+        v += [0.0, peak, peak, 0.0]
+    t.append(stop * PERIOD)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+def test_whole_pulses_are_no_runts():
+    t, v = bumps([(k + 0.25, k + 0.75, VDD) for k in range(6)], 7)
+    assert runt_pulses(t, v, VDD, PERIOD) == []
+
+
+@pytest.mark.parametrize("runt", [(3.25, 3.55, VDD),      # short, 30 % of the period
+                                  (3.25, 3.75, 0.5),      # half swing
+                                  (3.25, 3.75, 0.3)])     # never reaches half the supply
+def test_runt_found_among_whole_pulses(runt):
+    spans = [(k + 0.25, k + 0.75, VDD) for k in range(6) if k != 3] + [runt]
+    t, v = bumps(sorted(spans), 7)
+    runts = runt_pulses(t, v, VDD, PERIOD)
+    assert runts == [pytest.approx(runt[0] * PERIOD, abs=20e-12)]
+
+
+def test_pulse_of_forty_six_percent_passes_and_forty_four_fails():
+    t, v = bumps([(1.25, 1.71, VDD)], 3)
+    assert runt_pulses(t, v, VDD, PERIOD) == []
+    t, v = bumps([(1.25, 1.69, VDD)], 3)
+    assert len(runt_pulses(t, v, VDD, PERIOD)) == 1
+
+
+def test_double_bump_is_a_runt():
+    t = np.array([0, 1.0, 1.05, 1.3, 1.35, 1.4, 1.45, 1.9, 1.95, 3]) * PERIOD
+    v = np.array([0, 0, VDD, VDD, 0.4, 0.4, VDD, VDD, 0, 0])
+    assert len(runt_pulses(t, v, VDD, PERIOD)) == 1
+
+
+def test_runts_of_garbled_waveform_fail():
+    t, v = bumps([(1.25, 1.75, VDD)], 3)
+    v[3] = np.nan
+    with pytest.raises(ValueError):
+        runt_pulses(t, v, VDD, PERIOD)
+
+
+@pytest.mark.parametrize("offset", [-30e-12, 0.0, 45e-12, 0.49 * PERIOD])
+def test_phase_from_the_nearest_rising_edge(offset):
+    ck = 0.1e-9 + np.arange(20) * PERIOD
+    edges = ck[[3, 8, 12]] + offset
+    assert edge_phases(ck, edges, PERIOD) == pytest.approx(np.full(3, offset), abs=1e-15)
+
+
+def test_phase_outside_the_clock_record_fails():
+    ck = np.arange(10) * PERIOD
+    with pytest.raises(ValueError):
+        edge_phases(ck, [20 * PERIOD], PERIOD)
+    with pytest.raises(ValueError):
+        edge_phases(ck[::-1], [2 * PERIOD], PERIOD)
+
+
+@pytest.mark.parametrize("skew", [-20e-12, 48e-12])
+def test_pin_phases_follow_the_median_skew(skew):
+    planned = np.arange(-100, 101, 2) * 1e-12
+    wobble = np.tile([-1.5e-12, 0.0, 1.5e-12], planned.size)[:planned.size]
+    measured = planned + skew + wobble
+    assert pin_phases(planned, measured, PERIOD) == pytest.approx(planned + skew, abs=1e-15)
+
+
+def test_pin_phases_across_the_period_wrap():
+    planned = np.array([0.49, -0.49]) * PERIOD
+    measured = planned + 30e-12
+    measured[0] -= PERIOD                       # read from the next edge
+    assert pin_phases(planned, measured, PERIOD) == pytest.approx(planned + 30e-12, abs=1e-15)
+
+
+def test_pin_phases_of_the_wrong_edges_fail():
+    planned = np.arange(-10, 11, 2) * 1e-12
+    with pytest.raises(ValueError):
+        pin_phases(planned, planned[::-1] + 40e-12, PERIOD)
+    with pytest.raises(ValueError):
+        pin_phases(planned, planned[:-1], PERIOD)
+    with pytest.raises(ValueError):
+        pin_phases([], [], PERIOD)
+
+
+def test_largest_gap_counts_the_window_ends():
+    phases = np.arange(-80, 81, 2) * 1e-12
+    assert largest_gap(phases, 80e-12) == pytest.approx(2e-12)
+    # steps of 4 ps, or a span moved by 20 ps, are caught
+    assert largest_gap(np.arange(-80, 81, 4) * 1e-12, 80e-12) == pytest.approx(4e-12)
+    assert largest_gap(phases + 20e-12, 80e-12) == pytest.approx(20e-12)
+    assert largest_gap([], 80e-12) == pytest.approx(160e-12)
+    with pytest.raises(ValueError):
+        largest_gap([np.nan], 80e-12)
+
+
+# ----------------------------------------------------------------------------
+# gate stimulus
+# ----------------------------------------------------------------------------
+def test_sweep_phases_fine_near_the_edge_and_coarse_elsewhere():
+    phases = sweep_phases(PERIOD, centre=0.0)
+    assert np.all(np.abs(phases) <= 0.5 * PERIOD) and np.all(np.diff(phases) > 0)
+    near = phases[np.abs(phases) <= FINE_REACH + 1e-15]
+    assert np.diff(near) == pytest.approx(np.full(near.size - 1, FINE_STEP), abs=1e-15)
+    assert near.size == int(round(2 * FINE_REACH / FINE_STEP)) + 1
+    assert np.max(np.diff(phases)) < 0.05 * PERIOD
+
+
+def test_schedule_closes_and_opens_at_each_phase():
+    phases = np.array([-0.4, -40e-12 / PERIOD, 0.0, 0.3]) * PERIOD
+    highs, changes, ring, stop = schedule(PERIOD, phases)
+    levels = [level for _, level in changes]
+    assert all(a != b for a, b in zip(levels[:-1], levels[1:]))
+    closes = np.array([time for time, level in changes[2:-2] if level == 0])
+    opens = np.array([time for time, level in changes[2:-2] if level == 1])
+    assert closes / PERIOD % 1.0 == pytest.approx(phases / PERIOD % 1.0, abs=1e-9)
+    assert (opens - closes) == pytest.approx(np.full(4, CLOSED * PERIOD), rel=1e-9)
+    assert np.diff(closes) / PERIOD == pytest.approx(CYCLE + np.diff(phases) / PERIOD, abs=1e-9)
+    assert stop > changes[-1][0]
+
+
+def test_schedule_stops_the_ring_with_the_gate_closed():
+    highs, changes, ring, stop = schedule(PERIOD, np.array([0.0]))
+    starts = np.array([start for start, _ in highs])
+    ends = np.array([end for _, end in highs])
+    assert np.all(np.diff(starts) > 0)
+    (_, first_up), (ring_down, _), (ring_up, _) = ring[1], ring[2], ring[3]
+    assert first_up == 1 and ring[2][1] == 0 and ring[3][1] == 1
+    # no clock while the ring is stopped, and the first after it is a runt
+    assert not np.any((starts > ring_down) & (starts < ring_up))
+    assert np.all(starts > ring[1][0])
+    restart = starts[starts > ring_up][0]
+    assert ends[starts == restart][0] - restart == pytest.approx(0.2 * PERIOD)
+    # clk_en is low from before the stop until after the restart
+    last_close = [time for time, level in changes if level == 0][-1]
+    last_open = changes[-1][0]
+    assert last_close < ring_down and last_open > restart + PERIOD
+    # the record ends with the clock, so the last open span misses no edge
+    assert 0 < stop - ends[-1] < 0.5 * PERIOD
+
+
+def test_schedule_refuses_phases_out_of_order_or_range():
+    with pytest.raises(ValueError):
+        schedule(PERIOD, np.array([0.1, 0.0]) * PERIOD)
+    with pytest.raises(ValueError):
+        schedule(PERIOD, np.array([0.6]) * PERIOD)
+    with pytest.raises(ValueError):
+        schedule(PERIOD, np.array([]))
+
+
+def test_stimulus_pwl_times_increase():
+    highs, changes, ring, stop = schedule(PERIOD)
+    for text in (inverted_clock_pwl(highs, 80e-12, VDD, stop),
+                 level_pwl(changes, 80e-12, VDD, stop),
+                 level_pwl(ring, 80e-12, VDD, stop)):
+        times = np.array(text.split()[0::2], dtype=float)
+        assert np.all(np.diff(times) > 0)

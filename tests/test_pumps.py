@@ -12,11 +12,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from sscg.measure import edge_times
-from sscg.pumps import (clock_pwl, code_pwl, compliance_pct, complement_skew,  # noqa: E402
-                        currents_at, cycle_charge, cycle_pulses, detector_gain,
-                        detector_widths, pump_currents, pump_ratio, resistance_capacitance,
-                        settle_time)
-from sscg.spice import SimulationError, read_wrdata  # noqa: E402
+from sscg.pumps import (charge_ratios, clock_pwl, code_pwl, compliance_pct,  # noqa: E402
+                        complement_skew, currents_at, cycle_charge, cycle_pulses, detector_gain,
+                        detector_widths, force_level, force_nodeset, force_settle_worst,
+                        LEAKS, leak_worst, pump_currents, pump_ratio,
+                        resistance_capacitance, settle_time)
+from sscg.spice import SimulationError, read_measures, read_wrdata  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -272,6 +273,81 @@ def test_settle_time_fails_when_never_settled_or_outside():
         settle_time(t, ramp, 0.0, 2e-6, 1e-3)
 
 
+FORCED = [{"level": "mid", "target": 0.6005}, {"level": "lo", "target": 0.5008},
+          {"level": "hi", "target": 0.6992}, {"level": "mid", "target": 0.6001},
+          {"level": "released"}]
+
+
+def test_force_level_reads_the_first_window_of_a_level():
+    assert force_level(FORCED, "mid") == pytest.approx(0.6005)
+    assert force_level(FORCED, "lo") == pytest.approx(0.5008)
+    assert force_level(FORCED[::-1][1:], "mid") == pytest.approx(0.6001)
+
+
+def test_force_level_fails_on_a_missing_or_garbled_level():
+    with pytest.raises(ValueError, match="not forced"):
+        force_level(FORCED[1:3], "mid")
+    with pytest.raises(ValueError, match="no positive target"):
+        force_level([{"level": "mid"}], "mid")
+    with pytest.raises(ValueError, match="no positive target"):
+        force_level([{"level": "mid", "target": float("nan")}], "mid")
+    with pytest.raises(ValueError, match="no positive target"):
+        force_level([{"level": "mid", "target": -0.6}], "mid")
+
+
+def settled(level, vc, vx):
+    return {"level": level, "target": 0.6, "settle_vc": vc, "settle_vx": vx}
+
+
+def test_force_settle_worst_takes_the_slowest_node_and_window():
+    forced = [settled("mid", 0.0, 0.0), settled("lo", 0.50e-6, 0.52e-6),
+              settled("hi", 0.92e-6, 0.90e-6), settled("mid", 0.31e-6, 0.30e-6),
+              {"level": "released"}]
+    assert force_settle_worst(forced) == pytest.approx(0.92e-6)
+    assert force_settle_worst(forced[::-1]) == pytest.approx(0.92e-6)
+    forced[2] = settled("hi", 0.40e-6, 0.95e-6)
+    assert force_settle_worst(forced) == pytest.approx(0.95e-6)
+
+
+def test_force_settle_worst_fails_on_a_missing_or_garbled_time():
+    with pytest.raises(ValueError, match="no settle_vx"):
+        force_settle_worst([{"level": "lo", "settle_vc": 0.5e-6}])
+    with pytest.raises(ValueError, match="no settle_vc"):
+        force_settle_worst([settled("hi", float("nan"), 0.5e-6)])
+    with pytest.raises(ValueError, match="no settle_vc"):
+        force_settle_worst([settled("hi", -1e-7, 0.5e-6)])
+    with pytest.raises(ValueError, match="no forced window"):
+        force_settle_worst([{"level": "released"}])
+
+
+def test_leak_worst_takes_the_largest_magnitude_of_either_sign():
+    found = {"leak_c_lo": 4e-11, "leak_x_lo": 2.6e-10, "leak_c_hi": 2e-12, "leak_x_hi": -3.1e-10}
+    assert leak_worst(found) == pytest.approx(3.1e-10)
+    found["leak_x_lo"], found["leak_x_hi"] = 3.1e-10, -2.6e-10
+    assert leak_worst(found) == pytest.approx(3.1e-10)
+    found["leak_c_lo"] = -4.5e-10
+    assert leak_worst(found) == pytest.approx(4.5e-10)
+
+
+def test_leak_worst_fails_on_a_missing_or_garbled_value():
+    found = {"leak_c_lo": 4e-11, "leak_x_lo": 2.6e-10, "leak_c_hi": 2e-12, "leak_x_hi": -3.1e-10}
+    with pytest.raises(ValueError, match="no leak_c_hi"):
+        leak_worst({k: v for k, v in found.items() if k != "leak_c_hi"})
+    with pytest.raises(ValueError, match="not finite"):
+        leak_worst(dict(found, leak_x_lo=float("nan")))
+    with pytest.raises(ValueError, match="not finite"):
+        leak_worst(dict(found, leak_x_hi=float("-inf")))
+    with pytest.raises(ValueError):
+        leak_worst(dict(found, leak_c_lo="0.2n"))
+
+
+def test_leak_worst_from_the_lf_ac_log():
+    text = (CASES / "lf_ac_released.log").read_text()
+    assert leak_worst(read_measures(text, LEAKS)) == pytest.approx(3.102193e-10)
+    with pytest.raises(SimulationError, match="no value for leak_c_hi"):
+        read_measures((CASES / "lf_ac_garbled.log").read_text(), LEAKS)
+
+
 def test_clock_and_code_pwl():
     text = clock_pwl([5e-9, 45e-9], PERIOD, 80e-12, VDD)
     values = [float(x) for x in text.split()]
@@ -283,3 +359,64 @@ def test_clock_and_code_pwl():
         clock_pwl([5e-9, 10e-9], PERIOD, 80e-12, VDD)
     code = [float(x) for x in code_pwl([1, 0, 1], 2e-6, 80e-12, VDD).split()]
     assert code[1] == VDD and code[5] == 0.0 and code[-1] == VDD
+
+
+# ----------------------------------------------------------------------------
+# charge a cycle against the linear loop
+# ----------------------------------------------------------------------------
+UP, DOWN, RESET = 2.5e-6, 2.4e-6, 0.4e-9
+LAGS = np.array([0.0, 1e-9, -1e-9, 0.3e-9, -0.3e-9, 0.1e-9, -0.1e-9])
+
+
+def linear_charges(lags, offset=0.0, gain=1.0):
+    """Charges of an ideal detector and pumps, the same overlap, and an offset a cycle."""
+    current = np.where(lags > 0, UP, DOWN)
+    return gain * current * lags + (UP - DOWN) * RESET + offset
+
+
+def test_ideal_pumps_give_one():
+    ratios = charge_ratios(LAGS, linear_charges(LAGS), UP, DOWN, RESET)
+    assert ratios.size == 6
+    assert ratios == pytest.approx(np.ones(6), rel=1e-9)
+
+
+def test_half_the_charge_is_caught():
+    ratios = charge_ratios(LAGS, linear_charges(LAGS, gain=0.5), UP, DOWN, RESET)
+    assert np.min(ratios) < 0.55
+
+
+def test_zero_lead_charge_counts_against_the_small_leads():
+    # 0.05 fC a cycle taken from vc: a fifth of the 0.1 ns lead's charge
+    ratios = charge_ratios(LAGS, linear_charges(LAGS, offset=-0.05e-15), UP, DOWN, RESET)
+    worst = int(np.argmin(ratios))
+    assert LAGS[LAGS != 0][worst] == pytest.approx(0.1e-9)
+    assert np.min(ratios) == pytest.approx(1 - 0.05e-15 / (UP * 0.1e-9 + (UP - DOWN) * RESET),
+                                           rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wrong_sign_found_in_either_order(order):
+    lags = LAGS[::order]
+    charges = linear_charges(lags)
+    charges[lags == -0.3e-9] *= -1
+    ratios = charge_ratios(lags, charges, UP, DOWN, RESET)
+    assert np.min(ratios) < 0
+
+
+def test_charge_ratios_reject_bad_input():
+    with pytest.raises(ValueError):
+        charge_ratios(LAGS[:3], linear_charges(LAGS), UP, DOWN, RESET)
+    with pytest.raises(ValueError):
+        charge_ratios(np.abs(LAGS), linear_charges(np.abs(LAGS)), UP, DOWN, RESET)
+    bad = linear_charges(LAGS)
+    bad[2] = np.nan
+    with pytest.raises(ValueError):
+        charge_ratios(LAGS, bad, UP, DOWN, RESET)
+    with pytest.raises(ValueError):
+        charge_ratios(LAGS, linear_charges(LAGS), -UP, DOWN, RESET)
+
+
+def test_force_nodeset_puts_the_taps_at_their_fractions():
+    text = force_nodeset(1.2)
+    assert "v(xlf.flo)=0.5 " in text and "v(xlf.fmid)=0.6 " in text and "v(xlf.fhi)=0.7 " in text
+    assert "v(xlf.mid)=1.2" in text and "v(xlf.lo)=0" in text

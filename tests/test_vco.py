@@ -145,10 +145,9 @@ def test_average_power_empty_window_raises():
 # vco_band_case.txt is a synthesised run: 500 to 660 MHz in 40 MHz steps
 # while the supply draws 1.0 to 1.4 mA, segments of 12 ns after 6 ns of start.
 def test_read_band_case():
-    freq, power, off = vco.read_band(CASES / "vco_band_case.txt", VDD)
+    freq, power = vco.read_band(CASES / "vco_band_case.txt", VDD)
     assert freq == pytest.approx([500e6, 540e6, 580e6, 620e6, 660e6], rel=1e-6)
     assert power == pytest.approx([1.2e-3, 1.32e-3, 1.44e-3, 1.56e-3, 1.68e-3], rel=1e-6)
-    assert off == pytest.approx(1.2e-3, rel=1e-6)
 
 
 def test_read_band_missing_column_raises():
@@ -262,3 +261,105 @@ def test_nearest_band_without_centre_column_raises():
     table = np.array([[700, 760], [640, 700]], dtype=float) * 1e6
     with pytest.raises(SimulationError):
         vco.nearest_band(table, [0.5, 0.7], 600e6)
+
+
+# ----------------------------------------------------------------------------
+# temperature, bias and the run's deck
+# ----------------------------------------------------------------------------
+def tuning_log(temps, off="1.5e-06"):
+    lines = []
+    for temp in temps:
+        lines += [f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000", "No. of Data Rows : 812"]
+    if off is not None:
+        lines.append(f"off_current = {off}")
+    return "\n".join(lines) + "\n"
+
+
+def test_analysis_temperatures_in_order():
+    log = tuning_log([-40, -40, 125])
+    assert vco.analysis_temperatures(log) == [-40.0, -40.0, 125.0]
+    assert vco.analysis_temperatures("no analysis here") == []
+
+
+def test_check_temperature_passes_and_fails():
+    vco.check_temperature(tuning_log([125, 125, 125]), 125, 3, "run")
+    with pytest.raises(SimulationError):
+        vco.check_temperature(tuning_log([125, 27, 125]), 125, 3, "run")
+    with pytest.raises(SimulationError):
+        vco.check_temperature(tuning_log([125, 125]), 125, 3, "run")
+    with pytest.raises(SimulationError):
+        vco.check_temperature(tuning_log([-40, -40, -40]), 40, 3, "run")
+
+
+def test_off_current():
+    assert vco.off_current(tuning_log([27], off="2.25e-07")) == pytest.approx(2.25e-7)
+    with pytest.raises(SimulationError):
+        vco.off_current(tuning_log([27], off=None))
+
+
+def test_read_bias(tmp_path):
+    path = tmp_path / "vco_band_3"
+    path.write_text(" time v(ckp) vmib#branch\n"
+                    " 0 0 1.0e-05\n 1e-9 1.2 1.05e-05\n 2e-9 0 1.1e-05\n")
+    assert vco.read_bias(path) == pytest.approx(1.1e-5)
+    with pytest.raises(SimulationError):
+        vco.read_bias(CASES / "vco_band_case.txt")
+
+
+def pumps_results(forced):
+    return {"pumps": {"data": {"forced": forced}}}
+
+
+def test_mid_level_from_the_pumps_step():
+    forced = [{"level": "mid", "target": 0.5702}, {"level": "lo", "target": 0.4751},
+              {"level": "hi", "target": 0.6653}, {"level": "released"}]
+    assert vco.mid_level(pumps_results(forced)) == pytest.approx(0.5702)
+    assert vco.mid_level(pumps_results(forced[::-1])) == pytest.approx(0.5702)
+
+
+def test_mid_level_needs_the_pumps_step():
+    with pytest.raises(SimulationError, match="pumps step"):
+        vco.mid_level({"bias": {"data": {}}})
+    with pytest.raises(SimulationError):
+        vco.mid_level({"pumps": {"data": {}}})
+    with pytest.raises(SimulationError):
+        vco.mid_level(pumps_results([{"level": "lo", "target": 0.5}]))
+    with pytest.raises(SimulationError):
+        vco.mid_level(pumps_results([{"level": "mid", "target": "garbled"}]))
+
+
+class FakeContext:
+    def includes(self):
+        return "* includes\n"
+
+
+def test_tuning_deck_holds_the_point_and_bands():
+    deck = vco.tuning_deck(FakeContext(), [12, 10, 11], [0.4, 0.6, 0.8], -40, 1.14)
+    assert "option temp=-40" in deck
+    assert "foreach name 10 11 12" in deck
+    assert "let last = 10" in deck
+    assert "Vvco  vdd_vco 0 1.14" in deck
+    assert "v = 0.4 + 0.2 * min(2," in deck
+    assert f"let period = {vco.period_guess(10)}" in deck
+
+
+def test_tuning_deck_rejects_bad_levels():
+    for levels in ([0.4], [0.8, 0.6, 0.4], [0.4, 0.5, 0.7]):
+        with pytest.raises(SimulationError):
+            vco.tuning_deck(FakeContext(), [0, 1], levels, 27, 1.2)
+
+
+def test_period_guess_grows_from_band_0():
+    assert vco.period_guess(0) == pytest.approx(vco.PERIOD0)
+    assert vco.period_guess(10) == pytest.approx(vco.PERIOD0 * vco.GUESS_RATE ** 10)
+    assert vco.period_guess(24) > vco.period_guess(13) > vco.period_guess(0)
+
+
+def test_gain_at_the_window_edges():
+    vc = np.array(vco.VC)
+    band = 500e6 + 300e6 * vc + 200e6 * vc ** 2
+    for at in vco.GAIN_AT:
+        slope = 300e6 + 400e6 * at
+        found = vco.kvco_over_f(vc, band, at)
+        assert found == pytest.approx(slope / band[list(vc).index(at)], rel=1e-9)
+    assert vco.kvco_over_f(vc, band, 0.4) < vco.kvco_over_f(vc, band, 0.8)

@@ -1,4 +1,4 @@
-* bias_op: bias currents, force levels and start-up into the consumers' input devices
+* bias_op: bias currents and start-up into the consumers' input devices
 @INCLUDES@
 * ----------------------------------------------------------------------------
 * Supplies and enable
@@ -14,7 +14,7 @@ xben    en en_raw vdda 0 sg13g2_buf_2
 * ----------------------------------------------------------------------------
 * Block
 * ----------------------------------------------------------------------------
-xbias   en ibias_cp ibias_vco iref3 vlo vmid vhi vdd 0 bias
+xbias   en ibias_cp ibias_vco iref3 vdd 0 bias
 
 * ----------------------------------------------------------------------------
 * Loads, each through a 0 V ammeter and 50 fF of estimated routing
@@ -28,16 +28,12 @@ xlcp    lcpn lcpn 0    0 sg13_lv_nmos w=2u l=2u   ng=1 m=4 as=0.68p ad=0.68p ps=
 vmvco   ibias_vco lvco 0
 clvco   ibias_vco 0 50f
 xlvco   lvco lvco 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* iref3: the CP3 block itself, enabled at mid code, on its own supply
+* iref3: the input diode of CP3's reference amplifier (XMb1 in cp3_ref). The
+* whole CP3 has no DC operating point without its reference clock, and
+* failed the op with a singular matrix at ff.
 vmr3    iref3 lr3 0
 clr3    iref3 0 50f
-xcp3    vdda vdda vdda 0 0 0 0 0 vx3 lr3 vdda 0 cp3
-vx3     vx3 0 0.6
-
-* force taps: test currents for the source resistance, zero unless altered
-itlo    vlo  0 0
-itmid   vmid 0 0
-ithi    vhi  0 0
+xlr3    lr3 lr3 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 @WRDATA_OPTIONS@
@@ -45,30 +41,10 @@ op
 let op_icp  = i(vmcp)
 let op_ivco = i(vmvco)
 let op_ir3  = i(vmr3)
-let op_vlo  = v(vlo)
-let op_vmid = v(vmid)
-let op_vhi  = v(vhi)
 let op_idd  = -i(vdd)
-print op_icp op_ivco op_ir3 op_vlo op_vmid op_vhi op_idd
+print op_icp op_ivco op_ir3 op_idd
 * every node of this operating point: the loop decks start their own from it
 print all > bias_nodes.txt
-
-* each tap again under a 1 uA test load, for its source resistance
-alter itlo dc = 1u
-op
-let load_vlo = v(vlo)
-print load_vlo
-alter itlo dc = 0
-alter itmid dc = 1u
-op
-let load_vmid = v(vmid)
-print load_vmid
-alter itmid dc = 0
-alter ithi dc = 1u
-op
-let load_vhi = v(vhi)
-print load_vhi
-alter ithi dc = 0
 
 * start-up
 tran @STEP@ @STOP@
@@ -80,5 +56,21 @@ op
 let off_idd = -i(vdd)
 let off_iout = i(vmcp) + i(vmvco) + i(vmr3)
 print off_idd off_iout
+
+* output currents over the temperature and supply box; every op logs the
+* temperature it ran at, which the bench reads back
+foreach celsius @BOX_TEMPS@
+  option temp=$celsius
+  foreach supply @BOX_SUPPLIES@
+    alter vdd dc = $supply
+    alter vdda dc = $supply
+    alter ven dc = $supply
+    op
+    let icp = i(vmcp)
+    let ir3 = i(vmr3)
+    let ivco = i(vmvco)
+    echo box_point $celsius $supply $&icp $&ir3 $&ivco
+  end
+end
 .endc
 .end

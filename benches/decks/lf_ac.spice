@@ -1,12 +1,9 @@
 * lf_ac: R1, C1 and C2 from admittances, and leakage when released
 @INCLUDES@
 * ----------------------------------------------------------------------------
-* Supply, levels and force code 00
+* Supply and force code 00
 * ----------------------------------------------------------------------------
 vdd     vdd  0 @VDD@
-vlo     vlo  0 0.5
-vmid    vmid 0 0.6
-vhi     vhi  0 0.7
 vf1     f1_raw 0 0
 vf0     f0_raw 0 0
 xbf1    force1 f1_raw vdd 0 sg13g2_buf_2
@@ -20,10 +17,10 @@ xbf0    force0 f0_raw vdd 0 sg13g2_buf_2
 vhold   hold 0 @VHOLD@
 vca     vca  hold DC 0 AC 1
 vxa     vxa  hold DC 0
-xlfa    vca vxa force1 force0 vlo vmid vhi vdd 0 lf
+xlfa    vca vxa force1 force0 vdd 0 lf
 vcb     vcb  hold DC 0
 vxb     vxb  hold DC 0 AC 1
-xlfb    vcb vxb force1 force0 vlo vmid vhi vdd 0 lf
+xlfb    vcb vxb force1 force0 vdd 0 lf
 
 * Decoder states for code 00, to start the operating point at cold corners
 .nodeset v(xlfa.lob)=@VDD@ v(xlfa.midb)=@VDD@ v(xlfa.hib)=@VDD@

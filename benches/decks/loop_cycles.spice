@@ -21,9 +21,13 @@ xcpen   cp_en cp_en_src vdd 0 sg13g2_buf_2
 * ----------------------------------------------------------------------------
 * analog top with the output load
 * ----------------------------------------------------------------------------
-xtop    ref clk_out fdiv vdd cp_en cp3_en cp3_up @CP3_CODE_NODES@ @BAND_NODES@
+xtop    ref clk_en clk_out fdiv vdd cp_en cp3_en cp3_up @CP3_CODE_NODES@ @BAND_NODES@
 +       p4 p3 p2 p1 p0 0 0 vdd 0 sscg_analog
 cload   clk_out 0 0.5p
+
+* the output gate open, as in lock, so the buffer drives its load
+vclken  clk_en_src 0 @VDD@
+xclken  clk_en clk_en_src vdd 0 sg13g2_buf_2
 
 * ----------------------------------------------------------------------------
 * modulation logic, clocked by fdiv
@@ -39,13 +43,14 @@ xbufp0  p0 p0_raw vdd 0 sg13g2_buf_2
 xbufup  cp3_up cp3_up_raw vdd 0 sg13g2_buf_2
 xbufen  cp3_en cp3_en_raw vdd 0 sg13g2_buf_2
 
-* operating point handed on from an earlier run, as the solver's first guess
-@NODESET@
-
-* The ring starts from its off state, which an operating point with en high
-* would put at the unstable middle.
-.ic v(xtop.vc)=@VC_START@ v(xtop.vx)=@VC_START@
-.ic v(xtop.xvco.q0)=0 v(xtop.xvco.q1)=@VDD@ v(xtop.xvco.q2)=@VDD@ v(xtop.xvco.q3)=0
+* The run starts from the static blocks' operating point at the preset
+* (loop_parts), with vc and vx preset and the ring in its off state. Every
+* node of that point is held by .ic while ngspice solves the rest (divider,
+* output buffer, drivers and the devices' inner nodes), so no loop of the
+* chip has to find its own operating point. A start with uic would leave the
+* devices' inner nodes at zero, and their first charge pulled the bias lines
+* far enough that the bias block took microseconds to recover.
+@INITIAL@
 
 .options method=gear abstol=1e-10
 .tran 2p @STOP@ 0 60p

@@ -5,68 +5,92 @@
 * supply and reference
 * ----------------------------------------------------------------------------
 vdd     vdd 0 @VDD@
-vref    ref_src 0 pulse(0 @VDD@ @REF_DELAY@ 50p 50p 19.95n 40n)
+vref    ref_src 0 pulse(0 @VDD@ @REF_START@ @EDGE@ @EDGE@ @REF_WIDTH@ 40n)
 xrefbuf ref ref_src vdd 0 sg13g2_buf_2
 
 * ----------------------------------------------------------------------------
 * transistor blocks
 * ----------------------------------------------------------------------------
-xbias   vdd ibias_cp ibias_vco iref3 vlo vmid vhi vdd 0 bias
+xbias   vdd ibias_cp ibias_vco iref3 vdd 0 bias
 xpfd    ref fdiv up upb dn dnb vdd 0 pfd
 xcp12   up upb dn dnb vdd vc vx ibias_cp vdd 0 cp12
-xcp3    cp3_up cp3_en @CP3_CODE_NODES@ vx iref3 vdd 0 cp3
-xlf     vc vx 0 0 vlo vmid vhi vdd 0 lf_plain_r1
+xcp3    cp3_up cp3_en @CP3_CODE_NODES@ vx iref3 ref vdd 0 cp3
+xlf     vc vx 0 0 vdd 0 lf
 
 * the oscillator's V2I mirror stands in as the load of ibias_vco
 xmvco   ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=8.68u pd=8.68u
 * V2I input gate and its wire on vc
 cvc     vc 0 30f
 
-* filter with R1 at its measured value
-@FILTER@
 
 * ----------------------------------------------------------------------------
 * fitted oscillator and divider
 * ----------------------------------------------------------------------------
-* A digital oscillator runs at f(vc) over the ratio the logic presents, so
-* its output is the divided clock. Its rising edge falls at the phase
-* 1 - duty, delayed by the divider's measured delay, and it stays high for
-* the divider's pulse width. The bridges' levels are exact, so the bits are
-* summed as voltages. Until the logic's outputs are known (the bridges give
-* half the supply before their first event) the divider divides by N, as the
-* logic does in reset.
-bctl    fctl 0 v = 1e-6 * (@F0@ + @F1@ * (v(vc) - @VC0@) + @F2@ * (v(vc) - @VC0@) * (v(vc) - @VC0@)) / (time > @RATIO_VALID@ ? (16 * v(p4) + 8 * v(p3) + 4 * v(p2) + 2 * v(p1) + v(p0)) / @VDD@ : @N@)
-aosc    fctl fdiv_d fitted_divider
-.model  fitted_divider d_osc(cntl_array=[1 1000] freq_array=[1e6 1e9] duty_cycle=@DUTY@
-+       init_phase=@PHASE_DEG@ rise_delay=@MMD_DELAY@ fall_delay=@MMD_DELAY@)
-adivbr  [fdiv_d] [fdiv_raw] divider_bridge
-.model  divider_bridge dac_bridge(out_low=0 out_high=@VDD@ t_rise=50p t_fall=50p)
+* ph is the oscillator's phase over N against the reference time base, in ns
+* (1 V is 1 ns of lead). It integrates f(vc) / (N x fref) - 1, so it stays
+* near the loop's phase error and the spread instead of growing with time.
+* The current is scaled to 1 uA for a lead of 1 ns a second: a source whose
+* value stays near zero is held to abstol between Newton iterations, and at
+* 1 A for a unit it had to settle vc to 0.1 uV, which stopped the runs at
+* detector events.
+* cshunt (below) adds 0.1 fF here, so the node holds 1 fF in all.
+cph     ph 0 0.9f
+rph     ph 0 1e15
+bph     0 ph i = 1e-6 * ((@F0@ + @F1@ * (v(vc) - @VC0@) + @F2@ * (v(vc) - @VC0@) * (v(vc) - @VC0@))
++       / (@N@ * @FREF@) - 1)
+
+* skip is the running sum of the divider's ratios less N, in oscillator
+* cycles. It steps by each ratio the logic gave in the middle of the
+* reference cycle, well away from any divided edge, so each divided cycle
+* lasts exactly its ratio.
+@SKIP@
+
+* A run goes in segments, each started from the state where the one before
+* ended; T0 is the segment's start on the run's own time base.
+*
+* The divided clock rises where the divided phase crosses a whole cycle, with
+* the reference source's slope, and stays high for half a cycle, so that in
+* lock both clocks fall together (the detector reads rising edges alone). It
+* is a smooth function of time, ph and skip, so no edge is queued and no
+* breakpoint is set.
+bdiv    fdiv_raw 0 v = @VDD@ * 0.5 * (1 + tanh(@SHARPNESS@ * (cos(6.283185307179586
++       * (@FREF@ * (time + @T0@ - @REF_DELAY@ + 1e-9 * v(ph)) - v(skip) / @N@ - @HALF_DUTY@)) - @COS_DUTY@)))
 xdivbuf fdiv fdiv_raw vdd 0 sg13g2_buf_2
 
+* Breakpoints around every reference edge keep the steps short wherever the
+* divided edges lie. Stepped over with long steps, the detector's flip-flops
+* set themselves again after a reset (design notes, loop).
+vsteps  steps 0 pwl(@STEP_POINTS@)
+rsteps  steps 0 1k
+
+
 * ----------------------------------------------------------------------------
-* modulation logic, clocked by fdiv
+* modulation logic
 * ----------------------------------------------------------------------------
-vrst    rst_n 0 pwl(0 0 @RESET_RELEASE@ 0 '@RESET_RELEASE@ + 100p' @VDD@)
-vspread spread_en 0 pwl(0 0 @SPREAD_START@ 0 '@SPREAD_START@ + 100p' @VDD@)
-@SETTINGS@
-@LOGIC@
+* The logic runs on its own in loop_logic, clocked at the reference rate 10 ns
+* after each reference edge, and its outputs are replayed here: the ratios in
+* skip, the CP3 direction and enable through kit buffers. Nothing in this run
+* feeds back into the logic, so the replay is exact.
+@CP3_SOURCES@
 xbufup  cp3_up cp3_up_raw vdd 0 sg13g2_buf_2
 xbufen  cp3_en cp3_en_raw vdd 0 sg13g2_buf_2
 
-.ic v(vc)=@VC_START@ v(vx)=@VC_START@
+* start of the segment
+@INITIAL@
 
-* The logic's bridges would cut trtol to 1 for the whole circuit (xtrtol
-* below keeps it at 7), and the 4 ns step limit only matters between events.
-* Without pivrel 1e-2, gear and a 100 pA abstol these runs stopped with
-* timestep too small at random points after 0.1 to 5 us.
-.options method=gear abstol=1e-10 pivrel=1e-2
+* Without pivrel 1e-2, gear, a 100 pA abstol and a 0.1 mV vntol these runs
+* stopped with timestep too small (design notes, loop). cshunt puts 0.1 fF
+* on every node, which the kit cells' inner nodes lacked where the later
+* stops were. trtol 1 in place of 7 keeps the steps short enough near the
+* clock edges that no segment of the CI's runs stopped (design notes, loop).
+.options method=gear abstol=1e-10 pivrel=1e-2 vntol=1e-4 cshunt=1e-16 trtol=1
 .tran 0.4n @STOP@ 0 @MAX_STEP@
 
 .control
-set xtrtol=7
 @WRDATA_OPTIONS@
-save v(ref) v(fdiv) v(vc) v(vx) v(cp3_up) v(p4) v(p3) v(p2) v(p1) v(p0) i(vdd)
+save v(ref) v(fdiv) v(vc) v(vx) v(ph) v(skip) v(cp3_up) i(vdd) @STATE_SAVES@
 run
-wrdata settle.dat v(ref) v(fdiv) v(vc) v(vx) v(cp3_up) v(p4) v(p3) v(p2) v(p1) v(p0)
+wrdata settle.dat v(ref) v(fdiv) v(vc) v(vx) v(ph) v(skip) v(cp3_up)
+@STATE_PRINTS@
 .endc
 .end

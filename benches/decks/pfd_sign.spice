@@ -1,4 +1,4 @@
-* pfd_sign: detector driving the real pumps at zero, leading and lagging phase
+* pfd_sign: detector driving the real pumps into the filter, at several leads
 @INCLUDES@
 * ----------------------------------------------------------------------------
 * Supply, clocks and enable
@@ -14,14 +14,21 @@ xbdiv   fdiv div_raw vdd 0 sg13g2_buf_2
 xben    en   en_raw  vdd 0 sg13g2_buf_2
 
 * ----------------------------------------------------------------------------
-* Detector and pumps, outputs held at the middle of the window
+* Bias block, with the oscillator's and CP3's inputs as its other loads
 * ----------------------------------------------------------------------------
-ibias   vdd  ibias 2.5u
-vhold   hold 0 @VHOLD@
-vmc     hold vc 0
-vmx     hold vx 0
+xbias   en ibias_cp ibias_vco iref3 vdd 0 bias
+xlvco   ibias_vco ibias_vco 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlr3    iref3 iref3 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ----------------------------------------------------------------------------
+* Detector, pumps and the filter, released, through 0 V meters
+* ----------------------------------------------------------------------------
 xpfd    ref fdiv up upb dn dnb vdd 0 pfd
-xcp     up upb dn dnb en vc vx ibias vdd 0 cp12
+xcp     up upb dn dnb en vcp vxp ibias_cp vdd 0 cp12
+vmc     vcp vc 0
+vmx     vxp vx 0
+xlf     vc vx 0 0 vdd 0 lf
+.ic v(vc)=@VHOLD@ v(vx)=@VHOLD@
 
 .control
 @WRDATA_OPTIONS@
@@ -29,7 +36,7 @@ xcp     up upb dn dnb en vc vx ibias vdd 0 cp12
 * the idle part of each cycle run at the largest step.
 option trtol=1
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
-* a meter reads positive where the pumps sink current from the held node
-wrdata @OUT@ v(up) v(upb) v(dn) v(dnb) i(vmc) i(vmx)
+* a meter reads positive where the pumps source current into the filter
+wrdata @OUT@ v(up) v(upb) v(dn) v(dnb) i(vmc) i(vmx) v(vc) v(vx)
 .endc
 .end

@@ -1,28 +1,51 @@
-* vco_tuning: every band at five control voltages
+* vco_tuning: bands at stepped control voltages, fed by the bias block
 @INCLUDES@
 .option method=trap
 
 * ----------------------------------------------------------------------------
-* supplies and bias
+* supplies
 * ----------------------------------------------------------------------------
+* The oscillator has a supply of its own, so its power is read apart from
+* the bias block's.
 Vvco  vdd_vco 0 @VDD@
 Vaux  vdd_aux 0 @VDD@
-* bias block stand-in
-Ibias vdd_aux ibias dc 10u
+
+* ----------------------------------------------------------------------------
+* bias block, enabled at the operating point
+* ----------------------------------------------------------------------------
+Vben  ben_src 0 dc @VDD@
+Xben  ben ben_src vdd_aux 0 sg13g2_buf_2
+Xbias ben ibias_cp ibias_vco iref3 vdd_aux 0 bias
+* 0 V meter on the oscillator's bias current
+Vmib  ibias_vco ibias 0
+Cib   ibias_vco 0 50f
+* the other outputs into copies of their consumers' input devices (XMnrc
+* over XMnr of cp12, XMb1 of cp3's reference), each with 50 fF of route
+XLcpc ibias_cp ibias_cp lcpn 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=4  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLcp  lcpn     lcpn     0    0 sg13_lv_nmos w=2u l=2u   ng=1 m=4  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLr3  iref3    iref3    0    0 sg13_lv_nmos w=2u l=4u   ng=1 m=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Ccp   ibias_cp 0 50f
+Cr3   iref3    0 50f
 
 * ----------------------------------------------------------------------------
 * control voltage
 * ----------------------------------------------------------------------------
-* vc holds 0.4 V through the start-up, then steps by 0.1 V every tseg up to 0.8 V
+* vc holds @VC_LOW@ V through the start-up, then steps by @VC_STEP@ V every
+* tseg, @VC_STEPS@ times
 Vstart tstart 0 dc @START@
 Vseg   tseg   0 dc 10n
-Bvc    vc     0 v = 0.4 + 0.1 * min(4, max(0, floor((time - v(tstart)) / v(tseg))))
+Bvc    vc     0 v = @VC_LOW@ + @VC_STEP@ * min(@VC_STEPS@, max(0, floor((time - v(tstart)) / v(tseg))))
 
 * ----------------------------------------------------------------------------
 * enable through a kit buffer
 * ----------------------------------------------------------------------------
-Ven en_src 0 pulse(0 @VDD@ 0.1n 80p 80p 1 2)
+* As in the chip, the bias block and the oscillator are enabled together and
+* the bias wait is over, so every run starts with en high and the ring held
+* in its off state by .ic. Enabling the ring alone at the run's start stepped
+* ibias from 0 to 0.6 V and left the first level 8 % slow.
+Ven en_src 0 dc @VDD@
 Xen en en_src vdd_aux 0 sg13g2_buf_2
+.ic v(xdut.q0)=0 v(xdut.q1)=@VDD@ v(xdut.q2)=@VDD@ v(xdut.q3)=0
 
 * ----------------------------------------------------------------------------
 * band code, set per band by the control loop
@@ -62,12 +85,18 @@ Cckn   ckn   0   10f
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(ckp) v(vc) vvco#branch
+* every analysis logs the temperature it ran at; the bench reads it back
+option temp=@TEMP@
+save v(ckp) v(vc) vvco#branch vmib#branch
 
-* segment length follows the previous band's period, which only grows with the code
+* Segment length follows the previous band's period, which only grows with
+* the code, by up to @GROWTH@ a code.
 let period = @PERIOD0@
-let code = 0
-while code < 32
+let last = @FIRST@
+foreach name @BANDS@
+  let code = $name
+  let period = period * @GROWTH@ ^ (code - last)
+  let last = code
   let level = @VDD@ * (code % 2)
   alter vb0 dc = $&level
   let level = @VDD@ * (floor(code / 2) % 2)
@@ -81,18 +110,23 @@ while code < 32
 
   let seg = @SETTLE@ + @CYCLES@ * period
   alter vseg dc = $&seg
-  let tstop = @START@ + 5 * seg
+  let tstop = @START@ + (@VC_STEPS@ + 1) * seg
   let tmax = period / @STEPS@
   tran $&tmax $&tstop 0 $&tmax
-  wrdata vco_band_$&code v(ckp) vvco#branch v(vc)
+  wrdata vco_band_$name v(ckp) vvco#branch v(vc) vmib#branch
 
   let tfrom = @START@ + @SETTLE@
   meas tran edge1 when v(ckp)=@HALF@ rise=1 from=$&tfrom
   meas tran edge3 when v(ckp)=@HALF@ rise=3 from=$&tfrom
-  let period = @GROWTH@ * (edge3 - edge1) / 2
+  let period = (edge3 - edge1) / 2
   destroy all
-  let code = code + 1
 end
+
+* oscillator disabled, bias running
+alter ven dc = 0
+op
+let off_current = -i(vvco)
+print off_current
 quit
 .endc
 .end

@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
 # loop.py: settling run and ten transistor cycles
 # ----------------------------------------------------------------------------
+import re
 import sys
 import threading
+from pathlib import Path
 
 import numpy as np
 
@@ -18,9 +20,12 @@ F_OUT = N_LOOP * F_REF
 DEPTH = 0.005
 F_MOD = F_REF / 800
 REF_DELAY = 10e-9
-SETTLE_STOP = 40e-6          # settling from the phase step, spreading off
-SPREAD_START = 1e-6          # spreading run: enable, then a spread period and a bit
-SPREAD_STOP = SPREAD_START + 1.15 / F_MOD
+SETTLE_STOP = 14e-6          # settling from the phase step, spreading off
+SPREAD_START = 0.2e-6        # spreading run: enable, then the periods the spread reader needs
+SPREAD_GUARD = 1e-6          # left out of the line fits either side of a turn
+REPLAY_MARGIN = 1e-6         # logic run beyond the spreading run
+SPREAD_END = 0.3e-6          # end of the spreading run left out of the read
+SPREAD_STOP = SPREAD_START + 0.5 / F_MOD + 4.4e-6   # the falling half and the start of the rise
 PHASE_STEP = 2e-9
 CYCLE_OFFSET = 1e-9
 TRIM_STEP = 5e-3
@@ -68,6 +73,10 @@ def setting_sources(vdd):
     return "\n".join(lines)
 
 
+# the logic's outputs in reset, which the operating point sees before its first event
+LOGIC_RESET = {"div_p": N_LOOP, "cp3_up": 0, "cp3_en": 0}
+
+
 def logic_nodes():
     return dict(clk_div="fdiv", rst_n="rst_n", spread_en="spread_en",
                 n=[f"n{k}" for k in reversed(range(5))],
@@ -79,51 +88,284 @@ def logic_nodes():
 # ----------------------------------------------------------------------------
 # Settling run
 # ----------------------------------------------------------------------------
-def filter_with_plain_r1(r1):
-    """lf as drawn, with R1 as a plain resistor of the value measured at the corner.
+EDGE = 50e-12                 # ramp of the reference source; the fitted divider matches its slope
+LOGIC_CLOCK_DELAY = 10e-9    # logic clock edge after the reference edge
+RESET_RELEASE = 5e-9
+SKIP_RAMP = (20e-9, 30e-9)   # skip steps over this span after each reference edge
+MAX_STEP = 4e-9             # step limit between the windows
 
-    The kit's rppd stops the settling runs with timestep too small at detector
-    events (see the design notes), so these runs alone take R1 from the lf
-    bench. The MIM capacitors and force switches stay the kit's.
+
+STEP_WINDOW = 3.5e-9         # steps stay short this far either side of a reference edge
+STEP_SPACING = 1e-9
+
+
+def step_points(stop):
+    """PWL points of a source at zero whose corners are breakpoints around
+    every reference edge, rising and falling, up to STOP.
+
+    A breakpoint limits the next step to a tenth of the distance to the one
+    after it, so within STEP_WINDOW of an edge no step is longer than about
+    STEP_SPACING / 2, wherever the divided edge lies in that window.
     """
-    text = (ROOT / "circuits" / "lf.spice").read_text()
-    lines = [line for line in text.splitlines() if line.split()[:1] and line.split()[0].upper() == "XR1"]
-    if len(lines) != 1 or "rppd" not in lines[0]:
-        raise SimulationError("lf.spice: expected one rppd line XR1 for R1")
-    parts = lines[0].split()
-    plain = f"R1 {parts[1]} {parts[2]} {r1:.6g}"
-    text = text.replace(lines[0], plain)
-    text = text.replace(".subckt lf ", ".subckt lf_plain_r1 ").replace(".ends lf", ".ends lf_plain_r1")
-    if "lf_plain_r1" not in text:
-        raise SimulationError("lf.spice: no subcircuit lf")
-    return text
+    count = int(round(2 * STEP_WINDOW / STEP_SPACING)) + 1
+    offsets = -STEP_WINDOW + STEP_SPACING * np.arange(count)
+    times = []
+    for edge in REF_DELAY + 0.5 / F_REF * np.arange(int(stop * 2 * F_REF) + 2):
+        times.extend(edge + offsets)
+    times = np.unique(np.round(np.array(times), 15))
+    times = times[(times > 0) & (times < stop)]
+    return " ".join(f"{t:.12e} 0" for t in np.concatenate(([0.0], times)))
 
 
-def settle_deck(ctx, oscillator, code, mmd, r1, phase_step, spread_start, stop):
+def divider_shape(pulse):
+    """Sharpness, half duty and threshold of the fitted divider's output.
+
+    The output is 0.5 (1 + tanh(k (cos(2 pi (x - d / 2)) - cos(pi d)))) of
+    the divided phase x: high for a share d of each cycle, crossing half
+    supply where x is whole, and as steep there as a linear EDGE.
+    """
+    duty = pulse * F_REF
+    if not 2 * EDGE * F_REF < duty <= 0.5:
+        raise SimulationError(f"divider pulse width {pulse * 1e9:.3g} ns is out of range")
+    slope = 2 * np.pi * np.sin(np.pi * duty)
+    sharpness = 2 / (slope * EDGE * F_REF)
+    return dict(sharpness=sharpness, half_duty=duty / 2, cos_duty=np.cos(np.pi * duty))
+
+
+def control_lines(stop, spread_start, reset_release=RESET_RELEASE):
+    """d_source rows of the logic's clock, reset and spread enable up to STOP.
+
+    The clock runs at the reference rate, rising LOGIC_CLOCK_DELAY after
+    each reference edge, with a 50 % duty cycle.
+    """
+    if not 0 < reset_release < REF_DELAY + LOGIC_CLOCK_DELAY:
+        raise SimulationError("the logic's reset must end before its first clock")
+    changes = {0.0: {}, reset_release: {"rst": 1}, spread_start: {"spread": 1}}
+    for rise in clock_edges(stop):
+        changes.setdefault(rise, {})["clk"] = 1
+        changes.setdefault(rise + 0.5 / F_REF, {})["clk"] = 0
+    state = {"clk": 0, "rst": 0, "spread": 0}
+    rows = ["* time clk rst_n spread_en"]
+    for when in sorted(changes):
+        if when > stop:
+            break
+        state.update(changes[when])
+        rows.append(f"{when:.12e} " + " ".join(f"{state[k]}s" for k in ("clk", "rst", "spread")))
+    return "\n".join(rows) + "\n"
+
+
+def clock_edges(stop):
+    """Rising edges of the logic's clock before STOP."""
+    first = REF_DELAY + LOGIC_CLOCK_DELAY
+    return first + np.arange(int(np.ceil((stop - first) * F_REF))) / F_REF
+
+
+def logic_run(ctx, name, stop, spread_start):
+    """The modulation logic alone over the spreading run: ratio, CP3 direction
+    and enable after each of its clock edges."""
+    folder = ctx.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "control.txt").write_text(control_lines(stop, spread_start))
     nodes = logic_nodes()
-    # The logic is clocked by the fitted divider's event output. Through a
-    # bridge with one threshold the clock could flip between Newton
-    # iterations, and the runs stopped with timestep too small. The fitted
-    # divider reads div_p before the kit buffers.
-    nodes["div_p"] = [f"p{k}" for k in reversed(range(5))]
-    duty = mmd["pulse"] * F_REF
-    # first fdiv edge phase_step after the first reference edge; the
-    # oscillator rises at the phase 1 - duty
-    first = REF_DELAY + phase_step
-    phase_start = ((1.0 - duty) - first * F_REF) % 1.0
+    nodes.update(div_p=[f"p{k}" for k in reversed(range(5))], cp3_up="cp3_up", cp3_en="cp3_en")
+    digital = {"clk_div": "logic_clk", "rst_n": "rst_n", "spread_en": "spread_en"}
+    deck = load_deck("loop_logic", vdd=ctx.vdd, control_file="control.txt",
+                     settings=setting_sources(ctx.vdd), stop=stop, wrdata_options=WRDATA_OPTIONS,
+                     logic=logic.netlist_lines(ctx, nodes, ctx.vdd, folder_name=f"logic_{name}",
+                                               digital=digital, reset=LOGIC_RESET))
+    folder, log = run_deck(ctx, name, deck)
+    logic.check_log(log, name)
+    wave = read_wrdata(folder / "logic.dat")
+    edges = clock_edges(stop)
+    edges = edges[edges + 0.5 / F_REF < wave["time"][-1]]
+    try:
+        ratio = logic.sample_words(wave["time"], [wave[f"v(p{k})"] for k in reversed(range(5))],
+                                   edges, 0.5 / F_REF, ctx.vdd)
+        up = logic.sample_words(wave["time"], [wave["v(cp3_up)"]], edges, 0.5 / F_REF, ctx.vdd)
+        enable = logic.sample_words(wave["time"], [wave["v(cp3_en)"]], edges, 0.5 / F_REF, ctx.vdd)
+    except ValueError as exc:
+        raise SimulationError(f"{name}: {exc}") from exc
+    return dict(edges=edges, ratio=ratio, up=up, enable=enable)
+
+
+def skip_pwl(edges, ratio, n=N_LOOP):
+    """PWL points of skip: after the clock edge at each of EDGES, a ramp over
+    SKIP_RAMP of the reference cycle by that edge's ratio less N."""
+    edges = readers.checked_array(edges, "edges")
+    ratio = readers.checked_array(ratio, "ratio")
+    if edges.size != ratio.size:
+        raise ValueError(f"{edges.size} clock edges for {ratio.size} ratios")
+    points = [(0.0, 0.0)]
+    total = 0.0
+    for edge, value in zip(edges, ratio):
+        if value == n:
+            continue
+        reference = edge - LOGIC_CLOCK_DELAY
+        points.append((reference + SKIP_RAMP[0], total))
+        total += value - n
+        points.append((reference + SKIP_RAMP[1], total))
+    return " ".join(f"{t:.12e} {v:.12g}" for t, v in points)
+
+
+def step_pwl(edges, levels, vdd, edge=50e-12, t0=0.0):
+    """PWL points of a logic output given at each clock edge, as supply levels,
+    on a time base that starts at T0."""
+    edges = np.asarray(edges, dtype=float)
+    level = levels[0]
+    points = []
+    for when, before, after in zip(edges[1:], levels[:-1], levels[1:]):
+        if after == before:
+            continue
+        if when + edge <= t0:
+            level = after
+            continue
+        points += [(when - t0, vdd * before), (when + edge - t0, vdd * after)]
+    return " ".join(f"{t:.12e} {v:.6g}" for t, v in [(0.0, vdd * level)] + points)
+
+
+def shifted_points(text, t0):
+    """PWL points from T0 on, moved to a time base that starts at T0."""
+    values = np.array(text.split(), dtype=float).reshape(-1, 2)
+    later = values[values[:, 0] > t0]
+    first = np.interp(t0, values[:, 0], values[:, 1])
+    rows = [(0.0, first)] + [(t - t0, v) for t, v in later]
+    return " ".join(f"{t:.12e} {v:.12g}" for t, v in rows)
+
+
+SEGMENT = 3e-6               # fitted runs go in segments of about this length
+SEGMENT_PHASE = 32e-9        # segments start this long after a reference edge
+SEGMENT_TRIES = 5            # tries of a segment, each with a shorter step limit
+OUTPUTS = ["v(ref)", "v(fdiv)", "v(vc)", "v(vx)", "v(ph)", "v(skip)", "v(cp3_up)"]
+# nodes that the segment's own sources set, left out of its start
+DRIVEN = {"0", "time", "vdd", "ref_src", "steps", "skip", "fdiv_raw", "cp3_up_raw", "cp3_en_raw"}
+
+
+def segment_starts(stop):
+    """Starts of a fitted run's segments: where the reference and divided
+    clocks are low, no step window is open and skip does not move."""
+    cycles = int(round(SEGMENT * F_REF))
+    starts = [0.0]
+    while True:
+        nxt = REF_DELAY + cycles * len(starts) / F_REF + SEGMENT_PHASE
+        if nxt > stop - 0.5 * SEGMENT:
+            return starts
+        starts.append(nxt)
+
+
+def segment_deck(ctx, spec, t0, stop, initial, nodes, step):
+    """Deck of one segment of a fitted run, from T0 to STOP on the run's time base."""
+    oscillator, replay = spec["oscillator"], spec["replay"]
+    shape = divider_shape(0.5 / F_REF)
+    if replay is None:
+        skip = "vskip   skip 0 0"
+        sources = "vcpup   cp3_up_raw 0 0\nvcpen   cp3_en_raw 0 0"
+    else:
+        # a B-source sets no breakpoints, which would cost steps at every ramp
+        points = skip_pwl(replay["edges"], replay["ratio"]).split()
+        rows = [", ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+        skip = f"bskip   skip 0 v = pwl(time + {t0:.12e}, " + ",\n+       ".join(rows) + ")"
+        sources = (f"vcpup   cp3_up_raw 0 pwl({step_pwl(replay['edges'], replay['up'], ctx.vdd, t0=t0)})\n"
+                   f"vcpen   cp3_en_raw 0 pwl({step_pwl(replay['edges'], replay['enable'], ctx.vdd, t0=t0)})")
+    period = 1 / F_REF
+    saves = " ".join(f"v({node})" for node in nodes)
+    prints = "\n".join(["let last = length(time) - 1"] + [
+        f"print {' '.join(f'v({node})[last]' for node in nodes[k:k + 20])} {'>' if k == 0 else '>>'} end.txt"
+        for k in range(0, len(nodes), 20)]) if nodes else ""
     return load_deck(
-        "loop_settle", includes=ctx.includes(), vdd=ctx.vdd, ref_delay=REF_DELAY,
+        "loop_settle", includes=ctx.includes(), vdd=ctx.vdd, ref_delay=REF_DELAY, fref=F_REF,
+        ref_start=f"{(REF_DELAY - EDGE / 2 - t0) % period:.12e}", edge=EDGE,
+        ref_width=0.5 / F_REF - EDGE, step_points=shifted_points(step_points(stop), t0),
+        t0=f"{t0:.12e}",
         f0=oscillator["f0"], f1=oscillator["f1"], f2=oscillator["f2"], vc0=oscillator["vc0"],
-        mmd_delay=mmd["delay"], duty=duty, phase_deg=360 * phase_start, n=N_LOOP,
-        ratio_valid=REF_DELAY / 2,
-        reset_release=5e-9, spread_start=spread_start,
-        settings=setting_sources(ctx.vdd),
-        logic=logic.netlist_lines(ctx, nodes, ctx.vdd,
-                                  folder_name=f"logic_{'spread' if spread_start < stop else 'settle'}",
-                                  digital={"clk_div": "fdiv_d"}),
-        cp3_code_nodes=" ".join("vdd" if b else "0" for b in bits(code, 6)),
-        vc_start=oscillator["vc0"], stop=stop, max_step=STEP_FIELD,
-        filter=filter_with_plain_r1(r1), wrdata_options=WRDATA_OPTIONS)
+        sharpness=f"{shape['sharpness']:.6g}", half_duty=f"{shape['half_duty']:.9g}",
+        cos_duty=f"{shape['cos_duty']:.12g}", n=N_LOOP, skip=skip, cp3_sources=sources,
+        cp3_code_nodes=" ".join("vdd" if b else "0" for b in bits(spec["code"], 6)),
+        stop=f"{stop - t0:.12e}", max_step=f"{step:.4g}", initial=initial,
+        state_saves=saves, state_prints=prints,
+        wrdata_options=WRDATA_OPTIONS)
+
+
+def cp3_state_lines(cp3, prefix):
+    """.ic lines of CP3's reference state from its own bench, under PREFIX."""
+    state = cp3.get("reference_state")
+    if not state:
+        raise SimulationError("the CP3 results hold no reference state")
+    return "\n".join(f".ic v({prefix}{node})={value:.9g}" for node, value in sorted(state.items()))
+
+
+def first_initial(spec):
+    """.ic lines of a fitted run's start."""
+    vc = spec["oscillator"]["vc0"]
+    return "\n".join([
+        f".ic v(vc)={vc!r} v(vx)={vc!r} v(ph)={-spec['phase_step'] * 1e9:.6g}",
+        "* CP3's switched-capacitor reference where its own bench left it running;",
+        "* its amplifier would slew for microseconds from an operating point",
+        cp3_state_lines(spec["cp3"], "xcp3."),
+        "* the detector starts reset: a flip-flop left set by the operating point",
+        "* would pair each reference edge with the divided edge before it",
+        ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0"])
+
+
+def read_end_state(path, nodes):
+    """Node voltages that a segment printed at its last time point."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*v\((\S+)\)\[last\]\s*=\s*(\S+)\s*", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    missing = [node for node in nodes if node not in values]
+    if missing:
+        raise SimulationError(f"{path}: no end value of {', '.join(missing[:5])}")
+    return values
+
+
+def fitted_run(ctx, name, spec, stop):
+    """A fitted run in segments; its joined waveform lands in NAME/settle.dat.
+
+    Each segment starts from the node voltages at the end of the one before,
+    held by .ic while ngspice solves the devices' inner nodes. A segment that
+    stops with timestep too small runs again with a shorter step limit.
+    """
+    # the deck's nodes, from the operating point of its first segment
+    probe = segment_deck(ctx, spec, 0.0, 1e-12, first_initial(spec), [], MAX_STEP)
+    _, log = run_deck(ctx, f"{name}_nodes", probe)
+    nodes = sorted(node for node in initial_solution(log) if node not in DRIVEN)
+
+    starts = segment_starts(stop)
+    ends = starts[1:] + [stop]
+    initial = first_initial(spec)
+    parts = []
+    for index, (t0, t1) in enumerate(zip(starts, ends)):
+        segment = f"{name}_{index}"
+        for attempt in range(SEGMENT_TRIES):
+            step = MAX_STEP * 0.9 ** attempt
+            try:
+                folder, _ = run_deck(ctx, segment, segment_deck(ctx, spec, t0, t1, initial, nodes, step),
+                                     timeout=RUN_TIMEOUT)
+                break
+            except SimulationError as exc:
+                if "timestep too small" not in str(exc).lower() or attempt == SEGMENT_TRIES - 1:
+                    raise
+                print(f"{segment}: stopped with a {step * 1e9:.2f} ns step limit ({exc}); "
+                      f"runs again with {step * 0.9e9:.2f} ns", file=sys.stderr, flush=True)
+        wave = read_wrdata(folder / "settle.dat")
+        wave["time"] = wave["time"] + t0
+        parts.append(wave)
+        state = read_end_state(folder / "end.txt", nodes)
+        initial = "\n".join(f".ic v({node})={value:.12g}" for node, value in sorted(state.items()))
+
+    joined = {key: np.concatenate([parts[0][key]] + [part[key][1:] for part in parts[1:]])
+              for key in ["time"] + OUTPUTS}
+    folder = ctx.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    with (folder / "settle.dat").open("w") as handle:
+        handle.write(" ".join(["time"] + OUTPUTS) + "\n")
+        np.savetxt(handle, np.column_stack([joined[key] for key in ["time"] + OUTPUTS]), fmt="%.12e")
+    ctx.cpu[name] = sum(cpu for run, cpu in ctx.cpu.items() if run.startswith(f"{name}_"))
+    return folder
 
 
 def settle_waves(ctx, folder):
@@ -145,27 +387,47 @@ def settle_result(ctx, folder):
                 ref_times=ref_times, start_error=float(errors[0]))
 
 
-def spread_result(ctx, folder, oscillator):
-    """Frequency profile of the fitted oscillator with both modulation paths on."""
+def spread_turns(replay):
+    """Reference times of the top turn where spreading starts (CP3 enabled)
+    and of the bottom turn after it (CP3's direction changes)."""
+    edges = np.asarray(replay["edges"], dtype=float) - LOGIC_CLOCK_DELAY
+    enable = np.asarray(replay["enable"])
+    up = np.asarray(replay["up"])
+    on = np.flatnonzero(enable == 1)
+    if on.size == 0:
+        raise SimulationError("spreading run: CP3 is never enabled")
+    first = on[0]
+    turned = np.flatnonzero(up[first + 1:] != up[first:-1])
+    if turned.size == 0:
+        raise SimulationError("spreading run: no bottom turn")
+    return float(edges[first]), float(edges[first + 1 + turned[0]])
+
+
+def spread_result(ctx, folder, oscillator, replay):
+    """Frequency profile of the fitted oscillator with both modulation paths
+    on, read over the falling half period and the start of the rise."""
     wave, ref_edges, errors, ref_times = settle_waves(ctx, folder)
     t = wave["time"]
     dv = wave["v(vc)"] - oscillator["vc0"]
     f_vco = oscillator["f0"] + oscillator["f1"] * dv + oscillator["f2"] * dv * dv
     mid, f_avg = readers.cycle_average(t, f_vco, ref_edges)
-    spreading = mid > SPREAD_START
-    read = readers.spread(mid[spreading], f_avg[spreading], F_OUT, F_MOD)
-    return dict(spread=read, profile=(mid, f_avg), errors=errors, ref_times=ref_times)
+    top, bottom = spread_turns(replay)
+    kept = mid < t[-1] - SPREAD_END
+    try:
+        read = readers.ramp_spread(mid[kept], f_avg[kept], F_OUT, top, bottom, SPREAD_GUARD)
+    except ValueError as exc:
+        raise SimulationError(f"spreading run: {exc}") from exc
+    return dict(spread=read, profile=(mid, f_avg), errors=errors, ref_times=ref_times,
+                turns=(top, bottom))
 
 
 # ----------------------------------------------------------------------------
 # Ten transistor cycles
 # ----------------------------------------------------------------------------
-# the logic's outputs in reset, which the operating point sees before its first event
-LOGIC_RESET = {"div_p": N_LOOP, "cp3_up": 0, "cp3_en": 0}
 CLEAR_START = 3e-9           # reference pulse that clears the detector after power-up
 
 
-def cycles_deck(ctx, name, vc_start, band, code, pump_start, pump_level, ref_delay, stop, nodeset):
+def cycles_deck(ctx, name, vc_start, band, code, start, pump_start, pump_level, ref_delay, stop):
     if ref_delay < CLEAR_START + 4e-9:
         raise SimulationError(f"{name}: first reference edge at {ref_delay * 1e9:.1f} ns, "
                               f"too close to the clearing pulse at {CLEAR_START * 1e9:.0f} ns")
@@ -178,46 +440,164 @@ def cycles_deck(ctx, name, vc_start, band, code, pump_start, pump_level, ref_del
         reset_release=1e-9,
         logic=logic.netlist_lines(ctx, logic_nodes(), ctx.vdd, folder_name=f"logic_{name}",
                                   reset=LOGIC_RESET),
-        vc_start=vc_start, stop=stop, nodeset=nodeset, wrdata_options=WRDATA_OPTIONS)
+        vc_start=vc_start, stop=stop,
+        initial=initial_lines(start, vc_start, ctx.vdd),
+        wrdata_options=WRDATA_OPTIONS)
 
 
-# nodes that each transistor run sets by .ic, left out of the handed-on guess
-IC_NODES = ["xtop.vc", "xtop.vx", "xtop.xvco.q0", "xtop.xvco.q1", "xtop.xvco.q2", "xtop.xvco.q3"]
-BIAS_OUTPUTS = ["ibias_cp", "ibias_vco", "iref3", "vlo", "vmid", "vhi"]
-OP_STOP = 10e-12
+# ----------------------------------------------------------------------------
+# Start of the transistor runs
+# ----------------------------------------------------------------------------
+TOP = ROOT / "circuits" / "sscg_analog.spice"
+DYNAMIC_BLOCKS = ()         # blocks left out of the parts operating point
+RING_OFF = {"xvco.q0": 0, "xvco.q1": 1, "xvco.q2": 1, "xvco.q3": 0}   # share of vdd
+BIAS_OUTPUTS = ["ibias_cp", "ibias_vco", "iref3"]
+HELD = ("vdd", "low", "vc", "vx", "0", "fdiv", "clk_out")
+
+
+def analog_top(path=TOP):
+    """Ports and instances (name, nodes, subcircuit) of the analog top."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing {path}")
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    heads = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt sscg_analog ")]
+    if len(heads) != 1:
+        raise SimulationError(f"{path.name}: expected one .subckt sscg_analog")
+    ports = lines[heads[0]].split()[2:]
+    instances = []
+    for line in lines[heads[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        words = [w for w in line.split() if "=" not in w]
+        if not words[0].lower().startswith("x") or len(words) < 3:
+            raise SimulationError(f"{path.name}: unexpected line in the analog top: {line[:60]}")
+        instances.append((words[0].lower(), [w.lower() for w in words[1:-1]], words[-1].lower()))
+    else:
+        raise SimulationError(f"{path.name}: no .ends")
+    return [p.lower() for p in ports], instances
+
+
+def held_levels(code, band, n=N_LOOP):
+    """Level of every port of the analog top during the parts operating point."""
+    levels = {"vdd": "vdd", "vss": "0", "en": "vdd", "clk_en": "vdd"}
+    # the divider's outputs stay free, the ratio is N as in the logic's reset
+    levels.update({"fdiv": "fdiv", "clk_out": "clk_out"})
+    levels.update({f"p{k}": "vdd" if b else "low" for k, b in zip(range(4, -1, -1), bits(n, 5))})
+    levels.update({f"cp3_code{k}": "vdd" if b else "low" for k, b in zip(range(5, -1, -1), bits(code, 6))})
+    levels.update({f"band{k}": "vdd" if b else "low" for k, b in zip(range(4, -1, -1), bits(band, 5))})
+    # clocks, pump enables, CP3 steering and the force code start low
+    for name in ("ref", "cp_en", "cp3_en", "cp3_up", "force1", "force0"):
+        levels[name] = "low"
+    return levels
+
+
+# Nets between blocks that the parts point cuts: each block that reads one
+# sees its own copy held at the level below (share of vdd), and the block
+# that drives it keeps it free. The bias lines are held on both sides at the
+# bias bench's operating point. Each block then has every port held and its
+# operating point is found alone (design notes, loop).
+DRIVERS = {"up": "xpfd", "upb": "xpfd", "dn": "xpfd", "dnb": "xpfd", "ckp": "xvco", "ckn": "xvco",
+           "fdiv": "xmmd"}
+READ_LEVELS = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "ckp": 0, "ckn": 0, "fdiv": 0}
+HELD_COPY = "_held_"
+
+
+def parts_blocks(code, band, path=TOP, cut=None):
+    """Each static block of the analog top with its ports held: a list of
+    (instance, lines), the instance line and the sources of its cut nets.
+
+    CUT maps a net to the voltage its readers see; the instance named in
+    DRIVERS for that net keeps the net itself.
+    """
+    ports, instances = analog_top(path)
+    levels = held_levels(code, band)
+    cut = cut or {}
+    blocks = []
+    for name, nodes, subckt in instances:
+        if subckt in DYNAMIC_BLOCKS:
+            continue
+        mapped, sources = [], []
+        for node in nodes:
+            if node in cut and DRIVERS.get(node) != name:
+                copy = f"{node}{HELD_COPY}{name}"
+                mapped.append(copy)
+                sources.append(f"v{copy} {copy} 0 {cut[node]:.9g}")
+            elif node in ports:
+                if node not in levels:
+                    raise SimulationError(f"port {node} of the analog top has no level for the "
+                                          f"parts operating point ({name})")
+                mapped.append(levels[node])
+            else:
+                mapped.append(node)
+        blocks.append((name, "\n".join([f"{name} {' '.join(mapped)} {subckt}"] + sources)))
+    return blocks
 
 
 def bias_guess(ctx):
-    """The bias bench's operating point at this corner, named as in the analog top.
-
-    Without it the full chip's operating point failed gmin and source stepping
-    and took minutes in the transient operating point, or failed it at ff.
-    """
+    """The bias bench's operating point at this corner, as in the analog top."""
     values = read_print_all(ctx.workdir / "bias_op" / "bias_nodes.txt")
-    guess = {f"xtop.{name}": value for name, value in values.items()
+    guess = {name: value for name, value in values.items()
              if name.startswith("xbias.") or name in BIAS_OUTPUTS}
-    missing = [name for name in BIAS_OUTPUTS if f"xtop.{name}" not in guess]
+    missing = [name for name in BIAS_OUTPUTS if name not in guess]
     if missing:
         raise SimulationError(f"bias_nodes.txt: no {', '.join(missing)}")
     return guess
 
 
-OP_TIMEOUT = 900
+def parts_point(ctx, name, vc_start, band, code, cp3):
+    """Node voltages of the analog top's static blocks at the preset.
 
-
-def operating_point(ctx, oscillator, code):
-    """The full chip's operating point, solved once and handed to every transistor run.
-
-    ngspice's own sequence (Newton, gmin and source stepping, then a 10 us
-    pseudo-transient) starts from the bias bench's node voltages. The runs
-    that follow start from all of this run's node voltages and converge at
-    the first Newton iteration (tt and ff). At ss the pseudo-transient has not
-    finished within the time allowed here (design notes, loop).
+    Each block sees its inputs held as at the start of the transistor runs
+    and is solved in a run of its own, so no loop closes and no whole-chip
+    solution is needed. The transistor runs start from the joined points,
+    every node held by .ic while ngspice solves the devices' inner nodes.
     """
-    deck = cycles_deck(ctx, "loop_op", oscillator["vc0"], oscillator["band"], code, 1.0, 0,
-                       REF_DELAY, OP_STOP, nodeset_lines(bias_guess(ctx)))
-    _, log = run_deck(ctx, "loop_op", deck, timeout=OP_TIMEOUT)
-    return nodeset_lines(initial_solution(log), exclude=IC_NODES)
+    guess = bias_guess(ctx)
+    cut = {net: guess[net] for net in BIAS_OUTPUTS}
+    cut.update({net: level * ctx.vdd for net, level in READ_LEVELS.items()})
+    joins = []
+    for instance, lines in parts_blocks(code, band, cut=cut):
+        ring = " ".join(f"v({node})={level * ctx.vdd:g}" for node, level in RING_OFF.items()) \
+            if instance == "xvco" else ""
+        deck = load_deck("loop_parts", includes=ctx.includes(), vdd=ctx.vdd, vc_start=vc_start,
+                         blocks=lines,
+                         nodeset=nodeset_lines(guess, exclude=BIAS_OUTPUTS) if instance == "xbias" else "",
+                         ring_off=f".ic {ring}" if ring else "",
+                         cp3_state=cp3_state_lines(cp3, "xcp3.") if instance == "xcp3" else "")
+        run = f"{name}_{instance}"
+        joins.append((run, start(ctx, run, deck)))
+    point = {}
+    for run, join in joins:
+        solved = initial_solution((join() / f"{run}.log").read_text())
+        point.update({node: value for node, value in solved.items() if HELD_COPY not in node})
+    point.update({net: guess[net] for net in BIAS_OUTPUTS})
+    ctx.cpu[name] = sum(cpu for run, cpu in ctx.cpu.items() if run.startswith(f"{name}_"))
+    return point
+
+
+def initial_lines(start, vc_start, vdd):
+    """.ic lines of a transistor run: the parts point, the preset and the ring off.
+
+    The point is taken once at the first preset. The filter's nodes that sat
+    at it (vc, vx and the MIM capacitors' inner plates) move to this run's.
+    """
+    preset = start["vc"]
+    values = {f"xtop.{name}": value for name, value in start.items()
+              if name not in HELD and name not in RING_OFF}
+    values.update({f"xtop.{name}": vc_start for name, value in start.items()
+                   if name.startswith("xlf.") and abs(value - preset) < 1e-9})
+    values.update({f"xtop.{name}": level * vdd for name, level in RING_OFF.items()})
+    values.update({"xtop.vc": vc_start, "xtop.vx": vc_start})
+    return "\n".join(f".ic v({name})={value:.9g}" for name, value in sorted(values.items()))
 
 
 def edges_of(ctx, folder, name):
@@ -230,16 +610,16 @@ def edges_of(ctx, folder, name):
 CYCLES = 10                  # reference cycles compared after the pumps start
 TRIM_SKIP = 1                # divided cycles left for start-up
 TRIM_PERIODS = 2             # periods averaged for the trim
-TRIM_STOP = 150e-9
+TRIM_STOP = 200e-9          # the divider counts a whole ratio from its operating point first
 
 
-def trim_runs(ctx, oscillator, code, nodeset):
+def trim_runs(ctx, oscillator, code, start_point):
     """Two short open-loop runs a few millivolts apart place vc for N x fref."""
     joins = []
     for k, vc in enumerate((oscillator["vc0"], oscillator["vc0"] + TRIM_STEP)):
         name = f"loop_trim{k}"
-        deck = cycles_deck(ctx, name, vc, oscillator["band"], code, 1.0, 0, REF_DELAY, TRIM_STOP,
-                           nodeset)
+        deck = cycles_deck(ctx, name, vc, oscillator["band"], code, start_point, 1.0, 0, REF_DELAY,
+                           TRIM_STOP)
         joins.append((name, vc, start(ctx, name, deck)))
     runs = []
     for name, vc, join in joins:
@@ -269,7 +649,19 @@ def trim_runs(ctx, oscillator, code, nodeset):
                 ref_lag=float(ref_lag), runs=runs)
 
 
-def ten_cycles(ctx, oscillator, code, trim, pumps, nodeset):
+def open_frequency_offset(times, errors, ratio=N_LOOP, f_ref=F_REF):
+    """Oscillator frequency less N x fref in a run with the pumps off, from the
+    drift of its phase errors (fdiv minus ref): a divided edge that lags more
+    each cycle comes from a slower oscillator."""
+    times = readers.checked_array(times, "times")
+    errors = readers.checked_array(errors, "errors")
+    if times.size != errors.size or times.size < 3:
+        raise ValueError(f"{times.size} times and {errors.size} errors: need three or more pairs")
+    drift = np.polyfit(times - times[0], errors, 1)[0]
+    return float(-ratio * f_ref * drift / (1 + drift))
+
+
+def ten_cycles(ctx, oscillator, code, start_point, trim, pumps):
     """Ten cycles with the pumps on, beside the same start left open."""
     period = 1 / F_REF
     first = trim["edges"][TRIM_SKIP]
@@ -279,11 +671,10 @@ def ten_cycles(ctx, oscillator, code, trim, pumps, nodeset):
     # against 14 ns at tt), so the run's end follows the start
     stop = ref_delay + (CYCLES + 1.5) * period
     closed = start(ctx, "loop_cycles", cycles_deck(ctx, "loop_cycles", trim["vc"], oscillator["band"],
-                                                   code, pump_start, ctx.vdd, ref_delay, stop,
-                                                   nodeset))
+                                                   code, start_point, pump_start, ctx.vdd, ref_delay,
+                                                   stop))
     opened = start(ctx, "loop_open", cycles_deck(ctx, "loop_open", trim["vc"], oscillator["band"],
-                                                 code, pump_start, 0, ref_delay, stop,
-                                                 nodeset))
+                                                 code, start_point, pump_start, 0, ref_delay, stop))
     wave, ref_edges, div_edges = edges_of(ctx, closed(), "loop_cycles")
     _, open_ref, open_div = edges_of(ctx, opened(), "loop_open")
 
@@ -304,9 +695,15 @@ def ten_cycles(ctx, oscillator, code, trim, pumps, nodeset):
     loop = Loop(ip1_up=pumps["ip1_up"], ip1_dn=pumps["ip1_dn"], ip2_up=pumps["ip2_up"],
                 ip2_dn=pumps["ip2_dn"], r1=pumps["r1"], c1=pumps["c1"], c2=pumps["c2"],
                 kvco=trim["kvco"], ratio=N_LOOP)
-    linear, vc_linear = loop.transient(errors[0], CYCLES, reset=pumps["pfd_reset"],
-                                       vc_start=vc_before[0])
-    # superposition: the open run's drift plus the linear loop's correction
+    # The open run's divided edges drift as far as the trimmed vc misses
+    # N x fref; the linear loop starts with that frequency offset, so that the
+    # phase errors that drive its pumps are the ones the closed run sees.
+    f_offset = open_frequency_offset(open_times[index], open_errors)
+    _, vc_linear = loop.transient(errors[0], CYCLES, f_offset=f_offset, reset=pumps["pfd_reset"],
+                                  vc_start=vc_before[0])
+    # superposition for the phase: the open run's drift plus the linear
+    # loop's correction without the offset
+    linear, _ = loop.transient(errors[0], CYCLES, reset=pumps["pfd_reset"], vc_start=vc_before[0])
     predicted = open_errors + (linear - linear[0])
     departure = float(np.max(np.abs(errors - predicted)))
     change = vc_before[-1] - vc_before[0]
@@ -324,44 +721,38 @@ def ten_cycles(ctx, oscillator, code, trim, pumps, nodeset):
 # Bench step
 # ----------------------------------------------------------------------------
 SETTLE_RUN = ("loop_settle (schematic: transistor PFD, pumps, CP3, bias and filter switches, "
-              "kit MIMs, R1 plain at its measured value; fitted oscillator and divider; "
-              "logic in d_cosim; 2 ns step, spreading off)")
-SPREAD_RUN = ("loop_spread (schematic: as loop_settle, started in lock, "
-              "spreading on for a spread period)")
+              "filter as drawn; fitted oscillator and divider; "
+              "2 ns step, spreading off)")
+SPREAD_RUN = ("loop_spread (schematic: as loop_settle, started in lock, spreading on over the "
+              "falling half period and 4 us of the rise, the logic's outputs from loop_logic "
+              "in d_cosim)")
+MODEL_RUN = ("loop_settle against the linear dual-path loop (model) from the measured pumps, "
+             "filter, detector reset overlap and the fitted oscillator's gain")
+LOOP_RUNS = ["loop_logic", "loop_settle", "loop_spread", "loop_trim0", "loop_trim1", "loop_cycles",
+             "loop_open"]
 CYCLES_RUN = "loop_cycles (schematic: every analog block on transistors, 600 MHz, 1 ns start)"
 TRIM_RUN = "loop_trim0 and loop_trim1 (schematic: open loop, 5 mV apart)"
 OPEN_RUN = "loop_open (schematic: every block on transistors, pumps off, same start)"
 
 
-# ngspice stops these runs now and then with timestep too small at a detector
-# event; the same run with another step limit goes through
-MAX_STEPS = ("4n", "3.3n", "2.7n")
-STEP_FIELD = "max_step_of_this_attempt"
+RUN_TIMEOUT = 3600
 
 
-def start(ctx, name, deck, retry=False):
-    """An ngspice run in a thread of its own; join() gives its folder or raises."""
+def start(ctx, name, deck=None, work=None):
+    """An ngspice run, or WORK, in a thread of its own; join() gives its
+    folder or raises."""
     outcome = {}
 
-    def work():
-        steps = MAX_STEPS if retry else MAX_STEPS[:1]
-        for attempt, step in enumerate(steps, 1):
-            try:
-                outcome["folder"], _ = run_deck(ctx, name, deck.replace(STEP_FIELD, step),
-                                                timeout=6000)
-                outcome["attempts"] = attempt
-                return
-            except SimulationError as exc:
-                outcome["error"] = exc
-                if "timestep too small" not in str(exc).lower() or attempt == len(steps):
-                    return
-                print(f"{name}: attempt {attempt} with a {step}s step limit stopped ({exc}); "
-                      f"run again with {steps[attempt]}s", file=sys.stderr, flush=True)
-            except Exception as exc:  # re-raised in the caller's thread
-                outcome["error"] = exc
-                return
+    def target():
+        try:
+            if work is not None:
+                outcome["folder"] = work()
+            else:
+                outcome["folder"], _ = run_deck(ctx, name, deck, timeout=RUN_TIMEOUT)
+        except Exception as exc:  # re-raised in the caller's thread
+            outcome["error"] = exc
 
-    thread = threading.Thread(target=work, name=name)
+    thread = threading.Thread(target=target, name=name)
     thread.start()
 
     def join():
@@ -372,27 +763,49 @@ def start(ctx, name, deck, retry=False):
     return join
 
 
+def model_error(settle, pumps, oscillator):
+    """Largest difference between the linear loop and the settling run's phase
+    error after the step, as a share of the step."""
+    errors, ref_times = settle["errors"], settle["ref_times"]
+    cycles = int(round((ref_times[-1] - ref_times[0]) * F_REF))
+    index = np.rint((ref_times - ref_times[0]) * F_REF).astype(int)
+    loop = Loop(ip1_up=pumps["ip1_up"], ip1_dn=pumps["ip1_dn"], ip2_up=pumps["ip2_up"],
+                ip2_dn=pumps["ip2_dn"], r1=pumps["r1"], c1=pumps["c1"], c2=pumps["c2"],
+                kvco=oscillator["kvco"], ratio=N_LOOP)
+    predicted, _ = loop.transient(errors[0], cycles, reset=pumps["pfd_reset"],
+                                  vc_start=oscillator["vc0"])
+    difference = np.abs(errors - predicted[index])
+    return dict(error=float(np.max(difference) / PHASE_STEP), predicted=predicted[index],
+                worst_at=float(ref_times[np.argmax(difference)]))
+
+
 def measure(ctx, blocks):
     """Loop runs from the block results: the fitted runs beside the transistor runs."""
-    for step in ("vco", "pumps", "cp3", "mmd_timing"):
+    for step in ("vco", "pumps", "cp3"):
         if step not in blocks:
             raise SimulationError(f"the loop needs the {step} block results")
-    vco, pumps, cp3, mmd = (blocks[s]["data"] for s in ("vco", "pumps", "cp3", "mmd_timing"))
+    vco, pumps, cp3 = (blocks[s]["data"] for s in ("vco", "pumps", "cp3"))
     oscillator = fit_oscillator(vco)
     code, target, chosen = cp3_preset(cp3, pumps, oscillator["kvco"])
 
-    # the two fitted runs go on in their own threads, one ngspice thread each
-    settle = settle_deck(ctx, oscillator, code, mmd, pumps["r1"], PHASE_STEP,
-                         SETTLE_STOP + 1e-6, SETTLE_STOP)
-    spread = settle_deck(ctx, oscillator, code, mmd, pumps["r1"], 0.0, SPREAD_START, SPREAD_STOP)
-    settle_join = start(ctx, "loop_settle", settle, retry=True)
-    spread_join = start(ctx, "loop_spread", spread, retry=True)
-
-    nodeset = operating_point(ctx, oscillator, code)
-    trim = trim_runs(ctx, oscillator, code, nodeset)
-    cycles = ten_cycles(ctx, oscillator, code, trim, pumps, nodeset)
+    # the spreading run is the longest, so it starts first; every run holds
+    # one of the bench's ngspice slots while it runs
+    # the logic runs past the spreading run, so that its replay covers every
+    # reference cycle of it
+    replay = logic_run(ctx, "loop_logic", SPREAD_STOP + REPLAY_MARGIN, SPREAD_START)
+    common = dict(oscillator=oscillator, code=code, cp3=cp3)
+    spread_spec = dict(common, phase_step=0.0, replay=replay)
+    settle_spec = dict(common, phase_step=PHASE_STEP, replay=None)
+    spread_join = start(ctx, "loop_spread",
+                        work=lambda: fitted_run(ctx, "loop_spread", spread_spec, SPREAD_STOP))
+    settle_join = start(ctx, "loop_settle",
+                        work=lambda: fitted_run(ctx, "loop_settle", settle_spec, SETTLE_STOP))
+    start_point = parts_point(ctx, "loop_parts", oscillator["vc0"], oscillator["band"], code, cp3)
+    trim = trim_runs(ctx, oscillator, code, start_point)
+    cycles = ten_cycles(ctx, oscillator, code, start_point, trim, pumps)
     settle = settle_result(ctx, settle_join())
-    spread = spread_result(ctx, spread_join(), oscillator)
+    spread = spread_result(ctx, spread_join(), oscillator, replay)
+    model = model_error(settle, pumps, oscillator)
 
     lock_error = max(settle["lock_error"], cycles["departure"])
     figures = {
@@ -403,12 +816,16 @@ def measure(ctx, blocks):
         "spread_pp_pct": (spread["spread"]["spread_pp_pct"], SPREAD_RUN),
         "loop_spread_top_pct": (spread["spread"]["spread_top_pct"], SPREAD_RUN),
         "power_mw": (cycles["power_mw"], CYCLES_RUN + ", analog blocks only"),
+        "model_error_pct": (model["error"] * 100, MODEL_RUN),
         "loop_phase_margin_deg": (cycles["phase_margin"],
                                   "linear dual-path loop from the measured pumps and filter and the trim runs' gain (model)"),
         "cp3_code": (code, "CP3 DAC table and oscillator fit (schematic)"),
         "vc_trim_v": (trim["vc"], TRIM_RUN),
         "kvco_trim_mhz_per_v": (trim["kvco"] / 1e6, TRIM_RUN),
     }
+    for name in LOOP_RUNS:
+        if name in ctx.cpu:
+            figures[f"{name}_cpu_s"] = (ctx.cpu[name], f"{name} (CPU time of its ngspice run)")
     return dict(figures=figures, data=dict(oscillator=oscillator, settle=settle, spread=spread,
                                            trim=trim, cycles=cycles, cp3_target=target,
-                                           cp3_chosen=chosen))
+                                           cp3_chosen=chosen, model=model, replay=replay))

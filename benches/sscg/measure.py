@@ -46,7 +46,7 @@ def checked_series(t, *columns):
     return (t, *checked)
 
 
-def _edges(edges, name="edges", minimum=2):
+def checked_edges(edges, name="edges", minimum=2):
     return _increasing(checked_array(edges, name), name, minimum)
 
 
@@ -80,7 +80,7 @@ def edge_times(t, v, level, rising=True):
 
 def periods(edges):
     """Mid-times and lengths of the cycles between consecutive edges."""
-    edges = _edges(edges)
+    edges = checked_edges(edges)
     return 0.5 * (edges[:-1] + edges[1:]), np.diff(edges)
 
 
@@ -94,8 +94,8 @@ def phase_error(ref_edges, div_edges):
     """div - ref at each reference edge with a divided edge within half a
     reference period (positive when the divided clock lags), and those
     reference edge times, in that order."""
-    ref_edges = _edges(ref_edges, "ref_edges")
-    div_edges = _edges(div_edges, "div_edges", minimum=1)
+    ref_edges = checked_edges(ref_edges, "ref_edges")
+    div_edges = checked_edges(div_edges, "div_edges", minimum=1)
     half = 0.5 * np.median(np.diff(ref_edges))
 
     after = np.clip(np.searchsorted(div_edges, ref_edges), 0, div_edges.size - 1)
@@ -126,7 +126,7 @@ def _integral_at(t, y, times):
 def cycle_average(t, y, edges):
     """Mid-times and time averages of y over each interval between consecutive edges."""
     t, y = checked_series(t, y)
-    edges = _edges(edges)
+    edges = checked_edges(edges)
     area = _integral_at(t, y, edges)
     return 0.5 * (edges[:-1] + edges[1:]), np.diff(area) / np.diff(edges)
 
@@ -293,4 +293,141 @@ def spread(t, f, f_nominal, f_mod):
         "mean_offset_pct": float((mean_f - f_nominal) / f_nominal * 100.0),
         "top_vertices":    tops,
         "bottom_vertices": bottoms,
+    }
+
+
+def _line(t, f, start, stop, name):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"{name}: {np.count_nonzero(inside)} samples between "
+                         f"{start * 1e6:.3g} and {stop * 1e6:.3g} us, need at least 3")
+    slope, offset = np.polyfit(t[inside], f[inside], 1)
+    return float(slope), float(offset)
+
+
+def ramp_spread(t, f, f_nominal, top, bottom, guard):
+    """Down-spread from one falling half period and the start of the rise.
+
+    TOP is the turn where the frequency starts to fall and BOTTOM the turn
+    where it starts to rise again. Lines are fitted from TOP + GUARD to
+    BOTTOM - GUARD and from BOTTOM + GUARD to the end. The top vertex is the
+    falling line at TOP, the bottom vertex the crossing of the two lines.
+    Returns spread_pp_pct and spread_top_pct (of f_nominal) and the vertices.
+    """
+    t, f = checked_series(t, f)
+    f_nominal = _scalar(f_nominal, "f_nominal", positive=True)
+    top, bottom, guard = (_scalar(v, name) for v, name in ((top, "top"), (bottom, "bottom"),
+                                                           (guard, "guard")))
+    if not t[0] <= top < bottom - 2 * guard or guard < 0:
+        raise ValueError("the turns must lie in the profile, the top first, more than "
+                         "two guards apart")
+    if t[-1] < bottom + 2 * guard:
+        raise ValueError(f"the profile ends {(t[-1] - bottom) * 1e6:.3g} us after the bottom "
+                         f"turn, need {2 * guard * 1e6:.3g} us")
+    fall, fall_at_zero = _line(t, f, top + guard, bottom - guard, "falling half")
+    rise, rise_at_zero = _line(t, f, bottom + guard, t[-1], "rise")
+    if not (fall < 0 < rise):
+        raise ValueError(f"not a down-spread triangle: slopes {fall:.3g} and {rise:.3g} Hz/s")
+    turn = (rise_at_zero - fall_at_zero) / (fall - rise)
+    if abs(turn - bottom) > guard:
+        raise ValueError(f"the lines cross {(turn - bottom) * 1e6:.3g} us from the bottom turn")
+    f_top = fall * top + fall_at_zero
+    f_bottom = fall * turn + fall_at_zero
+    return {
+        "spread_pp_pct":  float((f_top - f_bottom) / f_nominal * 100.0),
+        "spread_top_pct": float((f_top - f_nominal) / f_nominal * 100.0),
+        "top_vertex":     (top, f_top),
+        "bottom_vertex":  (float(turn), f_bottom),
+    }
+
+
+# ----------------------------------------------------------------------------
+# frequency profile and spectrum from the oscillator's phase
+# ----------------------------------------------------------------------------
+RBW = 100e3                  # resolution bandwidth, -3 dB, Gaussian
+ANALYZER_STEP = 0.05         # analyzer frequency step, in RBW
+ANALYZER_MARGIN = 3.0        # analyzer span beyond the outermost line, in RBW
+LINE_FLOOR = 1e-12           # lines below this share of the power are left out of the span
+OCCUPIED_DB = 10.0           # band edges: RBW power within this of its maximum
+SPECTRUM_CHUNK = 64          # analyzer frequencies per inverse transform
+
+
+def phase_profile(t, phase):
+    """Mid-times and mean frequencies between samples of an oscillator's phase (cycles)."""
+    t, phase = checked_series(t, phase)
+    step = np.diff(phase)
+    if np.any(step <= 0):
+        raise ValueError("phase must rise at every sample")
+    return 0.5 * (t[:-1] + t[1:]), step / np.diff(t)
+
+
+def _whole_periods(t, f_mod):
+    span = t[-1] - t[0]
+    periods = span * f_mod
+    if periods < 1 - 1e-6 or abs(periods - round(periods)) > 1e-6:
+        raise ValueError(f"record spans {periods:.6g} modulation periods, need a whole number")
+    dt = np.diff(t)
+    if np.max(np.abs(dt / dt.mean() - 1)) > 1e-6:
+        raise ValueError("samples must be evenly spaced")
+    return int(round(periods)), float(dt.mean())
+
+
+def gaussian_rbw(offset, rbw=RBW):
+    """Power response of a Gaussian resolution filter, 3 dB down at rbw / 2."""
+    return np.exp2(-(2.0 * np.asarray(offset, dtype=float) / rbw) ** 2)
+
+
+def emission(t, phase, f_carrier, f_mod, rbw=RBW):
+    """Emission reduction of a clock against its unspread carrier, from its phase.
+
+    t holds evenly spaced times over whole modulation periods, both ends
+    included, and phase the oscillator's phase there (cycles). The clock's
+    fundamental is analysed as a spectrum analyzer with a Gaussian
+    resolution filter of rbw (3 dB) would: reduction_db from the average
+    detector over the whole record, peak_hold_db from a swept peak-hold (the
+    highest filter output at any instant). Both are the drop of the highest
+    reading below that of the unspread carrier. Also returns the offset of
+    the highest average reading and the band whose readings lie within
+    OCCUPIED_DB of it, in % of f_carrier.
+    """
+    t, phase = checked_series(t, phase)
+    f_carrier = _scalar(f_carrier, "f_carrier", positive=True)
+    f_mod = _scalar(f_mod, "f_mod", positive=True)
+    rbw = _scalar(rbw, "rbw", positive=True)
+    if np.any(np.diff(phase) <= 0):
+        raise ValueError("phase must rise at every sample")
+    _, dt = _whole_periods(t, f_mod)
+
+    # envelope about the record's mean frequency, periodic over the record
+    span = t[-1] - t[0]
+    f_mean = (phase[-1] - phase[0]) / span
+    residual = (phase - phase[0]) - f_mean * (t - t[0])
+    envelope = np.exp(2j * np.pi * residual[:-1])
+    lines = np.fft.fft(envelope) / envelope.size
+    offsets = f_mean - f_carrier + np.fft.fftfreq(envelope.size, dt)
+    power = np.abs(lines) ** 2
+
+    strong = power > LINE_FLOOR * power.sum()
+    analyzer = np.arange(offsets[strong].min() - ANALYZER_MARGIN * rbw,
+                         offsets[strong].max() + ANALYZER_MARGIN * rbw,
+                         ANALYZER_STEP * rbw)
+
+    average = np.empty(analyzer.size)
+    held = np.empty(analyzer.size)
+    for first in range(0, analyzer.size, SPECTRUM_CHUNK):
+        tuned = analyzer[first:first + SPECTRUM_CHUNK]
+        response = gaussian_rbw(offsets[None, :] - tuned[:, None], rbw)
+        average[first:first + SPECTRUM_CHUNK] = response @ power
+        # filter output in time, over the record taken as periodic
+        output = np.fft.ifft(np.sqrt(response) * lines[None, :], axis=1) * envelope.size
+        held[first:first + SPECTRUM_CHUNK] = np.max(np.abs(output) ** 2, axis=1)
+
+    best = int(np.argmax(average))
+    occupied = analyzer[average >= average[best] * 10 ** (-OCCUPIED_DB / 10)]
+    return {
+        "reduction_db":    float(-10 * np.log10(average[best])),
+        "peak_hold_db":    float(-10 * np.log10(held.max())),
+        "peak_offset_pct": float(analyzer[best] / f_carrier * 100),
+        "band_low_pct":    float(occupied.min() / f_carrier * 100),
+        "band_high_pct":   float(occupied.max() / f_carrier * 100),
     }

@@ -1,31 +1,40 @@
 # ----------------------------------------------------------------------------
 # mmd.py: divider ratios, latency, delay and power
 # ----------------------------------------------------------------------------
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
-from .measure import edge_times, power_mw
+from .measure import checked_edges, edge_times, power_mw
 from .spice import WRDATA_OPTIONS, SimulationError, load_deck, read_wrdata, run_deck
 
 # ----------------------------------------------------------------------------
 # bench settings
 # ----------------------------------------------------------------------------
-F_SWEEP       = 660e6           # 110 % of 600 MHz
+F_FLOOR       = 660e6           # 110 % of 600 MHz, the least the sweep runs at
+F_MARGIN      = 1.05            # over the highest frequency of the corner's tuning table
 F_POWER       = 600e6
 POWER_RATIO   = 24
 RATIOS        = tuple(range(8, 32))
-# large steps both ways and across the three- and four-cell ranges
-ORDER         = (8, 31, 9, 30, 10, 29, 11, 28, 12, 27, 13, 26,
-                 14, 25, 15, 23, 16, 22, 17, 21, 18, 20, 19, 24)
+# Every ratio once, in three chains that run side by side after the start
+# run, with large steps both ways and across the three- and four-cell
+# ranges. Each chain starts from ratio 8. The last is the shortest because
+# it waits for the power run.
+CHAINS        = ((8, 31, 9, 30, 10, 29, 11, 28, 12),
+                 (27, 13, 25, 14, 23, 15, 19, 16, 17),
+                 (22, 18, 26, 20, 24, 21))
+INITIAL       = 8
+WORKERS       = 3
 HOLD          = 2               # intervals checked per ratio
 PLAN_LATENCY  = 1               # latency assumed when the writes are placed
 LATENCIES     = (0, 1, 2, 3)
 WRITE_AFTER   = (0.2e-9, 0.85e-9)  # p changes this long after fdiv rises, alternately
 WRITE_LIMIT   = 1e-9
 P_EDGE        = 60e-12
-START_STOP    = 55e-9           # start run, long enough for two settled intervals of 8
+START_CYCLES  = 32              # start run, enough for power-up and two settled intervals of 8
 SETTLED       = 2
 END_AFTER     = 2e-9            # the sweep stops this long after its last planned edge
-POWER_STOP    = 3.4             # power run length, in intervals of 24
+POWER_STOP    = 2.6             # power run, in intervals of 24: power-up (7 to 10 cycles) and two more
 PRINT_STEP    = 50e-12
 # The start and sweep runs only count edges, so their step is bounded at
 # 100 ps and the edges are placed to some 20 ps. The power run keeps 50
@@ -33,29 +42,14 @@ PRINT_STEP    = 50e-12
 SWEEP_STEP    = 100e-12
 POWER_STEPS   = 50
 
-SWEEP_RUN     = "mmd_sweep (schematic, 660 MHz)"
+SWEEP_RUN     = "mmd_sweep_0 to _2 (schematic, {mhz:.0f} MHz)"
 POWER_RUN     = "mmd_power (schematic, 600 MHz, ratio 24)"
+TABLE_RUN     = "vco_tuning (schematic, fed by the bias block)"
 
 
 # ----------------------------------------------------------------------------
 # input checks
 # ----------------------------------------------------------------------------
-def _edges(values, name, minimum=2):
-    try:
-        edges = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"{name}: not numeric") from exc
-    if edges.ndim != 1:
-        raise ValueError(f"{name}: expected one dimension")
-    if edges.size < minimum:
-        raise ValueError(f"{name}: {edges.size} edges, need at least {minimum}")
-    if not np.all(np.isfinite(edges)):
-        raise ValueError(f"{name}: holds NaN or infinite values")
-    if np.any(np.diff(edges) <= 0):
-        raise ValueError(f"{name}: not strictly increasing")
-    return edges
-
-
 def _ratio(value, name="ratio"):
     if isinstance(value, bool) or int(value) != value or not RATIOS[0] <= value <= RATIOS[-1]:
         raise ValueError(f"{name}: {value!r} is not a ratio from {RATIOS[0]} to {RATIOS[-1]}")
@@ -67,8 +61,8 @@ def _ratio(value, name="ratio"):
 # ----------------------------------------------------------------------------
 def count_ratios(ck_edges, div_edges):
     """Number of ck rising edges in each interval between fdiv rising edges."""
-    ck_edges = _edges(ck_edges, "ck_edges")
-    div_edges = _edges(div_edges, "div_edges")
+    ck_edges = checked_edges(ck_edges, "ck_edges")
+    div_edges = checked_edges(div_edges, "div_edges")
     if div_edges[0] < ck_edges[0] or div_edges[-1] > ck_edges[-1]:
         raise ValueError("fdiv edges outside the span of the ck edges")
     after = np.searchsorted(ck_edges, div_edges, side="right")
@@ -77,8 +71,8 @@ def count_ratios(ck_edges, div_edges):
 
 def ck_to_div_delay(ck_edges, div_edges):
     """Delay of each fdiv rising edge from the last ck rising edge before it."""
-    ck_edges = _edges(ck_edges, "ck_edges", minimum=1)
-    div_edges = _edges(div_edges, "div_edges", minimum=1)
+    ck_edges = checked_edges(ck_edges, "ck_edges", minimum=1)
+    div_edges = checked_edges(div_edges, "div_edges", minimum=1)
     before = np.searchsorted(ck_edges, div_edges, side="left") - 1
     if np.any(before < 0):
         raise ValueError("an fdiv edge comes before the first ck edge")
@@ -87,7 +81,7 @@ def ck_to_div_delay(ck_edges, div_edges):
 
 def decode(t, bits, vdd, times):
     """Binary value of the bit waveforms (MSB first) at each of times."""
-    t = _edges(t, "t")
+    t = checked_edges(t, "t")
     if not bits:
         raise ValueError("no bit waveforms")
     times = np.atleast_1d(np.asarray(times, dtype=float))
@@ -104,7 +98,7 @@ def decode(t, bits, vdd, times):
 
 def misplaced_writes(change_times, div_edges, limit=WRITE_LIMIT):
     """For each fdiv interval, whether p changed in it later than limit after its edge."""
-    div_edges = _edges(div_edges, "div_edges")
+    div_edges = checked_edges(div_edges, "div_edges")
     changes = np.asarray(change_times, dtype=float).ravel()
     late = np.zeros(div_edges.size - 1, dtype=bool)
     for time in changes:
@@ -154,6 +148,29 @@ def fit_latency(measured, written, late, latencies=LATENCIES, first=0):
 def ratio_errors(checked, missed, hold=HOLD):
     """Ratios that missed an interval or were checked fewer than hold times."""
     return sorted(ratio for ratio in RATIOS if missed[ratio] or checked[ratio] < hold)
+
+
+def sweep_frequency(table, floor=F_FLOOR, margin=F_MARGIN):
+    """Sweep frequency: margin over the tuning table's highest entry, never below floor."""
+    try:
+        table = np.asarray(table, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError("tuning table: not numeric") from exc
+    if table.size == 0:
+        raise ValueError("tuning table: empty")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("tuning table: holds values that are not positive and finite")
+    return max(floor, margin * float(table.max()))
+
+
+def settled_anchor(ck_edges, div_edges, ratio, settled=SETTLED):
+    """First fdiv edge from which every interval divides by ratio, at least settled of them."""
+    counts = count_ratios(ck_edges, div_edges)
+    wrong = np.nonzero(counts != ratio)[0]
+    start = wrong[-1] + 1 if wrong.size else 0
+    if counts.size - start < settled:
+        raise ValueError(f"intervals {counts.tolist()} hold fewer than {settled} of {ratio} at the end")
+    return float(np.asarray(div_edges, dtype=float)[start])
 
 
 # ----------------------------------------------------------------------------
@@ -234,23 +251,25 @@ def _settled(name, ck, div, ratio):
         raise SimulationError(f"{name}: intervals {counts.tolist()} do not settle at {ratio}")
 
 
-def sweep(ctx):
-    """Every ratio for HOLD intervals at F_SWEEP, p changed within 1 ns after fdiv."""
-    initial = ORDER[0]
-    values = [ratio for ratio in ORDER for _ in range(HOLD)]
-    period = 1.0 / F_SWEEP
+def start(ctx, frequency):
+    """fdiv phase after power-up at ratio INITIAL, which every chain repeats up to its first write."""
+    _, _, ck, div, _ = _run(ctx, "mmd_start", frequency, INITIAL, stop=START_CYCLES / frequency)
+    try:
+        return settled_anchor(ck, div, INITIAL)
+    except ValueError as exc:
+        raise SimulationError(f"mmd_start: {exc}") from exc
 
-    # fdiv phase after power-up, which the sweep repeats up to its first write
-    _, _, ck, div, _ = _run(ctx, "mmd_start", F_SWEEP, initial, stop=START_STOP)
-    _settled("mmd_start", ck, div, initial)
-    anchor = div[-1]
 
-    planned, writes = plan_writes(anchor, period, initial, values)
-    t, _, ck, div, bits = _run(ctx, "mmd_sweep", F_SWEEP, initial, values, writes,
+def sweep_chain(ctx, name, frequency, anchor, ratios):
+    """Ratios for HOLD intervals each from the anchor on, p changed within 1 ns after fdiv."""
+    values = [ratio for ratio in ratios for _ in range(HOLD)]
+    period = 1.0 / frequency
+    planned, writes = plan_writes(anchor, period, INITIAL, values)
+    t, _, ck, div, bits = _run(ctx, name, frequency, INITIAL, values, writes,
                                stop=planned[-1] + END_AFTER)
     first = int(np.argmin(np.abs(div - anchor)))
     if abs(div[first] - anchor) > 0.25 * period:
-        raise SimulationError("mmd_sweep: no fdiv edge where the start run had its last one")
+        raise SimulationError(f"{name}: no fdiv edge where the start run had its anchor")
 
     measured = count_ratios(ck, div)
     written = decode(t, bits, ctx.vdd, div[1:] - 10e-12)
@@ -258,6 +277,31 @@ def sweep(ctx):
     latency = fit_latency(measured, written, late, first=first)
     checked, missed = check_ratios(measured, written, late, latency, first=first)
     return latency, checked, missed
+
+
+def merge_chains(results):
+    """One latency and the checked and missed counts summed over the chains."""
+    if not results:
+        raise ValueError("no chain to merge")
+    latencies = sorted({latency for latency, _, _ in results})
+    if len(latencies) != 1:
+        raise ValueError(f"the chains disagree on the latency: {latencies}")
+    checked = {ratio: 0 for ratio in RATIOS}
+    missed = {ratio: 0 for ratio in RATIOS}
+    for _, chain_checked, chain_missed in results:
+        for ratio in RATIOS:
+            checked[ratio] += chain_checked[ratio]
+            missed[ratio] += chain_missed[ratio]
+    return latencies[0], checked, missed
+
+
+def tuning_table(ctx, vco=None):
+    """The corner's tuning table, from the vco step's results or its run folders."""
+    if vco is not None:
+        return np.asarray(vco["data"]["freq_hz"], dtype=float)
+    from . import vco as oscillator
+    table, _, _, _ = oscillator.read_table(ctx, oscillator.tuning_folders(ctx))
+    return table
 
 
 def power(ctx):
@@ -275,8 +319,8 @@ def power(ctx):
 
 def pulse_width(falling, rising):
     """High time of fdiv after each rising edge, averaged."""
-    falling = _edges(falling, "falling edges", minimum=1)
-    rising = _edges(rising, "rising edges", minimum=1)
+    falling = checked_edges(falling, "falling edges", minimum=1)
+    rising = checked_edges(rising, "rising edges", minimum=1)
     widths = []
     for edge in rising:
         later = falling[falling > edge]
@@ -287,14 +331,30 @@ def pulse_width(falling, rising):
     return float(np.mean(widths))
 
 
-def measure(ctx):
-    latency, checked, missed = sweep(ctx)
+def measure(ctx, results=None):
+    frequency = sweep_frequency(tuning_table(ctx, (results or {}).get("vco")))
+
+    # the start run beside the power run, then the chains as workers free up
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        timing = pool.submit(power, ctx)
+        anchor = pool.submit(start, ctx, frequency).result()
+        chains = [pool.submit(sweep_chain, ctx, f"mmd_sweep_{k}", frequency, anchor, ratios)
+                  for k, ratios in enumerate(CHAINS)]
+        delay, watts, pulse = timing.result()
+        found = [chain.result() for chain in chains]
+    try:
+        latency, checked, missed = merge_chains(found)
+    except ValueError as exc:
+        raise SimulationError(f"mmd_sweep: {exc}") from exc
     errors = ratio_errors(checked, missed)
-    delay, watts, pulse = power(ctx)
+
+    sweep_run = SWEEP_RUN.format(mhz=frequency / 1e6)
     return {
         "figures": {
-            "mmd_ratio_errors":   (len(errors), SWEEP_RUN),
-            "mmd_latency_cycles": (latency, SWEEP_RUN),
+            "mmd_sweep_mhz":      (frequency / 1e6, f"{sweep_run}: 1.05 x the top of "
+                                                f"{TABLE_RUN}, 660 MHz at least"),
+            "mmd_ratio_errors":   (len(errors), sweep_run),
+            "mmd_latency_cycles": (latency, sweep_run),
             "mmd_delay_ps":       (delay * 1e12, POWER_RUN),
             "mmd_power_mw":       (watts * 1e3, POWER_RUN),
             "mmd_pulse_ps":       (pulse * 1e12, POWER_RUN),
@@ -306,7 +366,7 @@ def measure(ctx):
             "ratios_checked": sorted(r for r in RATIOS if checked[r] >= HOLD),
             "ratios_failed": errors,
             "power_w": watts,
-            "f_sweep": F_SWEEP,
+            "f_sweep": frequency,
             "f_power": F_POWER,
         },
     }

@@ -21,22 +21,26 @@ EDGE          = 80e-12          # source edges ahead of the kit buffers
 FIRST_EDGE    = 5e-9
 GUARD         = 4e-9            # a cycle's window opens this long before its ref edge
 LEAD          = 1e-9
+MIDDLE_LEAD   = 300e-12
 SMALL_LEAD    = 100e-12
-DIVIDER_LAG   = (0.0, 0.0, LEAD, -LEAD, SMALL_LEAD, -SMALL_LEAD)  # fdiv after ref, per cycle
+# fdiv after ref, per cycle: the pulse run
+DIVIDER_LAG   = (0.0, 0.0, LEAD, -LEAD, MIDDLE_LEAD, -MIDDLE_LEAD, SMALL_LEAD, -SMALL_LEAD, 0.0)
 SETTLING      = 1               # leading cycles left out of the figures
 GAIN_LIMITS   = (0.7, 1.3)      # width difference per lead, detector sign and size
 
 AC_FREQUENCY  = 100e3
-LEVELS        = {"lo": 0.5, "mid": 0.6, "hi": 0.7}
 FORCE_WINDOW  = 2e-6
 FORCE_CODES   = (("mid", 1, 0), ("lo", 0, 1), ("hi", 1, 1), ("mid", 1, 0), ("released", 0, 0))
 SETTLE_BAND   = 1e-3            # V
 READ_BEFORE   = 10e-9           # levels are read this long before the next code
 SETTLED_BY    = 0.9             # share of a window by which a level must have settled
+LEAKS         = ("leak_c_lo", "leak_x_lo", "leak_c_hi", "leak_x_hi")  # released, at 0.4 and 0.8 V
 
 STATIC_RUN    = "cp12_static (schematic)"
-DETECTOR_RUN  = "pfd_sign (schematic, PFD on cp12)"
+DETECTOR_RUN  = "pfd_sign (schematic, PFD on cp12 into lf, bias block)"
+PULSE_RUN     = "pfd_sign and cp12_static (schematic, PFD on cp12 into lf, bias block)"
 FILTER_RUN    = "lf_ac (schematic)"
+FORCE_RUN     = "lf_force (schematic, filter from its own force string)"
 
 
 # ----------------------------------------------------------------------------
@@ -116,6 +120,32 @@ def cycle_charge(t, current, windows):
                                  [np.interp(stop, t, current)]))
         charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))))
     return np.array(charges)
+
+
+def charge_ratios(lags, charges, ip1_up, ip1_dn, reset):
+    """Charge put on vc in each cycle with a lead, over the linear loop's charge.
+
+    The linear loop of the correction-gain comparison puts ip1_up x lead on vc
+    while fdiv lags (ip1_dn x lead, negative, while it leads) and
+    (ip1_up - ip1_dn) x reset in the overlap after the later edge. The
+    measured charge is taken whole: the charge of a zero-lead cycle is not
+    taken off, because the linear loop has none beyond the overlap term, so
+    any charge that the detector and pumps add at zero lead moves vc in the
+    ten transistor cycles just as a lead error would and must count here.
+    """
+    lags = checked_array(lags, "lags")
+    charges = checked_array(charges, "charges")
+    if lags.shape != charges.shape:
+        raise ValueError("lags and charges differ in length")
+    values = [float(x) for x in (ip1_up, ip1_dn, reset)]
+    if not all(math.isfinite(x) for x in values) or values[0] <= 0 or values[1] <= 0 or values[2] < 0:
+        raise ValueError("pump currents must be positive and the reset not negative")
+    chosen = lags != 0
+    if not (np.any(lags > 0) and np.any(lags < 0)):
+        raise ValueError("need leads of both signs")
+    current = np.where(lags[chosen] > 0, ip1_up, ip1_dn)
+    expected = current * lags[chosen] + (ip1_up - ip1_dn) * reset
+    return charges[chosen] / expected
 
 
 # ----------------------------------------------------------------------------
@@ -202,6 +232,35 @@ def settle_time(t, v, start, stop, band):
     return settled
 
 
+def force_settle_worst(forced):
+    """Largest settling time of vc or vx over the forced windows of the lf_force run."""
+    times = []
+    for entry in forced:
+        if entry.get("level") == "released":
+            continue
+        for key in ("settle_vc", "settle_vx"):
+            value = float(entry.get(key, math.nan))
+            if not math.isfinite(value) or value < 0:
+                raise ValueError(f"lf_force: level {entry.get('level')} has no {key}")
+            times.append(value)
+    if not times:
+        raise ValueError("lf_force: no forced window")
+    return max(times)
+
+
+def leak_worst(found):
+    """Largest leak into vc or vx of the released filter, in magnitude, at either window edge."""
+    values = []
+    for name in LEAKS:
+        if name not in found:
+            raise ValueError(f"lf_ac: no {name}")
+        value = float(found[name])
+        if not math.isfinite(value):
+            raise ValueError(f"lf_ac: {name} is not finite")
+        values.append(abs(value))
+    return max(values)
+
+
 def clock_pwl(rises, period, edge, vdd):
     """PWL points of a clock, high for half a period from each rise."""
     rises = np.asarray(rises, dtype=float)
@@ -212,6 +271,29 @@ def clock_pwl(rises, period, edge, vdd):
         points += [(rise, 0.0), (rise + edge, vdd), (rise + period / 2, vdd),
                    (rise + period / 2 + edge, 0.0)]
     return " ".join(f"{time:.9g} {value:.4g}" for time, value in points)
+
+
+def force_level(forced, level):
+    """Tap voltage of LEVEL at the end of its first window in the lf_force run."""
+    for entry in forced:
+        if entry.get("level") == level:
+            value = float(entry.get("target", math.nan))
+            if not math.isfinite(value) or value <= 0:
+                raise ValueError(f"lf_force: level {level} has no positive target")
+            return value
+    raise ValueError(f"lf_force: level {level} was not forced")
+
+
+FORCE_STRING = ("ftop", "fs1", "fs2", "fs3", "fs4", "fhi", "fmid", "flo",
+                "fs8", "fs9", "fs10", "fs11", "fbot")
+
+
+def force_nodeset(vdd):
+    """.nodeset lines of the filter forced to mid: string taps at their fractions, decoder set."""
+    taps = " ".join(f"v(xlf.{node})={vdd * (12 - k) / 12:.4g}" for k, node in enumerate(FORCE_STRING))
+    decoder = {"lob": vdd, "midb": 0, "hib": vdd, "lo": 0, "mid": vdd, "hi": 0, "on": vdd, "onb": 0}
+    levels = " ".join(f"v(xlf.{node})={value:.4g}" for node, value in decoder.items())
+    return f".nodeset {taps}\n.nodeset {levels}"
 
 
 def code_pwl(bits, window, edge, vdd):
@@ -265,8 +347,8 @@ def _detector(ctx):
         raise ValueError(f"detector: width difference per lead {np.round(gain, 3)}, "
                          f"expected {GAIN_LIMITS[0]} to {GAIN_LIMITS[1]}")
     zero = np.nonzero(lags == 0)[0]
-    q_vc = -cycle_charge(t, columns["i(vmc)"], windows)
-    q_vx = -cycle_charge(t, columns["i(vmx)"], windows)
+    q_vc = cycle_charge(t, columns["i(vmc)"], windows)
+    q_vx = cycle_charge(t, columns["i(vmx)"], windows)
     return dict(lags=lags, up=up, dn=dn, skew=skew, overlap=overlap, gain=gain,
                 reset=float(np.mean(overlap[zero])), q_vc=q_vc, q_vx=q_vx, zero=zero)
 
@@ -275,8 +357,7 @@ def _filter(ctx):
     deck = load_deck("lf_ac", includes=ctx.includes(), vdd=ctx.vdd, vhold=CENTRE,
                      freq=f"{AC_FREQUENCY:g}")
     _, log = run_deck(ctx, "lf_ac", deck)
-    found = read_measures(log, ["g_c", "b_c", "g_x", "b_x",
-                                "leak_c_lo", "leak_x_lo", "leak_c_hi", "leak_x_hi"])
+    found = read_measures(log, ["g_c", "b_c", "g_x", "b_x", *LEAKS])
     r_c, c2 = resistance_capacitance(found["g_c"], found["b_c"], AC_FREQUENCY)
     r_x, c1 = resistance_capacitance(found["g_x"], found["b_x"], AC_FREQUENCY)
 
@@ -285,7 +366,7 @@ def _filter(ctx):
     stop = FORCE_WINDOW * len(FORCE_CODES)
     deck = load_deck("lf_force", includes=ctx.includes(), vdd=ctx.vdd,
                      wrdata_options=WRDATA_OPTIONS, window=f"{FORCE_WINDOW:g}",
-                     vlo=LEVELS["lo"], vmid=LEVELS["mid"], vhi=LEVELS["hi"],
+                     nodeset=force_nodeset(ctx.vdd),
                      f1_pwl=code_pwl(bits1, FORCE_WINDOW, EDGE, ctx.vdd),
                      f0_pwl=code_pwl(bits0, FORCE_WINDOW, EDGE, ctx.vdd),
                      tstep="1n", tstop=f"{stop:.9g}", tmax="5n", out="lf_force.txt")
@@ -299,13 +380,15 @@ def _filter(ctx):
                  "vc": float(np.interp(end, t, columns["v(vc)"])),
                  "vx": float(np.interp(end, t, columns["v(vx)"]))}
         if name != "released":
+            entry["target"] = float(np.interp(end, t, columns[f"v(xlf.f{name})"]))
+        if name != "released":
             entry["settle_vc"] = settle_time(t, columns["v(vc)"], start, end, SETTLE_BAND)
             entry["settle_vx"] = settle_time(t, columns["v(vx)"], start, end, SETTLE_BAND)
         forced.append(entry)
     leak_vc = max(abs(found["leak_c_lo"]), abs(found["leak_c_hi"]))
     leak_vx = max(abs(found["leak_x_lo"]), abs(found["leak_x_hi"]))
     return dict(r1=r_c, r1_from_vx=r_x, c1=c1, c2=c2, forced=forced, leak_vc=leak_vc,
-                leak_vx=leak_vx, leak=found)
+                leak_vx=leak_vx, leak=found, leak_worst=leak_worst(found))
 
 
 # ----------------------------------------------------------------------------
@@ -325,6 +408,8 @@ def measure(ctx):
     lead = np.nonzero(lags == LEAD)[0][0]
     lag = np.nonzero(lags == -LEAD)[0][0]
     zero = detector["zero"]
+    ratios = charge_ratios(lags, detector["q_vc"], centre["ip1_up"], centre["ip1_dn"],
+                           detector["reset"])
 
     figures = {
         "ip1_up_ua":           (centre["ip1_up"] * 1e6, STATIC_RUN),
@@ -334,9 +419,12 @@ def measure(ctx):
         "k1":                  (k1, STATIC_RUN),
         "pump_compliance_pct": (compliance, STATIC_RUN),
         "pfd_reset_ps":        (detector["reset"] * 1e12, DETECTOR_RUN),
+        "pump_charge_ratio_min": (float(np.min(ratios)), PULSE_RUN),
         "r1_kohm":             (lf["r1"] * 1e-3, FILTER_RUN),
         "c1_pf":               (lf["c1"] * 1e12, FILTER_RUN),
         "c2_pf":               (lf["c2"] * 1e12, FILTER_RUN),
+        "lf_settle_us":        (force_settle_worst(lf["forced"]) * 1e6, FORCE_RUN),
+        "lf_leak_na":          (lf["leak_worst"] * 1e9, FILTER_RUN),
     }
     data = {
         "ip1_up": centre["ip1_up"], "ip1_dn": centre["ip1_dn"],
@@ -359,6 +447,7 @@ def measure(ctx):
         "pfd_gain": [float(x) for x in detector["gain"]],
         "charge_vc": [float(x) for x in detector["q_vc"]],
         "charge_vx": [float(x) for x in detector["q_vx"]],
+        "pump_charge_ratios": [float(x) for x in ratios],
         "charge_gain_vc": float((detector["q_vc"][lead] - detector["q_vc"][lag]) / (2 * LEAD * ip1)),
         "charge_gain_vx": float((detector["q_vx"][lag] - detector["q_vx"][lead]) / (2 * LEAD * ip2)),
         "offset_vc": float(np.mean(detector["q_vc"][zero]) / ip1),

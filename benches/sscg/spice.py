@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -42,6 +43,7 @@ class Context:
     workdir: Path
     seed: str = ""
     log: list = field(default_factory=list)
+    cpu: dict = field(default_factory=dict)
 
     @classmethod
     def from_signoff(cls):
@@ -109,6 +111,58 @@ ERROR_PATTERNS = [
 ]
 
 
+# ngspice processes that may run at once, across the threads of one bench
+RUN_SLOTS = threading.BoundedSemaphore(int(os.environ.get("SSCG_NGSPICE_SLOTS", "3")))
+
+
+def _ngspice(folder, deck_name, env, timeout):
+    """Run ngspice in FOLDER; returns (return code, log, CPU seconds, wall seconds)."""
+    out_path, err_path = folder / "ngspice.out", folder / "ngspice.err"
+    expired = threading.Event()
+    began = time.monotonic()
+    with RUN_SLOTS, out_path.open("w") as out, err_path.open("w") as err:
+        proc = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, env=env, stdout=out,
+                                stderr=err)
+
+        def kill():
+            expired.set()
+            proc.kill()
+        timer = threading.Timer(timeout, kill)
+        timer.start()
+        try:
+            # wait4 gives the child's own CPU time, which the waits of
+            # subprocess do not
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    log = out_path.read_text(errors="replace") + err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
+    if expired.is_set():
+        raise SimulationError(f"{folder.name}: ngspice ran past {timeout} s")
+    return proc.returncode, log, usage.ru_utime + usage.ru_stime, time.monotonic() - began
+
+
+SINGULAR = re.compile(r"singular matrix", re.I)
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
+NEXT_TROUBLE = re.compile(r"^\s*(warning|error)", re.I | re.M)
+
+
+def recovered(log, position):
+    """True where the singular matrix reported at POSITION of LOG was followed
+    by a completed gmin or source stepping before any other warning or error.
+
+    ngspice reports a singular matrix on the first Newton attempt of an
+    operating point and then finds the point by stepping; that point stands.
+    """
+    end = log.find("\n", position)
+    rest = log[end + 1:] if end >= 0 else ""
+    trouble = NEXT_TROUBLE.search(rest)
+    done = RECOVERED.search(rest)
+    return done is not None and (trouble is None or done.start() < trouble.start())
+
+
 def run_deck(ctx, name, deck, timeout=1800, allow=()):
     """Write DECK as NAME.spice in its own folder under the run folder and run ngspice."""
     folder = ctx.workdir / name
@@ -117,24 +171,22 @@ def run_deck(ctx, name, deck, timeout=1800, allow=()):
     path = folder / f"{name}.spice"
     path.write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    began = time.monotonic()
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
-    # run times go to stderr, for the design notes; they gate nothing
-    print(f"{name}: ngspice took {time.monotonic() - began:.0f} s", file=sys.stderr, flush=True)
-    log = done.stdout + done.stderr
+    code, log, cpu, wall = _ngspice(folder, path.name, env, timeout)
+    ctx.cpu[name] = ctx.cpu.get(name, 0.0) + cpu
+    # run times go to stderr; they gate nothing
+    print(f"{name}: ngspice took {cpu:.0f} s of CPU in {wall:.0f} s", file=sys.stderr, flush=True)
     (folder / f"{name}.log").write_text(log)
     # the cause first, so that callers can tell one stop from another
     for pattern in ERROR_PATTERNS:
         for match in pattern.finditer(log):
             line = log[log.rfind("\n", 0, match.start()) + 1:log.find("\n", match.end())]
-            if not any(word in line for word in allow):
-                raise SimulationError(f"{name}: {line.strip()[-200:]}; see {folder}/{name}.log")
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {folder}/{name}.log")
+            if any(word in line for word in allow):
+                continue
+            if SINGULAR.search(line) and recovered(log, match.start()):
+                continue
+            raise SimulationError(f"{name}: {line.strip()[-200:]}; see {folder}/{name}.log")
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exited {code}; see {folder}/{name}.log")
     ctx.log.append(name)
     return folder, log
 

@@ -1,27 +1,39 @@
 # ----------------------------------------------------------------------------
 # vco.py: oscillator tuning table, gain and power
 # ----------------------------------------------------------------------------
+import re
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
+from . import pumps
+from .measure import checked_series
 from .spice import SimulationError, load_deck, read_wrdata, run_deck
 
-RUN       = "vco_tuning (schematic)"
+RUN       = "vco_tuning (schematic, fed by the bias block)"
 BANDS     = 32
 VC        = [0.4, 0.5, 0.6, 0.7, 0.8]
+GAIN_AT   = [0.4, 0.6, 0.8]
 TARGET_HZ = 600e6
+WORKERS   = 3
+# contiguous band groups, one ngspice run each; a band costs about the same
+# whatever its code
+CHUNKS    = [range(0, 11), range(11, 22), range(22, 32)]
 
 # ----------------------------------------------------------------------------
 # run schedule
 # ----------------------------------------------------------------------------
-# 30 steps a cycle keep the 32 bands near two minutes. Bands 0 and 1 came
-# out within 0.4 % of a 100-step run at ff.
-START     = 6e-9      # enable to the first 0.4 V segment
-SETTLE    = 3e-9      # V2I settling after each vc step
-CYCLES    = 4         # measured cycles a segment, at the band's lowest frequency
-STEPS     = 30        # time steps a cycle
-PERIOD0   = 2.2e-9    # first guess for band 0
-GROWTH    = 1.1       # next band is slower by up to the bank step
-MIN_EDGES = 4         # three whole cycles at least
+# 30 steps a cycle. Bands 0 and 1 came out within 0.4 % of a 100-step run
+# at ff. The ring's edges, not this limit, set most time points, so 15 steps
+# saved little time (bands 3, 10 and 25 at tt: 32 s against 39 s for 60).
+START      = 4e-9     # ring released to the first segment
+SETTLE     = 3e-9     # V2I settling after each vc step
+CYCLES     = 4        # measured cycles a segment, at the band's lowest frequency
+STEPS      = 30       # time steps a cycle
+PERIOD0    = 2.2e-9   # first guess for band 0
+GROWTH     = 1.1      # a band is slower than the one below it by up to this
+GUESS_RATE = 1.04     # first guess of a later group, per code from band 0
+MIN_EDGES  = 4        # three whole cycles at least
 
 
 # ----------------------------------------------------------------------------
@@ -29,15 +41,10 @@ MIN_EDGES = 4         # three whole cycles at least
 # ----------------------------------------------------------------------------
 
 def _checked(time, signal):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise SimulationError("time and signal must be 1-D and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise SimulationError("waveform holds NaN or infinite samples")
-    if np.any(np.diff(time) <= 0):
-        raise SimulationError("time is not strictly increasing")
-    return time, signal
+    try:
+        return checked_series(time, signal)
+    except ValueError as exc:
+        raise SimulationError(f"waveform: {exc}") from exc
 
 
 def rising_edges(time, signal, threshold):
@@ -161,9 +168,50 @@ def nearest_band(freq, vc, target, at=0.6):
 # bench
 # ----------------------------------------------------------------------------
 
+def analysis_temperatures(log):
+    """Temperatures that ngspice reports for each analysis in LOG, in order."""
+    found = re.findall(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)", log)
+    return [float(value) for value in found]
+
+
+def check_temperature(log, temp, runs, name):
+    """Fail unless LOG shows exactly RUNS analyses, every one at TEMP."""
+    temps = analysis_temperatures(log)
+    if len(temps) != runs:
+        raise SimulationError(f"{name}: {len(temps)} analyses logged a temperature, {runs} expected")
+    wrong = [t for t in temps if abs(t - temp) > 1e-6]
+    if wrong:
+        raise SimulationError(f"{name}: ran at {wrong[0]:g} C, {temp:g} C set")
+
+
+def period_guess(code):
+    """First segment period of a run that starts at band CODE."""
+    return PERIOD0 * GUESS_RATE ** code
+
+
+def tuning_deck(ctx, bands, levels, temp, vdd):
+    """One run of BANDS (ascending) stepped through LEVELS, at TEMP and VDD."""
+    bands = sorted(bands)
+    if len(levels) < 2:
+        raise SimulationError("two control levels or more are needed")
+    step = round(levels[1] - levels[0], 9)
+    if step <= 0 or any(abs(b - a - step) > 1e-9 for a, b in zip(levels, levels[1:])):
+        raise SimulationError("control levels must rise in even steps")
+    return load_deck("vco_tuning", includes=ctx.includes(), vdd=vdd, half=vdd / 2, temp=temp,
+                     bands=" ".join(str(code) for code in bands), first=bands[0], vc_low=levels[0],
+                     vc_step=step, vc_steps=len(levels) - 1, start=START, settle=SETTLE,
+                     cycles=CYCLES, steps=STEPS, period0=period_guess(bands[0]), growth=GROWTH)
+
+
+def run_side_by_side(ctx, runs, workers=WORKERS):
+    """Run each (name, deck) with at most WORKERS at once; folders and logs in order."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_deck, ctx, name, deck) for name, deck in runs]
+        return [future.result() for future in futures]
+
+
 def read_band(path, vdd, levels=VC, settle=SETTLE):
-    """Frequency and supply power at each control level of one band's run,
-    and the supply power at its operating point, which has en low."""
+    """Frequency and supply power at each control level of one band's run."""
     wave = read_wrdata(path)
     for name in ("time", "v(ckp)", "vvco#branch", "v(vc)"):
         if name not in wave:
@@ -175,25 +223,76 @@ def read_band(path, vdd, levels=VC, settle=SETTLE):
         row.append(frequency(time, ckp, vdd / 2, start, stop))
         inside = edges[(edges >= start) & (edges <= stop)]
         row_power.append(average_power(time, wave["vvco#branch"], vdd, inside[0], inside[-1]))
-    return row, row_power, -vdd * wave["vvco#branch"][0]
+    return row, row_power
 
 
-def measure(ctx):
-    deck = load_deck("vco_tuning", includes=ctx.includes(), vdd=ctx.vdd, half=ctx.vdd / 2,
-                     start=START, settle=SETTLE, cycles=CYCLES, steps=STEPS,
-                     period0=PERIOD0, growth=GROWTH)
-    folder, _ = run_deck(ctx, "vco_tuning", deck)
+def off_current(log):
+    """Oscillator supply current with en low, as the tuning run prints it."""
+    match = re.search(r"^\s*off_current\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not match:
+        raise SimulationError("no off_current in the tuning log")
+    return float(match.group(1))
 
-    freq, power, off_power = [], [], []
+
+def read_bias(path):
+    """Bias current into the ring's V2I, from the end of one band's run."""
+    wave = read_wrdata(path)
+    if "vmib#branch" not in wave:
+        raise SimulationError(f"{path}: no column vmib#branch")
+    return float(wave["vmib#branch"][-1])
+
+
+def mid_level(results):
+    """The filter's mid force level at the corner, from the pumps step's lf_force run."""
+    if "pumps" not in results:
+        raise SimulationError("the filter's mid force level needs the pumps step, which runs first")
+    try:
+        return pumps.force_level(results["pumps"]["data"]["forced"], "mid")
+    except (KeyError, TypeError, ValueError) as exc:
+        raise SimulationError(f"pumps results: {exc}") from exc
+
+
+def run_tuning(ctx):
+    """The corner's tuning runs, side by side; their folders by band."""
+    runs = [(f"vco_tuning_{k}", tuning_deck(ctx, list(chunk), VC, ctx.temp, ctx.vdd))
+            for k, chunk in enumerate(CHUNKS)]
+    done = run_side_by_side(ctx, runs)
+    folders, off = {}, []
+    for chunk, (name, _), (folder, log) in zip(CHUNKS, runs, done):
+        check_temperature(log, ctx.temp, len(chunk) + 1, name)
+        folders.update({code: folder for code in chunk})
+        off.append(off_current(log))
+    return folders, max(off) * ctx.vdd
+
+
+def tuning_folders(ctx):
+    """Folders of this corner's tuning runs, which must exist already."""
+    folders = {}
+    for k, chunk in enumerate(CHUNKS):
+        folder = ctx.workdir / f"vco_tuning_{k}"
+        if not folder.is_dir():
+            raise SimulationError(f"{folder} is missing: the vco step runs first")
+        folders.update({code: folder for code in chunk})
+    return folders
+
+
+def read_table(ctx, folders):
+    """Frequency and power tables of every band, with the bias they ran at."""
+    freq, power = [], []
     for code in range(BANDS):
-        row, row_power, row_off = read_band(folder / f"vco_band_{code}", ctx.vdd)
+        row, row_power = read_band(folders[code] / f"vco_band_{code}", ctx.vdd)
         freq.append(row)
         power.append(row_power)
-        off_power.append(row_off)
+    return np.array(freq), power, read_bias(folders[0] / "vco_band_0")
 
-    table = np.array(freq)
+
+def measure(ctx, results):
+    vmid = mid_level(results)
+    folders, off_power = run_tuning(ctx)
+    table, power, ibias = read_table(ctx, folders)
+
     overlap, pair = least_overlap(table)
-    gains = [kvco_over_f(VC, table[code]) for code in range(BANDS)]
+    gains = {at: [kvco_over_f(VC, table[code], at) for code in range(BANDS)] for at in GAIN_AT}
     band_600 = nearest_band(table, VC, TARGET_HZ)
     power_w = power[band_600][VC.index(0.6)]
 
@@ -201,17 +300,26 @@ def measure(ctx):
         "vco_low_mhz": (float(table[:, 0].min() / 1e6), RUN),
         "vco_high_mhz": (float(table[:, -1].max() / 1e6), RUN),
         "band_overlap_pct": (float(overlap), RUN),
-        "kvco_over_f_min": (float(min(gains)), RUN),
-        "kvco_over_f_max": (float(max(gains)), RUN),
+        "kvco_over_f_min": (float(min(gains[0.6])), RUN),
+        "kvco_over_f_max": (float(max(gains[0.6])), RUN),
+        "kvco_over_f_0v4_min": (float(min(gains[0.4])), RUN),
+        "kvco_over_f_0v4_max": (float(max(gains[0.4])), RUN),
+        "kvco_over_f_0v8_min": (float(min(gains[0.8])), RUN),
+        "kvco_over_f_0v8_max": (float(max(gains[0.8])), RUN),
         "vco_power_mw": (float(power_w * 1e3), RUN),
+        "vco_ibias_ua": (ibias * 1e6, RUN),
     }
     data = {
         "vc": list(VC),
         "freq_hz": table.tolist(),
         "power_w": float(power_w),
         "band_600": band_600,
-        "kvco_over_f": [float(gain) for gain in gains],
+        "kvco_over_f": [float(gain) for gain in gains[0.6]],
+        "kvco_over_f_0v4": [float(gain) for gain in gains[0.4]],
+        "kvco_over_f_0v8": [float(gain) for gain in gains[0.8]],
         "overlap_pair": (pair, pair + 1),
-        "off_power_w": float(max(off_power)),
+        "off_power_w": float(off_power),
+        "ibias": ibias,
+        "vmid": vmid,
     }
     return {"figures": figures, "data": data}

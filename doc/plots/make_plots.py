@@ -26,13 +26,14 @@ from sscg.spice import read_wrdata  # noqa: E402
 def tuning_curves(run, out, vdd):
     plt.figure(figsize=(5, 3.6))
     for code in range(vco.BANDS):
-        row, _, _ = vco.read_band(run / "vco_tuning" / f"vco_band_{code}", vdd)
+        folder = run / f"vco_tuning_{next(k for k, chunk in enumerate(vco.CHUNKS) if code in chunk)}"
+        row, _ = vco.read_band(folder / f"vco_band_{code}", vdd)
         plt.plot(vco.VC, np.array(row) / 1e6, color="tab:blue", lw=0.8)
     plt.axhline(600, color="gray", lw=0.6, ls="--")
     plt.axhline(298.5, color="gray", lw=0.6, ls="--")
     plt.xlabel("vc (V)")
     plt.ylabel("frequency (MHz)")
-    plt.title(f"Tuning curves, 32 bands (schematic)\n{run.name}", fontsize=8)
+    plt.title(f"Tuning curves, 32 bands (schematic, fed by the bias block)\n{run.name}", fontsize=8)
     plt.tight_layout()
     plt.savefig(out / "tuning_curves.png", dpi=110)
     plt.close()
@@ -105,13 +106,13 @@ def main():
         raise SystemExit(__doc__)
     run = Path(sys.argv[1]).resolve()
     out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc" / "plots"
-    if not (run / "vco_tuning").is_dir():
+    if not (run / "vco_tuning_0").is_dir():
         raise SystemExit(f"{run} holds no vco_tuning run")
     header = (run / "header.spice").read_text()
     vdd = float(header.split(".param vdd=")[1].split()[0])
     tuning_curves(run, out, vdd)
     lock_transient(run, out, vdd)
-    deck = (run / "loop_spread" / "loop_spread.spice").read_text()
+    deck = (run / "loop_spread_0" / "loop_spread_0.spice").read_text()
     number = r"([-+0-9.eE]+)"
     found = re.search(rf"\({number} \+ {number} \* \(v\(vc\) - {number}\) \+ {number} \*", deck)
     if not found:

@@ -29,7 +29,7 @@ module tb_sscg_mod;
     logic [4:0] n         = 5'd12;
     logic [7:0] depth     = 8'd0;
     logic [4:0] div_p;
-    logic       cp3_up, cp3_en;
+    logic       cp3_up, cp3_en, turn;
 
     sscg_mod dut (.*);
 

@@ -1,0 +1,250 @@
+# ----------------------------------------------------------------------------
+# band_hold.py: band drift over temperature and supply
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from . import vco
+from .spice import SimulationError
+
+RUN      = "vco_hold (schematic, fed by the bias block, vmid from lf_force)"
+TARGETS  = [300e6, 450e6, 600e6]
+LEVELS   = [0.4, 0.6, 0.8]
+DRIFT_VC = 0.6
+SPREAD   = 0.005
+# A band the search picks at a point of the box but that was not run is
+# added and run at every point, up to this many times.
+ROUNDS   = 4
+
+# (temperature C, supply V): the four extremes of the box and its middle
+BOX = [(-40, 1.14), (-40, 1.26), (125, 1.14), (125, 1.26), (27, 1.20)]
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+def _curve(levels, freqs):
+    levels = np.asarray(levels, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if levels.ndim != 1 or levels.shape != freqs.shape or levels.size < 2:
+        raise SimulationError("a curve needs two or more (vc, f) points of equal count")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(freqs)) and np.all(freqs > 0)):
+        raise SimulationError("a curve holds a missing or non-positive point")
+    if np.any(np.diff(levels) <= 0):
+        raise SimulationError("control levels must rise")
+    if np.any(np.diff(freqs) <= 0):
+        raise SimulationError("frequency does not rise with vc")
+    return levels, freqs
+
+
+def frequency_at(levels, freqs, vc):
+    """Frequency at VC from a polynomial of degree up to two through the curve."""
+    levels, freqs = _curve(levels, freqs)
+    fit = np.polyfit(levels, freqs, min(2, levels.size - 1))
+    return float(np.polyval(fit, vc))
+
+
+def control_voltage(levels, freqs, target, reach=0.4):
+    """vc at which the curve's fit meets TARGET, within REACH of the measured levels.
+
+    Outside the levels the fit is extrapolated, so a band that needs more
+    than the window still gives a figure. A target it cannot reach fails.
+    """
+    levels, freqs = _curve(levels, freqs)
+    fit = np.polyfit(levels, freqs, min(2, levels.size - 1))
+    low, high = levels[0] - reach, levels[-1] + reach
+    shifted = fit.copy()
+    shifted[-1] -= target
+    roots = [r.real for r in np.roots(shifted) if abs(r.imag) < 1e-9 and low <= r.real <= high]
+    rising = [r for r in roots if np.polyval(np.polyder(fit), r) > 0]
+    if not rising:
+        raise SimulationError(f"no vc within {low:.2f} to {high:.2f} V gives {target / 1e6:.2f} MHz")
+    middle = 0.5 * (levels[0] + levels[-1])
+    return float(min(rising, key=lambda r: abs(r - middle)))
+
+
+def drift_pct(freqs):
+    """Largest ratio between any two frequencies, in percent above 1."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or freqs.size < 2:
+        raise SimulationError("drift needs two or more frequencies")
+    if not (np.all(np.isfinite(freqs)) and np.all(freqs > 0)):
+        raise SimulationError("drift: missing or non-positive frequency")
+    return float(100.0 * (freqs.max() / freqs.min() - 1.0))
+
+
+class BandNotRun(SimulationError):
+    """The search may pick a band outside those run."""
+
+    def __init__(self, target, code):
+        super().__init__(f"band {code} may be the nearest to {target / 1e6:.0f} MHz and was not run")
+        self.target = target
+        self.code = code
+
+
+def chosen_band(bands, freqs, target, edges=(0, vco.BANDS - 1)):
+    """Band of BANDS whose frequency in FREQS is nearest TARGET, as the search picks it.
+
+    BANDS is a run of adjacent codes. If the nearest is the first or last of
+    the run, the band beyond it may be nearer still, which raises BandNotRun
+    unless that end is an end of the bank (EDGES).
+    """
+    bands = list(bands)
+    freqs = np.asarray(freqs, dtype=float)
+    if not bands or freqs.shape != (len(bands),) or not np.all(np.isfinite(freqs)):
+        raise SimulationError("one finite frequency a band is needed")
+    if any(b - a != 1 for a, b in zip(bands, bands[1:])):
+        raise SimulationError("the bands must be adjacent codes in rising order")
+    index = int(np.argmin(np.abs(freqs - target)))
+    code = bands[index]
+    if index == 0 and code != edges[0]:
+        raise BandNotRun(target, code - 1)
+    if index == len(bands) - 1 and code != edges[1]:
+        raise BandNotRun(target, code + 1)
+    return code
+
+
+def choices(points, bands, levels, curves, vmid, targets):
+    """Band the search picks for each target at each point, from each band's
+    frequency at that point's vmid. Gives the picks by (target, point) and
+    the bands not run that may be picked, by target."""
+    picks, missing = {}, {}
+    for target in targets:
+        for point in points:
+            at_mid = [frequency_at(levels, curves[point][b], vmid[point]) for b in bands[target]]
+            try:
+                picks[target, point] = chosen_band(bands[target], at_mid, target)
+            except BandNotRun as outside:
+                missing.setdefault(target, set()).add(outside.code)
+    return picks, missing
+
+
+def hold_span(points, picks, levels, curves, spread=SPREAD):
+    """vc needed for each target (top) and SPREAD below it (bottom), when the
+    band picked at one point runs at every point.
+
+    picks[target, point] is the band picked, curves[p][b] band b's frequency
+    at LEVELS at point p. Gives the lowest bottom, the highest top, and the
+    cases as (target, picked at, run at, band, bottom, top).
+    """
+    cases = []
+    for (target, chooser), band in picks.items():
+        for runner in points:
+            curve = curves[runner][band]
+            top = control_voltage(levels, curve, target)
+            bottom = control_voltage(levels, curve, target * (1 - spread))
+            cases.append((target, chooser, runner, band, bottom, top))
+    if not cases:
+        raise SimulationError("no band-hold cases")
+    return min(c[4] for c in cases), max(c[5] for c in cases), cases
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def contiguous(codes):
+    """Runs of adjacent codes in CODES, each in rising order."""
+    groups = []
+    for code in sorted(set(codes)):
+        if groups and code == groups[-1][-1] + 1:
+            groups[-1].append(code)
+        else:
+            groups.append([code])
+    return groups
+
+
+def run_points(ctx, codes, curves, ibias, first):
+    """Run CODES at every point of the box, three runs side by side, and add
+    their curves. A run covers one point and one group of adjacent codes."""
+    jobs = [(point, group) for point in BOX for group in contiguous(codes)]
+    runs = [(f"vco_hold_{first + k}", vco.tuning_deck(ctx, group, LEVELS, point[0], point[1]))
+            for k, (point, group) in enumerate(jobs)]
+    done = vco.run_side_by_side(ctx, runs)
+    for (point, group), (name, _), (folder, log) in zip(jobs, runs, done):
+        vco.check_temperature(log, point[0], len(group) + 1, name)
+        for code in group:
+            row, _ = vco.read_band(folder / f"vco_band_{code}", point[1], LEVELS)
+            curves[point][code] = row
+        ibias[point] = vco.read_bias(folder / f"vco_band_{group[0]}")
+    return len(runs)
+
+
+def first_bands(table, vmid, vdd, targets=TARGETS):
+    """Bands to run first for each target: the band nearest it at 0.6 V and
+    those the search would pick at the corner with vmid moved to the box's
+    supply extremes (vmid follows the supply), each with its neighbours."""
+    levels = np.asarray(vco.VC, dtype=float)
+    bands = {}
+    for target in targets:
+        near = {vco.nearest_band(table, vco.VC, target, DRIFT_VC)}
+        for supply in (min(v for _, v in BOX), max(v for _, v in BOX)):
+            level = vmid * supply / vdd
+            at = [float(np.interp(level, levels, row)) for row in table]
+            near.add(int(np.argmin(np.abs(np.asarray(at) - target))))
+        bands[target] = list(range(max(0, min(near) - 1), min(vco.BANDS - 1, max(near) + 1) + 1))
+    return bands
+
+
+def box_levels(corner_vmid, vdd, points=BOX):
+    """vmid at each point of the box, from its value at the corner's supply VDD.
+
+    The filter's force string is twelve equal rppd units switched across
+    the supply, so vmid is a ratio of vdd that moves with the supply alone.
+    """
+    if not (np.isfinite(corner_vmid) and np.isfinite(vdd)) or not 0 < corner_vmid < vdd:
+        raise SimulationError(f"vmid {corner_vmid:g} V does not lie inside the supply {vdd:g} V")
+    return {point: corner_vmid * point[1] / vdd for point in points}
+
+
+def measure(ctx, results):
+    corner_vmid = vco.mid_level(results)
+    vmid = box_levels(corner_vmid, ctx.vdd)
+    folders = vco.tuning_folders(ctx)
+    table, _, _ = vco.read_table(ctx, folders)
+    drift_bands = {t: vco.nearest_band(table, vco.VC, t, DRIFT_VC) for t in TARGETS}
+    bands = first_bands(table, corner_vmid, ctx.vdd)
+
+    curves = {point: {} for point in BOX}
+    ibias = {}
+    count = 0
+    for _ in range(ROUNDS):
+        wanted = sorted(set(c for group in bands.values() for c in group) - set(curves[BOX[0]]))
+        count += run_points(ctx, wanted, curves, ibias, count)
+        picks, missing = choices(BOX, bands, LEVELS, curves, vmid, TARGETS)
+        if not missing:
+            break
+        for target, codes in missing.items():
+            bands[target] = sorted(set(bands[target]) | codes)
+    else:
+        raise SimulationError(f"the search still picks bands not run after {ROUNDS} rounds")
+    low, high, cases = hold_span(BOX, picks, LEVELS, curves)
+
+    at = LEVELS.index(DRIFT_VC)
+    drifts = {t: drift_pct([curves[p][b][at] for p in BOX]) for t, b in drift_bands.items()}
+    worst_low = min(cases, key=lambda c: c[4])
+    worst_high = max(cases, key=lambda c: c[5])
+
+    def case(c):
+        return (f"{c[0] / 1e6:.0f} MHz, band {c[3]} chosen at {c[1][0]} C {c[1][1]} V, "
+                f"run at {c[2][0]} C {c[2][1]} V")
+
+    figures = {
+        "vco_drift_pct": (max(drifts.values()), RUN),
+        "band_hold_vc_min_v": (low, f"{RUN}, {case(worst_low)}"),
+        "band_hold_vc_max_v": (high, f"{RUN}, {case(worst_high)}"),
+    }
+    for target, value in drifts.items():
+        figures[f"vco_drift_{target / 1e6:.0f}_pct"] = (value, f"{RUN}, band {drift_bands[target]}")
+    data = {
+        "box": BOX,
+        "levels": LEVELS,
+        "bands": {int(t): b for t, b in bands.items()},
+        "picks": {f"{t / 1e6:.0f}MHz_{p[0]}C_{p[1]}V": b for (t, p), b in picks.items()},
+        "drift_bands": {int(t): b for t, b in drift_bands.items()},
+        "drift_pct": {int(t): d for t, d in drifts.items()},
+        "curves_hz": {f"{p[0]}C_{p[1]}V": {b: list(map(float, f)) for b, f in c.items()}
+                      for p, c in curves.items()},
+        "vmid": {f"{p[0]}C_{p[1]}V": v for p, v in vmid.items()},
+        "ibias_vco": {f"{p[0]}C_{p[1]}V": v for p, v in ibias.items()},
+        "cases": cases,
+    }
+    return {"figures": figures, "data": data}

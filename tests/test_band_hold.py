@@ -1,0 +1,196 @@
+# ----------------------------------------------------------------------------
+# test_band_hold.py: band drift and band-hold readers
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from sscg import band_hold as hold
+from sscg import vco
+from sscg.spice import SimulationError
+
+LEVELS = [0.4, 0.6, 0.8]
+
+
+def line(f0, gain=0.7, levels=LEVELS):
+    """Band whose frequency is f0 at 0.6 V with Kvco/f = gain."""
+    return [f0 * (1 + gain * (vc - 0.6)) for vc in levels]
+
+
+# ----------------------------------------------------------------------------
+# curves
+# ----------------------------------------------------------------------------
+def test_frequency_at_a_line_and_a_parabola():
+    assert hold.frequency_at(LEVELS, line(600e6), 0.57) == pytest.approx(600e6 * (1 - 0.7 * 0.03))
+    curve = [500e6 + 300e6 * v + 200e6 * v * v for v in LEVELS]
+    assert hold.frequency_at(LEVELS, curve, 0.5) == pytest.approx(500e6 + 150e6 + 50e6)
+
+
+def test_control_voltage_of_a_line():
+    curve = line(600e6)
+    assert hold.control_voltage(LEVELS, curve, 600e6) == pytest.approx(0.6)
+    assert hold.control_voltage(LEVELS, curve, 597e6) == pytest.approx(0.6 - 0.005 / 0.7)
+    # halving the gain doubles the step
+    assert hold.control_voltage(LEVELS, line(600e6, 0.35), 597e6) == pytest.approx(0.6 - 0.01 / 0.7)
+
+
+def test_control_voltage_of_a_parabola():
+    curve = [500e6 + 300e6 * v + 200e6 * v * v for v in LEVELS]
+    assert hold.control_voltage(LEVELS, curve, 500e6 + 150e6 + 50e6) == pytest.approx(0.5)
+
+
+def test_control_voltage_extrapolates_past_the_window():
+    assert hold.control_voltage(LEVELS, line(600e6), 600e6 * (1 - 0.7 * 0.25)) == pytest.approx(0.35)
+    assert hold.control_voltage(LEVELS, line(600e6), 600e6 * (1 + 0.7 * 0.3)) == pytest.approx(0.9)
+
+
+def test_control_voltage_out_of_reach_fails():
+    with pytest.raises(SimulationError):
+        hold.control_voltage(LEVELS, line(600e6), 300e6)
+
+
+@pytest.mark.parametrize("levels, freqs", [
+    ([0.4, 0.6, 0.8], [660e6, 600e6, 540e6]),        # falls with vc
+    ([0.8, 0.6, 0.4], [540e6, 600e6, 660e6]),        # levels out of order
+    ([0.4, 0.6, 0.8], [540e6, np.nan, 660e6]),
+    ([0.4, 0.6, 0.8], [540e6, 600e6]),
+    ([0.4], [600e6]),
+])
+def test_garbled_curves_fail(levels, freqs):
+    with pytest.raises(SimulationError):
+        hold.control_voltage(levels, freqs, 600e6)
+    with pytest.raises(SimulationError):
+        hold.frequency_at(levels, freqs, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# drift
+# ----------------------------------------------------------------------------
+def test_drift_known_ratio_in_any_order():
+    assert hold.drift_pct([600e6, 630e6]) == pytest.approx(5.0)
+    assert hold.drift_pct([630e6, 600e6, 615e6]) == pytest.approx(5.0)
+    assert hold.drift_pct([615e6, 600e6, 630e6]) == pytest.approx(5.0)
+    assert hold.drift_pct([300e6, 600e6]) == pytest.approx(100.0)
+    assert hold.drift_pct([450e6, 450e6]) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("freqs", [[600e6], [600e6, np.nan], [600e6, 0.0], [600e6, -1.0], []])
+def test_drift_garbled_fails(freqs):
+    with pytest.raises(SimulationError):
+        hold.drift_pct(freqs)
+
+
+# ----------------------------------------------------------------------------
+# the band the search picks
+# ----------------------------------------------------------------------------
+def test_chosen_band_inside_the_run():
+    bands = [9, 10, 11, 12]
+    assert hold.chosen_band(bands, [470e6, 452e6, 437e6, 421e6], 450e6) == 10
+    assert hold.chosen_band(bands, [470e6, 460e6, 444e6, 421e6], 450e6) == 11
+
+
+def test_chosen_band_at_an_edge_asks_for_the_next():
+    with pytest.raises(hold.BandNotRun) as low:
+        hold.chosen_band([9, 10, 11], [455e6, 440e6, 425e6], 450e6)
+    assert low.value.code == 8 and low.value.target == 450e6
+    with pytest.raises(hold.BandNotRun) as high:
+        hold.chosen_band([9, 10, 11], [490e6, 470e6, 452e6], 450e6)
+    assert high.value.code == 12
+
+
+def test_chosen_band_at_the_ends_of_the_bank():
+    assert hold.chosen_band([0, 1, 2], [610e6, 580e6, 550e6], 620e6) == 0
+    last = vco.BANDS - 1
+    assert hold.chosen_band([last - 2, last - 1, last], [320e6, 312e6, 305e6], 300e6) == last
+
+
+def test_chosen_band_garbled_fails():
+    with pytest.raises(SimulationError):
+        hold.chosen_band([9, 11, 12], [470e6, 452e6, 437e6], 450e6)
+    with pytest.raises(SimulationError):
+        hold.chosen_band([9, 10, 11], [470e6, 452e6], 450e6)
+    with pytest.raises(SimulationError):
+        hold.chosen_band([9, 10, 11], [470e6, np.nan, 437e6], 450e6)
+
+
+def test_contiguous_groups():
+    assert hold.contiguous([10, 3, 1, 2, 7, 8, 3]) == [[1, 2, 3], [7, 8], [10]]
+    assert hold.contiguous([]) == []
+
+
+# ----------------------------------------------------------------------------
+# picks and the vc they need across the box
+# ----------------------------------------------------------------------------
+COLD, HOT = (-40, 1.14), (125, 1.26)
+
+
+def box_case(hot_shift):
+    """Bands 0 to 4 at 4 % steps, 600 MHz band 2 at 0.6 V cold; hot runs
+    HOT_SHIFT faster. vmid is 0.57 V cold and 0.63 V hot."""
+    curves = {}
+    for point, shift in ((COLD, 0.0), (HOT, hot_shift)):
+        curves[point] = {b: line(600e6 * 1.04 ** (2 - b) * (1 + shift)) for b in range(5)}
+    vmid = {COLD: 0.57, HOT: 0.63}
+    return curves, vmid
+
+
+def test_picks_follow_vmid_and_temperature():
+    curves, vmid = box_case(0.0)
+    run = {600e6: [0, 1, 2, 3, 4]}
+    picks, missing = hold.choices([COLD, HOT], run, LEVELS, curves, vmid, [600e6])
+    assert not missing
+    # cold at 0.57 V: band 1 610.9, band 2 587.4 MHz; hot at 0.63 V: band 2 612.6, band 3 589.0
+    assert picks[600e6, COLD] == 1
+    assert picks[600e6, HOT] == 3
+    curves, vmid = box_case(-0.06)
+    picks, _ = hold.choices([COLD, HOT], run, LEVELS, curves, vmid, [600e6])
+    assert picks[600e6, HOT] == 1
+
+
+def test_picks_report_bands_not_run():
+    curves, vmid = box_case(0.0)
+    _, missing = hold.choices([COLD, HOT], {600e6: [2, 3]}, LEVELS, curves, vmid, [600e6])
+    assert missing == {600e6: {1, 4}}
+    _, missing = hold.choices([COLD, HOT], {600e6: [1, 2, 3]}, LEVELS, curves, vmid, [600e6])
+    assert missing == {600e6: {0, 4}}
+
+
+def test_hold_span_known_answer_both_orders():
+    curves, vmid = box_case(0.02)
+    picks = {(600e6, COLD): 2, (600e6, HOT): 3}
+    low, high, cases = hold.hold_span([COLD, HOT], picks, LEVELS, curves)
+    f2_hot = 600e6 * 1.02
+    f3_cold = 600e6 / 1.04
+    # band 2 run hot needs the lowest vc, band 3 run cold the highest
+    assert low == pytest.approx(0.6 + (0.995 * 600e6 / f2_hot - 1) / 0.7)
+    assert high == pytest.approx(0.6 + (600e6 / f3_cold - 1) / 0.7)
+    assert len(cases) == 4
+    swapped = {(600e6, HOT): 3, (600e6, COLD): 2}
+    assert hold.hold_span([HOT, COLD], swapped, LEVELS, curves)[:2] == pytest.approx((low, high))
+
+
+def test_hold_span_without_picks_fails():
+    curves, _ = box_case(0.0)
+    with pytest.raises(SimulationError):
+        hold.hold_span([COLD, HOT], {}, LEVELS, curves)
+
+
+def test_first_bands_cover_the_supply_extremes():
+    # 32 bands 3 % apart, 600 MHz at band 5 at 0.6 V, Kvco/f 0.7 /V
+    table = np.array([line(600e6 * 1.03 ** (5 - b), levels=vco.VC) for b in range(vco.BANDS)])
+    bands = hold.first_bands(table, 0.6, 1.2, targets=[600e6])
+    # vmid 0.57 V picks band 4, 0.63 V band 6; each with a neighbour
+    assert bands[600e6] == [3, 4, 5, 6, 7]
+    low_end = hold.first_bands(table, 0.6, 1.2, targets=[600e6 * 1.03 ** 5])
+    assert low_end[600e6 * 1.03 ** 5][0] == 0
+
+
+def test_box_levels_follow_the_supply_alone():
+    levels = hold.box_levels(0.57, 1.14)
+    assert levels[(-40, 1.14)] == pytest.approx(0.57)
+    assert levels[(125, 1.14)] == pytest.approx(0.57)
+    assert levels[(-40, 1.26)] == pytest.approx(0.63)
+    assert levels[(27, 1.20)] == pytest.approx(0.60)
+    assert hold.box_levels(0.63, 1.26) == pytest.approx(levels)
+    for corner_vmid, vdd in ((0.0, 1.2), (1.3, 1.2), (float("nan"), 1.2), (0.6, -1.2)):
+        with pytest.raises(SimulationError):
+            hold.box_levels(corner_vmid, vdd)

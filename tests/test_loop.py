@@ -1,0 +1,290 @@
+# ----------------------------------------------------------------------------
+# test_loop.py: loop bench helpers
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.dual_path import Loop
+from sscg import loop
+from sscg.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+PUMPS = dict(ip1_up=2.5e-6, ip1_dn=2.5e-6, ip2_up=1.875e-6, ip2_dn=1.875e-6, r1=18e3,
+             c1=120e-12, c2=12e-12, pfd_reset=0.5e-9)
+OSCILLATOR = dict(kvco=420e6, vc0=0.6)
+
+
+# ----------------------------------------------------------------------------
+# logic's clock and replay
+# ----------------------------------------------------------------------------
+def test_control_rows_clock_reset_and_enable():
+    rows = loop.control_lines(100e-9, 55e-9).splitlines()
+    times = [float(row.split()[0]) for row in rows[1:]]
+    states = [row.split()[1:] for row in rows[1:]]
+    assert times == pytest.approx([0, 5e-9, 20e-9, 40e-9, 55e-9, 60e-9, 80e-9])
+    assert states[0] == ["0s", "0s", "0s"]
+    assert states[1] == ["0s", "1s", "0s"]          # reset released before the first clock
+    assert states[2] == ["1s", "1s", "0s"]          # rises 10 ns after the reference edge
+    assert states[3] == ["0s", "1s", "0s"]
+    assert states[4] == ["0s", "1s", "1s"]          # spreading enabled
+    assert states[5] == ["1s", "1s", "1s"]
+
+
+def test_control_rows_reset_after_first_clock_fails():
+    with pytest.raises(SimulationError):
+        loop.control_lines(100e-9, 50e-9, reset_release=25e-9)
+
+
+def test_skip_steps_by_each_ratio_less_n_between_edges():
+    edges = np.array([20e-9, 60e-9, 100e-9, 140e-9])
+    points = np.array(loop.skip_pwl(edges, [24, 23, 26, 24]).split(), dtype=float).reshape(-1, 2)
+    # ramps start 20 ns and end 30 ns after each reference edge
+    assert points.ravel().tolist() == pytest.approx([0, 0, 70e-9, 0, 80e-9, -1, 110e-9, -1,
+                                                     120e-9, 1])
+    # unequal ratios in the other order give the other sign
+    points = np.array(loop.skip_pwl(edges, [24, 26, 23, 24]).split(), dtype=float).reshape(-1, 2)
+    assert points[2, 1] == 2 and points[-1, 1] == 1
+
+
+def test_skip_needs_one_ratio_an_edge():
+    with pytest.raises(ValueError):
+        loop.skip_pwl([20e-9, 60e-9], [24])
+    with pytest.raises(ValueError):
+        loop.skip_pwl([20e-9, 60e-9], [24, float("nan")])
+
+
+def test_step_pwl_changes_only_where_the_level_does():
+    text = loop.step_pwl(np.array([20e-9, 60e-9, 100e-9]), [0, 1, 1], 1.2)
+    points = np.array(text.split(), dtype=float).reshape(-1, 2)
+    assert points.ravel().tolist() == pytest.approx([0, 0, 60e-9, 0, 60.05e-9, 1.2])
+
+
+# ----------------------------------------------------------------------------
+# fitted divider
+# ----------------------------------------------------------------------------
+def test_divider_shape_crosses_half_supply_on_whole_cycles():
+    shape = loop.divider_shape(3.4e-9)
+    assert 2 * shape["half_duty"] == pytest.approx(3.4e-9 * loop.F_REF)
+
+    def output(x):
+        return 0.5 * (1 + np.tanh(shape["sharpness"] * (np.cos(2 * np.pi * (x - shape["half_duty"]))
+                                                         - shape["cos_duty"])))
+    assert output(0.0) == pytest.approx(0.5)
+    assert output(2 * shape["half_duty"]) == pytest.approx(0.5)
+    assert output(shape["half_duty"]) > 0.999 and output(0.5) < 1e-3
+    # slope at the rising edge that of a linear edge of EDGE
+    dx = 1e-7
+    slope = (output(dx) - output(-dx)) / (2 * dx) * loop.F_REF
+    assert slope == pytest.approx(1 / loop.EDGE, rel=1e-3)
+
+
+def test_divider_shape_rejects_pulses_out_of_range():
+    for pulse in (0.0, 30e-9, -1e-9, 1e-12):
+        with pytest.raises(SimulationError):
+            loop.divider_shape(pulse)
+
+
+def test_step_points_surround_every_reference_edge():
+    stop = 100e-9
+    points = np.array(loop.step_points(stop).split(), dtype=float).reshape(-1, 2)
+    assert np.all(points[:, 1] == 0) and points[0, 0] == 0
+    times = points[1:, 0]
+    assert np.all(np.diff(times) > 0) and times[-1] < stop
+    half = 0.5 / loop.F_REF
+    for edge in loop.REF_DELAY + half * np.arange(int(stop / half)):
+        near = times[np.abs(times - edge) <= loop.STEP_WINDOW + 1e-15]
+        # corners no further apart than the spacing, on both sides of the edge
+        assert near.min() <= edge - loop.STEP_WINDOW + 1e-15 or near.min() <= 1e-15
+        assert np.max(np.diff(near)) <= loop.STEP_SPACING + 1e-15
+    # nothing between the windows
+    gaps = np.diff(times)
+    assert np.count_nonzero(gaps > loop.STEP_SPACING + 1e-15) <= stop / half + 1
+
+
+# ----------------------------------------------------------------------------
+# start of the transistor runs
+# ----------------------------------------------------------------------------
+def test_analog_top_ports_and_instances():
+    ports, instances = loop.analog_top(CASES / "loop_top.spice")
+    assert ports[:3] == ["ref", "fdiv", "en"]
+    names = [name for name, _, _ in instances]
+    assert names == ["xbias", "xpfd", "xcp", "xcp3", "xvco", "xmmd"]
+    assert instances[3] == ("xcp3", ["cp3_code1", "cp3_code0", "vc", "iref", "vdd", "vss"], "cp3")
+
+
+def test_parts_blocks_hold_ports_and_keep_the_divider_free(monkeypatch):
+    levels = loop.held_levels(0b000010, 0b00001)
+    monkeypatch.setattr(loop, "held_levels", lambda code, band: {
+        **levels, "cp3_code1": "vdd", "cp3_code0": "low", "band1": "low", "band0": "vdd"})
+    lines = [text for _, text in loop.parts_blocks(2, 1, CASES / "loop_top.spice")]
+    assert lines[1] == "xpfd low fdiv up dn vdd 0 pfd"
+    assert lines[3] == "xcp3 vdd low vc iref vdd 0 cp3"
+    assert lines[4] == "xvco vc low vdd vdd ckp vdd 0 vco"
+    # the divider drives fdiv itself
+    assert lines[5] == "xmmd ckp fdiv vdd 0 mmd"
+
+
+def test_held_levels_ratio_and_codes():
+    levels = loop.held_levels(0b101101, 0b01010)
+    assert [levels[f"p{k}"] for k in range(4, -1, -1)] == ["vdd", "vdd", "low", "low", "low"]
+    assert [levels[f"cp3_code{k}"] for k in range(5, -1, -1)] == ["vdd", "low", "vdd", "vdd", "low", "vdd"]
+    assert [levels[f"band{k}"] for k in range(4, -1, -1)] == ["low", "vdd", "low", "vdd", "low"]
+    assert levels["ref"] == "low" and levels["en"] == "vdd" and levels["fdiv"] == "fdiv"
+
+
+def test_parts_blocks_fail_on_a_port_without_a_level(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text((CASES / "loop_top.spice").read_text().replace("band0 vdd vss", "band0 newport vdd vss")
+                   .replace("xvco    vc band1 band0 en", "xvco    vc band1 band0 newport"))
+    with pytest.raises(SimulationError):
+        loop.parts_blocks(0, 0, top)
+
+
+def test_analog_top_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        loop.analog_top(tmp_path / "absent.spice")
+    garbled = tmp_path / "top.spice"
+    garbled.write_text(".subckt sscg_analog a b\nr1 a b 1k\n.ends\n")
+    with pytest.raises(SimulationError):
+        loop.analog_top(garbled)
+    garbled.write_text(".subckt sscg_analog a b\nx1 a b cell\n")
+    with pytest.raises(SimulationError):
+        loop.analog_top(garbled)
+
+
+def test_initial_lines_preset_ring_and_parts():
+    start = {"vdd": 1.2, "low": 0.0, "vc": 0.6, "vx": 0.6, "xbias.nt": 0.58, "ibias_cp": 0.55,
+             "xvco.q0": 0.5, "xvco.q1": 0.5, "xlf.xc2.1": 0.6, "xlf.mid": 0.0, "fdiv": 1.2}
+    lines = loop.initial_lines(start, 0.61, 1.2).splitlines()
+    values = {line.split("(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
+    assert values["xtop.vc"] == values["xtop.vx"] == 0.61
+    # the MIM plate at the preset moves with it, the rest of the filter stays
+    assert values["xtop.xlf.xc2.1"] == 0.61 and values["xtop.xlf.mid"] == 0.0
+    assert "xtop.fdiv" not in values
+    assert values["xtop.xbias.nt"] == 0.58 and values["xtop.ibias_cp"] == 0.55
+    assert (values["xtop.xvco.q0"], values["xtop.xvco.q1"]) == (0.0, 1.2)
+    assert (values["xtop.xvco.q2"], values["xtop.xvco.q3"]) == (1.2, 0.0)
+    assert not any(name in values for name in ("xtop.vdd", "xtop.low"))
+
+
+# ----------------------------------------------------------------------------
+# model against the settling run
+# ----------------------------------------------------------------------------
+def linear_errors(step=2e-9, cycles=60):
+    model = Loop(**{k: v for k, v in PUMPS.items() if k != "pfd_reset"}, kvco=OSCILLATOR["kvco"],
+                 ratio=loop.N_LOOP)
+    errors, _ = model.transient(step, cycles, reset=PUMPS["pfd_reset"], vc_start=OSCILLATOR["vc0"])
+    return errors, 10e-9 + np.arange(cycles + 1) / loop.F_REF
+
+
+def test_model_error_zero_for_the_model_itself():
+    # the model starts from the first measured error, which the pumps have
+    # already moved by a fraction of a picosecond
+    errors, times = linear_errors()
+    found = loop.model_error(dict(errors=errors, ref_times=times), PUMPS, OSCILLATOR)
+    assert found["error"] == pytest.approx(0, abs=5e-4)
+
+
+def test_model_error_is_the_largest_difference_over_the_step():
+    errors, times = linear_errors()
+    shifted = errors.copy()
+    shifted[30] += 100e-12
+    shifted[40] -= 50e-12
+    found = loop.model_error(dict(errors=shifted, ref_times=times), PUMPS, OSCILLATOR)
+    assert found["error"] == pytest.approx(100e-12 / loop.PHASE_STEP, abs=5e-4)
+    assert found["worst_at"] == pytest.approx(times[30])
+    # a missing cycle keeps the pairing by reference edge
+    keep = np.arange(times.size) != 20
+    found = loop.model_error(dict(errors=shifted[keep], ref_times=times[keep]), PUMPS, OSCILLATOR)
+    assert found["error"] == pytest.approx(100e-12 / loop.PHASE_STEP, abs=5e-4)
+
+
+# ----------------------------------------------------------------------------
+# segments of the fitted runs
+# ----------------------------------------------------------------------------
+def test_segments_start_where_both_clocks_are_low():
+    starts = loop.segment_starts(14e-6)
+    assert starts[0] == 0
+    for t0 in starts[1:]:
+        phase = ((t0 - loop.REF_DELAY) * loop.F_REF) % 1.0
+        assert phase == pytest.approx(loop.SEGMENT_PHASE * loop.F_REF)
+    assert np.all(np.diff(starts) > 0.5 * loop.SEGMENT)
+    assert 14e-6 - starts[-1] >= 0.5 * loop.SEGMENT
+
+
+def test_shifted_points_keep_the_level_at_the_start():
+    text = "0 0 10e-9 0 11e-9 1 30e-9 1 31e-9 -1"
+    points = np.array(loop.shifted_points(text, 10.5e-9).split(), dtype=float).reshape(-1, 2)
+    assert points.ravel().tolist() == pytest.approx([0, 0.5, 0.5e-9, 1, 19.5e-9, 1, 20.5e-9, -1])
+
+
+def test_step_pwl_from_a_later_start():
+    edges = np.array([20e-9, 60e-9, 100e-9])
+    points = np.array(loop.step_pwl(edges, [0, 1, 0], 1.2, t0=80e-9).split(),
+                      dtype=float).reshape(-1, 2)
+    # the level set at 60 ns holds at the start, the change at 100 ns moves to 20 ns
+    assert points.ravel().tolist() == pytest.approx([0, 1.2, 20e-9, 1.2, 20.05e-9, 0])
+
+
+def test_end_state_read_and_missing_node(tmp_path):
+    path = tmp_path / "end.txt"
+    path.write_text("v(vc)[last] = 6.000000e-01\nv(xbias.nt)[last] = 5.800000e-01\n")
+    assert loop.read_end_state(path, ["vc", "xbias.nt"]) == {"vc": 0.6, "xbias.nt": 0.58}
+    with pytest.raises(SimulationError):
+        loop.read_end_state(path, ["vc", "ph"])
+    with pytest.raises(SimulationError):
+        loop.read_end_state(tmp_path / "absent.txt", ["vc"])
+
+
+def test_open_frequency_offset_sign_and_size():
+    # fdiv lags 10 ps more each 40 ns cycle: the oscillator is slow by
+    # N x fref x 10 ps / 40 ns = 150 kHz at N = 24
+    times = np.arange(12) / 25e6
+    errors = 1e-9 + 10e-12 * np.arange(12)
+    offset = loop.open_frequency_offset(times, errors)
+    assert offset == pytest.approx(-600e6 * 2.5e-4 / (1 + 2.5e-4), rel=1e-6)
+    # leading more each cycle: fast, by the same amount
+    assert loop.open_frequency_offset(times, 2e-9 - errors) == pytest.approx(600e6 * 2.5e-4 / (1 - 2.5e-4), rel=1e-6)
+
+
+def test_open_frequency_offset_refuses_bad_input():
+    with pytest.raises(ValueError):
+        loop.open_frequency_offset([0.0, 4e-8], [0.0, 1e-12])
+    with pytest.raises(ValueError):
+        loop.open_frequency_offset([0.0, 4e-8, 8e-8], [0.0, float("nan"), 1e-12])
+
+
+def test_parts_blocks_cut_nets_between_blocks(monkeypatch):
+    levels = loop.held_levels(0b000010, 0b00001)
+    monkeypatch.setattr(loop, "held_levels", lambda code, band: {
+        **levels, "cp3_code1": "vdd", "cp3_code0": "low", "band1": "low", "band0": "vdd"})
+    cut = {"ibias": 0.7, "up": 0.0, "ckp": 0.0, "fdiv": 0.0}
+    blocks = dict(loop.parts_blocks(2, 1, CASES / "loop_top.spice", cut=cut))
+    # the bias line is held on both sides, the detector keeps its own output
+    assert blocks["xbias"].splitlines() == ["xbias vdd ibias_held_xbias iref vdd 0 bias",
+                                            "vibias_held_xbias ibias_held_xbias 0 0.7"]
+    assert blocks["xpfd"].splitlines() == ["xpfd low fdiv_held_xpfd up dn vdd 0 pfd",
+                                           "vfdiv_held_xpfd fdiv_held_xpfd 0 0"]
+    assert blocks["xcp"].splitlines()[0] == "xcp up_held_xcp dn low vc ibias_held_xcp vdd 0 cp12"
+    assert blocks["xvco"] == "xvco vc low vdd vdd ckp vdd 0 vco"
+    # the divider drives fdiv itself and reads its own copy of ckp
+    assert blocks["xmmd"].splitlines() == ["xmmd ckp_held_xmmd fdiv vdd 0 mmd",
+                                           "vckp_held_xmmd ckp_held_xmmd 0 0"]
+
+
+def test_spread_turns_from_the_replay():
+    edges = 10e-9 + 40e-9 * np.arange(10)
+    replay = dict(edges=edges, enable=[0, 0, 1, 1, 1, 1, 1, 1, 1, 1], up=[0, 0, 0, 0, 0, 1, 1, 1, 0, 0])
+    top, bottom = loop.spread_turns(replay)
+    assert top == pytest.approx(edges[2] - loop.LOGIC_CLOCK_DELAY)
+    assert bottom == pytest.approx(edges[5] - loop.LOGIC_CLOCK_DELAY)
+
+
+def test_spread_turns_fail_without_spreading_or_a_turn():
+    edges = 40e-9 * np.arange(4)
+    with pytest.raises(SimulationError, match="never enabled"):
+        loop.spread_turns(dict(edges=edges, enable=[0, 0, 0, 0], up=[0, 0, 0, 0]))
+    with pytest.raises(SimulationError, match="no bottom turn"):
+        loop.spread_turns(dict(edges=edges, enable=[0, 1, 1, 1], up=[1, 1, 1, 1]))

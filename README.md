@@ -10,77 +10,131 @@ clock of 300 to 600 MHz (N = 12 to 24) with a 0.5 % triangular down-spread at
 MASH-1-1 modulator steps the divider, and a slicer with the charge pump CP3
 ramps the control voltage on the filter's integrating capacitors, so a loop of
 about 100 kHz passes the whole triangle and still filters the modulator's
-noise.
+noise. A sequencer finds the band, calibrates CP3 against the oscillator's
+gain, places the control voltage and gates the output until the loop locks.
 
 ## 1 Block diagram
 
 ```
            +------+  up/dn  +-----------+  vc   +---------------------+  ckp  +--------+
  ref ----->| pfd  |-------->|   cp12    |------>| vco: V2I, 2-stage   |------>| outbuf |--> clk_out (0.5 pF)
- 25 MHz    +------+         +-----------+   |   | ring, 5-bit C bank  |   |   +--------+
-              ^                  +------+   |   +---------------------+   |
-              |          cp3_up->| cp3  |-->|  lf: R1 C1 C2, vc force    |
+ 25 MHz    +------+         +-----------+   |   | ring, 5-bit C bank  |   |   | gated  |
+              ^                  +------+   |   +---------------------+   |   +--------+
+              |          cp3_up->| cp3  |-->|  lf: R1 C1 C2, force string |       ^ clk_en
               | fdiv             +------+                                 |
               |     +---------------------------+                        |
               +-----| mmd, TSPC 2/3 cells, 8-31 |<-----------------------+
                     +---------------------------+
                          ^ div_p[4:0]      | fdiv
               +----------+-----------------v-------------+
-              | sscg_mod: triangle, slicer, MASH-1-1     |
-              +------------------------------------------+
-   bias (beta multiplier) feeds cp12, cp3, the V2I and the force levels
+              | sscg_ctrl: sequencer, band search,        |
+              | calibration, lock detect, registers,      |
+              | sscg_mod (triangle, slicer, MASH-1-1)     |
+              +-------------------------------------------+
+   bias (PTAT + CTAT) feeds cp12, cp3's reference and the V2I
 ```
 
 ## 2 Results
 
-The table below gives every figure of the specification that is measured so
-far, at the typical corner (tt, 1.20 V, 27 C), with its source and the run that
-made it. Figures at the slow and fast corners are printed by `signoff run`.
+The table below gives every row of the specification and of the project's
+own configuration, at the typical corner and at the corner nearest its
+limit, with the source of each figure. Every figure comes from one
+clean-clone CI run (`bash .ci/run` with an empty HOME, commit 80d3ffd,
+verdict SIGNOFF OPEN, exit 0, after 88 minutes on 8 cores): the blocks bench at
+tt_1v20_27C, ss_1v14_125C and ff_1v26_m40C, every block fed by the bias
+block, five fixed-seed mismatch samples at the typical corner, the loop
+bench at the three corners and the logic bench. Model figures come from the
+phase-domain model fitted to the block runs of the same bench at the same
+corner. No layout is drawn yet, so every figure is from the schematic or
+the model. Rows with no figure are not built yet and are listed in
+`signoff/pending`.
 
-| Figure | Value at tt | Limit | Source | Run |
-|---|---|---|---|---|
-| vco_low_mhz | 222.8 | 298.5 max | schematic | blocks, vco_tuning |
-| vco_high_mhz | 767.0 | 600 min | schematic | blocks, vco_tuning |
-| band_overlap_pct | 84.7 | 10 min | schematic | blocks, vco_tuning |
-| Kvco/f over the bands | 0.70 to 0.74 /V | | schematic | blocks, vco_tuning |
-| Ip1 up, down | 2.513, 2.498 uA | | schematic | blocks, cp12_static |
-| K1 | 0.7501 | 0.75 | schematic | blocks, cp12_static |
-| R1, C1, C2 | 18.00 kohm, 120.05 pF, 12.02 pF | | schematic | blocks, lf_ac |
-| CP3 step | 2.233 nA | 2.2 nA | schematic | blocks, cp3_dac |
-| MMD ratios 8 to 31 at 660 MHz | 0 errors | | schematic | blocks, mmd_sweep |
-| lock_error_ps, settling run | 24.2 | 250 max | schematic, fitted oscillator and divider | loop, loop_settle |
-| spread_pp_pct, both paths | 0.507 | 0.45 to 0.55 | schematic, fitted oscillator and divider | loop, loop_spread |
-| highest deviation above N x fref | 0.008 % | | schematic, fitted oscillator and divider | loop, loop_spread |
-| lock_error_ps, ten transistor cycles (departure from the linear loop) | 28.9 | 250 max | schematic, every block on transistors | loop, loop_cycles and loop_open |
-| lock_error_ps (larger of the two) | 28.9 | 250 max | schematic | loop |
-| correction_gain | 0.965 | 0.5 to 2 | schematic, every block on transistors | loop, loop_cycles |
-| power_mw, analog blocks | 2.378 | 10 max | schematic, every block on transistors | loop, loop_cycles |
-| loop phase margin at 600 MHz | 72.8 deg | | model from measured pumps, filter and the trim runs' gain | loop, linear loop |
+| Row | Figure | tt | Nearest the limit | Limit | Source |
+|---|---|---|---|---|---|
+| range_low | vco_low_mhz | 220.7 | 268.9 (ff) | 298.5 max MHz | schematic |
+| range_high | vco_high_mhz | 790.5 | 678.8 (ss) | 600 min MHz | schematic |
+| band_overlap | band_overlap_pct | 81.72 | 75.44 (ss) | 10 min % | schematic |
+| spread | spread_pp_pct | 0.5058 | 0.5058 (tt) | 0.45 to 0.55 % | model |
+| spread_top | spread_top_pct | 0.0031 | 0.0031 (tt) | 0.05 max % | model |
+| gain_match | gain_match | 0.9663 | 0.9663 (tt) | 0.7 to 1.3  | model |
+| emission_reduction | emission_reduction_db | 12.79 | 12.75 (ff) | 9 min dB | model |
+| emission_reduction_stretch | emission_reduction_db | 12.79 | 12.75 (ff) | 11 min dB | model |
+| phase_margin | phase_margin_deg | 72.60 | 71.48 (ff) | 55 min deg | model |
+| cold_lock | cold_lock_us | 82.04 | 82.04 (tt) | 150 max us | model |
+| jitter | jitter_rms_ps | | | 7 max ps | not built yet (listed) |
+| ref_spur | ref_spur_dbc | | | -30 max dBc | not built yet (listed) |
+| ref_spur_stretch | ref_spur_dbc | | | -35 max dBc | not built yet (listed) |
+| ref_spur_mismatch | ref_spur_dbc | | | -30 max dBc | not built yet (listed) |
+| phase_margin_mismatch | phase_margin_deg |  | 70.92 (sample 3) | 55 min deg | model |
+| spread_mismatch | spread_pp_pct |  | 0.5073 (sample 5) | 0.45 to 0.55 % | model |
+| lock_typical | lock_error_ps | 107.3 | 107.3 (tt) | 250 max ps | schematic |
+| lock_corners | lock_error_ps | 107.3 | 151.3 (ss) | 250 max ps | schematic |
+| correction_typical | correction_gain | 1.031 | 1.031 (tt) | 0.5 to 2  | schematic |
+| correction_corners | correction_gain | 1.031 | 1.021 (ss) | 0.5 to 2  | schematic |
+| spread_loop | spread_pp_pct | 0.5099 | 0.5118 (ss) | 0.45 to 0.55 % | schematic |
+| power | power_mw | 2.553 | 2.553 (tt) | 10 max mW | schematic |
+| model_agreement | model_error_pct | 0.6581 | 1.024 (ss) | 20 max % | model against schematic |
+| logic_bench | failures | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
+| reset_test | unknown_outputs | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
+| setup_slack | setup_slack_ns | | | 0 min ns | not built yet (listed) |
+| hold_slack | hold_slack_ns | | | 0 min ns | not built yet (listed) |
+| route_violations | route_violations | | | 0 max  | not built yet (listed) |
+| band_drift | vco_drift_pct | 2.109 | 3.768 (ss) | 5.5 max % | schematic |
+| band_hold_low | band_hold_vc_min_v | 0.5120 | 0.5035 (ss) | 0.4 min V | schematic |
+| band_hold_high | band_hold_vc_max_v | 0.7092 | 0.7092 (tt) | 0.8 max V | schematic |
+| bias_cp_box | ibias_cp_pvt_pct | 4.197 | 9.057 (ff) | 15 max % | schematic |
+| bias_iref3_box | iref3_pvt_pct | 2.383 | 6.687 (ff) | 15 max % | schematic |
+| pump_charge | pump_charge_ratio_min | 1.001 | 0.9975 (ff) | 0.8 min  | schematic |
+| cp3_tracking | cp3_tracking_pct | -1.357 | -1.357 (tt) | -5 to 5 % | schematic |
+| outbuf_rise | outbuf_rise_ps | 150.5 | 211.8 (ss) | 333 max ps | schematic |
+| outbuf_fall | outbuf_fall_ps | 134.5 | 197.8 (ss) | 333 max ps | schematic |
+| outbuf_gate_pulse | outbuf_min_pulse_pct | 96.21 | 95.36 (ss) | 90 min % | schematic |
+| outbuf_gate_closed | outbuf_closed_peak_pct | 6.6e-06 | 0.0033 (ss) | 10 max % | schematic |
+| outbuf_gate_open | outbuf_missing_pulses | 0 | 0 (tt) | 0 max  | schematic |
+| outbuf_gate_runts | outbuf_runt_pulses | 0 | 0 (tt) | 0 max  | schematic |
+| outbuf_gate_phases | outbuf_phase_gap_ps | 2.000 | 2.000 (tt) | 2.5 max ps | schematic |
+| mmd_ratios | mmd_ratio_errors | 0 | 0 (tt) | 0 max  | schematic |
+| mmd_latency | mmd_latency_cycles | 1.000 | 1.000 (tt) | 1 to 1  | schematic |
+| lf_force_settle | lf_settle_us | 0.5100 | 0.6989 (ss) | 1 max us | schematic |
+| lf_released_leak | lf_leak_na | 0.0174 | 0.2601 (ss) | 0.5 max nA | schematic |
 
-The figures come from the loop bench at tt_1v20_27C inside the `signoff run` of
-CI (`bash .ci/run` on a clean clone with an empty HOME, 57 minutes, verdict
-SIGNOFF OPEN with lock_typical, correction_typical and power met); standalone
-runs of the same bench gave the same values. The block power at 600 MHz from the block runs is 1.72 mW for
-the oscillator, 0.11 mW for the divider, 0.53 mW for the output buffer and
-0.03 mW for the bias. The logic's power is not in power_mw, because the flow
-that reports it is not built yet.
+The loop bench's figures at each corner are given below. Its settling run
+(14 us from a 2 ns phase step) and spreading run (20.6 us, one falling half
+period and 4 us of the rise) put a fitted oscillator and divider around the
+transistor detector, pumps, CP3, filter and bias, and its ten cycles run
+every block on transistors at 600 MHz. The lock error is the largest phase
+error over the settling run's last ten cycles and the departure over the
+ten cycles from the open run plus the linear loop's correction; the larger
+is lock_error_ps.
 
-Items that are not met or not built yet are listed in `signoff/pending`, which
-CI prints. At ss_1v14_125C and ff_1v26_m40C the loop bench does not finish yet
-(the full chip's operating point at ss, a fitted run at ff; see the design
-notes). The plots in `doc/plots` (tuning curves, settling from the 2 ns step,
-frequency profile with spreading on, the ten transistor cycles) are made by
-`doc/plots/make_plots.py` from the same loop bench run at tt_1v20_27C.
+| Corner | Lock error, settling (ps) | Departure, ten cycles (ps) | correction_gain | spread_pp_pct | Spread top (%) | power_mw | model_error_pct | Wall time (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27C | 107.3 | 17.6 | 1.031 | 0.5099 | 0.0031 | 2.55 | 0.66 | 64 |
+| ss_1v14_125C | 151.3 | 41.2 | 1.021 | 0.5118 | 0.0039 | 2.02 | 1.02 | 61 |
+| ff_1v26_m40C | 86.8 | 24.1 | 1.024 | 0.5093 | 0.0029 | 3.30 | 0.85 | 64 |
+
+The analog blocks draw 2.55 mW at 600 MHz at the typical
+corner with the output buffer into 0.5 pF (power_mw of the ten transistor
+cycles). The logic's power and area come from the flow, which is not built
+yet; its Yosys synthesis of `sscg_ctrl` to the kit's cells, run outside CI,
+maps it to 4257 cells.
+
+Items that are not met or not built yet are listed in `signoff/pending`,
+which CI prints: the jitter estimate and the reference spur, the logic's
+flow, the drawn oscillator, a second circuit fault and the layout fault,
+the make targets `layout`, `sweep` and `datasheet`, two findings at the
+corner crossings, and the CI time. The crossings are recorded in
+`doc/results/crossings.txt`. The plots in `doc/plots` are made by
+`doc/plots/make_plots.py` from one loop bench run.
 
 ## 3 Use
 
 Two commands set up a fresh machine and run the work. The first runs the loop
-bench at the typical corner (about 40 minutes on 8 cores, most of it the
-settling and spreading runs side by side), the second passes
-the tests and the whole sign-off, as CI does.
+bench at the typical corner (`CORNER=ss_1v14_125C` or `ff_1v26_m40C` for the
+others), the second passes the tests and the whole sign-off, as CI does.
 
 ```
-make loop          # CORNER=ss_1v14_125C or ff_1v26_m40C for the other corners
+make loop
 make test
 ```
 
@@ -88,15 +142,25 @@ Both need the `signoff` command, which the project uses as its sign-off tool
 and does not ship. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. While items stand in `signoff/pending` the verdict is
 `SIGNOFF OPEN`. The benches also need ngspice 45 with d_cosim, Icarus Verilog,
-Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python packages are
-installed into `.venv` by the first make target.
+Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python packages (NumPy,
+SciPy, matplotlib, pytest, cocotb) are installed into `.venv` by the first
+make target.
+
+The make targets are listed below.
 
 | Target | Runs |
 |---|---|
-| `make loop` | the loop bench at `CORNER`: the block runs the loop is fitted to, the settling and spreading runs, the full-chip operating point, the trim runs and ten transistor cycles |
-| `make blocks` | every block bench at `CORNER` |
-| `make unit` | the measurement and model tests (pytest, no ngspice) |
+| `make loop` | the loop bench at `CORNER` into `build/loop/CORNER` |
+| `make blocks` | every block bench and the model at `CORNER` |
+| `make model` | the model fitted at `CORNER` and its phase-step response against the loop's settling run (the loop bench runs first when no run of it is found) |
+| `make logic` | the logic's cocotb bench around the model and the Icarus reset test |
+| `make tables` | the logic bench's tuning tables from the blocks bench at the three corners |
+| `make unit` | the measurement, model and logic-helper tests (pytest) |
 | `make test` | `unit`, the pending list, then `signoff run signoff/sscg.toml` |
+
+The corner crossings (ss at -40 C, ff at 125 C and 1.14 V, tt with wcs and
+bcs passives) are run outside CI by `benches/crossings.py`, which writes
+`doc/results/crossings.txt`.
 
 ## 4 Blocks
 
@@ -105,85 +169,102 @@ Each analog block is one hand-written subcircuit in `circuits/`. The analog top
 
 | Block | Ports | Design |
 |---|---|---|
-| pfd | ref fdiv up upb dn dnb vdd vss | two kit flip-flops, reset through a kit delay cell (360 to 707 ps overlap) |
+| bias | en ibias_cp ibias_vco iref3 vdd vss | beta multiplier (PTAT) and a Vgs over rppd (CTAT), summed by unit counts per output: pumps and CP3 near zero TC, the oscillator's share weighted for a flat ring frequency |
+| pfd | ref fdiv up upb dn dnb vdd vss | two kit flip-flops, reset through a kit delay cell |
 | cp12 | up upb dn dnb en vc vx ibias vdd vss | cascoded current steering, unit 0.625 uA, CP1 4 units into vc, CP2 3 units out of vx (K1 = 0.75) |
-| cp3 | cp3_up en code5..code0 vx iref3 vdd vss | 6-bit binary DAC, 2.2 nA step, steered into or out of vx |
-| lf | vc vx force1 force0 vlo vmid vhi vdd vss | R1 18 kohm rppd, C1 120 pF and C2 12 pF cmim, per-level force switches |
-| vco | vc band4..band0 en ibias ckp ckn vdd vss | V2I, two-stage pseudo-differential starved ring with latches at 0.7, 5-bit MIM bank |
+| cp3 | cp3_up en code5..code0 vx iref3 ref vdd vss | 6-bit binary DAC, 2.2 nA step, its unit from a switched-capacitor reference clocked by ref (106 fF MIM across vdd/6) |
+| lf | vc vx force1 force0 vdd vss | R1 18 kohm rppd, C1 120 pF and C2 12 pF cmim, force levels at 5/12, 6/12 and 7/12 of vdd from a 12-unit rppd string powered only while forcing, the hi pmos with its n-well switched to its level while forced |
+| vco | vc band4..band0 en ibias ckp ckn vdd vss | V2I, two-stage pseudo-differential starved ring with latches, 5-bit MIM bank (2.65 um units) |
 | mmd | ck p4..p0 fdiv vdd vss | four TSPC 2/3 cells with extension, ratios 8 to 31, p registered, latency one cycle |
-| bias | en ibias_cp ibias_vco iref3 vlo vmid vhi vdd vss | beta multiplier with start-up, force levels from an rppd string |
-| outbuf | ck clk_out vdd vss | four tapered inverters into 0.5 pF |
+| outbuf | ck en clk_en clk_out vdd vss | clk_en retimed by two kit flip-flops in the ck domain (cleared only by en), gate, four tapered inverters into 0.5 pF |
 
-The oscillator takes its fixed current from the bias block through its own
-`ibias` port. Frequency falls as the band code rises, and `ckn` is a spare
-output of the same buffer as `ckp`. The logic in `rtl/` runs in the loop decks
-through ngspice's d_cosim, and its outputs reach the blocks through kit
-buffers.
+Frequency falls as the band code rises, and `ckn` is a spare output of the
+same buffer as `ckp`.
 
 ## 5 Logic
 
-`rtl/sscg_mod.sv` is the fdiv-domain logic that acts in the loop. An up/down
-count of 400 steps a half period makes the triangle (31.25 kHz at 25 MHz), and
-the modulator's input is u = 1 - count x step, with the step held as a 24-bit
-fraction. Spread enable and depth are taken only at the top turn, where both
-paths are at zero deviation. The extended-range MASH-1-1 gives y = -1 to +2
-and div_p = N - 1 + y, so div_p = N in reset and with spreading off. The
-slicer's cp3_up is the count's direction delayed by the modulator's two-cycle
-pipeline, so both paths turn at the same fdiv edge. Its ports are listed below.
+`rtl/sscg_ctrl.sv` is the synthesisable top of the logic. It runs on the
+reference clock and contains `sscg_mod`, the modulation logic on the divided
+clock. Words cross between the two domains by toggle request and
+acknowledge, so only whole old or new words land. Its ports are listed below.
 
 | Port | Dir | Meaning |
 |---|---|---|
-| clk_div, rst_n | in | divided clock, asynchronous reset |
-| n[4:0] | in | N, 12 to 24 |
-| depth[7:0] | in | down-spread in units of 0.01 %, 0 to 50 |
-| spread_en | in | spreading on |
-| div_p[4:0] | out | divider ratio, 10 to 25 in use |
-| cp3_up, cp3_en | out | CP3 direction and enable |
+| clk_ref, clk_div, rst_n | in | reference clock, divided clock, asynchronous reset |
+| reg_we, reg_addr[1:0], reg_wdata[7:0] | in | register write |
+| reg_rdata[7:0] | out | register read |
+| locked, lost_lock, cal_error | out | status |
+| en | out | oscillator and bias enable |
+| band[4:0] | out | oscillator band |
+| cp3_code[5:0], cp3_up, cp3_en | out | CP3 code, direction and enable |
+| cp_en | out | CP1 and CP2 enable |
+| vc_force[1:0] | out | filter force select (01 lo, 10 mid, 11 hi, 00 released) |
+| div_p[4:0] | out | divider ratio |
+| clk_en | out | output gate |
 
-The sequencer, band search, gain calibration, lock detection and register
-block are not built yet. They must keep the rules below, which come from the
-reviews of the plan.
+The registers are listed below. A write out of range is refused, leaves the
+register as it was and sets WRITE_ERROR.
 
-1. The output is gated glitch-free at the output buffer. The gate is closed
-   before the loop is opened for band search or calibration, on every restart
-   after loss of lock, and opened only after lock.
-2. A write of N during the bias wait updates N only. The 200-cycle bias wait
-   always completes before the band search starts.
-3. The calibration keeps its count difference, and cp3_code is recomputed on
-   every write of the depth. Depth and code cross into the fdiv domain as one
-   word and are applied together at the top turn.
+| Address | Bits | Name | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | 4:0 | N | 24 | divider ratio, 12 to 24; a write restarts at band search (during the bias wait it updates N only) |
+| 1 | 7:0 | DEPTH | 50 | down-spread in 0.01 %, 0 to 50; each write recomputes cp3_code, both applied at the top turn |
+| 2 | 0 | SPREAD_EN | 1 | spreading on, taken at the top turn |
+| 2 | 3:1 | | 0 | must be written 0 |
+| 2 | 4 | LOCKED | | read only |
+| 2 | 5 | LOST_LOCK | 0 | sticky, write 1 to clear |
+| 2 | 6 | CAL_ERROR | 0 | read only |
+| 2 | 7 | WRITE_ERROR | 0 | sticky, write 1 to clear |
+| 3 | 4:0 | BAND | 16 | band in use (read), override band (write) |
+| 3 | 7 | OVERRIDE | 0 | use the written band; a write after the bias wait restarts |
+
+The sequence after reset is given below in reference cycles of 40 ns.
+
+| Step | Cycles | Action |
+|---|---|---|
+| bias wait | 200 | oscillator off, gate closed |
+| band search | 5 x (25 + 64) | bisection at divider N, vc forced to mid, pumps off |
+| band pair | 2 x (25 + 256) | the chosen band and its neighbour on the target's side, nearer kept |
+| calibration | 2 x (25 + 256) | counts at divider 8 with vc forced lo and hi; cp3_code = round(2.4 N depth / D) |
+| placement | 1 | lock point x = (32 N - C_lo) / (C_hi - C_lo) accepted in -1/4 to 5/4 with the spread's bottom |
+| force | 25 | the level nearest x |
+| lock wait | up to 2500 | pumps on; lock is four 64-cycle windows within one count of 64, and the modulator then starts at its top turn |
+| gate | 256 | clk_en opens, four windows after lock |
+
+No band holding the target, or a code outside 0 to 63, sets CAL_ERROR, keeps
+the nearest band and the end code, and closes the loop without spreading. A
+lock wait that runs out retries once from band search and then sets
+CAL_ERROR. Loss of lock (one window off by more than two) closes the gate,
+sets LOST_LOCK and restarts at band search.
 
 ## 6 Benches
 
-`benches/sscg_bench.py` is the one driver behind the two command benches of
-`signoff/sscg.toml`. `blocks` measures every block at the corner (a mismatch
-sample measures the bias, pumps and CP3 only, where the specification's
-mismatch rows bear). `loop` runs the block runs that the loop is fitted to
-(bias, pumps, CP3, the tuning table, the divider's delay and pulse width),
-then five kinds of run:
+`benches/sscg_bench.py` is the driver behind the two circuit benches of
+`signoff/sscg.toml`, and `benches/logic_bench.py` behind the third.
 
-1. The settling run: transistor detector, pumps, CP3, bias and the filter's
-   MIM capacitors and switches around an oscillator and divider fitted to the
-   block runs of the same bench, with the logic in d_cosim, from a 2 ns phase
-   step for 40 us with spreading off. R1 is a plain resistor at the value the
-   lf bench measures, because the kit's rppd stopped this run in ngspice (see
-   `doc/design_notes.md`).
-2. The spreading run: the same circuit started in lock, with spreading on for
-   1.15 spread periods. It runs beside the settling run.
-3. One short run of every block on transistors (loop_op) that solves the
-   whole chip's operating point from the bias bench's; every later transistor
-   run starts its own from it.
-4. Two open-loop trim runs of every block on transistors, 5 mV apart on vc,
-   which place the preset within 0.01 % of 600 MHz.
-5. Ten reference cycles of every block on transistors at 600 MHz, started
-   with fdiv 1 ns behind ref and spreading off, compared with the linear
-   dual-path loop for the same start (`model/dual_path.py`), beside the same
-   start with the pumps off (loop_open). One short reference pulse after
-   power-up clears the detector, so that the cycles start in lock.
+- `blocks` measures every block at the corner, each fed by the bias block
+  through the same port and load as in the chip, then fits the model to those
+  runs and prints the model's rows. A mismatch sample measures the bias,
+  pumps, CP3 and the tuning table, and the model on them.
+- `loop` runs the bias, pumps, CP3 and oscillator benches, then the loop
+  runs: the settling run (transistor detector, pumps, CP3, bias and filter
+  around an oscillator and divider fitted to the block runs, 14 us from a
+  2 ns phase step), the spreading run (the same circuit in lock with the
+  logic's replayed outputs, over one falling half period and 4 us of the
+  rise), two open-loop trim runs
+  and ten reference cycles of every block on transistors beside the same
+  start with the pumps off. Each block's operating point is taken alone with
+  its ports held, and the transistor runs start from the joined points. The
+  fitted runs go in 3 us segments, and each run prints its CPU time.
+- `logic` runs the cocotb bench of `sscg_ctrl` in Icarus around the model,
+  an oscillator from the blocks bench's tuning tables counted by the logic,
+  and the reset test, and prints `failures` and `unknown_outputs`.
 
-lock_error_ps is the larger of the settling run's largest phase error over its
-last ten cycles and the transistor cycles' largest departure from the linear
-loop. correction_gain is the change of vc over the ten cycles over the linear
-loop's. power_mw is the supply power of the analog blocks over the ten cycles,
-the output buffer into 0.5 pF included. The logic's power comes from the flow
-report, which is not built yet.
+lock_error_ps is the larger of the settling run's largest phase error over
+its last ten cycles and the transistor cycles' largest departure from the
+linear loop. correction_gain is the change of vc over the ten cycles over the
+linear loop's, started with the open run's frequency offset. model_error_pct
+is the largest difference between the linear loop's and the settling run's
+phase errors, in % of the step. The design notes (`doc/design_notes.md`) keep
+each failure on the way with its cause and fix, and `doc/design_review.rst`
+the findings of the reviews and what covers them.

@@ -32,6 +32,75 @@ its fix. Figures are from schematic runs at the corner named.
 7. **Bench time.** 50 steps a cycle over five-cycle windows took 250 s at tt.
    Windows now follow the previous band's period, hold four cycles after 3 ns,
    at 30 steps a cycle (within 0.4 % of a 100-step run on bands 0 and 1 at ff).
+8. **Band lost over temperature.** Fed by the first bias block (a beta
+   multiplier alone, 7.8 to 13.8 uA from -40 to 125 C), band 1 at
+   vc = 0.6 V ran at 558 MHz cold and 828 MHz hot at tt, and at 640 and
+   719 MHz from a fixed 10 uA (standalone transients). At a fixed current the
+   V2I's tuning current still rises as its Vgs falls, so the ring needs a
+   bias that falls by about 1.4e-3 /K (sweep of a fixed ibias from 7 to
+   13 uA at -40 to 125 C, bands 2 and 10 at tt and band 2 at ss and ff, all
+   the same within 0.3 %). The bias block now makes it (section 3).
+9. **Ring enabled alone in the tuning run.** With the bias block feeding
+   ibias and the ring enabled at the run's start, ibias stepped from 0 to
+   0.6 V, and the ring's frequency was still creeping up 10 ns later (556 to
+   567 MHz over four cycles, band 0 at 0.4 V, tt), so the first level read
+   8 % low (533 against 579 MHz with the ideal source). The step likely
+   reaches the slow CTAT gate line through the output mirrors (not shown).
+   As in the chip after the bias wait, the runs now start with en high and
+   the ring's off state set by .ic.
+10. **Tuning run time.** The bias block adds about 60 % to each Newton
+    iteration (1.9 against 1.2 ms of matrix load, band 10, tt), and the
+    32 bands took 262 CPU seconds at tt. They now run in three groups side
+    by side (68 s wall at ss and 85 s at ff, with the machine shared). The
+    band-hold run takes 70 to 115 s with three runs side by side.
+11. **Band-hold bands.** vmid follows the supply (0.57 V at 1.14 V and
+    0.63 V at 1.26 V), so the band that the search picks moves by about one
+    code between the supply extremes. A fixed 6 % window about each target
+    missed the pick (band 9 for 450 MHz at -40 C and 1.14 V, tt). The
+    band-hold run now starts from the bands picked at the corner with vmid
+    moved to either supply, one neighbour on each side, and adds any band
+    picked at the edge of those run and runs it at every point (one extra
+    round at tt and ss). vmid is the filter's mid force level, read in the
+    pumps step's force run at the corner's supply and scaled with the
+    supply for the other points of the box (section 3, note 14).
+12. **Top of the range with the compensated bias.** With 10.3 uA at tt the
+    top at ss fell to 670 MHz, against 698 MHz with the first bias, which
+    gave 12.1 uA hot. ibias_vco was raised to 43 units (11.1 uA at tt):
+    690 MHz at ss. The bottom then sets the limit at ff (289.5 MHz against
+    298.5, and 300 MHz needs 0.407 V in the bank's last band), so no more
+    current was added. Both ends move once the drawn ring's loss is known.
+13. **Slowest band for placement at ff.** Placement accepts a band only
+    when the spread's bottom lies at x >= -1/4 between the force levels,
+    which is vc = 0.4725 V at 1.26 V. With 10 fF units code 31 ran at
+    307 MHz there at ff, so N = 12 ended in cal_error on the ff table and
+    on that table shifted by half a band step either way. The bank unit
+    grew from 2.5 to 2.65 um square (11 fF) and its switch from 0.7 to
+    0.8 um, which keeps R x C under 0.06 rad at 600 MHz at ss. Code 31 now
+    runs at 284 MHz at 0.4725 V at ff, against 295 MHz for 0.995 x 300 MHz
+    less half the local band step. The larger floating plates slow code 0
+    by 1.3 to 1.6 %, so the top at ss fell from 690 to 679 MHz. On the new
+    tables the logic bench (Icarus around the model) passes all 243 cases
+    with no unknown output, and N = 12 at ff locks in code 31 at 0.525 to
+    0.564 V.
+
+    The table below gives the oscillator after the change, from the blocks
+    bench's vco and band_hold steps (schematic, fed by the bias block). At
+    tt the bias step stops on a singular-matrix warning at the initial
+    point of its start-up transient, so the tt figures and the tt tuning
+    table come from the vco and band_hold steps run without it. Neither
+    reads anything from the bias step.
+
+    | Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C |
+    |---|---|---|---|
+    | Code 31 at 0.4 V (MHz) | 220.7 | 185.8 | 267.9 |
+    | Code 31 at x = -1/4, interpolated (MHz, vc) | 229.1, 0.45 V | 189.0, 0.4275 V | 284.1, 0.4725 V |
+    | Code 0 at 0.8 V (MHz) | 790.3 | 678.8 | 899.7 |
+    | Least band overlap (%) | 81.8 | 75.4 | 85.1 |
+    | Kvco/f at 0.4 V (/V) | 0.71 to 0.80 | 0.62 to 0.67 | 0.76 to 0.86 |
+    | Kvco/f at 0.6 V (/V) | 0.65 to 0.69 | 0.54 to 0.57 | 0.69 to 0.74 |
+    | Kvco/f at 0.8 V (/V) | 0.59 to 0.64 | 0.47 to 0.50 | 0.61 to 0.69 |
+    | vco_drift_pct | 2.11 | 3.89 | 1.31 |
+    | band_hold_vc_min_v, max | 0.512, 0.709 | 0.502, 0.678 | 0.512, 0.648 |
 
 ## 2 Detector, pumps and filter
 
@@ -68,6 +137,36 @@ its fix. Figures are from schematic runs at the corner named.
     settling cycle at all; sample 4 then read K1 0.747 and a 496 ps reset
     (standalone rerun on that sample's header, schematic).
 
+12. **Correction gain 0.578 at ff.** The charge is not lost in the pumps or
+    the detector. A standalone run of the ten transistor cycles at ff gave
+    0.578 again, with a departure of 27.7 ps. Its open run drifted 52 ps a
+    cycle (the trim left the ring 0.13 % fast), so the real leads fell from
+    0.96 to 0.28 ns, while the linear loop, started with no frequency offset,
+    kept them near 0.9 ns. The pump currents of the comparison also came from
+    an ideal 2.5 uA, where the bias block gives 2.24 uA at ff. Replayed on the
+    stored run, the linear loop with the open run's offset gives 0.907, and
+    with the bias block's current as well 0.997 (model on the schematic run).
+    The pulse run (pfd_sign with the bias block and the real filter) reads the
+    charge a cycle on vc within 0.999 to 1.003 of the linear loop's for leads
+    of 0.1 to 1 ns both ways at all three corners. The pumps and detector are
+    unchanged; the comparison needs the open run's frequency offset.
+13. **Force through the bias block's taps.** Fed from the bias block, the
+    force run failed to settle: the taps' 49 kohm forced C1 + C2 with a
+    6.5 us time constant and dragged the whole string, so vc moved 27 mV of
+    100 in 2 us at tt. The filter now makes its levels from its own string of
+    twelve 295 ohm units, switched on only while a level is forced
+    (0.33 mA). A step from lo to hi settles within 1 mV in 0.66 us at ff and
+    1.25 us at ss, where the 256-cycle count that follows the 25 settling
+    cycles averages the last 2 mV down to under 0.1 mV.
+14. **Force string.** Its end switches (30 and 20 ohm) took 2.5 % of hi - lo
+    at tt and 4.6 % at ss from the 1/6 of vdd that CP3's reference assumes.
+    At 120 and 48 um they take 0.7 to 1.1 %. Twelve short rppd units met a
+    singular matrix at the first Newton step when forced. Four longer
+    segments did not, but moved the step by 1.4 % at ss, so the twelve units
+    stay and the force bench gives the string and decoder a .nodeset.
+    Released, 0.6 Mohm at each end holds the string near vdd/2, where the
+    operating point converges at once at every corner.
+
 ## 3 CP3 and bias
 
 1. **NMOS output conductance.** The kit NMOS loses about 35 %/V in weak
@@ -85,6 +184,153 @@ its fix. Figures are from schematic runs at the corner named.
    side dumps are L = 2 um PMOS.
 6. **Bias start-up stall.** The start-up sense watched the node the kick
    raises and stalled for 1 us. It now senses the M1 gate (0.43 us).
+7. **Self-biased Vgs reference bent.** A Vgs/R loop biased by its own
+   current fell by 2.2e-3 /K at -40 C and 3.6e-3 /K at 125 C (W/L = 2, tt),
+   because a falling Vgs lowers its own current and so its Vgs again. Run at
+   a copy of the PTAT current instead, the same device at W/L = 4 falls by
+   2.2e-3 /K from end to end within 0.1e-3 /K, and a zero-TC blend of the
+   two cores alone stays within 0.5 % from -40 to 125 C (tt). The loop then
+   has no zero-current state of its own and starts with the beta
+   multiplier.
+8. **Longer output units.** 1u/4u units in place of 1u/2u cut ibias_vco's
+   rise from 1.14 to 1.26 V from 0.85 to 0.6 % (ss, 27 C), but doubled the
+   start-up (0.89 us at ss), and the run at tt stopped on a singular-matrix
+   warning at vlo, which was not followed up. The units stay at 1u/2u.
+
+### Bias over temperature
+
+The bias block sums two currents. The beta multiplier gives a PTAT current
+of 2.5 uA a branch (K = 4, rppd R1). A second NMOS (MC1, 8u/2u, weak
+inversion) runs at a copy of that current, and a follower holds its Vgs
+across an rppd R2 of 90 kohm, which gives a CTAT current of 2.5 uA. Every
+PMOS mirror is built of one 1u/2u unit of 0.25 uA, and each output sums
+units from the two gate lines as the table below gives.
+
+| Output | PTAT units | CTAT units | Aim |
+|---|---|---|---|
+| ibias_cp | 4 | 6 | 2.5 uA, near zero TC |
+| iref3 | 3 halves | 5 halves | 1.0 uA, near zero TC |
+| ibias_vco | 6 | 37 | 11 uA at 27 C, ring flat at the mid force level |
+
+At ss, -40 C and 1.14 V, where the gate-source voltages are highest, every
+PMOS mirror keeps 0.37 V or more across it (MC4 0.41 V, the ibias_cp
+output 0.38 V, each stacked half unit of iref3 0.50 V), MC2 keeps 0.34 V, and the start-up sense node sits at
+0.22 V, which holds the kick off. Enabled there, every output settles to
+within 5 % in 0.82 us without overshoot (standalone transient of the
+bias_op deck with the ss header at -40 C, schematic).
+
+The oscillator's share was set in three attempts, each run by the blocks
+bench's bias, vco and band_hold steps at every corner (standalone runs,
+schematic). The figures are listed below.
+
+| Attempt | ibias_vco | Corner | vco_drift_pct | band-hold vc | vco_high_mhz |
+|---|---|---|---|---|---|
+| 1 | 5 + 35 units, 10.3 uA at tt | tt | 2.74 | 0.523 to 0.643 V | 778 |
+| | | ss | 3.18 | 0.533 to 0.684 V | 670 |
+| | | ff | 1.35 | 0.465 to 0.640 V | 885 |
+| 2 | 5 + 38 units | ss | 4.52 | 0.466 to 0.730 V | 687 |
+| 3 | 6 + 37 units, 11.1 uA at tt | tt | 2.32 | 0.513 to 0.648 V | 803 |
+| | | ss | 3.47 | 0.477 to 0.721 V | 690 |
+| | | ff | 1.16 | 0.407 to 0.646 V | 912 |
+
+Attempt 2 raised the current without more PTAT share, and the 600 MHz band
+at ss then fell by 3.0 % from -40 to 125 C. A larger fixed current leaves
+the V2I's tuning current a smaller share, so the ring needs a smaller TC.
+Attempt 3 is kept. The rest of the drift is not the bias block's to
+remove. Bands with more of the bank switched in speed up when hot, as the
+bank's switches lose conductance, so at tt the 600 MHz band falls by 1.3 %
+from cold to hot and the 300 MHz band rises by 1.3 %. The ring also
+speeds up with the supply, by 0.6 % at tt and 1.5 % at ss from 1.14 to
+1.26 V. ibias_vco's own rise of about 1 % gives 0.5 % of it.
+
+The pump and CP3 currents over the box (-40 to 125 C, 1.14 to 1.26 V, at
+the corner's process and passives) are given below, as the largest
+departure from 2.5 and 1.0 uA.
+
+| Corner | ibias_cp | iref3 | ibias_vco, -40 and 125 C |
+|---|---|---|---|
+| tt | 4.2 % | 2.3 % | 12.13 and 9.56 uA |
+| ss | 2.2 % | 1.8 % | 12.21 and 9.71 uA |
+| ff | 9.1 % | 6.6 % | 12.14 and 9.44 uA |
+
+7. **CP3 followed the beta multiplier.** Its unit current moved +21 % at ss
+   and -10 % at ff, where the gain calibration needs 2.2 nA x (C1 + C2) /
+   132 pF x (hi - lo) / 0.2 V. It now comes from a switched-capacitor
+   reference: a 106 fF MIM is emptied and then filled from a node held at
+   7/12 of vdd once a reference cycle, so the current is C x vdd x fref and
+   enters the old 1 uA mirror chain. Its step departs -0.4 % (ff), -0.7 %
+   (tt) and +1.6 % (ss) from that target (blocks bench, cp3 step). The
+   reference's own output ripples 2.2 % peak to peak at 25 MHz, the 7 pF gate
+   lines leave 0.002 % at CP3's output at code 63, and the bias block's iref3
+   output moves 0.1 mV (tt).
+8. **Integrator runaway.** The first reference integrated on a capacitor from
+   the amplifier's output to the summing node. The mirror's current then
+   lifted both plates together, the 2 uA amplifier could not hold them, and
+   the loop ran to the rail (cp3 explore run, tt). The summing node now has
+   its own 2.9 pF to vss and the amplifier drives an RC loop filter.
+9. **Reference ringing.** A loop at 4.5 MHz against the 25 MHz sampling rang
+   at 2 MHz and had not settled in 2 us (tt). Near 1 MHz it settles to 0.03 %
+   in 1 us once its amplifier has slewed.
+10. **Transfer switch.** An NMOS alone left the MIM 47 mV short of the
+    summing node at ss, 125 C (threshold drop), and the reference read 6 %
+    low there and 0.2 % at ff. A transmission gate fills it at every corner.
+11. **DAC table in a transient.** The DAC's nanoamp nodes take hundreds of
+    nanoseconds to settle after a code step at low codes, so a transient
+    sweep of 64 codes read garbage in 20 ns windows. The table is swept in
+    DC with the reference's loop nodes and first mirror held at the levels
+    the running reference settled to. The running DAC at code 63 agrees with
+    it within 0.003 % at every corner.
+12. **Kick at each turn.** A change of direction moves the idle sum node by
+    about 0.2 V and kicks the 7 pF gate lines through the units' overlap
+    capacitance. The running DAC reads 1.4 to 2.1 % off 240 ns after a turn,
+    and the gate lines recover with a time constant of several
+    microseconds. The DAC is unchanged and the kick stays open.
+13. **Reference bench start.** From its own operating
+    point the reference carries no current and slews for 2 us before its
+    loop closes. The bench starts it near its operating point and checks
+    that its last cycle moves under 0.2 %.
+14. **Dead force string.** Once the filter made its own force levels
+    (section 2, note 13), the bias block's string of twelve 16.4 kohm
+    units and its outputs vlo, vmid and vhi fed nothing, but the string
+    still drew about 6 uA. With en low it floated between its two open
+    switches, and at tt the bias bench's start-up transient stopped on a
+    singular matrix inside the string at its first operating point. The
+    string, its switches and the three outputs were removed, and the
+    filter lost its unused level inputs. The oscillator benches now take
+    vmid from the filter's mid level in the pumps step's force run. The
+    band-hold run scales it with the supply for the other points of the
+    box, because the filter's string is a ratio of vdd, where before it
+    read the bias block's tap at each point. CP3's tracking figure already
+    took its force step from the same force run.
+
+    The table below gives the block after the change at each corner, from
+    the blocks bench's bias, pumps, cp3, vco and band_hold steps
+    (standalone runs, schematic). With the string still in place the same
+    steps gave 33.68 uW at ss and 41.36 uW at ff, vmid taps of 0.5697 and
+    0.6298 V, and the same currents and cp3_tracking_pct to the digits
+    given. The band-hold vc moved by 1.4 mV at most (tt, whose vco and
+    band_hold steps ran without the bias step). The tuning runs moved by up
+    to 0.27 % at single points as their time steps fell differently, and
+    vco_drift_pct at tt read 2.32 % against 2.08 % from one such point
+    (band 27 at 0.6 V, -40 C and 1.14 V, 296.12 against 296.80 MHz).
+
+    | Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C |
+    |---|---|---|---|
+    | ibias_cp, ibias_vco, iref3 (uA) | 2.550, 11.08, 1.014 | 2.483, 9.671, 0.985 | 2.644, 12.19, 1.047 |
+    | Bias power (uW) | 29.82 | 27.80 | 32.34 |
+    | Start-up (us) | 0.392 | 0.461 | 0.325 |
+    | Mid force level at the corner's supply (V) | 0.5994 | 0.5693 | 0.6299 |
+    | cp3_tracking_pct | -0.68 | +1.46 | -0.36 |
+    | band_hold_vc_min_v, max | 0.509, 0.646 | 0.477, 0.721 | 0.407, 0.645 |
+    | vco_drift_pct | 2.32 | 3.45 | 1.35 |
+
+15. **Table check on the mismatch samples.** In a clean-clone CI run every
+   mismatch sample stopped in the cp3 step: the held table's top code
+   departed 1.4 to 4.4 % from the running DAC, against 0.0001 % at the
+   locked corners. The reference's state is taken in one deck and held in
+   the table's, and a sample draws each device in its deck's own order, so
+   the two decks are two different draws. On a sample the check is now
+   printed and not applied, and the model takes the table's draw.
 
 ## 4 Divider and output buffer
 
@@ -101,8 +347,55 @@ its fix. Figures are from schematic runs at the corner named.
    with uic, and the divider's clock is a squared sine to avoid PULSE corners.
 5. **p write placement.** Writes planned from measured ck edges drifted past
    1 ns after fdiv. They now follow the source period.
+6. **Output gate.** clk_en is retimed by two kit flip-flops cleared by
+   clk_en itself, and passed by the kit's clock-gating latch, so the gate
+   changes only while ck is low. In the gate run (clk_en toggled at sixteen
+   phases of 600 MHz, the ring stopped low for six periods and restarted
+   with a runt) the shortest pulse is 93 to 96 % of a half period and the
+   output stays low while closed. At 25 time steps a cycle the crossings
+   read the shortest pulse 3 % short, so the run takes 40.
+7. **Gate closing at a random phase.** Cleared by clk_en itself, the
+   flip-flops of note 6 dropped the latch's enable at a random phase of ck.
+   The kit's clock-gating cell needs its enable settled from 55 ps before
+   to 20 ps before the rising edge at typical (88 and 30 ps at slow, 1.08 V,
+   125 C, from the kit's timing libraries), so 2 to 3.5 % of closings at
+   600 MHz could give a runt or a metastable pulse. clk_en now enters the
+   first flip-flop and the second follows it, and both are cleared by the
+   oscillator's en, only while the ring is stopped. The latch's enable then
+   moves just after a rising edge, while the latch is opaque. The gate
+   closes within 3.25 periods after clk_en falls and passes pulses again
+   within 3.5 periods after it rises. In the gate runs (each close and open
+   stepped across the period, 2 ps apart within 80 ps of ck's rising edge
+   and 50 ps apart elsewhere, then the ring stopped and restarted with
+   clk_en low) no runt was seen, and the shortest pulse was 96.2, 95.4 and
+   97.4 % of a half period at tt, ss and ff.
+8. **Phases at the pins.** clk_en reaches the block 34 to 68 ps after ck
+   through the bench's buffers (ff to ss), and at 40 steps a cycle the
+   crossings scatter by about 2 ps. The source's fine span covers skews of
+   10 to 90 ps, and the phases reached are read as the planned ones moved
+   by the median skew, which every edge must match within 5 ps.
+9. **Record ending before the clock.** At ff the gate run's last open span
+   ran 0.9 periods past the last clock edge and counted one pulse missing
+   in each run. The record now ends with the clock.
+10. **Divider range.** The ratio sweep ran at 660 MHz only, while the band
+    search and the calibration run the divider at up to the fastest band's
+    frequency (690, 803 and 912 MHz at the top of the tuning tables at ss,
+    tt and ff). It now runs at 1.05 times the top of the corner's table and
+    660 MHz at least (724, 843 and 957 MHz), and every ratio divides there.
+11. **Divider bench time.** The single sweep run took 6 to 8 minutes at tt.
+    The ratios now run in three chains side by side after the start run and
+    beside the power run, which stops after two settled intervals (62
+    instead of 82 cycles, delay within 0.4 ps). With the machine shared
+    (load 7 to 10 on 8 cores) the step took 156, 138 and 166 s at tt, ss
+    and ff, above the aim of two minutes. Its floor is a third of its CPU
+    time (150, 133 and 156 s). A tenfold charge tolerance saved 15 % of the
+    iterations but stopped two chains at ff with timestep too small, so the
+    defaults are kept.
+12. **Delay in the counting runs.** At 100 ps steps ck to fdiv reads 212 to
+    224 ps against 184 ps at 10 ps steps (tt, 660 MHz), so the sweep errs on
+    the slow side.
 
-## 5 Modulation logic
+## 5 Logic
 
 1. **Yosys top.** slang picked the d_cosim wrapper as top; synthesis passes
    `--top sscg_mod`.
@@ -115,6 +408,94 @@ its fix. Figures are from schematic runs at the corner named.
 4. **Stopping the modulator at once** left up to one oscillator period of
    phase. It is cleared on a cycle where the phase left is at most half a
    period.
+5. **Reserved port name.** The filter's force select cannot be called
+   `force` in SystemVerilog, so the port of `sscg_ctrl` is `vc_force[1:0]`.
+6. **Local variable in a clocked block.** A band variable declared inside the
+   sequencer's always_ff made slang warn of an asynchronous load value
+   missing. The bisection's kept band is now a continuous assignment.
+7. **Reset test that reset nothing.** With rst_n given 0 in its declaration,
+   the flops never saw a falling edge and 16 outputs stayed unknown (reset
+   test, Icarus). The test drives rst_n from unknown to 0 after 1 ns, as a
+   chip's reset does; with one flop's reset removed it reports that output.
+8. **Writes lost in reset.** The bench's first writes of N came in the two
+   cycles in which the reset synchroniser still holds the logic, so N = 12
+   and 18 searched for 600 MHz (bench at tt, model). Register writes now
+   start on the fourth cycle after reset.
+9. **Bench time.** The model's cycle loop took 0.9 ms a reference cycle when
+   first merged and 0.12 to 0.29 ms after its closed-form phase, and
+   Icarus with the synchroniser model took 138 us a cycle against 69 us
+   without it. Cycles in which no current flows and vc has settled (bias
+   wait, search, calibration) are computed from the divider's count at one
+   frequency, and the synchroniser model tests each bit only when its input
+   moved within the aperture (85 us a cycle). A cold start then takes about
+   a second of CPU.
+10. **Divider ratio ahead of the logic.** At divider 8 three fdiv edges fall
+   in one reference cycle, and the plant asked for a ratio the logic had not
+   given yet. In such cycles the latest ratio stands in, which only delays a
+   change of ratio by an edge.
+11. **Turn detection in the bench.** The per-cycle rule checks overwrote the
+   previous status before the cases compared it, so no turn was ever seen
+   and every spreading case failed (bench at tt, model). The bench keeps the
+   previous and present status apart.
+12. **Lost divided edges.** A case of the whole bench read a smoothed peak
+   of +0.043 % where the same case alone read +0.003 % (turn: off before
+   the bottom turn, tt, model). Two bench faults lost fdiv edges, which
+   shifts the divider's ratios against CP3 by a cycle: a new test started
+   its edge player from the wrong parity, and an edge in the last
+   picosecond of a cycle was recorded after the next cycle had begun. The
+   player now starts from the bench's own parity, edges are placed at most
+   39.99 ns into a cycle, and every cycle checks that the logic has seen
+   each edge the plant made. Each case also starts the synchroniser model
+   from a seed of its own and keeps the plant's time from its own reset, so
+   a case run alone repeats its run in the whole bench.
+13. **Phase step when spreading stops.** The modulator clears its state on
+   the first cycle where the phase it still owes is at most half a VCO
+   period. After whole spread periods that phase is the fraction of
+   0.04 x depth x N (0.0014 at N = 24 and depth 50, but 0.44 at N = 13 and
+   depth 47), and the loop sees it as a phase step. Switching spreading off
+   before a top turn at N = 13 and depth 47 lifted the smoothed clock
+   0.058 % above N x fref at Kvco/f 0.7 /V and 0.067 % at 0.9 /V, against
+   the 0.05 % of the rule (logic bench, model). sscg_mod now has a BLEED
+   parameter, set in sscg_ctrl: after the stop u runs 1/1024 above or below
+   1 until the stage-1 residue reaches a whole period, at most 512 cycles,
+   so the phase arrives as a ramp. The same cases then read +0.011 % and
+   +0.012 %. The parameter is off by default, so the loop decks' wrapper
+   and the model's copy of the modulator keep the stop they had.
+
+14. **Placement window against the supply.** The force levels are 5/12,
+   6/12 and 7/12 of vdd, so the accepted x = -0.5 to 1.5 reached 0.38 V at
+   1.14 V and 0.84 V at 1.26 V, outside the 0.4 to 0.8 V in which the pumps
+   are cascoded. The spread's bottom must now lie at x >= -1/4 and its top
+   at x <= 5/4, which is 0.43 V at 1.14 V and 0.79 V at 1.26 V. A count off
+   each way on both counts moves x by 1.5 / D (0.037 at D = 41, N = 12 at
+   ss), which stays inside. The rule sits in sscg_cal_code beside the code,
+   and the model's placement is checked against it in Icarus. The
+   nearest-level thresholds stay at x = 0.25 and 0.75, because they pick the
+   nearest of the three levels whatever the window, and the narrower window
+   only shortens the largest step from the release level to 0.25 of
+   hi - lo. The logic bench now makes the levels and CP3's step from the
+   supply of each corner's table. Three sweep cases miss and set cal_error:
+   ff at N = 12 with shifts -0.5, 0 and +0.5, where band 31 locks at 0.461,
+   0.442 and 0.424 V, so the spread's bottom lies at x = -0.34, -0.43 and
+   -0.51 with the levels at 1.26 V (logic bench, model). No rule in x can
+   take them, because x = -0.4 is 0.441 V at 1.26 V but 0.399 V at 1.14 V.
+   A window to x = -3/8 would take the first, but a count off could then
+   place the bottom at 0.396 V at 1.14 V. They need a slower band 31 at ff
+   or force levels that do not follow vdd.
+15. **Gate open while the clock settles.** Lock (four 64-cycle windows
+   within one count) bounds the frequency only to 1.6 %, and the gate
+   opened with it. In the case that writes the band override while locked,
+   band 3 was released from lo 48 mV below its lock point, and the 1 us
+   average of the clock stood 0.221 % above N x fref for 3 us after lock
+   with the gate open (logic bench, model, tt table scaled). The model
+   showed 0.083 % at N = 24 at tt, released from mid 22 mV away, and 0.17 to
+   0.22 % with the lock point 40 to 48 mV above its level (model, block runs
+   at tt). The gate now opens four windows (10.24 us) after lock, while
+   spreading still starts at lock. The case then read -0.0027 %, every
+   sweep and band-step case opens the gate 256 cycles after lock with at most +0.0019 %,
+   and the model gives at most +0.0027 % at tt and +0.0060 % at ss over
+   every start-up and window edge (logic bench; model, blocks bench steps
+   bias, pumps, cp3, vco and model, standalone).
 
 ## 6 Loop
 
@@ -226,3 +607,491 @@ its fix. Figures are from schematic runs at the corner named.
    logic held by sources in the loop_op run. loop_op now stops after 15
    minutes, so at ss the loop bench stops there, and lock_corners,
    correction_corners and spread_loop stay pending at ss too.
+17. **d_osc at ff, the cause.** The stops of note 15 come from d_osc's own
+   phase. It adds frequency times step to a phase that is never wrapped, so
+   after 1000 divided cycles one unit of the last place of that phase is
+   1.1e-13 of a cycle, 4.5e-21 s at 25 MHz. The next edge is recomputed from
+   that phase at every analog call and queued again, and a copy that lands
+   a few e-21 s after the edge that was just taken asks for a step of that
+   size, which matches the 3 to 5e-21 s steps of the ff stops (read from
+   ngspice's source and the stop times, not run apart). A slowly moving
+   control input makes it likelier, so the runs in lock failed most. The
+   fitted runs no longer use d_osc or any queued edge. The oscillator's phase
+   over N is integrated against the reference time base on its own node
+   (ph, 1 V for 1 ns of lead), which stays within the loop's phase error, and
+   the running sum of the divider's ratios less N (skip) enters as a voltage
+   that steps between divided edges. The divided clock is a smooth function
+   of time, ph and skip with the slope of the reference's edge.
+18. **An analog edge into the logic.** With the logic clocked from the
+   fitted divider's smooth output through a bridge, the settling run stopped
+   with timestep too small at a divided edge (415 ns at ss, schematic), as
+   the runs of note 4 did. Clocked from a digital source file at the
+   reference rate, with d_cosim in the run, it still stopped at 470 ns at ss
+   with reltol 3e-3. The modulation logic takes nothing from the analog
+   circuit (its clock runs at the reference rate, and its settings are
+   fixed), so it now runs alone in d_cosim (loop_logic, under a second), and
+   its outputs are replayed into the spreading run: the ratios as skip, the
+   CP3 direction and enable through kit buffers. The fitted runs hold no
+   XSPICE device, which also keeps trtol at 7 (an XSPICE file source for
+   skip had doubled the time points, note 2).
+19. **Divided pulses passed over.** Without breakpoints, a step could pass
+   over a whole divided pulse: with a 1 ns pulse one 3.5 ns step did at
+   248 ns at ss, the detector missed that edge and the loop slipped cycles
+   (ph at 22 ns after 1.4 us, schematic). The fitted divider is now high for
+   half a cycle, which no step can pass over. A capacitor on the logarithm of
+   the time to the next divided edge, meant to shorten the steps as an edge
+   nears, was passed over the same way when tried alone and was dropped.
+20. **Detector set again after a reset.** With steps of up to 3 ns around
+   the divided edges, the settling run at tt went the wrong way from the
+   2 ns step: at 135.0 ns the dn flip-flop set itself again 2.4 ns after a
+   reset, with its clock still high and no new edge, and held dn on until
+   the next reference edge (schematic). With a 0.1 ns step limit the same
+   deck did not. The flip-flops' inner nodes hold a few fC, under the floor
+   that chgtol puts on the truncation error, so long steps went unchecked
+   there; chgtol 1e-16 also cured it at four times the time points. The
+   runs that behaved so were also the ones that stopped with timestep too
+   small, at divided edges far from any breakpoint (0.13 to 4.7 us at tt and
+   ss; vntol 1e-4, backward Euler, trap, rshunt, KLU and pivrel 1e-3 did not
+   help). A zero-valued source now puts breakpoints 1 ns apart within
+   3.5 ns of every reference edge, rising and falling, which keeps the steps
+   under about 0.5 ns wherever the divided edges lie, and in lock both
+   clocks fall together inside the reference's own breakpoints. Breakpoints
+   0.5 ns apart gave the same phase errors within 10 ps at a third more
+   time points. The detector also starts reset (.ic on its flip-flops'
+   outputs): the operating point had left dn set, and each reference edge
+   was then paired with the divided edge before it. With vntol 1e-4 as well,
+   1 us of settling and 2 us of spreading ran through at tt with either
+   breakpoint spacing, and without it the settling run stopped at 0.25 us,
+   so it is kept. The stops were not cured: a later spreading run at tt
+   stopped at 2.87 us, 1.1 ns before a reference edge fell, with nothing
+   switching, and a settling run in 0.5 us segments stopped at 0.13 and
+   0.61 us, at divided edges. The cause is still not known.
+21. **Runs in segments.** The fitted runs now go in segments of 3 us. Each
+   segment saves every node and prints their values at its last point, and
+   the next one starts from them, held by .ic while ngspice solves the
+   devices' inner nodes, with every source moved to the segment's time base.
+   A segment that stops with timestep too small runs again from its own
+   start with a step limit 10 % shorter, up to three times. In 1.2 us of
+   settling at tt in 0.5 us segments, with two stops and two runs again, the
+   phase errors matched the run without segments within 1 ps (schematic).
+22. **Cost of a fitted microsecond.** Measured at ss before the breakpoints
+   (iterations of 2 us of the spreading run, schematic, the machine shared):
+   the d_osc deck 13.7 k a microsecond; reltol 3e-3 halved it but stopped
+   runs with timestep too small; trap saved 16 % and stopped runs; chgtol
+   1e-13 and 3e-14 stopped runs; trtol 12 saved 4 %. The PSP model takes 10
+   to 14 us a device evaluation, which makes up 90 % of the time, and every
+   one of the 404 devices of the fitted runs (CP3 122, detector 100, pumps
+   67, filter 54, bias 44) is evaluated at every iteration. With the
+   breakpoints of note 20 a microsecond took 18 k iterations and 81 s of
+   settling, and 13 k iterations and 60 s of spreading, at tt (schematic,
+   the machine shared). Kept: gear with ngspice's tolerances and the
+   shortest runs: 14 us of settling (the linear loop's largest error over
+   ten cycles is 107, 148 and 97 ps there at tt, ss and ff) and 1.11 spread
+   periods, the least the spread reader takes.
+23. **uic and the devices' inner nodes.** The transistor runs first started
+   with uic from the static blocks' operating point. ngspice refuses an .ic
+   on a device's inner node, so every gate's inner node starts at zero, and
+   its first charge pulled the bias lines: ibias_vco stood at 1.58 V after
+   20 fs and the ring ran at 488 MHz after 100 ns (tt, schematic). The runs
+   now start from that point held by .ic, without uic, so ngspice only
+   solves the devices' inner nodes and the drivers around the chip. With
+   the divider and output buffer left out of the point, the op of one trim
+   run at tt failed gmin and source stepping and had not left ngspice's
+   transient op after 20 minutes, where its twin 5 mV away started at once.
+   The point (loop_parts, 67 to 72 s at tt, after gmin stepping failed and
+   source stepping passed) now holds every block, the ring off and the ratio
+   at N, and is taken once at the first preset; each run moves vc, vx and
+   the MIM capacitors' inner plates to its own preset.
+24. **New ports.** CP3's switched-capacitor reference is clocked by the
+   reference in every loop run, and starts where CP3's own bench left it
+   running (its .ic state), because its amplifier slews for microseconds
+   from an operating point. The transistor runs open the output gate through
+   a kit buffer, so the output buffer drives its 0.5 pF as in lock.
+25. **Parts point at ff.** Joined in one deck, the analog blocks' operating
+   point at the preset failed gmin and source stepping at ff and had not
+   left ngspice's transient op after 15 minutes (twice). With every net
+   between blocks cut and held (the bias lines at the bias bench's point,
+   the detector's outputs, ckp and fdiv at their reset levels) it still
+   failed, because the whole deck steps gmin and sources together while
+   the divider needs source stepping and the detector true gmin stepping.
+   Each block now takes its point in a run of its own with its ports held,
+   and the transistor runs start from the joined points: 18 s wall at ff
+   for all eight, the divider's 8 s of CPU the longest (schematic).
+26. **Trim runs too short.** Started from its own operating point, the
+   divider counts a whole ratio before its first edge, which came at 40 ns
+   at tt, so the 150 ns trim runs held three divided edges where four are
+   read (tt and ss). They now run 200 ns.
+27. **Correction gain against the open run's offset.** The trimmed vc still
+   misses N x fref by the trim's error, and the linear loop compared with
+   the ten cycles started at exactly N x fref, so part of the pumps' charge
+   went to an offset the prediction did not have (section 2, note 12). The
+   linear loop now starts with the open run's frequency offset, read from
+   the drift of its phase errors.
+28. **Spreading run length.** The spread reader takes 1.11 spread periods,
+   35.6 us of spreading run, which at 60 to 80 s of CPU a microsecond is
+   the longest chain of segments in the bench and sets its wall time. The
+   loop's spread is now read over one falling half period and 4 us of the
+   rise: the turns come from the replayed logic (CP3 enabled at the top
+   turn, its direction changed at the bottom), a line is fitted to each side
+   1 us clear of the turns, the top vertex is the falling line at the top
+   turn and the bottom vertex the lines' crossing. The run is 20.6 us. The
+   reader's tests take an ideal ramp, a halved depth with a lifted top, an
+   inverted triangle, swapped turns, a short record and a NaN.
+29. **R1 on the kit's rppd again.** With no d_osc and the runs in segments,
+   the first 3 us settling segment at tt ran through with R1 as the kit's
+   rppd, and its phase errors matched the plain-resistor segment within
+   1 ps from the 25th cycle on (schematic). The fitted runs now take the
+   filter as drawn.
+30. **Stops at small inner nodes.** The fitted segments still stopped with
+   timestep too small now and then, each time at a node of tiny capacitance
+   inside a kit cell or the bias block (xbias.enb, xbias.nt,
+   xpfd.xffup.net12, xrefbuf.net1), between 0.35 and 2.99 us into a
+   segment. At ff the settling run's second segment stopped on all three
+   step limits, so that corner printed nothing. The same segment with
+   ngspice's cshunt option at 0.1 fF (or 1 fF) ran through on the last of
+   those step limits (schematic). The fitted runs now take cshunt 0.1 fF,
+   far below any wire, and a segment has five tries.
+31. **Segments waiting for a slot.** The bench lets three ngspice runs go at
+   once. In a clean-clone CI run the ten cycles and the open run held two
+   slots for over 20 minutes, so the settling and spreading segments took
+   turns in the third, and the bench ran far longer than its spreading
+   chain. The loop bench now has four slots.
+32. **cshunt on the phase node.** cshunt also put 0.1 fF on ph, the fitted
+   oscillator's 1 fF phase integrator, so its phase ran 10 % slow and the
+   loop drove vc 10 % further than the divider asked. In a clean-clone CI
+   run the spreading run then read 0.565 % at tt and 0.568 % at ss where
+   the same runs without cshunt read 0.507 % (schematic; the reader applied
+   to the CI's records with the end cut as below). The integrator's own
+   capacitor is now 0.9 fF, so the node holds 1 fF with cshunt.
+33. **End of the replay.** The logic ran exactly as long as the spreading
+   run, and its last outputs were not replayed, so over the last 150 ns the
+   divider stopped stepping while CP3 still ramped, and the profile fell
+   from -0.41 to -1.10 %. The ramp reader's rising line then crossed the
+   falling one 1.69 us before the bottom turn and the bench stopped at tt.
+   The logic now runs 1 us past the spreading run, and the read leaves out
+   the run's last 0.3 us.
+34. **Static phase error at ss.** In the same CI run the settling run at ss
+   ended 278 ps off (lock_error_settle_ps), over the 250 ps of
+   lock_corners, where the run before the filter's stiffer force switches
+   (section 7, note 3) ended 112 ps off. The error stood at -280 ps from
+   10 us on, a static offset. The released filter leaked 2.27 nA there
+   with the wider switches, and in the dual-path filter a leak is returned
+   by the net pump current, Ip1 - Ip2 = 0.625 uA, not by Ip1, so 2.3 to
+   4.4 nA of leak gives 150 to 280 ps. The filter is back to its earlier
+   switches (0.27 nA at ss and 125 C), and the force settling that the
+   stiffer switches had cured (1.25 us at ss, row lf_force_settle) is open.
+35. **Benches past their time limits.** In the clean-clone CI run the three
+   loop benches, the blocks bench at three corners with five samples and
+   the logic bench ran side by side, about 35 ngspice processes on 8 cores.
+   The blocks bench did not finish in its 30 minutes at any corner, and the
+   logic bench's log ends in the middle of its sweep, past its 15 minutes,
+   with no failure count. Every bench now runs in about four times its time
+   alone, so the blocks and logic benches may take 100 minutes and the loop
+   bench 115.
+36. **Block steps of the loop bench out of order.** Once the oscillator's
+   runs took the filter's mid level from the pumps step, the loop bench,
+   which ran bias, pumps with CP3, and the oscillator in three threads side
+   by side, stopped at once at every corner (the oscillator step had no
+   pumps results). The pumps now run first beside the bias block, then CP3
+   beside the oscillator.
+
+37. **Runs voided by stopped segments.** In a clean-clone CI run the loop
+   bench printed every figure at all three corners (lock_error_ps 93.6,
+   114.3 and 75.2 ps, correction_gain 1.037, 1.032 and 1.024,
+   spread_pp_pct 0.508, 0.510 and 0.508 % at tt, ss and ff, schematic),
+   but signoff voided the runs at tt and ff, because four segments had
+   stopped with timestep too small and run again with a shorter step
+   limit, and an ngspice error voids a run. Each stop was reported at a
+   small inner node that was not moving (xrefbuf.net1, xbias.enb,
+   xbias.nt), and each lay within 2 ns of a reference edge, where the
+   fitted divider's edge falls in lock. Rerun alone from the CI's own
+   decks at the first step limit, all four stopped again. One stopped at
+   the same time point with a Newton limit of 100 (itl4), and another at
+   the same point with vntol 1 uV, abstol 1 pA, pivtol 1e-10, KLU, all
+   defaults, or a divided edge without its exponential tail, but ran
+   through with the divider's output held low. Options
+   that moved the trajectory ran those four through but stopped others of
+   the 24 segments of the tt and ff runs: rshunt at 1 TOhm stopped two,
+   a 200 ps raw divided edge two, backward Euler one. With trtol 1 in
+   place of 7 every one of the 24 segments ran through (CI's decks at the
+   first step limit, schematic), at 1.6 to 1.9 times the CPU time of a
+   segment. The fitted runs now take trtol 1. The cause of the stops
+   themselves is not found. In the next clean-clone CI run (trtol 1 and
+   the filter switches of corner crossings note 10) no segment stopped,
+   and the settling runs held 107.3, 151.3 and 86.8 ps over their last
+   ten cycles at tt, ss and ff, against 93.6, 114.3 and 75.2 ps before,
+   while model_error_pct fell from 3.5 to 5.1 % to 0.7 to 1.0 %. The two
+   changes were not run apart. The settling and spreading runs took 1650
+   to 1830 and 2490 to 2710 CPU seconds a corner.
+
+38. **A stop under trtol 1.** The next clean-clone CI run (commit
+   50bb39e, which differs from the run of note 37 in comments and
+   documents only) stopped the third segment of the spreading run at ff
+   with timestep too small, 1.887 us into it, reported
+   at ibias_cp, so signoff voids that loop run again. trtol 1 lowered the
+   rate of stops (none in 36 segments of one CI run, none in 24 rerun
+   alone) but does not remove them, and their cause is still not found.
+   Only a run with no ngspice error counts, so the loop rows at a corner
+   pass or fail by chance until the cause is removed.
+
+## 7 Corner crossings
+
+The blocks bench was run once outside CI at the crossings that the
+specification's ranges allow: ss at -40 C, ff at 125 C and 1.14 V (both under
+signoff with --at), and tt at 27 C and 1.20 V with wcs and with bcs passives
+(the standalone driver on a header of its own). `benches/crossings.py` runs
+them and writes `doc/results/crossings.txt`.
+
+1. **Figures of two crossings mixed.** The first script ran the two passive
+   crossings in threads of one process, each under a redirect of stdout,
+   which is process-wide. tt_wcs printed almost nothing, and tt_bcs could
+   hold tt_wcs's figures. Each crossing now runs in a process of its own,
+   the passive ones as a child of the script, with its output and its CPU
+   and wall time in its own folder. A standalone rerun of the bias step
+   showed that the tt_bcs bias figures of that run (ibias_cp_pvt_pct
+   20.25 %, iref3_pvt_pct 18.31 %) were its own (note 7).
+2. **signoff's folder.** signoff refuses an --out folder that holds files it
+   did not write, so the script's own logs made both signoff crossings fail
+   before they ran. signoff now writes into a folder of its own beside them.
+3. **Force at ss, 1.14 V and -40 C.** The pumps step stopped in the lf_force
+   run because vc was still 6 mV short of hi 2 us after the step from lo
+   (0.656 against 0.662 V), where the bench needs 1 mV within 1.8 us. The
+   hi level's nmos has 0.48 V of gate drive with 0.66 V of source above
+   the substrate there and carries almost nothing (about 30 kohm for
+   24 um), so the pair gave 5.2 kohm, and with the tap's 0.94 kohm the
+   132 pF settled with a time constant of about 0.8 us. The same step took
+   1.25 us at ss and 125 C and 1.37 us at tt, 1.14 V and -40 C, over the
+   sequencer's 1 us (lf_force, standalone, schematic). The pmos is now 32 um
+   (0.7 kohm there), the lo and mid nmos are doubled to 16 and 96 um, the vc
+   switches follow at an eighth, and the string's units are halved to
+   148 ohm (taps of 0.47 kohm at wcs, 0.66 mA while a level is forced),
+   with its end switches doubled so that their share of hi - lo stays the
+   same. The slowest forced step now takes 0.92 us at ss, -40 C and 1.14 V
+   (lf_settle_us, blocks bench at the crossing). The pmos drain's junction
+   leaks more into the released filter: 2.27 nA at ss and 125 C and 2.76 nA
+   at ff, 125 C and 1.14 V, against 0.27 and 0.33 nA (lf_ac, standalone),
+   which is about 45 ps of static phase offset against 2.5 uA and inside
+   the plan's 5 nA. The own row lf_force_settle holds the slowest step under
+   1 us at the locked corners, where ss at 125 C missed it before.
+4. **Two figures of one name.** The new figure was first named
+   force_settle_us, which the model step already prints for its own 0.1 V
+   step, so the row would have judged both. The lf bench's figure is
+   lf_settle_us, and the crossings record lists every value of a name.
+5. **CP3's reference at ff, 125 C and 1.14 V.** The cp3 step stopped because
+   the reference moved 3.51 % in its last cycle. The bench started the
+   loop with MM's gate 0.48 V below vdd, where it settles 0.37 V below it
+   there (0.44 to 0.49 V at the locked corners). The loop started at 2.5
+   times its final current, slewed and rang at 1.6 us for about 4 us. Its
+   margin is also least there: 43 degrees against 53 to 62 at the other
+   points (AC analysis of the loop with Cs as its mean conductance, an
+   exploration deck that is not kept), because gm falls at heat and the bcs
+   rhigh puts the zero of Rz and Cc higher. The run now starts from MM's
+   gate at the current that Cs will draw, from a DC sweep of MM alone
+   (cp3_guess), which lands within 12 mV of where the loop settles, and it
+   runs 2.4 us in place of 1.6. Cc is 6 pF in place of 4, which gives 53 degrees there and
+   58 or more elsewhere. From no current the reference settles to 0.2 % in
+   6.1 us at most (ss, 125 C), against 5.5 us with 4 pF, inside the 8 us
+   bias wait (cp3_ref from its own operating point, standalone).
+6. **CP3's down side at ff, 125 C and 1.14 V.** Once the reference settled,
+   cp3_tracking_pct read +14.9 % there against the own row's 5 %: the down
+   side gave 2.297 nA a code and the up side 1.991 (cp3_updown_pct 14.4 %).
+   At that corner the NMOS mirror's gate nbias is only 0.096 V, and the
+   1u/4u cascode diode MNCT carried its 2 nA with 10 mV across it, far out
+   of saturation, so the saturated cascodes held the units' drains 57 mV
+   above the diode's. The units then carried 17 % more than the diode. The
+   up side was 6 % high, mostly for the same reason in the PMOS mirror,
+   whose diode pbias sat 0.13 V from vdd. No cascode diode of a usable size
+   saturates there: at 2 nA, 0.15u/28u has 50 mV across it and even a
+   0.15u/100u unit only 0.11 V. The table gives the block before and five
+   attempts (cp3 step alone at ff, 125 C and 1.14 V, standalone,
+   schematic), each with the reference's cascodes MNRT and MNAC at 0.5u/8u
+   in place of 2u/4u.
+
+   | Attempt | NMOS cascodes | PMOS units | cp3_tracking_pct | cp3_updown_pct | cp3_turn_error_pct at tt |
+   |---|---|---|---|---|---|
+   | before | 1u/4u, 18 in the diode | 1u/10u | +14.9 | 14.4 | +1.6 |
+   | 1 | 0.15u/14u, 18 | 1u/10u | +10.9 | 8.7 | +0.2 |
+   | 2 | 0.5u/32u, 18 | 0.5u/20u | +5.3 | 4.3 | -4.5 |
+   | 3 | 0.15u/14u, 18 | 0.5u/20u | +7.5 | 8.1 | +0.2 |
+   | 4 | 0.15u/28u, 18 | 0.5u/20u | +6.0 | 5.4 | -1.2 |
+   | 5 | 0.15u/28u, 24 | 0.5u/20u | +4.6 | 2.8 | -1.1 |
+
+   Attempt 2's cascodes hang four times the gate area of the others on
+   ncas, which likely made the kick at a turn fade more slowly. Attempt 5
+   is kept: with 24 units in the cascode diode for 18 in the mirror, the
+   diode out of saturation at heat
+   holds the units' drains at its own drain, and elsewhere about 10 mV
+   below it, where the units are saturated. CP3's figures at every corner
+   are in the table of note 8.
+7. **Bias currents at tt with bcs passives.** ibias_cp_pvt_pct read 20.3 %
+   and iref3_pvt_pct 18.3 % at tt with bcs passives, over the own rows'
+   15 %, and 9.8 and 10.8 % with wcs (blocks bench at the crossings). Both
+   halves of every output are set by rppd, the PTAT one by n Ut ln K over
+   R1 and the CTAT one by a Vgs over R2, so the outputs follow 1/R. rppd's
+   -10 % at bcs lifts them by 14 % (ibias_cp 2.90 against 2.55 uA at 27 C
+   and 1.20 V), and the box of temperature and supply adds up to 4 % more.
+   At ff the same bcs passives are partly offset by the lower Vgs (9.1 %). From tt_wcs to tt_bcs the box spans
+   -9.8 to +20.3 %, so no choice of unit counts puts both ends inside 15 %.
+   The block would need a reference that does not follow rppd's sheet, such
+   as a switched-capacitor reference like CP3's, or a trim. The miss is
+   listed in the crossings record and not mended. The loop itself is less
+   exposed than the row: R1 is rppd too, so the proportional gain
+   Ip1 x R1 does not move with the resistor corner, the plan's phase margin
+   grid already takes pump currents from -16 to +26 %, and the model gives
+   71.5 degrees at tt with bcs passives. iref3 now only biases CP3's
+   reference amplifier, whose loop keeps 62 degrees there.
+
+8. **Locked corners after the changes.** The blocks bench was run again at
+   the three locked corners (signoff sim, schematic) and compared with the
+   bias, pumps, cp3, vco and model steps of the same bench before the
+   changes (standalone driver). The rows and figures that moved are listed
+   below, before and after. The tuning, bias, pump, divider and buffer
+   figures did not move, and every other row was met. jitter and ref_spur
+   are not printed yet.
+
+   | Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C |
+   |---|---|---|---|
+   | lf_settle_us, slowest forced step | 0.94 to 0.42 | 1.25 to 0.56 | 0.66 to 0.31 |
+   | cp3_tracking_pct | -0.68 to -1.39 | +1.46 to -0.69 | -0.36 to -1.06 |
+   | cp3_updown_pct | 1.43 to 1.88 | 0.50 to 1.74 | 2.42 to 3.01 |
+   | cp3_turn_error_pct | +1.58 to -1.14 | +1.43 to -1.31 | +2.14 to -1.27 |
+   | cp3_step_na | 2.183 to 2.173 | 2.301 to 2.269 | 2.083 to 2.074 |
+   | gain_match | 1.008 to 1.000 | 1.016 to 0.995 | 1.003 to 0.957 |
+   | spread_pp_pct | 0.5035 to 0.5038 | 0.5052 to 0.5056 | 0.5024 to 0.5055 |
+   | spread_top_pct | 0.0019 to 0.0020 | 0.0027 to 0.0030 | 0.0013 to 0.0030 |
+   | emission_reduction_db | 12.80 to 12.79 | 12.83 to 12.79 | 12.76 to 12.74 |
+   | force_settle_us (model, 0.1 V step) | 0.80 to 0.39 | 1.08 to 0.52 | 0.58 to 0.29 |
+
+   The lf_settle_us values before are the lo to hi step of the lf_force
+   run alone. At ff the model's CP3 code fell from 26 to 25 with a count
+   difference of 113 against 112, which moved gain_match by one code step.
+   At the crossings every row that the bench prints was met except the two
+   of note 7.
+9. **Stiffer force switches undone.** The switches and string of note 3
+   leaked enough into the released filter to hold the loop 278 ps off at
+   ss (section 6, note 34), so the filter is back to its earlier switches.
+   The force step at ss, -40 C and 1.14 V again does not settle inside the
+   lf bench's window, and the slowest step at the locked ss corner takes
+   1.25 us. The crossings record was made with the stiffer switches, so its
+   filter figures, and the model figures that take their force levels and
+   paths from the filter, are those of note 3. A switch that settles the force in 1 us and leaks well under
+   1 nA at 125 C is still to be found.
+10. **Force switches, third attempt.** With the switches of note 9 the
+    slowest forced step took 1.25 us at ss_1v14_125C and did not settle in
+    the window at ss, -40 C and 1.14 V. The hi pmos carries the level when
+    cold, and its leak when hot sets its width. Single devices at ss and
+    125 C (standalone, schematic) showed where the released filter leaks.
+    The pmos drain junction leaks along its gate edge: doubling the drain
+    area or perimeter of a 4 um pmos left its 0.28 nA unchanged, doubling
+    its width doubled it, and it falls only from 71 to 45 pA per um when
+    the reverse bias falls from 0.74 to 0.45 V. The nmos drains leak out
+    of vx, mostly by tunnelling to their grounded gates, 2.6 pA per um at
+    0.8 V at ff, 125 C and 1.14 V, so wider nmos raise the leak at 0.8 V
+    and at the cold corners. A pmos well tied to fhi for good is
+    forward-biased by a high vx while the released string sits near vdd/2
+    (0.96 nA for 4 um at vx = 0.8 V, ss, 125 C), and a string parked at
+    vdd to avoid that lets the off nmos channels leak. The variants are
+    listed below (lf_ac and lf_force alone on each point's header,
+    schematic, ff at 125 C and 1.14 V).
+
+    | Variant | lf_settle_us at ss, 125 C | at ss, -40 C | leak at ss, 125 C (nA) | at ff, 125 C | at tt |
+    |---|---|---|---|---|---|
+    | switches of note 9 | 1.25 | not settled | 0.27 | 0.33 | 0.018 |
+    | pmos 8 um, well at fhi, string parked at vdd, nmos 224 um on vx | 0.49 | 0.98 | 2.19 | 66 | 0.20 |
+    | pmos 4 um, well switched between fhi and vdd, nmos 224 um | 0.51 | 1.26 | 0.24 | 0.39 | 0.050 |
+    | pmos 5 um, well switched between fhi and vdd, nmos 80 um | 0.80 | 1.57 | 0.34 | 0.42 | 0.017 |
+    | pmos 6 um, well switched between fhi and fpark, nmos 80 um | 0.70 | 1.37 | 0.26 | 0.39 | 0.017 |
+    | pmos 8 um, as above | 0.71 | 1.25 | 0.35 | 0.52 | 0.017 |
+    | pmos 8 um and a 2 um p+ dummy in an n-well on vx | 0.71 | 1.25 | 0.28 | 0.43 | 0.019 |
+
+    The fifth is kept. Two 1 um pmos switch the hi pmos well to fhi while
+    hi is forced, which halves its resistance at -40 C, and otherwise to
+    fpark, the middle of the string's top 0.6 Mohm end, which sits at 3/4
+    of vdd or above. The pmos is 6 um, the nmos on vx are 16, 36 and 28 um
+    (80 um in all, as before) and those on vc 2, 4 and 4 um, and the string
+    units are 148 ohm with the end switches doubled (0.66 mA while a level
+    is forced). The dummy's leak rises with vx while the pmos's falls, so
+    it at best halves the residual and was dropped. The pumps step gives
+    lf_settle_us of 0.51, 0.70 and 0.36 us and lf_leak_na of 0.017, 0.26
+    and 0.034 nA at tt_1v20_27C, ss_1v14_125C and ff_1v26_m40C, against
+    0.94, 1.25 and 0.66 us and 0.018, 0.27 and 0.035 nA before (standalone
+    driver, schematic). r1_kohm, c1_pf and c2_pf and the pump and detector
+    figures did not move beyond 0.01 %, and hi - lo came 0.4 % nearer
+    1/6 of vdd at ff (0.2080 to 0.2089 V) and less elsewhere. At the
+    crossings (blocks bench under signoff with --at, schematic) the slowest
+    step takes 1.37 us at ss, -40 C and 1.14 V, inside the window but over
+    lf_force_settle's 1 us, with 0.002 nA of leak, and 0.34 us at ff,
+    125 C and 1.14 V, where lf_leak_na is 0.39 nA, about 25 ps of static
+    phase offset against the net pump current of 0.625 uA. Every other row
+    that the bench prints was met at both. At ff, 125 C and 1.26 V, which is not a crossing of the
+    record, the leak is 0.45 nA against 0.385 before (lf decks alone). The
+    own row lf_released_leak holds lf_leak_na to 0.5 nA at the locked
+    corners. The model step at the locked corners and the loop bench were
+    not run with these switches.
+
+## 8 Model
+
+1. **Force levels behind 48 kohm.** The model put the N = 24 calibration
+   counts at tt at 751 and 794 (D = 43) where a stiff level gives 728 and
+   838 (D = 110). The force levels are taps of the bias block's rppd string,
+   48 to 49 kohm each (bias_op), and the 132 pF filter follows them with a
+   time constant of about 6.5 us: a forced 0.1 V step takes 30 us to settle
+   to 1 mV at tt, 37 us at ss and 24 us at ff (model, force_settle_us),
+   where the sequencer allows 1 us. The band search (from a discharged
+   filter) and the calibration both count while vc is still moving. The lf
+   bench drives its switches from ideal levels (0.2 to 0.4 us to 1 mV) and
+   does not show it. The model then gave CP3 code 63 at N = 24 at tt and ss
+   (range error, G_m 2.42 and 1.66) and 46 at ff (G_m 2.18), spreading at
+   N = 24 only at ff (0.420 %), and no lock within the lock wait at N = 12
+   at tt and ff and at N = 15 at ss (model, blocks runs at each corner). With the taps'
+   source resistance set to 1 ohm in the same fits, the model gave spreads
+   of 0.503, 0.507 and 0.499 %, G_m of 1.00, 1.00 and 1.06, emission
+   reductions of 12.78, 12.86 and 12.85 dB and cold starts of 97.4, 92.3 and
+   100.0 us at tt, ss and ff (model, diagnostic only). The levels needed a
+   source of about 1.5 kohm or less (a time constant under 0.2 us on
+   132 pF). The filter now makes its own levels (section 2, note 13), and
+   the model takes the levels and each force path from the lf bench's
+   forced steps, which run through that string. With it the model gives
+   D = 99 at N = 24 at tt (81 at ss), spreads of 0.505 and 0.504 %, G_m of
+   0.994 and 1.041 and cold starts of 97.4 and 94.8 us at tt and ss (model,
+   blocks bench steps bias, pumps, cp3, vco and model, standalone driver).
+2. **Held band lost in the pair count.** The window-edge cases hold the
+   band that the search chose and scale the table so that its lock point
+   sits at an edge. The pair count still compared the held band with itself
+   and could keep the neighbour on a count one nearer, so the bottom-edge
+   case at N = 24 placed x at -0.08 where -0.45 was meant (model, made-up
+   blocks in the tests). A held band is now kept whatever the counts.
+3. **Spreading runs chained.** The toggle case continued the loop that the
+   spread run had left after four periods, with a fresh modulator at its top
+   turn. Each spreading run now starts from a copy of the lock.
+4. **Stop without the bleed.** The model's modulator copied sscg_mod
+   without BLEED, so it still cleared up to half a VCO period at the stop
+   that the logic now drains. It bleeds as sscg_ctrl sets sscg_mod. Its
+   test compares it with sscg_mod bit for bit with BLEED on and off, and
+   checks that stops leaving 0.37 to 0.77 of a period drain at 1/1024 of a
+   period a cycle (0.328 of a period in 337 cycles at N = 13 and depth 47).
+5. **Toggle case read the lock.** toggle_peak_pct read 0.083 % at tt from
+   the first cycles after lock, where the loop was still settling, and not
+   from the writes at the turns. It is now read from the gate's opening
+   (note 15 of section 5) and gives 0.0038 % (model, tt).
+6. **G_m against the count and the supply.** The count difference is
+   small at N = 12 (D = 50 at tt, 41 at ss), and CP3's step follows vdd
+   while D is kept from the calibration. The model step now prints G_m at
+   N = 12 with D two counts off either way, G_m calibrated at one end of the
+   supply and run at the other (levels and CP3's step scaled by the
+   supplies, the corner's tuning table at both), and both together. At tt
+   these are 1.062, 0.889 (1.26 V to 1.14 V), 1.127 (1.14 V to 1.26 V) and
+   1.161, and at ss 1.068, 0.910, 1.160 and 1.193. G_m stays inside 0.7 to
+   1.3, and the spread with the worst code is 0.4956 % at tt and 0.4965 % at
+   ss (model, blocks bench steps bias, pumps, cp3, vco and model at tt; the
+   same steps' block runs at ss, standalone). The four terms of the plan's
+   budget (12 %) hold neither the count's 5 % nor the supply's 10 %, but
+   the model holds every term together, so the count was not lengthened.
+   The block runs at ff stopped in bias_op on a singular matrix at
+   xcp3.xref.v2, so there are no model figures at ff.
+7. **Window edges of the model.** With the placement window of section 5,
+   note 14, the window-edge start-ups sit at x = 1.2 and -0.2, and the
+   slowest cold start falls from 97.4 to 82.0 us at tt. The phase margin,
+   which covered lock points in the old window (down to 0.38 V at 1.14 V),
+   now covers every lock point in 0.4 to 0.8 V and the bands the search
+   chose: 72.6 deg at tt and at ss (model, same runs as note 6).
