@@ -112,3 +112,51 @@ class Loop:
             slip = int(np.argmax(np.abs(errors) >= period / 2))
             raise ValueError(f"no fdiv edge within half a period of reference edge {slip}")
         return errors, np.array(vc_samples)
+
+    # ------------------------------------------------------------------------
+    # Cycle by cycle, with both modulation paths
+    # ------------------------------------------------------------------------
+    def modulated(self, ratios, cp3=None, reset=0.0, vc_start=0.0):
+        """Phase error of the linear loop started in lock while the divider
+        and CP3 are modulated.
+
+        RATIOS[k] is the divider's ratio for the divided period that starts
+        at the fdiv edge of reference cycle k (the divider path), and CP3[k]
+        CP3's current into vx over reference cycle k (A, positive up; none
+        when omitted). The loop starts with both edges at time zero and the
+        oscillator at ratio x f_ref at vc_start. Returns the phase error
+        (fdiv minus ref, s) at reference edges 0 to len(RATIOS) - 1.
+        """
+        ratios = np.asarray(ratios, dtype=float)
+        cp3 = np.zeros(ratios.size) if cp3 is None else np.asarray(cp3, dtype=float)
+        if ratios.ndim != 1 or ratios.size == 0 or cp3.shape != ratios.shape:
+            raise ValueError(f"{ratios.size} ratios for {cp3.size} CP3 currents")
+        if not np.all(np.isfinite(ratios)) or not np.all(np.isfinite(cp3)):
+            raise ValueError("ratios and CP3 currents must be finite")
+
+        period = 1 / self.f_ref
+        f_start = self.ratio * self.f_ref
+        oscillator = LinearOscillator(f_start, self.kvco, vc_start)
+        start = -period / 2
+        loop = CycleLoop(oscillator, r1=self.r1, c1=self.c1, c2=self.c2,
+                         ip1_up=self.ip1_up, ip1_dn=self.ip1_dn,
+                         ip2_up=self.ip2_up, ip2_dn=self.ip2_dn, reset=reset,
+                         f_ref=self.f_ref, vc=vc_start, remaining=-start * f_start, time=start)
+
+        # each fdiv edge loads the ratio of the period it starts; an edge
+        # after the last reference cycle loads N
+        loaded = iter(ratios)
+
+        def next_ratio():
+            return next(loaded, self.ratio)
+
+        edges = list(loop.run(0.0, next_ratio)[0])
+        for current in cp3:
+            edges.extend(loop.step(next_ratio, cp3=current).edges)
+        if len(edges) < ratios.size:
+            raise ValueError(f"only {len(edges)} fdiv edges in {ratios.size} reference cycles")
+        errors = np.array(edges[:ratios.size]) - period * np.arange(ratios.size)
+        if np.any(np.abs(errors) >= period / 2):
+            slip = int(np.argmax(np.abs(errors) >= period / 2))
+            raise ValueError(f"no fdiv edge within half a period of reference edge {slip}")
+        return errors

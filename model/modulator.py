@@ -143,3 +143,51 @@ class Modulator:
         self.acc1, self.acc2, self.carry1, self.carry2, self.y, self.running = (
             acc1, acc2, carry1, carry2, y, running)
         return self.div_p
+
+
+# ----------------------------------------------------------------------------
+# Mean ratio of a record
+# ----------------------------------------------------------------------------
+def mean_ratios(ratios, n, depth):
+    """The divider path's mean ratio in each cycle of a record of div_p.
+
+    RATIOS holds div_p after each rising edge of fdiv, from reset, with
+    spreading enabled once. A Modulator is clocked beside the record from the
+    edge that puts its first step in line with the record's first, and must
+    give the record bit for bit. The mean of cycle k is N - 1 plus the input
+    u that the first stage took at the edge before, so that the running sum
+    of the record less its means stays within about one cycle.
+    """
+    try:
+        record = [int(r) for r in ratios]
+        whole = all(r == k for r, k in zip(ratios, record))
+    except (TypeError, ValueError) as exc:
+        raise ValueError("the record must hold whole ratios") from exc
+    if not whole:
+        raise ValueError("the record must hold whole ratios")
+    stepped = [k for k, r in enumerate(record) if r != n]
+    if not stepped:
+        raise ValueError(f"the record never leaves N = {n}")
+
+    probe = Modulator(n, depth)
+    for lead in range(4 * HALF):
+        if probe.clock() != n:
+            break
+    else:
+        raise ValueError(f"the modulator never steps at N = {n} and depth {depth}")
+    offset = stepped[0] - lead
+    if offset < 0:
+        raise ValueError("the record steps before the modulator could")
+
+    modulator = Modulator(n, depth)
+    means = [float(n)] * offset
+    previous = 1.0
+    for k in range(offset, len(record)):
+        taken = modulator.u
+        ratio = modulator.clock()
+        if ratio != record[k]:
+            raise ValueError(f"the record's ratio {record[k]} at cycle {k} is not the "
+                             f"modulator's {ratio}")
+        means.append(n - 1 + previous)
+        previous = taken
+    return means

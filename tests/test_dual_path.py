@@ -91,3 +91,43 @@ def test_margin_over_the_plan_grid():
         margins.append(loop.phase_margin())
     assert min(margins) == pytest.approx(63, abs=1)
     assert min(margins) > 55
+
+
+# ----------------------------------------------------------------------------
+# with the modulation paths
+# ----------------------------------------------------------------------------
+def test_locked_loop_keeps_its_edges():
+    errors = plan_loop().modulated([24] * 50, vc_start=0.6)
+    assert errors.size == 50
+    assert np.max(np.abs(errors)) < 1e-15
+
+
+def test_short_divided_cycle_moves_the_next_edge_a_period_early():
+    ratios = [24] * 300
+    ratios[1] = 23
+    errors = plan_loop().modulated(ratios, reset=200e-12, vc_start=0.6)
+    assert errors[1] == pytest.approx(0.0, abs=1e-15)
+    assert errors[2] == pytest.approx(-1 / 600e6, rel=1e-3)
+    # the loop takes the step back
+    assert abs(errors[-1]) < 0.2 * abs(errors[2])
+    # a long cycle, the other way
+    ratios[1] = 25
+    assert plan_loop().modulated(ratios, vc_start=0.6)[2] == pytest.approx(1 / 600e6, rel=1e-3)
+
+
+def test_cp3_up_makes_the_divided_edges_lead():
+    up = plan_loop().modulated([24] * 100, cp3=[60e-9] * 100, reset=200e-12, vc_start=0.6)
+    down = plan_loop().modulated([24] * 100, cp3=[-60e-9] * 100, reset=200e-12, vc_start=0.6)
+    assert up[-1] < -0.1e-9 and down[-1] > 0.1e-9
+    assert up[-1] == pytest.approx(-down[-1], rel=0.02)
+
+
+def test_modulated_refuses_bad_input():
+    with pytest.raises(ValueError):
+        plan_loop().modulated([24] * 10, cp3=[0.0] * 9)
+    with pytest.raises(ValueError):
+        plan_loop().modulated([24] * 9 + [np.nan])
+    with pytest.raises(ValueError):
+        plan_loop().modulated([])
+    with pytest.raises(ValueError, match="ratio"):
+        plan_loop().modulated([24, 23.5, 24])

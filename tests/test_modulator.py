@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.modulator import BLEED_STEP, FRAC, HALF, Modulator, step_of
+from model.modulator import BLEED_STEP, FRAC, HALF, Modulator, mean_ratios, step_of
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -151,3 +151,50 @@ def test_off_holds_n():
 def test_bad_settings_fail(n, depth):
     with pytest.raises(ValueError):
         Modulator(n, depth)
+
+
+# ----------------------------------------------------------------------------
+# mean ratio of a record
+# ----------------------------------------------------------------------------
+def record(idle=25, cycles=1000, n=24, depth=50):
+    modulator = Modulator(n, depth)
+    return [n] * idle + [modulator.clock() for _ in range(cycles)]
+
+
+def test_mean_ratios_follow_the_record_within_a_cycle():
+    ratios = record()
+    means = np.array(mean_ratios(ratios, 24, 50))
+    assert means.size == len(ratios)
+    assert np.all(means[:26] == 24)
+    # running sum of the record less its means stays within a cycle
+    phase = np.cumsum(np.array(ratios) - means)
+    assert np.max(np.abs(phase)) < 1.05
+    # down 0.5 % over 400 cycles, then up again
+    assert means.min() == pytest.approx(24 * (1 - 0.005), abs=2e-3)
+    assert 400 <= np.argmin(means) - 26 <= 402
+
+
+def test_mean_ratios_line_up_any_idle_span():
+    for idle in (0, 7, 60):
+        means = mean_ratios(record(idle=idle, cycles=300), 24, 50)
+        # the first step three edges after the idle span, as in the record
+        assert means[idle + 3] < 24 and means[idle + 2] == 24
+
+
+def test_mean_ratios_refuse_a_record_the_modulator_does_not_give():
+    ratios = record()
+    ratios[500] += 1
+    with pytest.raises(ValueError, match="cycle 500"):
+        mean_ratios(ratios, 24, 50)
+    with pytest.raises(ValueError, match="not the modulator's"):
+        mean_ratios(record(), 24, 27)
+    with pytest.raises(ValueError, match="never"):
+        mean_ratios([24] * 100, 24, 50)
+    with pytest.raises(ValueError, match="before"):
+        mean_ratios(record(idle=0)[2:], 24, 50)
+    with pytest.raises(ValueError, match="whole"):
+        mean_ratios([24, float("nan"), 23], 24, 50)
+    with pytest.raises(ValueError, match="whole"):
+        mean_ratios([24, 23.5, 24], 24, 50)
+    with pytest.raises(ValueError, match="whole"):
+        mean_ratios(None, 24, 50)
