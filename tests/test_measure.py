@@ -10,8 +10,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from sscg.measure import (cycle_average, edge_times, frequency, periods,  # noqa: E402
-                          phase_error, power_mw, ramp_spread, spread)
+from sscg.measure import (cycle_average, descent_phase_error, divider_steps,  # noqa: E402
+                          edge_times, frequency, gain_match, periods, phase_error, power_mw,
+                          ramp_spread, spread)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -311,9 +312,12 @@ def test_spread_inputs_raise():
 
 
 # ----------------------------------------------------------------------------
-# spread from one falling half period
+# spread from the locked level, one descent and the start of the ascent
 # ----------------------------------------------------------------------------
-def ramp_profile(depth=0.005, f0=600e6, top=0.2e-6, half=16e-6, stop=20.7e-6, lead=0.0):
+TOP, BOTTOM, SETTLE, GUARD = 1.09e-6, 17.09e-6, 0.2e-6, 1e-6
+
+
+def ramp_profile(depth=0.005, f0=600e6, top=TOP, half=16e-6, stop=24.7e-6, lead=0.0):
     t = np.arange(0.0, stop, 40e-9)
     x = np.clip(t - top, 0.0, None)
     falling = np.minimum(x, half) / half
@@ -322,39 +326,138 @@ def ramp_profile(depth=0.005, f0=600e6, top=0.2e-6, half=16e-6, stop=20.7e-6, le
     return t, f
 
 
-def test_ramp_spread_reads_depth_and_vertices():
+def test_ramp_spread_reads_depth_and_vertex():
     t, f = ramp_profile()
-    read = ramp_spread(t, f, 600e6, 0.2e-6, 16.2e-6, 1e-6)
+    read = ramp_spread(t, f, 600e6, SETTLE, TOP, BOTTOM, GUARD)
+    assert read["spread_pp_pct"] == pytest.approx(0.5, abs=0.005)
     assert read["spread_pp_pct"] == pytest.approx(0.5, rel=1e-6)
     assert read["spread_top_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert read["bottom_vertex"][0] == pytest.approx(16.2e-6, abs=1e-9)
+    assert read["bottom_vertex"][0] == pytest.approx(BOTTOM, abs=1e-9)
 
 
-def test_ramp_spread_catches_halved_depth_and_lifted_top():
+def test_ramp_spread_catches_halved_depth_and_lifted_level():
     t, f = ramp_profile(depth=0.0025, lead=0.001)
-    read = ramp_spread(t, f, 600e6, 0.2e-6, 16.2e-6, 1e-6)
+    read = ramp_spread(t, f, 600e6, SETTLE, TOP, BOTTOM, GUARD)
     assert read["spread_pp_pct"] == pytest.approx(0.25, rel=1e-6)
     assert read["spread_top_pct"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_ramp_spread_takes_the_level_before_the_top_turn():
+    # a start transient before SETTLE is left out; a descent that lags the
+    # turn (the loop's transient) does not lower the level
+    t, f = ramp_profile()
+    f[t < SETTLE] += 600e6 * 0.01
+    f[(t >= TOP) & (t < TOP + 2e-6)] = 600e6
+    read = ramp_spread(t, f, 600e6, SETTLE, TOP, BOTTOM, GUARD)
+    assert read["spread_pp_pct"] == pytest.approx(0.5, abs=0.005)
+    assert read["locked_hz"] == pytest.approx(600e6, rel=1e-12)
+    # the same transient inside the locked span moves the level
+    read = ramp_spread(t, f, 600e6, 0.0, TOP, BOTTOM, GUARD)
+    assert read["spread_top_pct"] > 0.05
 
 
 def test_ramp_spread_refuses_an_inverted_triangle():
     t, f = ramp_profile()
     with pytest.raises(ValueError, match="down-spread"):
-        ramp_spread(t, 1.2e9 - f, 600e6, 0.2e-6, 16.2e-6, 1e-6)
+        ramp_spread(t, 1.2e9 - f, 600e6, SETTLE, TOP, BOTTOM, GUARD)
 
 
-def test_ramp_spread_refuses_swapped_turns_and_short_or_garbled_input():
+def test_ramp_spread_refuses_swapped_turns_and_short_missing_or_garbled_input():
     t, f = ramp_profile()
-    with pytest.raises(ValueError):
-        ramp_spread(t, f, 600e6, 16.2e-6, 0.2e-6, 1e-6)
+    with pytest.raises(ValueError, match="order"):
+        ramp_spread(t, f, 600e6, SETTLE, BOTTOM, TOP, GUARD)
+    with pytest.raises(ValueError, match="order"):
+        ramp_spread(t, f, 600e6, TOP + 1e-6, TOP, BOTTOM, GUARD)
     with pytest.raises(ValueError, match="ends"):
-        ramp_spread(t[t < 17e-6], f[t < 17e-6], 600e6, 0.2e-6, 16.2e-6, 1e-6)
-    f[100] = np.nan
+        ramp_spread(t[t < 18e-6], f[t < 18e-6], 600e6, SETTLE, TOP, BOTTOM, GUARD)
+    with pytest.raises(ValueError, match="locked level"):
+        ramp_spread(t[t > 1e-6], f[t > 1e-6], 600e6, SETTLE, TOP, BOTTOM, GUARD)
+    for args in [(None, f), (t, None), (t, f[:-1]), ([], [])]:
+        with pytest.raises(ValueError):
+            ramp_spread(*args, 600e6, SETTLE, TOP, BOTTOM, GUARD)
     with pytest.raises(ValueError):
-        ramp_spread(t, f, 600e6, 0.2e-6, 16.2e-6, 1e-6)
+        ramp_spread(t, f, 600e6, SETTLE, None, BOTTOM, GUARD)
+    f[300] = np.nan
+    with pytest.raises(ValueError):
+        ramp_spread(t, f, 600e6, SETTLE, TOP, BOTTOM, GUARD)
 
 
 def test_ramp_spread_refuses_turns_far_from_the_crossing():
     t, f = ramp_profile()
     with pytest.raises(ValueError, match="cross"):
-        ramp_spread(t, f, 600e6, 0.2e-6, 14.0e-6, 0.5e-6)
+        ramp_spread(t, f, 600e6, SETTLE, TOP, BOTTOM - 2e-6, 0.5e-6)
+
+
+# ----------------------------------------------------------------------------
+# phase error of the descent and the CP3 path's gain
+# ----------------------------------------------------------------------------
+def test_divider_steps_move_the_edges_after_each_step():
+    # one cycle of N - 1 against a mean of N: the next edge comes a period early
+    steps = divider_steps([24, 23, 24, 25, 24], [24.0] * 5, 600e6)
+    assert steps == pytest.approx(np.array([0, 0, -1, -1, 0]) / 600e6, abs=1e-18)
+    # against a fractional mean the steps stay within a period
+    steps = divider_steps([24, 24, 23, 24], [23.75] * 4, 600e6)
+    assert steps * 600e6 == pytest.approx([0, 0.25, 0.5, -0.25])
+
+
+def test_divider_steps_refuse_bad_input():
+    for args in [([24, 24], [24.0], 600e6), ([24, np.nan], [24.0, 24.0], 600e6),
+                 (None, [24.0], 600e6), ([24], [24.0], 0.0)]:
+        with pytest.raises(ValueError):
+            divider_steps(*args)
+
+
+def descent_record(peak, level=20e-12, at=12e-6, noise=0.0):
+    times = 10e-9 + np.arange(700) / 25e6
+    errors = np.full(times.size, level)
+    errors[:3] = 1e-9                                   # start left out
+    errors += peak * np.clip((times - TOP) / (at - TOP), 0, 1) * (times < BOTTOM)
+    return times, errors + noise * np.sin(np.arange(times.size))
+
+
+@pytest.mark.parametrize("peak", [-3.3e-9, 1.0e-9])
+def test_descent_error_keeps_its_sign_and_drops_the_level(peak):
+    times, errors = descent_record(peak)
+    found = descent_phase_error(times, errors, SETTLE, TOP, BOTTOM)
+    assert found["level"] == pytest.approx(20e-12, abs=1e-15)
+    assert found["peak"] == pytest.approx(peak, rel=1e-3)
+    assert TOP + 10e-6 < found["peak_at"] < BOTTOM
+
+
+def test_descent_error_picks_the_larger_of_either_sign_in_both_orders():
+    times, errors = descent_record(-1e-9)
+    errors[(times > 14e-6) & (times < 15e-6)] += 3e-9     # +2 ns beats -1 ns
+    assert descent_phase_error(times, errors, SETTLE, TOP, BOTTOM)["peak"] == pytest.approx(2e-9, rel=1e-3)
+    times, errors = descent_record(1e-9)
+    errors[(times > 4e-6) & (times < 5e-6)] -= 3e-9
+    assert descent_phase_error(times, errors, SETTLE, TOP, BOTTOM)["peak"] < -2e-9
+    # past the bottom turn nothing counts
+    times, errors = descent_record(-1e-9)
+    errors[times > BOTTOM + 0.1e-6] = -9e-9
+    assert descent_phase_error(times, errors, SETTLE, TOP, BOTTOM)["peak"] == pytest.approx(-1e-9, rel=1e-3)
+
+
+def test_descent_error_refuses_bad_input():
+    times, errors = descent_record(-1e-9)
+    with pytest.raises(ValueError, match="order"):
+        descent_phase_error(times, errors, SETTLE, BOTTOM, TOP)
+    with pytest.raises(ValueError, match="locked"):
+        descent_phase_error(times[times > TOP], errors[times > TOP], SETTLE, TOP, BOTTOM)
+    with pytest.raises(ValueError, match="descent"):
+        descent_phase_error(times[times < TOP], errors[times < TOP], SETTLE, TOP, BOTTOM)
+    for args in [(None, errors), (times, errors[:-1]), (times[::-1], errors)]:
+        with pytest.raises(ValueError):
+            descent_phase_error(*args, SETTLE, TOP, BOTTOM)
+    errors[200] = np.nan
+    with pytest.raises(ValueError):
+        descent_phase_error(times, errors, SETTLE, TOP, BOTTOM)
+
+
+def test_gain_match_from_the_dead_cp3_error():
+    assert gain_match(-1e-9, -3.3e-9) == pytest.approx(0.697, abs=1e-3)
+    assert gain_match(1e-9, -3.3e-9) == pytest.approx(1.303, abs=1e-3)
+    assert gain_match(-3.3e-9, -3.3e-9) == pytest.approx(0.0, abs=1e-12)
+    assert gain_match(-6.6e-9, -3.3e-9) == pytest.approx(-1.0, abs=1e-12)
+    for error, dead in [(np.nan, -3.3e-9), (-1e-9, np.nan), (None, -3.3e-9), (-1e-9, 0.0), (-1e-9, 1e-12)]:
+        with pytest.raises(ValueError):
+            gain_match(error, dead)

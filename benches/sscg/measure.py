@@ -305,40 +305,108 @@ def _line(t, f, start, stop, name):
     return float(slope), float(offset)
 
 
-def ramp_spread(t, f, f_nominal, top, bottom, guard):
-    """Down-spread from one falling half period and the start of the rise.
+def _locked_level(t, y, settle, top, name):
+    before = (t >= settle) & (t < top)
+    if np.count_nonzero(before) < 3:
+        raise ValueError(f"{name}: {np.count_nonzero(before)} samples from {settle * 1e6:.3g} us "
+                         f"to the top turn at {top * 1e6:.3g} us, need at least 3")
+    return float(np.mean(y[before]))
 
-    TOP is the turn where the frequency starts to fall and BOTTOM the turn
-    where it starts to rise again. Lines are fitted from TOP + GUARD to
-    BOTTOM - GUARD and from BOTTOM + GUARD to the end. The top vertex is the
-    falling line at TOP, the bottom vertex the crossing of the two lines.
-    Returns spread_pp_pct and spread_top_pct (of f_nominal) and the vertices.
+
+def _ordered_turns(settle, top, bottom, guard=0.0):
+    settle, top, bottom, guard = (_scalar(v, name) for v, name in (
+        (settle, "settle"), (top, "top"), (bottom, "bottom"), (guard, "guard")))
+    if guard < 0 or not settle < top < bottom:
+        raise ValueError("expected the locked span's start, the top turn and the bottom turn "
+                         "in that order")
+    return settle, top, bottom, guard
+
+
+def ramp_spread(t, f, f_nominal, settle, top, bottom, guard):
+    """Down-spread from the locked level and one descent with the start of the ascent.
+
+    The locked level is the mean of f from SETTLE to TOP, the turn where
+    spreading starts. One line is fitted to the last three quarters of the
+    descent (TOP to BOTTOM), the other from BOTTOM + GUARD to the end, and
+    the bottom vertex is their crossing. Returns spread_pp_pct (the level
+    less the vertex) and spread_top_pct (the level above f_nominal), both of
+    f_nominal, the level and the vertex.
     """
     t, f = checked_series(t, f)
     f_nominal = _scalar(f_nominal, "f_nominal", positive=True)
-    top, bottom, guard = (_scalar(v, name) for v, name in ((top, "top"), (bottom, "bottom"),
-                                                           (guard, "guard")))
-    if not t[0] <= top < bottom - 2 * guard or guard < 0:
-        raise ValueError("the turns must lie in the profile, the top first, more than "
-                         "two guards apart")
+    settle, top, bottom, guard = _ordered_turns(settle, top, bottom, guard)
     if t[-1] < bottom + 2 * guard:
         raise ValueError(f"the profile ends {(t[-1] - bottom) * 1e6:.3g} us after the bottom "
                          f"turn, need {2 * guard * 1e6:.3g} us")
-    fall, fall_at_zero = _line(t, f, top + guard, bottom - guard, "falling half")
-    rise, rise_at_zero = _line(t, f, bottom + guard, t[-1], "rise")
+    level = _locked_level(t, f, settle, top, "locked level")
+    fall, fall_at_zero = _line(t, f, top + 0.25 * (bottom - top), bottom, "descent")
+    rise, rise_at_zero = _line(t, f, bottom + guard, t[-1], "ascent")
     if not (fall < 0 < rise):
         raise ValueError(f"not a down-spread triangle: slopes {fall:.3g} and {rise:.3g} Hz/s")
     turn = (rise_at_zero - fall_at_zero) / (fall - rise)
     if abs(turn - bottom) > guard:
         raise ValueError(f"the lines cross {(turn - bottom) * 1e6:.3g} us from the bottom turn")
-    f_top = fall * top + fall_at_zero
     f_bottom = fall * turn + fall_at_zero
     return {
-        "spread_pp_pct":  float((f_top - f_bottom) / f_nominal * 100.0),
-        "spread_top_pct": float((f_top - f_nominal) / f_nominal * 100.0),
-        "top_vertex":     (top, f_top),
-        "bottom_vertex":  (float(turn), f_bottom),
+        "spread_pp_pct":  float((level - f_bottom) / f_nominal * 100.0),
+        "spread_top_pct": float((level - f_nominal) / f_nominal * 100.0),
+        "locked_hz":      level,
+        "bottom_vertex":  (float(turn), float(f_bottom)),
     }
+
+
+# ----------------------------------------------------------------------------
+# phase error of the descent and the CP3 path's gain
+# ----------------------------------------------------------------------------
+# dead-CP3 phase error below which no gain is read from it
+MIN_DEAD_ERROR = 10e-12
+
+
+def divider_steps(ratios, means, f_out):
+    """Time (s) by which the divider's whole steps move each divided edge
+    against a divider that counts its mean ratio, positive late.
+
+    Cycle k of RATIOS and MEANS starts at divided edge k, and edge k is moved
+    by the sum of ratio less mean over the cycles before it, in periods of
+    f_out.
+    """
+    ratios = checked_array(ratios, "ratios")
+    means = checked_array(means, "means")
+    if ratios.size != means.size:
+        raise ValueError(f"{ratios.size} ratios for {means.size} means")
+    f_out = _scalar(f_out, "f_out", positive=True)
+    return np.concatenate(([0.0], np.cumsum(ratios - means)[:-1])) / f_out
+
+
+def descent_phase_error(times, errors, settle, top, bottom):
+    """Largest phase error of a descent, with its sign, against the locked level.
+
+    The locked level is the mean of ERRORS at the reference edges from SETTLE
+    to before TOP, and the descent holds those from TOP to before BOTTOM.
+    Returns the level, the largest departure from it (s) and its time.
+    """
+    times, errors = checked_series(times, errors)
+    settle, top, bottom, _ = _ordered_turns(settle, top, bottom)
+    level = _locked_level(times, errors, settle, top, "locked phase error")
+    descent = (times >= top) & (times < bottom)
+    if np.count_nonzero(descent) < 3:
+        raise ValueError(f"{np.count_nonzero(descent)} reference edges in the descent, "
+                         "need at least 3")
+    departure = errors[descent] - level
+    worst = int(np.argmax(np.abs(departure)))
+    return {"level": level, "peak": float(departure[worst]),
+            "peak_at": float(times[descent][worst])}
+
+
+def gain_match(error, dead_error):
+    """G_m of the CP3 path from the descent's phase error and the linear
+    loop's with CP3 dead: the error is in proportion to 1 - G_m."""
+    error = _scalar(error, "error")
+    dead_error = _scalar(dead_error, "dead_error")
+    if abs(dead_error) < MIN_DEAD_ERROR:
+        raise ValueError(f"the dead-CP3 error of {dead_error * 1e12:.3g} ps is too small to "
+                         "scale by")
+    return 1.0 - error / dead_error
 
 
 # ----------------------------------------------------------------------------
