@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 
 from model.dual_path import Loop
+from model.modulator import Modulator, mean_ratios
 from sscg import loop
+from sscg.measure import divider_steps
 from sscg.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -275,16 +277,118 @@ def test_parts_blocks_cut_nets_between_blocks(monkeypatch):
 
 
 def test_spread_turns_from_the_replay():
-    edges = 10e-9 + 40e-9 * np.arange(10)
-    replay = dict(edges=edges, enable=[0, 0, 1, 1, 1, 1, 1, 1, 1, 1], up=[0, 0, 0, 0, 0, 1, 1, 1, 0, 0])
-    top, bottom = loop.spread_turns(replay)
-    assert top == pytest.approx(edges[2] - loop.LOGIC_CLOCK_DELAY)
-    assert bottom == pytest.approx(edges[5] - loop.LOGIC_CLOCK_DELAY)
+    edges = loop.REF_DELAY + loop.LOGIC_CLOCK_DELAY + np.arange(420) / loop.F_REF
+    enable = [0] * 5 + [1] * 415
+    up = [0] * 405 + [1] * 15
+    top, bottom = loop.spread_turns(dict(edges=edges, enable=enable, up=up))
+    assert top == pytest.approx(edges[5] - loop.LOGIC_CLOCK_DELAY)
+    assert bottom == pytest.approx(edges[405] - loop.LOGIC_CLOCK_DELAY)
 
 
-def test_spread_turns_fail_without_spreading_or_a_turn():
+def test_spread_turns_fail_without_spreading_or_a_steady_turn():
     edges = 40e-9 * np.arange(4)
     with pytest.raises(SimulationError, match="never enabled"):
         loop.spread_turns(dict(edges=edges, enable=[0, 0, 0, 0], up=[0, 0, 0, 0]))
     with pytest.raises(SimulationError, match="no bottom turn"):
         loop.spread_turns(dict(edges=edges, enable=[0, 1, 1, 1], up=[1, 1, 1, 1]))
+    edges = 40e-9 * np.arange(420)
+    with pytest.raises(SimulationError, match="399 reference cycles"):
+        loop.spread_turns(dict(edges=edges, enable=[0] * 5 + [1] * 415, up=[0] * 404 + [1] * 16))
+
+
+# ----------------------------------------------------------------------------
+# G_m from the descent's phase error
+# ----------------------------------------------------------------------------
+IDLE = 27                    # logic clocks before spreading starts, as in loop_logic
+SPREAD_CYCLES = 470          # past the bottom turn
+
+
+def spread_replay():
+    """The modulation logic's outputs at each clock edge, from its model."""
+    modulator = Modulator(loop.N_LOOP, round(loop.DEPTH * 1e4))
+    ratio, up, enable = [loop.N_LOOP] * IDLE, [0] * IDLE, [0] * IDLE
+    for _ in range(SPREAD_CYCLES - IDLE):
+        ratio.append(modulator.clock())
+        up.append(int(modulator.cp3_up))
+        enable.append(int(modulator.cp3_en))
+    edges = loop.REF_DELAY + loop.LOGIC_CLOCK_DELAY + np.arange(SPREAD_CYCLES) / loop.F_REF
+    return dict(edges=edges, ratio=np.array(ratio), up=np.array(up), enable=np.array(enable))
+
+
+def linear_loop():
+    return Loop(ip1_up=PUMPS["ip1_up"], ip1_dn=PUMPS["ip1_dn"], ip2_up=PUMPS["ip2_up"],
+                ip2_dn=PUMPS["ip2_dn"], r1=PUMPS["r1"], c1=PUMPS["c1"], c2=PUMPS["c2"],
+                kvco=OSCILLATOR["kvco"], ratio=loop.N_LOOP)
+
+
+def spread_record(replay, gain):
+    """Phase errors of the linear loop with both paths, CP3 at GAIN of the
+    two-point match, at reference edges 60 ps late (the buffer)."""
+    matched = (loop.DEPTH * loop.F_OUT * 2 * loop.F_MOD * (PUMPS["c1"] + PUMPS["c2"])
+               / OSCILLATOR["kvco"])
+    direction = np.where(replay["up"] == 1, 1.0, -1.0) * (replay["enable"] == 1)
+    errors = linear_loop().modulated(replay["ratio"], gain * matched * direction,
+                                     reset=PUMPS["pfd_reset"], vc_start=OSCILLATOR["vc0"])
+    times = loop.REF_DELAY + np.arange(errors.size) / loop.F_REF + 60e-12
+    return errors, times
+
+
+def read_gain(replay, errors, times):
+    return loop.spread_gain(errors, times, replay, linear_loop(), OSCILLATOR["vc0"],
+                            PUMPS["pfd_reset"])
+
+
+@pytest.fixture(scope="module")
+def replay():
+    return spread_replay()
+
+
+def test_spread_gain_reads_a_matched_cp3_as_one(replay):
+    found = read_gain(replay, *spread_record(replay, 1.0))
+    assert found["gain"] == pytest.approx(1.0, abs=0.05)
+    # the linear loop's own error with CP3 dead: the divided edges lead
+    assert -4.5e-9 < found["dead_error"] < -2.5e-9
+    assert abs(found["error"]) < 0.05 * abs(found["dead_error"])
+
+
+@pytest.mark.parametrize("gain", [0.7, 1.3])
+def test_spread_gain_reads_the_ends_of_the_row(replay, gain):
+    found = read_gain(replay, *spread_record(replay, gain))
+    assert found["gain"] == pytest.approx(gain, abs=0.05)
+    assert np.sign(found["error"]) == np.sign(found["dead_error"] * (1 - gain))
+
+
+def test_spread_gain_reads_dead_and_inverted_cp3_far_outside_the_row(replay):
+    dead = read_gain(replay, *spread_record(replay, 0.0))
+    inverted = read_gain(replay, *spread_record(replay, -1.0))
+    assert dead["gain"] == pytest.approx(0.0, abs=0.05)
+    assert inverted["gain"] == pytest.approx(-1.0, abs=0.05)
+
+
+def test_spread_gain_reads_twice_the_error_apart(replay):
+    errors, times = spread_record(replay, 0.7)
+    steps = divider_steps(replay["ratio"], mean_ratios(replay["ratio"], loop.N_LOOP, 50), loop.F_OUT)
+    # the phase departure doubled, the divider's own steps kept
+    doubled = steps + 2 * (errors - steps)
+    found = read_gain(replay, doubled, times)
+    assert found["gain"] == pytest.approx(0.4, abs=0.05)
+    assert not 0.7 <= found["gain"] <= 1.3
+
+
+def test_spread_gain_refuses_missing_or_garbled_input(replay):
+    errors, times = spread_record(replay, 1.0)
+    bad = errors.copy()
+    bad[200] = np.nan
+    for args in [(bad, times), (None, times), (errors, None), (errors[:-1], times)]:
+        with pytest.raises(ValueError):
+            read_gain(replay, *args)
+    # a record that ends before the bottom turn, or misses an edge
+    with pytest.raises(ValueError, match="no phase error"):
+        read_gain(replay, errors[:300], times[:300])
+    with pytest.raises(ValueError, match="no phase error"):
+        read_gain(replay, np.delete(errors, 250), np.delete(times, 250))
+    # a replay the modulator does not give
+    altered = dict(replay, ratio=replay["ratio"].copy())
+    altered["ratio"][300] += 1
+    with pytest.raises(ValueError, match="modulator"):
+        read_gain(altered, errors, times)

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model.dual_path import Loop
+from model.modulator import mean_ratios
 from . import logic
 from . import measure as readers
 from .spice import (ROOT, WRDATA_OPTIONS, SimulationError, initial_solution, load_deck, nodeset_lines,
@@ -21,11 +22,12 @@ DEPTH = 0.005
 F_MOD = F_REF / 800
 REF_DELAY = 10e-9
 SETTLE_STOP = 14e-6          # settling from the phase step, spreading off
-SPREAD_START = 0.2e-6        # spreading run: enable, then the periods the spread reader needs
-SPREAD_GUARD = 1e-6          # left out of the line fits either side of a turn
+SPREAD_START = 1e-6          # spreading run: enable, after the locked span
+SPREAD_SETTLE = 0.2e-6       # start of the spreading run left out of the locked level
+SPREAD_GUARD = 1e-6          # left out of the ascent's line after the bottom turn
 REPLAY_MARGIN = 1e-6         # logic run beyond the spreading run
 SPREAD_END = 0.3e-6          # end of the spreading run left out of the read
-SPREAD_STOP = SPREAD_START + 0.5 / F_MOD + 4.4e-6   # the falling half and the start of the rise
+SPREAD_STOP = 25e-6          # the first descent, the bottom turn and about 8 us of the ascent
 PHASE_STEP = 2e-9
 CYCLE_OFFSET = 1e-9
 TRIM_STEP = 5e-3
@@ -389,7 +391,8 @@ def settle_result(ctx, folder):
 
 def spread_turns(replay):
     """Reference times of the top turn where spreading starts (CP3 enabled)
-    and of the bottom turn after it (CP3's direction changes)."""
+    and of the bottom turn after it (CP3's direction changes), a steady half
+    period apart."""
     edges = np.asarray(replay["edges"], dtype=float) - LOGIC_CLOCK_DELAY
     enable = np.asarray(replay["enable"])
     up = np.asarray(replay["up"])
@@ -400,12 +403,65 @@ def spread_turns(replay):
     turned = np.flatnonzero(up[first + 1:] != up[first:-1])
     if turned.size == 0:
         raise SimulationError("spreading run: no bottom turn")
-    return float(edges[first]), float(edges[first + 1 + turned[0]])
+    top, bottom = float(edges[first]), float(edges[first + 1 + turned[0]])
+    half = round(0.5 * F_REF / F_MOD)
+    if round((bottom - top) * F_REF) != half:
+        raise SimulationError(f"spreading run: the bottom turn comes {(bottom - top) * F_REF:.0f} "
+                              f"reference cycles after the top, not {half}")
+    return top, bottom
 
 
-def spread_result(ctx, folder, oscillator, replay):
-    """Frequency profile of the fitted oscillator with both modulation paths
-    on, read over the falling half period and the start of the rise."""
+def spread_gain(errors, ref_times, replay, linear, vc_start, reset):
+    """Largest phase error of the descent and the G_m that the linear loop
+    gives for it, from the run's errors (fdiv minus ref) at its reference edges.
+
+    Each divided edge is first moved back by the divider's whole steps
+    against its mean ratio: the modulator's steps of 1.7 ns would otherwise
+    outweigh the 1 ns that tells G_m of 0.7 from 1. The linear loop then runs
+    with the same ratios and CP3 dead, and both records are read alike.
+    """
+    top, bottom = spread_turns(replay)
+    ratios = np.asarray(replay["ratio"], dtype=float)
+    steps = readers.divider_steps(ratios, mean_ratios(replay["ratio"], N_LOOP, round(DEPTH * 1e4)),
+                                  F_OUT)
+    # edges from the top turn's on and before the bottom turn's, whatever
+    # the reference buffer's delay
+    window = (SPREAD_SETTLE, top - 0.25 / F_REF, bottom - 0.25 / F_REF)
+
+    errors = readers.checked_array(errors, "errors")
+    ref_times = readers.checked_array(ref_times, "ref_times")
+    if errors.size != ref_times.size:
+        raise ValueError(f"{errors.size} phase errors for {ref_times.size} reference edges")
+    cycle = np.rint((ref_times - REF_DELAY) * F_REF).astype(int)
+    needed = np.arange(int(np.ceil((SPREAD_SETTLE - REF_DELAY) * F_REF)),
+                       int(round((bottom - REF_DELAY) * F_REF)))
+    missing = np.setdiff1d(needed, cycle)
+    if missing.size:
+        raise ValueError(f"no phase error at {missing.size} reference edges up to the bottom turn, "
+                         f"the first at {(REF_DELAY + missing[0] / F_REF) * 1e6:.3f} us")
+    inside = (cycle >= 0) & (cycle < steps.size)
+    measured = readers.descent_phase_error(ref_times[inside],
+                                           errors[inside] - steps[cycle[inside]], *window)
+
+    cycles = int(np.ceil((bottom - REF_DELAY) * F_REF)) + 1
+    if cycles > ratios.size:
+        raise ValueError(f"the replay ends {cycles - ratios.size} cycles before the bottom turn")
+    dead = linear.modulated(ratios[:cycles], reset=reset, vc_start=vc_start) - steps[:cycles]
+    model = readers.descent_phase_error(REF_DELAY + np.arange(cycles) / F_REF, dead, *window)
+
+    # With CP3 dead the divided edges lead through the descent (about -3.5 ns
+    # in the linear loop at tt), because the oscillator trails the falling
+    # ratio. A CP3 path stronger than the divider's makes them lag, so the
+    # error has the sign of 1 - G_m against the dead-CP3 error.
+    return dict(error=measured["peak"], error_at=measured["peak_at"], level=measured["level"],
+                dead_error=model["peak"], dead_at=model["peak_at"],
+                gain=readers.gain_match(measured["peak"], model["peak"]))
+
+
+def spread_result(ctx, folder, oscillator, replay, pumps):
+    """Spread and G_m of the spreading run: the fitted oscillator's frequency
+    profile and the phase error over the locked span, the first descent and
+    the start of the ascent."""
     wave, ref_edges, errors, ref_times = settle_waves(ctx, folder)
     t = wave["time"]
     dv = wave["v(vc)"] - oscillator["vc0"]
@@ -413,11 +469,16 @@ def spread_result(ctx, folder, oscillator, replay):
     mid, f_avg = readers.cycle_average(t, f_vco, ref_edges)
     top, bottom = spread_turns(replay)
     kept = mid < t[-1] - SPREAD_END
+    linear = Loop(ip1_up=pumps["ip1_up"], ip1_dn=pumps["ip1_dn"], ip2_up=pumps["ip2_up"],
+                  ip2_dn=pumps["ip2_dn"], r1=pumps["r1"], c1=pumps["c1"], c2=pumps["c2"],
+                  kvco=oscillator["kvco"], ratio=N_LOOP)
     try:
-        read = readers.ramp_spread(mid[kept], f_avg[kept], F_OUT, top, bottom, SPREAD_GUARD)
+        read = readers.ramp_spread(mid[kept], f_avg[kept], F_OUT, SPREAD_SETTLE, top, bottom,
+                                   SPREAD_GUARD)
+        gain = spread_gain(errors, ref_times, replay, linear, oscillator["vc0"], pumps["pfd_reset"])
     except ValueError as exc:
         raise SimulationError(f"spreading run: {exc}") from exc
-    return dict(spread=read, profile=(mid, f_avg), errors=errors, ref_times=ref_times,
+    return dict(spread=read, gain=gain, profile=(mid, f_avg), errors=errors, ref_times=ref_times,
                 turns=(top, bottom))
 
 
@@ -723,9 +784,11 @@ def ten_cycles(ctx, oscillator, code, start_point, trim, pumps):
 SETTLE_RUN = ("loop_settle (schematic: transistor PFD, pumps, CP3, bias and filter switches, "
               "filter as drawn; fitted oscillator and divider; "
               "2 ns step, spreading off)")
-SPREAD_RUN = ("loop_spread (schematic: as loop_settle, started in lock, spreading on over the "
-              "falling half period and 4 us of the rise, the logic's outputs from loop_logic "
-              "in d_cosim)")
+SPREAD_RUN = ("loop_spread (schematic: as loop_settle, started in lock, spreading enabled after "
+              "1 us, through the first descent and about 8 us of the ascent, the logic's outputs "
+              "replayed from loop_logic in d_cosim)")
+GAIN_RUN = (f"{SPREAD_RUN} against the linear dual-path loop (model) with loop_logic's ratios and "
+            "CP3 dead, from the measured pumps, filter and the fitted oscillator's gain")
 MODEL_RUN = ("loop_settle against the linear dual-path loop (model) from the measured pumps, "
              "filter, detector reset overlap and the fitted oscillator's gain")
 LOOP_RUNS = ["loop_logic", "loop_settle", "loop_spread", "loop_trim0", "loop_trim1", "loop_cycles",
@@ -804,7 +867,7 @@ def measure(ctx, blocks):
     trim = trim_runs(ctx, oscillator, code, start_point)
     cycles = ten_cycles(ctx, oscillator, code, start_point, trim, pumps)
     settle = settle_result(ctx, settle_join())
-    spread = spread_result(ctx, spread_join(), oscillator, replay)
+    spread = spread_result(ctx, spread_join(), oscillator, replay, pumps)
     model = model_error(settle, pumps, oscillator)
 
     lock_error = max(settle["lock_error"], cycles["departure"])
@@ -815,6 +878,8 @@ def measure(ctx, blocks):
         "correction_gain": (cycles["gain"], CYCLES_RUN),
         "spread_pp_pct": (spread["spread"]["spread_pp_pct"], SPREAD_RUN),
         "loop_spread_top_pct": (spread["spread"]["spread_top_pct"], SPREAD_RUN),
+        "loop_spread_phase_error_ps": (spread["gain"]["error"] * 1e12, SPREAD_RUN),
+        "loop_gain_match": (spread["gain"]["gain"], GAIN_RUN),
         "power_mw": (cycles["power_mw"], CYCLES_RUN + ", analog blocks only"),
         "model_error_pct": (model["error"] * 100, MODEL_RUN),
         "loop_phase_margin_deg": (cycles["phase_margin"],
