@@ -834,6 +834,34 @@ departure from 2.5 and 1.0 uA.
    Only a run with no ngspice error counts, so the loop rows at a corner
    pass or fail by chance until the cause is removed.
 
+39. **Spread from the locked level, and the loop's G_m.** The loop's
+   peak-to-peak cannot show the CP3 path. The divider path alone passes the
+   triangle through a loop of about 115 kHz, so a dead CP3 still reads
+   0.523 % and an inverted one 0.548 %, inside the 0.45 to 0.55 % of
+   spread_loop (architecture, section 6). The spreading run now starts in
+   lock, enables spreading at 1 us and lasts 25 us. loop_logic alone at tt
+   puts the top turn (CP3 enabled) at 1.09 us and the bottom turn (CP3's
+   direction changed) at 17.09 us, 400 reference cycles later, and the read
+   ends at 24.7 us. spread_pp_pct is the mean frequency from 0.2 us to the
+   top turn less the bottom vertex, where a line through the last three
+   quarters of the descent crosses one through the ascent from 1 us after
+   the turn. loop_spread_top_pct is that mean above N x fref. The phase
+   error of the descent, less its mean before the top turn, is in
+   proportion to 1 - G_m once the loop has followed the ramp. Its largest
+   value with its sign is loop_spread_phase_error_ps, and loop_gain_match
+   is 1 less its ratio to the same figure of the linear dual-path loop, run
+   with loop_logic's ratios and CP3 dead. Each step of the modulator moves
+   a divided edge by an oscillator period (1.7 ns), more than the 1 ns that
+   tells G_m of 0.7 from 1. Read raw, the linear loop with the pumps,
+   filter and oscillator gain of standalone block runs at tt gave 0.48,
+   0.66 and 1.51 for G_m of 0.7, 1 and 1.3 (model). Both records are
+   therefore read with each divided edge moved back by the running sum of
+   the ratios less their means, which the modulator's model gives bit for
+   bit from the replay. Read so, the same loop gave -3.48 ns with CP3 dead,
+   and 0.691, 0.976, 1.282 and -0.989 for G_m of 0.7, 1, 1.3 and -1
+   (model). The spreading run is a fifth longer than the 20.6 us of note
+   28, and these readers have not yet run on a spreading run.
+
 ## 7 Corner crossings
 
 The blocks bench was run once outside CI at the crossings that the
