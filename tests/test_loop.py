@@ -2,6 +2,7 @@
 # test_loop.py: loop bench helpers
 # ----------------------------------------------------------------------------
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -88,21 +89,58 @@ def test_divider_shape_rejects_pulses_out_of_range():
             loop.divider_shape(pulse)
 
 
-def test_step_points_surround_every_reference_edge():
-    stop = 100e-9
-    points = np.array(loop.step_points(stop).split(), dtype=float).reshape(-1, 2)
-    assert np.all(points[:, 1] == 0) and points[0, 0] == 0
-    times = points[1:, 0]
-    assert np.all(np.diff(times) > 0) and times[-1] < stop
-    half = 0.5 / loop.F_REF
-    for edge in loop.REF_DELAY + half * np.arange(int(stop / half)):
-        near = times[np.abs(times - edge) <= loop.STEP_WINDOW + 1e-15]
-        # corners no further apart than the spacing, on both sides of the edge
-        assert near.min() <= edge - loop.STEP_WINDOW + 1e-15 or near.min() <= 1e-15
-        assert np.max(np.diff(near)) <= loop.STEP_SPACING + 1e-15
-    # nothing between the windows
-    gaps = np.diff(times)
-    assert np.count_nonzero(gaps > loop.STEP_SPACING + 1e-15) <= stop / half + 1
+def _fitted_deck(replay=None):
+    ctx = SimpleNamespace(vdd=1.2, includes=lambda: "* includes\n")
+    oscillator = dict(f0=600e6, f1=400e6, f2=3e7, vc0=0.6)
+    cp3 = dict(reference_state={"xref.s": 0.7})
+    return loop.fitted_deck(ctx, dict(oscillator=oscillator, code=27, cp3=cp3, phase_step=2e-9,
+                                      replay=replay), 20e-6)
+
+
+def _expression(deck, name):
+    """The value expression of B-source NAME in DECK, continuation lines joined."""
+    lines = deck.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith(f"{name} "))
+    text = lines[start]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        text += " " + line[1:]
+    return text.split("v =", 1)[1]
+
+
+def _evaluate(expression, time, ph, skip):
+    code = expression.replace("^", "**").replace("v(ph)", "ph").replace("v(skip)", "skip")
+    return eval(code, {"sin": np.sin, "cos": np.cos, "tanh": np.tanh},
+                {"time": time, "ph": ph, "skip": skip})
+
+
+def test_fitted_deck_fills_every_field_and_sets_no_step_breakpoints():
+    deck = _fitted_deck()
+    assert "@" not in deck
+    assert "vsteps" not in deck and "rusage all" in deck
+
+
+def test_divided_edges_and_governor_peaks_line_up():
+    deck = _fitted_deck()
+    divider, governor = _expression(deck, "bdiv"), _expression(deck, "bgov")
+    edge = loop.REF_DELAY + 5 / loop.F_REF
+    # rising edge on the reference edge, falling edge half a cycle later
+    assert _evaluate(divider, edge, 0.0, 0.0) == pytest.approx(0.6, abs=1e-6)
+    assert _evaluate(divider, edge + 0.2e-9, 0.0, 0.0) > 1.19
+    assert _evaluate(divider, edge + 0.5 / loop.F_REF, 0.0, 0.0) == pytest.approx(0.6, abs=1e-6)
+    # 1 V of ph is 1 ns of lead; one cycle of skip delays by an oscillator period
+    assert _evaluate(divider, edge - 1e-9, 1.0, 0.0) == pytest.approx(0.6, abs=1e-6)
+    late = edge + 1 / (loop.N_LOOP * loop.F_REF)
+    assert _evaluate(divider, late, 0.0, 1.0) == pytest.approx(0.6, abs=1e-6)
+    assert _evaluate(divider, late, 0.0, -1.0) > 1.19
+    # governor: 1 at both edges, a half GOV_WIDTH away, small between the edges
+    for at in (edge, edge + 0.5 / loop.F_REF, late):
+        skip = 1.0 if at == late else 0.0
+        assert _evaluate(governor, at, 0.0, skip) == pytest.approx(1.0, abs=1e-6)
+        assert _evaluate(governor, at + loop.GOV_WIDTH, 0.0, skip) == pytest.approx(0.5, rel=1e-3)
+        assert _evaluate(governor, at - loop.GOV_WIDTH, 0.0, skip) == pytest.approx(0.5, rel=1e-3)
+    assert _evaluate(governor, edge + 0.25 / loop.F_REF, 0.0, 0.0) < 1e-4
 
 
 # ----------------------------------------------------------------------------
@@ -201,43 +239,6 @@ def test_model_error_is_the_largest_difference_over_the_step():
     keep = np.arange(times.size) != 20
     found = loop.model_error(dict(errors=shifted[keep], ref_times=times[keep]), PUMPS, OSCILLATOR)
     assert found["error"] == pytest.approx(100e-12 / loop.PHASE_STEP, abs=5e-4)
-
-
-# ----------------------------------------------------------------------------
-# segments of the fitted runs
-# ----------------------------------------------------------------------------
-def test_segments_start_where_both_clocks_are_low():
-    starts = loop.segment_starts(14e-6)
-    assert starts[0] == 0
-    for t0 in starts[1:]:
-        phase = ((t0 - loop.REF_DELAY) * loop.F_REF) % 1.0
-        assert phase == pytest.approx(loop.SEGMENT_PHASE * loop.F_REF)
-    assert np.all(np.diff(starts) > 0.5 * loop.SEGMENT)
-    assert 14e-6 - starts[-1] >= 0.5 * loop.SEGMENT
-
-
-def test_shifted_points_keep_the_level_at_the_start():
-    text = "0 0 10e-9 0 11e-9 1 30e-9 1 31e-9 -1"
-    points = np.array(loop.shifted_points(text, 10.5e-9).split(), dtype=float).reshape(-1, 2)
-    assert points.ravel().tolist() == pytest.approx([0, 0.5, 0.5e-9, 1, 19.5e-9, 1, 20.5e-9, -1])
-
-
-def test_step_pwl_from_a_later_start():
-    edges = np.array([20e-9, 60e-9, 100e-9])
-    points = np.array(loop.step_pwl(edges, [0, 1, 0], 1.2, t0=80e-9).split(),
-                      dtype=float).reshape(-1, 2)
-    # the level set at 60 ns holds at the start, the change at 100 ns moves to 20 ns
-    assert points.ravel().tolist() == pytest.approx([0, 1.2, 20e-9, 1.2, 20.05e-9, 0])
-
-
-def test_end_state_read_and_missing_node(tmp_path):
-    path = tmp_path / "end.txt"
-    path.write_text("v(vc)[last] = 6.000000e-01\nv(xbias.nt)[last] = 5.800000e-01\n")
-    assert loop.read_end_state(path, ["vc", "xbias.nt"]) == {"vc": 0.6, "xbias.nt": 0.58}
-    with pytest.raises(SimulationError):
-        loop.read_end_state(path, ["vc", "ph"])
-    with pytest.raises(SimulationError):
-        loop.read_end_state(tmp_path / "absent.txt", ["vc"])
 
 
 def test_open_frequency_offset_sign_and_size():

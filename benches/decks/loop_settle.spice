@@ -45,24 +45,24 @@ bph     0 ph i = 1e-6 * ((@F0@ + @F1@ * (v(vc) - @VC0@) + @F2@ * (v(vc) - @VC0@)
 * lasts exactly its ratio.
 @SKIP@
 
-* A run goes in segments, each started from the state where the one before
-* ended; T0 is the segment's start on the run's own time base.
-*
-* The divided clock rises where the divided phase crosses a whole cycle, with
-* the reference source's slope, and stays high for half a cycle, so that in
-* lock both clocks fall together (the detector reads rising edges alone). It
-* is a smooth function of time, ph and skip, so no edge is queued and no
-* breakpoint is set.
+* The divided clock rises where the divided phase crosses a whole cycle and
+* stays high for half a cycle, so that in lock both clocks fall together (the
+* detector reads rising edges alone). It is a smooth function of time, ph and
+* skip, so no edge is queued and no breakpoint is set.
 bdiv    fdiv_raw 0 v = @VDD@ * 0.5 * (1 + tanh(@SHARPNESS@ * (cos(6.283185307179586
-+       * (@FREF@ * (time + @T0@ - @REF_DELAY@ + 1e-9 * v(ph)) - v(skip) / @N@ - @HALF_DUTY@)) - @COS_DUTY@)))
++       * (@DIVIDED_PHASE@ - @HALF_DUTY@)) - @COS_DUTY@)))
 xdivbuf fdiv fdiv_raw vdd 0 sg13g2_buf_2
 
-* Breakpoints around every reference edge keep the steps short wherever the
-* divided edges lie. Stepped over with long steps, the detector's flip-flops
-* set themselves again after a reset (design notes, loop).
-vsteps  steps 0 pwl(@STEP_POINTS@)
-rsteps  steps 0 1k
-
+* Step governor. A Newton step that crossed a divided edge could fail, and
+* after one failure every shorter step failed too, down to timestep too small
+* (design notes, loop). gov peaks at every divided edge, rising and falling,
+* as 1 / (1 + (t / @GOV_WIDTH_NS@ ns)^2) of the time t to the edge, so the
+* truncation error of its capacitor shortens the steps in proportion as an
+* edge nears and crosses it in steps of about 20 ps. The capacitor's charge
+* must stand well above chgtol, which the kit cells' own nodes do not.
+bgov    gov 0 v = @GOV_WIDTH_NS@ * @GOV_WIDTH_NS@ / ((sin(6.283185307179586 * @DIVIDED_PHASE@)
++       / @RADIANS_PER_NS@) ^ 2 + @GOV_WIDTH_NS@ * @GOV_WIDTH_NS@)
+cgov    gov 0 1p
 
 * ----------------------------------------------------------------------------
 * modulation logic
@@ -75,22 +75,20 @@ rsteps  steps 0 1k
 xbufup  cp3_up cp3_up_raw vdd 0 sg13g2_buf_2
 xbufen  cp3_en cp3_en_raw vdd 0 sg13g2_buf_2
 
-* start of the segment
+* start
 @INITIAL@
 
 * Without pivrel 1e-2, gear, a 100 pA abstol and a 0.1 mV vntol these runs
 * stopped with timestep too small (design notes, loop). cshunt puts 0.1 fF
-* on every node, which the kit cells' inner nodes lacked where the later
-* stops were. trtol 1 in place of 7 keeps the steps short enough near the
-* clock edges that no segment of the CI's runs stopped (design notes, loop).
+* on every node, which the kit cells' inner nodes lack.
 .options method=gear abstol=1e-10 pivrel=1e-2 vntol=1e-4 cshunt=1e-16 trtol=1
 .tran 0.4n @STOP@ 0 @MAX_STEP@
 
 .control
 @WRDATA_OPTIONS@
-save v(ref) v(fdiv) v(vc) v(vx) v(ph) v(skip) v(cp3_up) i(vdd) @STATE_SAVES@
+save v(ref) v(fdiv) v(vc) v(vx) v(ph) v(skip) v(cp3_up)
 run
 wrdata settle.dat v(ref) v(fdiv) v(vc) v(vx) v(ph) v(skip) v(cp3_up)
-@STATE_PRINTS@
+rusage all
 .endc
 .end

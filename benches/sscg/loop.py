@@ -21,7 +21,7 @@ F_OUT = N_LOOP * F_REF
 DEPTH = 0.005
 F_MOD = F_REF / 800
 REF_DELAY = 10e-9
-SETTLE_STOP = 14e-6          # settling from the phase step, spreading off
+SETTLE_STOP = 20e-6          # settling from the phase step, spreading off
 SPREAD_START = 1e-6          # spreading run: enable, after the locked span
 SPREAD_SETTLE = 0.2e-6       # start of the spreading run left out of the locked level
 SPREAD_GUARD = 1e-6          # left out of the ascent's line after the bottom turn
@@ -97,26 +97,7 @@ SKIP_RAMP = (20e-9, 30e-9)   # skip steps over this span after each reference ed
 MAX_STEP = 4e-9             # step limit between the windows
 
 
-STEP_WINDOW = 3.5e-9         # steps stay short this far either side of a reference edge
-STEP_SPACING = 1e-9
-
-
-def step_points(stop):
-    """PWL points of a source at zero whose corners are breakpoints around
-    every reference edge, rising and falling, up to STOP.
-
-    A breakpoint limits the next step to a tenth of the distance to the one
-    after it, so within STEP_WINDOW of an edge no step is longer than about
-    STEP_SPACING / 2, wherever the divided edge lies in that window.
-    """
-    count = int(round(2 * STEP_WINDOW / STEP_SPACING)) + 1
-    offsets = -STEP_WINDOW + STEP_SPACING * np.arange(count)
-    times = []
-    for edge in REF_DELAY + 0.5 / F_REF * np.arange(int(stop * 2 * F_REF) + 2):
-        times.extend(edge + offsets)
-    times = np.unique(np.round(np.array(times), 15))
-    times = times[(times > 0) & (times < stop)]
-    return " ".join(f"{t:.12e} 0" for t in np.concatenate(([0.0], times)))
+GOV_WIDTH = 50e-12           # step governor's half width at each divided edge
 
 
 def divider_shape(pulse):
@@ -209,53 +190,26 @@ def skip_pwl(edges, ratio, n=N_LOOP):
     return " ".join(f"{t:.12e} {v:.12g}" for t, v in points)
 
 
-def step_pwl(edges, levels, vdd, edge=50e-12, t0=0.0):
-    """PWL points of a logic output given at each clock edge, as supply levels,
-    on a time base that starts at T0."""
+def step_pwl(edges, levels, vdd, edge=50e-12):
+    """PWL points of a logic output given at each clock edge, as supply levels."""
     edges = np.asarray(edges, dtype=float)
     level = levels[0]
     points = []
     for when, before, after in zip(edges[1:], levels[:-1], levels[1:]):
         if after == before:
             continue
-        if when + edge <= t0:
-            level = after
-            continue
-        points += [(when - t0, vdd * before), (when + edge - t0, vdd * after)]
+        points += [(when, vdd * before), (when + edge, vdd * after)]
     return " ".join(f"{t:.12e} {v:.6g}" for t, v in [(0.0, vdd * level)] + points)
 
 
-def shifted_points(text, t0):
-    """PWL points from T0 on, moved to a time base that starts at T0."""
-    values = np.array(text.split(), dtype=float).reshape(-1, 2)
-    later = values[values[:, 0] > t0]
-    first = np.interp(t0, values[:, 0], values[:, 1])
-    rows = [(0.0, first)] + [(t - t0, v) for t, v in later]
-    return " ".join(f"{t:.12e} {v:.12g}" for t, v in rows)
+def divided_phase(n=N_LOOP):
+    """The fitted divider's phase in cycles, as a B-source expression: whole
+    at every rising edge of its output."""
+    return f"({F_REF!r} * (time - {REF_DELAY!r} + 1e-9 * v(ph)) - v(skip) / {n})"
 
 
-SEGMENT = 3e-6               # fitted runs go in segments of about this length
-SEGMENT_PHASE = 32e-9        # segments start this long after a reference edge
-SEGMENT_TRIES = 5            # tries of a segment, each with a shorter step limit
-OUTPUTS = ["v(ref)", "v(fdiv)", "v(vc)", "v(vx)", "v(ph)", "v(skip)", "v(cp3_up)"]
-# nodes that the segment's own sources set, left out of its start
-DRIVEN = {"0", "time", "vdd", "ref_src", "steps", "skip", "fdiv_raw", "cp3_up_raw", "cp3_en_raw"}
-
-
-def segment_starts(stop):
-    """Starts of a fitted run's segments: where the reference and divided
-    clocks are low, no step window is open and skip does not move."""
-    cycles = int(round(SEGMENT * F_REF))
-    starts = [0.0]
-    while True:
-        nxt = REF_DELAY + cycles * len(starts) / F_REF + SEGMENT_PHASE
-        if nxt > stop - 0.5 * SEGMENT:
-            return starts
-        starts.append(nxt)
-
-
-def segment_deck(ctx, spec, t0, stop, initial, nodes, step):
-    """Deck of one segment of a fitted run, from T0 to STOP on the run's time base."""
+def fitted_deck(ctx, spec, stop):
+    """Deck of a fitted run from its start to STOP."""
     oscillator, replay = spec["oscillator"], spec["replay"]
     shape = divider_shape(0.5 / F_REF)
     if replay is None:
@@ -265,25 +219,19 @@ def segment_deck(ctx, spec, t0, stop, initial, nodes, step):
         # a B-source sets no breakpoints, which would cost steps at every ramp
         points = skip_pwl(replay["edges"], replay["ratio"]).split()
         rows = [", ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
-        skip = f"bskip   skip 0 v = pwl(time + {t0:.12e}, " + ",\n+       ".join(rows) + ")"
-        sources = (f"vcpup   cp3_up_raw 0 pwl({step_pwl(replay['edges'], replay['up'], ctx.vdd, t0=t0)})\n"
-                   f"vcpen   cp3_en_raw 0 pwl({step_pwl(replay['edges'], replay['enable'], ctx.vdd, t0=t0)})")
-    period = 1 / F_REF
-    saves = " ".join(f"v({node})" for node in nodes)
-    prints = "\n".join(["let last = length(time) - 1"] + [
-        f"print {' '.join(f'v({node})[last]' for node in nodes[k:k + 20])} {'>' if k == 0 else '>>'} end.txt"
-        for k in range(0, len(nodes), 20)]) if nodes else ""
+        skip = "bskip   skip 0 v = pwl(time, " + ",\n+       ".join(rows) + ")"
+        sources = (f"vcpup   cp3_up_raw 0 pwl({step_pwl(replay['edges'], replay['up'], ctx.vdd)})\n"
+                   f"vcpen   cp3_en_raw 0 pwl({step_pwl(replay['edges'], replay['enable'], ctx.vdd)})")
     return load_deck(
-        "loop_settle", includes=ctx.includes(), vdd=ctx.vdd, ref_delay=REF_DELAY, fref=F_REF,
-        ref_start=f"{(REF_DELAY - EDGE / 2 - t0) % period:.12e}", edge=EDGE,
-        ref_width=0.5 / F_REF - EDGE, step_points=shifted_points(step_points(stop), t0),
-        t0=f"{t0:.12e}",
+        "loop_settle", includes=ctx.includes(), vdd=ctx.vdd, fref=F_REF,
+        ref_start=f"{REF_DELAY - EDGE / 2:.12e}", edge=EDGE, ref_width=0.5 / F_REF - EDGE,
         f0=oscillator["f0"], f1=oscillator["f1"], f2=oscillator["f2"], vc0=oscillator["vc0"],
         sharpness=f"{shape['sharpness']:.6g}", half_duty=f"{shape['half_duty']:.9g}",
         cos_duty=f"{shape['cos_duty']:.12g}", n=N_LOOP, skip=skip, cp3_sources=sources,
+        divided_phase=divided_phase(), gov_width_ns=f"{GOV_WIDTH * 1e9:.6g}",
+        radians_per_ns=f"{2 * np.pi * F_REF * 1e-9!r}",
         cp3_code_nodes=" ".join("vdd" if b else "0" for b in bits(spec["code"], 6)),
-        stop=f"{stop - t0:.12e}", max_step=f"{step:.4g}", initial=initial,
-        state_saves=saves, state_prints=prints,
+        stop=f"{stop:.12e}", max_step=f"{MAX_STEP:.4g}", initial=first_initial(spec),
         wrdata_options=WRDATA_OPTIONS)
 
 
@@ -308,65 +256,13 @@ def first_initial(spec):
         ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0"])
 
 
-def read_end_state(path, nodes):
-    """Node voltages that a segment printed at its last time point."""
-    path = Path(path)
-    if not path.exists():
-        raise SimulationError(f"{path} was not written")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*v\((\S+)\)\[last\]\s*=\s*(\S+)\s*", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    missing = [node for node in nodes if node not in values]
-    if missing:
-        raise SimulationError(f"{path}: no end value of {', '.join(missing[:5])}")
-    return values
-
-
 def fitted_run(ctx, name, spec, stop):
-    """A fitted run in segments; its joined waveform lands in NAME/settle.dat.
+    """A fitted run in one piece; its waveform lands in NAME/settle.dat.
 
-    Each segment starts from the node voltages at the end of the one before,
-    held by .ic while ngspice solves the devices' inner nodes. A segment that
-    stops with timestep too small runs again with a shorter step limit.
+    A run that ngspice stops fails the bench: a retry's error text would
+    void the run all the same.
     """
-    # the deck's nodes, from the operating point of its first segment
-    probe = segment_deck(ctx, spec, 0.0, 1e-12, first_initial(spec), [], MAX_STEP)
-    _, log = run_deck(ctx, f"{name}_nodes", probe)
-    nodes = sorted(node for node in initial_solution(log) if node not in DRIVEN)
-
-    starts = segment_starts(stop)
-    ends = starts[1:] + [stop]
-    initial = first_initial(spec)
-    parts = []
-    for index, (t0, t1) in enumerate(zip(starts, ends)):
-        segment = f"{name}_{index}"
-        for attempt in range(SEGMENT_TRIES):
-            step = MAX_STEP * 0.9 ** attempt
-            try:
-                folder, _ = run_deck(ctx, segment, segment_deck(ctx, spec, t0, t1, initial, nodes, step),
-                                     timeout=RUN_TIMEOUT)
-                break
-            except SimulationError as exc:
-                if "timestep too small" not in str(exc).lower() or attempt == SEGMENT_TRIES - 1:
-                    raise
-                print(f"{segment}: stopped with a {step * 1e9:.2f} ns step limit ({exc}); "
-                      f"runs again with {step * 0.9e9:.2f} ns", file=sys.stderr, flush=True)
-        wave = read_wrdata(folder / "settle.dat")
-        wave["time"] = wave["time"] + t0
-        parts.append(wave)
-        state = read_end_state(folder / "end.txt", nodes)
-        initial = "\n".join(f".ic v({node})={value:.12g}" for node, value in sorted(state.items()))
-
-    joined = {key: np.concatenate([parts[0][key]] + [part[key][1:] for part in parts[1:]])
-              for key in ["time"] + OUTPUTS}
-    folder = ctx.workdir / name
-    folder.mkdir(parents=True, exist_ok=True)
-    with (folder / "settle.dat").open("w") as handle:
-        handle.write(" ".join(["time"] + OUTPUTS) + "\n")
-        np.savetxt(handle, np.column_stack([joined[key] for key in ["time"] + OUTPUTS]), fmt="%.12e")
-    ctx.cpu[name] = sum(cpu for run, cpu in ctx.cpu.items() if run.startswith(f"{name}_"))
+    folder, _ = run_deck(ctx, name, fitted_deck(ctx, spec, stop), timeout=RUN_TIMEOUT)
     return folder
 
 
