@@ -22,11 +22,12 @@ from sscg.spice import Context, SimulationError  # noqa: E402
 LOOP_SLOTS = 4
 
 # block measurements in the order they run
-BLOCK_STEPS = ["bias", "pumps", "cp3", "vco", "band_hold", "mmd", "outbuf"]
+BLOCK_STEPS = ["bias", "pumps", "cp3", "vco", "spur", "band_hold", "mmd", "outbuf"]
 # A mismatch sample measures where matching matters: the bias, CP1 and CP2
-# with their ratio, and the CP3 DAC (the specification's mismatch rows), and
-# the tuning table, because the model behind the mismatch rows needs it.
-MISMATCH_STEPS = ["bias", "pumps", "cp3", "vco"]
+# with their ratio, the CP3 DAC and the reference spur (the specification's
+# mismatch rows), and the tuning table, because the model behind the
+# mismatch rows and the spur's gain need it.
+MISMATCH_STEPS = ["bias", "pumps", "cp3", "vco", "spur"]
 
 
 def emit(name, value, run):
