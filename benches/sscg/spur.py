@@ -6,7 +6,7 @@ import math
 import numpy as np
 
 from .loop import BIAS_OUTPUTS, bias_guess, cp3_preset, cp3_state_lines, fit_oscillator, bits
-from .measure import _scalar, checked_array, checked_series
+from .measure import _scalar, checked_array, checked_series, edge_times
 from .spice import WRDATA_OPTIONS, SimulationError, load_deck, nodeset_lines, read_wrdata, run_deck
 
 # ----------------------------------------------------------------------------
@@ -143,6 +143,11 @@ def measure(ctx, results):
     # the V2I's bias line carries the bias block's share of CP3's kicks, apart from vc
     wave = read_wrdata(folder / "ref_spur.txt")
     bias_tone, _ = ripple_amplitude(wave["time"], wave["v(ibias_vco)"], F_REF, start, READ_CYCLES)
+    ref_edges = edge_times(wave["time"], wave["v(ref)"], ctx.vdd / 2)
+    div_edges = edge_times(wave["time"], wave["v(fdiv)"], ctx.vdd / 2)
+    if ref_edges.size < 2 or div_edges.size < 2:
+        raise SimulationError("ref_spur: the detector's inputs do not switch")
+    lag = float(np.median([div_edges[np.argmin(np.abs(div_edges - edge))] - edge for edge in ref_edges]))
 
     run = (f"{RUN}, {READ_CYCLES} cycles after {SETTLE_CYCLES}, fdiv {offset * 1e12:.0f} ps "
            f"after ref (from {OFFSET_RUN}), CP3 code {code}, drift {drift * 1e-3:.3g} mV/us taken out")
@@ -154,5 +159,5 @@ def measure(ctx, results):
     }
     data = dict(amplitude=amplitude, drift=drift, kvco=kvco, band=oscillator["band"], vc=vc,
                 vx=vx, offset=offset, code=code, i_cp3=i_cp3, spur_dbc=spur,
-                ibias_vco_tone=bias_tone)
+                ibias_vco_tone=bias_tone, input_lag=lag)
     return {"figures": figures, "data": data}
