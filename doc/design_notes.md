@@ -166,6 +166,30 @@ its fix. Figures are from schematic runs at the corner named.
     stay and the force bench gives the string and decoder a .nodeset.
     Released, 0.6 Mohm at each end holds the string near vdd/2, where the
     operating point converges at once at every corner.
+15. **Reference spur.** The spur run (ref_spur) places the detector, CP1 and
+    CP2, CP3 at its calibrated code with its reference clocked by ref, and
+    the bias block on the nets of the analog top, into the released filter,
+    with the V2I's bias diode and tuning device as the loads. CP3's reference
+    starts from the state its own bench left running, and vx starts below vc
+    by what R1 carries in lock. fdiv sits at the static offset where the
+    pulse run's net charge a cycle on vc and vx is zero (14 to 26 ps ahead
+    of ref). CP3's own current then ramps vc by about 0.4 mV/us, as on the
+    spread's ascent where the divider path follows it, and the reader takes
+    that drift out before it reads the 25 MHz tone over four whole cycles
+    after two. The tone is steady within 2 % from the first cycle. The table
+    below gives the figures of the standalone runs (schematic); each run
+    takes 20 to 24 CPU seconds.
+
+    | Corner | Ripple at fref (uV) | Kvco (MHz/V) | ref_spur_dbc |
+    |---|---|---|---|
+    | tt_1v20_27C  | 3.64 | 397 | -90.8 |
+    | ss_1v14_125C | 3.03 | 333 | -93.9 |
+    | ff_1v26_m40C | 1.98 | 418 | -95.6 |
+
+    A phase error is what raises it. With fdiv 1 ns late, about the
+    descent's error at a G_m of 0.7, the ripple is 63 uV and the spur
+    -66 dBc at tt. CP3's reference puts a 0.1 uV tone on ibias_vco, which
+    the figure does not count.
 
 ## 3 CP3 and bias
 
