@@ -140,8 +140,14 @@ def measure(ctx, results):
     start = SETTLE_CYCLES * PERIOD + REF_DELAY
     amplitude, drift = read_ripple(folder / "ref_spur.txt", F_REF, start, READ_CYCLES)
     spur = spur_dbc(kvco, amplitude, F_REF)
-    # the V2I's bias line carries the bias block's share of CP3's kicks, apart from vc
+
+    # lock check: the filter's charge, vc and vx weighted by C2 and C1, ramps
+    # with CP3's current alone when the pumps put no net charge on it
     wave = read_wrdata(folder / "ref_spur.txt")
+    stored = pumps["c2"] * wave["v(vc)"] + pumps["c1"] * wave["v(vx)"]
+    _, ramp = ripple_amplitude(wave["time"], stored, F_REF, start, READ_CYCLES)
+    excess = (ramp - i_cp3) * PERIOD
+    # the V2I's bias line carries the bias block's share of CP3's kicks, apart from vc
     bias_tone, _ = ripple_amplitude(wave["time"], wave["v(ibias_vco)"], F_REF, start, READ_CYCLES)
     ref_edges = edge_times(wave["time"], wave["v(ref)"], ctx.vdd / 2)
     div_edges = edge_times(wave["time"], wave["v(fdiv)"], ctx.vdd / 2)
@@ -150,14 +156,16 @@ def measure(ctx, results):
     lag = float(np.median([div_edges[np.argmin(np.abs(div_edges - edge))] - edge for edge in ref_edges]))
 
     run = (f"{RUN}, {READ_CYCLES} cycles after {SETTLE_CYCLES}, fdiv {offset * 1e12:.0f} ps "
-           f"after ref (from {OFFSET_RUN}), CP3 code {code}, drift {drift * 1e-3:.3g} mV/us taken out")
+           f"after ref (from {OFFSET_RUN}), CP3 code {code}, drift {drift * 1e-3:.3g} mV/us taken out, "
+           f"net charge beyond CP3's {excess * 1e15:.3g} fC a cycle")
     figures = {
-        "ref_spur_dbc":      (spur, run),
-        "ref_spur_ripple_uv": (amplitude * 1e6, run),
-        "ref_spur_kvco_mhz_v": (kvco * 1e-6, f"{KVCO_RUN}, band {oscillator['band']} "
+        "ref_spur_dbc":        (spur, run),
+        "ref_spur_ripple_uv":  (amplitude * 1e6, run),
+        "ref_spur_kvco_mhz_v": (kvco * 1e-6, f"{KVCO_RUN}, slope of band {oscillator['band']} "
                                              f"at vc = {vc:.3f} V"),
     }
     data = dict(amplitude=amplitude, drift=drift, kvco=kvco, band=oscillator["band"], vc=vc,
                 vx=vx, offset=offset, code=code, i_cp3=i_cp3, spur_dbc=spur,
-                ibias_vco_tone=bias_tone, input_lag=lag)
+                ibias_vco_tone=bias_tone, input_lag=lag,
+                excess_charge=excess)
     return {"figures": figures, "data": data}
