@@ -177,7 +177,7 @@ its fix. Figures are from schematic runs at the corner named.
     spread's ascent where the divider path follows it, and the reader takes
     that drift out before it reads the 25 MHz tone over four whole cycles
     after two. The tone is steady within 2 % from the first cycle. The table
-    below gives the figures of the standalone runs (schematic); each run
+    below gives the figures of the standalone runs (schematic). Each run
     takes 20 to 24 CPU seconds.
 
     | Corner | Ripple at fref (uV) | Kvco (MHz/V) | ref_spur_dbc |
@@ -186,10 +186,15 @@ its fix. Figures are from schematic runs at the corner named.
     | ss_1v14_125C | 3.03 | 333 | -93.9 |
     | ff_1v26_m40C | 1.98 | 418 | -95.6 |
 
-    A phase error is what raises it. With fdiv 1 ns late, about the
+    A phase error is what raises the spur. With fdiv 1 ns late, about the
     descent's error at a G_m of 0.7, the ripple is 63 uV and the spur
-    -66 dBc at tt. CP3's reference puts a 0.1 uV tone on ibias_vco, which
-    the figure does not count.
+    -66 dBc at tt. The filter's stored charge (C2 vc + C1 vx) gains 0.06,
+    0.05 and -0.01 fC a cycle beyond CP3's current at tt, ss and ff, which
+    is under 100 ps of phase at the pumps' net gain of 0.64 uA, so the
+    offset is not searched. A mismatch sample draws the pulse run and the
+    spur run apart, so there the offset comes from another draw, and the run
+    names the charge that it leaves. CP3's reference also puts a 0.1 uV tone
+    on ibias_vco, which the figure does not count.
 
 ## 3 CP3 and bias
 
