@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from sscg.spice import SimulationError
-from sscg.spur import lock_offset, read_ripple, ripple_amplitude, spur_dbc
+from sscg.spur import lock_offset, read_ripple, relocked_offset, ripple_amplitude, spur_dbc
 
 F_REF  = 25e6
 PERIOD = 1 / F_REF
@@ -113,3 +113,11 @@ def test_lock_offset_rejects_a_wrong_sign_and_one_sided_leads():
         lock_offset(np.array([0.0, 100e-12, 300e-12]), np.zeros(3), np.zeros(3))
     with pytest.raises(ValueError, match="differ"):
         lock_offset(lags, np.zeros(4), np.zeros(5))
+
+
+def test_relock_moves_against_the_excess_charge():
+    # 0.26 fC a cycle too much at a net gain of 0.64 uA is 406 ps too late
+    assert relocked_offset(382e-12, 0.26e-15, 0.64e-6) == pytest.approx(-24.2e-12, abs=0.1e-12)
+    assert relocked_offset(-20e-12, -0.064e-15, 0.64e-6) == pytest.approx(80e-12, abs=0.1e-12)
+    with pytest.raises(ValueError, match="positive"):
+        relocked_offset(0.0, 0.1e-15, -0.64e-6)

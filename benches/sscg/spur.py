@@ -21,6 +21,7 @@ READ_CYCLES   = 4
 GRID          = 1024            # samples a cycle for the read
 OFFSET_SPAN   = 300e-12         # pulse-run leads used for the static offset
 CP3_UP        = 1               # CP3 sources into vx, as on the ascent
+RELOCK_LAG    = 100e-12         # a run whose net charge is worth more lag than this runs again
 
 RUN        = "ref_spur (schematic, PFD, CP1/CP2, CP3 at its calibrated code and bias block into lf)"
 KVCO_RUN   = "vco_tuning (schematic, fed by the bias block)"
@@ -94,6 +95,15 @@ def spur_dbc(kvco, amplitude, f_ref):
     return 20 * math.log10(kvco * amplitude / (2 * f_ref))
 
 
+def relocked_offset(offset, excess, slope):
+    """fdiv lag that takes out EXCESS net charge a cycle (C) at SLOPE (A), the
+    pumps' net charge per lag; a positive excess means fdiv lags too far."""
+    offset = _scalar(offset, "offset")
+    excess = _scalar(excess, "excess")
+    slope = _scalar(slope, "slope", positive=True)
+    return offset - excess / slope
+
+
 def read_ripple(path, f_ref, start, cycles):
     """Ripple on vc in a ref_spur record: amplitude at f_ref and drift."""
     wave = read_wrdata(path)
@@ -108,6 +118,41 @@ def read_ripple(path, f_ref, start, cycles):
 # ----------------------------------------------------------------------------
 # run
 # ----------------------------------------------------------------------------
+def _run(ctx, name, spec, offset):
+    """One locked run at OFFSET; its ripple, drift, lock check and inputs' lag."""
+    div_delay = (REF_DELAY + offset) % PERIOD
+    stop = (SETTLE_CYCLES + READ_CYCLES) * PERIOD + REF_DELAY
+    deck = load_deck("ref_spur", includes=ctx.includes(), vdd=ctx.vdd,
+                     wrdata_options=WRDATA_OPTIONS, ref_delay=f"{REF_DELAY:.9g}",
+                     div_delay=f"{div_delay:.9g}", edge=f"{EDGE:g}",
+                     width=f"{PERIOD / 2 - EDGE:.9g}", period=f"{PERIOD:.9g}",
+                     cp3_up=ctx.vdd * CP3_UP,
+                     cp3_code_nodes=" ".join("vdd" if bit else "0" for bit in bits(spec["code"], 6)),
+                     nodeset=nodeset_lines(bias_guess(ctx)),
+                     initial=cp3_state_lines(spec["cp3"], "xcp3."),
+                     vc=f"{spec['vc']:.9g}", vx=f"{spec['vx']:.9g}",
+                     tstep="10p", tstop=f"{stop:.9g}", tmax="500p", out=f"{name}.txt")
+    folder, _ = run_deck(ctx, name, deck)
+    start = SETTLE_CYCLES * PERIOD + REF_DELAY
+    amplitude, drift = read_ripple(folder / f"{name}.txt", F_REF, start, READ_CYCLES)
+
+    # lock check: the filter's charge, vc and vx weighted by C2 and C1, ramps
+    # with CP3's current alone when the pumps put no net charge on it
+    wave = read_wrdata(folder / f"{name}.txt")
+    stored = spec["c2"] * wave["v(vc)"] + spec["c1"] * wave["v(vx)"]
+    _, ramp = ripple_amplitude(wave["time"], stored, F_REF, start, READ_CYCLES)
+    excess = (ramp - spec["i_cp3"]) * PERIOD
+    # the V2I's bias line carries the bias block's share of CP3's kicks, apart from vc
+    bias_tone, _ = ripple_amplitude(wave["time"], wave["v(ibias_vco)"], F_REF, start, READ_CYCLES)
+    ref_edges = edge_times(wave["time"], wave["v(ref)"], ctx.vdd / 2)
+    div_edges = edge_times(wave["time"], wave["v(fdiv)"], ctx.vdd / 2)
+    if ref_edges.size < 2 or div_edges.size < 2:
+        raise SimulationError(f"{name}: the detector's inputs do not switch")
+    lag = float(np.median([div_edges[np.argmin(np.abs(div_edges - edge))] - edge for edge in ref_edges]))
+    return dict(name=name, offset=offset, amplitude=amplitude, drift=drift, excess=excess,
+                bias_tone=bias_tone, input_lag=lag)
+
+
 def measure(ctx, results):
     missing = [step for step in ("pumps", "cp3", "vco") if step not in results]
     if missing:
@@ -117,55 +162,35 @@ def measure(ctx, results):
     oscillator = fit_oscillator(vco)
     kvco = oscillator["kvco"]
     code, _, i_cp3 = cp3_preset(cp3, pumps, kvco)
-    offset, _, charge_vc = lock_offset(pumps["pfd_lags"], pumps["charge_vc"], pumps["charge_vx"])
+    offset, slope, charge_vc = lock_offset(pumps["pfd_lags"], pumps["charge_vc"], pumps["charge_vx"])
 
     # R1 carries the pumps' mean current on vc less C2's share of CP3's ramp
     vc = oscillator["vc0"]
     through_r1 = charge_vc / PERIOD - i_cp3 * pumps["c2"] / (pumps["c1"] + pumps["c2"])
     vx = vc - pumps["r1"] * through_r1
+    spec = dict(code=code, cp3=cp3, vc=vc, vx=vx, c1=pumps["c1"], c2=pumps["c2"], i_cp3=i_cp3)
 
-    div_delay = (REF_DELAY + offset) % PERIOD
-    stop = (SETTLE_CYCLES + READ_CYCLES) * PERIOD + REF_DELAY
-    deck = load_deck("ref_spur", includes=ctx.includes(), vdd=ctx.vdd,
-                     wrdata_options=WRDATA_OPTIONS, ref_delay=f"{REF_DELAY:.9g}",
-                     div_delay=f"{div_delay:.9g}", edge=f"{EDGE:g}",
-                     width=f"{PERIOD / 2 - EDGE:.9g}", period=f"{PERIOD:.9g}",
-                     cp3_up=ctx.vdd * CP3_UP,
-                     cp3_code_nodes=" ".join("vdd" if bit else "0" for bit in bits(code, 6)),
-                     nodeset=nodeset_lines(bias_guess(ctx)),
-                     initial=cp3_state_lines(cp3, "xcp3."),
-                     vc=f"{vc:.9g}", vx=f"{vx:.9g}",
-                     tstep="10p", tstop=f"{stop:.9g}", tmax="500p", out="ref_spur.txt")
-    folder, _ = run_deck(ctx, "ref_spur", deck)
-    start = SETTLE_CYCLES * PERIOD + REF_DELAY
-    amplitude, drift = read_ripple(folder / "ref_spur.txt", F_REF, start, READ_CYCLES)
-    spur = spur_dbc(kvco, amplitude, F_REF)
+    # A mismatch sample draws the pulse run and this run apart, so the pulse
+    # run's offset can miss this run's lock; one more run at the lag that
+    # its own net charge gives then places it.
+    found = _run(ctx, "ref_spur", spec, offset)
+    source = f"from {OFFSET_RUN}"
+    if abs(found["excess"] / slope) > RELOCK_LAG:
+        first = found
+        found = _run(ctx, "ref_spur_relock", spec, relocked_offset(offset, first["excess"], slope))
+        source = (f"moved from {offset * 1e12:.0f} ps of {OFFSET_RUN} by the "
+                  f"{first['excess'] * 1e15:.3g} fC a cycle of a first run")
+    spur = spur_dbc(kvco, found["amplitude"], F_REF)
 
-    # lock check: the filter's charge, vc and vx weighted by C2 and C1, ramps
-    # with CP3's current alone when the pumps put no net charge on it
-    wave = read_wrdata(folder / "ref_spur.txt")
-    stored = pumps["c2"] * wave["v(vc)"] + pumps["c1"] * wave["v(vx)"]
-    _, ramp = ripple_amplitude(wave["time"], stored, F_REF, start, READ_CYCLES)
-    excess = (ramp - i_cp3) * PERIOD
-    # the V2I's bias line carries the bias block's share of CP3's kicks, apart from vc
-    bias_tone, _ = ripple_amplitude(wave["time"], wave["v(ibias_vco)"], F_REF, start, READ_CYCLES)
-    ref_edges = edge_times(wave["time"], wave["v(ref)"], ctx.vdd / 2)
-    div_edges = edge_times(wave["time"], wave["v(fdiv)"], ctx.vdd / 2)
-    if ref_edges.size < 2 or div_edges.size < 2:
-        raise SimulationError("ref_spur: the detector's inputs do not switch")
-    lag = float(np.median([div_edges[np.argmin(np.abs(div_edges - edge))] - edge for edge in ref_edges]))
-
-    run = (f"{RUN}, {READ_CYCLES} cycles after {SETTLE_CYCLES}, fdiv {offset * 1e12:.0f} ps "
-           f"after ref (from {OFFSET_RUN}), CP3 code {code}, drift {drift * 1e-3:.3g} mV/us taken out, "
-           f"net charge beyond CP3's {excess * 1e15:.3g} fC a cycle")
+    run = (f"{RUN}, {READ_CYCLES} cycles after {SETTLE_CYCLES}, fdiv {found['offset'] * 1e12:.0f} ps "
+           f"after ref ({source}), CP3 code {code}, drift {found['drift'] * 1e-3:.3g} mV/us taken out, "
+           f"net charge beyond CP3's {found['excess'] * 1e15:.3g} fC a cycle")
     figures = {
         "ref_spur_dbc":        (spur, run),
-        "ref_spur_ripple_uv":  (amplitude * 1e6, run),
+        "ref_spur_ripple_uv":  (found["amplitude"] * 1e6, run),
         "ref_spur_kvco_mhz_v": (kvco * 1e-6, f"{KVCO_RUN}, slope of band {oscillator['band']} "
                                              f"at vc = {vc:.3f} V"),
     }
-    data = dict(amplitude=amplitude, drift=drift, kvco=kvco, band=oscillator["band"], vc=vc,
-                vx=vx, offset=offset, code=code, i_cp3=i_cp3, spur_dbc=spur,
-                ibias_vco_tone=bias_tone, input_lag=lag,
-                excess_charge=excess)
+    data = dict(found, kvco=kvco, band=oscillator["band"], vc=vc, vx=vx, code=code, i_cp3=i_cp3,
+                spur_dbc=spur, first_offset=offset)
     return {"figures": figures, "data": data}
