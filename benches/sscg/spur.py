@@ -177,7 +177,11 @@ def measure(ctx, results):
     source = f"from {OFFSET_RUN}"
     if abs(found["excess"] / slope) > RELOCK_LAG:
         first = found
-        found = _run(ctx, "ref_spur_relock", spec, relocked_offset(offset, first["excess"], slope))
+        moved = relocked_offset(offset, first["excess"], slope)
+        # R1 then carries CP1's share of the move as well
+        ip1 = 0.5 * (pumps["ip1_up"] + pumps["ip1_dn"])
+        spec["vx"] = vx - pumps["r1"] * ip1 * (moved - offset) / PERIOD
+        found = _run(ctx, "ref_spur_relock", spec, moved)
         source = (f"moved from {offset * 1e12:.0f} ps of {OFFSET_RUN} by the "
                   f"{first['excess'] * 1e15:.3g} fC a cycle of a first run")
     spur = spur_dbc(kvco, found["amplitude"], F_REF)
@@ -191,6 +195,6 @@ def measure(ctx, results):
         "ref_spur_kvco_mhz_v": (kvco * 1e-6, f"{KVCO_RUN}, slope of band {oscillator['band']} "
                                              f"at vc = {vc:.3f} V"),
     }
-    data = dict(found, kvco=kvco, band=oscillator["band"], vc=vc, vx=vx, code=code, i_cp3=i_cp3,
+    data = dict(found, kvco=kvco, band=oscillator["band"], vc=vc, vx=spec["vx"], code=code, i_cp3=i_cp3,
                 spur_dbc=spur, first_offset=offset)
     return {"figures": figures, "data": data}
