@@ -190,11 +190,19 @@ its fix. Figures are from schematic runs at the corner named.
     descent's error at a G_m of 0.7, the ripple is 63 uV and the spur
     -66 dBc at tt. The filter's stored charge (C2 vc + C1 vx) gains 0.06,
     0.05 and -0.01 fC a cycle beyond CP3's current at tt, ss and ff, which
-    is under 100 ps of phase at the pumps' net gain of 0.64 uA, so the
-    offset is not searched. A mismatch sample draws the pulse run and the
-    spur run apart, so there the offset comes from another draw, and the run
-    names the charge that it leaves. CP3's reference also puts a 0.1 uV tone
-    on ibias_vco, which the figure does not count.
+    is under 100 ps of phase at the pumps' net gain of 0.64 uA. CP3's
+    reference also puts a 0.1 uV tone on ibias_vco, which the figure does
+    not count.
+16. **Spur under mismatch read out of lock.** A mismatch sample draws the
+    pulse run and the spur run apart, so the pulse run's offset came from
+    another draw. In sample 2 at tt (signoff sim) fdiv sat 382 ps after ref,
+    the filter gained 0.26 fC a cycle beyond CP3's current, and the spur read
+    -73.1 dBc with 26 uV of ripple. A run whose excess charge is worth more
+    than 100 ps of lag now runs once more at the lag that the charge gives,
+    with vx moved by CP1's share of the move through R1. Sample 2 then locks
+    5 ps ahead of ref with 0.003 fC a cycle left and reads -99.9 dBc
+    (standalone rerun on the sample's own header, schematic), at 48 CPU
+    seconds for the two runs. Sample 1 needed no second run (-97.5 dBc).
 
 ## 3 CP3 and bias
 
