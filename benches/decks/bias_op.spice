@@ -72,5 +72,6 @@ foreach celsius @BOX_TEMPS@
     echo box_point $celsius $supply $&icp $&ir3 $&ivco
   end
 end
+rusage all
 .endc
 .end

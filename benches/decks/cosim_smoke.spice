@@ -27,5 +27,6 @@ vspread spread_en 0 @VDD@
 save v(fdiv) v(p4) v(p3) v(p2) v(p1) v(p0) v(cp3_up) v(cp3_en)
 run
 wrdata cosim_smoke.dat v(fdiv) v(p4) v(p3) v(p2) v(p1) v(p0) v(cp3_up) v(cp3_en)
+rusage all
 .endc
 .end

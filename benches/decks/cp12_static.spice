@@ -50,5 +50,6 @@ xcpd    hi lo hi lo lo vcd vxd hi vdd 0 cp12_fed
 dc vhold @VSTART@ @VSTOP@ @VSTEP@
 * a meter reads positive where the pump sinks current from its held node
 wrdata @OUT@ i(vmca) i(vmxa) i(vmcb) i(vmxb) i(vmcc) i(vmxc) i(vmcd) i(vmxd)
+rusage all
 .endc
 .end

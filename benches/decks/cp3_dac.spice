@@ -40,5 +40,6 @@ xdac    cp3_up hi hi hi hi hi hi hi vx iref3 ref vdd 0 cp3
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 * the meter reads positive where the DAC sources current into vx
 wrdata @OUT@ i(vvx) v(xdac.nref)
+rusage all
 .endc
 .end

@@ -14,5 +14,6 @@ xmm     s    g vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=4 as=0.68p ad=0.68p ps=4.68
 @WRDATA_OPTIONS@
 dc vg @START@ @STOP@ @STEP@
 wrdata @OUT@ i(vs)
+rusage all
 .endc
 .end

@@ -35,5 +35,6 @@ cnin    nin  0 5f
 @WRDATA_OPTIONS@
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 wrdata @OUT@ i(vmo) v(nin) v(nref) v(iref3) @STATE_NODES@
+rusage all
 .endc
 .end

@@ -84,5 +84,6 @@ wrdata off_up.dat v(vx) i(vvx)
 alter vup dc = 0
 dc vvx 0.4 0.8 0.4
 wrdata off_dn.dat v(vx) i(vvx)
+rusage all
 .endc
 .end

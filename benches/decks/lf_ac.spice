@@ -55,5 +55,6 @@ let leak_c_hi = i(vca)
 let leak_x_hi = i(vxa)
 print leak_c_hi
 print leak_x_hi
+rusage all
 .endc
 .end

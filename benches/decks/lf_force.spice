@@ -24,5 +24,6 @@ xlf     vc vx force1 force0 vdd 0 lf
 @WRDATA_OPTIONS@
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 wrdata @OUT@ v(vc) v(vx) v(force1) v(force0) v(xlf.flo) v(xlf.fmid) v(xlf.fhi)
+rusage all
 .endc
 .end

@@ -61,5 +61,6 @@ set xtrtol=7
 save v(ref) v(fdiv) v(xtop.vc) v(xtop.vx) v(clk_out) i(vdd)
 run
 wrdata @DATA@.dat v(ref) v(fdiv) v(xtop.vc) v(xtop.vx) i(vdd)
+rusage all
 .endc
 .end

@@ -20,5 +20,6 @@ acontrol [logic_clk rst_n spread_en] control_source
 save v(p4) v(p3) v(p2) v(p1) v(p0) v(cp3_up) v(cp3_en)
 run
 wrdata logic.dat v(p4) v(p3) v(p2) v(p1) v(p0) v(cp3_up) v(cp3_en)
+rusage all
 .endc
 .end

@@ -29,5 +29,6 @@ vvx     vx   0 @VC_START@
 
 .control
 run
+rusage all
 .endc
 .end

@@ -50,5 +50,6 @@ option method=trap
 tran @STEP@ @STOP@ 0 @MAX_STEP@ uic
 let i_mmd = -i(vmmd)
 wrdata @OUT@ v(ck) v(fdiv) v(p4_raw) v(p3_raw) v(p2_raw) v(p1_raw) v(p0_raw) i_mmd
+rusage all
 .endc
 .end

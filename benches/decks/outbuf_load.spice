@@ -42,5 +42,6 @@ option method=trap
 tran @STEP@ @STOP@ 0 @MAX_STEP@
 let i_out = -i(vout)
 wrdata @OUT@ v(ck) v(en) v(clk_en) v(clk_out) i_out
+rusage all
 .endc
 .end

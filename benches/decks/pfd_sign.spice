@@ -38,5 +38,6 @@ option trtol=1
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 * a meter reads positive where the pumps source current into the filter
 wrdata @OUT@ v(up) v(upb) v(dn) v(dnb) i(vmc) i(vmx) v(vc) v(vx)
+rusage all
 .endc
 .end

@@ -127,6 +127,7 @@ alter ven dc = 0
 op
 let off_current = -i(vvco)
 print off_current
+rusage all
 quit
 .endc
 .end

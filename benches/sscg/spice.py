@@ -44,6 +44,7 @@ class Context:
     seed: str = ""
     log: list = field(default_factory=list)
     cpu: dict = field(default_factory=dict)
+    counts: dict = field(default_factory=dict)
 
     @classmethod
     def from_signoff(cls):
@@ -165,6 +166,7 @@ def recovered(log, position):
 
 def run_deck(ctx, name, deck, timeout=1800, allow=()):
     """Write DECK as NAME.spice in its own folder under the run folder and run ngspice."""
+    deck = counted_deck(deck, name)
     folder = ctx.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
@@ -173,9 +175,15 @@ def run_deck(ctx, name, deck, timeout=1800, allow=()):
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     code, log, cpu, wall = _ngspice(folder, path.name, env, timeout)
     ctx.cpu[name] = ctx.cpu.get(name, 0.0) + cpu
-    # run times go to stderr; they gate nothing
-    print(f"{name}: ngspice took {cpu:.0f} s of CPU in {wall:.0f} s", file=sys.stderr, flush=True)
     (folder / f"{name}.log").write_text(log)
+    # run times and counts go to stderr; they gate nothing
+    try:
+        counts = read_rusage(log)
+    except SimulationError as exc:
+        counts, missing = None, exc
+    line = f"{name}: ngspice took {cpu:.0f} s of CPU in {wall:.0f} s"
+    print(f"{line}; {count_text(counts)}" if counts else f"{line}; no rusage counts",
+          file=sys.stderr, flush=True)
     # the cause first, so that callers can tell one stop from another
     for pattern in ERROR_PATTERNS:
         for match in pattern.finditer(log):
@@ -187,8 +195,92 @@ def run_deck(ctx, name, deck, timeout=1800, allow=()):
             raise SimulationError(f"{name}: {line.strip()[-200:]}; see {folder}/{name}.log")
     if code != 0:
         raise SimulationError(f"{name}: ngspice exited {code}; see {folder}/{name}.log")
+    if counts is None:
+        raise SimulationError(f"{name}: {missing}; see {folder}/{name}.log")
+    ctx.counts[name] = counts
     ctx.log.append(name)
     return folder, log
+
+
+# ----------------------------------------------------------------------------
+# Run counts
+# ----------------------------------------------------------------------------
+# Lines of 'rusage all' that are read. ngspice sums them over every analysis
+# of the circuit, and its time points include the rejected ones. Its analysis
+# time is taken on the wall clock (ngspice 45), so the CPU time comes from
+# the process itself.
+RUSAGE_LINES = {
+    "iterations":  "Total iterations",
+    "time_points": "Transient timepoints",
+    "accepted":    "Accepted timepoints",
+    "rejected":    "Rejected timepoints",
+    "analysis_s":  "Total analysis time (seconds)",
+}
+
+
+def read_rusage(log):
+    """Counts of the last 'rusage all' block in an ngspice log.
+
+    A missing block, a missing line or a value that is not a number fails.
+    """
+    heads = [m.start() for m in re.finditer(r"^Total iterations\s*=", log, re.M)]
+    if not heads:
+        raise SimulationError("no rusage block in the log (Total iterations)")
+    block = log[heads[-1]:]
+    counts = {}
+    for key, label in RUSAGE_LINES.items():
+        match = re.search(rf"^{re.escape(label)}[ \t]*=[ \t]*(\S*)[ \t]*$", block, re.M)
+        if not match:
+            raise SimulationError(f"rusage block without '{label}'")
+        text = match.group(1)
+        if key == "analysis_s":
+            if not re.fullmatch(_NUMBER, text):
+                raise SimulationError(f"rusage: '{label}' reads {text!r}")
+            counts[key] = float(text)
+        else:
+            if not re.fullmatch(r"\d+", text):
+                raise SimulationError(f"rusage: '{label}' reads {text!r}")
+            counts[key] = int(text)
+    return counts
+
+
+def count_text(counts):
+    """One line of a run's counts for the bench's log."""
+    return (f"{counts['time_points']} time points, {counts['rejected']} rejected, "
+            f"{counts['iterations']} iterations, {counts['analysis_s']:.0f} s of analysis")
+
+
+CONTROL = re.compile(r"^[ \t]*\.control\b.*?^[ \t]*\.endc\b", re.I | re.M | re.S)
+RUSAGE = re.compile(r"^[ \t]*rusage[ \t]+all[ \t]*$", re.I | re.M)
+QUIT = re.compile(r"^[ \t]*(quit|exit)\b", re.I | re.M)
+END = re.compile(r"^[ \t]*\.end[ \t]*$", re.I | re.M)
+BATCH_OUTPUT = re.compile(r"^[ \t]*\.(print|plot|four)\b", re.I | re.M)
+
+
+def counted_deck(deck, name):
+    """DECK with 'rusage all' after its analyses, so that its log holds the counts.
+
+    The line goes at the end of the .control block, ahead of a quit. A deck
+    without a .control block gets one that runs its analyses and quits: in
+    batch mode ngspice runs the analyses again after a .control block when
+    the deck holds output lines, and prints .print, .plot and .four results
+    only on that pass, so a deck that reports through those is refused.
+    """
+    block = CONTROL.search(deck)
+    if block:
+        if RUSAGE.search(block.group(0)):
+            return deck
+        stop = QUIT.search(block.group(0))
+        at = block.start() + (stop.start() if stop else block.group(0).rfind("\n") + 1)
+        return deck[:at] + "rusage all\n" + deck[at:]
+    if BATCH_OUTPUT.search(deck):
+        raise SimulationError(f"{name}: a deck without a .control block that reports through "
+                              ".print, .plot or .four cannot print its counts")
+    control = ".control\nrun\nrusage all\nquit\n.endc\n"
+    ends = list(END.finditer(deck))
+    if not ends:
+        return deck.rstrip("\n") + "\n" + control
+    return deck[:ends[-1].start()] + control + deck[ends[-1].start():]
 
 
 def read_wrdata(path):
