@@ -312,3 +312,110 @@ again against the plan, with a few short model runs. The findings are below.
      - Ratio sweep at 1.05 times the top of the corner's tuning table.
      - Own rows ``mmd_ratios`` and ``mmd_latency``.
      - fixed
+
+6 Review of the second step, which did not land
+===============================================
+
+The second step was refused by CI three times and nothing of it landed. The
+landed state was run again with the lock of the time, and the loop bench was
+worked through with the linear loop. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 25 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - One step held the compensated bias, the loop at ss and ff, the logic and the model,
+       so no part could land while another was red.
+     - high
+     - One capability a step, each landing what works with the rest listed.
+     - Each landing's CI is green with its rows met or listed.
+     - fixed
+   * - P2
+     - A new locked file fails the lock check of the landed state until it is copied.
+     - high
+     - The copy of the lock is the first commit of the step.
+     - Lock check in CI.
+     - fixed
+   * - P3
+     - A 12 us settling run leaves 14 % of a 2 ns step at the weakest loop of the grid.
+     - high
+     - The settling run lasts 20 us, and model_error_pct is read over the same 20 us.
+     - ``lock_error_ps`` and ``model_error_pct`` at every corner.
+     - @P3@
+   * - P4
+     - CI would pass its time limit as the benches grow.
+     - high
+     - A CPU budget for every job, and every run prints its counts.
+     - Every ngspice run prints its CPU time and rusage counts; CI time.
+     - @P4@
+   * - P5
+     - The landed loop bench stopped with timestep too small at tt (19.29 us) on a new machine,
+       and the error text voided the run.
+     - high
+     - The stops come at divided edges crossed by long steps; a step governor shortens the
+       steps at every divided edge, and a stopped run fails the bench with no retry
+       (design notes, loop, note 40).
+     - Loop bench at every corner in CI with no stop and no retry.
+     - @P5@
+
+7 Review of the change after the second step
+============================================
+
+The changed plan was worked through by arithmetic against the landed
+benches' measured costs. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 25 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - The logic's bench needed a closed-loop model that a later step built.
+     - high
+     - The model comes before the logic, with the calibration arithmetic and the sequencer
+       timing.
+     - The logic bench's cases run on the model's loop; the RTL's codes are compared with
+       the model's.
+     - covered
+   * - D2
+     - The budget left out the transistor runs, about 26 CPU minutes a corner.
+     - high
+     - The budget counts every run; the trim runs take the oscillator, bias and divider
+       only; faults aim at blocks rows.
+     - CPU time and counts of every run in the bench logs.
+     - @D2@
+   * - D3
+     - A mismatch sample that runs only the bias, pumps and CP3 prints no model row.
+     - medium
+     - Each sample makes every run its rows need, the oscillator points and the spur
+       included.
+     - ``phase_margin_mismatch``, ``spread_mismatch`` and ``ref_spur_mismatch`` print
+       five figures each.
+     - @D3@
+   * - D4
+     - The spur bench came four steps after CP3's switched-capacitor reference.
+     - medium
+     - The spur bench runs beside CP3's reference, clocked as in the chip.
+     - ``ref_spur_dbc`` at every corner and on the mismatch samples.
+     - @D4@
+   * - D5
+     - The loop's spread cannot see the CP3 path: a dead CP3 reads 0.523 % and an inverted
+       one 0.548 %.
+     - medium
+     - The spreading run prints its largest phase error in the descent and the G_m that
+       the linear loop gives for it.
+     - Own row ``loop_gain_match`` (0.7 to 1.3) at every corner; reader tests with CP3 dead
+       and inverted.
+     - @D5@

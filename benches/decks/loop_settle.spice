@@ -58,11 +58,12 @@ xdivbuf fdiv fdiv_raw vdd 0 sg13g2_buf_2
 * (design notes, loop). gov peaks at every divided edge, rising and falling,
 * as 1 / (1 + (t / @GOV_WIDTH_NS@ ns)^2) of the time t to the edge, so the
 * truncation error of its capacitor shortens the steps in proportion as an
-* edge nears and crosses it in steps of about 20 ps. The capacitor's charge
-* must stand well above chgtol, which the kit cells' own nodes do not.
+* edge nears and crosses it in steps of about 20 ps. The capacitor is large so
+* that its charge stands far above chgtol even 4 ns (the step limit) from an
+* edge: with 1 pF a 4 ns step still crossed an edge unseen.
 bgov    gov 0 v = @GOV_WIDTH_NS@ * @GOV_WIDTH_NS@ / ((sin(6.283185307179586 * @DIVIDED_PHASE@)
 +       / @RADIANS_PER_NS@) ^ 2 + @GOV_WIDTH_NS@ * @GOV_WIDTH_NS@)
-cgov    gov 0 1p
+cgov    gov 0 10n
 
 * ----------------------------------------------------------------------------
 * modulation logic
@@ -81,7 +82,7 @@ xbufen  cp3_en cp3_en_raw vdd 0 sg13g2_buf_2
 * Without pivrel 1e-2, gear, a 100 pA abstol and a 0.1 mV vntol these runs
 * stopped with timestep too small (design notes, loop). cshunt puts 0.1 fF
 * on every node, which the kit cells' inner nodes lack.
-.options method=gear abstol=1e-10 pivrel=1e-2 vntol=1e-4 cshunt=1e-16 trtol=1
+.options method=gear abstol=1e-10 pivrel=1e-2 vntol=1e-4 cshunt=1e-16
 .tran 0.4n @STOP@ 0 @MAX_STEP@
 
 .control

@@ -899,6 +899,71 @@ departure from 2.5 and 1.0 uA.
    (model). The spreading run is a fifth longer than the 20.6 us of note
    28, and these readers have not yet run on a spreading run.
 
+40. **Stops traced to divided edges, and the step governor.** With trtol
+   back at 7, a settling run at tt stopped at 131.754 ns. Its rusage shows
+   1212 Newton iterations at that last time point: twelve tries of about a
+   hundred iterations each, from the first step down to 5e-21 s. The last
+   accepted point lay just before a divided edge (fdiv_raw at 0.25 uV), and
+   the failed step of 270 ps would have crossed it. Every stop read since
+   then looks the same: steps of 0.1 to 4 ns that cross a divided edge, and
+   after the first failure no shorter step converges. The node in ngspice's
+   message is only the first in its order that missed its tolerance (ibias_cp,
+   xbias.enb, xbias.nt, xbias.pg and xrefbuf.net1 all appeared), so it says
+   nothing of the cause. The kit's transistors are OSDI devices, which start
+   each Newton iteration from the last iterate and not from a prediction of
+   the accepted states (read in ngspice's OSDI loader, not proven by a run),
+   which would explain why no shorter step recovers. The reference's own
+   edges never stopped a run: their source's breakpoints start the steps at
+   5 ps there. The breakpoint source of note 20 kept the steps near a
+   reference edge under about 0.5 ns, which a divided edge 1 to 4 ns away
+   still could not use, and trtol 1 only shortened the steps that crossed.
+   Tried on decks that had stopped (tt and ff, schematic): a capacitor on
+   fdiv_raw, a 200 ps divided edge, and governors shaped as a Gaussian, a
+   hyperbola and a logarithm of the time to the edge; each passed one stop
+   and stopped at another. The fix is a step governor: a node that peaks at
+   every divided edge, rising and falling, as 1 / (1 + (t / 50 ps)^2) of the
+   time t to it, on a 10 nF capacitor. Its truncation error shortens the
+   steps in proportion as an edge nears, so the edge is crossed in steps of
+   15 to 25 ps, and with 10 nF its charge stands far above chgtol even 4 ns
+   from an edge (with 1 pF a 4 ns step still crossed an edge unseen, at
+   2.966 us of a spreading run at tt). The breakpoint source and trtol 1
+   are gone, and the fitted runs are one run each, with no segments and no
+   retries. Counts of the spreading run at tt (schematic, machine shared):
+   with the breakpoint source and trtol 1, 3 us took 23627 time points,
+   75503 iterations and 5023 rejected points; with the governor, 4 us took
+   16515 time points, 56606 iterations and 3669 rejected points, 44 % fewer
+   iterations for each simulated microsecond. The share of rejected points
+   stays near a fifth (21 and 22 %).
+
+41. **Counts of every run.** Every ngspice run ends its control block with
+   rusage all (added where a deck has none), and the bench's log gives each
+   run's time points, rejected points and Newton iterations beside its CPU
+   time. The time points include the rejected ones, and ngspice 45 takes
+   its own analysis time on the wall clock, so the CPU time comes from the
+   process. A run whose log holds no counts fails.
+
+42. **Trim runs without the pumps, tried and not taken.** A trim deck with
+   the bias block, oscillator and divider alone ran 0.52 % slow at the same
+   vc as the full chip (598.28 against 601.42 MHz at tt, schematic), and
+   with the output buffer and its 0.5 pF added it matched (601.44 MHz), so
+   such a deck must keep the output buffer. With it, the trimmed vc moved by
+   0.24 mV at tt and 0.02 mV at ff, but the trims' gain fell by 4.6 and
+   6.1 % for a cause not found, and the linear loop that correction_gain is
+   read against takes that gain. The deck saved a third of the trims' CPU
+   (257 against 389 s a run at tt), and the ten cycles were not run again
+   from it, so the trims stay on the full chip.
+
+43. **Cost of the ten cycles.** At tt the ten cycles took 965 s of CPU
+   (20202 time points, 5421 rejected, 87070 iterations) and the open run
+   949 s, standalone. The ring, divider and output buffer at 600 MHz set
+   the step, about 1250 accepted points every 40 ns. Over the first 80 ns,
+   holding the logic by sources in place of d_cosim saved under 1 % and a
+   200 ps step limit nothing, while reltol 2e-3, trtol 14 and trap each
+   saved 25 to 36 % of the iterations. trtol 14 over both whole runs moved
+   the phase errors by 20 to 89 ps, lock_error_cycles_ps from 17.63 to
+   15.39 ps and correction_gain from 1.031 to 1.057, so the tolerances
+   stay. The pair still takes about 30 CPU minutes against the plan's 20.
+
 ## 7 Corner crossings
 
 The blocks bench was run once outside CI at the crossings that the
