@@ -694,7 +694,10 @@ TRIM_RUN = "loop_trim0 and loop_trim1 (schematic: open loop, 5 mV apart)"
 OPEN_RUN = "loop_open (schematic: every block on transistors, pumps off, same start)"
 
 
-RUN_TIMEOUT = 3600
+# A fitted run is one ngspice run of 20 or 25 us, about half an hour of CPU,
+# and CI shares the cores between every bench; the bench's own limit is
+# 115 minutes.
+RUN_TIMEOUT = 6000
 
 
 def start(ctx, name, deck=None, work=None):

@@ -244,18 +244,22 @@ sets LOST_LOCK and restarts at band search.
 
 - `blocks` measures every block at the corner, each fed by the bias block
   through the same port and load as in the chip, then fits the model to those
-  runs and prints the model's rows. A mismatch sample measures the bias,
-  pumps, CP3 and the tuning table, and the model on them.
+  runs and prints the model's rows. The reference spur run puts the detector,
+  pumps, bias block and CP3 (its reference clocked by ref) in lock into the
+  filter and reads the ripple on vc at 25 MHz. A mismatch sample measures the
+  bias, pumps, CP3, the tuning table and the spur, and the model on them.
 - `loop` runs the bias, pumps, CP3 and oscillator benches, then the loop
   runs: the settling run (transistor detector, pumps, CP3, bias and filter
-  around an oscillator and divider fitted to the block runs, 14 us from a
+  around an oscillator and divider fitted to the block runs, 20 us from a
   2 ns phase step), the spreading run (the same circuit in lock with the
-  logic's replayed outputs, over one falling half period and 4 us of the
-  rise), two open-loop trim runs
-  and ten reference cycles of every block on transistors beside the same
-  start with the pumps off. Each block's operating point is taken alone with
-  its ports held, and the transistor runs start from the joined points. The
-  fitted runs go in 3 us segments, and each run prints its CPU time.
+  logic's replayed outputs, 25 us with spreading enabled after 1 us, through
+  the first descent and the bottom turn), two open-loop trim runs and ten
+  reference cycles of every block on transistors beside the same start with
+  the pumps off. Each block's operating point is taken alone with its ports
+  held, and the transistor runs start from the joined points. A step
+  governor at every divided edge keeps the fitted runs from stopping, and a
+  run that ngspice stops fails the bench. Every ngspice run prints its CPU
+  time, time points, rejected points and Newton iterations.
 - `logic` runs the cocotb bench of `sscg_ctrl` in Icarus around the model,
   an oscillator from the blocks bench's tuning tables counted by the logic,
   and the reset test, and prints `failures` and `unknown_outputs`.
@@ -265,6 +269,9 @@ its last ten cycles and the transistor cycles' largest departure from the
 linear loop. correction_gain is the change of vc over the ten cycles over the
 linear loop's, started with the open run's frequency offset. model_error_pct
 is the largest difference between the linear loop's and the settling run's
-phase errors, in % of the step. The design notes (`doc/design_notes.md`) keep
+phase errors, in % of the step. spread_pp_pct of the loop is the locked
+level before spreading less the bottom vertex of lines fitted to the
+descent and the ascent, and loop_gain_match is the G_m that the linear loop
+gives for the descent's largest phase error. The design notes (`doc/design_notes.md`) keep
 each failure on the way with its cause and fix, and `doc/design_review.rst`
 the findings of the reviews and what covers them.
