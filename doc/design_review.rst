@@ -179,13 +179,13 @@ the oscillator and bias subcircuits. The faults found are below.
        held, and the transistor runs start from them held by .ic. The fitted oscillator
        is a phase integrator that the divided clock reads as a smooth function, with no
        queued edge; the logic runs alone and is replayed. Fitted runs go in 3 us segments.
-     - Loop bench at every corner, each run printing its CPU time. In a clean-clone CI run it
-       printed lock errors of 93.6, 114.3 and 75.2 ps at tt, ss and ff, but its runs at tt and
-       ff were voided because fitted segments had stopped and run again. With trtol 1 in the
-       fitted runs, the clean-clone CI run of commit 80d3ffd gave lock errors of 107.3, 151.3 and 86.8 ps,
-       correction gains of 1.031, 1.021 and 1.024, spreads of 0.510, 0.512 and 0.509 %
-       and model errors of 0.7, 1.0 and 0.8 % (schematic; design notes, loop, notes 32 to 37).
-     - fixed in part; CI time listed; a fitted segment can still stop (design notes, loop, note 38)
+     - Loop bench at every corner, each run printing its CPU time and counts. Fitted runs stopped
+       where a long step crossed a divided edge; a step governor at every divided edge removed
+       the stops (design notes, loop, note 40). In the clean-clone CI run of commit 314f30b every run finished with no retry:
+       lock errors of 27.8, 75.3 and 24.1 ps, correction gains of 1.031, 1.029 and 1.024,
+       spreads of 0.503, 0.504 and 0.503 % and model errors of 2.4, 3.1 and 2.1 % at tt, ss
+       and ff (schematic; the model errors model against schematic).
+     - fixed; CI time listed
    * - F4
      - Ten transistor cycles at ff moved vc by 0.578 of the linear loop's prediction.
      - medium
@@ -241,15 +241,17 @@ against the specification. The findings, checked here, are below.
      - high
      - No string tap enters the V2I. The force levels come from the filter's own string,
        live only while forcing.
-     - The reference spur bench, with the bias block and CP3's reference running, is not
-       built yet.
-     - open, listed
+     - The reference spur bench runs the detector, pumps, bias block and CP3 with its
+       reference clocked by ref: ref_spur_dbc -90.8, -93.9 and -95.6 dBc at tt, ss and ff
+       (clean-clone CI run of commit 314f30b, schematic).
+     - fixed
    * - C4
      - 40 us of settling and a 32 us spread period at a CPU minute a microsecond is 72 CPU
        minutes a corner.
      - high
-     - The cost is the transistor blocks, not the fitted oscillator. Settling shortened to
-       14 us, spreading to 1.11 periods, each run prints its CPU time. The spreading run reads one falling half period and 4 us of the rise (20.6 us), the operating point is taken block by block, and the loop bench keeps four ngspice slots.
+     - The cost is the transistor blocks, not the fitted oscillator. The settling run lasts
+       20 us and the spreading run 25 us, each one ngspice run with a step governor in place
+       of the breakpoint source and trtol 1, at about 1 CPU minute a simulated microsecond.
      - Loop bench CPU times; CI time.
      - open, listed
    * - C5
@@ -348,13 +350,13 @@ worked through with the linear loop. The findings are below.
      - high
      - The settling run lasts 20 us, and model_error_pct is read over the same 20 us.
      - ``lock_error_ps`` and ``model_error_pct`` at every corner.
-     - @P3@
+     - fixed: lock_error_settle_ps 27.8, 75.3 and 6.1 ps and model_error_pct 2.4, 3.1 and 2.1 % at tt, ss and ff (clean-clone CI run of commit 314f30b, schematic and model)
    * - P4
      - CI would pass its time limit as the benches grow.
      - high
      - A CPU budget for every job, and every run prints its counts.
      - Every ngspice run prints its CPU time and rusage counts; CI time.
-     - @P4@
+     - open, listed (ci-time): every run prints its counts, and the fitted runs fell from about 2 to about 1 CPU minute a simulated microsecond, still twice the budget
    * - P5
      - The landed loop bench stopped with timestep too small at tt (19.29 us) on a new machine,
        and the error text voided the run.
@@ -363,7 +365,7 @@ worked through with the linear loop. The findings are below.
        steps at every divided edge, and a stopped run fails the bench with no retry
        (design notes, loop, note 40).
      - Loop bench at every corner in CI with no stop and no retry.
-     - @P5@
+     - fixed in that run: the six fitted runs of the three corners ran through with no stop and no retry (clean-clone CI run of commit 314f30b, schematic)
 
 7 Review of the change after the second step
 ============================================
@@ -395,7 +397,7 @@ benches' measured costs. The findings are below.
      - The budget counts every run; the trim runs take the oscillator, bias and divider
        only; faults aim at blocks rows.
      - CPU time and counts of every run in the bench logs.
-     - @D2@
+     - open, listed (trim-blocks): the trims keep the full chip, because the deck of the plan ran 0.52 % slow and its gain differed by 5 to 6 %
    * - D3
      - A mismatch sample that runs only the bias, pumps and CP3 prints no model row.
      - medium
@@ -403,13 +405,13 @@ benches' measured costs. The findings are below.
        included.
      - ``phase_margin_mismatch``, ``spread_mismatch`` and ``ref_spur_mismatch`` print
        five figures each.
-     - @D3@
+     - fixed: ref_spur_dbc -99.9 to -59.1 dBc, phase_margin_deg 70.9 to 73.1 and spread_pp_pct 0.503 to 0.507 % on the five samples (clean-clone CI run of commit 314f30b)
    * - D4
      - The spur bench came four steps after CP3's switched-capacitor reference.
      - medium
      - The spur bench runs beside CP3's reference, clocked as in the chip.
      - ``ref_spur_dbc`` at every corner and on the mismatch samples.
-     - @D4@
+     - fixed: ref_spur_dbc -90.8, -93.9 and -95.6 dBc at tt, ss and ff (clean-clone CI run of commit 314f30b, schematic)
    * - D5
      - The loop's spread cannot see the CP3 path: a dead CP3 reads 0.523 % and an inverted
        one 0.548 %.
@@ -418,4 +420,4 @@ benches' measured costs. The findings are below.
        the linear loop gives for it.
      - Own row ``loop_gain_match`` (0.7 to 1.3) at every corner; reader tests with CP3 dead
        and inverted.
-     - @D5@
+     - fixed: loop_gain_match 0.958, 0.960 and 0.951 at tt, ss and ff (clean-clone CI run of commit 314f30b, schematic against the model); reader tests read a dead CP3 near 0 and an inverted one near -1

@@ -112,7 +112,7 @@ def main():
     vdd = float(header.split(".param vdd=")[1].split()[0])
     tuning_curves(run, out, vdd)
     lock_transient(run, out, vdd)
-    deck = (run / "loop_spread_0" / "loop_spread_0.spice").read_text()
+    deck = (run / "loop_spread" / "loop_spread.spice").read_text()
     number = r"([-+0-9.eE]+)"
     found = re.search(rf"\({number} \+ {number} \* \(v\(vc\) - {number}\) \+ {number} \*", deck)
     if not found:

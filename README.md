@@ -39,15 +39,14 @@ gain, places the control voltage and gates the output until the loop locks.
 The table below gives every row of the specification and of the project's
 own configuration, at the typical corner and at the corner nearest its
 limit, with the source of each figure. Every figure comes from one
-clean-clone CI run (`bash .ci/run` with an empty HOME, commit 80d3ffd,
-verdict SIGNOFF OPEN, exit 0, after 88 minutes on 8 cores): the blocks bench at
-tt_1v20_27C, ss_1v14_125C and ff_1v26_m40C, every block fed by the bias
-block, five fixed-seed mismatch samples at the typical corner, the loop
-bench at the three corners and the logic bench. Model figures come from the
-phase-domain model fitted to the block runs of the same bench at the same
-corner. No layout is drawn yet, so every figure is from the schematic or
-the model. Rows with no figure are not built yet and are listed in
-`signoff/pending`.
+clean-clone CI run (`bash .ci/run` with an empty HOME, commit 314f30b,
+VERDICT_PLACEHOLDER): the blocks bench at tt_1v20_27C, ss_1v14_125C and
+ff_1v26_m40C, every block fed by the bias block, five fixed-seed mismatch
+samples at the typical corner, the loop bench at the three corners and the
+logic bench. Model figures come from the phase-domain model fitted to the
+block runs of the same bench at the same corner. No layout is drawn yet, so
+every figure is from the schematic or the model. Rows with no figure are
+not built yet and are listed in `signoff/pending`.
 
 | Row | Figure | tt | Nearest the limit | Limit | Source |
 |---|---|---|---|---|---|
@@ -55,32 +54,32 @@ the model. Rows with no figure are not built yet and are listed in
 | range_high | vco_high_mhz | 790.5 | 678.8 (ss) | 600 min MHz | schematic |
 | band_overlap | band_overlap_pct | 81.72 | 75.44 (ss) | 10 min % | schematic |
 | spread | spread_pp_pct | 0.5058 | 0.5058 (tt) | 0.45 to 0.55 % | model |
-| spread_top | spread_top_pct | 0.0031 | 0.0031 (tt) | 0.05 max % | model |
+| spread_top | spread_top_pct | 0.003134 | 0.003134 (tt) | 0.05 max % | model |
 | gain_match | gain_match | 0.9663 | 0.9663 (tt) | 0.7 to 1.3  | model |
 | emission_reduction | emission_reduction_db | 12.79 | 12.75 (ff) | 9 min dB | model |
 | emission_reduction_stretch | emission_reduction_db | 12.79 | 12.75 (ff) | 11 min dB | model |
-| phase_margin | phase_margin_deg | 72.60 | 71.48 (ff) | 55 min deg | model |
+| phase_margin | phase_margin_deg | 72.6 | 71.48 (ff) | 55 min deg | model |
 | cold_lock | cold_lock_us | 82.04 | 82.04 (tt) | 150 max us | model |
-| jitter | jitter_rms_ps | | | 7 max ps | not built yet (listed) |
-| ref_spur | ref_spur_dbc | | | -30 max dBc | not built yet (listed) |
-| ref_spur_stretch | ref_spur_dbc | | | -35 max dBc | not built yet (listed) |
-| ref_spur_mismatch | ref_spur_dbc | | | -30 max dBc | not built yet (listed) |
+| jitter | jitter_rms_ps | | | 7 max ps | not measured |
+| ref_spur | ref_spur_dbc | -90.78 | -90.78 (tt) | -30 max dBc | schematic |
+| ref_spur_stretch | ref_spur_dbc | -90.78 | -90.78 (tt) | -35 max dBc | schematic |
+| ref_spur_mismatch | ref_spur_dbc |  | -59.13 (sample 4) | -30 max dBc | schematic |
 | phase_margin_mismatch | phase_margin_deg |  | 70.92 (sample 3) | 55 min deg | model |
 | spread_mismatch | spread_pp_pct |  | 0.5073 (sample 5) | 0.45 to 0.55 % | model |
-| lock_typical | lock_error_ps | 107.3 | 107.3 (tt) | 250 max ps | schematic |
-| lock_corners | lock_error_ps | 107.3 | 151.3 (ss) | 250 max ps | schematic |
-| correction_typical | correction_gain | 1.031 | 1.031 (tt) | 0.5 to 2  | schematic |
-| correction_corners | correction_gain | 1.031 | 1.021 (ss) | 0.5 to 2  | schematic |
-| spread_loop | spread_pp_pct | 0.5099 | 0.5118 (ss) | 0.45 to 0.55 % | schematic |
-| power | power_mw | 2.553 | 2.553 (tt) | 10 max mW | schematic |
-| model_agreement | model_error_pct | 0.6581 | 1.024 (ss) | 20 max % | model against schematic |
+| lock_typical | lock_error_ps | 27.78 | 27.78 (tt) | 250 max ps | schematic, fitted run |
+| lock_corners | lock_error_ps | 27.78 | 75.31 (ss) | 250 max ps | schematic, fitted run |
+| correction_typical | correction_gain | 1.031 | 1.031 (tt) | 0.5 to 2.0  | schematic, full transistor deck |
+| correction_corners | correction_gain | 1.031 | 1.024 (ff) | 0.5 to 2.0  | schematic, full transistor deck |
+| spread_loop | spread_pp_pct | 0.5026 | 0.5036 (ss) | 0.45 to 0.55 % | schematic, fitted run |
+| power | power_mw | 2.553 | 2.553 (tt) | 10 max mW | schematic, full transistor deck |
+| model_agreement | model_error_pct | 2.359 | 3.06 (ss) | 20 max % | model |
 | logic_bench | failures | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
 | reset_test | unknown_outputs | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
-| setup_slack | setup_slack_ns | | | 0 min ns | not built yet (listed) |
-| hold_slack | hold_slack_ns | | | 0 min ns | not built yet (listed) |
-| route_violations | route_violations | | | 0 max  | not built yet (listed) |
+| setup_slack | setup_slack_ns | | | 0 min ns | not measured |
+| hold_slack | hold_slack_ns | | | 0 min ns | not measured |
+| route_violations | route_violations | | | 0 max  | not measured |
 | band_drift | vco_drift_pct | 2.109 | 3.768 (ss) | 5.5 max % | schematic |
-| band_hold_low | band_hold_vc_min_v | 0.5120 | 0.5035 (ss) | 0.4 min V | schematic |
+| band_hold_low | band_hold_vc_min_v | 0.512 | 0.5035 (ss) | 0.4 min V | schematic |
 | band_hold_high | band_hold_vc_max_v | 0.7092 | 0.7092 (tt) | 0.8 max V | schematic |
 | bias_cp_box | ibias_cp_pvt_pct | 4.197 | 9.057 (ff) | 15 max % | schematic |
 | bias_iref3_box | iref3_pvt_pct | 2.383 | 6.687 (ff) | 15 max % | schematic |
@@ -89,43 +88,52 @@ the model. Rows with no figure are not built yet and are listed in
 | outbuf_rise | outbuf_rise_ps | 150.5 | 211.8 (ss) | 333 max ps | schematic |
 | outbuf_fall | outbuf_fall_ps | 134.5 | 197.8 (ss) | 333 max ps | schematic |
 | outbuf_gate_pulse | outbuf_min_pulse_pct | 96.21 | 95.36 (ss) | 90 min % | schematic |
-| outbuf_gate_closed | outbuf_closed_peak_pct | 6.6e-06 | 0.0033 (ss) | 10 max % | schematic |
+| outbuf_gate_closed | outbuf_closed_peak_pct | 6.624e-06 | 0.003296 (ss) | 10 max % | schematic |
 | outbuf_gate_open | outbuf_missing_pulses | 0 | 0 (tt) | 0 max  | schematic |
 | outbuf_gate_runts | outbuf_runt_pulses | 0 | 0 (tt) | 0 max  | schematic |
-| outbuf_gate_phases | outbuf_phase_gap_ps | 2.000 | 2.000 (tt) | 2.5 max ps | schematic |
+| outbuf_gate_phases | outbuf_phase_gap_ps | 2 | 2 (tt) | 2.5 max ps | schematic |
 | mmd_ratios | mmd_ratio_errors | 0 | 0 (tt) | 0 max  | schematic |
-| mmd_latency | mmd_latency_cycles | 1.000 | 1.000 (tt) | 1 to 1  | schematic |
-| lf_force_settle | lf_settle_us | 0.5100 | 0.6989 (ss) | 1 max us | schematic |
-| lf_released_leak | lf_leak_na | 0.0174 | 0.2601 (ss) | 0.5 max nA | schematic |
+| mmd_latency | mmd_latency_cycles | 1 | 1 (tt) | 1 to 1  | schematic |
+| lf_force_settle | lf_settle_us | 0.51 | 0.6989 (ss) | 1.0 max us | schematic |
+| lf_released_leak | lf_leak_na | 0.01735 | 0.2601 (ss) | 0.5 max nA | schematic |
+| loop_gain_match | loop_gain_match | 0.9577 | 0.9506 (ff) | 0.7 to 1.3  | model against schematic |
 
 The loop bench's figures at each corner are given below. Its settling run
-(14 us from a 2 ns phase step) and spreading run (20.6 us, one falling half
-period and 4 us of the rise) put a fitted oscillator and divider around the
-transistor detector, pumps, CP3, filter and bias, and its ten cycles run
-every block on transistors at 600 MHz. The lock error is the largest phase
-error over the settling run's last ten cycles and the departure over the
-ten cycles from the open run plus the linear loop's correction; the larger
-is lock_error_ps.
+(20 us from a 2 ns phase step, spreading off) and spreading run (25 us from
+lock, spreading enabled after 1 us, through the first descent and the
+bottom turn) are fitted runs: a fitted oscillator and divider around the
+transistor detector, pumps, CP3, filter and bias. Its ten cycles and open
+run are the full transistor deck at 600 MHz. lock_error_ps is the larger of
+the settling run's largest phase error over its last ten cycles and the ten
+cycles' departure from the open run plus the linear loop's correction.
+correction_gain and power_mw come from the ten cycles, spread_pp_pct,
+loop_spread_top_pct and loop_gain_match from the spreading run, and
+model_error_pct from the settling run against the linear loop (model). The
+CPU times are those of the two fitted runs, and the wall time is the loop
+bench's, blocks included, with the three corners and CI's other jobs sharing
+the 8 cores.
 
-| Corner | Lock error, settling (ps) | Departure, ten cycles (ps) | correction_gain | spread_pp_pct | Spread top (%) | power_mw | model_error_pct | Wall time (min) |
-|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 107.3 | 17.6 | 1.031 | 0.5099 | 0.0031 | 2.55 | 0.66 | 64 |
-| ss_1v14_125C | 151.3 | 41.2 | 1.021 | 0.5118 | 0.0039 | 2.02 | 1.02 | 61 |
-| ff_1v26_m40C | 86.8 | 24.1 | 1.024 | 0.5093 | 0.0029 | 3.30 | 0.85 | 64 |
+| Corner | Lock error, settling (ps) | Departure, ten cycles (ps) | correction_gain | spread_pp_pct | Spread top (%) | loop_gain_match | power_mw | model_error_pct | Settling CPU (s) | Spreading CPU (s) | Loop bench wall (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27C | 27.8 | 17.6 | 1.031 | 0.5026 | -0.0006 | 0.958 | 2.55 | 2.36 | 1221 | 1597 | 46 |
+| ss_1v14_125C | 75.3 | 30.7 | 1.029 | 0.5036 | -0.0005 | 0.960 | 2.02 | 3.06 | 1159 | 1563 | 45 |
+| ff_1v26_m40C | 6.1 | 24.1 | 1.024 | 0.5026 | -0.0005 | 0.951 | 3.30 | 2.12 | 1206 | 1617 | 46 |
 
-The analog blocks draw 2.55 mW at 600 MHz at the typical
-corner with the output buffer into 0.5 pF (power_mw of the ten transistor
-cycles). The logic's power and area come from the flow, which is not built
-yet; its Yosys synthesis of `sscg_ctrl` to the kit's cells, run outside CI,
-maps it to 4257 cells.
+The analog blocks draw 2.55 mW at 600 MHz at the typical corner with the
+output buffer into 0.5 pF (power_mw of the ten transistor cycles). The
+logic's power and area come from the flow, which is not built yet; its Yosys
+synthesis of `sscg_ctrl` to the kit's cells, run outside CI, maps it to 4257
+cells.
 
 Items that are not met or not built yet are listed in `signoff/pending`,
-which CI prints: the jitter estimate and the reference spur, the logic's
-flow, the drawn oscillator, a second circuit fault and the layout fault,
-the make targets `layout`, `sweep` and `datasheet`, two findings at the
-corner crossings, and the CI time. The crossings are recorded in
-`doc/results/crossings.txt`. The plots in `doc/plots` are made by
-`doc/plots/make_plots.py` from one loop bench run.
+which CI prints: the jitter estimate, the logic's flow, the drawn
+oscillator, a second circuit fault and the layout fault, the make targets
+`layout`, `sweep` and `datasheet`, two findings at the corner crossings,
+three findings of the latest work (the pump charge figure under mismatch,
+the blocks of the trim runs and the read of the loop's G_m), and the CI
+time. The crossings are recorded in `doc/results/crossings.txt`. The plots
+in `doc/plots` are made by `doc/plots/make_plots.py` from one loop bench
+run.
 
 ## 3 Use
 
