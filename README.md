@@ -40,7 +40,7 @@ The table below gives every row of the specification and of the project's
 own configuration, at the typical corner and at the corner nearest its
 limit, with the source of each figure. Every figure comes from one
 clean-clone CI run (`bash .ci/run` with an empty HOME, commit 314f30b,
-VERDICT_PLACEHOLDER): the blocks bench at tt_1v20_27C, ss_1v14_125C and
+verdict SIGNOFF OPEN, exit 0, after 70 minutes on 8 cores): the blocks bench at tt_1v20_27C, ss_1v14_125C and
 ff_1v26_m40C, every block fed by the bias block, five fixed-seed mismatch
 samples at the typical corner, the loop bench at the three corners and the
 logic bench. Model figures come from the phase-domain model fitted to the
@@ -66,13 +66,13 @@ not built yet and are listed in `signoff/pending`.
 | ref_spur_mismatch | ref_spur_dbc |  | -59.13 (sample 4) | -30 max dBc | schematic |
 | phase_margin_mismatch | phase_margin_deg |  | 70.92 (sample 3) | 55 min deg | model |
 | spread_mismatch | spread_pp_pct |  | 0.5073 (sample 5) | 0.45 to 0.55 % | model |
-| lock_typical | lock_error_ps | 27.78 | 27.78 (tt) | 250 max ps | schematic, fitted run |
-| lock_corners | lock_error_ps | 27.78 | 75.31 (ss) | 250 max ps | schematic, fitted run |
+| lock_typical | lock_error_ps | 27.78 | 27.78 (tt) | 250 max ps | schematic, larger of the fitted settling run and the ten transistor cycles |
+| lock_corners | lock_error_ps | 27.78 | 75.31 (ss) | 250 max ps | schematic, larger of the fitted settling run and the ten transistor cycles |
 | correction_typical | correction_gain | 1.031 | 1.031 (tt) | 0.5 to 2.0  | schematic, full transistor deck |
 | correction_corners | correction_gain | 1.031 | 1.024 (ff) | 0.5 to 2.0  | schematic, full transistor deck |
 | spread_loop | spread_pp_pct | 0.5026 | 0.5036 (ss) | 0.45 to 0.55 % | schematic, fitted run |
 | power | power_mw | 2.553 | 2.553 (tt) | 10 max mW | schematic, full transistor deck |
-| model_agreement | model_error_pct | 2.359 | 3.06 (ss) | 20 max % | model |
+| model_agreement | model_error_pct | 2.359 | 3.06 (ss) | 20 max % | model against the fitted settling run (schematic) |
 | logic_bench | failures | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
 | reset_test | unknown_outputs | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
 | setup_slack | setup_slack_ns | | | 0 min ns | not measured |
