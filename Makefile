@@ -43,8 +43,13 @@ tables: $(VENV)/.ready
 unit: $(VENV)/.ready
 	python3 -m pytest -q tests
 
+# Every corner's and sample's bench starts at once. signoff would hold the
+# loop benches, the longest chain, until the blocks benches and samples free
+# a core; the blocks bench runs niced instead.
+SIGNOFF_JOBS ?= 12
+
 signoff: $(VENV)/.ready
-	signoff run signoff/sscg.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/sscg.toml
 
 pending:
 	@echo "signoff/pending (open items):"

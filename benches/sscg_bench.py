@@ -21,8 +21,19 @@ from sscg.spice import Context, SimulationError  # noqa: E402
 # ngspice runs at once in the loop bench
 LOOP_SLOTS = 4
 
-# block measurements in the order they run
+# Under CI every corner's benches share the machine. The spreading run is the
+# longest chain, so the loop's settling run, which has minutes in hand, and
+# the whole blocks bench give way to it.
+LOOP_NICE   = {"loop_settle": 2}
+BLOCKS_NICE = 5
+
+# block measurements in the order they print
 BLOCK_STEPS = ["bias", "pumps", "cp3", "vco", "spur", "band_hold", "mmd", "outbuf"]
+# Steps of a stage run side by side, sharing the bench's ngspice slots; each
+# takes only the results of earlier stages. The oscillator's runs take the
+# filter's mid level from the pumps, and the pumps and CP3 run the filter's
+# decks in one folder, so they are a stage apart.
+BLOCK_STAGES = [["bias", "pumps", "outbuf"], ["cp3", "vco"], ["spur", "band_hold", "mmd"]]
 # A mismatch sample measures where matching matters: the bias, CP1 and CP2
 # with their ratio, the CP3 DAC and the reference spur (the specification's
 # mismatch rows), and the tuning table, because the model behind the
@@ -45,19 +56,24 @@ def measure_step(module, ctx, results):
 
 
 def run_blocks(ctx, only=None):
+    from concurrent.futures import ThreadPoolExecutor
+
     results = {}
     steps = BLOCK_STEPS
     if ctx.seed:
         steps = MISMATCH_STEPS
         print(f"mismatch sample {ctx.seed}: runs {', '.join(steps)} only; "
               f"{', '.join(s for s in BLOCK_STEPS if s not in steps)} are not run")
+    steps = [step for step in steps if not only or step in only]
+    with ThreadPoolExecutor(max_workers=max(len(stage) for stage in BLOCK_STAGES)) as pool:
+        for stage in BLOCK_STAGES:
+            known = dict(results)
+            futures = {step: pool.submit(measure_step, importlib.import_module(f"sscg.{step}"),
+                                         ctx, known)
+                       for step in stage if step in steps}
+            results.update({step: future.result() for step, future in futures.items()})
     for step in steps:
-        if only and step not in only:
-            continue
-        module = importlib.import_module(f"sscg.{step}")
-        found = measure_step(module, ctx, results)
-        results[step] = found
-        for name, (value, run) in found.get("figures", {}).items():
+        for name, (value, run) in results[step].get("figures", {}).items():
             emit(name, value, run)
     if not only or "model" in only:
         from sscg import model_step
@@ -133,8 +149,10 @@ def main():
             # they keep a slot each beside the two transistor runs.
             if "SSCG_NGSPICE_SLOTS" not in os.environ:
                 spice.RUN_SLOTS = threading.BoundedSemaphore(LOOP_SLOTS)
+            spice.NICE = dict(LOOP_NICE)
             run_loop(ctx)
         else:
+            os.nice(BLOCKS_NICE)
             run_blocks(ctx, args.only)
     except SimulationError as exc:
         print(f"simulation failed: {exc}", file=sys.stderr)
