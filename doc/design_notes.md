@@ -964,6 +964,36 @@ departure from 2.5 and 1.0 uA.
    15.39 ps and correction_gain from 1.031 to 1.057, so the tolerances
    stay. The pair still takes about 30 CPU minutes against the plan's 20.
 
+44. **Longer steps in the fitted runs, tried and not taken.** In lock the
+   settling run at tt of the clean-clone CI run of fd60dbc took 122 accepted
+   points a reference cycle: about 45 within 2 ns of the rising edges, 35 at
+   the falling edges, and the rest spaced in proportion to the time to the
+   nearest divided edge, as the governor of note 40 sets them. The spreading
+   deck of that run, cut to 5 us, was run standalone with variants, five at
+   a time on the shared machine (tt, schematic):
+
+   | Variant | Result | Time points | Iterations | CPU |
+   |---|---|---|---|---|
+   | as landed | ran through | 20819 | 72235 | 355 s |
+   | governor at rising divided edges only | ran through | 17286 | 67772 | 297 s |
+   | the same with reltol 2e-3 | stopped at 3.231 us | | | |
+   | the same with trtol 10 | stopped at 2.849 us | | | |
+   | no governor | stopped at 3.494 us | | | |
+   | no governor, 1 ns step limit | stopped at 3.812 us | | | |
+   | governor on 1 pF, 1 ns step limit | ran through | 18784 | 71624 | 309 s |
+   | governor raised by 1 V or 10 V | stopped at 4.210 and 4.290 us | 10527 | 102758 | |
+   | governor falling as 1 / t | stopped at 2.208 us | 6252 | 48668 | |
+
+   Longer steps cost more Newton iterations a point (9.8 against 3.5 with
+   the offset governor), and every variant with longer steps stopped within
+   5 us, each on a node of the bias block or the reference buffer. The
+   rising-edge governor ran through but is not taken: in the settling run
+   the divided clock's falling edge stands up to 2 ns from the reference's
+   breakpoints, where steps of 1 to 3 ns could cross it as in note 40, and
+   it saved 6 % of the iterations. The fitted runs stay at about one CPU
+   minute a simulated microsecond under CI's load, twice the plan's budget,
+   so the CI time is won in the other runs and in the order of the jobs.
+
 ## 7 Corner crossings
 
 The blocks bench was run once outside CI at the crossings that the
