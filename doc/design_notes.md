@@ -981,11 +981,12 @@ departure from 2.5 and 1.0 uA.
    | no governor | stopped at 3.494 us | | | |
    | no governor, 1 ns step limit | stopped at 3.812 us | | | |
    | governor on 1 pF, 1 ns step limit | ran through | 18784 | 71624 | 309 s |
-   | governor raised by 1 V or 10 V | stopped at 4.210 and 4.290 us | 10527 | 102758 | |
+   | governor raised by 1 V | stopped at 4.210 us | 10527 | 102758 | |
+   | governor raised by 10 V | stopped at 4.290 us | 10413 | 100376 | |
    | governor falling as 1 / t | stopped at 2.208 us | 6252 | 48668 | |
 
-   Longer steps cost more Newton iterations a point (9.8 against 3.5 with
-   the offset governor), and every variant with longer steps stopped within
+   The counts of a stopped run go up to its stop. Longer steps cost more
+   Newton iterations a point (9.8 with the raised governor against 3.5), and every variant with longer steps stopped within
    5 us, each on a node of the bias block or the reference buffer. The
    rising-edge governor ran through but is not taken: in the settling run
    the divided clock's falling edge stands up to 2 ns from the reference's
