@@ -986,8 +986,9 @@ departure from 2.5 and 1.0 uA.
    | governor falling as 1 / t | stopped at 2.208 us | 6252 | 48668 | |
 
    The counts of a stopped run go up to its stop. Longer steps cost more
-   Newton iterations a point (9.8 with the raised governor against 3.5), and every variant with longer steps stopped within
-   5 us, each on a node of the bias block or the reference buffer. The
+   Newton iterations a point (9.8 with the raised governor against 3.5),
+   and every variant with longer steps stopped within 5 us, each on a node
+   of the bias block or the reference buffer. The
    rising-edge governor ran through but is not taken: in the settling run
    the divided clock's falling edge stands up to 2 ns from the reference's
    breakpoints, where steps of 1 to 3 ns could cross it as in note 40, and
