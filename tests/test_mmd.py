@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sscg.mmd import (CHAINS, F_FLOOR, INITIAL, RATIOS, WRITE_LIMIT, bit_changes, check_ratios,
-                      ck_to_div_delay, count_ratios, decode, fit_latency, merge_chains,
+from sscg.mmd import (CHAINS, F_FLOOR, INITIAL, RATIOS, WRITE_AFTER, WRITE_LIMIT, bit_changes,
+                      chain_values, check_ratios, ck_to_div_delay, count_ratios, decode,
+                      fit_latency, merge_chains,
                       misplaced_writes, plan_writes, pwl_bits, ratio_errors, settled_anchor,
                       sweep_frequency)
 
@@ -158,13 +159,24 @@ def test_late_write_counts_against_its_ratio():
     assert ratio_errors(checked, missed) == [30]
 
 
-def test_ratio_seen_once_is_an_error():
+def test_ratio_seen_fewer_times_than_held_is_an_error():
     written = np.array([8, 8, 9, 10, 10])
     measured = shifted(written, 0)
     late = np.zeros(written.size, dtype=bool)
     checked, missed = check_ratios(measured, written, late, 0)
-    assert 9 in ratio_errors(checked, missed)
-    assert 8 not in ratio_errors(checked, missed) and 10 not in ratio_errors(checked, missed)
+    errors = ratio_errors(checked, missed, hold=2)
+    assert 9 in errors
+    assert 8 not in errors and 10 not in errors
+
+
+def test_ratio_never_seen_is_an_error():
+    written = np.array([8, 9, 10])
+    measured = shifted(written, 0)
+    late = np.zeros(written.size, dtype=bool)
+    checked, missed = check_ratios(measured, written, late, 0)
+    errors = ratio_errors(checked, missed)
+    assert 11 in errors and 31 in errors
+    assert 8 not in errors and 9 not in errors and 10 not in errors
 
 
 def test_written_value_that_is_no_ratio_fails():
@@ -288,6 +300,27 @@ def test_schedule_round_trip():
     late = misplaced_writes(writes, edges)
     assert not late.any()
     assert fit_latency(measured, written, late) == 1
+
+
+@pytest.mark.parametrize("chain", range(len(CHAINS)))
+def test_every_write_of_a_chain_changes_p_at_both_placements(chain):
+    values = chain_values(CHAINS[chain])
+    edges, writes = plan_writes(50e-9, PERIOD, INITIAL, values)
+    lists = pwl_bits(INITIAL, values, writes, VDD)
+    t = np.linspace(0, edges[-1] + 5e-9, 400001)
+    changes = bit_changes(t, pwl_waves(lists, t), VDD)
+    # one change of p per write, whichever bits move
+    moved = np.unique(np.round(changes / 1e-10)) * 1e-10
+    assert moved.size == len(values)
+    assert np.allclose(moved, writes, atol=1e-10)
+    offsets = np.round((writes - edges[:len(values)]) / 1e-12)
+    assert set(offsets.tolist()) == {round(after / 1e-12) for after in WRITE_AFTER}
+
+
+def test_chain_values_refuse_a_ratio_out_of_range():
+    assert chain_values((9, 30), hold=2) == [9, 9, 30, 30]
+    with pytest.raises(ValueError):
+        chain_values((9, 32))
 
 
 # ----------------------------------------------------------------------------

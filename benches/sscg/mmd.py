@@ -18,14 +18,15 @@ POWER_RATIO   = 24
 RATIOS        = tuple(range(8, 32))
 # Every ratio once, in three chains that run side by side after the start
 # run, with large steps both ways and across the three- and four-cell
-# ranges. Each chain starts from ratio 8. The last is the shortest because
-# it waits for the power run.
-CHAINS        = ((8, 31, 9, 30, 10, 29, 11, 28, 12),
+# ranges. Each chain starts from ratio 8, and every write changes p, so
+# both write placements are taken. The last is the shortest because it
+# waits for the power run.
+CHAINS        = ((31, 8, 30, 9, 29, 10, 28, 11, 12),
                  (27, 13, 25, 14, 23, 15, 19, 16, 17),
                  (22, 18, 26, 20, 24, 21))
 INITIAL       = 8
 WORKERS       = 3
-HOLD          = 2               # intervals checked per ratio
+HOLD          = 1               # intervals checked per ratio
 PLAN_LATENCY  = 1               # latency assumed when the writes are placed
 LATENCIES     = (0, 1, 2, 3)
 WRITE_AFTER   = (0.2e-9, 0.85e-9)  # p changes this long after fdiv rises, alternately
@@ -260,9 +261,14 @@ def start(ctx, frequency):
         raise SimulationError(f"mmd_start: {exc}") from exc
 
 
+def chain_values(ratios, hold=HOLD):
+    """Values written in a chain, each ratio for hold intervals."""
+    return [_ratio(ratio) for ratio in ratios for _ in range(hold)]
+
+
 def sweep_chain(ctx, name, frequency, anchor, ratios):
     """Ratios for HOLD intervals each from the anchor on, p changed within 1 ns after fdiv."""
-    values = [ratio for ratio in ratios for _ in range(HOLD)]
+    values = chain_values(ratios)
     period = 1.0 / frequency
     planned, writes = plan_writes(anchor, period, INITIAL, values)
     t, _, ck, div, bits = _run(ctx, name, frequency, INITIAL, values, writes,
