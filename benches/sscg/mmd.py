@@ -306,7 +306,7 @@ def tuning_table(ctx, vco=None):
     if vco is not None:
         return np.asarray(vco["data"]["freq_hz"], dtype=float)
     from . import vco as oscillator
-    table, _, _, _ = oscillator.read_table(ctx, oscillator.tuning_folders(ctx))
+    table, _, _ = oscillator.read_table(ctx, oscillator.tuning_folders(ctx))
     return table
 
 
