@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sscg.outbuf import (CLOSED, CYCLE, FINE_REACH, FINE_STEP, closed_windows, duty_cycle,
-                         edge_phases, inverted_clock_pwl, largest_gap, level_pwl, missing_pulses, pin_phases,
-                         open_windows, peak_in, pulse_widths, runt_pulses, schedule,
-                         sweep_phases, transition_times, worst)
+from sscg.outbuf import (CLOSED, CYCLE, FINE_MARGIN, FINE_REACH, FINE_STEP, SKEW_PHASES, SKEW_START,
+                         buffer_skews, closed_windows, duty_cycle, edge_phases, inverted_clock_pwl,
+                         largest_gap, level_pwl, missing_pulses, pin_phases, open_windows, peak_in,
+                         pulse_widths, runt_pulses, schedule, skew_schedule, skew_span, sweep_phases,
+                         transition_times, worst)
 from sscg.measure import edge_times
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -343,6 +344,69 @@ def test_sweep_phases_fine_near_the_edge_and_coarse_elsewhere():
     assert np.diff(near) == pytest.approx(np.full(near.size - 1, FINE_STEP), abs=1e-15)
     assert near.size == int(round(2 * FINE_REACH / FINE_STEP)) + 1
     assert np.max(np.diff(phases)) < 0.05 * PERIOD
+
+
+# ----------------------------------------------------------------------------
+# skew run
+# ----------------------------------------------------------------------------
+def skew_edges(rise_skew, fall_skew, phases=SKEW_PHASES, ck_delay=30e-12):
+    ck = ck_delay + np.arange(12) * PERIOD
+    sources = [(SKEW_START + k) * PERIOD + phase for k, phase in enumerate(phases)]
+    rises = np.array(sources[0::2]) + ck_delay + rise_skew
+    falls = np.array(sources[1::2]) + ck_delay + fall_skew
+    return ck, rises, falls
+
+
+@pytest.mark.parametrize("rise_skew, fall_skew", [(45e-12, 49e-12), (68e-12, 61e-12)])
+def test_buffer_skews_of_known_edges(rise_skew, fall_skew):
+    ck, rises, falls = skew_edges(rise_skew, fall_skew)
+    rise, fall = buffer_skews(ck, rises, falls, SKEW_PHASES, PERIOD)
+    assert rise == pytest.approx(rise_skew, abs=1e-15)
+    assert fall == pytest.approx(fall_skew, abs=1e-15)
+
+
+def test_buffer_skews_with_a_missing_or_extra_edge_fail():
+    ck, rises, falls = skew_edges(45e-12, 49e-12)
+    with pytest.raises(ValueError):
+        buffer_skews(ck, rises[:-1], falls, SKEW_PHASES, PERIOD)
+    with pytest.raises(ValueError):
+        buffer_skews(ck, rises, np.append(falls, falls[-1] + PERIOD), SKEW_PHASES, PERIOD)
+    with pytest.raises(ValueError):
+        buffer_skews(ck, rises, [], SKEW_PHASES, PERIOD)
+
+
+def test_skew_span_moves_early_by_the_mean_skew():
+    centre, margin = skew_span(45e-12, 49e-12)
+    assert centre == pytest.approx(-47e-12, abs=1e-16)
+    assert margin == pytest.approx(FINE_MARGIN + 2e-12, abs=1e-16)
+    assert skew_span(49e-12, 45e-12) == pytest.approx((centre, margin), abs=1e-16)
+    with pytest.raises(ValueError):
+        skew_span(np.nan, 45e-12)
+
+
+@pytest.mark.parametrize("rise_skew, fall_skew", [(34e-12, 38e-12), (72e-12, 66e-12)])
+def test_span_from_the_skew_run_covers_the_pins(rise_skew, fall_skew):
+    phases = sweep_phases(PERIOD, *skew_span(rise_skew, fall_skew))
+    # the gate runs may read a skew a few ps off the skew run's
+    for skew in (rise_skew, fall_skew):
+        for drift in (-FINE_MARGIN, 0.0, FINE_MARGIN):
+            at_pins = (phases + skew + drift + 0.5 * PERIOD) % PERIOD - 0.5 * PERIOD
+            assert largest_gap(at_pins, FINE_REACH) <= FINE_STEP + 1e-15
+
+
+def test_skew_schedule_toggles_clk_en_once_a_period():
+    highs, changes, ring, stop = skew_schedule(PERIOD)
+    levels = [level for _, level in changes]
+    assert levels == [0, 1, 0, 1, 0, 1]
+    times = np.array([time for time, _ in changes[1:]])
+    expected = (SKEW_START + np.arange(len(SKEW_PHASES))) * PERIOD + np.array(SKEW_PHASES)
+    assert times == pytest.approx(expected, abs=1e-18)
+    # a clock edge on each side of every change
+    starts = np.array([start for start, _ in highs])
+    assert starts[0] < times[0] - 0.5 * PERIOD and starts[-1] > times[-1] + 0.5 * PERIOD
+    assert stop > highs[-1][1]
+    with pytest.raises(ValueError):
+        skew_schedule(PERIOD, [0.6 * PERIOD])
 
 
 def test_schedule_closes_and_opens_at_each_phase():

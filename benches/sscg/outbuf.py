@@ -34,11 +34,14 @@ CLOSED        = 3               # periods from a close to its open
 FINE_STEP     = 2e-12
 FINE_REACH    = 80e-12          # fine steps within this of ck's rising edge at the pins
 # clk_en reaches the block 34 to 68 ps after ck through the bench's buffers
-# (ff to ss), so the source's fine span is moved early and widened to cover
-# skews of 10 to 90 ps
-FINE_CENTRE   = -50e-12
-FINE_MARGIN   = 40e-12
+# (ff to ss). A short skew run at the corner measures it, and the source's
+# fine span is moved early by that skew and widened by FINE_MARGIN and half
+# the difference between the rising and falling skews.
+FINE_CENTRE   = -50e-12         # nominal, where no skew run is given
+FINE_MARGIN   = 6e-12
 SKEW_SPREAD   = 5e-12           # largest departure of one edge's skew from the median
+SKEW_PHASES   = (-130e-12, -90e-12, -50e-12, -10e-12, 30e-12)
+SKEW_START    = 4               # first clk_en change, in periods
 COARSE_STEP   = 50e-12
 STOP_CLOSE    = 0.3             # periods into the last cycle
 STOP_RING     = 3.6
@@ -59,6 +62,7 @@ FULL_LEVEL    = 0.9             # and a whole pulse reaches this
 
 RUN           = "outbuf_load (schematic)"
 GATE_RUN      = "outbuf_gate_0 to _2 (schematic)"
+SKEW_RUN      = "outbuf_skew (schematic)"
 
 
 # ----------------------------------------------------------------------------
@@ -279,13 +283,15 @@ def largest_gap(phases, reach):
 # ----------------------------------------------------------------------------
 # stimulus
 # ----------------------------------------------------------------------------
-def sweep_phases(period, centre=FINE_CENTRE):
+def sweep_phases(period, centre=FINE_CENTRE, margin=FINE_MARGIN):
     """Offsets of the enable's changes from a rising edge of the clock source.
 
-    Fine steps cover FINE_REACH and FINE_MARGIN about centre, coarse steps
-    the rest of the period. All lie within half a period of the edge.
+    Fine steps cover FINE_REACH and margin about centre, coarse steps the
+    rest of the period. All lie within half a period of the edge.
     """
-    count = int(round((FINE_REACH + FINE_MARGIN) / FINE_STEP))
+    if margin < 0:
+        raise ValueError("margin must not be negative")
+    count = int(np.ceil((FINE_REACH + margin) / FINE_STEP - 1e-9))
     fine = centre + FINE_STEP * np.arange(-count, count + 1)
     coarse = np.arange(fine[-1] + COARSE_STEP, fine[0] + period - 0.5 * COARSE_STEP, COARSE_STEP)
     phases = np.concatenate((fine, coarse))
@@ -329,6 +335,46 @@ def schedule(period, phases=None):
     return highs, changes, ring, highs[-1][1] + END_MARGIN * period
 
 
+def skew_schedule(period, phases=SKEW_PHASES):
+    """Clock, clk_en and ring of the skew run: clk_en toggled once a period at each phase."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size == 0 or np.any(np.abs(phases) > 0.5 * period):
+        raise ValueError("phases must lie within half a period of the edge")
+    last = SKEW_START + phases.size
+    highs = [(k * period, (k + 0.5) * period) for k in range(CLOCK_START, last + 2)]
+    changes = [(0.0, 0)]
+    for k, phase in enumerate(phases):
+        changes.append(((SKEW_START + k) * period + phase, 1 - changes[-1][1]))
+    ring = [(0.0, 0), (RING_START * period, 1)]
+    return highs, changes, ring, highs[-1][1] + END_MARGIN * period
+
+
+def buffer_skews(ck_rises, rises, falls, planned, period):
+    """Median skew of clk_en's rising and of its falling edges at the pins over the source.
+
+    planned holds the source phases of the changes in time order, rising
+    first. A change that is missing or extra fails.
+    """
+    planned = np.asarray(planned, dtype=float).ravel()
+    rises = checked_edges(rises, "clk_en rising edges", minimum=1)
+    falls = checked_edges(falls, "clk_en falling edges", minimum=1)
+    if rises.size != (planned.size + 1) // 2 or falls.size != planned.size // 2:
+        raise ValueError(f"{rises.size} rises and {falls.size} falls of clk_en "
+                         f"for {planned.size} changes")
+    skews = []
+    for edges, sources in ((rises, planned[0::2]), (falls, planned[1::2])):
+        found = edge_phases(ck_rises, edges, period) - sources
+        skews.append(float(np.median((found + 0.5 * period) % period - 0.5 * period)))
+    return tuple(skews)
+
+
+def skew_span(rise, fall, margin=FINE_MARGIN):
+    """Centre and margin of the source's fine span for the measured skews."""
+    if not (np.isfinite(rise) and np.isfinite(fall)):
+        raise ValueError("skews must be finite")
+    return -0.5 * (rise + fall), margin + 0.5 * abs(rise - fall)
+
+
 def inverted_clock_pwl(highs, edge, vdd, stop):
     """PWL points of the complement of a clock that is high over the given spans."""
     points = [(0.0, 0.0 if highs[0][0] <= 0 else vdd)]
@@ -361,12 +407,25 @@ def _deck(ctx, name, highs, changes, ring, stop, steps):
                      wrdata_options=WRDATA_OPTIONS, out=f"{name}.txt")
 
 
-def _run_all(ctx, runs, workers=GATE_RUNS):
-    """Each (name, deck) as its own ngspice run, WORKERS at once; their waveforms in order."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = [pool.submit(run_deck, ctx, name, deck) for name, deck in runs]
-        folders = [future.result()[0] for future in done]
-    return [read_wrdata(folder / f"{name}.txt") for folder, (name, _) in zip(folders, runs)]
+def _run_read(ctx, name, deck):
+    folder, _ = run_deck(ctx, name, deck)
+    return read_wrdata(folder / f"{name}.txt")
+
+
+def skew_run(ctx):
+    """Skews of clk_en's rising and falling edges at the block's pins, from the skew run."""
+    period = 1.0 / FREQUENCY
+    highs, changes, ring, stop = skew_schedule(period)
+    data = _run_read(ctx, "outbuf_skew", _deck(ctx, "outbuf_skew", highs, changes, ring, stop,
+                                                GATE_STEPS))
+    t, half = data["time"], 0.5 * ctx.vdd
+    try:
+        return buffer_skews(edge_times(t, data["v(ck)"], half, rising=True),
+                            edge_times(t, data["v(clk_en)"], half, rising=True),
+                            edge_times(t, data["v(clk_en)"], half, rising=False),
+                            SKEW_PHASES, period)
+    except ValueError as exc:
+        raise SimulationError(f"outbuf_skew: {exc}") from exc
 
 
 def load_figures(data, vdd, period):
@@ -433,20 +492,29 @@ def gate_figures(runs, planned, vdd, period):
 
 def measure(ctx):
     period = 1.0 / FREQUENCY
-    phases = sweep_phases(period)
-    planned = [phases[k::GATE_RUNS] for k in range(GATE_RUNS)]
-    runs = []
-    for k in range(GATE_RUNS):
-        highs, changes, ring, stop = schedule(period, planned[k])
-        runs.append((f"outbuf_gate_{k}", _deck(ctx, f"outbuf_gate_{k}", highs, changes, ring,
-                                                stop, GATE_STEPS)))
     highs = [(k * period, (k + 0.5) * period) for k in range(CYCLES)]
-    runs.append(("outbuf_load", _deck(ctx, "outbuf_load", highs, [(0.0, 1)], [(0.0, 1)],
-                                      CYCLES * period, STEPS)))
-    *gate, load = _run_all(ctx, runs)
+    load_deck_text = _deck(ctx, "outbuf_load", highs, [(0.0, 1)], [(0.0, 1)],
+                           CYCLES * period, STEPS)
+
+    # the skew run beside the load run, then the gate runs on the measured skew
+    with ThreadPoolExecutor(max_workers=GATE_RUNS) as pool:
+        load = pool.submit(_run_read, ctx, "outbuf_load", load_deck_text)
+        rise, fall = skew_run(ctx)
+        centre, margin = skew_span(rise, fall)
+        phases = sweep_phases(period, centre, margin)
+        planned = [phases[k::GATE_RUNS] for k in range(GATE_RUNS)]
+        gate = []
+        for k in range(GATE_RUNS):
+            highs, changes, ring, stop = schedule(period, planned[k])
+            gate.append(pool.submit(_run_read, ctx, f"outbuf_gate_{k}",
+                                    _deck(ctx, f"outbuf_gate_{k}", highs, changes, ring, stop,
+                                          GATE_STEPS)))
+        gate = [future.result() for future in gate]
+        load = load.result()
     found = load_figures(load, ctx.vdd, period)
     found.update(gate_figures(gate, planned, ctx.vdd, period))
-    found.update(frequency=FREQUENCY, load=LOAD)
+    found.update(frequency=FREQUENCY, load=LOAD, skew_rise=rise, skew_fall=fall,
+                 phases=phases.size)
 
     return {
         "figures": {
@@ -459,6 +527,8 @@ def measure(ctx):
             "outbuf_closed_peak_pct": (found["closed_peak"] * 100, GATE_RUN),
             "outbuf_missing_pulses":  (found["missing_pulses"], GATE_RUN),
             "outbuf_phase_gap_ps":    (found["phase_gap"] * 1e12, GATE_RUN),
+            "outbuf_skew_rise_ps":    (rise * 1e12, SKEW_RUN),
+            "outbuf_skew_fall_ps":    (fall * 1e12, SKEW_RUN),
         },
         "data": found,
     }
