@@ -431,6 +431,50 @@ departure from 2.5 and 1.0 uA.
 12. **Delay in the counting runs.** At 100 ps steps ck to fdiv reads 212 to
     224 ps against 184 ps at 10 ps steps (tt, 660 MHz), so the sweep errs on
     the slow side.
+13. **Divider sweep length.** In the clean-clone CI run at tt the sweep runs
+    mmd_sweep_0 to _2 took 144, 146 and 110 s of CPU (7087, 7232 and 5397
+    time points, 48974, 49607 and 38068 iterations), beside 16 s for
+    mmd_start and 47 s for mmd_power. The step limit does not set this
+    cost, because the divider's own edges hold the step below it. The start
+    run took 14 to 17 s with 4540 to 6570 iterations at limits of 25, 50,
+    100 and 200 ps (tt, 843 MHz), so the cost follows the cycles counted.
+    Each ratio had been written for two intervals, and the second write
+    left p as it was, so every change of p came 0.2 ns after fdiv and the
+    0.85 ns placement was never taken. Each ratio is now written once and
+    entered from another ratio (8 no longer heads its chain), and the
+    writes alternate between 0.2 and 0.85 ns, so both placements change p.
+    Ratio 8 is still held over whole intervals in the start run, and 24 in
+    the power run. At tt the sweep runs took 56, 66 and 46 s (3915, 3933
+    and 3063 time points, 26518, 26491 and 21077 iterations) at 830 MHz,
+    and the step 223 s, with no ratio error and a latency of one interval
+    (standalone, schematic). At ss the sweep runs took 55, 49 and 44 s
+    (3948, 3966 and 3163 time points) at 713 MHz and the step 189 s, at ff
+    58, 53 and 55 s (4089, 4047 and 3245 time points) at 943 MHz and the
+    step 208 s, each with no ratio error and a latency of one.
+14. **Gate sweep span.** The source's fine span covered skews of 10 to 90
+    ps (note 8), 121 of the 149 phases, and the gate runs outbuf_gate_0 to
+    _2 took 121, 121 and 115 s of CPU (27504, 27515 and 26941 time points,
+    101885, 101920 and 99841 iterations) in the clean-clone CI run at tt.
+    A skew run of ten periods, with clk_en toggled at five phases across
+    the span, now measures the rising and falling skews at the corner
+    beside the load run. The fine span is centred on their mean and widened
+    by half their difference and 6 ps, the scatter allowed between the
+    skew run and the gate runs. A skew outside it shows as a phase gap, so
+    the row still fails. At tt the skews read 45.2 and 48.9 ps, the sweep
+    takes 118 phases (89 fine), and the gate runs took 79, 83 and 68 s
+    (22350, 21857 and 21852 time points, 82701, 80843 and 80836
+    iterations), the skew run 4 s. The shortest pulse read 96.3 % of a half
+    period, with no runt and no missing pulse, 7e-6 % of vdd while closed
+    and a largest gap of 2 ps (standalone, schematic). At ss the skews read
+    61.9 and 67.6 ps, the sweep takes 120 phases and the gate runs took 89,
+    96 and 86 s (about 20750 time points each), at ff 35.1 and 36.9 ps, 118
+    phases and 110, 88 and 90 s (23878, 23340 and 23297 time points). The
+    shortest pulse read 95.5 and 97.4 %, with no runt, no missing pulse and
+    a gap of 2 ps at both. The step limit stays at 40 a cycle. A gate run
+    of 15 phases read the shortest pulse as 97.3 % at 100 steps a cycle and
+    96.6 % at 40. Another read 96.6, 96.1 and 95.6 % at 40, 20 and 10 steps,
+    and its iterations fell by only 8 % at 10 steps (35074 to 32257), so a
+    coarser limit would trade the reading's accuracy for little (tt).
 
 ## 5 Logic
 
