@@ -446,16 +446,17 @@ departure from 2.5 and 1.0 uA.
     Ratio 8 is still held over whole intervals in the start run, and 24 in
     the power run. At tt the sweep runs took 56, 66 and 46 s (3915, 3933
     and 3063 time points, 26518, 26491 and 21077 iterations) at 830 MHz,
-    and the step 223 s, with no ratio error and a latency of one interval
-    (standalone, schematic). At ss the sweep runs took 55, 49 and 44 s
-    (3948, 3966 and 3163 time points) at 713 MHz and the step 189 s, at ff
-    58, 53 and 55 s (4089, 4047 and 3245 time points) at 943 MHz and the
-    step 208 s, each with no ratio error and a latency of one.
+    and the whole mmd step 223 s, with no ratio error and a latency of one
+    interval (standalone, schematic). At ss the sweep runs took 55, 49 and
+    44 s (3948, 3966 and 3163 time points) at 713 MHz and the whole step
+    189 s, at ff 58, 53 and 55 s (4089, 4047 and 3245 time points) at
+    943 MHz and the whole step 208 s, each with no ratio error and a
+    latency of one.
 14. **Gate sweep span.** The source's fine span covered skews of 10 to 90
     ps (note 8), 121 of the 149 phases, and the gate runs outbuf_gate_0 to
     _2 took 121, 121 and 115 s of CPU (27504, 27515 and 26941 time points,
     101885, 101920 and 99841 iterations) in the clean-clone CI run at tt.
-    A skew run of ten periods, with clk_en toggled at five phases across
+    A skew run of 11 periods, with clk_en toggled at five phases across
     the span, now measures the rising and falling skews at the corner
     beside the load run. The fine span is centred on their mean and widened
     by half their difference and 6 ps, the scatter allowed between the
