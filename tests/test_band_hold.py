@@ -112,11 +112,6 @@ def test_chosen_band_garbled_fails():
         hold.chosen_band([9, 10, 11], [470e6, np.nan, 437e6], 450e6)
 
 
-def test_contiguous_groups():
-    assert hold.contiguous([10, 3, 1, 2, 7, 8, 3]) == [[1, 2, 3], [7, 8], [10]]
-    assert hold.contiguous([]) == []
-
-
 # ----------------------------------------------------------------------------
 # picks and the vc they need across the box
 # ----------------------------------------------------------------------------
@@ -133,9 +128,13 @@ def box_case(hot_shift):
     return curves, vmid
 
 
+def tried(codes, points=(COLD, HOT), target=600e6):
+    return {(target, point): list(codes) for point in points}
+
+
 def test_picks_follow_vmid_and_temperature():
     curves, vmid = box_case(0.0)
-    run = {600e6: [0, 1, 2, 3, 4]}
+    run = tried(range(5))
     picks, missing = hold.choices([COLD, HOT], run, LEVELS, curves, vmid, [600e6])
     assert not missing
     # cold at 0.57 V: band 1 610.9, band 2 587.4 MHz; hot at 0.63 V: band 2 612.6, band 3 589.0
@@ -146,12 +145,42 @@ def test_picks_follow_vmid_and_temperature():
     assert picks[600e6, HOT] == 1
 
 
-def test_picks_report_bands_not_run():
+def test_picks_report_bands_not_run_by_point():
     curves, vmid = box_case(0.0)
-    _, missing = hold.choices([COLD, HOT], {600e6: [2, 3]}, LEVELS, curves, vmid, [600e6])
-    assert missing == {600e6: {1, 4}}
-    _, missing = hold.choices([COLD, HOT], {600e6: [1, 2, 3]}, LEVELS, curves, vmid, [600e6])
-    assert missing == {600e6: {0, 4}}
+    _, missing = hold.choices([COLD, HOT], tried([2, 3]), LEVELS, curves, vmid, [600e6])
+    assert missing == {(600e6, COLD): {1}, (600e6, HOT): {4}}
+    _, missing = hold.choices([COLD, HOT], tried([1, 2, 3]), LEVELS, curves, vmid, [600e6])
+    assert missing == {(600e6, COLD): {0}, (600e6, HOT): {4}}
+
+
+def test_picks_use_each_points_own_bands():
+    curves, vmid = box_case(0.0)
+    run = {(600e6, COLD): [0, 1, 2], (600e6, HOT): [2, 3, 4]}
+    picks, missing = hold.choices([COLD, HOT], run, LEVELS, curves, vmid, [600e6])
+    assert not missing
+    assert picks == {(600e6, COLD): 1, (600e6, HOT): 3}
+
+
+def test_corner_point_of_the_box():
+    assert hold.corner_point(27, 1.20) == (27, 1.20)
+    assert hold.corner_point(125, 1.14) == (125, 1.14)
+    assert hold.corner_point(-40, 1.26) == (-40, 1.26)
+    assert hold.corner_point(27, 1.14) is None
+    assert hold.corner_point(125, 1.20) is None
+
+
+def test_table_curves_take_the_hold_levels():
+    table = np.array([[1.0, 2.0, 3.0, 4.0, 5.0], [10.0, 20.0, 30.0, 40.0, 50.0]])
+    assert vco.VC == [0.4, 0.5, 0.6, 0.7, 0.8]
+    assert hold.table_curves(table) == {0: [1.0, 3.0, 5.0], 1: [10.0, 30.0, 50.0]}
+    with pytest.raises(SimulationError, match="0.45"):
+        hold.table_curves(table, [0.4, 0.45])
+
+
+def test_period_guesses_from_the_lowest_level():
+    table = np.array([[500e6, 600e6], [250e6, 300e6]])
+    guesses = hold.period_guesses(table, 1.1)
+    assert guesses == {0: pytest.approx(2.2e-9), 1: pytest.approx(4.4e-9)}
 
 
 def test_hold_span_known_answer_both_orders():

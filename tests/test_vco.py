@@ -337,10 +337,35 @@ def test_tuning_deck_holds_the_point_and_bands():
     deck = vco.tuning_deck(FakeContext(), [12, 10, 11], [0.4, 0.6, 0.8], -40, 1.14)
     assert "option temp=-40" in deck
     assert "foreach name 10 11 12" in deck
-    assert "let last = 10" in deck
+    assert f"compose factors values 1 {vco.GROWTH:g} {vco.GROWTH:g} 1\n" in deck
     assert "Vvco  vdd_vco 0 1.14" in deck
     assert "v = 0.4 + 0.2 * min(2," in deck
     assert f"let period = {vco.period_guess(10)}" in deck
+
+
+def test_period_factors_follow_the_growth_per_code():
+    first, factors = vco.period_factors([3, 4, 7])
+    assert first == pytest.approx(vco.period_guess(3))
+    assert factors == pytest.approx([1.0, vco.GROWTH, vco.GROWTH ** 3])
+
+
+def test_period_factors_from_a_table_across_a_gap():
+    periods = {2: 2.0e-9, 3: 2.1e-9, 9: 3.0e-9}
+    first, factors = vco.period_factors([2, 3, 9], periods)
+    assert first == pytest.approx(2.0e-9)
+    assert factors == pytest.approx([1.0, vco.MARGIN * 1.05, vco.MARGIN * 3.0 / 2.1])
+    with pytest.raises(SimulationError, match="band 9"):
+        vco.period_factors([2, 9], {2: 2.0e-9})
+    with pytest.raises(SimulationError, match="band 2"):
+        vco.period_factors([2, 3], {2: 0.0, 3: 2.1e-9})
+
+
+def test_tuning_deck_takes_table_periods():
+    deck = vco.tuning_deck(FakeContext(), [9, 2], [0.4, 0.6, 0.8], 125, 1.26,
+                           {2: 2.0e-9, 9: 3.0e-9})
+    assert "foreach name 2 9" in deck
+    assert "let period = 2e-09" in deck
+    assert f"compose factors values 1 {vco.MARGIN * 1.5:g} 1\n" in deck
 
 
 def test_tuning_deck_rejects_bad_levels():

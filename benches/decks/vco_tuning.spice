@@ -89,14 +89,16 @@ option numdgt=12
 option temp=@TEMP@
 save v(ckp) v(vc) vvco#branch vmib#branch
 
-* Segment length follows the previous band's period, which only grows with
-* the code, by up to @GROWTH@ a code.
+* Segment length follows the previous band's measured period, scaled by
+* the band's own factor (first band: its guessed period). The list ends
+* with an unused 1 because compose makes a scalar of a single value.
 let period = @PERIOD0@
-let last = @FIRST@
+let k = 0
+compose factors values @FACTORS@
 foreach name @BANDS@
   let code = $name
-  let period = period * @GROWTH@ ^ (code - last)
-  let last = code
+  let period = period * factors[k]
+  let k = k + 1
   let level = @VDD@ * (code % 2)
   alter vb0 dc = $&level
   let level = @VDD@ * (floor(code / 2) % 2)

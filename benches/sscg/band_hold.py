@@ -6,14 +6,18 @@ import numpy as np
 from . import vco
 from .spice import SimulationError
 
-RUN      = "vco_hold (schematic, fed by the bias block, vmid from lf_force)"
+RUN      = ("vco_hold, with vco_tuning at the corner's own point (schematic, fed by the bias "
+            "block, vmid from lf_force)")
 TARGETS  = [300e6, 450e6, 600e6]
 LEVELS   = [0.4, 0.6, 0.8]
 DRIFT_VC = 0.6
 SPREAD   = 0.005
-# A band the search picks at a point of the box but that was not run is
-# added and run at every point, up to this many times.
-ROUNDS   = 4
+# A band the search may pick at a point of the box but that was not run
+# there is added and run, up to this many times.
+ROUNDS   = 5
+# A band's period anywhere in the box over its period at the corner, at the
+# lowest level, is taken to be at most this
+DRIFT_MARGIN = 1.1
 
 # (temperature C, supply V): the four extremes of the box and its middle
 BOX = [(-40, 1.14), (-40, 1.26), (125, 1.14), (125, 1.26), (27, 1.20)]
@@ -105,16 +109,21 @@ def chosen_band(bands, freqs, target, edges=(0, vco.BANDS - 1)):
 
 def choices(points, bands, levels, curves, vmid, targets):
     """Band the search picks for each target at each point, from each band's
-    frequency at that point's vmid. Gives the picks by (target, point) and
-    the bands not run that may be picked, by target."""
+    frequency at that point's vmid.
+
+    bands[target, point] is the run of adjacent codes tried for that target
+    at that point. Gives the picks by (target, point) and, by (target,
+    point), the bands not run there that may be picked.
+    """
     picks, missing = {}, {}
     for target in targets:
         for point in points:
-            at_mid = [frequency_at(levels, curves[point][b], vmid[point]) for b in bands[target]]
+            codes = bands[target, point]
+            at_mid = [frequency_at(levels, curves[point][b], vmid[point]) for b in codes]
             try:
-                picks[target, point] = chosen_band(bands[target], at_mid, target)
+                picks[target, point] = chosen_band(codes, at_mid, target)
             except BandNotRun as outside:
-                missing.setdefault(target, set()).add(outside.code)
+                missing.setdefault((target, point), set()).add(outside.code)
     return picks, missing
 
 
@@ -141,31 +150,45 @@ def hold_span(points, picks, levels, curves, spread=SPREAD):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def contiguous(codes):
-    """Runs of adjacent codes in CODES, each in rising order."""
-    groups = []
-    for code in sorted(set(codes)):
-        if groups and code == groups[-1][-1] + 1:
-            groups[-1].append(code)
-        else:
-            groups.append([code])
-    return groups
+def run_points(ctx, jobs, curves, ibias, first, periods):
+    """Run each (point, codes) of JOBS, one run a point, and add their curves.
 
-
-def run_points(ctx, codes, curves, ibias, first):
-    """Run CODES at every point of the box, three runs side by side, and add
-    their curves. A run covers one point and one group of adjacent codes."""
-    jobs = [(point, group) for point in BOX for group in contiguous(codes)]
-    runs = [(f"vco_hold_{first + k}", vco.tuning_deck(ctx, group, LEVELS, point[0], point[1]))
-            for k, (point, group) in enumerate(jobs)]
+    PERIODS holds a period guess for every band, so that codes far apart
+    share a run without a long window for the band after a gap.
+    """
+    runs = [(f"vco_hold_{first + k}",
+             vco.tuning_deck(ctx, codes, LEVELS, point[0], point[1], periods))
+            for k, (point, codes) in enumerate(jobs)]
     done = vco.run_side_by_side(ctx, runs)
-    for (point, group), (name, _), (folder, log) in zip(jobs, runs, done):
-        vco.check_temperature(log, point[0], len(group) + 1, name)
-        for code in group:
+    for (point, codes), (name, _), (folder, log) in zip(jobs, runs, done):
+        vco.check_temperature(log, point[0], len(codes) + 1, name)
+        for code in codes:
             row, _ = vco.read_band(folder / f"vco_band_{code}", point[1], LEVELS)
             curves[point][code] = row
-        ibias[point] = vco.read_bias(folder / f"vco_band_{group[0]}")
+        ibias.setdefault(point, vco.read_bias(folder / f"vco_band_{min(codes)}"))
     return len(runs)
+
+
+def corner_point(temp, vdd, points=BOX):
+    """The point of the box at the corner's own temperature and supply, or None."""
+    for point in points:
+        if abs(point[0] - temp) < 1e-6 and abs(point[1] - vdd) < 1e-6:
+            return point
+    return None
+
+
+def table_curves(table, levels=LEVELS):
+    """Every band's frequencies at LEVELS, read from the tuning table."""
+    missing = [level for level in levels if not any(abs(level - v) < 1e-9 for v in vco.VC)]
+    if missing:
+        raise SimulationError(f"the tuning table has no column at {missing[0]} V")
+    columns = [min(range(len(vco.VC)), key=lambda i: abs(vco.VC[i] - level)) for level in levels]
+    return {code: [float(table[code][i]) for i in columns] for code in range(len(table))}
+
+
+def period_guesses(table, margin=DRIFT_MARGIN):
+    """Period guess of each band at the lowest level anywhere in the box."""
+    return {code: margin / float(row[0]) for code, row in enumerate(table)}
 
 
 def first_bands(table, vmid, vdd, targets=TARGETS):
@@ -199,21 +222,40 @@ def measure(ctx, results):
     corner_vmid = vco.mid_level(results)
     vmid = box_levels(corner_vmid, ctx.vdd)
     folders = vco.tuning_folders(ctx)
-    table, _, _ = vco.read_table(ctx, folders)
+    table, _, table_ibias = vco.read_table(ctx, folders)
     drift_bands = {t: vco.nearest_band(table, vco.VC, t, DRIFT_VC) for t in TARGETS}
     bands = first_bands(table, corner_vmid, ctx.vdd)
 
+    # the tuning runs already hold the corner's own point of the box
     curves = {point: {} for point in BOX}
     ibias = {}
+    corner = corner_point(ctx.temp, ctx.vdd)
+    if corner:
+        curves[corner] = table_curves(table)
+        ibias[corner] = table_ibias
+    others = [point for point in BOX if point != corner]
+    periods = period_guesses(table)
+
+    # A neighbour that only proves a pick is run at that pick's point alone;
+    # a picked band and the drift bands run at every point.
+    tried = {(t, p): list(bands[t]) for t in TARGETS for p in BOX}
+    everywhere = set(drift_bands.values())
     count = 0
     for _ in range(ROUNDS):
-        wanted = sorted(set(c for group in bands.values() for c in group) - set(curves[BOX[0]]))
-        count += run_points(ctx, wanted, curves, ibias, count)
-        picks, missing = choices(BOX, bands, LEVELS, curves, vmid, TARGETS)
-        if not missing:
+        jobs = []
+        for point in others:
+            needed = everywhere.union(*(tried[t, point] for t in TARGETS))
+            codes = sorted(needed - set(curves[point]))
+            if codes:
+                jobs.append((point, codes))
+        if jobs:
+            count += run_points(ctx, jobs, curves, ibias, count, periods)
+        picks, missing = choices(BOX, tried, LEVELS, curves, vmid, TARGETS)
+        everywhere |= set(picks.values())
+        if not missing and all(everywhere <= set(curves[p]) for p in others):
             break
-        for target, codes in missing.items():
-            bands[target] = sorted(set(bands[target]) | codes)
+        for (target, point), codes in missing.items():
+            tried[target, point] = sorted(set(tried[target, point]) | codes)
     else:
         raise SimulationError(f"the search still picks bands not run after {ROUNDS} rounds")
     low, high, cases = hold_span(BOX, picks, LEVELS, curves)
@@ -236,8 +278,11 @@ def measure(ctx, results):
         figures[f"vco_drift_{target / 1e6:.0f}_pct"] = (value, f"{RUN}, band {drift_bands[target]}")
     data = {
         "box": BOX,
+        "from_table": corner,
         "levels": LEVELS,
-        "bands": {int(t): b for t, b in bands.items()},
+        "bands": {f"{t / 1e6:.0f}MHz_{p[0]}C_{p[1]}V": b for (t, p), b in tried.items()},
+        "runs": {f"{p[0]}C_{p[1]}V": sorted(int(b) for b in c) for p, c in curves.items()
+                 if p != corner},
         "picks": {f"{t / 1e6:.0f}MHz_{p[0]}C_{p[1]}V": b for (t, p), b in picks.items()},
         "drift_bands": {int(t): b for t, b in drift_bands.items()},
         "drift_pct": {int(t): d for t, d in drifts.items()},

@@ -26,13 +26,14 @@ CHUNKS    = [range(0, 11), range(11, 22), range(22, 32)]
 # 30 steps a cycle. Bands 0 and 1 came out within 0.4 % of a 100-step run
 # at ff. The ring's edges, not this limit, set most time points, so 15 steps
 # saved little time (bands 3, 10 and 25 at tt: 32 s against 39 s for 60).
-START      = 4e-9     # ring released to the first segment
+START      = 1e-9     # ring released to the first segment
 SETTLE     = 3e-9     # V2I settling after each vc step
 CYCLES     = 4        # measured cycles a segment, at the band's lowest frequency
 STEPS      = 30       # time steps a cycle
 PERIOD0    = 2.2e-9   # first guess for band 0
 GROWTH     = 1.1      # a band is slower than the one below it by up to this
 GUESS_RATE = 1.04     # first guess of a later group, per code from band 0
+MARGIN     = 1.04     # on a band-to-band ratio taken from an earlier table
 MIN_EDGES  = 4        # three whole cycles at least
 
 
@@ -189,7 +190,24 @@ def period_guess(code):
     return PERIOD0 * GUESS_RATE ** code
 
 
-def tuning_deck(ctx, bands, levels, temp, vdd):
+def period_factors(bands, periods=None):
+    """First band's period guess, and the factor from each band's measured
+    period to the next one's guess.
+
+    Without PERIODS a band may be up to GROWTH a code slower than the band
+    below it. With PERIODS (a guess for every band in BANDS, from an earlier
+    table) the factor is their ratio with MARGIN on top.
+    """
+    if periods is None:
+        return period_guess(bands[0]), [1.0] + [GROWTH ** (b - a) for a, b in zip(bands, bands[1:])]
+    missing = [code for code in bands if not periods.get(code, 0) > 0]
+    if missing:
+        raise SimulationError(f"no period guess for band {missing[0]}")
+    factors = [MARGIN * periods[b] / periods[a] for a, b in zip(bands, bands[1:])]
+    return periods[bands[0]], [1.0] + factors
+
+
+def tuning_deck(ctx, bands, levels, temp, vdd, periods=None):
     """One run of BANDS (ascending) stepped through LEVELS, at TEMP and VDD."""
     bands = sorted(bands)
     if len(levels) < 2:
@@ -197,10 +215,12 @@ def tuning_deck(ctx, bands, levels, temp, vdd):
     step = round(levels[1] - levels[0], 9)
     if step <= 0 or any(abs(b - a - step) > 1e-9 for a, b in zip(levels, levels[1:])):
         raise SimulationError("control levels must rise in even steps")
+    period0, factors = period_factors(bands, periods)
     return load_deck("vco_tuning", includes=ctx.includes(), vdd=vdd, half=vdd / 2, temp=temp,
-                     bands=" ".join(str(code) for code in bands), first=bands[0], vc_low=levels[0],
+                     bands=" ".join(str(code) for code in bands), vc_low=levels[0],
                      vc_step=step, vc_steps=len(levels) - 1, start=START, settle=SETTLE,
-                     cycles=CYCLES, steps=STEPS, period0=period_guess(bands[0]), growth=GROWTH)
+                     cycles=CYCLES, steps=STEPS, period0=period0,
+                     factors=" ".join(f"{factor:.6g}" for factor in factors + [1.0]))
 
 
 def run_side_by_side(ctx, runs, workers=WORKERS):
