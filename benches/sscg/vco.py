@@ -25,7 +25,11 @@ CHUNKS    = [range(0, 11), range(11, 22), range(22, 32)]
 # ----------------------------------------------------------------------------
 # 30 steps a cycle. Bands 0 and 1 came out within 0.4 % of a 100-step run
 # at ff. The ring's edges, not this limit, set most time points, so 15 steps
-# saved little time (bands 3, 10 and 25 at tt: 32 s against 39 s for 60).
+# saved little time (bands 3, 10 and 25 at tt: 32 s against 39 s for 60;
+# bands 29 to 31 at tt: 2887 points against 3083 for 30).
+# Released from its .ic state with the bias settled, the ring is within
+# 0.1 % from its second cycle (band 5, tt), so START is short; level 0 is
+# still read only after SETTLE.
 START      = 1e-9     # ring released to the first segment
 SETTLE     = 3e-9     # V2I settling after each vc step
 CYCLES     = 4        # measured cycles a segment, at the band's lowest frequency
