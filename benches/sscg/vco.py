@@ -30,7 +30,7 @@ CHUNKS    = [range(0, 11), range(11, 22), range(22, 32)]
 # Released from its .ic state with the bias settled, the ring is within
 # 0.1 % from its second cycle (band 5, tt), so START is short; level 0 is
 # still read only after SETTLE.
-START      = 1e-9     # ring released to the first segment
+START      = 4e-9     # ring released to the first segment
 SETTLE     = 3e-9     # V2I settling after each vc step
 CYCLES     = 4        # measured cycles a segment, at the band's lowest frequency
 STEPS      = 30       # time steps a cycle
