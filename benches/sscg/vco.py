@@ -27,9 +27,9 @@ CHUNKS    = [range(0, 11), range(11, 22), range(22, 32)]
 # at ff. The ring's edges, not this limit, set most time points, so 15 steps
 # saved little time (bands 3, 10 and 25 at tt: 32 s against 39 s for 60;
 # bands 29 to 31 at tt: 2887 points against 3083 for 30).
-# Released from its .ic state with the bias settled, the ring is within
-# 0.1 % from its second cycle (band 5, tt), so START is short; level 0 is
-# still read only after SETTLE.
+# A 1 ns release moved the table by up to 0.7 % and changed the band that
+# the loop fits at ff, where bands 6 and 7 lie nearly equally far from
+# 600 MHz, so the release stays at 4 ns.
 START      = 4e-9     # ring released to the first segment
 SETTLE     = 3e-9     # V2I settling after each vc step
 CYCLES     = 4        # measured cycles a segment, at the band's lowest frequency

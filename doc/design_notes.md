@@ -60,7 +60,8 @@ its fix. Figures are from schematic runs at the corner named.
     band-hold run now starts from the bands picked at the corner with vmid
     moved to either supply, one neighbour on each side, and adds any band
     picked at the edge of those run and runs it at every point (one extra
-    round at tt and ss). vmid is the filter's mid force level, read in the
+    round at tt and ss; note 14 runs a neighbour that only proves a pick
+    at that pick's point alone). vmid is the filter's mid force level, read in the
     pumps step's force run at the corner's supply and scaled with the
     supply for the other points of the box (section 3, note 14).
 12. **Top of the range with the compensated bias.** With 10.3 uA at tt the
@@ -101,6 +102,7 @@ its fix. Figures are from schematic runs at the corner named.
     | Kvco/f at 0.8 V (/V) | 0.59 to 0.64 | 0.47 to 0.50 | 0.61 to 0.69 |
     | vco_drift_pct | 2.11 | 3.89 | 1.31 |
     | band_hold_vc_min_v, max | 0.512, 0.709 | 0.502, 0.678 | 0.512, 0.648 |
+
 14. **Oscillator bench time.** The vco and band_hold steps took about
     600 CPU seconds at tt, against 3 CPU minutes for the whole blocks
     bench (plan, section 6). The time a band costs at one control level
@@ -110,13 +112,9 @@ its fix. Figures are from schematic runs at the corner named.
     four edges in the window, so the window must span four periods of the
     slowest level. The V2I's tail is still 0.7 % 2 to 4 ns after a 0.1 V
     step (band 5, tt), so the 3 ns of settling stays. Gear integration
-    took twice the points and read 1 % higher. Three changes cut what was
-    not needed:
+    took twice the points and read 1 % higher. The band hold now runs
+    only what its readings need:
 
-    - The ring is released 1 ns before the first segment instead of 4 ns.
-      From its .ic state, with the bias already settled, it is within
-      0.1 % from its second cycle (band 5, tt), and level 0 is still read
-      only after the 3 ns of settling.
     - The box of the band hold holds every corner's own point (27 C and
       1.20 V, 125 C and 1.14 V, -40 C and 1.26 V), which the tuning runs
       have already measured for every band, so the band hold reads that
@@ -129,49 +127,41 @@ its fix. Figures are from schematic runs at the corner named.
       alone. Bands picked anywhere and the drift bands still run at every
       point, so the drift and the band-hold cases are the same as before.
 
+    Releasing the ring 1 ns before the first segment instead of 4 ns was
+    tried too. It moved the tuning table by 0.13 % rms and 0.69 % at most
+    (band 22 at 0.8 V, tt), 0.17 % and 0.52 % at ff, the scatter that any
+    change of the time grid gives (single periods of the slow bands
+    scatter by about 1 % at 30 steps a cycle). At ff, bands 6 and 7 at
+    0.6 V lie within 0.12 MHz of equal distance from 600 MHz, and a change
+    of 0.07 MHz made band 6 the one that the loop fits, so the release
+    stays at 4 ns and the tuning table is as before.
+
     The table below gives the runs and their ngspice counts before and
-    after, standalone runs of the vco and band_hold steps (schematic, fed
-    by the bias block, at most two ngspice processes at once). CPU time
-    moves by about 10 % with the machine's load, so the time points and
-    iterations are the better measure.
+    after, standalone runs of the bias, pumps, vco and band_hold steps
+    (schematic, fed by the bias block, at most two ngspice processes at
+    once). The tuning runs' counts are unchanged. CPU time moves by about
+    10 % with the machine's load, so the time points and iterations are
+    the better measure.
 
     | Corner | Step | Runs | CPU (s) | Time points | Iterations |
     |---|---|---|---|---|---|
-    | tt_1v20_27C | vco_tuning | 3, 3 | 234, 201 | 33648, 32527 | 152431, 147417 |
-    | tt_1v20_27C | vco_hold | 40, 8 | 359, 171 | 52938, 30805 | 252717, 139454 |
-    | ss_1v14_125C | vco_tuning | 3, 3 | 170, 141 | 31067, 30112 | 137592, 133421 |
-    | ss_1v14_125C | vco_hold | 25, 6 | 258, 178 | 38394, 26717 | 183519, 122704 |
-    | ff_1v26_m40C | vco_tuning | 3, 3 | 205, 225 | 36204, 34704 | 165416, 159115 |
-    | ff_1v26_m40C | vco_hold | 15, 4 | 238, 142 | 34993, 24921 | 164856, 112069 |
+    | tt_1v20_27C | vco_tuning | 3, 3 | 234, 229 | 33648, 33648 | 152431, 152431 |
+    | tt_1v20_27C | vco_hold | 40, 8 | 359, 183 | 52938, 32704 | 252717, 147669 |
+    | ss_1v14_125C | vco_tuning | 3, 3 | 170, 202 | 31067, 31067 | 137592, 137592 |
+    | ss_1v14_125C | vco_hold | 25, 6 | 258, 169 | 38394, 28623 | 183519, 130652 |
+    | ff_1v26_m40C | vco_tuning | 3, 3 | 205, 239 | 36204, 36204 | 165416, 165416 |
+    | ff_1v26_m40C | vco_hold | 15, 4 | 238, 153 | 34993, 26586 | 164856, 119194 |
 
-    Both steps together now take 71 % of their former iterations at tt,
-    80 % at ss and 82 % at ff (CPU 593 to 372 s, 428 to 319 s and 443 to
-    367 s), not the third that the budget asks for. The band hold keeps
-    what its readings need: every band picked at any point (ten at tt)
-    runs at every point. The tuning table moved by
-    0.13 % rms and 0.69 % at most (band 22 at 0.8 V, tt), 0.09 % and
-    0.32 % at ss, 0.17 % and 0.52 % at ff. This is the scatter that any
-    change of the time grid gives: single periods of the slow bands
-    scatter by about 1 % at 30 steps a cycle (band 31 at 0.8 V, tt: 3405
-    to 3488 ps), so three to four counted cycles hold about 0.3 %. Bands
-    0 to 10 moved by 0.3 % at most. The loop's fitted oscillator (band 3
-    at tt, band 0 at ss) moved by 0.4 mV in vc0 and 0.6 % in Kvco. At ff,
-    bands 6 and 7 at 0.6 V lie within 0.12 MHz of equal distance from
-    600 MHz, so a change of 0.07 MHz made band 6 the one nearest 600 MHz
-    instead of band 7. The loop at ff now fits band 6 (vc0 0.575 V,
-    428 MHz/V, against 0.624 V and 418 MHz/V in band 7), and the 600 MHz
-    drift is read in band 6.
-
-    The rows before and after are given below.
+    The band hold now takes 58 % of its former iterations at tt, 71 % at
+    ss and 72 % at ff, not the third that the budget asks for: every band
+    picked at any point (ten at tt) runs at every point. The rows before
+    and after are given below.
 
     | Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C |
     |---|---|---|---|
-    | vco_low_mhz | 220.73, 220.64 | 185.54, 185.05 | 268.94, 268.69 |
-    | vco_high_mhz | 790.48, 790.51 | 678.77, 678.68 | 897.78, 898.27 |
-    | band_overlap_pct | 81.72, 81.93 | 75.44, 75.57 | 85.13, 85.01 |
-    | vco_drift_pct | 2.11, 2.02 | 3.77, 3.72 | 1.31, 1.08 |
-    | band_hold_vc_min_v | 0.5120, 0.5107 | 0.5035, 0.5026 | 0.5128, 0.5144 |
-    | band_hold_vc_max_v | 0.7092, 0.7090 | 0.6777, 0.6773 | 0.6479, 0.6472 |
+    | vco_drift_pct | 2.11, 2.13 | 3.77, 3.73 | 1.31, 1.37 |
+    | band_hold_vc_min_v | 0.5120, 0.5068 | 0.5035, 0.5028 | 0.5128, 0.5119 |
+    | band_hold_vc_max_v | 0.7092, 0.7092 | 0.6777, 0.6767 | 0.6479, 0.6469 |
 
 ## 2 Detector, pumps and filter
 
