@@ -21,10 +21,8 @@ from sscg.spice import Context, SimulationError  # noqa: E402
 # ngspice runs at once in the loop bench
 LOOP_SLOTS = 4
 
-# Under CI every corner's benches share the machine. The spreading run is the
-# longest chain, so the loop's settling run, which has minutes in hand, and
-# the whole blocks bench give way to it.
-LOOP_NICE   = {"loop_settle": 2}
+# Under CI every corner's benches share the machine. The loop bench is the
+# longest chain, so the blocks bench and its samples give way to it.
 BLOCKS_NICE = 5
 
 # block measurements in the order they print
@@ -149,7 +147,6 @@ def main():
             # they keep a slot each beside the two transistor runs.
             if "SSCG_NGSPICE_SLOTS" not in os.environ:
                 spice.RUN_SLOTS = threading.BoundedSemaphore(LOOP_SLOTS)
-            spice.NICE = dict(LOOP_NICE)
             run_loop(ctx)
         else:
             os.nice(BLOCKS_NICE)
