@@ -1102,6 +1102,44 @@ departure from 2.5 and 1.0 uA.
    minute a simulated microsecond under CI's load, twice the plan's budget,
    so the CI time is won in the other runs and in the order of the jobs.
 
+45. **Trim runs of one divided period.** The ring, divider and output
+   buffer set the step of every transistor run: about 31 accepted points a
+   nanosecond, with steps from 8 ps at the ring's edges to the 60 ps limit.
+   An itl4 of 40 left every count of a trim run unchanged, so every rejected
+   point failed the truncation error test, not convergence. The trim runs
+   read divided edges 1 to 3 of 200 ns (14 to 94 ns at tt, 52 to 132 ns at
+   ff) and the rest went unread. They now read one divided period, edges 1
+   and 2 (54 ns at tt and ss, 92 ns at ff), and stop at 100 ns. Each edge
+   lies within 0.8 ps of a cubic through the four accepted points around
+   it, so the 40 ns period reads to about 1 ps, 0.0025 % of N x fref, a
+   quarter of the 0.01 % within which the preset is placed. The two runs'
+   periods drift after start-up by a few ps a period, not alike, so
+   kvco_trim_mhz_per_v moved from 408.6 to 420.0 at tt and from 479.4 to
+   459.7 at ff, and vc_trim_v by 0.3 mV and 0.06 mV. The larger gain adds
+   3.4 ps to the departure and 0.3 % to correction_gain at tt (the ten
+   cycles before, read again with 420 MHz/V). Standalone runs on the shared
+   machine (schematic):
+
+   | Run | Before | After |
+   |---|---|---|
+   | loop_trim0, tt | 389 s, 8519 points, 2280 rejected, 36867 iterations | 199 s, 4276, 1140, 18588 |
+   | loop_trim1, tt | 380 s, 8611 points, 2326 rejected, 36987 iterations | 201 s, 4296, 1153, 18568 |
+   | loop_trim0 and 1, ff | 42842 and 42742 iterations (clean-clone CI run) | 221 s each, 21494 and 21513 iterations |
+
+   Two cuts of the ten cycles were tried and not taken. Starting them at
+   the first reference edge, with the pumps enabled before it, and ending a
+   quarter period after the last compared edge (423 against 473 ns at tt)
+   saved 11 % of the iterations but raised lock_error_cycles_ps from 17.6
+   to 32.0 ps at tt. Trap at trtol 14 halved the ten cycles and the open run
+   (42569 and 42463 iterations at tt, against 87070 and 86517), but the
+   trims cannot take it (their kvco read 347 MHz/V), and with the trims in
+   gear the ring ran up to 0.15 % faster in trap than at its preset: the
+   open run's offset read 896 kHz at ff against 198 kHz, lock_error_cycles_ps
+   rose from 24.1 to 55.0 ps there and correction_gain from 1.024 to 1.083.
+   Over the first 60 ns of loop_trim0 at tt, gear at trtol 14 or reltol
+   2e-3 saved 24 to 26 % of the iterations and moved the period by up to
+   19 ps against 39911.5 ps, so the ten cycles keep gear at trtol 7.
+
 ## 7 Corner crossings
 
 The blocks bench was run once outside CI at the crossings that the
