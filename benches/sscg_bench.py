@@ -21,9 +21,13 @@ from sscg.spice import Context, SimulationError  # noqa: E402
 # ngspice runs at once in the loop bench
 LOOP_SLOTS = 4
 
-# Under CI every corner's benches share the machine. The loop bench is the
-# longest chain, so the blocks bench and its samples give way to it.
-BLOCKS_NICE = 5
+# Under CI every corner's benches share the machine, with more runs than
+# cores. The loop's block runs and its spreading run are the longest chain,
+# the settling run is a few minutes shorter, and the transistor runs and the
+# blocks bench have the most time in hand, so they give way in that order.
+LOOP_NICE   = {"loop_settle": 1, "loop_parts": 3, "loop_trim": 3, "loop_cycles": 3,
+               "loop_open": 3}
+BLOCKS_NICE = 10
 
 # block measurements in the order they print
 BLOCK_STEPS = ["bias", "pumps", "cp3", "vco", "spur", "band_hold", "mmd", "outbuf"]
@@ -147,6 +151,7 @@ def main():
             # they keep a slot each beside the two transistor runs.
             if "SSCG_NGSPICE_SLOTS" not in os.environ:
                 spice.RUN_SLOTS = threading.BoundedSemaphore(LOOP_SLOTS)
+            spice.NICE = dict(LOOP_NICE)
             run_loop(ctx)
         else:
             os.nice(BLOCKS_NICE)

@@ -85,7 +85,7 @@ def test_deck_that_prints_without_control_is_refused():
 # Runs
 # ----------------------------------------------------------------------------
 def fake_run(tmp_path, monkeypatch, log):
-    monkeypatch.setattr(spice, "_ngspice", lambda folder, deck, env, timeout: (0, log, 12.4, 13.0))
+    monkeypatch.setattr(spice, "_ngspice", lambda folder, deck, env, timeout, nice=0: (0, log, 12.4, 13.0))
     return Context(corner="tt_1v20_27C", vdd=1.2, temp=27, header=tmp_path / "h.spice",
                    netlist=tmp_path / "n.spice", workdir=tmp_path)
 
@@ -105,3 +105,10 @@ def test_run_without_counts_fails(tmp_path, monkeypatch, capsys):
         run_deck(ctx, "loop_trim0", "* a\n.control\nrun\n.endc\n.end\n")
     assert "no rusage counts" in capsys.readouterr().err
     assert "loop_trim0" not in ctx.counts
+
+
+def test_niceness_takes_the_longest_prefix(monkeypatch):
+    monkeypatch.setattr(spice, "NICE", {"loop_": 1, "loop_settle": 2})
+    assert spice.niceness("loop_settle") == 2
+    assert spice.niceness("loop_spread") == 1
+    assert spice.niceness("vco_tuning_0") == 0

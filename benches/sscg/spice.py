@@ -115,15 +115,24 @@ ERROR_PATTERNS = [
 # ngspice processes that may run at once, across the threads of one bench
 RUN_SLOTS = threading.BoundedSemaphore(int(os.environ.get("SSCG_NGSPICE_SLOTS", "3")))
 
+# niceness of runs by name prefix, for runs off a bench's longest chain
+NICE = {}
 
-def _ngspice(folder, deck_name, env, timeout):
+
+def niceness(name):
+    """The niceness that the run NAME takes: the longest matching prefix's, else 0."""
+    found = [prefix for prefix in NICE if name.startswith(prefix)]
+    return NICE[max(found, key=len)] if found else 0
+
+
+def _ngspice(folder, deck_name, env, timeout, nice=0):
     """Run ngspice in FOLDER; returns (return code, log, CPU seconds, wall seconds)."""
     out_path, err_path = folder / "ngspice.out", folder / "ngspice.err"
     expired = threading.Event()
     began = time.monotonic()
     with RUN_SLOTS, out_path.open("w") as out, err_path.open("w") as err:
         proc = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, env=env, stdout=out,
-                                stderr=err)
+                                stderr=err, preexec_fn=(lambda: os.nice(nice)) if nice else None)
 
         def kill():
             expired.set()
@@ -173,7 +182,7 @@ def run_deck(ctx, name, deck, timeout=1800, allow=()):
     path = folder / f"{name}.spice"
     path.write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    code, log, cpu, wall = _ngspice(folder, path.name, env, timeout)
+    code, log, cpu, wall = _ngspice(folder, path.name, env, timeout, niceness(name))
     ctx.cpu[name] = ctx.cpu.get(name, 0.0) + cpu
     (folder / f"{name}.log").write_text(log)
     # run times and counts go to stderr; they gate nothing
