@@ -566,10 +566,10 @@ def edges_of(ctx, folder, name):
 
 CYCLES = 10                  # reference cycles compared after the pumps start
 TRIM_SKIP = 1                # divided cycles left for start-up
-TRIM_PERIODS = 1             # periods read for the trim
-# The divided edges that the trim reads come at 14 and 54 ns at tt and ss and
-# at 52 and 92 ns at ff, where the divider counts a whole ratio first.
-TRIM_STOP = 100e-9
+TRIM_PERIODS = 2             # periods averaged for the trim
+# The divided edges that the trim reads come at 14 to 94 ns at tt and ss and
+# at 52 to 132 ns at ff, where the divider counts a whole ratio first.
+TRIM_STOP = 140e-9
 
 
 def trim_runs(ctx, oscillator, code, start_point):

@@ -1102,29 +1102,28 @@ departure from 2.5 and 1.0 uA.
    minute a simulated microsecond under CI's load, twice the plan's budget,
    so the CI time is won in the other runs and in the order of the jobs.
 
-45. **Trim runs of one divided period.** The ring, divider and output
+45. **Trim runs cut to the edges they read.** The ring, divider and output
    buffer set the step of every transistor run: about 31 accepted points a
    nanosecond, with steps from 8 ps at the ring's edges to the 60 ps limit.
    An itl4 of 40 left every count of a trim run unchanged, so every rejected
    point failed the truncation error test, not convergence. The trim runs
-   read divided edges 1 to 3 of 200 ns (14 to 94 ns at tt, 52 to 132 ns at
-   ff) and the rest went unread. They now read one divided period, edges 1
-   and 2 (54 ns at tt and ss, 92 ns at ff), and stop at 100 ns. Each edge
-   lies within 0.8 ps of a cubic through the four accepted points around
-   it, so the 40 ns period reads to about 1 ps, 0.0025 % of N x fref, a
-   quarter of the 0.01 % within which the preset is placed. The two runs'
-   periods drift after start-up by a few ps a period, not alike, so
-   kvco_trim_mhz_per_v moved from 408.6 to 420.0 at tt and from 479.4 to
-   459.7 at ff, and vc_trim_v by 0.3 mV and 0.06 mV. The larger gain adds
-   3.4 ps to the departure and 0.3 % to correction_gain at tt (the ten
-   cycles before, read again with 420 MHz/V). Standalone runs on the shared
-   machine (schematic):
+   read divided edges 1 to 3 of 200 ns (14 to 94 ns at tt and ss, 52 to
+   132 ns at ff), and the rest went unread, so they now stop at 140 ns with
+   the same reading.
 
-   | Run | Before | After |
-   |---|---|---|
-   | loop_trim0, tt | 389 s, 8519 points, 2280 rejected, 36867 iterations | 199 s, 4276, 1140, 18588 |
-   | loop_trim1, tt | 380 s, 8611 points, 2326 rejected, 36987 iterations | 201 s, 4296, 1153, 18568 |
-   | loop_trim0 and 1, ff | 42842 and 42742 iterations (clean-clone CI run) | 221 s each, 21494 and 21513 iterations |
+   Reading one period (edges 1 and 2) and stopping at 100 ns halved the
+   trims (loop_trim0 at tt 389 s, 8519 points, 2280 rejected and 36867
+   iterations before, 199 s, 4276, 1140 and 18588 after, standalone), and
+   each edge lies within 0.8 ps of a cubic through the four accepted points
+   around it, but the two runs' periods still drift after start-up by a few
+   ps a period, not alike. In the clean-clone CI run of commit 7838d30
+   (schematic) kvco_trim_mhz_per_v read 420.0, 312.2 and 459.7 MHz/V at tt,
+   ss and ff against 408.6, 318.8 and 479.4 from two periods, and
+   lock_error_cycles_ps rose at ff from 24.1 to 52.4 ps and correction_gain
+   from 1.024 to 1.045. With the trims in trap at trtol 14 and a 20 mV step
+   they read 391.9 and 403.7 MHz/V at tt and ff, and in gear at trtol 14
+   417.6 and 367.3 MHz/V (standalone, schematic), so one period does not
+   hold the gain to the few percent that the linear loop needs.
 
    Two cuts of the ten cycles were tried and not taken. Starting them at
    the first reference edge, with the pumps enabled before it, and ending a
