@@ -1118,7 +1118,8 @@ departure from 2.5 and 1.0 uA.
    around it, but the two runs' periods still drift after start-up by a few
    ps a period, not alike. In the clean-clone CI run of commit 7838d30
    (schematic) kvco_trim_mhz_per_v read 420.0, 312.2 and 459.7 MHz/V at tt,
-   ss and ff against 408.6, 318.8 and 479.4 from two periods, and
+   ss and ff against 408.6, 335.7 and 479.4 from two periods (clean-clone CI
+   run of commit fd60dbc), and
    lock_error_cycles_ps rose at ff from 24.1 to 52.4 ps and correction_gain
    from 1.024 to 1.045. With the trims in trap at trtol 14 and a 20 mV step
    they read 391.9 and 403.7 MHz/V at tt and ff, and in gear at trtol 14
