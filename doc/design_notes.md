@@ -1101,6 +1101,12 @@ departure from 2.5 and 1.0 uA.
    it saved 6 % of the iterations. The fitted runs stay at about one CPU
    minute a simulated microsecond under CI's load, twice the plan's budget,
    so the CI time is won in the other runs and in the order of the jobs.
+   Later runs without the governor and with 1 fF on every node (cshunt
+   1e-15) ran through once at tt and at ff, but stopped at 5.370 us (tt,
+   10 us), 2.208 us (ss), 0.212 us (the settling deck at tt), and with
+   trtol 10 or 2 fF at 0.130 and 3.572 us; rshunt 1e12 stopped at
+   3.412 us. With the governor, 1 fF on every node left the counts as they
+   were (71750 iterations over 5 us at tt).
 
 45. **Trim runs cut to the edges they read.** The ring, divider and output
    buffer set the step of every transistor run: about 31 accepted points a
@@ -1139,6 +1145,19 @@ departure from 2.5 and 1.0 uA.
    Over the first 60 ns of loop_trim0 at tt, gear at trtol 14 or reltol
    2e-3 saved 24 to 26 % of the iterations and moved the period by up to
    19 ps against 39911.5 ps, so the ten cycles keep gear at trtol 7.
+
+46. **Loop benches started last in CI.** In the clean-clone CI run of
+   fd60dbc the loop benches began 8 minutes after the start: signoff
+   orders its jobs by the rows that use their benches, the locked rows on
+   the blocks bench come first, and the three blocks corners and five
+   samples took all 8 job slots. The loop bench, the longest chain, then
+   shared the cores with every other bench, and its spreading runs got 62 %
+   of a core in the run of 7838d30. make test now runs signoff with 12 jobs,
+   so every bench starts at once, and the runs off the longest chain run
+   niced: the blocks bench at 10, the loop's trim, ten-cycle and open runs
+   at 3 and its settling run at 1. In the run of 309ca06 the spreading runs
+   got about 78 % of a core and the spec check took 2491 s against 2668 s.
+   The ten cycles and open run at ff, at 3, were then the last to end.
 
 ## 7 Corner crossings
 
