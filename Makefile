@@ -23,7 +23,7 @@ loop: $(VENV)/.ready
 	signoff sim signoff/sscg.toml loop --corner $(CORNER) --samples 0 --out $(LOOP_DIR)
 
 blocks: $(VENV)/.ready
-	signoff sim signoff/sscg.toml blocks --corner $(CORNER) --samples 0
+	signoff sim signoff/sscg.toml blocks clockpath --corner $(CORNER) --samples 0
 
 # model fitted at CORNER against the loop's settling run there, which the
 # loop bench makes first when no run of it is found
@@ -46,7 +46,7 @@ unit: $(VENV)/.ready
 # Every corner's and sample's bench starts at once. signoff would hold the
 # loop benches, the longest chain, until the blocks benches and samples free
 # a core; the blocks bench runs niced instead.
-SIGNOFF_JOBS ?= 12
+SIGNOFF_JOBS ?= 16
 
 signoff: $(VENV)/.ready
 	signoff run -j $(SIGNOFF_JOBS) signoff/sscg.toml

@@ -30,17 +30,21 @@ LOOP_NICE   = {"loop_settle": 1, "loop_parts": 3, "loop_trim": 3, "loop_cycles":
 BLOCKS_NICE = 10
 
 # block measurements in the order they print
-BLOCK_STEPS = ["bias", "pumps", "cp3", "vco", "spur", "band_hold", "mmd", "outbuf"]
+BLOCK_STEPS = ["bias", "pumps", "cp3", "vco", "spur", "band_hold"]
 # Steps of a stage run side by side, sharing the bench's ngspice slots; each
 # takes only the results of earlier stages. The oscillator's runs take the
 # filter's mid level from the pumps, and the pumps and CP3 run the filter's
-# decks in one folder, so they are a stage apart.
-BLOCK_STAGES = [["bias", "pumps", "outbuf"], ["cp3", "vco"], ["spur", "band_hold", "mmd"]]
+# decks in one folder, so they are a stage apart. The model takes the bias,
+# pumps, CP3 and oscillator.
+BLOCK_STAGES = [["bias", "pumps"], ["cp3", "vco"], ["spur", "band_hold", "model"]]
 # A mismatch sample measures where matching matters: the bias, CP1 and CP2
 # with their ratio, the CP3 DAC and the reference spur (the specification's
 # mismatch rows), and the tuning table, because the model behind the
 # mismatch rows and the spur's gain need it.
 MISMATCH_STEPS = ["bias", "pumps", "cp3", "vco", "spur"]
+# The divider and the output buffer form a bench of their own, so that a
+# fault on a row of the blocks bench does not run them again.
+CLOCK_STEPS = ["mmd", "outbuf"]
 
 
 def emit(name, value, run):
@@ -50,11 +54,24 @@ def emit(name, value, run):
     sys.stdout.flush()
 
 
+def emit_all(found):
+    for name, (value, run) in found.get("figures", {}).items():
+        emit(name, value, run)
+
+
 def measure_step(module, ctx, results):
     """A step's measure, given the results so far where it takes them."""
     if len(inspect.signature(module.measure).parameters) > 1:
         return module.measure(ctx, results)
     return module.measure(ctx)
+
+
+def block_measure(step):
+    if step == "model":
+        from sscg import model_step
+        return model_step.measure
+    module = importlib.import_module(f"sscg.{step}")
+    return lambda ctx, known: measure_step(module, ctx, known)
 
 
 def run_blocks(ctx, only=None):
@@ -66,22 +83,35 @@ def run_blocks(ctx, only=None):
         steps = MISMATCH_STEPS
         print(f"mismatch sample {ctx.seed}: runs {', '.join(steps)} only; "
               f"{', '.join(s for s in BLOCK_STEPS if s not in steps)} are not run")
-    steps = [step for step in steps if not only or step in only]
+    steps = [step for step in steps + ["model"] if not only or step in only]
     with ThreadPoolExecutor(max_workers=max(len(stage) for stage in BLOCK_STAGES)) as pool:
         for stage in BLOCK_STAGES:
             known = dict(results)
-            futures = {step: pool.submit(measure_step, importlib.import_module(f"sscg.{step}"),
-                                         ctx, known)
+            futures = {step: pool.submit(block_measure(step), ctx, known)
                        for step in stage if step in steps}
             results.update({step: future.result() for step, future in futures.items()})
     for step in steps:
-        for name, (value, run) in results[step].get("figures", {}).items():
-            emit(name, value, run)
-    if not only or "model" in only:
-        from sscg import model_step
-        found = model_step.measure(ctx, results)
-        for name, (value, run) in found["figures"].items():
-            emit(name, value, run)
+        emit_all(results[step])
+    return results
+
+
+def run_clockpath(ctx, only=None):
+    """The divider at every ratio above the tuning table's top, and the
+    output buffer with its gate, side by side."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from sscg import mmd, outbuf, vco
+
+    def divider():
+        return mmd.measure(ctx, {"vco": vco.measure_top(ctx)})
+
+    steps = [step for step in CLOCK_STEPS if not only or step in only]
+    work = {"mmd": divider, "outbuf": lambda: outbuf.measure(ctx)}
+    with ThreadPoolExecutor(max_workers=len(steps) or 1) as pool:
+        futures = {step: pool.submit(work[step]) for step in steps}
+        results = {step: future.result() for step, future in futures.items()}
+    for step in steps:
+        emit_all(results[step])
     return results
 
 
@@ -91,6 +121,15 @@ def run_step(ctx, step, results):
     results[step] = found
     for name, (value, run) in found.get("figures", {}).items():
         emit(name, value, run)
+
+
+def loop_step(name):
+    """A block step's measure as the loop bench runs it: the oscillator's
+    table only as far as the band that the loop is fitted to."""
+    if name == "vco":
+        from sscg import vco
+        return vco.measure_near
+    return lambda ctx, known: measure_step(importlib.import_module(f"sscg.{name}"), ctx, known)
 
 
 def run_loop(ctx):
@@ -115,12 +154,13 @@ def run_loop(ctx):
     with ThreadPoolExecutor(max_workers=2) as pool:
         for stage in stages:
             known = dict(blocks)
-            futures = {name: pool.submit(measure_step, importlib.import_module(f"sscg.{name}"), ctx, known)
-                       for name in stage}
+            futures = {name: pool.submit(loop_step(name), ctx, known) for name in stage}
             blocks.update({name: future.result() for name, future in futures.items()})
     for step in steps:
         for name, (value, run) in blocks[step].get("figures", {}).items():
             emit(name, value, run)
+    print(f"loop bench: tuning table of bands 0 to {blocks['vco']['data']['bands_run'] - 1} only, "
+          f"up to the band groups that pass 600 MHz; the blocks bench runs every band")
     found = loop.measure(ctx, blocks)
     for name, (value, run) in found["figures"].items():
         emit(name, value, run)
@@ -132,7 +172,7 @@ def run_loop(ctx):
 
 def main():
     parser = argparse.ArgumentParser(description="point-spread block and loop benches")
-    parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("bench", choices=["blocks", "clockpath", "loop"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
     parser.add_argument("--only", nargs="*", help="block steps to run (outside signoff)")
@@ -155,7 +195,7 @@ def main():
             run_loop(ctx)
         else:
             os.nice(BLOCKS_NICE)
-            run_blocks(ctx, args.only)
+            (run_clockpath if args.bench == "clockpath" else run_blocks)(ctx, args.only)
     except SimulationError as exc:
         print(f"simulation failed: {exc}", file=sys.stderr)
         return 1

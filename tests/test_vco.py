@@ -388,3 +388,52 @@ def test_gain_at_the_window_edges():
         found = vco.kvco_over_f(vc, band, at)
         assert found == pytest.approx(slope / band[list(vc).index(at)], rel=1e-9)
     assert vco.kvco_over_f(vc, band, 0.4) < vco.kvco_over_f(vc, band, 0.8)
+
+
+# ----------------------------------------------------------------------------
+# the loop's part of the table
+# ----------------------------------------------------------------------------
+def fake_runs(monkeypatch, tmp_path, at_06):
+    """Tuning runs that give each band AT_06[code] at 0.6 V, 10 % a level."""
+    ran = []
+
+    def run(ctx, runs):
+        ran.extend(name for name, _ in runs)
+        return [(tmp_path, "") for _ in runs]
+
+    def band(path, vdd):
+        code = int(path.name.rsplit("_", 1)[1])
+        return [at_06[code] * (1 + 0.1 * (level - 0.6) / 0.1) for level in vco.VC], None
+
+    monkeypatch.setattr(vco, "run_side_by_side", run)
+    monkeypatch.setattr(vco, "read_band", band)
+    monkeypatch.setattr(vco, "tuning_deck", lambda *args, **kwargs: "deck")
+    monkeypatch.setattr(vco, "check_temperature", lambda *args: None)
+    return ran
+
+
+class Corner:
+    temp, vdd = 27, VDD
+
+
+def test_run_toward_stops_at_the_group_that_passes_the_target(monkeypatch, tmp_path):
+    ran = fake_runs(monkeypatch, tmp_path, [700e6 - 20e6 * code for code in range(vco.BANDS)])
+    table = vco.run_toward(Corner(), 600e6)
+    assert ran == ["vco_tuning_0"]
+    assert len(table) == len(vco.CHUNKS[0])
+    assert vco.nearest_band(table, vco.VC, 600e6) == 5
+
+
+def test_run_toward_runs_on_while_the_group_stays_above(monkeypatch, tmp_path):
+    ran = fake_runs(monkeypatch, tmp_path, [900e6 - 20e6 * code for code in range(vco.BANDS)])
+    table = vco.run_toward(Corner(), 600e6)
+    assert ran == ["vco_tuning_0", "vco_tuning_1"]
+    assert vco.nearest_band(table, vco.VC, 600e6) == 15
+
+
+def test_run_toward_needs_falling_frequency(monkeypatch, tmp_path):
+    at_06 = [700e6 - 20e6 * code for code in range(vco.BANDS)]
+    at_06[3], at_06[4] = at_06[4], at_06[3]
+    fake_runs(monkeypatch, tmp_path, at_06)
+    with pytest.raises(SimulationError, match="does not fall"):
+        vco.run_toward(Corner(), 600e6)

@@ -45,7 +45,7 @@ POWER_STEPS   = 50
 
 SWEEP_RUN     = "mmd_sweep_0 to _2 (schematic, {mhz:.0f} MHz)"
 POWER_RUN     = "mmd_power (schematic, 600 MHz, ratio 24)"
-TABLE_RUN     = "vco_tuning (schematic, fed by the bias block)"
+TABLE_RUN     = "vco_top (schematic, band 0 of the tuning table, fed by the bias block)"
 
 
 # ----------------------------------------------------------------------------

@@ -289,6 +289,48 @@ def run_tuning(ctx):
     return folders, max(off) * ctx.vdd
 
 
+def measure_top(ctx):
+    """Band 0 alone, the fastest band and so the top of the tuning table, run
+    exactly as the first band of the whole table."""
+    [(folder, log)] = run_side_by_side(ctx, [("vco_top", tuning_deck(ctx, [0], VC, ctx.temp,
+                                                                      ctx.vdd))])
+    check_temperature(log, ctx.temp, 2, "vco_top")
+    row, _ = read_band(folder / "vco_band_0", ctx.vdd)
+    return {"figures": {}, "data": {"vc": list(VC), "freq_hz": [row]}}
+
+
+def run_toward(ctx, target=TARGET_HZ, at=0.6):
+    """Tuning runs of the band groups in order, up to the first group whose
+    last band runs below TARGET at AT; the table of the bands run, by code.
+
+    Each group is the same run as in the whole table, so its figures are the
+    same. Frequency falls as the code rises, so no later band is nearer.
+    """
+    column = VC.index(at)
+    table = []
+    for k, chunk in enumerate(CHUNKS):
+        name = f"vco_tuning_{k}"
+        [(folder, log)] = run_side_by_side(ctx, [(name, tuning_deck(ctx, list(chunk), VC, ctx.temp,
+                                                                        ctx.vdd))])
+        check_temperature(log, ctx.temp, len(chunk) + 1, name)
+        table += [read_band(folder / f"vco_band_{code}", ctx.vdd)[0] for code in chunk]
+        if table[-1][column] < target:
+            break
+    table = np.array(table)
+    if np.any(np.diff(table[:, column]) >= 0):
+        raise SimulationError(f"tuning: frequency at {at} V does not fall with the band code")
+    return table
+
+
+def measure_near(ctx, results, target=TARGET_HZ):
+    """The bands up to the one nearest TARGET at 0.6 V, for a loop fitted there."""
+    vmid = mid_level(results)
+    table = run_toward(ctx, target)
+    band = nearest_band(table, VC, target)
+    return {"figures": {}, "data": {"vc": list(VC), "freq_hz": table.tolist(), "band_600": band,
+                                    "bands_run": len(table), "vmid": vmid}}
+
+
 def tuning_folders(ctx):
     """Folders of this corner's tuning runs, which must exist already."""
     folders = {}
