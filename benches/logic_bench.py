@@ -3,6 +3,7 @@
 # logic_bench.py: the logic's self-checking bench and reset test
 # ----------------------------------------------------------------------------
 import argparse
+import copy
 import json
 import os
 import re
@@ -61,31 +62,64 @@ def reset_test(folder):
 # ----------------------------------------------------------------------------
 # cocotb bench
 # ----------------------------------------------------------------------------
+# The cocotb tests in groups, each in an Icarus run of its own side by side:
+# the sweep and the band steps take most of the time.
+GROUPS = [["sweep"], ["band_steps"],
+          ["registers", "untunable", "n_writes", "turns", "depth_writes", "others"]]
+
+
+def cocotb_group(runner, folder, part, tests):
+    """One Icarus run of TESTS in its own folder, on a copy of the built
+    runner (a test run keeps its settings in the runner); the path of its
+    results."""
+    where = folder / f"group_{part}"
+    where.mkdir(exist_ok=True)
+    results = where / "results.jsonl"
+    if results.exists():
+        results.unlink()
+    env = {"LOGIC_RESULTS": str(results), "LOGIC_ONLY": os.environ.get("LOGIC_ONLY", ""),
+           "PYTHONPATH": os.pathsep.join(
+        [str(LOGIC), str(ROOT)] + os.environ.get("PYTHONPATH", "").split(os.pathsep))}
+    copy.copy(runner).test(test_module="test_logic", hdl_toplevel="tb_logic",
+                           build_dir=str(folder / "sim"), test_dir=str(where),
+                           results_xml=str(where / "results.xml"), extra_env=env,
+                           testcase=tests, seed=1)
+    return results
+
+
 def cocotb_bench(folder, tests=None):
+    from concurrent.futures import ThreadPoolExecutor
+
     import cases
     from cocotb_tools.runner import get_runner
 
-    results = folder / "results.jsonl"
-    if results.exists():
-        results.unlink()
     runner = get_runner("icarus")
     runner.build(sources=[str(p) for p in RTL] + [str(LOGIC / "tb_logic.sv")],
                  hdl_toplevel="tb_logic", build_args=["-g2012"],
                  defines={"SSCG_SYNC_MODEL": 1, **SEED}, build_dir=str(folder / "sim"), always=True)
-    env = {"LOGIC_RESULTS": str(results), "LOGIC_ONLY": os.environ.get("LOGIC_ONLY", ""),
-           "PYTHONPATH": os.pathsep.join(
-        [str(LOGIC), str(ROOT)] + os.environ.get("PYTHONPATH", "").split(os.pathsep))}
-    runner.test(test_module="test_logic", hdl_toplevel="tb_logic", build_dir=str(folder / "sim"),
-                test_dir=str(folder), extra_env=env, testcase=tests, seed=1)
+    listed = [name for group in GROUPS for name in group]
+    groups = [tests] if tests else GROUPS
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        paths = list(pool.map(lambda k: cocotb_group(runner, folder, k, groups[k]),
+                              range(len(groups))))
 
     found = {}
-    if results.exists():
-        for line in results.read_text().splitlines():
-            row = json.loads(line)
-            found[row["case"]] = row
+    for path in paths:
+        if path.exists():
+            for line in path.read_text().splitlines():
+                row = json.loads(line)
+                found[row["case"]] = row
     # a partial run outside signoff judges only the cases it ran
     expected = [name for name in cases.names() if not tests or name in found]
     failures = 0
+    if not tests:
+        defined = re.findall(r"^@cocotb\.test\(\)\s*\nasync def (\w+)",
+                             (LOGIC / "test_logic.py").read_text(), re.M)
+        if not defined:
+            raise SystemExit("no cocotb test found in test_logic.py")
+        for name in sorted(set(defined) ^ set(listed)):
+            print(f"cocotb test {name}: FAIL {'in no group' if name in defined else 'not defined'}")
+            failures += 1
     for name in expected:
         row = found.get(name)
         if row is None:
