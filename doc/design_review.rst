@@ -122,7 +122,7 @@ A second reading of the plan found the cases below.
      - Glitch-free gate at the output buffer (``clk_en`` retimed by two flip-flops cleared
        only while the ring is stopped), closed before the loop is opened, opened 256
        cycles after lock.
-     - Logic bench loss-of-lock case; blocks bench gate runs at 139 phases (own rows
+     - Logic bench loss-of-lock case; gate runs of the clockpath bench at 118 to 120 phases (own rows
        ``outbuf_gate_*``).
      - fixed
    * - S3

@@ -163,12 +163,12 @@ The make targets are listed below.
 | Target | Runs |
 |---|---|
 | `make loop` | the loop bench at `CORNER` into `build/loop/CORNER` |
-| `make blocks` | every block bench and the model at `CORNER` |
+| `make blocks` | the blocks and clockpath benches at `CORNER`: every block, then the model |
 | `make model` | the model fitted at `CORNER` and its phase-step response against the loop's settling run (the loop bench runs first when no run of it is found) |
 | `make logic` | the logic's cocotb bench around the model and the Icarus reset test |
 | `make tables` | the logic bench's tuning tables from the blocks bench at the three corners |
 | `make unit` | the measurement, model and logic-helper tests (pytest) |
-| `make test` | `unit`, the pending list, then `signoff run -j 12 signoff/sscg.toml` (every bench at once) |
+| `make test` | `unit`, the pending list, then `signoff run -j 16 signoff/sscg.toml` (every bench at once) |
 
 The corner crossings (ss at -40 C, ff at 125 C and 1.14 V, tt with wcs and
 bcs passives) are run outside CI by `benches/crossings.py`, which writes
@@ -251,16 +251,22 @@ sets LOST_LOCK and restarts at band search.
 
 ## 6 Benches
 
-`benches/sscg_bench.py` is the driver behind the two circuit benches of
-`signoff/sscg.toml`, and `benches/logic_bench.py` behind the third.
+`benches/sscg_bench.py` is the driver behind the three circuit benches of
+`signoff/sscg.toml`, and `benches/logic_bench.py` behind the fourth.
 
-- `blocks` measures every block at the corner, each fed by the bias block
-  through the same port and load as in the chip, then fits the model to those
-  runs and prints the model's rows. The reference spur run puts the detector,
+- `blocks` measures the bias block, detector, pumps, filter, CP3 and
+  oscillator at the corner, each fed by the bias block through the same port
+  and load as in the chip, with the band hold over temperature and supply,
+  then fits the model to those runs and prints the model's rows. The reference spur run puts the detector,
   pumps, bias block and CP3 (its reference clocked by ref) in lock into the
   filter and reads the ripple on vc at 25 MHz. A mismatch sample measures the
   bias, pumps, CP3, the tuning table and the spur, and the model on them.
-- `loop` runs the bias, pumps, CP3 and oscillator benches, then the loop
+- `clockpath` runs the divider at every ratio at 1.05 times the top of the
+  tuning table (band 0 at 0.8 V, run again here) and the output buffer with
+  its gate. It is a bench of its own so that a fault on a row of the blocks
+  bench does not run it again.
+- `loop` runs the bias, pumps, CP3 and oscillator benches (the tuning runs
+  only up to the band group that passes 600 MHz at 0.6 V), then the loop
   runs: the settling run (transistor detector, pumps, CP3, bias and filter
   around an oscillator and divider fitted to the block runs, 20 us from a
   2 ns phase step), the spreading run (the same circuit in lock with the
@@ -274,7 +280,8 @@ sets LOST_LOCK and restarts at band search.
   time, time points, rejected points and Newton iterations.
 - `logic` runs the cocotb bench of `sscg_ctrl` in Icarus around the model,
   an oscillator from the blocks bench's tuning tables counted by the logic,
-  and the reset test, and prints `failures` and `unknown_outputs`.
+  in three Icarus runs side by side, and the reset test, and prints
+  `failures` and `unknown_outputs`.
 
 lock_error_ps is the larger of the settling run's largest phase error over
 its last ten cycles and the transistor cycles' largest departure from the

@@ -640,6 +640,16 @@ departure from 2.5 and 1.0 uA.
    every start-up and window edge (logic bench; model, blocks bench steps
    bias, pumps, cp3, vco and model, standalone).
 
+16. **Bench time in CI.** The cocotb tests ran one after another in one
+   Icarus run, 283 s in the clean-clone CI run of 34c1528, of which the
+   sweep took 146 s and the band steps 104 s. The logic bench runs in the
+   faults check too, for the fault on the logic, where it was the longest
+   job once the blocks bench got shorter. The tests now run in three
+   Icarus runs side by side (the sweep, the band steps, and the other six)
+   on one build, and the bench fails a test that is in no group. All 243
+   cases passed in 90 s (standalone), and with the stale CP3 code of the
+   faults check two cases failed, as before.
+
 ## 6 Loop
 
 1. **Step functions in the fitted divider.** u() of each bit made the
@@ -1158,6 +1168,31 @@ departure from 2.5 and 1.0 uA.
    at 3 and its settling run at 1. In the run of 309ca06 the spreading runs
    got about 78 % of a core and the spec check took 2491 s against 2668 s.
    The ten cycles and open run at ff, at 3, were then the last to end.
+
+47. **Faults check and the blocks bench.** signoff runs a fault on a row by
+   running that row's bench again at every corner, so the fault on
+   gain_match ran the whole blocks bench three times, and the divider and
+   output buffer took about 490 of its 1000 CPU seconds at tt (clean-clone
+   CI run of 34c1528). The faults check took 428 s. The divider and the
+   output buffer are now a bench of their own, clockpath, with the same
+   runs and rows. The plan (section 6) lists the divider among the blocks
+   bench's runs. The divider's sweep runs at 1.05 times the top of the
+   tuning table, which is band 0 at 0.8 V, so the clockpath bench runs
+   band 0 alone (vco_top, 7 s of CPU at tt) exactly as the first band of
+   the whole table. It read the same five frequencies to the last digit
+   at tt, and the sweep again ran at 830.004 MHz. In the blocks bench the
+   model now runs beside the spur and the band hold, because it takes only
+   the bias, pumps, CP3 and oscillator. A standalone blocks bench at tt
+   printed every figure as the CI run did.
+
+   The loop bench needs only the band nearest 600 MHz at 0.6 V. It now
+   runs the tuning groups in order and stops after the first group whose
+   last band runs below 600 MHz there, since the frequency falls as the
+   code rises. That is bands 0 to 10 at all three corners (band 10 reads
+   448, 380 and 530 MHz at tt, ss and ff in the CI run of 34c1528), where
+   the loop is fitted to bands 3, 0 and 7, so two of the three tuning runs
+   (about 110 CPU s a corner) are saved. At ff the group read band 7 as in
+   that run, to the last digit.
 
 ## 7 Corner crossings
 
