@@ -55,6 +55,8 @@ pending:
 	@echo "signoff/pending (open items):"
 	@sed 's/^/  /' signoff/pending
 
-test: unit
+# The unit tests run beside the sign-off; each prints when it ends, and
+# make fails if either does.
+test: $(VENV)/.ready
 	$(MAKE) --no-print-directory pending
-	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory -j2 --output-sync=target unit signoff

@@ -168,7 +168,7 @@ The make targets are listed below.
 | `make logic` | the logic's cocotb bench around the model and the Icarus reset test |
 | `make tables` | the logic bench's tuning tables from the blocks bench at the three corners |
 | `make unit` | the measurement, model and logic-helper tests (pytest) |
-| `make test` | `unit`, the pending list, then `signoff run -j 16 signoff/sscg.toml` (every bench at once) |
+| `make test` | the pending list, then `unit` beside `signoff run -j 16 signoff/sscg.toml` (every bench at once) |
 
 The corner crossings (ss at -40 C, ff at 125 C and 1.14 V, tt with wcs and
 bcs passives) are run outside CI by `benches/crossings.py`, which writes
