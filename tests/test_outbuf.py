@@ -7,11 +7,12 @@ import numpy as np
 import pytest
 
 from sscg.outbuf import (CLOSED, CYCLE, FINE_MARGIN, FINE_REACH, FINE_STEP, SKEW_PHASES, SKEW_START,
-                         buffer_skews, closed_windows, duty_cycle, edge_phases, inverted_clock_pwl,
-                         largest_gap, level_pwl, missing_pulses, pin_phases, open_windows, peak_in,
-                         pulse_widths, runt_pulses, schedule, skew_schedule, skew_span, sweep_phases,
-                         transition_times, worst)
+                         TAIL, buffer_skews, closed_windows, duty_cycle, edge_phases, gate_figures,
+                         inverted_clock_pwl, largest_gap, level_pwl, missing_pulses, pin_phases,
+                         open_windows, peak_in, pulse_widths, runt_pulses, schedule, skew_schedule,
+                         skew_span, sweep_phases, transition_times, worst)
 from sscg.measure import edge_times
+from sscg.spice import SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -440,6 +441,70 @@ def test_schedule_stops_the_ring_with_the_gate_closed():
     assert last_close < ring_down and last_open > restart + PERIOD
     # the record ends with the clock, so the last open span misses no edge
     assert 0 < stop - ends[-1] < 0.5 * PERIOD
+
+
+def test_schedule_without_restart_runs_the_clock_past_the_last_cycle():
+    phases = np.array([-0.4, -40e-12 / PERIOD, 0.0, 0.3]) * PERIOD
+    full = schedule(PERIOD, phases)
+    highs, changes, ring, stop = schedule(PERIOD, phases, restart=False)
+    assert changes == full[1][:-2]
+    assert ring == full[2][:2]
+    starts = np.array([start for start, _ in highs])
+    assert np.diff(starts) == pytest.approx(np.full(starts.size - 1, PERIOD), rel=1e-9)
+    # the last cycle's open span holds a whole period inside the record
+    t = np.linspace(0.0, stop, 200001)
+    enable = np.interp(t, *np.array(level_pwl(changes, 80e-12, VDD, stop).split(),
+                                    dtype=float).reshape(-1, 2).T)
+    last = open_windows(t, enable, 0.5 * VDD, PERIOD)[-1]
+    assert last[0] > changes[-1][0] and last[1] - last[0] >= PERIOD
+    assert stop - highs[-1][1] < 0.5 * PERIOD
+    assert starts[-1] > changes[-1][0] + (TAIL + 1) * PERIOD
+
+
+def gated_run(phases, restart, skew=45e-12, delay=150e-12):
+    """Bench signals of a gate that passes the pulse at a rising edge of ck
+    when clk_en was high two edges before, as two flip-flops and a latch do."""
+    highs, changes, _, stop = schedule(PERIOD, phases, restart=restart)
+    t = np.arange(0.0, stop, 2e-12)
+    points = np.array(inverted_clock_pwl(highs, 20e-12, VDD, stop).split(), dtype=float)
+    ck = VDD - np.interp(t - 30e-12, *points.reshape(-1, 2).T)
+    points = np.array(level_pwl(changes, 20e-12, VDD, stop).split(), dtype=float)
+    enable = np.interp(t - skew, *points.reshape(-1, 2).T)
+    rises = edge_times(t, ck, 0.5 * VDD, rising=True)
+    falls = edge_times(t, ck, 0.5 * VDD, rising=False)
+    sampled = np.interp(rises, t, enable) > 0.5 * VDD
+    out = np.zeros_like(t)
+    for k in range(2, rises.size):
+        fall = falls[falls > rises[k]]
+        if sampled[k - 2] and fall.size:
+            out[(t > rises[k] + delay) & (t < fall[0] + delay)] = VDD
+    return {"time": t, "v(ck)": ck, "v(clk_en)": enable, "v(clk_out)": out}
+
+
+def test_gate_figures_with_one_run_restarted():
+    planned = [np.array([-0.3, 0.1]) * PERIOD, np.array([-0.2, 0.2]) * PERIOD]
+    runs = [gated_run(planned[0], False), gated_run(planned[1], True)]
+    found = gate_figures(runs, planned, VDD, PERIOD)
+    assert found["closes"] == 4 and found["opens"] == 4
+    assert found["missing_pulses"] == 0 and found["runts"] == []
+    assert found["closed_peak"] == pytest.approx(0.0, abs=1e-12)
+    assert found["min_pulse"] == pytest.approx(1.0, abs=0.01)
+    # a run read with the wrong ending has one close and one open too many or few
+    with pytest.raises(SimulationError):
+        gate_figures(runs, planned, VDD, PERIOD, restarts=[True, False])
+    with pytest.raises(SimulationError):
+        gate_figures(runs, planned, VDD, PERIOD, restarts=[False, True, False])
+
+
+def test_gate_figures_counts_a_pulse_lost_while_open():
+    planned = [np.array([-0.3, 0.1]) * PERIOD]
+    run = gated_run(planned[0], True)
+    t, out = run["time"], run["v(clk_out)"]
+    # every pulse from the first test cycle's open span to the next close
+    opened = 11 + CLOSED - 0.3
+    out[(t > (opened + 3.0) * PERIOD) & (t < (opened + 5.6) * PERIOD)] = 0.0
+    found = gate_figures([run], planned, VDD, PERIOD)
+    assert found["missing_pulses"] == 1
 
 
 def test_schedule_refuses_phases_out_of_order_or_range():

@@ -22,8 +22,9 @@ GATE_STEPS    = 40              # time steps a cycle for the gate run
 
 # Gate runs, in clock periods. The ring starts from its stopped state. Each
 # test cycle then closes and opens the gate at one phase of the clock, swept
-# finely near the rising edge and split over the runs. Last, the gate
-# closes, the ring stops and restarts with a runt, and the gate opens again.
+# finely near the rising edge and split over the runs. Last, in the last
+# run only, the gate closes, the ring stops and restarts with a runt, and the
+# gate opens again. The other runs end TAIL periods after their last cycle.
 GATE_RUNS     = 3
 RING_START    = 1.5
 CLOCK_START   = 2
@@ -51,6 +52,7 @@ RUNT_LOW      = 0.4
 STOP_OPEN     = 15.3
 STOP_END      = 22
 END_MARGIN    = 0.2
+TAIL          = 2
 
 CLOSE_AFTER   = 3.25            # periods from clk_en falling until clk_out must be low
 OPEN_BEFORE   = 1.0             # periods after clk_en rises that clk_out must still be low
@@ -298,12 +300,13 @@ def sweep_phases(period, centre=FINE_CENTRE, margin=FINE_MARGIN):
     return np.sort((phases + 0.5 * period) % period - 0.5 * period)
 
 
-def schedule(period, phases=None):
+def schedule(period, phases=None, restart=True):
     """Clock high spans at the block's input, and the changes of clk_en and of en.
 
     Test cycle k closes the gate at phases[k] from a rising edge of the
     source and opens it CLOSED periods later at the same phase. Phases in
     rising order keep every open span at least CYCLE - CLOSED periods long.
+    Without restart the clock runs on for TAIL periods after the last cycle.
     """
     phases = sweep_phases(period) if phases is None else np.asarray(phases, dtype=float)
     if phases.size == 0 or np.any(np.abs(phases) > 0.5 * period):
@@ -311,25 +314,30 @@ def schedule(period, phases=None):
     if np.any(np.diff(phases) < 0):
         raise ValueError("phases must rise")
     last = SWEEP_START + CYCLE * phases.size
+    changes = [(0.0, 0), (FIRST_OPEN * period, 1)]
+    for k, phase in enumerate(phases):
+        edge = SWEEP_START + CYCLE * k + 1
+        changes += [(edge * period + phase, 0), ((edge + CLOSED) * period + phase, 1)]
+
+    if not restart:
+        highs = [(k * period, (k + 0.5) * period) for k in range(CLOCK_START, last + TAIL)]
+        ring = [(0.0, 0), (RING_START * period, 1)]
+        return highs, changes, ring, highs[-1][1] + END_MARGIN * period
 
     highs = [(k * period, (k + 0.5) * period)
              for k in range(CLOCK_START, int(np.floor(last + STOP_RING - 0.5)) + 1)]
-    restart = last + STOP_START
-    highs.append((restart * period, (restart + RUNT_HIGH) * period))
-    begin = restart + RUNT_HIGH + RUNT_LOW
+    resume = last + STOP_START
+    highs.append((resume * period, (resume + RUNT_HIGH) * period))
+    begin = resume + RUNT_HIGH + RUNT_LOW
     k = 0
     while begin + k + 0.5 <= last + STOP_END:
         highs.append(((begin + k) * period, (begin + k + 0.5) * period))
         k += 1
 
-    changes = [(0.0, 0), (FIRST_OPEN * period, 1)]
-    for k, phase in enumerate(phases):
-        edge = SWEEP_START + CYCLE * k + 1
-        changes += [(edge * period + phase, 0), ((edge + CLOSED) * period + phase, 1)]
     changes += [((last + STOP_CLOSE) * period, 0), ((last + STOP_OPEN) * period, 1)]
 
     ring = [(0.0, 0), (RING_START * period, 1), ((last + STOP_RING) * period, 0),
-            ((restart - 0.5) * period, 1)]
+            ((resume - 0.5) * period, 1)]
     # the record ends with the clock, so that the last open span holds no
     # period without a clock edge
     return highs, changes, ring, highs[-1][1] + END_MARGIN * period
@@ -446,16 +454,21 @@ def load_figures(data, vdd, period):
     return {"rise": rise, "fall": fall, "duty": duty, "duty_in": duty_in, "power_w": power}
 
 
-def gate_figures(runs, planned, vdd, period):
+def gate_figures(runs, planned, vdd, period, restarts=None):
     """Whole pulses only, low while closed or stopped, pulses while open, phases swept.
 
-    planned holds each run's sweep phases at the source.
+    planned holds each run's sweep phases at the source, and restarts tells
+    which runs end with the ring stopped and restarted (the last only, by
+    default).
     """
-    if not runs or len(runs) != len(planned):
-        raise SimulationError(f"outbuf_gate: {len(runs)} runs for {len(planned)} phase lists")
+    if restarts is None:
+        restarts = [k == len(runs) - 1 for k in range(len(runs))]
+    if not runs or len(runs) != len(planned) or len(runs) != len(restarts):
+        raise SimulationError(f"outbuf_gate: {len(runs)} runs for {len(planned)} phase lists "
+                              f"and {len(restarts)} restart flags")
     shortest, runts, closed_peak, missing = [], [], [], 0
     closes, opens = [], []
-    for data, phases in zip(runs, planned):
+    for data, phases, restart in zip(runs, planned, restarts):
         t, out, enable, ck = data["time"], data["v(clk_out)"], data["v(clk_en)"], data["v(ck)"]
         late = t >= CLOCK_START * period
         highs_out, lows_out = pulse_widths(t[late], out[late], 0.5 * vdd)
@@ -467,16 +480,17 @@ def gate_figures(runs, planned, vdd, period):
         missing += missing_pulses(t, out, 0.5 * vdd, period,
                                   open_windows(t, enable, 0.5 * vdd, period))
 
-        # phases at the block's pins; the first open and the last close and
-        # open are outside the sweep
+        # phases at the block's pins; the first open, and the close and open
+        # around the restart, are outside the sweep
         ck_rises = edge_times(t, ck, 0.5 * vdd, rising=True)
         falls = edge_phases(ck_rises, edge_times(t, enable, 0.5 * vdd, rising=False), period)
         rises = edge_phases(ck_rises, edge_times(t, enable, 0.5 * vdd, rising=True), period)
-        if falls.size != phases.size + 1 or rises.size != phases.size + 2:
+        extra = 1 if restart else 0
+        if falls.size != phases.size + extra or rises.size != phases.size + 1 + extra:
             raise SimulationError(f"outbuf_gate: {falls.size} falls and {rises.size} rises of "
                                   f"clk_en for {phases.size} test cycles")
-        closes.append(falls[:-1])
-        opens.append(rises[1:-1])
+        closes.append(falls[:phases.size])
+        opens.append(rises[1:phases.size + 1])
 
     # one skew for every run, as they share the bench's buffers
     planned = np.concatenate(planned)
@@ -505,7 +519,7 @@ def measure(ctx):
         planned = [phases[k::GATE_RUNS] for k in range(GATE_RUNS)]
         gate = []
         for k in range(GATE_RUNS):
-            highs, changes, ring, stop = schedule(period, planned[k])
+            highs, changes, ring, stop = schedule(period, planned[k], restart=k == GATE_RUNS - 1)
             gate.append(pool.submit(_run_read, ctx, f"outbuf_gate_{k}",
                                     _deck(ctx, f"outbuf_gate_{k}", highs, changes, ring, stop,
                                           GATE_STEPS)))
