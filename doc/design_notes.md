@@ -537,6 +537,29 @@ departure from 2.5 and 1.0 uA.
     96.6 % at 40. Another read 96.6, 96.1 and 95.6 % at 40, 20 and 10 steps,
     and its iterations fell by only 8 % at 10 steps (35074 to 32257), so a
     coarser limit would trade the reading's accuracy for little (tt).
+15. **Gate run cost.** The gate runs cost about 240 s of CPU a corner.
+    Their cost follows the clock's edges, not the step limit. Over the
+    first 100 periods of outbuf_gate_0 at tt the run took 23844, 23922,
+    22727 and 22276 iterations at 40, 30, 20 and 10 steps a cycle, while
+    clk_out's crossings moved by up to 14, 31, 39 and 39 ps from a run at
+    400 steps and the shortest pulse read 96.3, 95.7, 93.9 and 93.9 %
+    against 97.4 %. With clk_en held low the same stretch took 20305
+    iterations, and held high 23424, so about 200 iterations a period go to
+    the clock passing through the flip-flops whether or not the gate passes
+    pulses. A test cycle needs 3 periods closed, 3.5 to the first pulse and
+    a whole period open, and it must span whole periods to keep every phase
+    on the source's rising edge, so CYCLE stays at 8. Gear integration took
+    more points, and a truncation tolerance of 25 or a charge tolerance of
+    1e-13 read false runts. A relative tolerance of 2e-3 saved 8 to 19 % of
+    the iterations but moved the shortest pulse at ff from 97.4 to 96.9 %,
+    and it was not taken. The stop and restart, at the same phases in every
+    run, now ends only the last run. The other two end two periods after
+    their last test cycle, which also brings that cycle's open span into
+    the missing-pulse check (the close before the stop had cut it below a
+    period). At tt the gate runs took 21244, 20747 and 21852 time points
+    and 79036, 77170 and 80836 iterations, against 22350, 21857 and 21852
+    points and 82701, 80843 and 80836 iterations before (standalone,
+    schematic), and every figure was as before.
 
 ## 5 Logic
 
