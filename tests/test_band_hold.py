@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_band_hold.py: band drift and band-hold readers
 # ----------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -9,6 +11,7 @@ from sscg import vco
 from sscg.spice import SimulationError
 
 LEVELS = [0.4, 0.6, 0.8]
+CASES  = Path(__file__).parent / "cases"
 
 
 def line(f0, gain=0.7, levels=LEVELS):
@@ -161,6 +164,46 @@ def test_picks_use_each_points_own_bands():
     assert picks == {(600e6, COLD): 1, (600e6, HOT): 3}
 
 
+def test_picks_take_probes_where_a_band_has_no_curve():
+    curves, vmid = box_case(0.0)
+    run = tried(range(5))
+    probed = {COLD: {0: curves[COLD][0][1] * (1 - 0.7 * 0.03)}}
+    del curves[COLD][0]
+    picks, missing = hold.choices([COLD, HOT], run, LEVELS, curves, vmid, [600e6], probed)
+    assert not missing
+    assert picks == {(600e6, COLD): 1, (600e6, HOT): 3}
+    # band 0 read at vmid 1 % above 600 MHz is nearer than band 1 (610.9 MHz)
+    probed[COLD][0] = 606e6
+    picks, _ = hold.choices([COLD, HOT], run, LEVELS, curves, vmid, [600e6], probed)
+    assert picks[600e6, COLD] == 0
+    with pytest.raises(SimulationError, match="band 0"):
+        hold.choices([COLD, HOT], run, LEVELS, curves, vmid, [600e6])
+
+
+# vco_held_case.txt is a synthesised held run at 0.57 V: 300 MHz until 4 ns,
+# then 500 MHz to the end at 19 ns.
+def test_held_frequency_skips_release_and_settling():
+    path = CASES / "vco_held_case.txt"
+    assert hold.held_frequency(path, 1.2, 0.57, 1e-9, 3e-9) == pytest.approx(500e6, rel=1e-9)
+    # a window opened at 3 ns takes the last start-up edge
+    assert hold.held_frequency(path, 1.2, 0.57, 0.0, 3e-9) == pytest.approx(
+        8 / (18.2e-9 - 0.3e-9 - 1 / 300e6), rel=1e-9)
+
+
+def test_held_frequency_garbled_runs_fail(tmp_path):
+    path = CASES / "vco_held_case.txt"
+    with pytest.raises(SimulationError, match="leaves"):
+        hold.held_frequency(path, 1.2, 0.6, 1e-9, 3e-9)
+    with pytest.raises(SimulationError):
+        hold.held_frequency(path, 1.2, 0.57, 1e-9, 14e-9)
+    with pytest.raises(SimulationError):
+        hold.held_frequency(tmp_path / "vco_band_3", 1.2, 0.57)
+    lines = path.read_text().splitlines()
+    (tmp_path / "no_vc").write_text("\n".join(" ".join(line.split()[:2]) for line in lines) + "\n")
+    with pytest.raises(SimulationError, match="v\\(vc\\)"):
+        hold.held_frequency(tmp_path / "no_vc", 1.2, 0.57)
+
+
 def test_corner_point_of_the_box():
     assert hold.corner_point(27, 1.20) == (27, 1.20)
     assert hold.corner_point(125, 1.14) == (125, 1.14)
@@ -183,6 +226,14 @@ def test_period_guesses_from_the_lowest_level():
     assert guesses == {0: pytest.approx(2.2e-9), 1: pytest.approx(4.4e-9)}
 
 
+def test_period_guesses_at_a_held_level():
+    table = np.array([[500e6, 550e6, 600e6, 650e6, 700e6], [250e6, 275e6, 300e6, 325e6, 350e6]])
+    guesses = hold.period_guesses(table, 1.1, level=0.6)
+    assert guesses == {0: pytest.approx(1.1 / 600e6), 1: pytest.approx(1.1 / 300e6)}
+    guesses = hold.period_guesses(table, 1.0, level=0.65)
+    assert guesses[0] == pytest.approx(1 / 625e6)
+
+
 def test_hold_span_known_answer_both_orders():
     curves, vmid = box_case(0.02)
     picks = {(600e6, COLD): 2, (600e6, HOT): 3}
@@ -203,14 +254,14 @@ def test_hold_span_without_picks_fails():
         hold.hold_span([COLD, HOT], {}, LEVELS, curves)
 
 
-def test_first_bands_cover_the_supply_extremes():
+def test_first_bands_follow_each_points_vmid():
     # 32 bands 3 % apart, 600 MHz at band 5 at 0.6 V, Kvco/f 0.7 /V
     table = np.array([line(600e6 * 1.03 ** (5 - b), levels=vco.VC) for b in range(vco.BANDS)])
-    bands = hold.first_bands(table, 0.6, 1.2, targets=[600e6])
+    bands = hold.first_bands(table, {COLD: 0.57, HOT: 0.63}, targets=[600e6])
     # vmid 0.57 V picks band 4, 0.63 V band 6; each with a neighbour
-    assert bands[600e6] == [3, 4, 5, 6, 7]
-    low_end = hold.first_bands(table, 0.6, 1.2, targets=[600e6 * 1.03 ** 5])
-    assert low_end[600e6 * 1.03 ** 5][0] == 0
+    assert bands == {(600e6, COLD): [3, 4, 5], (600e6, HOT): [5, 6, 7]}
+    top = 600e6 * 1.03 ** 5
+    assert hold.first_bands(table, {COLD: 0.6}, targets=[top]) == {(top, COLD): [0, 1]}
 
 
 def test_box_levels_follow_the_supply_alone():

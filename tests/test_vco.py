@@ -374,6 +374,25 @@ def test_tuning_deck_rejects_bad_levels():
             vco.tuning_deck(FakeContext(), [0, 1], levels, 27, 1.2)
 
 
+def test_held_deck_holds_one_level():
+    deck = vco.held_deck(FakeContext(), [25, 3], 0.5693267, 125, 1.14, {3: 2.0e-9, 25: 4.0e-9},
+                         start=1e-9)
+    assert "foreach name 3 25" in deck
+    assert "v = 0.569327 + 0 * min(0," in deck
+    assert "Vstart tstart 0 dc 1e-09" in deck
+    assert "let tstop = 1e-09 + (0 + 1) * seg" in deck
+    assert f"compose factors values 1 {vco.MARGIN * 2:g} 1\n" in deck
+    for level in (0.0, 1.2, -0.3):
+        with pytest.raises(SimulationError):
+            vco.held_deck(FakeContext(), [3], level, 27, 1.2)
+
+
+def test_tuning_deck_takes_its_release():
+    assert "Vstart tstart 0 dc 4e-09" in vco.tuning_deck(FakeContext(), [1], [0.4, 0.6], 27, 1.2)
+    deck = vco.tuning_deck(FakeContext(), [1], [0.4, 0.6], 27, 1.2, start=1e-9)
+    assert "Vstart tstart 0 dc 1e-09" in deck
+
+
 def test_period_guess_grows_from_band_0():
     assert vco.period_guess(0) == pytest.approx(vco.PERIOD0)
     assert vco.period_guess(10) == pytest.approx(vco.PERIOD0 * vco.GUESS_RATE ** 10)

@@ -4,7 +4,7 @@
 import numpy as np
 
 from . import vco
-from .spice import SimulationError
+from .spice import SimulationError, read_wrdata
 
 RUN      = ("vco_hold, with vco_tuning at the corner's own point (schematic, fed by the bias "
             "block, vmid from lf_force)")
@@ -18,6 +18,10 @@ ROUNDS   = 5
 # A band's period anywhere in the box over its period at the corner, at the
 # lowest level, is taken to be at most this
 DRIFT_MARGIN = 1.1
+# The hold's own runs release the ring 1 ns before the first segment. The
+# tuning table keeps 4 ns because the loop fits its oscillator to it; here
+# the shorter release moved no reading by more than 0.2 %.
+HOLD_START   = 1e-9
 
 # (temperature C, supply V): the four extremes of the box and its middle
 BOX = [(-40, 1.14), (-40, 1.26), (125, 1.14), (125, 1.26), (27, 1.20)]
@@ -107,21 +111,32 @@ def chosen_band(bands, freqs, target, edges=(0, vco.BANDS - 1)):
     return code
 
 
-def choices(points, bands, levels, curves, vmid, targets):
+def choices(points, bands, levels, curves, vmid, targets, probes=None):
     """Band the search picks for each target at each point, from each band's
     frequency at that point's vmid.
 
     bands[target, point] is the run of adjacent codes tried for that target
-    at that point. Gives the picks by (target, point) and, by (target,
-    point), the bands not run there that may be picked.
+    at that point. A band without a curve at a point takes its frequency
+    from probes[point][band], measured at vmid itself. Gives the picks by
+    (target, point) and, by (target, point), the bands not run there that
+    may be picked.
     """
+    probes = probes or {}
+
+    def at_mid(point, band):
+        if band in curves[point]:
+            return frequency_at(levels, curves[point][band], vmid[point])
+        if band in probes.get(point, {}):
+            return probes[point][band]
+        raise SimulationError(f"band {band} was not run at {point[0]} C {point[1]} V")
+
     picks, missing = {}, {}
     for target in targets:
         for point in points:
             codes = bands[target, point]
-            at_mid = [frequency_at(levels, curves[point][b], vmid[point]) for b in codes]
+            at_mid_codes = [at_mid(point, b) for b in codes]
             try:
-                picks[target, point] = chosen_band(codes, at_mid, target)
+                picks[target, point] = chosen_band(codes, at_mid_codes, target)
             except BandNotRun as outside:
                 missing.setdefault((target, point), set()).add(outside.code)
     return picks, missing
@@ -150,22 +165,45 @@ def hold_span(points, picks, levels, curves, spread=SPREAD):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def run_points(ctx, jobs, curves, ibias, first, periods):
-    """Run each (point, codes) of JOBS, one run a point, and add their curves.
+def held_frequency(path, vdd, level, start=HOLD_START, settle=vco.SETTLE):
+    """Frequency of one band's run held at LEVEL, over its one segment less
+    the release and SETTLE."""
+    wave = read_wrdata(path)
+    for name in ("time", "v(ckp)", "v(vc)"):
+        if name not in wave:
+            raise SimulationError(f"{path}: no column {name}")
+    time, ckp, vc = wave["time"], wave["v(ckp)"], wave["v(vc)"]
+    if vc.size < 2 or np.any(np.abs(vc - level) > 1e-3):
+        raise SimulationError(f"{path}: vc leaves {level:g} V")
+    return vco.frequency(time, ckp, vdd / 2, start + settle, time[-1])
 
-    PERIODS holds a period guess for every band, so that codes far apart
+
+def run_points(ctx, jobs, curves, probes, ibias, first, table):
+    """Run each (point, codes, level) of JOBS, one run each, and add their
+    readings: curves at LEVELS where LEVEL is None, else probes at LEVEL.
+
+    Every band's window is guessed from TABLE, so that codes far apart
     share a run without a long window for the band after a gap.
     """
-    runs = [(f"vco_hold_{first + k}",
-             vco.tuning_deck(ctx, codes, LEVELS, point[0], point[1], periods))
-            for k, (point, codes) in enumerate(jobs)]
+    runs = []
+    for k, (point, codes, level) in enumerate(jobs):
+        guesses = period_guesses(table, level=level)
+        if level is None:
+            deck = vco.tuning_deck(ctx, codes, LEVELS, *point, guesses, start=HOLD_START)
+        else:
+            deck = vco.held_deck(ctx, codes, level, *point, guesses, start=HOLD_START)
+        runs.append((f"vco_hold_{first + k}", deck))
     done = vco.run_side_by_side(ctx, runs)
-    for (point, codes), (name, _), (folder, log) in zip(jobs, runs, done):
+    for (point, codes, level), (name, _), (folder, log) in zip(jobs, runs, done):
         vco.check_temperature(log, point[0], len(codes) + 1, name)
         for code in codes:
-            row, _ = vco.read_band(folder / f"vco_band_{code}", point[1], LEVELS)
-            curves[point][code] = row
-        ibias.setdefault(point, vco.read_bias(folder / f"vco_band_{min(codes)}"))
+            path = folder / f"vco_band_{code}"
+            if level is None:
+                curves[point][code], _ = vco.read_band(path, point[1], LEVELS)
+            else:
+                probes[point][code] = held_frequency(path, point[1], level)
+        if level is None:
+            ibias.setdefault(point, vco.read_bias(folder / f"vco_band_{min(codes)}"))
     return len(runs)
 
 
@@ -186,24 +224,25 @@ def table_curves(table, levels=LEVELS):
     return {code: [float(table[code][i]) for i in columns] for code in range(len(table))}
 
 
-def period_guesses(table, margin=DRIFT_MARGIN):
-    """Period guess of each band at the lowest level anywhere in the box."""
-    return {code: margin / float(row[0]) for code, row in enumerate(table)}
+def period_guesses(table, margin=DRIFT_MARGIN, level=None):
+    """Period guess of each band anywhere in the box, at LEVEL or else at the
+    lowest level."""
+    if level is None:
+        return {code: margin / float(row[0]) for code, row in enumerate(table)}
+    return {code: margin / float(np.interp(level, vco.VC, row)) for code, row in enumerate(table)}
 
 
-def first_bands(table, vmid, vdd, targets=TARGETS):
-    """Bands to run first for each target: the band nearest it at 0.6 V and
-    those the search would pick at the corner with vmid moved to the box's
-    supply extremes (vmid follows the supply), each with its neighbours."""
+def first_bands(table, vmid, targets=TARGETS):
+    """Bands to try first for each target at each point: the band that the
+    search would pick from the corner's table at that point's vmid, with
+    one neighbour on each side."""
     levels = np.asarray(vco.VC, dtype=float)
     bands = {}
-    for target in targets:
-        near = {vco.nearest_band(table, vco.VC, target, DRIFT_VC)}
-        for supply in (min(v for _, v in BOX), max(v for _, v in BOX)):
-            level = vmid * supply / vdd
-            at = [float(np.interp(level, levels, row)) for row in table]
-            near.add(int(np.argmin(np.abs(np.asarray(at) - target))))
-        bands[target] = list(range(max(0, min(near) - 1), min(vco.BANDS - 1, max(near) + 1) + 1))
+    for point, level in vmid.items():
+        at = np.asarray([float(np.interp(level, levels, row)) for row in table])
+        for target in targets:
+            code = int(np.argmin(np.abs(at - target)))
+            bands[target, point] = list(range(max(0, code - 1), min(vco.BANDS - 1, code + 1) + 1))
     return bands
 
 
@@ -224,33 +263,37 @@ def measure(ctx, results):
     folders = vco.tuning_folders(ctx)
     table, _, table_ibias = vco.read_table(ctx, folders)
     drift_bands = {t: vco.nearest_band(table, vco.VC, t, DRIFT_VC) for t in TARGETS}
-    bands = first_bands(table, corner_vmid, ctx.vdd)
+    tried = first_bands(table, vmid)
 
     # the tuning runs already hold the corner's own point of the box
     curves = {point: {} for point in BOX}
+    probes = {point: {} for point in BOX}
     ibias = {}
     corner = corner_point(ctx.temp, ctx.vdd)
     if corner:
         curves[corner] = table_curves(table)
         ibias[corner] = table_ibias
     others = [point for point in BOX if point != corner]
-    periods = period_guesses(table)
 
-    # A neighbour that only proves a pick is run at that pick's point alone;
-    # a picked band and the drift bands run at every point.
-    tried = {(t, p): list(bands[t]) for t in TARGETS for p in BOX}
+    # Picked bands and the drift bands run at every point at all LEVELS. A
+    # neighbour that only proves a pick is read at that point's vmid alone,
+    # in a run held at that level.
     everywhere = set(drift_bands.values())
+    everywhere |= {codes[len(codes) // 2] for codes in tried.values()}
     count = 0
     for _ in range(ROUNDS):
         jobs = []
         for point in others:
-            needed = everywhere.union(*(tried[t, point] for t in TARGETS))
-            codes = sorted(needed - set(curves[point]))
+            codes = sorted(everywhere - set(curves[point]))
             if codes:
-                jobs.append((point, codes))
+                jobs.append((point, codes, None))
+            near = set().union(*(tried[t, point] for t in TARGETS))
+            codes = sorted(near - everywhere - set(curves[point]) - set(probes[point]))
+            if codes:
+                jobs.append((point, codes, vmid[point]))
         if jobs:
-            count += run_points(ctx, jobs, curves, ibias, count, periods)
-        picks, missing = choices(BOX, tried, LEVELS, curves, vmid, TARGETS)
+            count += run_points(ctx, jobs, curves, probes, ibias, count, table)
+        picks, missing = choices(BOX, tried, LEVELS, curves, vmid, TARGETS, probes)
         everywhere |= set(picks.values())
         if not missing and all(everywhere <= set(curves[p]) for p in others):
             break
@@ -283,6 +326,8 @@ def measure(ctx, results):
         "bands": {f"{t / 1e6:.0f}MHz_{p[0]}C_{p[1]}V": b for (t, p), b in tried.items()},
         "runs": {f"{p[0]}C_{p[1]}V": sorted(int(b) for b in c) for p, c in curves.items()
                  if p != corner},
+        "probes_hz": {f"{p[0]}C_{p[1]}V": {b: float(f) for b, f in c.items()}
+                      for p, c in probes.items() if c},
         "picks": {f"{t / 1e6:.0f}MHz_{p[0]}C_{p[1]}V": b for (t, p), b in picks.items()},
         "drift_bands": {int(t): b for t, b in drift_bands.items()},
         "drift_pct": {int(t): d for t, d in drifts.items()},

@@ -211,20 +211,31 @@ def period_factors(bands, periods=None):
     return periods[bands[0]], [1.0] + factors
 
 
-def tuning_deck(ctx, bands, levels, temp, vdd, periods=None):
-    """One run of BANDS (ascending) stepped through LEVELS, at TEMP and VDD."""
+def _deck(ctx, bands, vc_low, step, steps, temp, vdd, periods, start):
     bands = sorted(bands)
+    period0, factors = period_factors(bands, periods)
+    return load_deck("vco_tuning", includes=ctx.includes(), vdd=vdd, half=vdd / 2, temp=temp,
+                     bands=" ".join(str(code) for code in bands), vc_low=vc_low,
+                     vc_step=step, vc_steps=steps, start=start, settle=SETTLE,
+                     cycles=CYCLES, steps=STEPS, period0=period0,
+                     factors=" ".join(f"{factor:.6g}" for factor in factors + [1.0]))
+
+
+def tuning_deck(ctx, bands, levels, temp, vdd, periods=None, start=START):
+    """One run of BANDS (ascending) stepped through LEVELS, at TEMP and VDD."""
     if len(levels) < 2:
         raise SimulationError("two control levels or more are needed")
     step = round(levels[1] - levels[0], 9)
     if step <= 0 or any(abs(b - a - step) > 1e-9 for a, b in zip(levels, levels[1:])):
         raise SimulationError("control levels must rise in even steps")
-    period0, factors = period_factors(bands, periods)
-    return load_deck("vco_tuning", includes=ctx.includes(), vdd=vdd, half=vdd / 2, temp=temp,
-                     bands=" ".join(str(code) for code in bands), vc_low=levels[0],
-                     vc_step=step, vc_steps=len(levels) - 1, start=START, settle=SETTLE,
-                     cycles=CYCLES, steps=STEPS, period0=period0,
-                     factors=" ".join(f"{factor:.6g}" for factor in factors + [1.0]))
+    return _deck(ctx, bands, levels[0], step, len(levels) - 1, temp, vdd, periods, start)
+
+
+def held_deck(ctx, bands, level, temp, vdd, periods=None, start=START):
+    """One run of BANDS (ascending) at the single control level LEVEL, one segment each."""
+    if not 0 < level < vdd:
+        raise SimulationError(f"control level {level:g} V lies outside the supply {vdd:g} V")
+    return _deck(ctx, bands, round(level, 6), 0, 0, temp, vdd, periods, start)
 
 
 def run_side_by_side(ctx, runs, workers=WORKERS):
