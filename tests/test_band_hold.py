@@ -264,6 +264,18 @@ def test_first_bands_follow_each_points_vmid():
     assert hold.first_bands(table, {COLD: 0.6}, targets=[top]) == {(top, COLD): [0, 1]}
 
 
+def test_first_bands_scale_with_the_bands_run_at_a_point():
+    table = np.array([line(600e6 * 1.03 ** (5 - b), levels=vco.VC) for b in range(vco.BANDS)])
+    # bands 3 and 9 run 4 % fast at HOT: 600 MHz at 0.63 V moves from band 6 to 7,
+    # and 4 % slow to band 4
+    curves = {HOT: {b: [f * 1.04 for f in line(600e6 * 1.03 ** (5 - b))] for b in (3, 9)}}
+    bands = hold.first_bands(table, {COLD: 0.57, HOT: 0.63}, [600e6], curves)
+    assert bands == {(600e6, COLD): [3, 4, 5], (600e6, HOT): [6, 7, 8]}
+    curves = {HOT: {b: [f / 1.04 for f in line(600e6 * 1.03 ** (5 - b))] for b in (3, 9)}}
+    bands = hold.first_bands(table, {HOT: 0.63}, [600e6], curves)
+    assert bands == {(600e6, HOT): [3, 4, 5]}
+
+
 def test_box_levels_follow_the_supply_alone():
     levels = hold.box_levels(0.57, 1.14)
     assert levels[(-40, 1.14)] == pytest.approx(0.57)

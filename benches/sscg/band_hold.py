@@ -232,14 +232,22 @@ def period_guesses(table, margin=DRIFT_MARGIN, level=None):
     return {code: margin / float(np.interp(level, vco.VC, row)) for code, row in enumerate(table)}
 
 
-def first_bands(table, vmid, targets=TARGETS):
-    """Bands to try first for each target at each point: the band that the
-    search would pick from the corner's table at that point's vmid, with
-    one neighbour on each side."""
+def first_bands(table, vmid, targets=TARGETS, curves=None):
+    """Bands to try for each target at each point: the band that the search
+    would pick at that point's vmid, with one neighbour on each side.
+
+    Each band's frequency is the corner's table at vmid, scaled at each
+    point by the ratio of the bands already run there at all levels
+    (CURVES) to the table, taken at the nearest code.
+    """
     levels = np.asarray(vco.VC, dtype=float)
     bands = {}
     for point, level in vmid.items():
         at = np.asarray([float(np.interp(level, levels, row)) for row in table])
+        run = sorted((curves or {}).get(point, {}))
+        if run:
+            ratios = [frequency_at(LEVELS, curves[point][code], level) / at[code] for code in run]
+            at = at * np.interp(np.arange(len(at)), run, ratios)
         for target in targets:
             code = int(np.argmin(np.abs(at - target)))
             bands[target, point] = list(range(max(0, code - 1), min(vco.BANDS - 1, code + 1) + 1))
@@ -277,10 +285,15 @@ def measure(ctx, results):
 
     # Picked bands and the drift bands run at every point at all LEVELS. A
     # neighbour that only proves a pick is read at that point's vmid alone,
-    # in a run held at that level.
+    # in a run held at that level. The bands likely to be picked are run
+    # first, and the picks are guessed again from them, so that few bands
+    # are read at vmid that turn out to be picked elsewhere.
     everywhere = set(drift_bands.values())
     everywhere |= {codes[len(codes) // 2] for codes in tried.values()}
-    count = 0
+    jobs = [(point, sorted(everywhere), None) for point in others]
+    count = run_points(ctx, jobs, curves, probes, ibias, 0, table) if jobs else 0
+    tried = first_bands(table, vmid, curves=curves)
+    everywhere |= {codes[len(codes) // 2] for codes in tried.values()}
     for _ in range(ROUNDS):
         jobs = []
         for point in others:
