@@ -163,6 +163,82 @@ its fix. Figures are from schematic runs at the corner named.
     | band_hold_vc_min_v | 0.5120, 0.5068 | 0.5035, 0.5028 | 0.5128, 0.5119 |
     | band_hold_vc_max_v | 0.7092, 0.7092 | 0.6777, 0.6767 | 0.6479, 0.6469 |
 
+15. **Band-hold run time, second pass.** After note 14 the band hold still
+    took 150 to 190 CPU seconds a corner in CI and lay on the longest
+    chain of a blocks run. Its runs now do less work in three ways, and
+    the bands picked are the same at all three corners.
+
+    - The hold's own runs release the ring 1 ns before the first segment.
+      The tuning runs keep 4 ns (note 14). On the eleven bands of the
+      -40 C, 1.14 V point at tt the shorter release moved no reading by
+      more than 0.19 %, with no common offset, and saved 6 % of the time
+      points.
+    - Each point of the box first runs the drift bands and, for each
+      target, the band that the corner's table picks at that point's own
+      vmid. The picks are then guessed again from the table scaled by
+      these runs at each point, and the guessed picks join the bands that
+      run at every point. Bands picked at any point and the drift bands
+      still run at every point at all three levels, so the band-hold cases
+      and the drift are read as before.
+    - A neighbour that only proves a pick is needed at that point's vmid
+      alone. It now runs in a run held at vmid for one segment (release,
+      3 ns of settling and four cycles), which costs about 0.4 of a band
+      at three levels, and the search compares its frequency read at vmid
+      with the fitted curves of the other bands. Against the fit at vmid
+      of the same bands in the former three-level runs, these readings
+      were 0.05 to 0.08 % higher on average and 0.24 % at most.
+
+    The table below gives the band hold's runs and their ngspice counts
+    before and after, from standalone runs of the pumps, vco and
+    band_hold steps (schematic, fed by the bias block, at most three
+    ngspice processes at once). The runs before repeat the counts and
+    figures of the last clean-clone CI run exactly. The tuning runs'
+    counts and every figure of the pumps and vco steps are unchanged.
+    CPU time per iteration moved between 0.88 and 1.27 ms across the
+    bench runs with the machine's load, so the CPU column comes from the
+    same decks run again, before and after interleaved, three at a time.
+    Each run also costs about 1 s of netlist loading and parsing, which
+    the iterations leave out.
+
+    | Corner | Runs | CPU (s) | Time points | Iterations | CPU after / before | Iterations after / before |
+    |---|---|---|---|---|---|---|
+    | tt_1v20_27C | 8, 12 | 168, 134 | 32704, 26215 | 147669, 120375 | 0.79 | 0.82 |
+    | ss_1v14_125C | 6, 12 | 119, 92 | 28623, 19227 | 130652, 92007 | 0.77 | 0.70 |
+    | ff_1v26_m40C | 4, 8 | 116, 68 | 26586, 15058 | 119194, 69713 | 0.59 | 0.58 |
+
+    Two thirds of the former cost is not reached at tt and ss. At tt
+    every one of the ten bands picked somewhere in the box must run at
+    every point at three levels, and these 40 band runs alone take 75 %
+    of the former iterations. Only the lowest and highest code picked
+    for a target can set band_hold_vc_min_v or band_hold_vc_max_v, because
+    a lower code is faster at every vc. The bands picked between them
+    would then need their vmid and drift readings alone, but a band read
+    at a single level costs 0.4 of a band, and with these counts the band
+    hold at tt would still take more than 0.7 of its former iterations.
+    A looser truncation error (trtol 14 instead of 7) took 16 % fewer
+    iterations on the same eleven bands at tt, but read 0.11 % high on
+    average against the default, which the tuning table (the corner's own
+    point) keeps. At tt the 300 MHz picks at -40 C lie within about 0.3 %
+    of a tie, so neither was taken.
+
+    The rows before and after are given below. The readings of the bands
+    run at three levels before and after moved by 0.11 to 0.13 % rms and
+    0.48 % at most (band 17 at 0.4 V, -40 C and 1.26 V, ss), the scatter
+    that any change of the time grid gives (note 14). vco_drift_pct fell
+    by 0.12 points at tt and 0.22 at ff, where band 31 at 0.6 V read
+    0.27 % lower at 27 C and 1.20 V. At ff the lowest vc is still met by
+    band 31 picked at -40 C and 1.14 V, now run at 125 C and 1.14 V
+    instead of 1.26 V.
+
+    | Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C |
+    |---|---|---|---|
+    | vco_drift_pct | 2.126, 2.003 | 3.726, 3.744 | 1.374, 1.157 |
+    | vco_drift_300_pct | 2.126, 2.003 | 2.333, 2.291 | 1.374, 1.157 |
+    | vco_drift_450_pct | 0.982, 0.925 | 2.021, 2.049 | 0.425, 0.486 |
+    | vco_drift_600_pct | 1.947, 1.815 | 3.726, 3.744 | 0.847, 0.861 |
+    | band_hold_vc_min_v | 0.5068, 0.5116 | 0.5028, 0.5027 | 0.5119, 0.5130 |
+    | band_hold_vc_max_v | 0.7092, 0.7090 | 0.6767, 0.6767 | 0.6469, 0.6473 |
+
 ## 2 Detector, pumps and filter
 
 1. **Gate-switched cascodes.** Switching the cascode gates took over 1 ns to
