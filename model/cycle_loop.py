@@ -83,10 +83,9 @@ class _Stretch:
     is integrated by Gauss-Legendre on the curve with its straight ends.
     """
 
-    def __init__(self, p, q, r, lam, oscillator, band):
+    def __init__(self, p, q, r, lam, curve):
         self.p, self.q, self.r, self.lam = p, q, r, lam
-        self.oscillator, self.band = oscillator, band
-        self.a, self.b, self.c, self.low, self.high, self.floor = oscillator.curve(band)
+        self.a, self.b, self.c, self.low, self.high, self.floor = curve
 
     def voltages(self, t):
         vc, vx = self.p[0] + self.q[0] * t, self.p[1] + self.q[1] * t
@@ -210,6 +209,8 @@ class CycleLoop:
         c_sum = self.c1 + self.c2
         self._tau = self.r1 * self.c1 * self.c2 / c_sum
         self._forced = {}
+        self._settled = {}
+        self._curve = (None, None, None)
 
     # ------------------------------------------------------------------------
     # State
@@ -240,6 +241,23 @@ class CycleLoop:
                                    (g_vc, g_vx))
         return self._forced[level]
 
+    def _forced_settling(self, level, i_vc, i_vx):
+        """Settled vc and vx of a forced level under constant currents."""
+        key = (level, self.levels.get(level), i_vc, i_vx)
+        if key not in self._settled:
+            matrix, _, _, _, (g_vc, g_vx) = self._forced_modes(level)
+            value = self.levels[level]
+            drive = np.array([(i_vc + g_vc * value) / self.c2, (i_vx + g_vx * value) / self.c1])
+            self._settled[key] = -np.linalg.solve(matrix, drive)
+        return self._settled[key]
+
+    def _band_curve(self):
+        oscillator, band, curve = self._curve
+        if oscillator is not self.oscillator or band != self.band:
+            curve = self.oscillator.curve(self.band)
+            self._curve = (self.oscillator, self.band, curve)
+        return curve
+
     def force_time_constant(self, level):
         """Slowest time constant (s) of vc and vx while level is forced."""
         _, lam, _, _, _ = self._forced_modes(level)
@@ -260,17 +278,15 @@ class CycleLoop:
             r = ((share_vc * d_left, share_vx * d_left),)
             lam = (-1.0 / self._tau,)
         else:
-            matrix, lam, vectors, inverse, (g_vc, g_vx) = self._forced_modes(force)
-            level = self.levels[force]
-            drive = np.array([(i_vc + g_vc * level) / self.c2, (i_vx + g_vx * level) / self.c1])
-            settled = -np.linalg.solve(matrix, drive)
+            _, lam, vectors, inverse, _ = self._forced_modes(force)
+            settled = self._forced_settling(force, i_vc, i_vx)
             weights = inverse @ (np.array([self.vc, self.vx]) - settled)
             p = (float(settled[0]), float(settled[1]))
             q = (0.0, 0.0)
             r = tuple((float(vectors[0, k] * weights[k]), float(vectors[1, k] * weights[k]))
                       for k in range(2))
             lam = (float(lam[0]), float(lam[1]))
-        return _Stretch(p, q, r, lam, self.oscillator, self.band)
+        return _Stretch(p, q, r, lam, self._band_curve())
 
     # ------------------------------------------------------------------------
     # Detector events

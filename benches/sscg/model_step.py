@@ -114,10 +114,20 @@ def toggle_peak(blocks, result, steps=None):
     return smoothed_peak_pct(run, result.n, result.gate_delay)
 
 
-def gate_peak(blocks, result):
+def gate_peak(blocks, result, longer=None):
     """Highest smoothed frequency above N x fref over the first spread period
-    after the output gate opens, in %."""
-    run = spread_run(blocks, result, result.gate_delay + period_cycles() + SMOOTH)
+    after the output gate opens, in %.
+
+    A spreading run from the same lock is the same cycle for cycle whatever
+    its length, so the start of a LONGER one, where given, is read instead of
+    running the cycles again.
+    """
+    cycles = result.gate_delay + period_cycles() + SMOOTH
+    if longer is None or longer.times.size <= cycles:
+        run = spread_run(blocks, result, cycles)
+    else:
+        run = replace(longer, times=longer.times[:cycles + 1], phase=longer.phase[:cycles + 1],
+                      vc=longer.vc[:cycles + 1])
     return smoothed_peak_pct(run, result.n, result.gate_delay)
 
 
@@ -277,7 +287,7 @@ def measure(ctx, blocks_results):
     slowest = max(times)
 
     # clock with the gate open, every start-up and window edge
-    opened = [(gate_peak(blocks, r), f"N = {n}, band {r.band} chosen")
+    opened = [(gate_peak(blocks, r, spreads[n]["run"]), f"N = {n}, band {r.band} chosen")
               for n, r in starts.items() if r.locked and not r.cal_error]
     for n in N_RANGE:
         made = edge_blocks(blocks, starts[n])
