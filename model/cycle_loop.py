@@ -75,6 +75,14 @@ def _exp_integrals(mu, t):
     return math.expm1(x) / mu, (grown * (x - 1) + 1) / (mu * mu)
 
 
+def _exp_integral(mu, t):
+    """Integral from 0 to t of exp(mu s), as the first of _exp_integrals."""
+    x = mu * t
+    if abs(x) < 1e-4:
+        return t * (1 + x / 2 + x * x / 6 + x * x * x / 24)
+    return math.expm1(x) / mu
+
+
 class _Stretch:
     """vc(t), vx(t) = p + q t + sum r_i exp(lam_i t) while the currents hold.
 
@@ -86,6 +94,7 @@ class _Stretch:
     def __init__(self, p, q, r, lam, curve):
         self.p, self.q, self.r, self.lam = p, q, r, lam
         self.a, self.b, self.c, self.low, self.high, self.floor = curve
+        self.terms = tuple((r_vc, lam_i) for (r_vc, _), lam_i in zip(r, lam))
 
     def voltages(self, t):
         vc, vx = self.p[0] + self.q[0] * t, self.p[1] + self.q[1] * t
@@ -129,12 +138,12 @@ class _Stretch:
         p, q = self.p[0], self.q[0]
         linear = p * t + q * t * t / 2
         square = p * p * t + p * q * t * t + q * q * t * t * t / 3
-        for i, ((r_i, _), lam_i) in enumerate(zip(self.r, self.lam)):
+        for r_i, lam_i in self.terms:
             zero, one = _exp_integrals(lam_i, t)
             linear += r_i * zero
             square += 2 * r_i * (p * zero + q * one)
-            for (r_j, _), lam_j in zip(self.r, self.lam):
-                square += r_i * r_j * _exp_integrals(lam_i + lam_j, t)[0]
+            for r_j, lam_j in self.terms:
+                square += r_i * r_j * _exp_integral(lam_i + lam_j, t)
         return self.a * square + self.b * linear + self.c * t
 
     def time_to(self, cycles, horizon):
@@ -237,8 +246,8 @@ class CycleLoop:
             lam, vectors = np.linalg.eig(matrix)
             if np.any(np.abs(lam.imag) > 0) or np.any(lam.real >= 0):
                 raise ValueError(f"force level {level!r}: switch conductances give no decay")
-            self._forced[level] = (matrix, lam.real, vectors.real, np.linalg.inv(vectors.real),
-                                   (g_vc, g_vx))
+            self._forced[level] = (matrix, tuple(lam.real.tolist()), vectors.real.tolist(),
+                                   np.linalg.inv(vectors.real), (g_vc, g_vx))
         return self._forced[level]
 
     def _forced_settling(self, level, i_vc, i_vx):
@@ -248,7 +257,8 @@ class CycleLoop:
             matrix, _, _, _, (g_vc, g_vx) = self._forced_modes(level)
             value = self.levels[level]
             drive = np.array([(i_vc + g_vc * value) / self.c2, (i_vx + g_vx * value) / self.c1])
-            self._settled[key] = -np.linalg.solve(matrix, drive)
+            settled = -np.linalg.solve(matrix, drive)
+            self._settled[key] = (settled, tuple(settled.tolist()))
         return self._settled[key]
 
     def _band_curve(self):
@@ -279,13 +289,10 @@ class CycleLoop:
             lam = (-1.0 / self._tau,)
         else:
             _, lam, vectors, inverse, _ = self._forced_modes(force)
-            settled = self._forced_settling(force, i_vc, i_vx)
-            weights = inverse @ (np.array([self.vc, self.vx]) - settled)
-            p = (float(settled[0]), float(settled[1]))
+            settled, p = self._forced_settling(force, i_vc, i_vx)
+            weights = (inverse @ (np.array([self.vc, self.vx]) - settled)).tolist()
             q = (0.0, 0.0)
-            r = tuple((float(vectors[0, k] * weights[k]), float(vectors[1, k] * weights[k]))
-                      for k in range(2))
-            lam = (float(lam[0]), float(lam[1]))
+            r = tuple((vectors[0][k] * weights[k], vectors[1][k] * weights[k]) for k in range(2))
         return _Stretch(p, q, r, lam, self._band_curve())
 
     # ------------------------------------------------------------------------
