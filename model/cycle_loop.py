@@ -94,7 +94,7 @@ class _Stretch:
     def __init__(self, p, q, r, lam, curve):
         self.p, self.q, self.r, self.lam = p, q, r, lam
         self.a, self.b, self.c, self.low, self.high, self.floor = curve
-        self.terms = tuple((r_vc, lam_i) for (r_vc, _), lam_i in zip(r, lam))
+        self.terms = [(r_vc, lam_i) for (r_vc, _), lam_i in zip(r, lam)]
 
     def voltages(self, t):
         vc, vx = self.p[0] + self.q[0] * t, self.p[1] + self.q[1] * t
@@ -124,8 +124,12 @@ class _Stretch:
     def _inside(self, horizon):
         """True when vc cannot leave the table's points before horizon."""
         drift = self.q[0] * horizon
-        below = self.p[0] + min(0.0, drift) + sum(min(0.0, r[0]) for r in self.r)
-        above = self.p[0] + max(0.0, drift) + sum(max(0.0, r[0]) for r in self.r)
+        dips, rises = 0.0, 0.0
+        for r_vc, _ in self.terms:
+            dips += min(0.0, r_vc)
+            rises += max(0.0, r_vc)
+        below = self.p[0] + min(0.0, drift) + dips
+        above = self.p[0] + max(0.0, drift) + rises
         return below >= self.low and above <= self.high
 
     def phase(self, t):
@@ -139,7 +143,8 @@ class _Stretch:
         linear = p * t + q * t * t / 2
         square = p * p * t + p * q * t * t + q * q * t * t * t / 3
         for r_i, lam_i in self.terms:
-            zero, one = _exp_integrals(lam_i, t)
+            # a forced stretch has no ramp, so its s exp(mu s) integral is not needed
+            zero, one = _exp_integrals(lam_i, t) if q else (_exp_integral(lam_i, t), 0.0)
             linear += r_i * zero
             square += 2 * r_i * (p * zero + q * one)
             for r_j, lam_j in self.terms:
