@@ -304,6 +304,9 @@ class CycleLoop:
     # Detector events
     # ------------------------------------------------------------------------
     def _resetting(self):
+        if self.reset_end is not None and self.reset_end <= self.time:
+            self.up = self.dn = False
+            self.reset_end = None
         return self.reset_end is not None
 
     def _reference_edge(self):
@@ -348,7 +351,9 @@ class CycleLoop:
             i_vc, i_vx = self._pump_currents(pumps)
             stretch = self._stretch(i_vc, i_vx + cp3, force)
             to_until = until - self.time
-            to_reset = math.inf if self.reset_end is None else self.reset_end - self.time
+            # With the pumps off the reset's end changes no current, so the
+            # stretch runs through it and the detector clears at its next event.
+            to_reset = math.inf if self.reset_end is None or not pumps else self.reset_end - self.time
             horizon = min(to_until, to_reset)
             to_edge, ran = stretch.time_to(self.remaining, horizon)
             span = horizon if to_edge is None else to_edge
