@@ -252,7 +252,7 @@ class CycleLoop:
             if np.any(np.abs(lam.imag) > 0) or np.any(lam.real >= 0):
                 raise ValueError(f"force level {level!r}: switch conductances give no decay")
             self._forced[level] = (matrix, tuple(lam.real.tolist()), vectors.real.tolist(),
-                                   np.linalg.inv(vectors.real), (g_vc, g_vx))
+                                   np.linalg.inv(vectors.real).tolist(), (g_vc, g_vx))
         return self._forced[level]
 
     def _forced_settling(self, level, i_vc, i_vx):
@@ -262,8 +262,7 @@ class CycleLoop:
             matrix, _, _, _, (g_vc, g_vx) = self._forced_modes(level)
             value = self.levels[level]
             drive = np.array([(i_vc + g_vc * value) / self.c2, (i_vx + g_vx * value) / self.c1])
-            settled = -np.linalg.solve(matrix, drive)
-            self._settled[key] = (settled, tuple(settled.tolist()))
+            self._settled[key] = tuple((-np.linalg.solve(matrix, drive)).tolist())
         return self._settled[key]
 
     def _band_curve(self):
@@ -294,8 +293,9 @@ class CycleLoop:
             lam = (-1.0 / self._tau,)
         else:
             _, lam, vectors, inverse, _ = self._forced_modes(force)
-            settled, p = self._forced_settling(force, i_vc, i_vx)
-            weights = (inverse @ (np.array([self.vc, self.vx]) - settled)).tolist()
+            p = self._forced_settling(force, i_vc, i_vx)
+            away = (self.vc - p[0], self.vx - p[1])
+            weights = [inverse[k][0] * away[0] + inverse[k][1] * away[1] for k in range(2)]
             q = (0.0, 0.0)
             r = tuple((vectors[0][k] * weights[k], vectors[1][k] * weights[k]) for k in range(2))
         return _Stretch(p, q, r, lam, self._band_curve())
