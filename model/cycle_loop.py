@@ -39,6 +39,7 @@ import numpy as np
 GAUSS_NODES, GAUSS_WEIGHTS = (tuple(x) for x in np.polynomial.legendre.leggauss(8))
 NEWTON_STEPS = 30
 EDGE_TOLERANCE = 1e-18      # s
+EDGE_MARGIN    = 1e-12      # s
 
 
 @dataclass
@@ -152,13 +153,31 @@ class _Stretch:
         return self.a * square + self.b * linear + self.c * t
 
     def time_to(self, cycles, horizon):
-        """Time at which the phase reaches cycles, or None, and the phase at horizon."""
+        """Time at which the phase reaches cycles, or None, and the phase at
+        horizon where no edge comes first (None where one does)."""
         self.closed = self._inside(horizon)
+        start = min(max(cycles / self.frequency(0.0), 0.0), horizon)
+
+        # An edge found well inside the horizon needs no phase at the horizon,
+        # since the closed-form phase rises by far more than the edge's
+        # tolerance over EDGE_MARGIN.
+        if self.closed and start < horizon - EDGE_MARGIN:
+            edge = self._edge(cycles, start, horizon)
+            if edge is not None and edge < horizon - EDGE_MARGIN:
+                return edge, None
+
         at_horizon = self.phase(horizon)
         if at_horizon < cycles:
             return None, at_horizon
+        edge = self._edge(cycles, start, horizon)
+        if edge is None:
+            raise ArithmeticError(f"fdiv edge not found within {NEWTON_STEPS} steps")
+        return edge, at_horizon
+
+    def _edge(self, cycles, t, horizon):
+        """Newton's method from t, kept inside 0 to horizon by bisection; None
+        where it does not settle."""
         low, high = 0.0, horizon
-        t = min(max(cycles / self.frequency(0.0), 0.0), horizon)
         for _ in range(NEWTON_STEPS):
             error = self.phase(t) - cycles
             if error < 0:
@@ -169,9 +188,9 @@ class _Stretch:
             if not low <= following <= high:
                 following = 0.5 * (low + high)
             if abs(following - t) < EDGE_TOLERANCE:
-                return following, at_horizon
+                return following
             t = following
-        raise ArithmeticError(f"fdiv edge not found within {NEWTON_STEPS} steps")
+        return None
 
 
 class CycleLoop:
