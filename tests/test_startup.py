@@ -176,6 +176,21 @@ def test_supply_crossed_scales_the_match(locked, calibrated, running):
     assert running_blocks.cp3_current(10, True) == pytest.approx(22e-9 * running / 1.2)
 
 
+def test_supply_crossed_at_its_own_supply_takes_the_known_start(locked):
+    made, result = locked
+    crossed, _ = model_step.supply_crossed(made, 1.14, 24, 1.14, 1.26, known=result)
+    assert crossed is result
+    fresh, _ = model_step.supply_crossed(made, 1.14, 24, 1.14, 1.26)
+    assert (fresh.count_lo, fresh.count_hi, fresh.code, fresh.lock) == (
+        result.count_lo, result.count_hi, result.code, result.lock)
+    # levels that move are never taken from the known start
+    moved, _ = model_step.supply_crossed(made, 1.2, 24, 1.26, 1.14, known=result)
+    fresh, _ = model_step.supply_crossed(made, 1.2, 24, 1.26, 1.14)
+    assert moved is not result
+    assert (moved.count_lo, moved.count_hi, moved.code) == (fresh.count_lo, fresh.count_hi,
+                                                            fresh.code)
+
+
 def test_smoothed_peak_of_a_known_run():
     times = np.arange(201) * 40e-9
     f = np.full(200, 600e6)
@@ -196,3 +211,12 @@ def test_gate_opens_after_the_settling(locked):
     made, result = locked
     assert result.gate_delay == 256
     assert model_step.gate_peak(made, result) < 0.05
+
+
+def test_gate_reads_the_start_of_a_longer_run(locked):
+    made, result = locked
+    longer = spread_run(made, result, result.gate_delay + 2 * model_step.period_cycles())
+    assert model_step.gate_peak(made, result, longer) == model_step.gate_peak(made, result)
+    # a run too short for the gate's span is not read
+    short = replace(longer, times=longer.times[:100], phase=longer.phase[:100])
+    assert model_step.gate_peak(made, result, short) == model_step.gate_peak(made, result)

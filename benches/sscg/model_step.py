@@ -174,16 +174,21 @@ def count_slips(blocks, result):
     return found
 
 
-def supply_crossed(blocks, vdd, n, calibrated, running):
+def supply_crossed(blocks, vdd, n, calibrated, running, known=None):
     """Start-up with the force levels at the supply CALIBRATED, and the blocks
     with CP3's step at the supply RUNNING.
 
     The levels are shares of vdd and CP3's reference charges a MIM to a share
     of vdd, so both scale with the supply. The tuning table stays the
-    corner's, since the oscillator is measured at one supply only.
+    corner's, since the oscillator is measured at one supply only. KNOWN, a
+    start-up of BLOCKS at N, is taken where the levels come out exactly
+    unchanged (calibrated at the corner's own supply).
     """
     levels = {name: value * calibrated / vdd for name, value in blocks.levels.items()}
-    result = start_up(replace(blocks, levels=levels), n)
+    if known is not None and levels == blocks.levels:
+        result = known
+    else:
+        result = start_up(replace(blocks, levels=levels), n)
     scale = running / vdd
     return result, replace(blocks, cp3_up=blocks.cp3_up * scale, cp3_dn=blocks.cp3_dn * scale)
 
@@ -318,7 +323,8 @@ def measure(ctx, blocks_results):
     for calibrated, running in ((SUPPLY[1], SUPPLY[0]), (SUPPLY[0], SUPPLY[1])):
         found = []
         for n in N_RANGE:
-            result, running_blocks = supply_crossed(blocks, ctx.vdd, n, calibrated, running)
+            result, running_blocks = supply_crossed(blocks, ctx.vdd, n, calibrated, running,
+                                                     starts[n])
             if not result.locked or result.cal_error:
                 refused.append(f"N = {n} at {calibrated} V")
                 continue
