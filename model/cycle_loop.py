@@ -241,6 +241,7 @@ class CycleLoop:
 
         c_sum = self.c1 + self.c2
         self._tau = self.r1 * self.c1 * self.c2 / c_sum
+        self._shares = (c_sum, self.c1 / c_sum, -self.c2 / c_sum)
         self._forced = {}
         self._settled = {}
         self._curve = (None, None, None)
@@ -300,8 +301,7 @@ class CycleLoop:
         i_vc += self.leak_vc
         i_vx += self.leak_vx
         if force is None:
-            c_sum = self.c1 + self.c2
-            share_vc, share_vx = self.c1 / c_sum, -self.c2 / c_sum
+            c_sum, share_vc, share_vx = self._shares
             mean = (self.c1 * self.vx + self.c2 * self.vc) / c_sum
             slope = (i_vc + i_vx) / c_sum
             d_end = (i_vc / self.c2 - i_vx / self.c1) * self._tau
