@@ -1420,3 +1420,50 @@ them and writes `doc/results/crossings.txt`.
    which covered lock points in the old window (down to 0.38 V at 1.14 V),
    now covers every lock point in 0.4 to 0.8 V and the bands the search
    chose: 72.6 deg at tt and at ss (model, same runs as note 6).
+8. **Model step time.** The model step took about 50 s of CPU at every
+   corner, and it runs after every blocks run and mismatch sample. All of
+   it is the cycle loop: 65 start-ups (13 cold starts, 26 window edges and
+   26 supply cases) and 41 spreading runs, 0.22 million reference cycles
+   in all. Every case still runs, with the same cycles. The cuts are listed
+   below.
+
+   - The gate case of each cold start reads the first 1081 cycles of the
+     spreading run that the spread rows already made from the same lock,
+     instead of running them again.
+   - The supply case calibrated at the corner's own supply (1.14 V at ss,
+     1.26 V at ff) has exactly the corner's levels, so it takes the cold
+     start at the same N instead of repeating it. At tt no case repeats.
+   - With the pumps off (bias wait, band search, calibration, forced
+     level) the detector's reset changes no current, so a stretch runs
+     through the end of the reset, and the detector clears at its next
+     edge. At the loop's own ratio this removes a third of the stretches
+     in those cycles.
+   - A forced level's settled voltages and the band's curve are kept
+     between stretches, where they were solved and looked up again for
+     every stretch, and the forced stretch's mode weights are taken in
+     plain floats instead of small numpy arrays.
+   - An fdiv edge that Newton's method finds more than 1 ps inside its
+     stretch is taken without the phase at the stretch's end, which only
+     a stretch without an edge needs.
+
+   The table below gives the CPU time and the cycle loop's counts of the
+   model step before and after, on the same saved results of the blocks
+   bench steps bias, pumps, cp3 and vco at each corner (schematic, model
+   step alone). The CPU times come from runs one after the other at a
+   load of about 4 on the 8 cores. Under a load of 30 to 45 both versions
+   took 10 to 35 % longer, so the counts are the better measure.
+
+   | Corner | CPU (s) | Reference cycles | Stretches | Phase evaluations |
+   |---|---|---|---|---|
+   | tt_1v20_27C | 48.0, 22.2 | 224188, 210135 | 703159, 554621 | 1109123, 690110 |
+   | ss_1v14_125C | 44.9, 19.3 | 225312, 184596 | 703352, 491167 | 1111352, 617884 |
+   | ff_1v26_m40C | 45.8, 22.9 | 223626, 183472 | 705231, 491793 | 1107643, 623633 |
+
+   Every line that the step prints is unchanged at all three corners, the
+   figures to their six digits and the per-N lines of band, counts, code
+   and lock time. Of the full-precision values, 3 figures at tt and ff and
+   6 at ss moved in their last digits, because the phase and the voltages
+   are no longer split at the reset's end. The largest move is in
+   gate_peak_pct, 6e-14 of the frequency (4e-9 of a reading of 0.0005 to
+   0.005 %), and the others moved by 6e-12 of their value or less. No
+   count, code or band changed.
