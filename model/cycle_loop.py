@@ -39,6 +39,7 @@ import numpy as np
 GAUSS_NODES, GAUSS_WEIGHTS = (tuple(x) for x in np.polynomial.legendre.leggauss(8))
 NEWTON_STEPS = 30
 EDGE_TOLERANCE = 1e-18      # s
+EDGE_MARGIN    = 1e-12      # s
 
 
 @dataclass
@@ -75,6 +76,14 @@ def _exp_integrals(mu, t):
     return math.expm1(x) / mu, (grown * (x - 1) + 1) / (mu * mu)
 
 
+def _exp_integral(mu, t):
+    """Integral from 0 to t of exp(mu s), as the first of _exp_integrals."""
+    x = mu * t
+    if abs(x) < 1e-4:
+        return t * (1 + x / 2 + x * x / 6 + x * x * x / 24)
+    return math.expm1(x) / mu
+
+
 class _Stretch:
     """vc(t), vx(t) = p + q t + sum r_i exp(lam_i t) while the currents hold.
 
@@ -83,10 +92,10 @@ class _Stretch:
     is integrated by Gauss-Legendre on the curve with its straight ends.
     """
 
-    def __init__(self, p, q, r, lam, oscillator, band):
+    def __init__(self, p, q, r, lam, curve):
         self.p, self.q, self.r, self.lam = p, q, r, lam
-        self.oscillator, self.band = oscillator, band
-        self.a, self.b, self.c, self.low, self.high, self.floor = oscillator.curve(band)
+        self.a, self.b, self.c, self.low, self.high, self.floor = curve
+        self.terms = [(r_vc, lam_i) for (r_vc, _), lam_i in zip(r, lam)]
 
     def voltages(self, t):
         vc, vx = self.p[0] + self.q[0] * t, self.p[1] + self.q[1] * t
@@ -116,8 +125,12 @@ class _Stretch:
     def _inside(self, horizon):
         """True when vc cannot leave the table's points before horizon."""
         drift = self.q[0] * horizon
-        below = self.p[0] + min(0.0, drift) + sum(min(0.0, r[0]) for r in self.r)
-        above = self.p[0] + max(0.0, drift) + sum(max(0.0, r[0]) for r in self.r)
+        dips, rises = 0.0, 0.0
+        for r_vc, _ in self.terms:
+            dips += min(0.0, r_vc)
+            rises += max(0.0, r_vc)
+        below = self.p[0] + min(0.0, drift) + dips
+        above = self.p[0] + max(0.0, drift) + rises
         return below >= self.low and above <= self.high
 
     def phase(self, t):
@@ -130,22 +143,41 @@ class _Stretch:
         p, q = self.p[0], self.q[0]
         linear = p * t + q * t * t / 2
         square = p * p * t + p * q * t * t + q * q * t * t * t / 3
-        for i, ((r_i, _), lam_i) in enumerate(zip(self.r, self.lam)):
-            zero, one = _exp_integrals(lam_i, t)
+        for r_i, lam_i in self.terms:
+            # a forced stretch has no ramp, so its s exp(mu s) integral is not needed
+            zero, one = _exp_integrals(lam_i, t) if q else (_exp_integral(lam_i, t), 0.0)
             linear += r_i * zero
             square += 2 * r_i * (p * zero + q * one)
-            for (r_j, _), lam_j in zip(self.r, self.lam):
-                square += r_i * r_j * _exp_integrals(lam_i + lam_j, t)[0]
+            for r_j, lam_j in self.terms:
+                square += r_i * r_j * _exp_integral(lam_i + lam_j, t)
         return self.a * square + self.b * linear + self.c * t
 
     def time_to(self, cycles, horizon):
-        """Time at which the phase reaches cycles, or None, and the phase at horizon."""
+        """Time at which the phase reaches cycles, or None, and the phase at
+        horizon where no edge comes first (None where one does)."""
         self.closed = self._inside(horizon)
+        start = min(max(cycles / self.frequency(0.0), 0.0), horizon)
+
+        # An edge found well inside the horizon needs no phase at the horizon,
+        # since the closed-form phase rises by far more than the edge's
+        # tolerance over EDGE_MARGIN.
+        if self.closed and start < horizon - EDGE_MARGIN:
+            edge = self._edge(cycles, start, horizon)
+            if edge is not None and edge < horizon - EDGE_MARGIN:
+                return edge, None
+
         at_horizon = self.phase(horizon)
         if at_horizon < cycles:
             return None, at_horizon
+        edge = self._edge(cycles, start, horizon)
+        if edge is None:
+            raise ArithmeticError(f"fdiv edge not found within {NEWTON_STEPS} steps")
+        return edge, at_horizon
+
+    def _edge(self, cycles, t, horizon):
+        """Newton's method from t, kept inside 0 to horizon by bisection; None
+        where it does not settle."""
         low, high = 0.0, horizon
-        t = min(max(cycles / self.frequency(0.0), 0.0), horizon)
         for _ in range(NEWTON_STEPS):
             error = self.phase(t) - cycles
             if error < 0:
@@ -156,9 +188,9 @@ class _Stretch:
             if not low <= following <= high:
                 following = 0.5 * (low + high)
             if abs(following - t) < EDGE_TOLERANCE:
-                return following, at_horizon
+                return following
             t = following
-        raise ArithmeticError(f"fdiv edge not found within {NEWTON_STEPS} steps")
+        return None
 
 
 class CycleLoop:
@@ -209,7 +241,10 @@ class CycleLoop:
 
         c_sum = self.c1 + self.c2
         self._tau = self.r1 * self.c1 * self.c2 / c_sum
+        self._shares = (c_sum, self.c1 / c_sum, -self.c2 / c_sum)
         self._forced = {}
+        self._settled = {}
+        self._curve = (None, None, None)
 
     # ------------------------------------------------------------------------
     # State
@@ -236,9 +271,26 @@ class CycleLoop:
             lam, vectors = np.linalg.eig(matrix)
             if np.any(np.abs(lam.imag) > 0) or np.any(lam.real >= 0):
                 raise ValueError(f"force level {level!r}: switch conductances give no decay")
-            self._forced[level] = (matrix, lam.real, vectors.real, np.linalg.inv(vectors.real),
-                                   (g_vc, g_vx))
+            self._forced[level] = (matrix, tuple(lam.real.tolist()), vectors.real.tolist(),
+                                   np.linalg.inv(vectors.real).tolist(), (g_vc, g_vx))
         return self._forced[level]
+
+    def _forced_settling(self, level, i_vc, i_vx):
+        """Settled vc and vx of a forced level under constant currents."""
+        key = (level, self.levels.get(level), i_vc, i_vx)
+        if key not in self._settled:
+            matrix, _, _, _, (g_vc, g_vx) = self._forced_modes(level)
+            value = self.levels[level]
+            drive = np.array([(i_vc + g_vc * value) / self.c2, (i_vx + g_vx * value) / self.c1])
+            self._settled[key] = tuple((-np.linalg.solve(matrix, drive)).tolist())
+        return self._settled[key]
+
+    def _band_curve(self):
+        oscillator, band, curve = self._curve
+        if oscillator is not self.oscillator or band != self.band:
+            curve = self.oscillator.curve(self.band)
+            self._curve = (self.oscillator, self.band, curve)
+        return curve
 
     def force_time_constant(self, level):
         """Slowest time constant (s) of vc and vx while level is forced."""
@@ -249,8 +301,7 @@ class CycleLoop:
         i_vc += self.leak_vc
         i_vx += self.leak_vx
         if force is None:
-            c_sum = self.c1 + self.c2
-            share_vc, share_vx = self.c1 / c_sum, -self.c2 / c_sum
+            c_sum, share_vc, share_vx = self._shares
             mean = (self.c1 * self.vx + self.c2 * self.vc) / c_sum
             slope = (i_vc + i_vx) / c_sum
             d_end = (i_vc / self.c2 - i_vx / self.c1) * self._tau
@@ -260,22 +311,21 @@ class CycleLoop:
             r = ((share_vc * d_left, share_vx * d_left),)
             lam = (-1.0 / self._tau,)
         else:
-            matrix, lam, vectors, inverse, (g_vc, g_vx) = self._forced_modes(force)
-            level = self.levels[force]
-            drive = np.array([(i_vc + g_vc * level) / self.c2, (i_vx + g_vx * level) / self.c1])
-            settled = -np.linalg.solve(matrix, drive)
-            weights = inverse @ (np.array([self.vc, self.vx]) - settled)
-            p = (float(settled[0]), float(settled[1]))
+            _, lam, vectors, inverse, _ = self._forced_modes(force)
+            p = self._forced_settling(force, i_vc, i_vx)
+            away = (self.vc - p[0], self.vx - p[1])
+            weights = [inverse[k][0] * away[0] + inverse[k][1] * away[1] for k in range(2)]
             q = (0.0, 0.0)
-            r = tuple((float(vectors[0, k] * weights[k]), float(vectors[1, k] * weights[k]))
-                      for k in range(2))
-            lam = (float(lam[0]), float(lam[1]))
-        return _Stretch(p, q, r, lam, self.oscillator, self.band)
+            r = tuple((vectors[0][k] * weights[k], vectors[1][k] * weights[k]) for k in range(2))
+        return _Stretch(p, q, r, lam, self._band_curve())
 
     # ------------------------------------------------------------------------
     # Detector events
     # ------------------------------------------------------------------------
     def _resetting(self):
+        if self.reset_end is not None and self.reset_end <= self.time:
+            self.up = self.dn = False
+            self.reset_end = None
         return self.reset_end is not None
 
     def _reference_edge(self):
@@ -320,7 +370,9 @@ class CycleLoop:
             i_vc, i_vx = self._pump_currents(pumps)
             stretch = self._stretch(i_vc, i_vx + cp3, force)
             to_until = until - self.time
-            to_reset = math.inf if self.reset_end is None else self.reset_end - self.time
+            # With the pumps off the reset's end changes no current, so the
+            # stretch runs through it and the detector clears at its next event.
+            to_reset = math.inf if self.reset_end is None or not pumps else self.reset_end - self.time
             horizon = min(to_until, to_reset)
             to_edge, ran = stretch.time_to(self.remaining, horizon)
             span = horizon if to_edge is None else to_edge
