@@ -25,8 +25,8 @@ LOOP_SLOTS = 4
 # cores. The loop's block runs and its spreading run are the longest chain,
 # the settling run is a few minutes shorter, and the transistor runs and the
 # blocks bench have the most time in hand, so they give way in that order.
-LOOP_NICE   = {"loop_settle": 1, "loop_parts": 3, "loop_trim": 3, "loop_cycles": 3,
-               "loop_open": 3}
+LOOP_NICE   = {"loop_settle": 1, "loop_parts": 2, "loop_trim": 2, "loop_cycles": 2,
+               "loop_open": 2}
 BLOCKS_NICE = 10
 
 # block measurements in the order they print
