@@ -22,13 +22,14 @@ from sscg.spice import Context, SimulationError  # noqa: E402
 LOOP_SLOTS = 4
 
 # Under CI every corner's benches share the machine, with more runs than
-# cores. The loop's spreading run is the longest single run, the settling
-# run and the chain of trim, ten-cycle and open runs (longest at ff) come
-# close behind it, and the block benches have the most time in hand, so
-# they give way in that order.
+# cores. The loop's spreading run is the longest single run, and the
+# settling run and the chain of trim, ten-cycle and open runs (longest at
+# ff) come close behind it, so they give way in that order. The block
+# benches are many short runs that can wait, and they fill the cores as
+# the loop's runs end.
 LOOP_NICE   = {"loop_settle": 1, "loop_parts": 2, "loop_trim": 2, "loop_cycles": 2,
                "loop_open": 2}
-BLOCKS_NICE = 10
+BLOCKS_NICE = 19
 
 # block measurements in the order they print
 BLOCK_STEPS = ["bias", "pumps", "cp3", "vco", "spur", "band_hold"]

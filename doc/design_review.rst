@@ -255,7 +255,7 @@ against the specification. The findings, checked here, are below.
        Longer steps cost more Newton iterations and stopped the runs (design notes, loop,
        note 44).
      - Loop bench CPU times; CI time.
-     - open, listed (ci-time): the clean-clone CI run of commit 7838d30 took 54 minutes
+     - open, listed (ci-time): the clean-clone CI run of commit 3828eeb took 46 minutes
    * - C5
      - A depth write between calibration and lock left a stale CP3 code (G_m 2.0 or 0.49).
      - medium
@@ -358,7 +358,7 @@ worked through with the linear loop. The findings are below.
      - high
      - A CPU budget for every job, and every run prints its counts.
      - Every ngspice run prints its CPU time and rusage counts; CI time.
-     - open, listed (ci-time): every run prints its counts; the fitted runs fell from about 2 to about 1 CPU minute a simulated microsecond, still twice the budget, and CI from 70 to 54 minutes (clean-clone CI run of commit 7838d30)
+     - open, listed (ci-time): every run prints its counts; the fitted runs fell from about 2 to about 1 CPU minute a simulated microsecond, still twice the budget, and CI from 70 to 46 minutes (clean-clone CI run of commit 3828eeb); the blocks bench takes 389 to 433 CPU s a corner against the budget's 180, the divider and output buffer in the clockpath bench 457 to 503
    * - P5
      - The landed loop bench stopped with timestep too small at tt (19.29 us) on a new machine,
        and the error text voided the run.

@@ -39,11 +39,11 @@ gain, places the control voltage and gates the output until the loop locks.
 The table below gives every row of the specification and of the project's
 own configuration, at the typical corner and at the corner nearest its
 limit, with the source of each figure. Every figure comes from one
-clean-clone CI run (`bash .ci/run` with an empty HOME, commit 7838d30,
-verdict SIGNOFF OPEN, exit 0, after 54 minutes on 8 cores): the blocks bench at tt_1v20_27C, ss_1v14_125C and
-ff_1v26_m40C, every block fed by the bias block, five fixed-seed mismatch
-samples at the typical corner, the loop bench at the three corners and the
-logic bench. Model figures come from the phase-domain model fitted to the
+clean-clone CI run (`bash .ci/run` with an empty HOME, commit 3828eeb,
+verdict SIGNOFF OPEN, exit 0, after 46 minutes on 8 cores): the blocks and
+clockpath benches at tt_1v20_27C, ss_1v14_125C and ff_1v26_m40C, every block
+fed by the bias block, five fixed-seed mismatch samples at the typical
+corner, the loop bench at the three corners and the logic bench. Model figures come from the phase-domain model fitted to the
 block runs of the same bench at the same corner. No layout is drawn yet, so
 every figure is from the schematic or the model. Rows with no figure are
 not built yet and are listed in `signoff/pending`.
@@ -68,23 +68,23 @@ not built yet and are listed in `signoff/pending`.
 | spread_mismatch | spread_pp_pct |  | 0.5073 (sample 5) | 0.45 to 0.55 % | model |
 | lock_typical | lock_error_ps | 27.78 | 27.78 (tt) | 250 max ps | schematic, larger of the fitted settling run and the ten transistor cycles |
 | lock_corners | lock_error_ps | 27.78 | 75.31 (ss) | 250 max ps | schematic, larger of the fitted settling run and the ten transistor cycles |
-| correction_typical | correction_gain | 1.039 | 1.039 (tt) | 0.5 to 2.0  | schematic, full transistor deck |
-| correction_corners | correction_gain | 1.039 | 1.039 (tt) | 0.5 to 2.0  | schematic, full transistor deck |
+| correction_typical | correction_gain | 1.031 | 1.031 (tt) | 0.5 to 2.0  | schematic, full transistor deck |
+| correction_corners | correction_gain | 1.031 | 1.024 (ff) | 0.5 to 2.0  | schematic, full transistor deck |
 | spread_loop | spread_pp_pct | 0.5026 | 0.5036 (ss) | 0.45 to 0.55 % | schematic, fitted run |
-| power | power_mw | 2.554 | 2.554 (tt) | 10 max mW | schematic, full transistor deck |
+| power | power_mw | 2.553 | 2.553 (tt) | 10 max mW | schematic, full transistor deck |
 | model_agreement | model_error_pct | 2.359 | 3.06 (ss) | 20 max % | model against the fitted settling run (schematic) |
 | logic_bench | failures | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
 | reset_test | unknown_outputs | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
 | setup_slack | setup_slack_ns | | | 0 min ns | not measured |
 | hold_slack | hold_slack_ns | | | 0 min ns | not measured |
 | route_violations | route_violations | | | 0 max  | not measured |
-| band_drift | vco_drift_pct | 2.126 | 3.726 (ss) | 5.5 max % | schematic |
-| band_hold_low | band_hold_vc_min_v | 0.5068 | 0.5028 (ss) | 0.4 min V | schematic |
-| band_hold_high | band_hold_vc_max_v | 0.7092 | 0.7092 (tt) | 0.8 max V | schematic |
+| band_drift | vco_drift_pct | 2.003 | 3.744 (ss) | 5.5 max % | schematic |
+| band_hold_low | band_hold_vc_min_v | 0.5116 | 0.5027 (ss) | 0.4 min V | schematic |
+| band_hold_high | band_hold_vc_max_v | 0.709 | 0.709 (tt) | 0.8 max V | schematic |
 | bias_cp_box | ibias_cp_pvt_pct | 4.197 | 9.057 (ff) | 15 max % | schematic |
 | bias_iref3_box | iref3_pvt_pct | 2.383 | 6.687 (ff) | 15 max % | schematic |
 | pump_charge | pump_charge_ratio_min | 1.001 | 0.9975 (ff) | 0.8 min  | schematic |
-| correction_tight | correction_gain | 1.039 | 1.055 (ss) | 0.8 to 1.25  | schematic, full transistor deck |
+| correction_tight | correction_gain | 1.031 | 1.031 (tt) | 0.8 to 1.25  | schematic, full transistor deck |
 | cp3_tracking | cp3_tracking_pct | -1.357 | -1.357 (tt) | -5 to 5 % | schematic |
 | outbuf_rise | outbuf_rise_ps | 150.5 | 211.8 (ss) | 333 max ps | schematic |
 | outbuf_fall | outbuf_fall_ps | 134.5 | 197.8 (ss) | 333 max ps | schematic |
@@ -112,16 +112,13 @@ loop_spread_top_pct and loop_gain_match from the spreading run, and
 model_error_pct from the settling run against the linear loop (model). The
 CPU times are those of the two fitted runs, and the wall time is the loop
 bench's, blocks included, with the three corners and CI's other jobs sharing
-the 8 cores. The trim runs of that commit read one divided period. They now
-read two again, as in the clean-clone CI run of commit fd60dbc, which gave a
-departure of 17.6, 30.7 and 24.1 ps and a correction_gain of 1.031, 1.029
-and 1.024 at tt, ss and ff (design notes, loop, note 45).
+the 8 cores.
 
 | Corner | Lock error, settling (ps) | Departure, ten cycles (ps) | correction_gain | spread_pp_pct | Spread top (%) | loop_gain_match | power_mw | model_error_pct | Settling CPU (s) | Spreading CPU (s) | Loop bench wall (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 27.8 | 19.7 | 1.039 | 0.5026 | -0.0006 | 0.958 | 2.55 | 2.36 | 1050 | 1487 | 43 |
-| ss_1v14_125C | 75.3 | 7.4 | 1.055 | 0.5036 | -0.0005 | 0.960 | 2.02 | 3.06 | 1013 | 1542 | 44 |
-| ff_1v26_m40C | 6.1 | 52.4 | 1.045 | 0.5026 | -0.0005 | 0.951 | 3.30 | 2.12 | 1053 | 1553 | 44 |
+| tt_1v20_27C | 27.8 | 17.6 | 1.031 | 0.5026 | -0.0006 | 0.958 | 2.55 | 2.36 | 1013 | 1404 | 37 |
+| ss_1v14_125C | 75.3 | 30.7 | 1.029 | 0.5036 | -0.0005 | 0.960 | 2.02 | 3.06 | 1018 | 1388 | 36 |
+| ff_1v26_m40C | 6.1 | 24.1 | 1.024 | 0.5026 | -0.0005 | 0.951 | 3.30 | 2.12 | 1064 | 1447 | 40 |
 
 The analog blocks draw 2.55 mW at 600 MHz at the typical corner with the
 output buffer into 0.5 pF (power_mw of the ten transistor cycles). The

@@ -1293,6 +1293,20 @@ departure from 2.5 and 1.0 uA.
    (about 110 CPU s a corner) are saved. At ff the group read band 7 as in
    that run, to the last digit.
 
+   In the clean-clone CI run of 3828eeb, with these changes, the band hold
+   of note 15 (section 1) and the faster model step (section 8, note 8),
+   the blocks bench took 389 to 433 CPU s a corner, the clockpath bench 457
+   to 503 and a mismatch sample 297 to 317, against about 1000, none and
+   300 before. The loop bench took 4130 to 4986 CPU s a corner, and every
+   loop figure came out as in the run of 34c1528. The spec check took
+   2430 s for 17775 CPU s of runs (18800 before), the faults check 276 s
+   (428 before) and the whole run 2747 s, 46 minutes. The ten cycles and
+   open run at ff ended last in the spec check: from 2290 s on they ran
+   alone with six cores idle, and before that they got about half a core,
+   at niceness 2 against many block runs at 10. The block benches are
+   short runs that can wait, so they now run at niceness 19 and fill the
+   cores as the loop's runs end.
+
 ## 7 Corner crossings
 
 The blocks bench was run once outside CI at the crossings that the
