@@ -25,11 +25,11 @@ LOOP_SLOTS = 4
 # cores. The loop's spreading run is the longest single run, and the
 # settling run and the chain of trim, ten-cycle and open runs (longest at
 # ff) come close behind it, so they give way in that order. The block
-# benches are many short runs that can wait, and they fill the cores as
-# the loop's runs end.
+# benches have the most time in hand, but at the lowest priority they
+# starve (design notes, loop).
 LOOP_NICE   = {"loop_settle": 1, "loop_parts": 2, "loop_trim": 2, "loop_cycles": 2,
                "loop_open": 2}
-BLOCKS_NICE = 19
+BLOCKS_NICE = 10
 
 # block measurements in the order they print
 BLOCK_STEPS = ["bias", "pumps", "cp3", "vco", "spur", "band_hold"]

@@ -1303,9 +1303,17 @@ departure from 2.5 and 1.0 uA.
    (428 before) and the whole run 2747 s, 46 minutes. The ten cycles and
    open run at ff ended last in the spec check: from 2290 s on they ran
    alone with six cores idle, and before that they got about half a core,
-   at niceness 2 against many block runs at 10. The block benches are
-   short runs that can wait, so they now run at niceness 19 and fill the
-   cores as the loop's runs end.
+   at niceness 2 against many block runs at 10.
+
+48. **Block benches starved at niceness 19.** With the block benches at
+   niceness 19, so that they would fill the cores as the loop's runs end,
+   they got almost no CPU while the loop's twelve runs were going (clean-clone
+   CI run of fb6b209): after 30 minutes the blocks bench's pfd_sign runs
+   had taken 25 s of CPU. outbuf_gate_0 at tt then ran past the bench's
+   limit of 1800 s on one ngspice run, the clockpath bench failed at tt,
+   and the verdict was SIGNOFF FAIL. The spec check took 2406 s against
+   2430 s at niceness 10, since the machine was as full as before, so the
+   order saved almost nothing. The block benches are back at niceness 10.
 
 ## 7 Corner crossings
 
