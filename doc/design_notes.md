@@ -1313,7 +1313,11 @@ departure from 2.5 and 1.0 uA.
    limit of 1800 s on one ngspice run, the clockpath bench failed at tt,
    and the verdict was SIGNOFF FAIL. The spec check took 2406 s against
    2430 s at niceness 10, since the machine was as full as before, so the
-   order saved almost nothing. The block benches are back at niceness 10.
+   order saved almost nothing. The same order with a limit of 5400 s on
+   each ngspice run (clean-clone CI run of commit fb0cf95, kept on its own
+   branch) passed, with SIGNOFF OPEN, in 2760 s: 2476 s of spec check and
+   252 s of faults check, against 2747 s for the run of 3828eeb at
+   niceness 10. The block benches are back at niceness 10.
 
 ## 7 Corner crossings
 
