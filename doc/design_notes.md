@@ -745,7 +745,10 @@ departure from 2.5 and 1.0 uA.
    faults check too, for the fault on the logic, where it was the longest
    job once the blocks bench got shorter. The tests now run in three
    Icarus runs side by side (the sweep, the band steps, and the other six)
-   on one build, and the bench fails a test that is in no group. All 243
+   on one build, and the bench fails a test that is in no group. A fresh
+   cocotb runner for each run stopped with an AttributeError, because a
+   runner keeps its sources from the build, so each run takes a copy of
+   the built runner. All 243
    cases passed in 90 s (standalone), and with the stale CP3 code of the
    faults check two cases failed, as before.
 
