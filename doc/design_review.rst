@@ -185,7 +185,8 @@ the oscillator and bias subcircuits. The faults found are below.
        lock errors of 27.8, 75.3 and 24.1 ps, correction gains of 1.031, 1.029 and 1.024,
        spreads of 0.503, 0.504 and 0.503 % and model errors of 2.4, 3.1 and 2.1 % at tt, ss
        and ff (schematic; the model errors model against schematic).
-     - fixed; CI time listed
+     - fixed; in the clean-clone CI run of commit b962569 every run finished with no retry, and
+       CI took 22 minutes
    * - F4
      - Ten transistor cycles at ff moved vc by 0.578 of the linear loop's prediction.
      - medium
@@ -251,11 +252,12 @@ against the specification. The findings, checked here, are below.
      - high
      - The cost is the transistor blocks, not the fitted oscillator. The settling run lasts
        20 us and the spreading run 25 us, each one ngspice run with a step governor in place
-       of the breakpoint source and trtol 1, at about 1 CPU minute a simulated microsecond.
-       Longer steps cost more Newton iterations and stopped the runs (design notes, loop,
-       note 44).
+       of the breakpoint source and trtol 1. Longer steps cost more Newton iterations and
+       stopped the runs (design notes, loop, note 44).
      - Loop bench CPU times; CI time.
-     - open, listed (ci-time): the clean-clone CI run of commit 3828eeb took 46 minutes
+     - fixed: the clean-clone CI run of commit b962569 took 22 minutes and 163 CPU minutes,
+       the settling and spreading runs 542 to 576 and 754 to 788 CPU s a corner, about
+       0.5 CPU minute a simulated microsecond (design notes, loop, note 50)
    * - C5
      - A depth write between calibration and lock left a stale CP3 code (G_m 2.0 or 0.49).
      - medium
@@ -358,7 +360,7 @@ worked through with the linear loop. The findings are below.
      - high
      - A CPU budget for every job, and every run prints its counts.
      - Every ngspice run prints its CPU time and rusage counts; CI time.
-     - open, listed (ci-time): every run prints its counts; the fitted runs fell from about 2 to about 1 CPU minute a simulated microsecond, still twice the budget, and CI from 70 to 46 minutes (clean-clone CI run of commit 3828eeb); the blocks bench takes 389 to 433 CPU s a corner against the budget's 180, the divider and output buffer in the clockpath bench 457 to 503
+     - fixed: every run prints its counts; the clean-clone CI run of commit b962569 took 22 minutes and 163 CPU minutes against the budget's 230, with the transistor loop runs in trap (design notes, loop, notes 49 and 50); the blocks bench takes 220 to 246 CPU s a corner against the budget's 180 and the clockpath bench 254 to 290
    * - P5
      - The landed loop bench stopped with timestep too small at tt (19.29 us) on a new machine,
        and the error text voided the run.

@@ -39,8 +39,8 @@ gain, places the control voltage and gates the output until the loop locks.
 The table below gives every row of the specification and of the project's
 own configuration, at the typical corner and at the corner nearest its
 limit, with the source of each figure. Every figure comes from one
-clean-clone CI run (`bash .ci/run` with an empty HOME, commit 3828eeb,
-verdict SIGNOFF OPEN, exit 0, after 46 minutes on 8 cores): the blocks and
+clean-clone CI run (`bash .ci/run` with an empty HOME, commit b962569,
+verdict SIGNOFF OPEN, exit 0, after 22 minutes on 8 cores): the blocks and
 clockpath benches at tt_1v20_27C, ss_1v14_125C and ff_1v26_m40C, every block
 fed by the bias block, five fixed-seed mismatch samples at the typical
 corner, the loop bench at the three corners and the logic bench. Model figures come from the phase-domain model fitted to the
@@ -67,12 +67,12 @@ not built yet and are listed in `signoff/pending`.
 | phase_margin_mismatch | phase_margin_deg |  | 70.92 (sample 3) | 55 min deg | model |
 | spread_mismatch | spread_pp_pct |  | 0.5073 (sample 5) | 0.45 to 0.55 % | model |
 | lock_typical | lock_error_ps | 27.78 | 27.78 (tt) | 250 max ps | schematic, larger of the fitted settling run and the ten transistor cycles |
-| lock_corners | lock_error_ps | 27.78 | 75.31 (ss) | 250 max ps | schematic, larger of the fitted settling run and the ten transistor cycles |
-| correction_typical | correction_gain | 1.031 | 1.031 (tt) | 0.5 to 2.0  | schematic, full transistor deck |
-| correction_corners | correction_gain | 1.031 | 1.024 (ff) | 0.5 to 2.0  | schematic, full transistor deck |
-| spread_loop | spread_pp_pct | 0.5026 | 0.5036 (ss) | 0.45 to 0.55 % | schematic, fitted run |
-| power | power_mw | 2.553 | 2.553 (tt) | 10 max mW | schematic, full transistor deck |
-| model_agreement | model_error_pct | 2.359 | 3.06 (ss) | 20 max % | model against the fitted settling run (schematic) |
+| lock_corners | lock_error_ps | 27.78 | 76.24 (ss) | 250 max ps | schematic, larger of the fitted settling run and the ten transistor cycles |
+| correction_typical | correction_gain | 1.026 | 1.026 (tt) | 0.5 to 2.0  | schematic, full transistor deck |
+| correction_corners | correction_gain | 1.026 | 1.026 (tt) | 0.5 to 2.0  | schematic, full transistor deck |
+| spread_loop | spread_pp_pct | 0.5026 | 0.5037 (ss) | 0.45 to 0.55 % | schematic, fitted run |
+| power | power_mw | 2.556 | 2.556 (tt) | 10 max mW | schematic, full transistor deck |
+| model_agreement | model_error_pct | 2.359 | 3.013 (ss) | 20 max % | model against the fitted settling run (schematic) |
 | logic_bench | failures | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
 | reset_test | unknown_outputs | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
 | setup_slack | setup_slack_ns | | | 0 min ns | not measured |
@@ -84,7 +84,7 @@ not built yet and are listed in `signoff/pending`.
 | bias_cp_box | ibias_cp_pvt_pct | 4.197 | 9.057 (ff) | 15 max % | schematic |
 | bias_iref3_box | iref3_pvt_pct | 2.383 | 6.687 (ff) | 15 max % | schematic |
 | pump_charge | pump_charge_ratio_min | 1.001 | 0.9975 (ff) | 0.8 min  | schematic |
-| correction_tight | correction_gain | 1.031 | 1.031 (tt) | 0.8 to 1.25  | schematic, full transistor deck |
+| correction_tight | correction_gain | 1.026 | 1.076 (ss) | 0.8 to 1.25  | schematic, full transistor deck |
 | cp3_tracking | cp3_tracking_pct | -1.357 | -1.357 (tt) | -5 to 5 % | schematic |
 | outbuf_rise | outbuf_rise_ps | 150.5 | 211.8 (ss) | 333 max ps | schematic |
 | outbuf_fall | outbuf_fall_ps | 134.5 | 197.8 (ss) | 333 max ps | schematic |
@@ -97,14 +97,15 @@ not built yet and are listed in `signoff/pending`.
 | mmd_latency | mmd_latency_cycles | 1 | 1 (tt) | 1 to 1  | schematic |
 | lf_force_settle | lf_settle_us | 0.51 | 0.6989 (ss) | 1.0 max us | schematic |
 | lf_released_leak | lf_leak_na | 0.01735 | 0.2601 (ss) | 0.5 max nA | schematic |
-| loop_gain_match | loop_gain_match | 0.9577 | 0.9506 (ff) | 0.7 to 1.3  | model against schematic |
+| loop_gain_match | loop_gain_match | 0.9577 | 0.951 (ff) | 0.7 to 1.3  | model against schematic |
 
 The loop bench's figures at each corner are given below. Its settling run
 (20 us from a 2 ns phase step, spreading off) and spreading run (25 us from
 lock, spreading enabled after 1 us, through the first descent and the
 bottom turn) are fitted runs: a fitted oscillator and divider around the
 transistor detector, pumps, CP3, filter and bias. Its ten cycles and open
-run are the full transistor deck at 600 MHz. lock_error_ps is the larger of
+run are the full transistor deck at 600 MHz, in trap as the oscillator's
+own tuning runs. lock_error_ps is the larger of
 the settling run's largest phase error over its last ten cycles and the ten
 cycles' departure from the open run plus the linear loop's correction.
 correction_gain and power_mw come from the ten cycles, spread_pp_pct,
@@ -116,11 +117,11 @@ the 8 cores.
 
 | Corner | Lock error, settling (ps) | Departure, ten cycles (ps) | correction_gain | spread_pp_pct | Spread top (%) | loop_gain_match | power_mw | model_error_pct | Settling CPU (s) | Spreading CPU (s) | Loop bench wall (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 27.8 | 17.6 | 1.031 | 0.5026 | -0.0006 | 0.958 | 2.55 | 2.36 | 1013 | 1404 | 37 |
-| ss_1v14_125C | 75.3 | 30.7 | 1.029 | 0.5036 | -0.0005 | 0.960 | 2.02 | 3.06 | 1018 | 1388 | 36 |
-| ff_1v26_m40C | 6.1 | 24.1 | 1.024 | 0.5026 | -0.0005 | 0.951 | 3.30 | 2.12 | 1064 | 1447 | 40 |
+| tt_1v20_27C | 27.8 | 23.3 | 1.026 | 0.5026 | -0.0006 | 0.958 | 2.56 | 2.36 | 555 | 765 | 19 |
+| ss_1v14_125C | 76.2 | 19.0 | 1.076 | 0.5037 | -0.0005 | 0.960 | 2.01 | 3.01 | 542 | 754 | 19 |
+| ff_1v26_m40C | 7.1 | 33.7 | 1.076 | 0.5027 | -0.0004 | 0.951 | 3.31 | 2.17 | 576 | 788 | 19 |
 
-The analog blocks draw 2.55 mW at 600 MHz at the typical corner with the
+The analog blocks draw 2.56 mW at 600 MHz at the typical corner with the
 output buffer into 0.5 pF (power_mw of the ten transistor cycles). The
 logic's power and area come from the flow, which is not built yet; its Yosys
 synthesis of `sscg_ctrl` to the kit's cells, run outside CI, maps it to 4257
@@ -130,9 +131,9 @@ Items that are not met or not built yet are listed in `signoff/pending`,
 which CI prints: the jitter estimate, the logic's flow, the drawn
 oscillator, a second circuit fault and the layout fault, the make targets
 `layout`, `sweep` and `datasheet`, two findings at the corner crossings,
-three findings of the latest work (the pump charge figure under mismatch,
-the blocks of the trim runs and the read of the loop's G_m), and the CI
-time. The crossings are recorded in `doc/results/crossings.txt`. The plots
+the pump charge figure under mismatch, and three departures from the plan
+(the blocks of the trim runs, the read of the loop's G_m and the divider and
+output buffer in a bench of their own). The crossings are recorded in `doc/results/crossings.txt`. The plots
 in `doc/plots` are made by `doc/plots/make_plots.py` from one loop bench
 run.
 

@@ -1322,6 +1322,53 @@ departure from 2.5 and 1.0 uA.
    252 s of faults check, against 2747 s for the run of 3828eeb at
    niceness 10. The block benches are back at niceness 10.
 
+49. **Transistor runs in trap.** The trims, ten cycles and open run ran in
+   gear, while the oscillator's tuning runs, the divider and the output
+   buffer run in trap. In gear the trims read the ring's gain well off the
+   tuning table at ff: 479.4 MHz/V in the clean-clone CI run of fd60dbc and
+   408.6 MHz/V at tt in a standalone loop bench of 3f24c0b, where the fit of
+   the tuning table at the same bands gives 396.9, 332.5 and 417.8 MHz/V at
+   tt, ss and ff. The same decks in trap, run standalone with the fitted
+   runs left out (schematic), gave:
+
+   | Corner | Trim gain (MHz/V) | Departure (ps) | correction_gain | power_mw | Trim, cycles, open CPU (s) |
+   |---|---|---|---|---|---|
+   | tt | 394.9 | 23.3 | 1.026 | 2.556 | 86, 246, 225 |
+   | ss | 343.7 | 19.0 | 1.076 | 2.008 | 70, 209, 218 |
+   | ff | 415.2 | 33.7 | 1.076 | 3.312 | 85, 294, 306 |
+
+   against 17.6, 30.7 and 24.1 ps, 1.031, 1.029 and 1.024 and 2.55, 2.02
+   and 3.30 mW in gear (clean-clone CI run of 3828eeb), and 130, 384 and
+   385 s of CPU at tt in gear (standalone). The trims now agree with the
+   tuning table within 3.4 % at every corner, where note 45's trap at trtol
+   14 read 347 MHz/V, and the three runs cost about 0.6 of gear's CPU
+   time, so they run in trap. A 150 ps step limit in place of 60 ps left
+   the gear trims' cost as it was (6144 against 5977 time points at tt)
+   and moved their gain to 397.5 MHz/V, so the limit does not bind and the
+   gear trims' gain was good to a few percent only.
+
+50. **CI time.** The clean-clone CI run of b962569 (the trap change alone)
+   took 1314 s, 22 minutes, on 8 cores with nothing else running, and
+   163 CPU minutes in all (user and system time of the whole run). Its spec
+   check took 1166 s and its faults check 129 s. The CPU time of each job
+   was:
+
+   | Job | CPU (s) a corner or sample |
+   |---|---|
+   | loop bench | 2119, 1994 and 2343 at tt, ss and ff (settling 555, 542 and 576; spreading 765, 754 and 788; ten cycles 272, 238 and 343; open 265, 235 and 344) |
+   | blocks bench | 246, 220 and 225 |
+   | clockpath bench | 274, 254 and 290 |
+   | mismatch sample | 154 to 167 |
+
+   The loop bench ended last, after 1146 to 1166 s of wall time. The earlier
+   runs of notes 46 to 48 ran on another machine, where the same work cost
+   about twice the CPU time under load: the settling run at tt, whose deck
+   has not changed since, took 1013 s of CPU in the run of 3828eeb against
+   555 s here. Most of the fall from 46 to 22 minutes is that machine's, and
+   the trap runs of note 49 saved about 20 CPU minutes of the rest. On a
+   machine of two cores the 163 CPU minutes would take about 82 minutes, as
+   the plan's budget of about 230 CPU minutes in all allows.
+
 ## 7 Corner crossings
 
 The blocks bench was run once outside CI at the crossings that the
