@@ -212,7 +212,9 @@ track_span = {net: [] for net in BIAS_TRACK}
 drops_below, drops_above = [], []
 
 
-def to_track(net, x, y_pin, below):
+def to_track(net, x, y_pin, below, gate=False):
+    if gate:
+        cut("V1", x, y_pin)
     drop(x, y_pin, BIAS_TRACK[net], via_at=BIAS_TRACK[net])
     track_span[net].append(x)
     (drops_below if below else drops_above).append((x, min(y_pin, BIAS_TRACK[net]), max(y_pin, BIAS_TRACK[net])))
@@ -238,7 +240,7 @@ def bias_group(kind, x, w, l, ng, m, drain, gate, gate_side="left"):
         cut("V1", drain_x, gate_y)
     else:
         gate_x = origin - 0.4 if gate_side == "left" else device.right + 0.4
-        to_track(gate, gate_x, gate_y, nmos)
+        to_track(gate, gate_x, gate_y, nmos, gate=True)
     device.end = device.right + (margin if gate_side == "right" else 0.0)
     return device
 
@@ -254,13 +256,13 @@ def place_row(kind, groups, x):
 # tuning stack: Mtun then Mten, td joined in Metal2 between them
 mtun_device = Mos("nmos", BIAS_X + 0.8, N_TOP - 4, 4, 0.5, 1, 1, gate="top")
 gate_y = mtun_device.gate_bar(left=0.8)
-to_track("vc", BIAS_X + 0.4, gate_y, True)
+to_track("vc", BIAS_X + 0.4, gate_y, True, gate=True)
 tr_y = mtun_device.source_bar(left=0.6)
 td_y = mtun_device.drain_bar(right=0.9)
 mten_x = mtun_device.right + 1.2
 mten_device = Mos("nmos", mten_x, N_TOP - 4, 4, 0.13, 1, 1, gate="top")
 gate_y = mten_device.gate_bar(right=0.8)
-to_track("en", mten_device.right + 0.4, gate_y, True)
+to_track("en", mten_device.right + 0.4, gate_y, True, gate=True)
 vt_y = mten_device.drain_bar()
 to_track("vt", mten_device.drains()[0], vt_y, True)
 td_source = mten_device.source_bar(left=0.8)
@@ -489,7 +491,14 @@ for node in range(4):
             vline("M2", line_x, low + 2.0, BAND_Y[bit] + 0.15)
             cut("V2", line_x, BAND_Y[bit])
 
-    # top plates: a Metal plate over each row, joined by a spine over column 4
+    # bottom plates of one bit are one net
+    for bit in range(5):
+        units = [(c, r) for c, bits in enumerate(COLUMN_BITS) for r, b in enumerate(bits) if b == bit]
+        columns, rows = [c for c, _ in units], [r for _, r in units]
+        rect("M5", bank_x + min(columns) * UNIT + MIM_LOW - 0.6, BANK_Y + (3 - max(rows)) * UNIT + MIM_LOW - 0.6,
+             bank_x + max(columns) * UNIT + MIM_LOW + MIM_SIZE + 0.6, BANK_Y + (3 - min(rows)) * UNIT + MIM_LOW + MIM_SIZE + 0.6)
+
+    # top plates: a TopMetal1 plate over each row, joined by a spine over column 4
     for row in range(4):
         y = BANK_Y + (3 - row) * UNIT
         columns = [c for c, bits in enumerate(COLUMN_BITS) if bits[row] is not None]
