@@ -183,8 +183,8 @@ VDD_RAIL = (23.4, 24.4)
 TOP_RAIL = (47.4, 48.4)
 NWELL_BOTTOM = 15.6
 TRACK = [8.9 + 0.8 * k for k in range(9)]
-SHIELDS = TRACK[0::2]
 Q_TRACK = TRACK[1::2]
+SHIELDS = [Q_TRACK[0] - 1.6, Q_TRACK[-1] + 1.6]
 
 SN_TOP, N_BOTTOM, N_TOP, P_BOTTOM, P_TOP, SP_BOTTOM = 4.6, 5.8, 7.8, 16.4, 18.4, 19.6
 VBN_Y, VBP_Y = SN_TOP + 0.31, SP_BOTTOM - 0.31
@@ -519,7 +519,7 @@ for row in range(4):
 # ----------------------------------------------------------------------------
 
 BUS_END = BUFFER_X + 1.5
-for y in TRACK:
+for y in SHIELDS + Q_TRACK:
     hline("M3", y, XR + 0.5, BUS_END, 0.3)
 
 for name in ("sg13g2_inv_1", "sg13g2_inv_4"):
