@@ -180,7 +180,6 @@ def drop(x, y_from, y_to, via_at=None, top_via=False):
 
 VSS_RAIL = (0.0, 1.0)
 VDD_RAIL = (23.4, 24.4)
-TOP_RAIL = (47.4, 48.4)
 NWELL_BOTTOM = 15.6
 TRACK = [8.9 + 0.8 * k for k in range(9)]
 Q_TRACK = TRACK[1::2]
@@ -191,10 +190,12 @@ VBN_Y, VBP_Y = SN_TOP + 0.31, SP_BOTTOM - 0.31
 N_SOURCE_Y, P_SOURCE_Y = N_BOTTOM - 0.31, P_TOP + 0.31
 EN_Y, ENB_Y = 22.95, 1.4
 
-PITCH = 37.5
+PITCH = 29.6
 UNIT = 4.5
 BANK_Y = 25.4
-BAND_Y = [44.0 + 0.7 * bit for bit in range(5)]
+BANK_OFFSET = 1.3
+BAND_Y = [BANK_Y + 6 * UNIT + 0.6 + 0.7 * bit for bit in range(5)]
+TOP_RAIL = (BAND_Y[-1] + 0.6, BAND_Y[-1] + 1.6)
 
 LEFT_STRAP = (0.0, 2.0)
 BIAS_X = 3.2
@@ -341,9 +342,10 @@ rect("M1", vss_head[0] / 1000, vss_head[1] / 1000, vss_head[2] / 1000, VSS_RAIL[
 # sits over it. Every drop crosses the whole bus, so each node sees the same
 # crossings; shields on both sides give every track the same neighbours.
 
-X_CENTRE, Y_CENTRE = 8.0, 29.5
-RESET_X = 15.2
-RISER_X = 21.0
+X_CENTRE, Y_CENTRE = 7.0, 22.6
+RESET_X = 14.0
+RISER_X = BANK_OFFSET + 5 * UNIT + 0.925 + 1.325
+RISER_TOP = 24.81
 RING_END = XR + 4 * PITCH
 BUFFER_X = RING_END + 3.0
 BLOCK_END = BUFFER_X + 4.32 + 5.0
@@ -430,11 +432,11 @@ for node in range(4):
 
     # riser to the bank's top plates
     x = x0 + RISER_X
-    vline("M4", x, TRACK[0] - 0.15, 24.81 + 0.2)
+    vline("M4", x, TRACK[0] - 0.15, RISER_TOP + 0.2)
     cut("V3", x, Q_TRACK[node])
-    cut("V4", x, 24.81)
-    rect("M5", x - 0.31, 24.5, x + 0.31, 25.12)
-    cut("TV1", x, 24.81, 0.42)
+    cut("V4", x, RISER_TOP)
+    rect("M5", x - 0.31, RISER_TOP - 0.31, x + 0.31, RISER_TOP + 0.31)
+    cut("TV1", x, RISER_TOP, 0.42)
 
 # bias lines along the ring
 hline("M1", VBP_Y, XR - 2.4 - 0.15, RING_END, 0.26)
@@ -451,20 +453,25 @@ for net, offset, line_y, layer in (("vbp", 2.4, VBP_Y, "V1"), ("en", 1.8, EN_Y, 
 # ----------------------------------------------------------------------------
 # Band bank
 # ----------------------------------------------------------------------------
-# Eight columns of four 2.65 um units a slice: bit 4 in columns 0 to 3, bit 3
-# in 4 and 5, bit 2 in 6, bits 1 and 0 in 7. Each switch sits under its own
-# bottom plate, with its drain lifted to Metal5 outside the MIM.
+# Six by six 2.65 um units a slice, rows counted from the top. Each switch sits
+# under its own bottom plate, with its drain lifted to Metal5 outside the MIM.
+# A column holding two bits runs the lower bit's band line in the right lane.
 
-COLUMN_BITS = [[4] * 4] * 4 + [[3] * 4] * 2 + [[2] * 4] + [[0, 1, 1, None]]
+COLUMN_BITS = [[4] * 6, [4] * 6, [4, 4, 4, 4, 3, 3], [3] * 6, [2, 2, 2, 2, 1, 1], [0] + [None] * 5]
+ROWS, COLUMNS = 6, len(COLUMN_BITS)
 MIM_LOW, MIM_SIZE = 0.925, 2.65
+LANES = (0.65, 2.85)
 
 
-def bank_unit(x, y, bit):
+def unit_origin(bank_x, column, row):
+    return bank_x + column * UNIT, BANK_Y + (ROWS - 1 - row) * UNIT
+
+
+def bank_unit(x, y, lane):
     pcell("cmim", x + MIM_LOW, y + MIM_LOW, w="2.65u", l="2.65u")
     switch = Mos("nmos", x + 1.2, y + 1.2, 0.8, 0.13, 1, 1, gate="top")
-    wide = bit == 0
-    gate_y = switch.gate_bar(left=0.0 if wide else 1.0, right=1.3 if wide else 0.0)
-    cut("V1", x + (2.85 if wide else 0.65), gate_y)
+    gate_y = switch.gate_bar(left=1.0 if lane == 0 else 0.0, right=1.3 if lane == 1 else 0.0)
+    cut("V1", x + LANES[lane], gate_y)
     switch.sources_to(y + 0.5)
     drain_x = switch.drains()[0]
     drain_y = y + 1.6
@@ -475,43 +482,47 @@ def bank_unit(x, y, bit):
     pcell("ptap1", x + 2.6, y + 0.05, w="0.78u", l="0.78u")
 
 
+def plate(bank_x, column, row, grow):
+    x, y = unit_origin(bank_x, column, row)
+    return x + MIM_LOW - grow, y + MIM_LOW - grow, x + MIM_LOW + MIM_SIZE + grow, y + MIM_LOW + MIM_SIZE + grow
+
+
 for node in range(4):
-    bank_x = XR + node * PITCH + 0.75
+    bank_x = XR + node * PITCH + BANK_OFFSET
     for column, bits in enumerate(COLUMN_BITS):
-        x = bank_x + column * UNIT
-        lines = {}
+        lowest = {}
         for row, bit in enumerate(bits):
-            y = BANK_Y + (3 - row) * UNIT
             if bit is None:
                 continue
-            bank_unit(x, y, bit)
-            line_x = x + (2.85 if bit == 0 else 0.65)
-            lines[line_x] = min(lines.get(line_x, (y, bit))[0], y), bit
-        for line_x, (low, bit) in lines.items():
+            lane = 0 if bit == bits[0] else 1
+            x, y = unit_origin(bank_x, column, row)
+            bank_unit(x, y, lane)
+            lowest[bit] = (x + LANES[lane], min(y, lowest.get(bit, (0, y))[1]))
+        for bit, (line_x, low) in lowest.items():
             vline("M2", line_x, low + 2.0, BAND_Y[bit] + 0.15)
             cut("V2", line_x, BAND_Y[bit])
 
     # bottom plates of one bit are one net
-    for bit in range(5):
-        units = [(c, r) for c, bits in enumerate(COLUMN_BITS) for r, b in enumerate(bits) if b == bit]
-        columns, rows = [c for c, _ in units], [r for _, r in units]
-        rect("M5", bank_x + min(columns) * UNIT + MIM_LOW - 0.6, BANK_Y + (3 - max(rows)) * UNIT + MIM_LOW - 0.6,
-             bank_x + max(columns) * UNIT + MIM_LOW + MIM_SIZE + 0.6, BANK_Y + (3 - min(rows)) * UNIT + MIM_LOW + MIM_SIZE + 0.6)
+    for column, bits in enumerate(COLUMN_BITS):
+        for row, bit in enumerate(bits):
+            for other_column, other_row in ((column + 1, row), (column, row + 1)):
+                if bit is not None and other_column < COLUMNS and other_row < ROWS \
+                        and COLUMN_BITS[other_column][other_row] == bit:
+                    a, b = plate(bank_x, column, row, 0.6), plate(bank_x, other_column, other_row, 0.6)
+                    rect("M5", min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
 
-    # top plates: a TopMetal1 plate over each row, joined by a spine over column 4
-    for row in range(4):
-        y = BANK_Y + (3 - row) * UNIT
-        columns = [c for c, bits in enumerate(COLUMN_BITS) if bits[row] is not None]
-        rect("TM1", bank_x + min(columns) * UNIT + MIM_LOW - 0.1, y + MIM_LOW - 0.1,
-             bank_x + max(columns) * UNIT + MIM_LOW + MIM_SIZE + 0.1, y + MIM_LOW + MIM_SIZE + 0.1)
-    spine = bank_x + 4 * UNIT + MIM_LOW
-    rect("TM1", spine - 0.1, 24.81 - 0.63, spine + MIM_SIZE + 0.1, BANK_Y + 3 * UNIT + MIM_LOW + MIM_SIZE + 0.1)
+    # top plates: a TopMetal1 bar over each row, joined by a spine over the last column
+    for row in range(ROWS):
+        left, right = plate(bank_x, 0, row, 0.1), plate(bank_x, COLUMNS - 1, row, 0.1)
+        rect("TM1", left[0], left[1], right[2], right[3])
+    spine = plate(bank_x, COLUMNS - 1, 0, 0.1)
+    rect("TM1", spine[0], RISER_TOP - 0.63, spine[2], spine[3])
 
 # band lines and bank ground rows
 for bit, y in enumerate(BAND_Y):
     hline("M3", y, LEFT_STRAP[0], RING_END, 0.3)
     label("M3", "band%d" % bit, LEFT_STRAP[0] + 0.5, y)
-for row in range(4):
+for row in range(ROWS):
     hline("M1", BANK_Y + row * UNIT + 0.35, LEFT_STRAP[0], BLOCK_END, 0.3)
 
 # ----------------------------------------------------------------------------
@@ -585,7 +596,7 @@ pcell("ptap1", LEFT_STRAP[1] + 0.4, TOP_RAIL[0], w="%gu" % (RIGHT_STRAP[0] - LEF
 
 for x1, x2 in (LEFT_STRAP, RIGHT_STRAP):
     rect("M2", x1, VSS_RAIL[0], x2, TOP_RAIL[1])
-    for y in [0.5, TOP_RAIL[0] + 0.5] + [BANK_Y + row * UNIT + 0.35 for row in range(4)]:
+    for y in [0.5, TOP_RAIL[0] + 0.5] + [BANK_Y + row * UNIT + 0.35 for row in range(ROWS)]:
         for x in (x1 + 0.5, x1 + 1.0, x1 + 1.5):
             cut("V1", x, y)
 
