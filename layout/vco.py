@@ -1,16 +1,16 @@
 # ----------------------------------------------------------------------------
-# vco.py: layout of the ring oscillator with its band bank
+# vco.py: oscillator and band bank layout
 # ----------------------------------------------------------------------------
-# Run from the project root:
+# Run from the project root with the kit's KLayout setup, so that SG13_dev loads:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco.py
-# Writes build/layout/vco.gds, build/layout/vco_lvs.spice and doc/plots/vco_layout.png.
 
 import os
 import re
+import struct
+import zlib
 
 import pya
 
-ROOT = os.getcwd()
 PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
 GDS = "build/layout/vco.gds"
 LVS = "build/layout/vco_lvs.spice"
@@ -52,7 +52,6 @@ def cut(layer, x, y, size=0.19):
 
 
 def stack(x, y, low, high, pad=0.4):
-    """Vias from metal low to metal high at one point, with landing pads."""
     first, last = METALS.index(low), METALS.index(high)
     for level in range(first, last):
         cut("V%d" % (level + 1), x, y)
@@ -85,7 +84,7 @@ def label(layer, text, x, y):
 # ----------------------------------------------------------------------------
 
 class Mos:
-    """m copies of one PCell in a row, Activ bottoms at y, strips and gates read back."""
+    # m copies of one PCell side by side, their strips and gates read back
 
     def __init__(self, kind, x, y, w, l, ng=1, m=1, gate="top", gap=0.4):
         self.gate, self.y, self.finger = gate, y, w / ng
@@ -114,7 +113,6 @@ class Mos:
         return self.pick(1, swap)
 
     def gate_bar(self, left=0.0, right=0.0):
-        """Poly bar with contacts beyond the gate ends, Metal1 over it; returns the Metal1 centre line."""
         up = self.gate == "top"
         edge = self.top if up else self.y
         sign = 1 if up else -1
@@ -128,34 +126,28 @@ class Mos:
         for poly in self.polys:
             cut("Cont", (poly[0] + poly[2]) / 2000, centre, 0.16)
         rect("M1", x1 - 0.1 - left, centre - 0.13, x2 + 0.1 + right, centre + 0.13)
-        self.gate_y = centre
         return centre
 
     def drain_bar(self, y=None, swap=False, left=0.0, right=0.0):
-        """Via1 on every drain strip, joined by Metal2."""
         y = self.y + self.finger / 2 if y is None else y
         xs = self.drains(swap)
         for x in xs:
             rect("M1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
             cut("V1", x, y)
         hline("M2", y, min(xs) - 0.15 - left, max(xs) + 0.15 + right, 0.3)
-        self.drain_y = y
         return y
 
     def sources_to(self, target, swap=False):
-        """Source strips run on in Metal1 to a rail edge or bar at target."""
         for x in self.sources(swap):
             edge = self.y if target < self.y else self.top
             rect("M1", x - 0.08, edge, x + 0.08, target)
 
     def source_bar(self, y=None, swap=False, left=0.0, right=0.0):
-        """Metal1 bar past the Activ edge away from the gate, joining the sources."""
         up = self.gate == "top"
         y = (self.y - 0.31 if up else self.top + 0.31) if y is None else y
         xs = self.sources(swap)
         self.sources_to(y, swap)
         rect("M1", min(xs) - 0.08 - left, y - 0.13, max(xs) + 0.08 + right, y + 0.13)
-        self.source_y = y
         return y
 
 
@@ -164,11 +156,10 @@ def via1_on(x, y):
     rect("M2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
 
-def drop(x, y_from, y_to, via_at=None, top_via=False):
-    """Metal2 line from a pin towards the channel; Via2 to a Metal3 track where asked."""
+def drop(x, y_from, y_to, track=None):
     vline("M2", x, min(y_from, y_to) - 0.15, max(y_from, y_to) + 0.15)
-    if via_at is not None:
-        cut("V2", x, via_at)
+    if track is not None:
+        cut("V2", x, track)
 
 
 # ----------------------------------------------------------------------------
@@ -178,51 +169,53 @@ def drop(x, y_from, y_to, via_at=None, top_via=False):
 # rail, band bank, band lines, vss rail. The bias block sits left of the four
 # ring slices and the output buffers right of them.
 
-VSS_RAIL = (0.0, 1.0)
-VDD_RAIL = (23.4, 24.4)
+VSS_RAIL     = (-1.0, 1.0)
+VDD_RAIL     = (23.4, 25.4)
 NWELL_BOTTOM = 15.6
-TRACK = [8.9 + 0.8 * k for k in range(9)]
-Q_TRACK = TRACK[1::2]
-SHIELDS = [Q_TRACK[0] - 1.6, Q_TRACK[-1] + 1.6]
+TRACK        = [8.9 + 0.8 * k for k in range(9)]
+Q_TRACK      = TRACK[1::2]
+DUMMIES      = [Q_TRACK[0] - 1.6, Q_TRACK[-1] + 1.6]
 
-SN_TOP, N_BOTTOM, N_TOP, P_BOTTOM, P_TOP, SP_BOTTOM = 4.6, 5.8, 7.8, 16.4, 18.4, 19.6
-VBN_Y, VBP_Y = SN_TOP + 0.31, SP_BOTTOM - 0.31
-N_SOURCE_Y, P_SOURCE_Y = N_BOTTOM - 0.31, P_TOP + 0.31
-EN_Y, ENB_Y = 22.95, 1.4
+SN_TOP, N_BOTTOM, N_TOP      = 4.6, 5.8, 7.8
+P_BOTTOM, P_TOP, SP_BOTTOM   = 16.4, 18.4, 19.6
+VBN_Y, VBP_Y                 = SN_TOP + 0.31, SP_BOTTOM - 0.31
+N_SOURCE_Y, P_SOURCE_Y       = N_BOTTOM - 0.31, P_TOP + 0.31
+EN_Y, ENB_Y                  = 22.95, 1.4
 
-PITCH = 29.6
-UNIT = 4.5
-BANK_Y = 25.4
-BANK_OFFSET = 1.3
-BAND_Y = [BANK_Y + 6 * UNIT + 0.6 + 0.7 * bit for bit in range(5)]
-TOP_RAIL = (BAND_Y[-1] + 0.6, BAND_Y[-1] + 1.6)
+PITCH        = 29.6
+UNIT         = 4.5
+BANK_Y       = 26.4
+BANK_OFFSET  = 1.3
+BAND_Y       = [BANK_Y + 6 * UNIT + 0.6 + 0.7 * bit for bit in range(5)]
+TOP_RAIL     = (BAND_Y[-1] + 0.6, BAND_Y[-1] + 2.6)
 
-LEFT_STRAP = (0.0, 2.0)
-BIAS_X = 3.2
+LEFT_STRAP   = (0.0, 2.0)
+BIAS_X       = 3.2
 
 
 # ----------------------------------------------------------------------------
 # Bias block
 # ----------------------------------------------------------------------------
-# Gates face the channel, drains drop to the net's track, sources go to the
-# rail except for the tuning stack.
+# Gates face the channel, drains drop to their net's track, and sources go to
+# the rail except in the tuning stack.
 
-BIAS_TRACK = {"vc": TRACK[0], "enb": TRACK[1], "ibias": TRACK[2], "vbn": TRACK[3], "vf": TRACK[4],
-              "vt": TRACK[5], "vbp": TRACK[6], "en": TRACK[7]}
+BIAS_TRACK = {"vc": TRACK[0], "enb": TRACK[1], "ibias": TRACK[2], "vbn": TRACK[3],
+              "vf": TRACK[4], "vt": TRACK[5], "vbp": TRACK[6], "en": TRACK[7]}
 track_span = {net: [] for net in BIAS_TRACK}
-drops_below, drops_above = [], []
+nmos_drops = []
 
 
-def to_track(net, x, y_pin, below, gate=False):
+def to_track(net, x, y_pin, nmos, gate=False):
     if gate:
         cut("V1", x, y_pin)
-    drop(x, y_pin, BIAS_TRACK[net], via_at=BIAS_TRACK[net])
+    drop(x, y_pin, BIAS_TRACK[net], BIAS_TRACK[net])
     track_span[net].append(x)
-    (drops_below if below else drops_above).append((x, min(y_pin, BIAS_TRACK[net]), max(y_pin, BIAS_TRACK[net])))
+    if nmos:
+        nmos_drops.append((x, min(y_pin, BIAS_TRACK[net]), max(y_pin, BIAS_TRACK[net])))
 
 
-def clashes(x, y1, y2, drops):
-    return any(abs(x - ox) < 0.52 and y1 < oy2 + 0.3 and oy1 < y2 + 0.3 for ox, oy1, oy2 in drops)
+def clashes(x, y1, y2):
+    return any(abs(x - ox) < 0.52 and y1 < oy2 + 0.3 and oy1 < y2 + 0.3 for ox, oy1, oy2 in nmos_drops)
 
 
 def bias_group(kind, x, w, l, ng, m, drain, gate, gate_side="left"):
@@ -246,15 +239,7 @@ def bias_group(kind, x, w, l, ng, m, drain, gate, gate_side="left"):
     return device
 
 
-def place_row(kind, groups, x):
-    placed = {}
-    for name, w, l, ng, m, drain, gate in groups:
-        placed[name] = bias_group(kind, x, w, l, ng, m, drain, gate)
-        x = placed[name].end + 1.0
-    return placed, x
-
-
-# tuning stack: Mtun then Mten, td joined in Metal2 between them
+# tuning stack
 mtun_device = Mos("nmos", BIAS_X + 0.8, N_TOP - 4, 4, 0.5, 1, 1, gate="top")
 gate_y = mtun_device.gate_bar(left=0.8)
 to_track("vc", BIAS_X + 0.4, gate_y, True, gate=True)
@@ -273,6 +258,7 @@ vline("M2", td_x, td_source - 0.15, td_y + 0.15)
 tr_x = mtun_device.left - 0.3
 via1_on(tr_x, tr_y)
 
+# name, w, l, ng, m, drain, gate
 nmos_groups = [
     ("Menn", 0.5, 0.13, 1, 1, "enb", "en"),
     ("Mibx", 0.5, 0.13, 1, 1, "ibias", "enb"),
@@ -293,24 +279,28 @@ pmos_groups = [
     ("Mpx", 0.5, 0.13, 1, 1, "vbp", "en"),
     ("Mdp", 6, 0.26, 2, 4, "vbp", "vbp"),
 ]
-nmos_placed, nmos_end = place_row("nmos", nmos_groups, mten_device.right + 2.0)
 
-# PMOS groups step right until none of their drops meets an NMOS drop
+
 def pmos_drops(x, l, drain, gate):
     if gate == drain:
         return [(x + l + 0.53, drain)]
     return [(x + 0.8 + l + 0.53, drain), (x + 0.4, gate)]
 
 
+x = mten_device.right + 2.0
+for name, w, l, ng, m, drain, gate in nmos_groups:
+    x = bias_group("nmos", x, w, l, ng, m, drain, gate).end + 1.0
+nmos_end = x
+
+# PMOS groups step right until none of their drops meets an NMOS drop
 x = BIAS_X
 for name, w, l, ng, m, drain, gate in pmos_groups:
-    while any(clashes(px, BIAS_TRACK[net], P_BOTTOM, drops_below) for px, net in pmos_drops(x, l, drain, gate)):
+    while any(clashes(px, BIAS_TRACK[net], P_BOTTOM) for px, net in pmos_drops(x, l, drain, gate)):
         x += 0.2
     x = bias_group("pmos", x, w, l, ng, m, drain, gate).end + 1.0
 pmos_end = x
 
-bias_end = max(nmos_end, pmos_end) + 0.5
-XR = bias_end + 3.0
+XR = max(nmos_end, pmos_end) + 3.5
 
 # bias tracks, with the ports on the left edge
 for net, xs in track_span.items():
@@ -324,31 +314,29 @@ for net in ("vc", "ibias", "en"):
 
 # tuning resistor under the vss rail, tr end on the left
 resistor = layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": "50u", "b": "0"})
-head_left = min(cell_boxes(resistor, pya.Trans(1, False, 0, 0), "M1"))
-shift_x = tr_x - (head_left[0] + head_left[2]) / 2000
-shift_y = -2.5 - (head_left[1] + head_left[3]) / 2000
-resistor, rtrans = pcell("rppd", shift_x, shift_y, 1, w="1u", l="50u", b=0)
-heads = cell_boxes(resistor, rtrans, "M1")
-tr_head, vss_head = min(heads), max(heads)
-via1_on(tr_x, (tr_head[1] + tr_head[3]) / 2000)
-vline("M2", tr_x, (tr_head[1] + tr_head[3]) / 2000 - 0.15, tr_y + 0.15)
-vss_x = (vss_head[0] + vss_head[2]) / 2000
+head = min(cell_boxes(resistor, pya.Trans(1, False, 0, 0), "M1"))
+resistor, trans = pcell("rppd", tr_x - (head[0] + head[2]) / 2000, -3.5 - (head[1] + head[3]) / 2000, 1,
+                        w="1u", l="50u", b=0)
+tr_head, vss_head = (box for box in sorted(cell_boxes(resistor, trans, "M1")))
+via1_on(tr_x, -3.5)
+vline("M2", tr_x, -3.65, tr_y + 0.15)
 rect("M1", vss_head[0] / 1000, vss_head[1] / 1000, vss_head[2] / 1000, VSS_RAIL[0] + 0.2)
 
 # ----------------------------------------------------------------------------
 # Ring slices
 # ----------------------------------------------------------------------------
-# Slice i holds the X inverter and the Y latch half that drive q_i, and bank i
-# sits over it. Every drop crosses the whole bus, so each node sees the same
-# crossings; shields on both sides give every track the same neighbours.
+# Slice i holds the X inverter and the Y latch half that drive q_i, with bank
+# i over it. Every drop and riser spans the whole bus, so each node has the
+# same crossings. The vss dummies outside q0 and q3 sit at the node pitch, so
+# every track has the same two neighbours at the same spacing.
 
 X_CENTRE, Y_CENTRE = 7.0, 22.6
-RESET_X = 14.0
-RISER_X = BANK_OFFSET + 5 * UNIT + 0.925 + 1.325
-RISER_TOP = 24.81
-RING_END = XR + 4 * PITCH
-BUFFER_X = RING_END + 3.0
-BLOCK_END = BUFFER_X + 4.32 + 5.0
+RESET_X            = 14.0
+RISER_X            = BANK_OFFSET + 5 * UNIT + 2.25
+RISER_TOP          = BANK_Y - 0.59
+RING_END           = XR + 4 * PITCH
+BUFFER_X           = RING_END + 3.0
+BLOCK_END          = BUFFER_X + 4.32 + 5.0
 
 X_SIZES = {"sp": (54, 18), "p": (16, 8), "n": (8, 4), "sn": (27, 9)}
 Y_SIZES = {"sp": (37.8, 18), "p": (11.2, 8), "n": (5.6, 4), "sn": (18.9, 9)}
@@ -530,7 +518,7 @@ for row in range(ROWS):
 # ----------------------------------------------------------------------------
 
 BUS_END = BUFFER_X + 1.5
-for y in SHIELDS + Q_TRACK:
+for y in DUMMIES + Q_TRACK:
     hline("M3", y, XR + 0.5, BUS_END, 0.3)
 
 for name in ("sg13g2_inv_1", "sg13g2_inv_4"):
@@ -576,9 +564,9 @@ vline("M2", BUFFER_X - 1.6, 12.58 - 0.2, VDD_RAIL[1], 0.4)
 for y in (12.58, VDD_RAIL[0] + 0.5):
     cut("V1", BUFFER_X - 1.6, y)
 vline("M2", BUFFER_X - 0.8, VSS_RAIL[0], ROW_HIGH + 0.2, 0.4)
-for y in (VSS_RAIL[0] + 0.5, ROW_LOW, ROW_HIGH):
+for y in (VSS_RAIL[0] + 0.5, VSS_RAIL[0] + 1.5, ROW_LOW, ROW_HIGH):
     cut("V1", BUFFER_X - 0.8, y)
-for y in SHIELDS:
+for y in DUMMIES:
     cut("V2", BUFFER_X - 0.8, y)
 
 # ----------------------------------------------------------------------------
@@ -591,17 +579,18 @@ rect("M1", BIAS_X - 1.0, VDD_RAIL[0], BUFFER_X - 1.2, VDD_RAIL[1])
 rect("M1", LEFT_STRAP[0], TOP_RAIL[0], BLOCK_END, TOP_RAIL[1])
 rect("NWell", BIAS_X - 1.0, NWELL_BOTTOM, RING_END + 0.5, VDD_RAIL[1] + 0.24)
 pcell("ntap1", BIAS_X - 0.6, VDD_RAIL[0], w="%gu" % (RING_END - BIAS_X), l="1u")
-pcell("ptap1", LEFT_STRAP[1] + 0.4, VSS_RAIL[0], w="%gu" % (RIGHT_STRAP[0] - LEFT_STRAP[1] - 0.8), l="1u")
-pcell("ptap1", LEFT_STRAP[1] + 0.4, TOP_RAIL[0], w="%gu" % (RIGHT_STRAP[0] - LEFT_STRAP[1] - 0.8), l="1u")
+for rail in (VSS_RAIL, TOP_RAIL):
+    pcell("ptap1", LEFT_STRAP[1] + 0.4, rail[0], w="%gu" % (RIGHT_STRAP[0] - LEFT_STRAP[1] - 0.8), l="2u")
 
 for x1, x2 in (LEFT_STRAP, RIGHT_STRAP):
     rect("M2", x1, VSS_RAIL[0], x2, TOP_RAIL[1])
-    for y in [0.5, TOP_RAIL[0] + 0.5] + [BANK_Y + row * UNIT + 0.35 for row in range(ROWS)]:
+    rails = [rail[0] + offset for rail in (VSS_RAIL, TOP_RAIL) for offset in (0.5, 1.5)]
+    for y in rails + [BANK_Y + row * UNIT + 0.35 for row in range(ROWS)]:
         for x in (x1 + 0.5, x1 + 1.0, x1 + 1.5):
             cut("V1", x, y)
 
 label("M1", "vdd", BIAS_X, (VDD_RAIL[0] + VDD_RAIL[1]) / 2)
-label("M1", "vss", LEFT_STRAP[1] + 1.0, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
+label("M1", "vss", LEFT_STRAP[1] + 1.0, VSS_RAIL[0] + 0.5)
 
 # ----------------------------------------------------------------------------
 # Output
@@ -617,11 +606,23 @@ layout.write(GDS)
 with open("circuits/vco.spice") as source, open(LVS, "w") as target:
     target.writelines(line for line in source if not re.match(r"\s*Cw", line, re.I))
 
+# picture, marked as generated
+shown = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)}
 view = pya.LayoutView()
 view.load_layout(GDS, "sg13g2")
 view.load_layer_props(PDK + "/libs.tech/klayout/tech/sg13g2.lyp")
+for option, value in (("grid-visible", "false"), ("text-visible", "false"), ("background-color", "#ffffff")):
+    view.set_config(option, value)
+for layer in view.each_layer():
+    layer.visible = (layer.source_layer, layer.source_datatype) in shown
 view.max_hier()
 view.zoom_fit()
 box = top.dbbox()
-view.save_image(PNG, 640, int(640 * box.height() / box.width()) + 10)
+view.save_image(PNG, 720, int(720 * box.height() / box.width()) + 8)
+with open(PNG, "rb") as picture:
+    data = picture.read()
+note = b"Comment\0Generated by layout/vco.py from " + GDS.encode()
+chunk = struct.pack(">I", len(note)) + b"tEXt" + note + struct.pack(">I", zlib.crc32(b"tEXt" + note))
+with open(PNG, "wb") as picture:
+    picture.write(data[:33] + chunk + data[33:])
 print("vco: %.1f x %.1f um" % (box.width(), box.height()))
