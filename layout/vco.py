@@ -501,10 +501,12 @@ for node in range(4):
 
     # top plates: a TopMetal1 bar over each row, joined by a spine over the last column
     for row in range(ROWS):
-        left, right = plate(bank_x, 0, row, 0.1), plate(bank_x, COLUMNS - 1, row, 0.1)
-        rect("TM1", left[0], left[1], right[2], right[3])
-    spine = plate(bank_x, COLUMNS - 1, 0, 0.1)
-    rect("TM1", spine[0], RISER_TOP - 0.63, spine[2], spine[3])
+        left, right = plate(bank_x, 0, row, 0.0), plate(bank_x, COLUMNS - 1, row, 0.0)
+        middle = (left[1] + left[3]) / 2
+        rect("TM1", (left[0] + left[2]) / 2, middle - 0.82, (right[0] + right[2]) / 2, middle + 0.82)
+    spine = plate(bank_x, COLUMNS - 1, 0, 0.0)
+    centre = (spine[0] + spine[2]) / 2
+    rect("TM1", centre - 0.82, RISER_TOP - 0.63, centre + 0.82, (spine[1] + spine[3]) / 2 + 0.82)
 
 # band lines and bank ground rows
 for bit, y in enumerate(BAND_Y):
@@ -519,7 +521,7 @@ for row in range(ROWS):
 
 BUS_END = BUFFER_X + 1.5
 for y in DUMMIES + Q_TRACK:
-    hline("M3", y, XR + 0.5, BUS_END, 0.3)
+    hline("M3", y, XR + X_CENTRE - 1.2, BUS_END, 0.2)
 
 for name in ("sg13g2_inv_1", "sg13g2_inv_4"):
     target = layout.create_cell(name)
