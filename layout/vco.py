@@ -89,7 +89,7 @@ class Mos:
     def __init__(self, kind, x, y, w, l, ng=1, m=1, gate="top", gap=0.4):
         self.gate, self.y, self.finger = gate, y, w / ng
         self.strips, self.polys, self.right = [], [], x
-        for copy in range(m):
+        for _ in range(m):
             cell, trans = pcell(kind, self.right, y, w="%gu" % w, l="%gu" % l, ng=ng)
             strips = [b for b in cell_boxes(cell, trans, "M1") if b[1] == um(y)]
             self.strips.append(sorted(set(strips)))
@@ -218,25 +218,22 @@ def clashes(x, y1, y2):
     return any(abs(x - ox) < 0.52 and y1 < oy2 + 0.3 and oy1 < y2 + 0.3 for ox, oy1, oy2 in nmos_drops)
 
 
-def bias_group(kind, x, w, l, ng, m, drain, gate, gate_side="left"):
+def bias_group(kind, x, w, l, ng, m, drain, gate):
     nmos = kind == "nmos"
-    margin = 0.8 if gate != drain else 0.0
-    origin = x + (margin if gate_side == "left" else 0.0)
+    diode = gate == drain
+    origin = x if diode else x + 0.8
     bottom = N_TOP - w / ng if nmos else P_BOTTOM
     device = Mos(kind, origin, bottom, w, l, ng, m, gate="top" if nmos else "bottom")
-    gate_y = device.gate_bar(left=margin if gate_side == "left" else 0.0,
-                             right=margin if gate_side == "right" else 0.35 if gate == drain else 0.0)
+    gate_y = device.gate_bar(left=0.0 if diode else 0.8, right=0.35 if diode else 0.0)
     drain_y = device.drain_bar()
     device.sources_to(VSS_RAIL[1] if nmos else VDD_RAIL[0])
     drain_x = device.drains()[0]
     to_track(drain, drain_x, drain_y, nmos)
-    if gate == drain:
+    if diode:
         cut("V1", drain_x, gate_y)
     else:
-        gate_x = origin - 0.4 if gate_side == "left" else device.right + 0.4
-        to_track(gate, gate_x, gate_y, nmos, gate=True)
-    device.end = device.right + (margin if gate_side == "right" else 0.0)
-    return device
+        to_track(gate, origin - 0.4, gate_y, nmos, gate=True)
+    return device.right
 
 
 # tuning stack
@@ -258,38 +255,39 @@ vline("M2", td_x, td_source - 0.15, td_y + 0.15)
 tr_x = mtun_device.left - 0.3
 via1_on(tr_x, tr_y)
 
-# name, w, l, ng, m, drain, gate
+# name      w     l     ng  m  drain    gate
 nmos_groups = [
-    ("Menn", 0.5, 0.13, 1, 1, "enb", "en"),
-    ("Mibx", 0.5, 0.13, 1, 1, "ibias", "enb"),
-    ("Mib", 1, 0.5, 1, 1, "ibias", "ibias"),
-    ("Mfix", 1, 0.5, 1, 2, "vf", "ibias"),
-    ("Mnx", 0.5, 0.13, 1, 1, "vbn", "enb"),
-    ("Mdn", 3, 0.26, 1, 2, "vbn", "vbn"),
-    ("Mcn", 3, 0.26, 1, 4, "vbp", "vbn"),
+    ("Menn",  0.5,  0.13, 1,  1, "enb",   "en"),
+    ("Mibx",  0.5,  0.13, 1,  1, "ibias", "enb"),
+    ("Mib",   1,    0.5,  1,  1, "ibias", "ibias"),
+    ("Mfix",  1,    0.5,  1,  2, "vf",    "ibias"),
+    ("Mnx",   0.5,  0.13, 1,  1, "vbn",   "enb"),
+    ("Mdn",   3,    0.26, 1,  2, "vbn",   "vbn"),
+    ("Mcn",   3,    0.26, 1,  4, "vbp",   "vbn"),
 ]
 pmos_groups = [
-    ("Menp", 1, 0.13, 1, 1, "enb", "en"),
-    ("Mfx", 0.5, 0.13, 1, 1, "vf", "en"),
-    ("Mfd", 2, 0.5, 1, 2, "vf", "vf"),
-    ("Mfm", 2, 0.5, 1, 8, "vbn", "vf"),
-    ("Mtx", 0.5, 0.13, 1, 1, "vt", "en"),
-    ("Mtd", 2, 0.26, 1, 2, "vt", "vt"),
-    ("Mtm", 2, 0.26, 1, 4, "vbn", "vt"),
-    ("Mpx", 0.5, 0.13, 1, 1, "vbp", "en"),
-    ("Mdp", 6, 0.26, 2, 4, "vbp", "vbp"),
+    ("Menp",  1,    0.13, 1,  1, "enb",   "en"),
+    ("Mfx",   0.5,  0.13, 1,  1, "vf",    "en"),
+    ("Mfd",   2,    0.5,  1,  2, "vf",    "vf"),
+    ("Mfm",   2,    0.5,  1,  8, "vbn",   "vf"),
+    ("Mtx",   0.5,  0.13, 1,  1, "vt",    "en"),
+    ("Mtd",   2,    0.26, 1,  2, "vt",    "vt"),
+    ("Mtm",   2,    0.26, 1,  4, "vbn",   "vt"),
+    ("Mpx",   0.5,  0.13, 1,  1, "vbp",   "en"),
+    ("Mdp",   6,    0.26, 2,  4, "vbp",   "vbp"),
 ]
 
 
 def pmos_drops(x, l, drain, gate):
+    first_drain = l + 0.53
     if gate == drain:
-        return [(x + l + 0.53, drain)]
-    return [(x + 0.8 + l + 0.53, drain), (x + 0.4, gate)]
+        return [(x + first_drain, drain)]
+    return [(x + 0.8 + first_drain, drain), (x + 0.4, gate)]
 
 
 x = mten_device.right + 2.0
 for name, w, l, ng, m, drain, gate in nmos_groups:
-    x = bias_group("nmos", x, w, l, ng, m, drain, gate).end + 1.0
+    x = bias_group("nmos", x, w, l, ng, m, drain, gate) + 1.0
 nmos_end = x
 
 # PMOS groups step right until none of their drops meets an NMOS drop
@@ -297,7 +295,7 @@ x = BIAS_X
 for name, w, l, ng, m, drain, gate in pmos_groups:
     while any(clashes(px, BIAS_TRACK[net], P_BOTTOM) for px, net in pmos_drops(x, l, drain, gate)):
         x += 0.2
-    x = bias_group("pmos", x, w, l, ng, m, drain, gate).end + 1.0
+    x = bias_group("pmos", x, w, l, ng, m, drain, gate) + 1.0
 pmos_end = x
 
 XR = max(nmos_end, pmos_end) + 3.5
@@ -317,7 +315,7 @@ resistor = layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": "50u", "b": "
 head = min(cell_boxes(resistor, pya.Trans(1, False, 0, 0), "M1"))
 resistor, trans = pcell("rppd", tr_x - (head[0] + head[2]) / 2000, -3.5 - (head[1] + head[3]) / 2000, 1,
                         w="1u", l="50u", b=0)
-tr_head, vss_head = (box for box in sorted(cell_boxes(resistor, trans, "M1")))
+vss_head = max(cell_boxes(resistor, trans, "M1"))
 via1_on(tr_x, -3.5)
 vline("M2", tr_x, -3.65, tr_y + 0.15)
 rect("M1", vss_head[0] / 1000, vss_head[1] / 1000, vss_head[2] / 1000, VSS_RAIL[0] + 0.2)
@@ -533,7 +531,8 @@ top.insert(pya.CellInstArray(inv_4.cell_index(), pya.Trans(0, False, um(BUFFER_X
 top.insert(pya.CellInstArray(inv_1.cell_index(), pya.Trans(0, True, um(BUFFER_X), um(ROW_HIGH))))
 top.insert(pya.CellInstArray(inv_4.cell_index(), pya.Trans(0, True, um(BUFFER_X + 1.44), um(ROW_HIGH))))
 
-for base, sign, node, port in ((ROW_LOW, 1, 0, "ckp"), (ROW_HIGH, -1, 2, "ckn")):
+# buffer taps on q0 and q2, the second row mirrored onto the shared vdd rail
+for base, sign, node in ((ROW_LOW, 1, 0), (ROW_HIGH, -1, 2)):
     pin_y = base + sign * 1.685
     x = BUFFER_X + 0.47
     cut("V1", x, pin_y)
@@ -551,6 +550,7 @@ for node, tap in ((1, ROW_LOW + 1.685 - Q_TRACK[0]), (3, ROW_HIGH - 1.685 - Q_TR
     vline("M2", x, Q_TRACK[node] - 0.15, Q_TRACK[node] + tap + 0.15)
     cut("V2", x, Q_TRACK[node])
 
+# outputs leave on the right
 for port, y in (("ckp", ROW_LOW + 1.7), ("ckn", ROW_HIGH - 1.7)):
     hline("M3", y, BUFFER_X + 1.44 + 2.39 - 0.15, BLOCK_END, 0.3)
     label("M3", port, BLOCK_END - 0.5, y)
@@ -580,10 +580,14 @@ rect("M1", LEFT_STRAP[0], VSS_RAIL[0], BLOCK_END, VSS_RAIL[1])
 rect("M1", BIAS_X - 1.0, VDD_RAIL[0], BUFFER_X - 1.2, VDD_RAIL[1])
 rect("M1", LEFT_STRAP[0], TOP_RAIL[0], BLOCK_END, TOP_RAIL[1])
 rect("NWell", BIAS_X - 1.0, NWELL_BOTTOM, RING_END + 0.5, VDD_RAIL[1] + 0.24)
+
+# Every ntap1 is drawn 1 um wide, because its PCell adds nBuLay and a
+# narrower one fails NBL.a.
 pcell("ntap1", BIAS_X - 0.6, VDD_RAIL[0], w="%gu" % (RING_END - BIAS_X), l="1u")
 for rail in (VSS_RAIL, TOP_RAIL):
     pcell("ptap1", LEFT_STRAP[1] + 0.4, rail[0], w="%gu" % (RIGHT_STRAP[0] - LEFT_STRAP[1] - 0.8), l="2u")
 
+# side straps join the vss rails and the bank's ground rows
 for x1, x2 in (LEFT_STRAP, RIGHT_STRAP):
     rect("M2", x1, VSS_RAIL[0], x2, TOP_RAIL[1])
     rails = [rail[0] + offset for rail in (VSS_RAIL, TOP_RAIL) for offset in (0.5, 1.5)]
