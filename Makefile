@@ -6,7 +6,7 @@ VENV   := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: loop blocks model logic tables test unit signoff pending
+.PHONY: loop blocks model logic tables test unit signoff drawn pending
 
 # python environment
 $(VENV)/.ready: requirements.txt
@@ -51,6 +51,20 @@ SIGNOFF_JOBS ?= 16
 signoff: $(VENV)/.ready
 	signoff run -j $(SIGNOFF_JOBS) signoff/sscg.toml
 
+# the drawn oscillator: DRC, LVS, extraction and its tuning table on the
+# extracted netlist at every corner
+PDK_ROOT     ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PDK_ROOT
+export KLAYOUT_PATH
+
+build/layout/vco.gds: layout/vco.py
+	mkdir -p build/layout
+	klayout -zz -r layout/vco.py
+
+drawn: $(VENV)/.ready build/layout/vco.gds
+	signoff run -j 3 signoff/vco.toml
+
 pending:
 	@echo "signoff/pending (open items):"
 	@sed 's/^/  /' signoff/pending
@@ -59,4 +73,4 @@ pending:
 # make fails if either does.
 test: $(VENV)/.ready
 	$(MAKE) --no-print-directory pending
-	$(MAKE) --no-print-directory -j2 --output-sync=target unit signoff
+	$(MAKE) --no-print-directory -j3 --output-sync=target unit signoff drawn

@@ -117,12 +117,14 @@ def run_clockpath(ctx, only=None):
     return results
 
 
-def run_step(ctx, step, results):
-    module = importlib.import_module(f"sscg.{step}")
-    found = measure_step(module, ctx, results)
-    results[step] = found
-    for name, (value, run) in found.get("figures", {}).items():
-        emit(name, value, run)
+def run_tuning(ctx, only=None):
+    """The drawn oscillator's whole tuning table. Its configuration lists the
+    oscillator alone, so the bias block that feeds it comes from its schematic."""
+    from sscg import vco
+
+    ctx.extra.append(spice.CIRCUITS / "bias.spice")
+    figures, _ = vco.table_figures(ctx, vco.RUN_DRAWN)
+    emit_all({"figures": figures})
 
 
 def loop_step(name):
@@ -174,7 +176,7 @@ def run_loop(ctx):
 
 def main():
     parser = argparse.ArgumentParser(description="point-spread block and loop benches")
-    parser.add_argument("bench", choices=["blocks", "clockpath", "loop"])
+    parser.add_argument("bench", choices=["blocks", "clockpath", "loop", "tuning"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
     parser.add_argument("--only", nargs="*", help="block steps to run (outside signoff)")
@@ -197,7 +199,8 @@ def main():
             run_loop(ctx)
         else:
             os.nice(BLOCKS_NICE)
-            (run_clockpath if args.bench == "clockpath" else run_blocks)(ctx, args.only)
+            bench = {"blocks": run_blocks, "clockpath": run_clockpath, "tuning": run_tuning}
+            bench[args.bench](ctx, args.only)
     except SimulationError as exc:
         print(f"simulation failed: {exc}", file=sys.stderr)
         return 1

@@ -45,6 +45,7 @@ class Context:
     log: list = field(default_factory=list)
     cpu: dict = field(default_factory=dict)
     counts: dict = field(default_factory=dict)
+    extra: list = field(default_factory=list)
 
     @classmethod
     def from_signoff(cls):
@@ -86,7 +87,8 @@ class Context:
     def includes(self):
         # the kit's cells that only the benches use (drivers, loads) come last;
         # cells the netlist already holds keep its copy
-        return f".include {self.header}\n.include {self.netlist}\n.include {STDCELLS}\n"
+        blocks = "".join(f".include {path}\n" for path in self.extra)
+        return f".include {self.header}\n.include {self.netlist}\n{blocks}.include {STDCELLS}\n"
 
 
 SPICEINIT = """set num_threads=1

@@ -11,6 +11,7 @@ from .measure import checked_series
 from .spice import SimulationError, load_deck, read_wrdata, run_deck
 
 RUN       = "vco_tuning (schematic, fed by the bias block)"
+RUN_DRAWN = "vco_tuning (extracted, capacitance only, fed by the bias block)"
 BANDS     = 32
 VC        = [0.4, 0.5, 0.6, 0.7, 0.8]
 GAIN_AT   = [0.4, 0.6, 0.8]
@@ -363,8 +364,8 @@ def read_table(ctx, folders):
     return np.array(freq), power, read_bias(folders[0] / "vco_band_0")
 
 
-def measure(ctx, results):
-    vmid = mid_level(results)
+def table_figures(ctx, run=RUN):
+    """The whole tuning table of the corner and its range, gain and power figures."""
     folders, off_power = run_tuning(ctx)
     table, power, ibias = read_table(ctx, folders)
 
@@ -374,29 +375,37 @@ def measure(ctx, results):
     power_w = power[band_600][VC.index(0.6)]
 
     figures = {
-        "vco_low_mhz": (float(table[:, 0].min() / 1e6), RUN),
-        "vco_high_mhz": (float(table[:, -1].max() / 1e6), RUN),
-        "band_overlap_pct": (float(overlap), RUN),
-        "kvco_over_f_min": (float(min(gains[0.6])), RUN),
-        "kvco_over_f_max": (float(max(gains[0.6])), RUN),
-        "kvco_over_f_0v4_min": (float(min(gains[0.4])), RUN),
-        "kvco_over_f_0v4_max": (float(max(gains[0.4])), RUN),
-        "kvco_over_f_0v8_min": (float(min(gains[0.8])), RUN),
-        "kvco_over_f_0v8_max": (float(max(gains[0.8])), RUN),
-        "vco_power_mw": (float(power_w * 1e3), RUN),
-        "vco_ibias_ua": (ibias * 1e6, RUN),
+        "vco_low_mhz": (float(table[:, 0].min() / 1e6), run),
+        "vco_high_mhz": (float(table[:, -1].max() / 1e6), run),
+        "band_overlap_pct": (float(overlap), run),
+        "kvco_over_f_min": (float(min(gains[0.6])), run),
+        "kvco_over_f_max": (float(max(gains[0.6])), run),
+        "kvco_over_f_0v4_min": (float(min(gains[0.4])), run),
+        "kvco_over_f_0v4_max": (float(max(gains[0.4])), run),
+        "kvco_over_f_0v8_min": (float(min(gains[0.8])), run),
+        "kvco_over_f_0v8_max": (float(max(gains[0.8])), run),
+        "vco_power_mw": (float(power_w * 1e3), run),
+        "vco_ibias_ua": (ibias * 1e6, run),
     }
+    return figures, dict(table=table, power_w=float(power_w), band_600=band_600, gains=gains,
+                         pair=pair, off_power=float(off_power), ibias=ibias)
+
+
+def measure(ctx, results):
+    vmid = mid_level(results)
+    figures, found = table_figures(ctx)
+    table, gains, pair = found["table"], found["gains"], found["pair"]
     data = {
         "vc": list(VC),
         "freq_hz": table.tolist(),
-        "power_w": float(power_w),
-        "band_600": band_600,
+        "power_w": found["power_w"],
+        "band_600": found["band_600"],
         "kvco_over_f": [float(gain) for gain in gains[0.6]],
         "kvco_over_f_0v4": [float(gain) for gain in gains[0.4]],
         "kvco_over_f_0v8": [float(gain) for gain in gains[0.8]],
         "overlap_pair": (pair, pair + 1),
-        "off_power_w": float(off_power),
-        "ibias": ibias,
+        "off_power_w": found["off_power"],
+        "ibias": found["ibias"],
         "vmid": vmid,
     }
     return {"figures": figures, "data": data}
