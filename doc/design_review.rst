@@ -30,8 +30,10 @@ and runs in CI.
      - high
      - Adjacent step at most 16 %, five bank bits, bank resized after the first extraction.
      - ``band_overlap_pct`` in the blocks bench at every corner and at the crossings
-       (schematic). The extracted oscillator comes with the layout.
-     - covered (schematic)
+       (schematic), and in the tuning bench of the drawn oscillator (extracted).
+     - covered: band_overlap_pct 82.4, 76.5 and 84.8 % at tt, ss and ff on the extracted
+       oscillator (signoff run of the drawn oscillator's configuration, tuning bench); the
+       blocks and loop benches still run the schematic
    * - R2
      - One-sided bisection with 5 % acceptance rejects healthy bands and closes without spreading.
      - high

@@ -44,9 +44,11 @@ verdict SIGNOFF OPEN, exit 0, after 22 minutes on 8 cores): the blocks and
 clockpath benches at tt_1v20_27C, ss_1v14_125C and ff_1v26_m40C, every block
 fed by the bias block, five fixed-seed mismatch samples at the typical
 corner, the loop bench at the three corners and the logic bench. Model figures come from the phase-domain model fitted to the
-block runs of the same bench at the same corner. No layout is drawn yet, so
-every figure is from the schematic or the model. Rows with no figure are
-not built yet and are listed in `signoff/pending`.
+block runs of the same bench at the same corner. These benches still run
+the oscillator's schematic with its estimated wire loads, so every figure in
+this table is from the schematic or the model. The drawn oscillator's own
+rows follow below. Rows with no figure are not built yet and are listed in
+`signoff/pending`.
 
 | Row | Figure | tt | Nearest the limit | Limit | Source |
 |---|---|---|---|---|---|
@@ -121,6 +123,24 @@ the 8 cores.
 | ss_1v14_125C | 76.2 | 19.0 | 1.076 | 0.5037 | -0.0005 | 0.960 | 2.01 | 3.01 | 542 | 754 | 19 |
 | ff_1v26_m40C | 7.1 | 33.7 | 1.076 | 0.5027 | -0.0004 | 0.951 | 3.31 | 2.17 | 576 | 788 | 19 |
 
+The oscillator with its band bank is drawn by `layout/vco.py` in 189.2 by
+63.6 um (12040 um2), and `signoff/vco.toml` checks it alone: DRC, LVS,
+extraction of capacitance only, and the whole tuning table on the extracted
+netlist at each corner, fed by the bias block. The table below gives its
+rows from `make drawn` on commit 013ddf5 (verdict SIGNOFF PASS), all from the
+extracted netlist.
+
+| Row | Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| range_low | vco_low_mhz | 210.0 | 176.0 | 255.3 | 298.5 max MHz |
+| range_high | vco_high_mhz | 712.7 | 604.2 | 821.3 | 600 min MHz |
+| band_overlap | band_overlap_pct | 82.4 | 76.5 | 84.8 | 10 min % |
+
+The extracted ring runs at 0.89 to 0.92 of the schematic's top frequency,
+so range_high holds at ss by 0.7 %. Its layout is shown below.
+
+![Oscillator layout](doc/plots/vco_layout.png)
+
 The analog blocks draw 2.56 mW at 600 MHz at the typical corner with the
 output buffer into 0.5 pF (power_mw of the ten transistor cycles). The
 logic's power and area come from the flow, which is not built yet; its Yosys
@@ -128,8 +148,9 @@ synthesis of `sscg_ctrl` to the kit's cells, run outside CI, maps it to 4257
 cells.
 
 Items that are not met or not built yet are listed in `signoff/pending`,
-which CI prints: the jitter estimate, the logic's flow, the drawn
-oscillator, a second circuit fault and the layout fault, the make targets
+which CI prints: the jitter estimate, the logic's flow, the extracted
+oscillator in the blocks and loop benches, a second circuit fault and the
+layout fault, the make targets
 `layout`, `sweep` and `datasheet`, two findings at the corner crossings,
 the pump charge figure under mismatch, and three departures from the plan
 (the blocks of the trim runs, the read of the loop's G_m and the divider and
@@ -152,7 +173,7 @@ Both need the `signoff` command, which the project uses as its sign-off tool
 and does not ship. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. While items stand in `signoff/pending` the verdict is
 `SIGNOFF OPEN`. The benches also need ngspice 45 with d_cosim, Icarus Verilog,
-Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python packages (NumPy,
+Yosys, KLayout, Magic, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python packages (NumPy,
 SciPy, matplotlib, pytest, cocotb) are installed into `.venv` by the first
 make target.
 
@@ -166,7 +187,8 @@ The make targets are listed below.
 | `make logic` | the logic's cocotb bench around the model and the Icarus reset test |
 | `make tables` | the logic bench's tuning tables from the blocks bench at the three corners |
 | `make unit` | the measurement, model and logic-helper tests (pytest) |
-| `make test` | the pending list, then `unit` beside `signoff run -j 16 signoff/sscg.toml` (every bench at once) |
+| `make drawn` | the drawn oscillator: its layout into `build/layout`, then `signoff run signoff/vco.toml` (DRC, LVS, extraction, tuning table at each corner) |
+| `make test` | the pending list, then `unit` beside `signoff run -j 16 signoff/sscg.toml` (every bench at once) and `make drawn` |
 
 The corner crossings (ss at -40 C, ff at 125 C and 1.14 V, tt with wcs and
 bcs passives) are run outside CI by `benches/crossings.py`, which writes

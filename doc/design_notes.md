@@ -239,6 +239,44 @@ its fix. Figures are from schematic runs at the corner named.
     | band_hold_vc_min_v | 0.5068, 0.5116 | 0.5028, 0.5027 | 0.5119, 0.5130 |
     | band_hold_vc_max_v | 0.7092, 0.7090 | 0.6767, 0.6767 | 0.6469, 0.6473 |
 
+### Drawn oscillator
+
+16. **Wiring of the drawn ring.** The oscillator is drawn by
+    `layout/vco.py` in 189.2 by 63.6 um (12040 um2 in the signoff run of
+    `signoff/vco.toml` by `make drawn` on commit 013ddf5). Four equal slices, one a ring node, each hold the X
+    inverter and the Y latch half that drive their node, with the node's
+    bank of 31 units right above it and each switch under its bottom plate.
+    The nodes run on Metal3 through a channel between the PMOS and NMOS
+    rows, with a vss track beside q0 and q3, and the V2I and starve bias sit
+    at the left end, the output inverters at the right. DRC, LVS and
+    extraction (capacitance only) pass. The extraction gives each ring node
+    48.6 to 49.2 fF of wiring (1.2 % apart) against the 10 fF that the
+    schematic estimates: about 15 fF from the bank's straps to the unit's
+    own bottom plates, 9 to 13 fF to the other ring nodes, 11 to 15 fF to
+    vss and 5 fF to the starved rails. vbn and vbp carry 48 and 67 fF
+    against 8 fF, most of vbp's to vdd through the well.
+
+    The tuning table on the extracted netlist, fed by the bias block as in
+    the blocks bench (the same run's tuning bench),
+    against the schematic with its estimates (clean-clone CI run of
+    b962569):
+
+    | Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C |
+    |---|---|---|---|
+    | vco_high_mhz, extracted and schematic | 712.7, 790.5 | 604.2, 678.8 | 821.3, 897.8 |
+    | vco_low_mhz, extracted and schematic | 210.0, 220.7 | 176.0, 185.5 | 255.3, 268.9 |
+    | extracted over schematic, top and bottom | 0.902, 0.951 | 0.890, 0.949 | 0.915, 0.949 |
+    | kvco_over_f_min (/V), extracted and schematic | 0.654, 0.649 | 0.538, 0.538 | 0.690, 0.693 |
+    | vco_power_mw at 600 MHz, extracted and schematic | 1.795, 1.792 | 1.350, 1.357 | 2.420, 2.414 |
+
+    Every range row holds on the extracted netlist, but vco_high_mhz at ss
+    is only 0.7 % above the 600 MHz of range_high. The gain over frequency
+    and the power at 600 MHz stay within 1 %. vco_ibias_ua reads 11.93, 10.21 and 13.07 uA against
+    11.05, 9.68 and 12.25 uA on the schematic; its cause is not found. Each
+    finger of the extracted netlist is a device of its own, 502 transistors
+    against 74, so a tuning run takes about four times the CPU time of the
+    schematic's (130 to 160 s a band group against about 30).
+
 ## 2 Detector, pumps and filter
 
 1. **Gate-switched cascodes.** Switching the cascode gates took over 1 ns to
