@@ -62,7 +62,11 @@ build/layout/vco.gds: layout/vco.py
 	mkdir -p build/layout
 	klayout -zz -r layout/vco.py
 
-drawn: $(VENV)/.ready build/layout/vco.gds
+build/layout/vco_merged.spice: build/layout/vco.gds layout/vco_netlist.py
+	signoff extract -D merged= signoff/vco.toml vco
+	python3 layout/vco_netlist.py build/extracted/vco.spice $@
+
+drawn: $(VENV)/.ready build/layout/vco_merged.spice
 	signoff run -j 3 signoff/vco.toml
 
 pending:
