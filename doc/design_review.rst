@@ -31,7 +31,7 @@ and runs in CI.
      - Adjacent step at most 16 %, five bank bits, bank resized after the first extraction.
      - ``band_overlap_pct`` in the blocks bench at every corner and at the crossings
        (schematic), and in the tuning bench of the drawn oscillator (extracted).
-     - covered: band_overlap_pct 82.4, 76.5 and 84.8 % at tt, ss and ff on the extracted
+     - covered: band_overlap_pct 80.3, 74.0 and 83.8 % at tt, ss and ff on the extracted
        oscillator (signoff run of the drawn oscillator's configuration, tuning bench); the
        blocks and loop benches still run the schematic
    * - R2

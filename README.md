@@ -125,19 +125,23 @@ the 8 cores.
 
 The oscillator with its band bank is drawn by `layout/vco.py` in 189.2 by
 63.6 um (12040 um2), and `signoff/vco.toml` checks it alone: DRC, LVS,
-extraction of capacitance only, and the whole tuning table on the extracted
-netlist at each corner, fed by the bias block. The table below gives its
-rows from `make drawn` on commit 013ddf5 (verdict SIGNOFF PASS), all from the
-extracted netlist.
+extraction of capacitance only, and the whole tuning table at each corner
+on the extracted netlist, with Magic's parallel fingers merged into devices
+of ng fingers as the schematic draws them, fed by the bias block. The table
+below gives its rows from `make drawn` on commit 0e7ccd3
+(verdict SIGNOFF PASS), all from the extracted netlist.
 
 | Row | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| range_low | vco_low_mhz | 210.0 | 176.0 | 255.3 | 298.5 max MHz |
-| range_high | vco_high_mhz | 712.7 | 604.2 | 821.3 | 600 min MHz |
-| band_overlap | band_overlap_pct | 82.4 | 76.5 | 84.8 | 10 min % |
+| range_low | vco_low_mhz | 216.5 | 181.3 | 264.7 | 298.5 max MHz |
+| range_high | vco_high_mhz | 789.9 | 670.7 | 908.7 | 600 min MHz |
+| band_overlap | band_overlap_pct | 80.3 | 74.0 | 83.8 | 10 min % |
 
-The extracted ring runs at 0.89 to 0.92 of the schematic's top frequency,
-so range_high holds at ss by 0.7 %. Its layout is shown below.
+The extracted ring runs at 0.98 to 1.01 of the schematic with its estimated
+wire loads and at 0.90 of the bare schematic's top frequency at tt. A
+planted layout slip, the band lines of bits 0 and 1 swapped at the bank
+(`tests/faults/vco_band_lines_swapped.patch`), is caught by LVS in the
+faults check of the same configuration. The layout is shown below.
 
 ![Oscillator layout](doc/plots/vco_layout.png)
 
@@ -149,12 +153,12 @@ cells.
 
 Items that are not met or not built yet are listed in `signoff/pending`,
 which CI prints: the jitter estimate, the logic's flow, the extracted
-oscillator in the blocks and loop benches, a second circuit fault and the
-layout fault, the make targets
-`layout`, `sweep` and `datasheet`, two findings at the corner crossings,
-the pump charge figure under mismatch, and three departures from the plan
-(the blocks of the trim runs, the read of the loop's G_m and the divider and
-output buffer in a bench of their own). The crossings are recorded in `doc/results/crossings.txt`. The plots
+oscillator in the blocks and loop benches, a second circuit fault, the make
+targets `layout`, `sweep` and `datasheet`, two findings at the corner
+crossings, the pump charge figure under mismatch, and three departures from
+the plan (the blocks of the trim runs, the read of the loop's G_m and the
+divider and output buffer in a bench of their own). The crossings are
+recorded in `doc/results/crossings.txt`. The plots
 in `doc/plots` are made by `doc/plots/make_plots.py` from one loop bench
 run.
 
@@ -187,7 +191,7 @@ The make targets are listed below.
 | `make logic` | the logic's cocotb bench around the model and the Icarus reset test |
 | `make tables` | the logic bench's tuning tables from the blocks bench at the three corners |
 | `make unit` | the measurement, model and logic-helper tests (pytest) |
-| `make drawn` | the drawn oscillator: its layout into `build/layout`, then `signoff run signoff/vco.toml` (DRC, LVS, extraction, tuning table at each corner) |
+| `make drawn` | the drawn oscillator: its layout and merged extracted netlist into `build/layout`, then `signoff run signoff/vco.toml` (DRC, LVS, extraction, tuning table at each corner, the layout fault) |
 | `make test` | the pending list, then `unit` beside `signoff run -j 16 signoff/sscg.toml` (every bench at once) and `make drawn` |
 
 The corner crossings (ss at -40 C, ff at 125 C and 1.14 V, tt with wcs and

@@ -243,8 +243,8 @@ its fix. Figures are from schematic runs at the corner named.
 
 16. **Wiring of the drawn ring.** The oscillator is drawn by
     `layout/vco.py` in 189.2 by 63.6 um (12040 um2 in the signoff run of
-    `signoff/vco.toml` by `make drawn` on commit 013ddf5). Four equal slices, one a ring node, each hold the X
-    inverter and the Y latch half that drive their node, with the node's
+    `signoff/vco.toml`). Four equal slices, one a ring node, each hold the
+    X inverter and the Y latch half that drive their node, with the node's
     bank of 31 units right above it and each switch under its bottom plate.
     The nodes run on Metal3 through a channel between the PMOS and NMOS
     rows, with a vss track beside q0 and q3, and the V2I and starve bias sit
@@ -256,26 +256,40 @@ its fix. Figures are from schematic runs at the corner named.
     vss and 5 fF to the starved rails. vbn and vbp carry 48 and 67 fF
     against 8 fF, most of vbp's to vdd through the well.
 
-    The tuning table on the extracted netlist, fed by the bias block as in
-    the blocks bench (the same run's tuning bench),
-    against the schematic with its estimates (clean-clone CI run of
-    b962569):
+    Magic writes every finger as a transistor of its own, 502 where the
+    schematic has 74 with their finger counts, and the kit's model gives a
+    finger simulated alone more capacitance than the same finger inside a
+    device of ng fingers: at 0.6 V, 9 fingers of 3 um alone took 62.0 fF of
+    gate and 17.6 fF of drain capacitance against 52.4 and 12.9 fF for one
+    device of 9 fingers, with the same drain current to four digits (ngspice
+    .op and .ac at 1 MHz, tt). With Magic's netlist as written, the ring ran
+    10 % slower than with the same netlist merged (712.7 against 789.9 MHz at
+    the top of the table at tt) and each tuning run took about four times the
+    CPU time (130 to 160 s a band group against about 35). The benches
+    therefore simulate Magic's netlist with parallel fingers merged into one
+    device of ng fingers and parallel MIM units into one device of m units,
+    as the schematic draws them, with every wiring capacitor kept
+    (`layout/vco_netlist.py`). The tuning table on that netlist, fed by the
+    bias block as in the blocks bench (signoff run of `signoff/vco.toml` by
+    `make drawn` on commit 0e7ccd3, tuning bench), against the schematic with its estimated
+    wire loads (clean-clone CI run of b962569):
 
     | Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C |
     |---|---|---|---|
-    | vco_high_mhz, extracted and schematic | 712.7, 790.5 | 604.2, 678.8 | 821.3, 897.8 |
-    | vco_low_mhz, extracted and schematic | 210.0, 220.7 | 176.0, 185.5 | 255.3, 268.9 |
-    | extracted over schematic, top and bottom | 0.902, 0.951 | 0.890, 0.949 | 0.915, 0.949 |
-    | kvco_over_f_min (/V), extracted and schematic | 0.654, 0.649 | 0.538, 0.538 | 0.690, 0.693 |
-    | vco_power_mw at 600 MHz, extracted and schematic | 1.795, 1.792 | 1.350, 1.357 | 2.420, 2.414 |
+    | vco_high_mhz, extracted and schematic | 789.9, 790.5 | 670.7, 678.8 | 908.7, 897.8 |
+    | vco_low_mhz, extracted and schematic | 216.5, 220.7 | 181.3, 185.5 | 264.7, 268.9 |
+    | extracted over schematic, top and bottom | 0.999, 0.981 | 0.988, 0.977 | 1.012, 0.984 |
+    | band_overlap_pct, extracted and schematic | 80.3, 81.7 | 74.0, 75.4 | 83.8, 85.1 |
+    | kvco_over_f_min (/V), extracted and schematic | 0.654, 0.649 | 0.536, 0.538 | 0.693, 0.693 |
+    | vco_power_mw at 600 MHz, extracted and schematic | 1.789, 1.792 | 1.350, 1.357 | 2.407, 2.414 |
 
-    Every range row holds on the extracted netlist, but vco_high_mhz at ss
-    is only 0.7 % above the 600 MHz of range_high. The gain over frequency
-    and the power at 600 MHz stay within 1 %. vco_ibias_ua reads 11.93, 10.21 and 13.07 uA against
-    11.05, 9.68 and 12.25 uA on the schematic; its cause is not found. Each
-    finger of the extracted netlist is a device of its own, 502 transistors
-    against 74, so a tuning run takes about four times the CPU time of the
-    schematic's (130 to 160 s a band group against about 30).
+    In frequency the estimated wire loads come close to the extraction. At
+    the top of the table every bank switch is off, so the 15 fF onto the
+    bottom plates hang on floating plates, and 11 to 15 fF go to vss against
+    the 10 fF estimated. Without the estimates the schematic's top at tt is
+    874.0 MHz, so the drawn wiring costs the ring 10 % there. vco_ibias_ua reads 11.24, 10.35 and 13.03 uA against 11.05,
+    9.68 and 12.25 uA on the schematic, and 11.93, 10.21 and 13.07 uA on
+    Magic's unmerged netlist; its cause is not found.
 
 ## 2 Detector, pumps and filter
 
