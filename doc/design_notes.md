@@ -1421,6 +1421,19 @@ departure from 2.5 and 1.0 uA.
    machine of two cores the 163 CPU minutes would take about 82 minutes, as
    the plan's budget of about 230 CPU minutes in all allows.
 
+51. **CI time with the drawn oscillator.** make test now also draws the
+   oscillator and runs its own configuration beside the sign-off of the
+   chip. Its tuning bench took 1504 CPU s at the three corners on Magic's
+   netlist as written (clean-clone CI run of 278d6e6) and 312 CPU s with
+   the fingers merged (clean-clone CI run of f110299, section 1, note 16),
+   and DRC, LVS, extraction and the layout fault took 13, 3, 3 and 9 s.
+   The run of f110299 took 1270 s, 21 minutes, and 160 CPU minutes in all,
+   against 1314 s and 163 CPU minutes for the run of b962569 without the
+   drawn oscillator: the loop bench took 1907 to 2233 CPU s a corner, the
+   blocks bench 200 to 225, the clockpath bench 240 to 263 and a mismatch
+   sample 148 to 161. The spread between runs of the same benches is a few
+   percent.
+
 ## 7 Corner crossings
 
 The blocks bench was run once outside CI at the crossings that the
