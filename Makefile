@@ -58,7 +58,8 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK_ROOT
 export KLAYOUT_PATH
 
-build/layout/vco.gds: layout/vco.py
+# the layout script also writes the LVS copy of the schematic
+build/layout/vco.gds: layout/vco.py circuits/vco.spice
 	mkdir -p build/layout
 	klayout -zz -r layout/vco.py
 

@@ -123,7 +123,9 @@ def run_tuning(ctx, only=None):
     from sscg import vco
 
     ctx.extra.append(spice.CIRCUITS / "bias.spice")
-    figures, _ = vco.table_figures(ctx, vco.RUN_DRAWN)
+    # signoff sim --schematic hands over the schematic, whose figures must say so
+    extracted = "extracted" in ctx.netlist.read_text().split("\n", 1)[0]
+    figures, _ = vco.table_figures(ctx, vco.RUN_DRAWN if extracted else vco.RUN)
     emit_all({"figures": figures})
 
 
