@@ -6,6 +6,7 @@ import argparse
 import importlib
 import inspect
 import os
+import re
 import sys
 import threading
 import time
@@ -124,7 +125,7 @@ def run_tuning(ctx, only=None):
 
     ctx.extra.append(spice.CIRCUITS / "bias.spice")
     # signoff sim --schematic hands over the schematic, whose figures must say so
-    extracted = "extracted" in ctx.netlist.read_text().split("\n", 1)[0]
+    extracted = re.search(r"^\* vco, extracted by", ctx.netlist.read_text(), re.M) is not None
     figures, _ = vco.table_figures(ctx, vco.RUN_DRAWN if extracted else vco.RUN)
     emit_all({"figures": figures})
 
