@@ -1,6 +1,8 @@
 * ----------------------------------------------------------------------------
 * vco.spice: two-stage starved ring oscillator with band bank
 * ----------------------------------------------------------------------------
+* The block is drawn (layout/vco.py); its wire loads come from the extraction,
+* which every bench simulates, so the schematic carries none.
 .subckt vco vc band4 band3 band2 band1 band0 en ibias ckp ckn vdd vss
 
 * ------------------------------------------------------------------ enable ----
@@ -132,63 +134,5 @@ Xbp1 ckpb q0   vdd vss sg13g2_inv_1
 Xbp2 ckp  ckpb vdd vss sg13g2_inv_4
 Xbn1 cknb q2   vdd vss sg13g2_inv_1
 Xbn2 ckn  cknb vdd vss sg13g2_inv_4
-
-* -------------------------------------------------------------- wire loads ----
-* estimated: ring nodes cross the bank and both latches
-Cwq0   q0    vss 10f
-Cwq1   q1    vss 10f
-Cwq2   q2    vss 10f
-Cwq3   q3    vss 10f
-* bias lines run along all eight starved inverters
-Cwvbp  vbp   vss 8f
-Cwvbn  vbn   vss 8f
-Cwvf   vf    vss 2f
-Cwvt   vt    vss 2f
-Cwtd   td    vss 1f
-Cwtr   tr    vss 1f
-Cwib   ibias vss 3f
-Cwenb  enb   vss 3f
-Cwckpb ckpb  vss 2f
-Cwcknb cknb  vss 2f
-Cwckp  ckp   vss 3f
-Cwckn  ckn   vss 3f
-* starved rails are local
-Cwx0p  x0p   vss 1f
-Cwx0n  x0n   vss 1f
-Cwx1p  x1p   vss 1f
-Cwx1n  x1n   vss 1f
-Cwx2p  x2p   vss 1f
-Cwx2n  x2n   vss 1f
-Cwx3p  x3p   vss 1f
-Cwx3n  x3n   vss 1f
-Cwy0p  y0p   vss 1f
-Cwy0n  y0n   vss 1f
-Cwy1p  y1p   vss 1f
-Cwy1n  y1n   vss 1f
-Cwy2p  y2p   vss 1f
-Cwy2n  y2n   vss 1f
-Cwy3p  y3p   vss 1f
-Cwy3n  y3n   vss 1f
-* bank bottom plates, plate and strap to the switch
-Cwq0b0 q0b0   vss 1f
-Cwq0b1 q0b1   vss 1f
-Cwq0b2 q0b2   vss 1.5f
-Cwq0b3 q0b3   vss 2f
-Cwq0b4 q0b4   vss 3f
-Cwq1b0 q1b0   vss 1f
-Cwq1b1 q1b1   vss 1f
-Cwq1b2 q1b2   vss 1.5f
-Cwq1b3 q1b3   vss 2f
-Cwq1b4 q1b4   vss 3f
-Cwq2b0 q2b0   vss 1f
-Cwq2b1 q2b1   vss 1f
-Cwq2b2 q2b2   vss 1.5f
-Cwq2b3 q2b3   vss 2f
-Cwq2b4 q2b4   vss 3f
-Cwq3b0 q3b0   vss 1f
-Cwq3b1 q3b1   vss 1f
-Cwq3b2 q3b2   vss 1.5f
-Cwq3b3 q3b3   vss 2f
-Cwq3b4 q3b4   vss 3f
 
 .ends vco

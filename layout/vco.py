@@ -5,7 +5,6 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco.py
 
 import os
-import re
 import struct
 import zlib
 
@@ -13,7 +12,6 @@ import pya
 
 PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
 GDS = "build/layout/vco.gds"
-LVS = "build/layout/vco_lvs.spice"
 PNG = "doc/plots/vco_layout.png"
 
 LAYERS = {
@@ -607,10 +605,6 @@ for name, region in shapes.items():
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
-
-# LVS copy of the schematic: the Cw* wire loads are ideal and go with extraction
-with open("circuits/vco.spice") as source, open(LVS, "w") as target:
-    target.writelines(line for line in source if not re.match(r"\s*Cw", line, re.I))
 
 # picture, marked as generated
 shown = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)}

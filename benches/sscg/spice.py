@@ -20,6 +20,9 @@ OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 STDCELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 LEAF_BLOCKS = ["pfd", "cp12", "cp3", "lf", "vco", "mmd", "bias", "outbuf"]
+# Drawn blocks are simulated from their extraction, as under signoff; make
+# builds it from the layout.
+DRAWN = {"vco": ROOT / "build" / "layout" / "vco_merged.spice"}
 
 # corners of the locked limits, for runs outside signoff
 CORNERS = {
@@ -77,7 +80,10 @@ class Context:
         netlist = workdir / "cells.spice"
         parts = []
         for block in LEAF_BLOCKS:
-            path = CIRCUITS / f"{block}.spice"
+            path = DRAWN.get(block, CIRCUITS / f"{block}.spice")
+            if block in DRAWN and not path.exists():
+                raise SystemExit(f"{path.relative_to(ROOT)} is missing: the drawn {block} is simulated "
+                                 f"from its extraction; run make {path.relative_to(ROOT)}")
             if path.exists():
                 parts.append(path.read_text())
         netlist.write_text("\n".join(parts))
