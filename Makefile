@@ -6,7 +6,7 @@ VENV   := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: loop blocks model logic tables test unit signoff drawn pending
+.PHONY: loop blocks model logic layout tables test unit signoff drawn pending
 
 # python environment
 $(VENV)/.ready: requirements.txt
@@ -15,14 +15,30 @@ $(VENV)/.ready: requirements.txt
 	$(VENV)/bin/python3 -m pip install --quiet -r requirements.txt
 	touch $@
 
+# the drawn oscillator, which every bench simulates from its extraction with
+# the fingers merged
+PDK_ROOT     ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PDK_ROOT
+export KLAYOUT_PATH
+MERGED := build/layout/vco_merged.spice
+
+build/layout/vco.gds: layout/vco.py circuits/vco.spice
+	mkdir -p build/layout
+	klayout -zz -r layout/vco.py
+
+$(MERGED): build/layout/vco.gds layout/vco_netlist.py
+	signoff extract -D merged= signoff/vco.toml vco
+	python3 layout/vco_netlist.py build/extracted/vco.spice $@
+
 # benches at one corner
 LOOP_DIR := build/loop/$(CORNER)
 LOOP_RUN := $(LOOP_DIR)/spec/loop/$(CORNER)
 
-loop: $(VENV)/.ready
+loop: $(VENV)/.ready $(MERGED)
 	signoff sim signoff/sscg.toml loop --corner $(CORNER) --samples 0 --out $(LOOP_DIR)
 
-blocks: $(VENV)/.ready
+blocks: $(VENV)/.ready $(MERGED)
 	signoff sim signoff/sscg.toml blocks clockpath --corner $(CORNER) --samples 0
 
 # model fitted at CORNER against the loop's settling run there, which the
@@ -36,7 +52,7 @@ model: $(VENV)/.ready
 logic: $(VENV)/.ready
 	signoff sim signoff/sscg.toml logic --corner tt_1v20_27C
 
-tables: $(VENV)/.ready
+tables: $(VENV)/.ready $(MERGED)
 	python3 benches/logic/tuning_tables.py
 
 # tests and the whole sign-off
@@ -48,26 +64,17 @@ unit: $(VENV)/.ready
 # a core; the blocks bench runs niced instead.
 SIGNOFF_JOBS ?= 16
 
-signoff: $(VENV)/.ready
+signoff: $(VENV)/.ready $(MERGED)
 	signoff run -j $(SIGNOFF_JOBS) signoff/sscg.toml
 
-# the drawn oscillator: DRC, LVS, extraction and its tuning table on the
-# extracted netlist at every corner
-PDK_ROOT     ?= /opt/pdk
-KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export PDK_ROOT
-export KLAYOUT_PATH
+# the oscillator drawn, checked (DRC, LVS) and extracted, then the loop bench
+# on its extraction at CORNER; drawn is its whole sign-off, tuning table and
+# layout fault included
+layout: $(VENV)/.ready $(MERGED)
+	signoff run signoff/vco.toml --only drc,lvs,pex
+	$(MAKE) --no-print-directory loop
 
-# the layout script also writes the LVS copy of the schematic
-build/layout/vco.gds: layout/vco.py circuits/vco.spice
-	mkdir -p build/layout
-	klayout -zz -r layout/vco.py
-
-build/layout/vco_merged.spice: build/layout/vco.gds layout/vco_netlist.py
-	signoff extract -D merged= signoff/vco.toml vco
-	python3 layout/vco_netlist.py build/extracted/vco.spice $@
-
-drawn: $(VENV)/.ready build/layout/vco_merged.spice
+drawn: $(VENV)/.ready $(MERGED)
 	signoff run -j 3 signoff/vco.toml
 
 pending:

@@ -6,7 +6,6 @@ import argparse
 import importlib
 import inspect
 import os
-import re
 import sys
 import threading
 import time
@@ -124,9 +123,7 @@ def run_tuning(ctx, only=None):
     from sscg import vco
 
     ctx.extra.append(spice.CIRCUITS / "bias.spice")
-    # signoff sim --schematic hands over the schematic, whose figures must say so
-    extracted = re.search(r"^\* vco, extracted by", ctx.netlist.read_text(), re.M) is not None
-    figures, _ = vco.table_figures(ctx, vco.RUN_DRAWN if extracted else vco.RUN)
+    figures, _ = vco.table_figures(ctx)
     emit_all({"figures": figures})
 
 

@@ -456,3 +456,43 @@ def test_run_toward_needs_falling_frequency(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, at_06)
     with pytest.raises(SimulationError, match="does not fall"):
         vco.run_toward(Corner(), 600e6)
+
+
+# ----------------------------------------------------------------------------
+# Oscillator view named in the run labels
+# ----------------------------------------------------------------------------
+def view_context(tmp_path, text):
+    from sscg.spice import Context
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    return Context(corner="tt_1v20_27C", vdd=1.2, temp=27, header=tmp_path / "h.spice",
+                   netlist=netlist, workdir=tmp_path)
+
+
+def test_view_of_extracted_netlist(tmp_path):
+    from sscg.spice import oscillator_view, views
+
+    ctx = view_context(tmp_path, "* pfd\n* vco, extracted by the project\n.subckt vco vc\n.ends\n")
+    assert oscillator_view(ctx) == "extracted"
+    assert views(ctx) == "schematic, oscillator extracted"
+    assert "extracted oscillator" in vco.run_name(ctx)
+
+
+def test_view_of_schematic_netlist(tmp_path):
+    from sscg.spice import oscillator_view, views
+
+    # a comment that only mentions extraction is not the heading
+    ctx = view_context(tmp_path, "* vco\n.subckt vco vc\n* wire loads come from the extraction\n.ends\n")
+    assert oscillator_view(ctx) == "schematic"
+    assert views(ctx) == "schematic"
+    assert vco.run_name(ctx) == "vco_tuning (schematic, fed by the bias block)"
+
+
+def test_view_of_missing_netlist(tmp_path):
+    from sscg.spice import oscillator_view
+
+    ctx = view_context(tmp_path, "")
+    ctx.netlist.unlink()
+    with pytest.raises(FileNotFoundError):
+        oscillator_view(ctx)

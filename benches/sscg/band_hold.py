@@ -4,9 +4,9 @@
 import numpy as np
 
 from . import vco
-from .spice import SimulationError, read_wrdata
+from .spice import SimulationError, oscillator_view, read_wrdata
 
-RUN      = ("vco_hold, with vco_tuning at the corner's own point (schematic, fed by the bias "
+RUN      = ("vco_hold, with vco_tuning at the corner's own point ({view}, fed by the bias "
             "block, vmid from lf_force)")
 TARGETS  = [300e6, 450e6, 600e6]
 LEVELS   = [0.4, 0.6, 0.8]
@@ -325,13 +325,14 @@ def measure(ctx, results):
         return (f"{c[0] / 1e6:.0f} MHz, band {c[3]} chosen at {c[1][0]} C {c[1][1]} V, "
                 f"run at {c[2][0]} C {c[2][1]} V")
 
+    run = RUN.format(view=oscillator_view(ctx) + " oscillator")
     figures = {
-        "vco_drift_pct": (max(drifts.values()), RUN),
-        "band_hold_vc_min_v": (low, f"{RUN}, {case(worst_low)}"),
-        "band_hold_vc_max_v": (high, f"{RUN}, {case(worst_high)}"),
+        "vco_drift_pct": (max(drifts.values()), run),
+        "band_hold_vc_min_v": (low, f"{run}, {case(worst_low)}"),
+        "band_hold_vc_max_v": (high, f"{run}, {case(worst_high)}"),
     }
     for target, value in drifts.items():
-        figures[f"vco_drift_{target / 1e6:.0f}_pct"] = (value, f"{RUN}, band {drift_bands[target]}")
+        figures[f"vco_drift_{target / 1e6:.0f}_pct"] = (value, f"{run}, band {drift_bands[target]}")
     data = {
         "box": BOX,
         "from_table": corner,

@@ -13,7 +13,7 @@ from model.modulator import mean_ratios
 from . import logic
 from . import measure as readers
 from .spice import (ROOT, WRDATA_OPTIONS, SimulationError, initial_solution, load_deck, nodeset_lines,
-                    read_print_all, read_wrdata, run_deck)
+                    read_print_all, read_wrdata, run_deck, views)
 
 F_REF = 25e6
 N_LOOP = 24
@@ -679,21 +679,20 @@ def ten_cycles(ctx, oscillator, code, start_point, trim, pumps):
 # ----------------------------------------------------------------------------
 # Bench step
 # ----------------------------------------------------------------------------
-SETTLE_RUN = ("loop_settle (schematic: transistor PFD, pumps, CP3, bias and filter switches, "
-              "filter as drawn; fitted oscillator and divider; "
+SETTLE_RUN = ("loop_settle ({views}: transistor PFD, pumps, CP3, bias and filter switches, "
+              "filter as drawn; oscillator and divider fitted to their runs; "
               "2 ns step, spreading off)")
-SPREAD_RUN = ("loop_spread (schematic: as loop_settle, started in lock, spreading enabled after "
+SPREAD_RUN = ("loop_spread ({views}: as loop_settle, started in lock, spreading enabled after "
               "1 us, through the first descent and about 8 us of the ascent, the logic's outputs "
               "replayed from loop_logic in d_cosim)")
-GAIN_RUN = (f"{SPREAD_RUN} against the linear dual-path loop (model) with loop_logic's ratios and "
+GAIN_RUN = (SPREAD_RUN + " against the linear dual-path loop (model) with loop_logic's ratios and "
             "CP3 dead, from the measured pumps, filter and the fitted oscillator's gain")
 MODEL_RUN = ("loop_settle against the linear dual-path loop (model) from the measured pumps, "
              "filter, detector reset overlap and the fitted oscillator's gain")
 LOOP_RUNS = ["loop_logic", "loop_settle", "loop_spread", "loop_trim0", "loop_trim1", "loop_cycles",
              "loop_open"]
-CYCLES_RUN = "loop_cycles (schematic: every analog block on transistors, 600 MHz, 1 ns start)"
-TRIM_RUN = "loop_trim0 and loop_trim1 (schematic: open loop, 5 mV apart)"
-OPEN_RUN = "loop_open (schematic: every block on transistors, pumps off, same start)"
+CYCLES_RUN = "loop_cycles ({views}: every analog block on transistors, 600 MHz, 1 ns start)"
+TRIM_RUN = "loop_trim0 and loop_trim1 ({views}: open loop, 5 mV apart)"
 
 
 # A fitted run is one ngspice run of 20 or 25 us, about half an hour of CPU,
@@ -772,22 +771,25 @@ def measure(ctx, blocks):
     model = model_error(settle, pumps, oscillator)
 
     lock_error = max(settle["lock_error"], cycles["departure"])
+    made_of = views(ctx)
+    settle_run, spread_run, gain_run, cycles_run, trim_run = (
+        run.format(views=made_of) for run in (SETTLE_RUN, SPREAD_RUN, GAIN_RUN, CYCLES_RUN, TRIM_RUN))
     figures = {
-        "lock_error_ps": (lock_error * 1e12, f"larger of {SETTLE_RUN} and {CYCLES_RUN}"),
-        "lock_error_settle_ps": (settle["lock_error"] * 1e12, SETTLE_RUN),
-        "lock_error_cycles_ps": (cycles["departure"] * 1e12, CYCLES_RUN),
-        "correction_gain": (cycles["gain"], CYCLES_RUN),
-        "spread_pp_pct": (spread["spread"]["spread_pp_pct"], SPREAD_RUN),
-        "loop_spread_top_pct": (spread["spread"]["spread_top_pct"], SPREAD_RUN),
-        "loop_spread_phase_error_ps": (spread["gain"]["error"] * 1e12, SPREAD_RUN),
-        "loop_gain_match": (spread["gain"]["gain"], GAIN_RUN),
-        "power_mw": (cycles["power_mw"], CYCLES_RUN + ", analog blocks only"),
+        "lock_error_ps": (lock_error * 1e12, f"larger of {settle_run} and {cycles_run}"),
+        "lock_error_settle_ps": (settle["lock_error"] * 1e12, settle_run),
+        "lock_error_cycles_ps": (cycles["departure"] * 1e12, cycles_run),
+        "correction_gain": (cycles["gain"], cycles_run),
+        "spread_pp_pct": (spread["spread"]["spread_pp_pct"], spread_run),
+        "loop_spread_top_pct": (spread["spread"]["spread_top_pct"], spread_run),
+        "loop_spread_phase_error_ps": (spread["gain"]["error"] * 1e12, spread_run),
+        "loop_gain_match": (spread["gain"]["gain"], gain_run),
+        "power_mw": (cycles["power_mw"], cycles_run + ", analog blocks only"),
         "model_error_pct": (model["error"] * 100, MODEL_RUN),
         "loop_phase_margin_deg": (cycles["phase_margin"],
                                   "linear dual-path loop from the measured pumps and filter and the trim runs' gain (model)"),
-        "cp3_code": (code, "CP3 DAC table and oscillator fit (schematic)"),
-        "vc_trim_v": (trim["vc"], TRIM_RUN),
-        "kvco_trim_mhz_per_v": (trim["kvco"] / 1e6, TRIM_RUN),
+        "cp3_code": (code, f"CP3 DAC table and oscillator fit ({made_of})"),
+        "vc_trim_v": (trim["vc"], trim_run),
+        "kvco_trim_mhz_per_v": (trim["kvco"] / 1e6, trim_run),
     }
     for name in LOOP_RUNS:
         if name in ctx.cpu:

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from .measure import checked_edges, edge_times, power_mw
-from .spice import WRDATA_OPTIONS, SimulationError, load_deck, read_wrdata, run_deck
+from .spice import WRDATA_OPTIONS, SimulationError, load_deck, oscillator_view, read_wrdata, run_deck
 
 # ----------------------------------------------------------------------------
 # bench settings
@@ -45,7 +45,7 @@ POWER_STEPS   = 50
 
 SWEEP_RUN     = "mmd_sweep_0 to _2 (schematic, {mhz:.0f} MHz)"
 POWER_RUN     = "mmd_power (schematic, 600 MHz, ratio 24)"
-TABLE_RUN     = "vco_top (schematic, band 0 of the tuning table, fed by the bias block)"
+TABLE_RUN     = "vco_top ({view} oscillator, band 0 of the tuning table, fed by the bias block)"
 
 
 # ----------------------------------------------------------------------------
@@ -358,7 +358,7 @@ def measure(ctx, results=None):
     return {
         "figures": {
             "mmd_sweep_mhz":      (frequency / 1e6, f"{sweep_run}: 1.05 x the top of "
-                                                f"{TABLE_RUN}, 660 MHz at least"),
+                                                f"{TABLE_RUN.format(view=oscillator_view(ctx))}, 660 MHz at least"),
             "mmd_ratio_errors":   (len(errors), sweep_run),
             "mmd_latency_cycles": (latency, sweep_run),
             "mmd_delay_ps":       (delay * 1e12, POWER_RUN),

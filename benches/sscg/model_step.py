@@ -464,7 +464,7 @@ def model_error_pct(model, run):
 def compare(corner, workdir, loop_run):
     """Block runs, the model's figures, and the step response against a settling run."""
     from pathlib import Path
-    from .spice import Context
+    from .spice import Context, views
     import importlib
 
     ctx = Context.standalone(corner, workdir)
@@ -485,7 +485,7 @@ def compare(corner, workdir, loop_run):
     worst = model_error_pct(model, errors)
     k = int(np.argmax(np.abs(model - errors)))
     print(f"model_error_pct = {worst:.6g}\n  made by: model step response (model) against "
-          f"loop_settle in {loop_run} (schematic), {errors.size} cycles after a "
+          f"loop_settle in {loop_run} ({views(ctx)}), {errors.size} cycles after a "
           f"{errors[0] * 1e9:.3f} ns step, largest at cycle {k}")
     shown = [min(k, errors.size - 1) for k in (0, 125, 250, 999)]
     print("  phase error at 0, 5, 10 and 40 us: run "

@@ -36,6 +36,20 @@ class SimulationError(RuntimeError):
     pass
 
 
+EXTRACTED = re.compile(r"^\* vco, extracted by", re.M)
+
+
+def oscillator_view(ctx):
+    """'extracted' where the netlist holds the drawn oscillator's extraction
+    (signoff heads it so, and so does the merged netlist), else 'schematic'."""
+    return "extracted" if EXTRACTED.search(ctx.netlist.read_text()) else "schematic"
+
+
+def views(ctx):
+    """The views of a run of the oscillator with other blocks."""
+    return "schematic, oscillator extracted" if oscillator_view(ctx) == "extracted" else "schematic"
+
+
 @dataclass
 class Context:
     corner: str

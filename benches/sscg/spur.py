@@ -7,6 +7,7 @@ import numpy as np
 
 from .loop import BIAS_OUTPUTS, bias_guess, cp3_preset, cp3_state_lines, fit_oscillator, bits
 from .measure import _scalar, checked_array, checked_series, edge_times
+from .vco import run_name as tuning_run
 from .spice import WRDATA_OPTIONS, SimulationError, load_deck, nodeset_lines, read_wrdata, run_deck
 
 # ----------------------------------------------------------------------------
@@ -24,7 +25,6 @@ CP3_UP        = 1               # CP3 sources into vx, as on the ascent
 RELOCK_LAG    = 100e-12         # a run whose net charge is worth more lag than this runs again
 
 RUN        = "ref_spur (schematic, PFD, CP1/CP2, CP3 at its calibrated code and bias block into lf)"
-KVCO_RUN   = "vco_tuning (schematic, fed by the bias block)"
 OFFSET_RUN = "pfd_sign (schematic, PFD on cp12 into lf, bias block)"
 
 
@@ -192,7 +192,7 @@ def measure(ctx, results):
     figures = {
         "ref_spur_dbc":        (spur, run),
         "ref_spur_ripple_uv":  (found["amplitude"] * 1e6, run),
-        "ref_spur_kvco_mhz_v": (kvco * 1e-6, f"{KVCO_RUN}, slope of band {oscillator['band']} "
+        "ref_spur_kvco_mhz_v": (kvco * 1e-6, f"{tuning_run(ctx)}, slope of band {oscillator['band']} "
                                              f"at vc = {vc:.3f} V"),
     }
     data = dict(found, kvco=kvco, band=oscillator["band"], vc=vc, vx=spec["vx"], code=code, i_cp3=i_cp3,

@@ -8,10 +8,10 @@ import numpy as np
 
 from . import pumps
 from .measure import checked_series
-from .spice import SimulationError, load_deck, read_wrdata, run_deck
+from .spice import SimulationError, load_deck, oscillator_view, read_wrdata, run_deck
 
-RUN       = "vco_tuning (schematic, fed by the bias block)"
-RUN_DRAWN = "vco_tuning (extracted, capacitance only, fed by the bias block)"
+RUN = {"schematic": "vco_tuning (schematic, fed by the bias block)",
+       "extracted": "vco_tuning (extracted oscillator, capacitance only, fed by the bias block)"}
 BANDS     = 32
 VC        = [0.4, 0.5, 0.6, 0.7, 0.8]
 GAIN_AT   = [0.4, 0.6, 0.8]
@@ -364,8 +364,13 @@ def read_table(ctx, folders):
     return np.array(freq), power, read_bias(folders[0] / "vco_band_0")
 
 
-def table_figures(ctx, run=RUN):
+def run_name(ctx):
+    return RUN[oscillator_view(ctx)]
+
+
+def table_figures(ctx):
     """The whole tuning table of the corner and its range, gain and power figures."""
+    run = run_name(ctx)
     folders, off_power = run_tuning(ctx)
     table, power, ibias = read_table(ctx, folders)
 

@@ -191,6 +191,7 @@ The make targets are listed below.
 | `make logic` | the logic's cocotb bench around the model and the Icarus reset test |
 | `make tables` | the logic bench's tuning tables from the blocks bench at the three corners |
 | `make unit` | the measurement, model and logic-helper tests (pytest) |
+| `make layout` | the drawn oscillator: its layout and merged extracted netlist into `build/layout`, DRC, LVS and extraction (`signoff run signoff/vco.toml --only drc,lvs,pex`), then `make loop` on its extraction at `CORNER` |
 | `make drawn` | the drawn oscillator: its layout and merged extracted netlist into `build/layout`, then `signoff run signoff/vco.toml` (DRC, LVS, extraction, tuning table at each corner, the layout fault) |
 | `make test` | the pending list, then `unit` beside `signoff run -j 16 signoff/sscg.toml` (every bench at once) and `make drawn` |
 
