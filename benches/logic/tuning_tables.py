@@ -17,8 +17,9 @@ import sscg_bench                                   # noqa: E402
 from sscg.spice import CORNERS, Context             # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-# block steps the tuning table needs, in the blocks bench's order
-STEPS = ["bias", "vco"]
+# block steps the tuning table needs, in the blocks bench's order (the
+# oscillator runs at the filter's mid force level, which the pumps step reads)
+STEPS = ["bias", "pumps", "vco"]
 
 
 def table_path(corner):
