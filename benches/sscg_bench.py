@@ -33,13 +33,13 @@ LOOP_NICE   = {"loop_settle": 1, "loop_parts": 2, "loop_trim": 2, "loop_cycles":
 BLOCKS_NICE = 10
 
 # block measurements in the order they print
-BLOCK_STEPS = ["bias", "pumps", "cp3", "vco", "spur", "band_hold"]
+BLOCK_STEPS = ["bias", "pumps", "cp3", "vco", "spur", "band_hold", "jitter"]
 # Steps of a stage run side by side, sharing the bench's ngspice slots; each
 # takes only the results of earlier stages. The oscillator's runs take the
 # filter's mid level from the pumps, and the pumps and CP3 run the filter's
 # decks in one folder, so they are a stage apart. The model takes the bias,
-# pumps, CP3 and oscillator.
-BLOCK_STAGES = [["bias", "pumps"], ["cp3", "vco"], ["spur", "band_hold", "model"]]
+# pumps, CP3 and oscillator, the jitter estimate the pumps and oscillator.
+BLOCK_STAGES = [["bias", "pumps"], ["cp3", "vco"], ["spur", "band_hold", "jitter", "model"]]
 # A mismatch sample measures where matching matters: the bias, CP1 and CP2
 # with their ratio, the CP3 DAC and the reference spur (the specification's
 # mismatch rows), and the tuning table, because the model behind the
