@@ -193,3 +193,16 @@ def test_estimate_takes_the_worse_end_of_the_spread():
         chosen, cases = pn.estimate(ring, bias, order, 600e6, 27.0, 500e-12)
         assert chosen["name"] == "high"
         assert chosen["jitter"]["total"] == max(c["jitter"]["total"] for c in cases)
+
+
+def test_bias_takes_the_larger_gate_spectrum_in_either_order():
+    f = np.array([1e3, 1e6, 1e9])
+    # power gains from vc of 0.01 and 0.04; the referred spectra cross
+    vbn = (f, np.array([4e-14, 1e-16, 1e-18]), np.array([4e-12, 1e-14, 1e-16]))
+    vbp = (f, np.array([8e-14, 2e-17, 8e-18]), np.array([2e-12, 5e-16, 2e-16]))
+    expected = np.array([4e-12, 1e-14, 2e-16])
+    for order in ([vbn, vbp], [vbp, vbn]):
+        frequency, psd = jitter.bias_referred(order)
+        assert np.allclose(psd, expected, rtol=1e-12)
+    with pytest.raises(SimulationError):
+        jitter.bias_referred([])

@@ -1,6 +1,7 @@
 * vco_noise: noise current into a held ring node at instants of the cycle
 @INCLUDES@
-* KLU gives wrong noise spectra in ngspice 45, so Sparse 1.3 solves this deck
+* ngspice 45 refuses a noise analysis under KLU, so this deck selects
+* Sparse 1.3 whatever the header or .spiceinit choose
 .options sparse
 
 * ----------------------------------------------------------------------------
