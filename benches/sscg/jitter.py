@@ -21,27 +21,29 @@ NODE      = "q0"
 RING      = ["q0", "q1", "q2", "q3"]
 
 # kicks
-KICKS        = 30         # over one cycle of phase
-GAP_CYCLES   = 4          # whole cycles from one kick to the next
-CHARGE       = 3e-15      # C
-CHECK_KICKS  = 4          # at CHECK_FACTOR x CHARGE, a quarter cycle apart
-CHECK_FACTOR = 2
-HALF_WIDTH   = 10e-12     # s, of the triangular pulse
-WARM_CYCLES  = 12         # after the release, before the first kick
-SETTLE       = 1.2        # cycles after a kick before its edges count
-DRIFT_ORDER  = 3          # polynomial terms above the linear one
-STEPS        = 200        # time steps a cycle
-HARMONICS    = 5
+# The charge is about 1 % of q_max; kicks of twice the charge land within
+# a few % of the fit, which the run checks.
+KICKS         = 30        # over one cycle of phase
+GAP_CYCLES    = 4         # whole cycles from one kick to the next
+CHARGE        = 3e-15     # C
+CHECK_KICKS   = 4         # at CHECK_FACTOR x CHARGE, a quarter cycle apart
+CHECK_FACTOR  = 2
+HALF_WIDTH    = 10e-12    # s, of the triangular pulse
+WARM_CYCLES   = 12        # after the release, before the first kick
+SETTLE        = 1.2       # cycles after a kick before its edges count
+DRIFT_ORDER   = 3         # polynomial terms above the linear one
+STEPS         = 200       # time steps a cycle
+HARMONICS     = 5
 LINEARITY_PCT = 10.0
 
 # noise
-INSTANTS   = 12
-PER_DECADE = 4
-F_LOW      = 1e3
-F_HIGH     = 10e6
-F_BIAS     = 1e9
-F_CAP      = 10e6
-MISFIT     = 0.2          # largest relative departure from W + K / f
+INSTANTS      = 12
+PER_DECADE    = 4
+F_LOW         = 1e3       # Hz, ring and bias spectra
+F_HIGH        = 10e6      # Hz, ring spectra, fitted as W + K / f
+F_BIAS        = 1e9       # Hz, bias spectra, used as measured
+F_CAP         = 10e6      # Hz, node capacitance
+MISFIT        = 0.2       # largest relative departure from W + K / f
 
 RUN = "vco_isf and vco_noise (estimate, {netlist} oscillator, fed by the bias block)"
 
