@@ -164,3 +164,11 @@ def test_departure_bad_input_fails():
         departure_pct([2.5e-6, np.nan], 2.5e-6)
     with pytest.raises(SimulationError):
         departure_pct([2.5e-6], 0.0)
+
+
+def test_ragged_wrdata_fails(tmp_path):
+    # a row cut short mid-write
+    path = tmp_path / "ragged.dat"
+    path.write_text(" time  v(a)\n 0.0 1.0\n 1e-9\n 2e-9 3.0\n")
+    with pytest.raises(SimulationError, match="unreadable"):
+        read_wrdata(path)

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # jitter.py: random period jitter estimate of the oscillator
 # ----------------------------------------------------------------------------
-import re
 import time
 from pathlib import Path
 
@@ -11,7 +10,7 @@ from model import phase_noise as pn
 from model.dual_path import Loop
 from model.oscillator import Oscillator
 from . import vco
-from .spice import SimulationError, load_deck, read_wrdata, run_deck
+from .spice import SimulationError, load_deck, oscillator_view, read_wrdata, run_deck
 
 TYPICAL   = "tt_1v20_27C"
 TARGET_HZ = 600e6
@@ -355,9 +354,7 @@ def measure(ctx, results):
     cpu = sum(ctx.cpu.get(name, 0.0) for name in ("vco_isf", "vco_noise"))
     cpu += time.thread_time() - began
 
-    # signoff sim --schematic hands over the schematic, whose figures must say so
-    extracted = re.search(r"^\* vco, extracted by", ctx.netlist.read_text(), re.M) is not None
-    named = RUN.format(netlist="extracted" if extracted else "schematic")
+    named = RUN.format(netlist=oscillator_view(ctx))
     where = (f"band {point['band']}, vc {point['vc']:.4f} V for {TARGET_HZ / 1e6:.0f} MHz; "
              f"loop at the {chosen['name']} of the spread, the worse")
     run = f"{named}, {where}"

@@ -321,7 +321,10 @@ def read_wrdata(path):
         raise SimulationError(f"{path} was not written")
     with path.open() as handle:
         names = handle.readline().split()
-        data = np.loadtxt(handle, ndmin=2)
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as exc:
+            raise SimulationError(f"{path}: unreadable data ({exc})") from exc
     if data.size == 0 or data.shape[1] != len(names):
         raise SimulationError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(names)} names")
     return {name: data[:, i] for i, name in enumerate(names)}
