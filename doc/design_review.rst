@@ -29,11 +29,12 @@ and runs in CI.
      - Bands 28 % wide with a 19.6 % step shrink to 18 % at Kvco/f = 0.45 /V and leave a gap.
      - high
      - Adjacent step at most 16 %, five bank bits, bank resized after the first extraction.
-     - ``band_overlap_pct`` in the blocks bench at every corner and at the crossings
-       (schematic), and in the tuning bench of the drawn oscillator (extracted).
+     - ``band_overlap_pct`` in the blocks bench at every corner on the extracted oscillator,
+       in the tuning bench of the drawn oscillator's own configuration, and at the crossings
+       (schematic with estimated wire loads, before the layout).
      - covered: band_overlap_pct 80.3, 74.0 and 83.8 % at tt, ss and ff on the extracted
-       oscillator (signoff run of the drawn oscillator's configuration, tuning bench); the
-       blocks and loop benches still run the schematic
+       oscillator in the blocks bench and the tuning bench (clean-clone CI run of 350b753),
+       the bank unchanged from the schematic's sizing
    * - R2
      - One-sided bisection with 5 % acceptance rejects healthy bands and closes without spreading.
      - high

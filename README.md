@@ -38,55 +38,58 @@ gain, places the control voltage and gates the output until the loop locks.
 
 The table below gives every row of the specification and of the project's
 own configuration, at the typical corner and at the corner nearest its
-limit, with the source of each figure. Every figure comes from one
-clean-clone CI run (`bash .ci/run` with an empty HOME, commit b962569,
-verdict SIGNOFF OPEN, exit 0, after 22 minutes on 8 cores): the blocks and
+limit, with the source of each figure. Every figure but jitter comes from one
+clean-clone CI run (`bash .ci/run` with an empty HOME, commit 350b753,
+verdict SIGNOFF OPEN, exit 0, after 26 minutes on 8 cores): the blocks and
 clockpath benches at tt_1v20_27C, ss_1v14_125C and ff_1v26_m40C, every block
 fed by the bias block, five fixed-seed mismatch samples at the typical
-corner, the loop bench at the three corners and the logic bench. Model figures come from the phase-domain model fitted to the
-block runs of the same bench at the same corner. These benches still run
-the oscillator's schematic with its estimated wire loads, so every figure in
-this table is from the schematic or the model. The drawn oscillator's own
-rows follow below. Rows with no figure are not built yet and are listed in
-`signoff/pending`.
+corner, the loop bench at the three corners and the logic bench. Every bench
+simulates the drawn oscillator from its extraction (capacitance only, with
+the fingers merged) and the other blocks from their schematics; signoff's
+own table calls such a mix schematic, and the Source column names the
+extracted oscillator where a figure depends on it. Model figures come from
+the phase-domain model fitted to the block runs of the same bench at the
+same corner. The jitter estimate comes from `signoff sim signoff/sscg.toml
+blocks --corner tt_1v20_27C` on commit a84a066, which added it. Rows with no
+figure are not built yet and are listed in `signoff/pending`.
 
 | Row | Figure | tt | Nearest the limit | Limit | Source |
 |---|---|---|---|---|---|
-| range_low | vco_low_mhz | 220.7 | 268.9 (ff) | 298.5 max MHz | schematic |
-| range_high | vco_high_mhz | 790.5 | 678.8 (ss) | 600 min MHz | schematic |
-| band_overlap | band_overlap_pct | 81.72 | 75.44 (ss) | 10 min % | schematic |
-| spread | spread_pp_pct | 0.5058 | 0.5058 (tt) | 0.45 to 0.55 % | model |
-| spread_top | spread_top_pct | 0.003134 | 0.003134 (tt) | 0.05 max % | model |
-| gain_match | gain_match | 0.9663 | 0.9663 (tt) | 0.7 to 1.3  | model |
-| emission_reduction | emission_reduction_db | 12.79 | 12.75 (ff) | 9 min dB | model |
-| emission_reduction_stretch | emission_reduction_db | 12.79 | 12.75 (ff) | 11 min dB | model |
-| phase_margin | phase_margin_deg | 72.6 | 71.48 (ff) | 55 min deg | model |
-| cold_lock | cold_lock_us | 82.04 | 82.04 (tt) | 150 max us | model |
-| jitter | jitter_rms_ps | | | 7 max ps | not measured |
-| ref_spur | ref_spur_dbc | -90.78 | -90.78 (tt) | -30 max dBc | schematic |
-| ref_spur_stretch | ref_spur_dbc | -90.78 | -90.78 (tt) | -35 max dBc | schematic |
-| ref_spur_mismatch | ref_spur_dbc |  | -59.13 (sample 4) | -30 max dBc | schematic |
-| phase_margin_mismatch | phase_margin_deg |  | 70.92 (sample 3) | 55 min deg | model |
-| spread_mismatch | spread_pp_pct |  | 0.5073 (sample 5) | 0.45 to 0.55 % | model |
-| lock_typical | lock_error_ps | 27.78 | 27.78 (tt) | 250 max ps | schematic, larger of the fitted settling run and the ten transistor cycles |
-| lock_corners | lock_error_ps | 27.78 | 76.24 (ss) | 250 max ps | schematic, larger of the fitted settling run and the ten transistor cycles |
-| correction_typical | correction_gain | 1.026 | 1.026 (tt) | 0.5 to 2.0  | schematic, full transistor deck |
-| correction_corners | correction_gain | 1.026 | 1.026 (tt) | 0.5 to 2.0  | schematic, full transistor deck |
-| spread_loop | spread_pp_pct | 0.5026 | 0.5037 (ss) | 0.45 to 0.55 % | schematic, fitted run |
-| power | power_mw | 2.556 | 2.556 (tt) | 10 max mW | schematic, full transistor deck |
-| model_agreement | model_error_pct | 2.359 | 3.013 (ss) | 20 max % | model against the fitted settling run (schematic) |
+| range_low | vco_low_mhz | 216.5 | 264.7 (ff) | 298.5 max MHz | extracted oscillator |
+| range_high | vco_high_mhz | 789.9 | 670.7 (ss) | 600 min MHz | extracted oscillator |
+| band_overlap | band_overlap_pct | 80.26 | 73.97 (ss) | 10 min % | extracted oscillator |
+| spread | spread_pp_pct | 0.505 | 0.5075 (ss) | 0.45 to 0.55 % | model (oscillator from its extraction) |
+| spread_top | spread_top_pct | 0.003797 | 0.004974 (ss) | 0.05 max % | model (oscillator from its extraction) |
+| gain_match | gain_match | 0.9857 | 0.978 (ss) | 0.7 to 1.3  | model (oscillator from its extraction) |
+| emission_reduction | emission_reduction_db | 12.8 | 12.77 (ff) | 9 min dB | model (oscillator from its extraction) |
+| emission_reduction_stretch | emission_reduction_db | 12.8 | 12.77 (ff) | 11 min dB | model (oscillator from its extraction) |
+| phase_margin | phase_margin_deg | 72.57 | 71.33 (ff) | 55 min deg | model (oscillator from its extraction) |
+| cold_lock | cold_lock_us | 82.04 | 82.04 (tt) | 150 max us | model (oscillator from its extraction) |
+| jitter | jitter_rms_ps | 3.168 | 3.168 (tt) | 7 max ps | estimate: impulse sensitivity and .noise of the extracted oscillator, shaped by the loop (model) |
+| ref_spur | ref_spur_dbc | -90.85 | -90.85 (tt) | -30 max dBc | schematic, gain of the extracted oscillator |
+| ref_spur_stretch | ref_spur_dbc | -90.85 | -90.85 (tt) | -35 max dBc | schematic, gain of the extracted oscillator |
+| ref_spur_mismatch | ref_spur_dbc |  | -60.11 (sample 4) | -30 max dBc | schematic, gain of the extracted oscillator |
+| phase_margin_mismatch | phase_margin_deg |  | 71.72 (sample 2) | 55 min deg | model (oscillator from its extraction) |
+| spread_mismatch | spread_pp_pct |  | 0.5081 (sample 5) | 0.45 to 0.55 % | model (oscillator from its extraction) |
+| lock_typical | lock_error_ps | 29.63 | 29.63 (tt) | 250 max ps | schematic with the extracted oscillator, larger of the fitted settling run and the ten transistor cycles |
+| lock_corners | lock_error_ps | 29.63 | 75.41 (ss) | 250 max ps | schematic with the extracted oscillator, larger of the fitted settling run and the ten transistor cycles |
+| correction_typical | correction_gain | 1.056 | 1.056 (tt) | 0.5 to 2.0  | schematic with the extracted oscillator, full transistor deck |
+| correction_corners | correction_gain | 1.056 | 1.048 (ff) | 0.5 to 2.0  | schematic with the extracted oscillator, full transistor deck |
+| spread_loop | spread_pp_pct | 0.5032 | 0.5038 (ss) | 0.45 to 0.55 % | schematic with the extracted oscillator, fitted run |
+| power | power_mw | 2.57 | 2.57 (tt) | 10 max mW | schematic with the extracted oscillator, full transistor deck |
+| model_agreement | model_error_pct | 2.746 | 3.391 (ss) | 20 max % | model against the fitted settling run (schematic, oscillator fitted to its extraction) |
 | logic_bench | failures | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
 | reset_test | unknown_outputs | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
 | setup_slack | setup_slack_ns | | | 0 min ns | not measured |
 | hold_slack | hold_slack_ns | | | 0 min ns | not measured |
 | route_violations | route_violations | | | 0 max  | not measured |
-| band_drift | vco_drift_pct | 2.003 | 3.744 (ss) | 5.5 max % | schematic |
-| band_hold_low | band_hold_vc_min_v | 0.5116 | 0.5027 (ss) | 0.4 min V | schematic |
-| band_hold_high | band_hold_vc_max_v | 0.709 | 0.709 (tt) | 0.8 max V | schematic |
+| band_drift | vco_drift_pct | 1.946 | 3.757 (ss) | 5.5 max % | extracted oscillator |
+| band_hold_low | band_hold_vc_min_v | 0.5046 | 0.4987 (ss) | 0.4 min V | extracted oscillator |
+| band_hold_high | band_hold_vc_max_v | 0.6568 | 0.6892 (ss) | 0.8 max V | extracted oscillator |
 | bias_cp_box | ibias_cp_pvt_pct | 4.197 | 9.057 (ff) | 15 max % | schematic |
 | bias_iref3_box | iref3_pvt_pct | 2.383 | 6.687 (ff) | 15 max % | schematic |
 | pump_charge | pump_charge_ratio_min | 1.001 | 0.9975 (ff) | 0.8 min  | schematic |
-| correction_tight | correction_gain | 1.026 | 1.076 (ss) | 0.8 to 1.25  | schematic, full transistor deck |
+| correction_tight | correction_gain | 1.056 | 1.063 (ss) | 0.8 to 1.25  | schematic with the extracted oscillator, full transistor deck |
 | cp3_tracking | cp3_tracking_pct | -1.357 | -1.357 (tt) | -5 to 5 % | schematic |
 | outbuf_rise | outbuf_rise_ps | 150.5 | 211.8 (ss) | 333 max ps | schematic |
 | outbuf_fall | outbuf_fall_ps | 134.5 | 197.8 (ss) | 333 max ps | schematic |
@@ -95,11 +98,11 @@ rows follow below. Rows with no figure are not built yet and are listed in
 | outbuf_gate_open | outbuf_missing_pulses | 0 | 0 (tt) | 0 max  | schematic |
 | outbuf_gate_runts | outbuf_runt_pulses | 0 | 0 (tt) | 0 max  | schematic |
 | outbuf_gate_phases | outbuf_phase_gap_ps | 2 | 2 (tt) | 2.5 max ps | schematic |
-| mmd_ratios | mmd_ratio_errors | 0 | 0 (tt) | 0 max  | schematic |
-| mmd_latency | mmd_latency_cycles | 1 | 1 (tt) | 1 to 1  | schematic |
+| mmd_ratios | mmd_ratio_errors | 0 | 0 (tt) | 0 max  | schematic, at 1.05 x the extracted oscillator's top |
+| mmd_latency | mmd_latency_cycles | 1 | 1 (tt) | 1 to 1  | schematic, at 1.05 x the extracted oscillator's top |
 | lf_force_settle | lf_settle_us | 0.51 | 0.6989 (ss) | 1.0 max us | schematic |
 | lf_released_leak | lf_leak_na | 0.01735 | 0.2601 (ss) | 0.5 max nA | schematic |
-| loop_gain_match | loop_gain_match | 0.9577 | 0.951 (ff) | 0.7 to 1.3  | model against schematic |
+| loop_gain_match | loop_gain_match | 0.9554 | 0.9522 (ff) | 0.7 to 1.3  | model against the fitted spreading run (schematic, oscillator fitted to its extraction) |
 
 The loop bench's figures at each corner are given below. Its settling run
 (20 us from a 2 ns phase step, spreading off) and spreading run (25 us from
@@ -119,17 +122,22 @@ the 8 cores.
 
 | Corner | Lock error, settling (ps) | Departure, ten cycles (ps) | correction_gain | spread_pp_pct | Spread top (%) | loop_gain_match | power_mw | model_error_pct | Settling CPU (s) | Spreading CPU (s) | Loop bench wall (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 27.8 | 23.3 | 1.026 | 0.5026 | -0.0006 | 0.958 | 2.56 | 2.36 | 555 | 765 | 19 |
-| ss_1v14_125C | 76.2 | 19.0 | 1.076 | 0.5037 | -0.0005 | 0.960 | 2.01 | 3.01 | 542 | 754 | 19 |
-| ff_1v26_m40C | 7.1 | 33.7 | 1.076 | 0.5027 | -0.0004 | 0.951 | 3.31 | 2.17 | 576 | 788 | 19 |
+| tt_1v20_27C | 19.9 | 29.6 | 1.056 | 0.5032 | -0.0007 | 0.955 | 2.57 | 2.75 | 653 | 884 | 24 |
+| ss_1v14_125C | 75.4 | 15.3 | 1.063 | 0.5038 | -0.0004 | 0.963 | 2.01 | 3.39 | 642 | 890 | 24 |
+| ff_1v26_m40C | 2.2 | 51.4 | 1.048 | 0.5018 | -0.0004 | 0.952 | 3.26 | 2.41 | 679 | 893 | 24 |
+
+The CPU and wall times of that run are high by about a quarter, because
+other simulations shared the machine with it (section 6 of the design notes,
+note 52).
 
 The oscillator with its band bank is drawn by `layout/vco.py` in 189.2 by
-63.6 um (12040 um2), and `signoff/vco.toml` checks it alone: DRC, LVS,
-extraction of capacitance only, and the whole tuning table at each corner
-on the extracted netlist, with Magic's parallel fingers merged into devices
-of ng fingers as the schematic draws them, fed by the bias block. The table
-below gives its rows from `make drawn` on commit 0e7ccd3
-(verdict SIGNOFF PASS), all from the extracted netlist.
+63.6 um (12040 um2), and `signoff/vco.toml` checks it alone: DRC, LVS
+against `circuits/vco.spice`, extraction of capacitance only, and the whole
+tuning table at each corner on the extracted netlist, with Magic's parallel
+fingers merged into devices of ng fingers as the schematic draws them, fed by
+the bias block. The same merged netlist stands in for the schematic in every
+bench of `signoff/sscg.toml`. The table below gives its rows from the same
+CI run (verdict SIGNOFF PASS), all from the extracted netlist.
 
 | Row | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -137,30 +145,55 @@ below gives its rows from `make drawn` on commit 0e7ccd3
 | range_high | vco_high_mhz | 789.9 | 670.7 | 908.7 | 600 min MHz |
 | band_overlap | band_overlap_pct | 80.3 | 74.0 | 83.8 | 10 min % |
 
-The extracted ring runs at 0.98 to 1.01 of the schematic with its estimated
-wire loads and at 0.90 of the bare schematic's top frequency at tt. A
-planted layout slip, the band lines of bits 0 and 1 swapped at the bank
+The extracted ring runs at 0.89 to 0.92 of the bare schematic's top
+frequency and 0.96 of its bottom, with its Kvco/f within 1.4 % and its power
+within 0.3 % (design notes, section 1, note 17). A planted layout slip, the
+band lines of bits 0 and 1 swapped at the bank
 (`tests/faults/vco_band_lines_swapped.patch`), is caught by LVS in the
 faults check of the same configuration. The layout is shown below.
 
 ![Oscillator layout](doc/plots/vco_layout.png)
 
-The analog blocks draw 2.56 mW at 600 MHz at the typical corner with the
+The analog blocks draw 2.57 mW at 600 MHz at the typical corner with the
 output buffer into 0.5 pF (power_mw of the ten transistor cycles). The
 logic's power and area come from the flow, which is not built yet; its Yosys
 synthesis of `sscg_ctrl` to the kit's cells, run outside CI, maps it to 4257
 cells.
 
+The random period jitter at 600 MHz with spreading on is an estimate, since
+ngspice has no periodic noise analysis: the extracted ring's impulse
+sensitivity from 30 charge kicks in one transient, its noise from .noise at
+12 instants of the cycle with flicker, and the starve bias's noise referred
+to vc, combined into phase noise and shaped by the loop model at both ends
+of the spread. The table below gives its shares at the typical corner from
+the same run as the jitter row; the modulator's share is deterministic and
+is not part of the random figure.
+
+| Source | Period jitter (ps rms) |
+|---|---|
+| starve bias (V2I and bias block) | 3.11 |
+| ring, white noise | 0.59 |
+| ring, flicker | 0.005 |
+| R1 and pumps (pumps estimated from their currents) | 0.020 |
+| random, in all | 3.17 |
+| modulator, MASH-1-1 through the divider path (deterministic, model) | 0.091 |
+
+The bias noise dominates and leaves poor in-band phase noise, about
+-46 dBc/Hz at 20 kHz in lock, which the period-jitter row does not see
+(design notes, section 1, note 19). The phase noise by source is shown below.
+
+![Phase noise by source](doc/plots/phase_noise.png)
+
 Items that are not met or not built yet are listed in `signoff/pending`,
-which CI prints: the jitter estimate, the logic's flow, the extracted
-oscillator in the blocks and loop benches, a second circuit fault, the make
-targets `layout`, `sweep` and `datasheet`, two findings at the corner
-crossings, the pump charge figure under mismatch, and three departures from
-the plan (the blocks of the trim runs, the read of the loop's G_m and the
-divider and output buffer in a bench of their own). The crossings are
-recorded in `doc/results/crossings.txt`. The plots
-in `doc/plots` are made by `doc/plots/make_plots.py` from one loop bench
-run.
+which CI prints: the logic's flow, a second circuit fault, the make targets
+`sweep` and `datasheet`, two findings at the corner crossings, the pump
+charge figure under mismatch, and three departures from the plan (the
+blocks of the trim runs, the read of the loop's G_m and the divider and
+output buffer in a bench of their own). The crossings are recorded in
+`doc/results/crossings.txt`, from runs on the schematic with its former
+estimated wire loads. The plots in `doc/plots` are made by
+`doc/plots/make_plots.py` from one loop bench run, and the phase noise by
+`doc/plots/plot_phase_noise.py` from one blocks bench run.
 
 ## 3 Use
 

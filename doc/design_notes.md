@@ -4,7 +4,8 @@
 # point-spread design notes
 
 Each note records a failure met while the first loop was built, its cause and
-its fix. Figures are from schematic runs at the corner named.
+its fix. Figures are from schematic runs at the corner named, or from the
+extracted oscillator where a note says so.
 
 ## 1 Oscillator
 
@@ -290,6 +291,66 @@ its fix. Figures are from schematic runs at the corner named.
     874.0 MHz, so the drawn wiring costs the ring 10 % there. vco_ibias_ua reads 11.24, 10.35 and 13.03 uA against 11.05,
     9.68 and 12.25 uA on the schematic, and 11.93, 10.21 and 13.07 uA on
     Magic's unmerged netlist; its cause is not found.
+
+17. **Extracted ring in every bench.** Once the schematic lost its
+    estimated wire loads, every bench that holds the oscillator (tuning
+    table, band hold, spur gain, divider's top frequency, trims, ten cycles,
+    the fitted oscillator's fit and the jitter step) runs its extraction
+    with the fingers merged, and LVS compares the layout with
+    `circuits/vco.spice` itself. The extraction against the bare schematic
+    (`signoff sim signoff/vco.toml tuning --schematic` on commit 9e625a5,
+    and the clean-clone CI run of 350b753 for the extraction) is:
+
+    | Extracted over bare schematic | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C |
+    |---|---|---|---|
+    | top of the table (vco_high_mhz) | 789.9 / 874.0 = 0.904 | 670.7 / 751.3 = 0.893 | 908.7 / 988.9 = 0.919 |
+    | bottom of the table (vco_low_mhz) | 216.5 / 226.0 = 0.958 | 181.3 / 188.7 = 0.961 | 264.7 / 275.1 = 0.962 |
+    | kvco_over_f_min at 0.6 V | 0.654 / 0.645 = 1.014 | 0.536 / 0.533 = 1.006 | 0.693 / 0.684 = 1.013 |
+    | vco_power_mw at 600 MHz | 1.789 / 1.785 = 1.002 | 1.350 / 1.347 = 1.003 | 2.407 / 2.406 = 1.000 |
+
+    The ring loses 8 to 11 % at the top and 4 % at the bottom, well inside
+    the 0.45 to 0.8 that a ring with long wiring can lose, because each
+    node's 49 fF of wiring is small beside its bank. Range, overlap, band
+    drift and band hold keep their margins, so neither the bank nor the
+    ring was resized. The loop needs no new components either: it is
+    fitted at each run from the measured tuning table, and the trims read
+    375.8, 339.9 and 434.2 MHz/V at tt, ss and ff against 394.9, 343.7 and
+    415.2 on the schematic with estimates. Phase margin (model) reads
+    72.6, 72.6 and 71.3 deg, gain_match 0.986, 0.978 and 1.001,
+    loop_gain_match 0.955, 0.963 and 0.952, correction_gain 1.056, 1.063
+    and 1.048, lock_error_ps 29.6, 75.4 and 51.4 (clean-clone CI run of
+    350b753). The trims are 5 % under the schematic's at tt and 4.6 % over
+    at ff, so the ten cycles' departure moved from 23.3, 19.0 and 33.7 ps to
+    29.6, 15.3 and 51.4 ps, still a fifth of the 250 ps row.
+
+18. **Jitter estimate.** The ring's impulse sensitivity comes from 30
+    kicks of 3 fC into q0 over one cycle of a transient at 600 MHz (band 3,
+    vc 0.617 V at tt), with four kicks of 6 fC to check linearity, and the
+    noise from .noise at 12 instants of the cycle with the ring held there.
+    The first fit of the kicks had a 0.33 ps residual and its two passes
+    round the cycle disagreed in sign near 1 rad, because the ring's period
+    still drifted by 0.05 % over the 250 ns after release. A cubic drift
+    fitted beside the kick steps brought the residual to 33 fs. The first
+    noise deck stopped because KLU does not run .noise in ngspice 45, so the
+    deck sets the sparse solver. Gamma_rms is 1.01 and its DC term 0.01 on
+    q_max = 253 fC, and the four larger kicks depart 2.2 % from the fit.
+    The estimate at tt is 3.17 ps rms of period jitter with spreading on,
+    within the 7 ps row (signoff sim of the blocks bench at tt on commit
+    a84a066, extracted oscillator, estimate).
+
+19. **Bias noise sets the phase noise.** Of the 3.17 ps, 3.11 ps come from
+    noise on the starve bias (V2I and bias block), 0.59 ps from the ring's
+    own white noise and 0.02 ps from R1 and the pumps. Referred to vc the
+    bias noise is about 10 uV/rtHz at 1 kHz and 0.3 uV/rtHz at 10 MHz: the
+    bias current's noise is multiplied by the 8x and 4x mirrors into the
+    starve gates, which have no filter because the V2I must follow vc well
+    above the loop's 100 kHz. Period jitter meets its row, but the in-band
+    phase noise is poor (about -46 dBc/Hz at 20 kHz in lock, and about 2 rad
+    rms of phase error integrated from 1 kHz to 100 MHz), which a system
+    that needs low accumulated jitter would not accept. The specification
+    asks for period jitter only. The fix, not made, is a lower mirror gain
+    from ibias into vbn with larger mirror devices, and a filter on the
+    fixed part of the V2I, which does not carry the tuning.
 
 ## 2 Detector, pumps and filter
 
@@ -1433,6 +1494,30 @@ departure from 2.5 and 1.0 uA.
    blocks bench 200 to 225, the clockpath bench 240 to 263 and a mismatch
    sample 148 to 161. The spread between runs of the same benches is a few
    percent.
+
+52. **CI time with the extracted oscillator.** Every bench now simulates the
+   extracted oscillator with its fingers merged, and make builds that
+   netlist before the sign-off (5 s). The clean-clone CI run of 350b753 took
+   1590 s, 26.5 minutes, and 197 CPU minutes, against 1245 s and 159 CPU
+   minutes for the run of 464a125 on the schematic with estimates. Other
+   simulations shared the machine for about its first 15 minutes (up to six
+   ngspice runs of the jitter step's development and of the bare
+   schematic's tuning table), so its CPU times are high by about a quarter:
+
+   | Job | CPU (s) a corner or sample, run of 350b753 | run of 464a125 |
+   |---|---|---|
+   | loop bench | 2487, 2419 and 2718 at tt, ss and ff | 1907 to 2233 |
+   | settling and spreading runs | 653 and 884, 642 and 890, 679 and 893 | 542 to 576 and 754 to 788 |
+   | blocks bench | 276, 251 and 268 | 200 to 225 |
+   | clockpath bench | 305, 288 and 318 | 240 to 263 |
+   | mismatch sample | 192 to 204 | 148 to 161 |
+
+   The loop bench at tt alone beside three other ngspice runs
+   (`signoff sim` on commit 35b70b3) took 1702 CPU s, so the extraction
+   costs the transistor runs no more than the schematic with its estimated
+   loads did. The jitter step adds 57 CPU s to the blocks bench at tt only
+   (54 s of kick transient, 3 s of .noise), once in the sign-off and once
+   in the CP3 fault's rerun.
 
 ## 7 Corner crossings
 
