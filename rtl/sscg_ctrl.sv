@@ -209,6 +209,17 @@ module sscg_ctrl (
     sscg_capture #(.WIDTH(WORD_W), .RESET(WORD_RESET)) u_word (
         .clk(clk_div), .rst_n(div_rst_n), .load(req_div != seen), .d(word_tx), .q(word_rx));
 
+    // The modulator's step is formed from the held word on the reference side
+    // and captured beside it, because the multiply does not fit in a clk_div
+    // cycle at 113.6 MHz. It is zero in reset, which no running modulator sees:
+    // the run bit only arrives in a word, and that word brings its step.
+    logic [15:0] step_tx, step_rx;
+
+    sscg_step u_step (.n(word_tx[W_N +: 5]), .depth(word_tx[W_DEP +: 8]), .step(step_tx));
+
+    sscg_capture #(.WIDTH(16)) u_step_word (
+        .clk(clk_div), .rst_n(div_rst_n), .load(req_div != seen), .d(step_tx), .q(step_rx));
+
     always_ff @(posedge clk_div or negedge div_rst_n) begin
         if (!div_rst_n)
             seen <= 1'b0;
@@ -238,7 +249,7 @@ module sscg_ctrl (
         .clk_div   (clk_div),
         .rst_n     (mod_rst_n),
         .n         (word_rx[W_N +: 5]),
-        .depth     (word_rx[W_DEP +: 8]),
+        .step_next (step_rx),
         .spread_en (word_rx[W_SPR]),
         .div_p     (div_p),
         .cp3_up    (cp3_up),

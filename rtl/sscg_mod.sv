@@ -6,15 +6,15 @@
 module sscg_mod #(
     parameter bit BLEED = 1'b0
 ) (
-    input  logic       clk_div,
-    input  logic       rst_n,
-    input  logic [4:0] n,
-    input  logic [7:0] depth,
-    input  logic       spread_en,
-    output logic [4:0] div_p,
-    output logic       cp3_up,
-    output logic       cp3_en,
-    output logic       turn
+    input  logic        clk_div,
+    input  logic        rst_n,
+    input  logic [4:0]  n,
+    input  logic [15:0] step_next,
+    input  logic        spread_en,
+    output logic [4:0]  div_p,
+    output logic        cp3_up,
+    output logic        cp3_en,
+    output logic        turn
 );
 
     // ------------------------------------------------------------------------
@@ -23,38 +23,21 @@ module sscg_mod #(
     localparam int HALF       = 400;     // count steps a half period
     localparam int FRAC       = 24;      // modulator fraction bits
     localparam int STEP_W     = 16;
-    localparam int DEV_W      = 24;
-    localparam int GAIN_SHIFT = 15;
     localparam int PIPE       = 2;       // count to div_p, in clk_div cycles
     localparam int BLEED_STEP = 1 << (FRAC - 10);
-
-    // ------------------------------------------------------------------------
-    // Step per count, from the inputs taken at the top turn
-    // ------------------------------------------------------------------------
-    // step = (depth x n x 137439 + 2^14) >> 15, which is exactly
-    // round(depth x 1e-4 x n / 400 x 2^24) for depth <= 50 and n <= 24. The
-    // gain is written in signed digits, about half the adders of a plain
-    // constant multiply.
-    logic [12:0]       depth_n;
-    logic [30:0]       step_scaled;
-    logic [STEP_W-1:0] step_next;
-
-    assign depth_n     = depth * n;
-    assign step_scaled = (31'(depth_n) << 17) + (31'(depth_n) << 13) - (31'(depth_n) << 11)
-                       + (31'(depth_n) << 8)  - (31'(depth_n) << 5)  - 31'(depth_n)
-                       + 31'(1 << (GAIN_SHIFT - 1));
-    assign step_next   = step_scaled[GAIN_SHIFT +: STEP_W];
 
     // ------------------------------------------------------------------------
     // Triangle count
     // ------------------------------------------------------------------------
     // falling: the next step raises the count, so the frequency falls.
-    // dev holds count x step, updated by adding or removing one step.
+    // level holds the modulator's input 1 - count x step, updated by removing
+    // or adding one step, so that stage 1 starts from a register. step_next
+    // (sscg_step of the running n and depth) is taken at the turn.
     logic [8:0]        count;
     logic              falling;
     logic              active;
     logic [STEP_W-1:0] step;
-    logic [DEV_W-1:0]  dev;
+    logic [FRAC+1:0]   level;
     logic              at_top;
 
     assign at_top = !falling && (count <= 9'd1);
@@ -66,14 +49,14 @@ module sscg_mod #(
             falling <= 1'b0;
             active  <= 1'b0;
             step    <= '0;
-            dev     <= '0;
+            level   <= (FRAC + 2)'(1 << FRAC);
         end else begin
             if (falling) begin
                 count <= count + 9'd1;
-                dev   <= dev + DEV_W'(step);
+                level <= level - (FRAC + 2)'(step);
             end else if (count != '0) begin
                 count <= count - 9'd1;
-                dev   <= dev - DEV_W'(step);
+                level <= level + (FRAC + 2)'(step);
             end
 
             if (at_top) begin
@@ -105,7 +88,7 @@ module sscg_mod #(
     logic              settled;
     logic              bleeding, drained;
 
-    assign u    = (FRAC + 2)'(1 << FRAC) - (FRAC + 2)'(dev)
+    assign u    = level
                 + (bleeding ? (acc1[FRAC-1] ? (FRAC + 2)'(BLEED_STEP) : -(FRAC + 2)'(BLEED_STEP))
                             : '0);
     assign sum1 = (FRAC + 2)'(acc1) + u;
@@ -178,5 +161,29 @@ module sscg_mod #(
 
     assign cp3_up = up_pipe[PIPE-1];
     assign cp3_en = en_pipe[PIPE-1];
+
+endmodule
+
+
+// Step per count of the triangle. step = (depth x n x 137439 + 2^14) >> 15,
+// which is exactly round(depth x 1e-4 x n / 400 x 2^24) for depth <= 50 and
+// n <= 24. The gain is written in signed digits, about half the adders of a
+// plain constant multiply.
+module sscg_step (
+    input  logic [4:0]  n,
+    input  logic [7:0]  depth,
+    output logic [15:0] step
+);
+
+    localparam int GAIN_SHIFT = 15;
+
+    logic [12:0] depth_n;
+    logic [30:0] step_scaled;
+
+    assign depth_n     = depth * n;
+    assign step_scaled = (31'(depth_n) << 17) + (31'(depth_n) << 13) - (31'(depth_n) << 11)
+                       + (31'(depth_n) << 8)  - (31'(depth_n) << 5)  - 31'(depth_n)
+                       + 31'(1 << (GAIN_SHIFT - 1));
+    assign step        = step_scaled[GAIN_SHIFT +: 16];
 
 endmodule
