@@ -48,9 +48,10 @@ model: $(VENV)/.ready
 	PYTHONPATH=$(CURDIR)/benches:$(CURDIR) python3 -m sscg.model_step --corner $(CORNER) \
 		--dir build/model/$(CORNER) --loop-run $(LOOP_RUN)
 
-# logic bench and reset test; tables remakes the bench's tuning tables
+# logic bench, reset test and the OpenROAD flow; tables remakes the bench's
+# tuning tables
 logic: $(VENV)/.ready
-	signoff sim signoff/sscg.toml logic --corner tt_1v20_27C
+	signoff sim signoff/sscg.toml logic flow --corner tt_1v20_27C
 
 tables: $(VENV)/.ready $(MERGED)
 	python3 benches/logic/tuning_tables.py
