@@ -70,6 +70,28 @@ module sscg_mod #(
     end
 
     // ------------------------------------------------------------------------
+    // Adders of the modulator
+    // ------------------------------------------------------------------------
+    // Sum of three words, one carry-save stage and then a Kogge-Stone carry
+    // tree. Synthesis turned the plain sums into ripple carries, which missed
+    // the divided clock's 8.8 ns at the slow corner.
+    function automatic logic [FRAC+1:0] fast_sum(input logic [FRAC+1:0] a, b, c);
+        logic [FRAC+1:0] half, carry, propagate, generated, group_p, group_g;
+        half      = a ^ b ^ c;
+        carry     = ((a & b) | (a & c) | (b & c)) << 1;
+        propagate = half ^ carry;
+        generated = half & carry;
+        group_p   = propagate;
+        group_g   = generated;
+        for (int span = 1; span < FRAC + 2; span = 2 * span)
+            for (int j = FRAC + 1; j >= span; j--) begin
+                group_g[j] = group_g[j] | (group_p[j] & group_g[j - span]);
+                group_p[j] = group_p[j] & group_p[j - span];
+            end
+        return propagate ^ {group_g[FRAC:0], 1'b0};
+    endfunction
+
+    // ------------------------------------------------------------------------
     // Extended-range MASH-1-1
     // ------------------------------------------------------------------------
     // The extended-range form of "A Low-Power and High-Precision Spread
@@ -82,17 +104,17 @@ module sscg_mod #(
     logic              carry2_q;
     logic signed [3:0] y;
     logic              running;
-    logic [FRAC+1:0]   u;
+    logic [FRAC+1:0]   bleed_term;
     logic [FRAC+1:0]   sum1;
     logic [FRAC:0]     sum2;
     logic              settled;
     logic              bleeding, drained;
 
-    assign u    = level
-                + (bleeding ? (acc1[FRAC-1] ? (FRAC + 2)'(BLEED_STEP) : -(FRAC + 2)'(BLEED_STEP))
-                            : '0);
-    assign sum1 = (FRAC + 2)'(acc1) + u;
-    assign sum2 = (FRAC + 1)'(acc2) + (FRAC + 1)'(acc1);
+    assign bleed_term = bleeding ? (acc1[FRAC-1] ? (FRAC + 2)'(BLEED_STEP)
+                                                 : -(FRAC + 2)'(BLEED_STEP))
+                                 : '0;
+    assign sum1       = fast_sum(level, (FRAC + 2)'(acc1), bleed_term);
+    assign sum2       = (FRAC + 1)'(fast_sum((FRAC + 2)'(acc2), (FRAC + 2)'(acc1), '0));
 
     // After spreading stops, u = 1 and the phase left by the modulator is
     // c2 - acc1. The state is cleared on a cycle where that is at most half
