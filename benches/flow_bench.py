@@ -39,28 +39,30 @@ def number(text, what):
 # Report readers
 # ----------------------------------------------------------------------------
 def corner_slacks(text):
-    """Worst setup (max) and hold (min) slack of each corner in 6_corners.rpt."""
-    slacks = {}
-    corner = None
+    """Worst setup (max) and hold (min) slack of each corner in 6_corners.rpt,
+    the least over its path groups."""
+    groups = {}
+    section = None
     for line in text.splitlines():
         line = line.strip()
-        if not line:
+        if not line or re.fullmatch(r"Group\s+Slack|-+", line):
             continue
-        match = re.fullmatch(r"corner (\S+)", line)
+        match = re.fullmatch(r"corner (\S+) (max|min)", line)
         if match:
-            corner = match.group(1)
-            slacks[corner] = {}
+            section = (match.group(1), match.group(2))
+            groups[section] = []
             continue
-        match = re.fullmatch(r"worst slack (max|min) (\S+)", line)
-        if match is None or corner is None:
+        match = re.fullmatch(r"(\S+)\s+(\S+)", line)
+        if match is None or section is None:
             raise ReportError(f"corner report: unparsed line '{line}'")
-        slacks[corner][match.group(1)] = number(match.group(2), f"{corner} {match.group(1)} slack")
+        groups[section].append(number(match.group(2), f"{section[0]} {section[1]} slack"))
+    slacks = {}
     for name in CORNERS:
-        if name not in slacks:
-            raise ReportError(f"corner report: no corner {name}")
+        slacks[name] = {}
         for kind in ("max", "min"):
-            if kind not in slacks[name]:
+            if not groups.get((name, kind)):
                 raise ReportError(f"corner report: no {kind} slack at corner {name}")
+            slacks[name][kind] = min(groups[(name, kind)])
     return slacks
 
 
