@@ -15,8 +15,18 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/sscg_ctrl.sv \
 export SDC_FILE      = $(FLOW_DIR)/sscg_ctrl.sdc
 
 # synthesis
-export SYNTH_HDL_FRONTEND    = slang
-export ABC_CLOCK_PERIOD_IN_PS = 8800
+export SYNTH_HDL_FRONTEND     = slang
+
+# Yosys's generic abc pass, which runs before mapping with no delay target,
+# turned the carry trees into ripple carries that missed clk_div at the slow
+# corner, so only the Liberty mapping runs. It maps against the typical
+# Liberty and so is given a target near the slow corner's speed.
+export SYNTH_ARGS             = -noabc
+export ABC_CLOCK_PERIOD_IN_PS = 4000
+
+# abc maps each module on its own: over the flattened block it met the
+# reference domain's 40 ns paths and left the modulator's sums as ripples
+export SYNTH_HIERARCHICAL = 1
 
 # corners: the stock flow repairs only the corners that it is given
 export CORNERS           = slow fast
