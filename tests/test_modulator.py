@@ -18,9 +18,11 @@ module tb_mod_vectors;
     logic [4:0] n = 24, div_p;
     logic [7:0] depth = 0;
     logic       cp3_up, cp3_en;
+    logic [15:0] step;
     integer     vectors, results, got, a, b, c;
 
-    sscg_mod #(.BLEED(1'bBLEED_BIT)) dut (.clk_div(clk_div), .rst_n(rst_n), .n(n), .depth(depth),
+    sscg_step gain (.n(n), .depth(depth), .step(step));
+    sscg_mod #(.BLEED(1'bBLEED_BIT)) dut (.clk_div(clk_div), .rst_n(rst_n), .n(n), .step_next(step),
                   .spread_en(spread_en), .div_p(div_p), .cp3_up(cp3_up), .cp3_en(cp3_en));
 
     initial begin

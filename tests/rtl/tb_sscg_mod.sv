@@ -30,8 +30,11 @@ module tb_sscg_mod;
     logic [7:0] depth     = 8'd0;
     logic [4:0] div_p;
     logic       cp3_up, cp3_en, turn;
+    logic [15:0] step_next;
 
-    sscg_mod dut (.*);
+    // the step as the control logic forms it beside the word
+    sscg_step gain (.n(n), .depth(depth), .step(step_next));
+    sscg_mod dut (.clk_div, .rst_n, .spread_en, .n, .step_next, .div_p, .cp3_up, .cp3_en, .turn);
 
     always #(PERIOD / 2) clk_div = !clk_div;
 

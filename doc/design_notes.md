@@ -865,6 +865,29 @@ departure from 2.5 and 1.0 uA.
    cases passed in 90 s (standalone), and with the stale CP3 code of the
    faults check two cases failed, as before.
 
+17. **Modulator multiply in clk_div.** The first flow run (clk_div at
+    8.8 ns, 113.6 MHz, the ff oscillator's top over the calibration ratio of
+    8) missed setup by 1.66 ns through depth x n x gain in the clk_div
+    domain. The step is now formed on the reference side from the held word
+    and captured beside it. The modulator's bit-for-bit test against the
+    model and the logic bench pass unchanged.
+
+18. **Ripple carries in the modulator.** The stage-1 sums then missed by
+    1.2 to 2.8 ns: Yosys's generic abc pass ran with no delay target over
+    the flattened block, and the adds became ripple carries. The sums are
+    written as carry-save and Kogge-Stone trees, and synthesis maps each
+    module on its own with abc given a 4 ns target, which took the slack
+    after placement from about -2 to -0.1 ns.
+
+19. **div_p after clk_div.** The routed logic misses setup by 0.68 ns at the
+    slow corner on three div_p outputs (flow bench under `signoff sim` on
+    commit 33146a9): the path from the modulator's y through n + y - 1 to
+    the port takes 2.48 ns against the 2 ns that the divider allows, 0.74 ns
+    of it in the clock tree. A budget of 1 ns, as far as the clockpath bench
+    checks, cannot be met by any logic behind a 0.7 ns tree. The fix, not
+    made yet, is a register on div_p loaded from the next cycle's y and n.
+    The flow took 9.4 minutes and 22.7 CPU minutes on three cores.
+
 ## 6 Loop
 
 1. **Step functions in the fitted divider.** u() of each bit made the
