@@ -26,6 +26,15 @@ if {![info exists env(TERM)]} {
   set env(TERM) dumb
 }
 
+# Under make -j the jobserver reaches this make through MAKEFLAGS, and the
+# flow's stage goals then start side by side (floorplan before synthesis has
+# written its netlist). The stages run in order; the tools take NUM_CORES.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKE_TERMOUT MAKE_TERMERR} {
+  if {[info exists env($name)]} {
+    unset env($name)
+  }
+}
+
 set make [list make -C $env(FLOW_HOME) \
   DESIGN_CONFIG=[file join $flow_dir config.mk] \
   WORK_HOME=$work \
