@@ -56,6 +56,8 @@ class Modulator:
         self.carry1 = 1
         self.carry2 = 0
         self.y = 1
+        self.ratio = 0
+        self.from_ratio = False
         self.running = False
         self.up_pipe = [False] * PIPE
         self.en_pipe = [False] * PIPE
@@ -73,7 +75,8 @@ class Modulator:
     # ------------------------------------------------------------------------
     @property
     def div_p(self):
-        return (self.n + self.y - 1) & 0x1F
+        """The ratio register while the modulator runs, else N itself."""
+        return self.ratio if self.from_ratio else self.n
 
     @property
     def cp3_up(self):
@@ -124,8 +127,10 @@ class Modulator:
         settled = carry_out2 == half_bit
         y, acc1, acc2 = self.y, self.acc1, self.acc2
         carry1, carry2, running = self.carry1, self.carry2, self.running
+        ratio, from_ratio = self.ratio, False
         if self.active or self.running:
             y = self.carry1 + carry_out2 - self.carry2
+            ratio, from_ratio = (self.n + y - 1) & 0x1F, True
             if not self.active and settled and drained:
                 acc1, acc2, carry1, carry2, running = 0, 0, 1, 0, False
             else:
@@ -142,6 +147,7 @@ class Modulator:
         self.count, self.falling, self.active, self.step, self.dev = count, falling, active, step, dev
         self.acc1, self.acc2, self.carry1, self.carry2, self.y, self.running = (
             acc1, acc2, carry1, carry2, y, running)
+        self.ratio, self.from_ratio = ratio, from_ratio
         return self.div_p
 
 

@@ -102,7 +102,10 @@ module sscg_mod #(
     logic [FRAC-1:0]   acc1, acc2;
     logic [1:0]        carry1_q;
     logic              carry2_q;
-    logic signed [3:0] y;
+    logic signed [3:0] y, y_next;
+    logic signed [6:0] ratio_next;
+    logic [4:0]        ratio_q;
+    logic              from_ratio;
     logic              running;
     logic [FRAC+1:0]   bleed_term;
     logic [FRAC+1:0]   sum1;
@@ -127,17 +130,24 @@ module sscg_mod #(
     assign drained  = !BLEED || (!acc1[FRAC-1] && acc1 < FRAC'(BLEED_STEP));
     assign bleeding = BLEED && !active && running && !drained;
 
+    assign y_next     = $signed({2'b00, carry1_q}) + $signed({3'b000, sum2[FRAC]})
+                        - $signed({3'b000, carry2_q});
+    assign ratio_next = $signed({2'b00, n}) + $signed({{3{y_next[3]}}, y_next}) - 7'sd1;
+
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
-            acc1     <= '0;
-            acc2     <= '0;
-            carry1_q <= 2'd1;
-            carry2_q <= 1'b0;
-            y        <= 4'sd1;
-            running  <= 1'b0;
+            acc1       <= '0;
+            acc2       <= '0;
+            carry1_q   <= 2'd1;
+            carry2_q   <= 1'b0;
+            y          <= 4'sd1;
+            ratio_q    <= '0;
+            from_ratio <= 1'b0;
+            running    <= 1'b0;
         end else if (active || running) begin
-            y <= $signed({2'b00, carry1_q}) + $signed({3'b000, sum2[FRAC]})
-                 - $signed({3'b000, carry2_q});
+            y          <= y_next;
+            ratio_q    <= ratio_next[4:0];
+            from_ratio <= 1'b1;
             if (!active && settled && drained) begin
                 acc1     <= '0;
                 acc2     <= '0;
@@ -152,19 +162,19 @@ module sscg_mod #(
                 running  <= 1'b1;
             end
         end else begin
-            y <= 4'sd1;
+            y          <= 4'sd1;
+            from_ratio <= 1'b0;
         end
     end
 
     // ------------------------------------------------------------------------
     // Divider ratio
     // ------------------------------------------------------------------------
-    // div_p is formed from n itself rather than a register, so it equals n in
-    // reset and whenever y is held at 1.
-    logic signed [6:0] ratio;
-
-    assign ratio = $signed({2'b00, n}) + $signed({{3{y[3]}}, y}) - 7'sd1;
-    assign div_p = ratio[4:0];
+    // While the modulator runs, div_p comes from a register loaded with
+    // n - 1 + y beside y, because the divider takes it about two VCO cycles
+    // after clk_div and the adder after the clock tree did not fit. Otherwise
+    // y is 1 and div_p is n itself, in reset too.
+    assign div_p = from_ratio ? ratio_q : n;
 
     // ------------------------------------------------------------------------
     // Slicer, delayed to turn with the divider
