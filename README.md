@@ -80,9 +80,9 @@ figure are not built yet and are listed in `signoff/pending`.
 | model_agreement | model_error_pct | 2.746 | 3.391 (ss) | 20 max % | model against the fitted settling run (schematic, oscillator fitted to its extraction) |
 | logic_bench | failures | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
 | reset_test | unknown_outputs | 0 | 0 (tt) | 0 max  | RTL, Icarus (no corner) |
-| setup_slack | setup_slack_ns | -0.6822 | -0.6822 (no corner) | 0 min ns | flow (routed, slow corner), signoff sim on 33146a9 |
-| hold_slack | hold_slack_ns | 0.0605 | 0.0605 (no corner) | 0 min ns | flow (routed, fast corner), signoff sim on 33146a9 |
-| route_violations | route_violations | 0 | 0 (no corner) | 0 max  | flow (routed), signoff sim on 33146a9 |
+| setup_slack | setup_slack_ns | 0.012 | 0.012 (no corner) | 0 min ns | flow (routed, slow corner), make logic on e3f9524 |
+| hold_slack | hold_slack_ns | 0.0548 | 0.0548 (no corner) | 0 min ns | flow (routed, fast corner), make logic on e3f9524 |
+| route_violations | route_violations | 0 | 0 (no corner) | 0 max  | flow (routed), make logic on e3f9524 |
 | band_drift | vco_drift_pct | 1.946 | 3.757 (ss) | 5.5 max % | extracted oscillator |
 | band_hold_low | band_hold_vc_min_v | 0.5046 | 0.4987 (ss) | 0.4 min V | extracted oscillator |
 | band_hold_high | band_hold_vc_max_v | 0.6568 | 0.6892 (ss) | 0.8 max V | extracted oscillator |
@@ -157,13 +157,13 @@ faults check of the same configuration. The layout is shown below.
 The analog blocks draw 2.57 mW at 600 MHz at the typical corner with the
 output buffer into 0.5 pF (power_mw of the ten transistor cycles). The logic,
 placed and routed by the kit's OpenROAD flow at the slow and fast corners
-with a 5 % derate, takes 7302 cells in 92170 um2 of standard cells, and its
-flow reports 17 mW at the fast corner with every clock at its fastest
+with a 5 % derate, takes 7314 cells in 92217 um2 of standard cells, and its
+flow reports 16.6 mW at the fast corner with every clock at its fastest
 (clk_div at 113.6 MHz) and the default activity of 0.1, well above what it
-draws in lock with clk_div near 25 MHz. Its hold slack is 0.06 ns and its
-routing has no violation, but its setup slack is -0.68 ns at the slow
-corner on three div_p outputs, which stands in `signoff/pending` (flow bench
-under `signoff sim` on commit 33146a9).
+draws in lock with clk_div near 25 MHz. Its setup slack is 0.012 ns at the
+slow corner, its hold slack 0.055 ns at the fast corner, and its routing has
+no violation (`make logic` on commit e3f9524, 10.4 minutes and 25.5 CPU
+minutes of flow on three cores).
 
 The random period jitter at 600 MHz with spreading on is an estimate, since
 ngspice has no periodic noise analysis: the extracted ring's impulse
@@ -190,7 +190,7 @@ The bias noise dominates and leaves poor in-band phase noise, about
 ![Phase noise by source](doc/plots/phase_noise.png)
 
 Items that are not met or not built yet are listed in `signoff/pending`,
-which CI prints: the logic's setup slack and the divider's budget behind it, a second circuit fault, the make targets
+which CI prints: the divider's budget behind the logic's output timing, a second circuit fault, the make targets
 `sweep` and `datasheet`, two findings at the corner crossings, the pump
 charge figure under mismatch, and three departures from the plan (the
 blocks of the trim runs, the read of the loop's G_m and the divider and

@@ -879,14 +879,25 @@ departure from 2.5 and 1.0 uA.
     module on its own with abc given a 4 ns target, which took the slack
     after placement from about -2 to -0.1 ns.
 
-19. **div_p after clk_div.** The routed logic misses setup by 0.68 ns at the
-    slow corner on three div_p outputs (flow bench under `signoff sim` on
-    commit 33146a9): the path from the modulator's y through n + y - 1 to
-    the port takes 2.48 ns against the 2 ns that the divider allows, 0.74 ns
-    of it in the clock tree. A budget of 1 ns, as far as the clockpath bench
-    checks, cannot be met by any logic behind a 0.7 ns tree. The fix, not
-    made yet, is a register on div_p loaded from the next cycle's y and n.
-    The flow took 9.4 minutes and 22.7 CPU minutes on three cores.
+19. **div_p after clk_div.** The routed logic then missed setup by 0.68 ns
+    at the slow corner on three div_p outputs (flow bench under `signoff
+    sim` on commit 33146a9): the path from the modulator's y through
+    n + y - 1 to the port took 2.48 ns against the 2 ns that the divider
+    allows, 0.74 ns of it in the clock tree. A budget of 1 ns, as far as the
+    clockpath bench checks, cannot be met by any logic behind a 0.7 ns tree.
+    While the modulator runs, div_p now comes from a register loaded with
+    n - 1 + y beside y, and otherwise it is n itself, as before. The
+    modulator stays bit for bit with the model, and the setup slack is
+    0.012 ns (`make logic` on commit e3f9524). The flow took 10.4 minutes
+    and 25.5 CPU minutes on three cores.
+
+20. **Flow stages side by side.** In the clean-clone CI run of fcb3710 the
+    flow bench stopped at once with make's "No rule to make target
+    2_1_floorplan.sdc": CI runs the sign-off under make -j3, whose jobserver
+    reached the flow's own make through MAKEFLAGS, so floorplan started
+    before synthesis had written its netlist. The flow script clears make's
+    jobserver flags (commit 1dcba18); with MAKEFLAGS=-j3 it then ran the
+    whole flow on a clean clone, where the script before failed in seconds.
 
 ## 6 Loop
 
@@ -1540,7 +1551,12 @@ departure from 2.5 and 1.0 uA.
    costs the transistor runs no more than the schematic with its estimated
    loads did. The jitter step adds 57 CPU s to the blocks bench at tt only
    (54 s of kick transient, 3 s of .noise), once in the sign-off and once
-   in the CP3 fault's rerun.
+   in the CP3 fault's rerun. The clean-clone CI run of 94621a7, with the
+   jitter step, took 1705 s and 171 CPU minutes beside a flow run on three
+   cores: the loop bench 2062, 2007 and 2274 CPU s, the blocks bench 306,
+   213 and 233, the clockpath bench 254, 242 and 271 and a mismatch sample
+   155 to 168. The flow adds about 25 CPU minutes and 10 minutes of wall
+   time beside the loop benches.
 
 ## 7 Corner crossings
 
