@@ -150,7 +150,13 @@ frequency and 0.96 of its bottom, with its Kvco/f within 1.4 % and its power
 within 0.3 % (design notes, section 1, note 17). A planted layout slip, the
 band lines of bits 0 and 1 swapped at the bank
 (`tests/faults/vco_band_lines_swapped.patch`), is caught by LVS in the
-faults check of the same configuration. The layout is shown below.
+faults check of the same configuration. Three more slips are planted in
+`signoff/sscg.toml`, each a patch that the faults check applies to a copy:
+CP3's sampling capacitor drawn as two cells, which gain_match (model) catches,
+the CTAT resistor R2 of the bias block drawn two thirds of its length, which
+bias_cp_box catches (36 % against 15 % at tt in a blocks run under `signoff
+sim` on a copy with the patch), and a stale CP3 code in the logic, which the
+logic bench catches. The layout is shown below.
 
 ![Oscillator layout](doc/plots/vco_layout.png)
 
@@ -190,7 +196,7 @@ The bias noise dominates and leaves poor in-band phase noise, about
 ![Phase noise by source](doc/plots/phase_noise.png)
 
 Items that are not met or not built yet are listed in `signoff/pending`,
-which CI prints: the divider's budget behind the logic's output timing, a second circuit fault, the make targets
+which CI prints: the divider's budget behind the logic's output timing, the make targets
 `sweep` and `datasheet`, two findings at the corner crossings, the pump
 charge figure under mismatch, and three departures from the plan (the
 blocks of the trim runs, the read of the loop's G_m and the divider and
