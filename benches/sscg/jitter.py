@@ -146,10 +146,7 @@ def sample_instants(edges, first_kick, count=INSTANTS):
 # ----------------------------------------------------------------------------
 def read_spectrum(path, column):
     """(frequency, one-sided PSD) from a wrdata file of a noise analysis."""
-    try:
-        wave = read_wrdata(path)
-    except ValueError as exc:
-        raise SimulationError(f"{path}: unreadable spectrum: {exc}") from exc
+    wave = read_wrdata(path)
     if "frequency" not in wave or column not in wave:
         raise SimulationError(f"{path}: no columns frequency and {column}")
     frequency = np.asarray(wave["frequency"])
