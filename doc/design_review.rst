@@ -184,7 +184,7 @@ the oscillator and bias subcircuits. The faults found are below.
        queued edge; the logic runs alone and is replayed. Fitted runs go in 3 us segments.
      - Loop bench at every corner, each run printing its CPU time and counts. Fitted runs stopped
        where a long step crossed a divided edge; a step governor at every divided edge removed
-       the stops (design notes, loop, note 40). In the clean-clone CI run of commit 314f30b every run finished with no retry:
+       the stops (design notes, section 6, note 23). In the clean-clone CI run of commit 314f30b every run finished with no retry:
        lock errors of 27.8, 75.3 and 24.1 ps, correction gains of 1.031, 1.029 and 1.024,
        spreads of 0.503, 0.504 and 0.503 % and model errors of 2.4, 3.1 and 2.1 % at tt, ss
        and ff (schematic; the model errors model against schematic).
@@ -256,11 +256,11 @@ against the specification. The findings, checked here, are below.
      - The cost is the transistor blocks, not the fitted oscillator. The settling run lasts
        20 us and the spreading run 25 us, each one ngspice run with a step governor in place
        of the breakpoint source and trtol 1. Longer steps cost more Newton iterations and
-       stopped the runs (design notes, loop, note 44).
+       stopped the runs (design notes, section 6, note 24).
      - Loop bench CPU times; CI time.
      - fixed: the clean-clone CI run of commit b962569 took 22 minutes and 163 CPU minutes,
        the settling and spreading runs 542 to 576 and 754 to 788 CPU s a corner, about
-       0.5 CPU minute a simulated microsecond (design notes, loop, note 50)
+       0.5 CPU minute a simulated microsecond (design notes, section 6, note 31)
    * - C5
      - A depth write between calibration and lock left a stale CP3 code (G_m 2.0 or 0.49).
      - medium
@@ -363,14 +363,14 @@ worked through with the linear loop. The findings are below.
      - high
      - A CPU budget for every job, and every run prints its counts.
      - Every ngspice run prints its CPU time and rusage counts; CI time.
-     - fixed: every run prints its counts; the clean-clone CI run of commit b962569 took 22 minutes and 163 CPU minutes against the budget's 230, with the transistor loop runs in trap (design notes, loop, notes 49 and 50); the blocks bench takes 220 to 246 CPU s a corner against the budget's 180 and the clockpath bench 254 to 290
+     - fixed: every run prints its counts; the clean-clone CI run of commit b962569 took 22 minutes and 163 CPU minutes against the budget's 230, with the transistor loop runs in trap (design notes, section 6, notes 28 and 31); the blocks bench takes 220 to 246 CPU s a corner against the budget's 180 and the clockpath bench 254 to 290
    * - P5
      - The landed loop bench stopped with timestep too small at tt (19.29 us) on a new machine,
        and the error text voided the run.
      - high
      - The stops come at divided edges crossed by long steps; a step governor shortens the
        steps at every divided edge, and a stopped run fails the bench with no retry
-       (design notes, loop, note 40).
+       (design notes, section 6, note 23).
      - Loop bench at every corner in CI with no stop and no retry.
      - fixed in that run: the six fitted runs of the three corners ran through with no stop and no retry (clean-clone CI run of commit 314f30b, schematic)
 
