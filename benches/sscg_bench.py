@@ -97,6 +97,29 @@ def run_blocks(ctx, only=None):
     return results
 
 
+def run_cold_start(ctx, only=None):
+    """The block runs that the model is fitted to, then the model's cold start
+    at every N."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from sscg import model_step
+
+    # the blocks bench's stages, cut to the steps that the model takes
+    stages = [[step for step in stage if step in model_step.MODEL_BLOCKS] for stage in BLOCK_STAGES]
+    stages = [stage for stage in stages if stage]
+    results = {}
+    with ThreadPoolExecutor(max_workers=max(len(stage) for stage in stages)) as pool:
+        for stage in stages:
+            known = dict(results)
+            futures = {step: pool.submit(block_measure(step), ctx, known) for step in stage}
+            results.update({step: future.result() for step, future in futures.items()})
+    print(f"cold_start bench: block runs of {', '.join(model_step.MODEL_BLOCKS)} only, "
+          f"then the model at N = {model_step.N_RANGE.start} to {model_step.N_RANGE.stop - 1}")
+    found = model_step.cold_start_measure(ctx, results)
+    emit_all(found)
+    return found
+
+
 def run_clockpath(ctx, only=None):
     """The divider at every ratio above the tuning table's top, and the
     output buffer with its gate, side by side."""
@@ -176,7 +199,7 @@ def run_loop(ctx):
 
 def main():
     parser = argparse.ArgumentParser(description="point-spread block and loop benches")
-    parser.add_argument("bench", choices=["blocks", "clockpath", "loop", "tuning"])
+    parser.add_argument("bench", choices=["blocks", "clockpath", "cold_start", "loop", "tuning"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
     parser.add_argument("--only", nargs="*", help="block steps to run (outside signoff)")
@@ -199,7 +222,8 @@ def main():
             run_loop(ctx)
         else:
             os.nice(BLOCKS_NICE)
-            bench = {"blocks": run_blocks, "clockpath": run_clockpath, "tuning": run_tuning}
+            bench = {"blocks": run_blocks, "clockpath": run_clockpath, "cold_start": run_cold_start,
+                     "tuning": run_tuning}
             bench[args.bench](ctx, args.only)
     except SimulationError as exc:
         print(f"simulation failed: {exc}", file=sys.stderr)

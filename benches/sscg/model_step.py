@@ -14,6 +14,7 @@ from . import measure as readers
 from . import rtl_cal
 from .pumps import SETTLE_BAND
 from .spice import SimulationError
+from .spice import views
 
 F_REF   = 25e6
 F_MOD   = F_REF / 800
@@ -407,6 +408,130 @@ def measure(ctx, blocks_results):
     return {"figures": figures, "data": dict(starts=starts, spreads=spreads, edges=edges,
                                              margins=margins, spectrum=spectrum,
                                              matches=matches, blocks=blocks)}
+
+
+# ----------------------------------------------------------------------------
+# Cold start at every N, as figures
+# ----------------------------------------------------------------------------
+MODEL_BLOCKS = ("bias", "pumps", "cp3", "vco")
+FORCE_CODES  = {"lo": 0, "mid": 1, "hi": 2}
+# (stem, unit) of each figure a start-up gives; the figure at N = 12 of
+# ("cold_lock", "us") is cold_lock_n12_us
+COLD_START_FIGURES = [
+    ("band",               ""),
+    ("count_lo",           ""),
+    ("count_hi",           ""),
+    ("cal_diff",           ""),
+    ("cp3_code",           ""),
+    ("range_error",        ""),
+    ("cal_error",          ""),
+    ("force_level",        ""),
+    ("cold_lock",          "us"),
+    ("locked",             ""),
+    ("vc_settled",         "v"),
+    ("spread_pp",          "pct"),
+    ("edge_top_lock",      "us"),
+    ("edge_top_locked",    ""),
+    ("edge_bottom_lock",   "us"),
+    ("edge_bottom_locked", ""),
+]
+
+
+def figure_name(stem, unit, n):
+    return f"{stem}_n{n}_{unit}" if unit else f"{stem}_n{n}"
+
+
+def fitted_blocks(blocks_results):
+    missing = [step for step in MODEL_BLOCKS if step not in blocks_results]
+    if missing:
+        raise SimulationError(f"model: needs the {', '.join(missing)} block results")
+    data = [blocks_results[step]["data"] for step in MODEL_BLOCKS]
+    return Blocks.from_data(*data, settle_band=SETTLE_BAND)
+
+
+def cold_starts(blocks, n_range=N_RANGE):
+    """Start-ups, spreading from their lock and window-edge cases at every N,
+    with the same keys as the data of measure."""
+    starts = {n: start_up(blocks, n) for n in n_range}
+    check_codes(starts.values())
+    spreads = {n: spread_figures(blocks, starts[n]) for n in n_range}
+    edges = {n: edge_cases(blocks, starts[n]) for n in n_range}
+    return dict(starts=starts, spreads=spreads, edges=edges, blocks=blocks)
+
+
+def settled_vc(blocks, result, spread):
+    """Mean vc over the read spread periods from lock, or over the same
+    cycles held without spreading after a calibration error; nan with no lock."""
+    if not result.locked:
+        return float("nan")
+    period = period_cycles()
+    start, end = WARM_PERIODS * period, (WARM_PERIODS + READ_PERIODS) * period
+    run = spread.get("run")
+    if run is None:
+        run = spread_run(blocks, result, end)
+    return float(np.mean(run.vc[start:end]))
+
+
+def fitted_on(view):
+    """The run's origin as the blocks bench names it, from views() of the context."""
+    fitted = "model, fitted to the block runs at this corner on the schematic"
+    return f"{fitted} and the extracted oscillator" if "extracted" in view else fitted
+
+
+def cold_start_figures(data, view):
+    """{name: (value, run)} of every start-up in DATA (cold_starts or measure)."""
+    blocks = data["blocks"]
+    origin = fitted_on(view)
+    figures = {}
+    for n, result in data["starts"].items():
+        edges = data["edges"][n]
+        spread = data["spreads"][n]
+        locked = "locked" if result.locked else "no lock when the model stopped"
+        start = (f"model_cold_start at N = {n}: band {result.band} chosen, force {result.level}, "
+                 f"{locked}{', cal_error' if result.cal_error else ''} ({origin})")
+        calibration = f"model_calibration at N = {n}, band {result.band} ({origin})"
+        settled = (f"model_spread at N = {n}: mean vc over {READ_PERIODS} spread periods after "
+                   f"{WARM_PERIODS}{', spreading off' if result.cal_error else ''} ({origin})")
+        if not result.locked:
+            settled = f"model_spread at N = {n}: no lock to settle from ({origin})"
+        spread_pp = spread["spread_pp_pct"] if result.locked else float("nan")
+
+        def edge(name):
+            case = edges[name]
+            return (f"model_cold_start at N = {n}: band {case.band} held, lock point at the "
+                    f"{name} edge (x = {case.x:.3f}), force {case.level}, "
+                    f"{'locked' if case.locked else 'no lock when the model stopped'} ({origin})")
+
+        values = {
+            "band":               (result.band, start),
+            "count_lo":           (result.count_lo, calibration),
+            "count_hi":           (result.count_hi, calibration),
+            "cal_diff":           (result.diff, calibration),
+            "cp3_code":           (result.code, calibration),
+            "range_error":        (int(result.code_error), calibration),
+            "cal_error":          (int(result.cal_error), start),
+            "force_level":        (FORCE_CODES[result.level], f"{start}; 0 lo, 1 mid, 2 hi"),
+            "cold_lock":          (cold_lock_us(result), start),
+            "locked":             (int(result.locked), start),
+            "vc_settled":         (settled_vc(blocks, result, spread), settled),
+            "spread_pp":          (spread_pp, settled),
+            "edge_top_lock":      (cold_lock_us(edges["top"]), edge("top")),
+            "edge_top_locked":    (int(edges["top"].locked), edge("top")),
+            "edge_bottom_lock":   (cold_lock_us(edges["bottom"]), edge("bottom")),
+            "edge_bottom_locked": (int(edges["bottom"].locked), edge("bottom")),
+        }
+        for stem, unit in COLD_START_FIGURES:
+            figures[figure_name(stem, unit, n)] = values[stem]
+    return figures
+
+
+def cold_start_measure(ctx, blocks_results):
+    """The model fitted to the block runs, and its cold start at every N."""
+    began = time.process_time()
+    data = cold_starts(fitted_blocks(blocks_results))
+    figures = cold_start_figures(data, views(ctx))
+    print(f"model: {time.process_time() - began:.0f} s of CPU", file=sys.stderr, flush=True)
+    return {"figures": figures, "data": data}
 
 
 # ----------------------------------------------------------------------------
