@@ -105,3 +105,13 @@ def test_untunable_blocks_set_cal_error():
 def test_blocks_missing_fail():
     with pytest.raises(model_step.SimulationError, match="needs the cp3, vco block results"):
         model_step.fitted_blocks({"bias": {}, "pumps": {}})
+
+
+def test_a_calibration_error_settles_without_spreading():
+    made = blocks()
+    result = model_step.start_up(made, 24)
+    result.cal_error = True
+    spread = model_step.spread_figures(made, result)
+    assert spread["run"] is None and spread["spread_pp_pct"] == 0.0
+    lock_point = made.oscillator.lock_point(result.band, 600e6)
+    assert model_step.settled_vc(made, result, spread) == pytest.approx(lock_point, abs=0.005)
