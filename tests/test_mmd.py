@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sscg.mmd import (CHAINS, F_FLOOR, INITIAL, RATIOS, WRITE_AFTER, WRITE_LIMIT, bit_changes,
-                      chain_values, check_ratios, ck_to_div_delay, count_ratios, decode,
-                      fit_latency, merge_chains,
-                      misplaced_writes, plan_writes, pwl_bits, ratio_errors, settled_anchor,
-                      sweep_frequency)
+from sscg.mmd import (CHAINS, F_FLOOR, INITIAL, RATIOS, WRITE_AFTER, WRITE_GUARD, WRITE_LIMIT,
+                      bit_changes, chain_values, check_ratios, ck_to_div_delay, count_ratios,
+                      decode, fit_latency, merge_chains, merge_timing, misplaced_writes,
+                      plan_writes, pwl_bits, ratio_errors, register_slack, settled_anchor,
+                      sweep_frequency, write_offsets)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -117,6 +117,67 @@ def test_late_write_marks_its_interval():
     div = np.array([0.0, 10e-9, 20e-9, 30e-9])
     changes = [0.5e-9, 10e-9 + 1.5 * WRITE_LIMIT, 20e-9 + 0.9 * WRITE_LIMIT]
     assert misplaced_writes(changes, div).tolist() == [False, True, False]
+
+
+def test_write_at_the_budget_passes_the_guard():
+    div = np.array([0.0, 10e-9, 20e-9, 30e-9])
+    changes = [WRITE_LIMIT + 40e-12, 10e-9 + WRITE_GUARD + 40e-12, 20e-9 + 0.2e-9]
+    assert WRITE_LIMIT == pytest.approx(2e-9)
+    assert misplaced_writes(changes, div).tolist() == [False, True, False]
+
+
+def test_write_offsets_from_the_edge_before():
+    div = np.array([0.0, 10e-9, 20e-9])
+    changes = [-1e-9, 2e-9, 10.2e-9, 25e-9]
+    assert write_offsets(changes, div) == pytest.approx([2e-9, 0.2e-9], abs=1e-15)
+    with pytest.raises(ValueError):
+        write_offsets(changes, div[::-1])
+
+
+# ----------------------------------------------------------------------------
+# slack to the p register's clock
+# ----------------------------------------------------------------------------
+def test_register_slack_of_known_writes():
+    div = np.array([0.0, 8e-9, 39e-9, 47e-9])
+    clock = np.array([6.3e-9, 37.3e-9, 45.3e-9])
+    changes = [2.0e-9, 8.2e-9, 41.0e-9]
+    intervals, slack = register_slack(changes, div, clock)
+    assert intervals.tolist() == [0, 1, 2]
+    assert slack == pytest.approx([4.3e-9, 29.1e-9, 4.3e-9], abs=1e-15)
+
+
+def test_register_slack_takes_the_last_change_and_clock():
+    div = np.array([0.0, 20e-9])
+    clock = np.array([3e-9, 18e-9])
+    intervals, slack = register_slack([1e-9, 5e-9], div, clock)
+    assert intervals.tolist() == [0]
+    assert slack == pytest.approx([13e-9], abs=1e-15)
+
+
+def test_write_after_the_register_clock_is_negative_slack():
+    div = np.array([0.0, 8e-9])
+    intervals, slack = register_slack([7e-9], div, [6.3e-9])
+    assert slack[0] == pytest.approx(-0.7e-9, abs=1e-15)
+
+
+def test_register_slack_without_clock_or_change_fails():
+    div = np.array([0.0, 8e-9, 16e-9])
+    with pytest.raises(ValueError):
+        register_slack([9e-9], div, [6e-9])
+    with pytest.raises(ValueError):
+        register_slack([], div, [6e-9, 14e-9])
+    with pytest.raises(ValueError):
+        register_slack([20e-9], div, [6e-9, 14e-9])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_chain_timing_takes_the_least_slack(order):
+    timings = [{"latest_write": 2.01e-9, "slack": 4.4e-9, "slack_ratio": 8},
+               {"latest_write": 2.03e-9, "slack": 4.1e-9, "slack_ratio": 9}][::order]
+    merged = merge_timing(timings)
+    assert merged == {"latest_write": 2.03e-9, "slack": 4.1e-9, "slack_ratio": 9}
+    with pytest.raises(ValueError):
+        merge_timing([])
 
 
 # ----------------------------------------------------------------------------
@@ -272,8 +333,19 @@ def test_planned_edges_and_writes():
     steps = np.round(np.diff(edges) / PERIOD).astype(int).tolist()
     assert steps == [8, 31, 31, 9]
     offsets = writes - edges[:3]
-    assert np.all(offsets > 0) and np.all(offsets < WRITE_LIMIT)
+    assert np.all(offsets > 0) and np.all(offsets <= WRITE_LIMIT + 1e-15)
     assert offsets[0] != offsets[1]
+
+
+def test_late_writes_fall_in_intervals_of_eight():
+    # the first interval of every chain, and the one after 31 in the first
+    for chain in CHAINS:
+        edges, writes = plan_writes(0.0, PERIOD, INITIAL, chain_values(chain))
+        assert writes[0] - edges[0] == pytest.approx(WRITE_LIMIT, abs=1e-15)
+        assert round((edges[1] - edges[0]) / PERIOD) == 8
+    edges, writes = plan_writes(0.0, PERIOD, INITIAL, chain_values(CHAINS[0]))
+    assert round((edges[3] - edges[2]) / PERIOD) == 8
+    assert writes[2] - edges[2] == pytest.approx(WRITE_LIMIT, abs=1e-15)
 
 
 def test_plan_refuses_a_ratio_out_of_range():

@@ -49,7 +49,8 @@ option method=trap
 * make slow to find.
 tran @STEP@ @STOP@ 0 @MAX_STEP@ uic
 let i_mmd = -i(vmmd)
-wrdata @OUT@ v(ck) v(fdiv) v(p4_raw) v(p3_raw) v(p2_raw) v(p1_raw) v(p0_raw) i_mmd
+* p register's clock inside the block, for the write's slack
+wrdata @OUT@ v(ck) v(fdiv) v(p4_raw) v(p3_raw) v(p2_raw) v(p1_raw) v(p0_raw) v(xmmd.pclk) i_mmd
 rusage all
 .endc
 .end

@@ -21,6 +21,9 @@ RATIOS        = tuple(range(8, 32))
 # ranges. Each chain starts from ratio 8, and every write changes p, so
 # both write placements are taken. The last is the shortest because it
 # waits for the power run.
+# The late placement comes first, so that it falls in the first interval of
+# every chain and in the first chain's intervals of 8 to 11. The p register's
+# clock comes soonest after fdiv there (ratio 8 is the worst).
 CHAINS        = ((31, 8, 30, 9, 29, 10, 28, 11, 12),
                  (27, 13, 25, 14, 23, 15, 19, 16, 17),
                  (22, 18, 26, 20, 24, 21))
@@ -29,8 +32,8 @@ WORKERS       = 3
 HOLD          = 1               # intervals checked per ratio
 PLAN_LATENCY  = 1               # latency assumed when the writes are placed
 LATENCIES     = (0, 1, 2, 3)
-WRITE_AFTER   = (0.2e-9, 0.85e-9)  # p changes this long after fdiv rises, alternately
-WRITE_LIMIT   = 1e-9
+WRITE_AFTER   = (2.0e-9, 0.2e-9)  # p changes this long after fdiv rises, alternately
+WRITE_LIMIT   = 2e-9            # the logic's budget for div_p after clk_div
 P_EDGE        = 60e-12
 START_CYCLES  = 32              # start run, enough for power-up and two settled intervals of 8
 SETTLED       = 2
@@ -42,6 +45,10 @@ PRINT_STEP    = 50e-12
 # steps a cycle for the delay.
 SWEEP_STEP    = 100e-12
 POWER_STEPS   = 50
+
+# A write is taken as misplaced only beyond the budget and one sweep step,
+# because the sweep reads fdiv at up to 100 ps steps.
+WRITE_GUARD   = WRITE_LIMIT + SWEEP_STEP
 
 SWEEP_RUN     = "mmd_sweep_0 to _2 (schematic, {mhz:.0f} MHz)"
 POWER_RUN     = "mmd_power (schematic, 600 MHz, ratio 24)"
@@ -97,7 +104,7 @@ def decode(t, bits, vdd, times):
     return value
 
 
-def misplaced_writes(change_times, div_edges, limit=WRITE_LIMIT):
+def misplaced_writes(change_times, div_edges, limit=WRITE_GUARD):
     """For each fdiv interval, whether p changed in it later than limit after its edge."""
     div_edges = checked_edges(div_edges, "div_edges")
     changes = np.asarray(change_times, dtype=float).ravel()
@@ -107,6 +114,41 @@ def misplaced_writes(change_times, div_edges, limit=WRITE_LIMIT):
         if 0 <= k < late.size and time - div_edges[k] > limit:
             late[k] = True
     return late
+
+
+def write_offsets(change_times, div_edges):
+    """Delay of each change of p from the fdiv rising edge before it; changes
+    outside the edges are left out."""
+    div_edges = checked_edges(div_edges, "div_edges")
+    changes = np.asarray(change_times, dtype=float).ravel()
+    k = np.searchsorted(div_edges, changes, side="right") - 1
+    inside = (k >= 0) & (k < div_edges.size - 1)
+    return changes[inside] - div_edges[k[inside]]
+
+
+def register_slack(change_times, div_edges, clock_edges):
+    """Per fdiv interval with a change of p, the time from its last change to
+    the last rising edge of the p register's clock in that interval, and the
+    interval's index. The slack is negative where p changed after the clock."""
+    div_edges = checked_edges(div_edges, "div_edges")
+    clock_edges = np.asarray(clock_edges, dtype=float).ravel()
+    changes = np.sort(np.asarray(change_times, dtype=float).ravel())
+    if changes.size == 0:
+        raise ValueError("no change of p")
+    intervals, slack = [], []
+    for k in range(div_edges.size - 1):
+        begin, end = div_edges[k], div_edges[k + 1]
+        inside = changes[(changes > begin) & (changes < end)]
+        if not inside.size:
+            continue
+        clocks = clock_edges[(clock_edges > begin) & (clock_edges < end)]
+        if not clocks.size:
+            raise ValueError(f"no rising edge of the p register's clock in fdiv interval {k}")
+        intervals.append(k)
+        slack.append(clocks[-1] - inside[-1])
+    if not intervals:
+        raise ValueError("no change of p inside an fdiv interval")
+    return np.array(intervals), np.array(slack)
 
 
 def check_ratios(measured, written, late, latency, first=0):
@@ -267,38 +309,59 @@ def chain_values(ratios, hold=HOLD):
 
 
 def sweep_chain(ctx, name, frequency, anchor, ratios):
-    """Ratios for HOLD intervals each from the anchor on, p changed within 1 ns after fdiv."""
+    """Ratios for HOLD intervals each from the anchor on, p changed up to 2 ns
+    after fdiv, with the latest write and the least slack to the p register."""
     values = chain_values(ratios)
     period = 1.0 / frequency
     planned, writes = plan_writes(anchor, period, INITIAL, values)
-    t, _, ck, div, bits = _run(ctx, name, frequency, INITIAL, values, writes,
-                               stop=planned[-1] + END_AFTER)
+    t, data, ck, div, bits = _run(ctx, name, frequency, INITIAL, values, writes,
+                                  stop=planned[-1] + END_AFTER)
     first = int(np.argmin(np.abs(div - anchor)))
     if abs(div[first] - anchor) > 0.25 * period:
         raise SimulationError(f"{name}: no fdiv edge where the start run had its anchor")
 
     measured = count_ratios(ck, div)
     written = decode(t, bits, ctx.vdd, div[1:] - 10e-12)
-    late = misplaced_writes(bit_changes(t, bits, ctx.vdd), div)
+    changes = bit_changes(t, bits, ctx.vdd)
+    late = misplaced_writes(changes, div)
     latency = fit_latency(measured, written, late, first=first)
     checked, missed = check_ratios(measured, written, late, latency, first=first)
-    return latency, checked, missed
+
+    clock = edge_times(t, data["v(xmmd.pclk)"], 0.5 * ctx.vdd)
+    try:
+        intervals, slack = register_slack(changes, div[first:], clock)
+    except ValueError as exc:
+        raise SimulationError(f"{name}: {exc}") from exc
+    worst = int(np.argmin(slack))
+    timing = {"latest_write": float(write_offsets(changes, div[first:]).max()),
+              "slack": float(slack[worst]),
+              "slack_ratio": int(measured[first + intervals[worst]])}
+    return latency, checked, missed, timing
 
 
 def merge_chains(results):
     """One latency and the checked and missed counts summed over the chains."""
     if not results:
         raise ValueError("no chain to merge")
-    latencies = sorted({latency for latency, _, _ in results})
+    latencies = sorted({result[0] for result in results})
     if len(latencies) != 1:
         raise ValueError(f"the chains disagree on the latency: {latencies}")
     checked = {ratio: 0 for ratio in RATIOS}
     missed = {ratio: 0 for ratio in RATIOS}
-    for _, chain_checked, chain_missed in results:
+    for _, chain_checked, chain_missed, *_ in results:
         for ratio in RATIOS:
             checked[ratio] += chain_checked[ratio]
             missed[ratio] += chain_missed[ratio]
     return latencies[0], checked, missed
+
+
+def merge_timing(timings):
+    """Latest write and least register slack over the chains, with the slack's ratio."""
+    if not timings:
+        raise ValueError("no chain timing to merge")
+    worst = min(timings, key=lambda timing: timing["slack"])
+    return {"latest_write": max(timing["latest_write"] for timing in timings),
+            "slack": worst["slack"], "slack_ratio": worst["slack_ratio"]}
 
 
 def tuning_table(ctx, vco=None):
@@ -342,14 +405,15 @@ def measure(ctx, results=None):
 
     # the start run beside the power run, then the chains as workers free up
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        timing = pool.submit(power, ctx)
+        power_run = pool.submit(power, ctx)
         anchor = pool.submit(start, ctx, frequency).result()
         chains = [pool.submit(sweep_chain, ctx, f"mmd_sweep_{k}", frequency, anchor, ratios)
                   for k, ratios in enumerate(CHAINS)]
-        delay, watts, pulse = timing.result()
+        delay, watts, pulse = power_run.result()
         found = [chain.result() for chain in chains]
     try:
         latency, checked, missed = merge_chains(found)
+        timing = merge_timing([result[3] for result in found])
     except ValueError as exc:
         raise SimulationError(f"mmd_sweep: {exc}") from exc
     errors = ratio_errors(checked, missed)
@@ -361,6 +425,11 @@ def measure(ctx, results=None):
                                                 f"{TABLE_RUN.format(view=oscillator_view(ctx))}, 660 MHz at least"),
             "mmd_ratio_errors":   (len(errors), sweep_run),
             "mmd_latency_cycles": (latency, sweep_run),
+            "mmd_write_latest_ns": (timing["latest_write"] * 1e9,
+                                    f"{sweep_run}: latest change of p after fdiv"),
+            "mmd_write_slack_ns": (timing["slack"] * 1e9,
+                                   f"{sweep_run}: least time from a change of p to the rising edge of "
+                                   f"the p register's clock, in an interval of {timing['slack_ratio']}"),
             "mmd_delay_ps":       (delay * 1e12, POWER_RUN),
             "mmd_power_mw":       (watts * 1e3, POWER_RUN),
             "mmd_pulse_ps":       (pulse * 1e12, POWER_RUN),
@@ -369,6 +438,9 @@ def measure(ctx, results=None):
             "delay": delay,
             "pulse": pulse,
             "latency": latency,
+            "latest_write": timing["latest_write"],
+            "write_slack": timing["slack"],
+            "write_slack_ratio": timing["slack_ratio"],
             "ratios_checked": sorted(r for r in RATIOS if checked[r] >= HOLD),
             "ratios_failed": errors,
             "power_w": watts,
