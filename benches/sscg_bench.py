@@ -174,9 +174,43 @@ def run_loop(ctx):
     return found
 
 
+POWER_BLOCKS = ["pfd", "cp12", "cp3", "lf", "vco", "mmd", "bias", "outbuf"]
+
+
+def run_power(ctx, only=None):
+    """Each analog block's power in lock at 600 MHz, from one transistor run of
+    the loop with a supply source per block, after the block runs and trims
+    that place it."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from sscg import loop
+
+    blocks = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for stage in (["bias", "pumps"], ["cp3", "vco"]):
+            known = dict(blocks)
+            futures = {name: pool.submit(loop_step(name), ctx, known) for name in stage}
+            blocks.update({name: future.result() for name, future in futures.items()})
+    found = loop.power_by_block(ctx, blocks)
+
+    missing = [name for name in POWER_BLOCKS if name not in found["power_mw"]]
+    if missing:
+        raise SimulationError(f"loop_power: no supply of its own for {', '.join(missing)}")
+    run = loop.POWER_RUN.format(views=spice.views(ctx), cycles=loop.POWER_CYCLES,
+                                mhz=found["frequency"] / 1e6)
+    for name in POWER_BLOCKS:
+        emit(f"power_{name}_uw", found["power_mw"][name] * 1e3, run)
+    total = sum(found["power_mw"].values())
+    emit("power_sum_uw", total * 1e3, run + ", sum of the blocks")
+    emit("power_total_uw", found["total_mw"] * 1e3, run + ", the deck's whole supply, kit drivers included")
+    emit("power_frequency_mhz", found["frequency"] / 1e6, run + ", 24 x the divided clock over the window")
+    emit("power_phase_error_ps", found["phase_error"] * 1e12, run + ", largest over the window")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description="point-spread block and loop benches")
-    parser.add_argument("bench", choices=["blocks", "clockpath", "loop", "tuning"])
+    parser.add_argument("bench", choices=["blocks", "clockpath", "loop", "tuning", "power"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
     parser.add_argument("--only", nargs="*", help="block steps to run (outside signoff)")
@@ -199,7 +233,8 @@ def main():
             run_loop(ctx)
         else:
             os.nice(BLOCKS_NICE)
-            bench = {"blocks": run_blocks, "clockpath": run_clockpath, "tuning": run_tuning}
+            bench = {"blocks": run_blocks, "clockpath": run_clockpath, "tuning": run_tuning,
+                     "power": run_power}
             bench[args.bench](ctx, args.only)
     except SimulationError as exc:
         print(f"simulation failed: {exc}", file=sys.stderr)

@@ -797,3 +797,105 @@ def measure(ctx, blocks):
     return dict(figures=figures, data=dict(oscillator=oscillator, settle=settle, spread=spread,
                                            trim=trim, cycles=cycles, cp3_target=target,
                                            cp3_chosen=chosen, model=model, replay=replay))
+
+
+# ----------------------------------------------------------------------------
+# Power by block
+# ----------------------------------------------------------------------------
+POWER_CYCLES = 3             # reference cycles read, in lock
+SPLIT_TOP = "sscg_analog_split"
+POWER_RUN = ("loop_power ({views}: every analog block on transistors, as loop_cycles but "
+             "started in lock, each block on a supply source of its own, {cycles} reference "
+             "cycles at {mhz:.2f} MHz, output into 0.5 pF)")
+
+
+def split_top(path=TOP, name=SPLIT_TOP):
+    """The analog top as subcircuit NAME with each instance on a supply port of
+    its own (vdd_<block>), and the list of (block, port) in port order."""
+    ports, instances = analog_top(path)
+    if "vdd" not in ports:
+        raise SimulationError(f"{Path(path).name}: the analog top has no vdd port")
+    supplies = [(subckt, f"vdd_{subckt}") for _, _, subckt in instances]
+    if len({port for _, port in supplies}) != len(supplies):
+        raise SimulationError(f"{Path(path).name}: two instances of one block; supplies would merge")
+    index = ports.index("vdd")
+    split_ports = ports[:index] + [port for _, port in supplies] + ports[index + 1:]
+    lines = [f".subckt {name} {' '.join(split_ports)}"]
+    for (instance, nodes, subckt), (_, port) in zip(instances, supplies):
+        nodes = [port if node == "vdd" else node for node in nodes]
+        lines.append(f"{instance} {' '.join(nodes)} {subckt}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines), supplies, ports
+
+
+def split_deck(deck, path=TOP):
+    """A loop_cycles deck with the analog top on a supply source per block.
+
+    Each block's supply pin goes through a 0 V source from the deck's vdd
+    (vpower_<block>), whose current is saved and written beside i(vdd).
+    """
+    text, supplies, ports = split_top(path)
+    statement = re.search(r"^xtop\b[^\n]*(?:\n\+[^\n]*)*", deck, re.M | re.I)
+    if not statement:
+        raise SimulationError("loop_cycles deck: no xtop line")
+    words = statement.group(0).replace("\n+", " ").split()
+    nodes, subckt = words[1:-1], words[-1]
+    if subckt.lower() != "sscg_analog" or len(nodes) != len(ports):
+        raise SimulationError(f"loop_cycles deck: xtop has {len(nodes)} nodes for {len(ports)} ports")
+    supply_node = nodes[ports.index("vdd")]
+    mapped = []
+    for port, node in zip(ports, nodes):
+        mapped += [deck_port for _, deck_port in supplies] if port == "vdd" else [node]
+    sources = "\n".join(f"vpower_{block} {supply_node} {port} 0" for block, port in supplies)
+    xtop = f"xtop {' '.join(mapped)} {SPLIT_TOP}\n{sources}"
+    deck = deck[:statement.start()] + f"{text}\n\n{xtop}" + deck[statement.end():]
+
+    currents = " ".join(f"i(vpower_{block})" for block, _ in supplies)
+    for command in ("save", "wrdata"):
+        line = re.search(rf"^{command}\b.*i\(vdd\)[ \t]*$", deck, re.M)
+        if not line:
+            raise SimulationError(f"loop_cycles deck: no {command} line with i(vdd)")
+        deck = deck[:line.end()] + f" {currents}" + deck[line.end():]
+    return deck, [block for block, _ in supplies]
+
+
+def power_by_block(ctx, blocks):
+    """Mean power of each analog block over POWER_CYCLES reference cycles in lock."""
+    for step in ("vco", "pumps", "cp3"):
+        if step not in blocks:
+            raise SimulationError(f"the power run needs the {step} block results")
+    vco, pumps, cp3 = (blocks[s]["data"] for s in ("vco", "pumps", "cp3"))
+    oscillator = fit_oscillator(vco)
+    code, _, _ = cp3_preset(cp3, pumps, oscillator["kvco"])
+    start_point = parts_point(ctx, "loop_parts", oscillator["vc0"], oscillator["band"], code, cp3)
+    trim = trim_runs(ctx, oscillator, code, start_point)
+
+    # the reference edge on the trimmed divided edge, so the run starts in lock
+    period = 1 / F_REF
+    first = trim["edges"][TRIM_SKIP]
+    ref_delay = first - trim["ref_lag"]
+    pump_start = first + 0.5 * period
+    stop = ref_delay + (POWER_CYCLES + 1.5) * period
+    deck = cycles_deck(ctx, "loop_power", trim["vc"], oscillator["band"], code, start_point,
+                       pump_start, ctx.vdd, ref_delay, stop)
+    deck, names = split_deck(deck)
+    folder = start(ctx, "loop_power", deck)()
+    wave, ref_edges, div_edges = edges_of(ctx, folder, "loop_power")
+
+    errors, ref_times = readers.phase_error(ref_edges, div_edges)
+    counted = ref_times > pump_start
+    errors, ref_times = errors[counted][:POWER_CYCLES + 1], ref_times[counted][:POWER_CYCLES + 1]
+    if len(ref_times) < POWER_CYCLES + 1:
+        raise SimulationError(f"loop_power: only {len(ref_times)} reference edges after the pumps started")
+    near = (div_edges >= ref_times[0] - 0.5 * period) & (div_edges <= ref_times[-1] + 0.5 * period)
+    inside = div_edges[near]
+    if inside.size < 2:
+        raise SimulationError("loop_power: fewer than two divided edges in the window")
+    t = wave["time"]
+    power = {name: readers.power_mw(t, wave[f"i(vpower_{name})"], ctx.vdd, ref_times[0], ref_times[-1])
+             for name in names}
+    total = readers.power_mw(t, -wave["i(vdd)"], ctx.vdd, ref_times[0], ref_times[-1])
+    frequency = N_LOOP * (inside.size - 1) / (inside[-1] - inside[0])
+    return dict(power_mw=power, total_mw=float(total), frequency=float(frequency),
+                phase_error=float(np.max(np.abs(errors))),
+                window=(float(ref_times[0]), float(ref_times[-1])), trim=trim)
