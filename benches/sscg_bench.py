@@ -26,7 +26,7 @@ LOOP_SLOTS = 4
 # settling run and the chain of trim, ten-cycle and open runs (longest at
 # ff) come close behind it, so they give way in that order. The block
 # benches have the most time in hand, but at the lowest priority they
-# starve (design notes, loop).
+# starve (design notes, section 6, note 29).
 LOOP_NICE   = {"loop_settle": 1, "loop_parts": 2, "loop_trim": 2, "loop_cycles": 2,
                "loop_open": 2}
 BLOCKS_NICE = 10

@@ -54,7 +54,7 @@ xbufen  cp3_en cp3_en_raw vdd 0 sg13g2_buf_2
 
 * Trapezoidal, as in the oscillator's own tuning runs: in gear the trims read
 * the ring's gain at ff 15 % above the tuning table's, in trap within 1 %, at
-* about 0.6 of gear's CPU time (design notes, loop, note 49).
+* about 0.6 of gear's CPU time (design notes, section 6, note 28).
 .options method=trap abstol=1e-10
 .tran 2p @STOP@ 0 60p
 

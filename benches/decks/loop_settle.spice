@@ -55,7 +55,7 @@ xdivbuf fdiv fdiv_raw vdd 0 sg13g2_buf_2
 
 * Step governor. A Newton step that crossed a divided edge could fail, and
 * after one failure every shorter step failed too, down to timestep too small
-* (design notes, loop). gov peaks at every divided edge, rising and falling,
+* (design notes, section 6, note 23). gov peaks at every divided edge, rising and falling,
 * as 1 / (1 + (t / @GOV_WIDTH_NS@ ns)^2) of the time t to the edge, so the
 * truncation error of its capacitor shortens the steps in proportion as an
 * edge nears and crosses it in steps of about 20 ps. The capacitor is large so
@@ -80,7 +80,7 @@ xbufen  cp3_en cp3_en_raw vdd 0 sg13g2_buf_2
 @INITIAL@
 
 * Without pivrel 1e-2, gear, a 100 pA abstol and a 0.1 mV vntol these runs
-* stopped with timestep too small (design notes, loop). cshunt puts 0.1 fF
+* stopped with timestep too small (design notes, section 6, notes 2 and 18). cshunt puts 0.1 fF
 * on every node, which the kit cells' inner nodes lack.
 .options method=gear abstol=1e-10 pivrel=1e-2 vntol=1e-4 cshunt=1e-16
 .tran 0.4n @STOP@ 0 @MAX_STEP@

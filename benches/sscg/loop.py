@@ -461,7 +461,7 @@ def held_levels(code, band, n=N_LOOP):
 # sees its own copy held at the level below (share of vdd), and the block
 # that drives it keeps it free. The bias lines are held on both sides at the
 # bias bench's operating point. Each block then has every port held and its
-# operating point is found alone (design notes, loop).
+# operating point is found alone (design notes, section 6, note 10).
 DRIVERS = {"up": "xpfd", "upb": "xpfd", "dn": "xpfd", "dnb": "xpfd", "ckp": "xvco", "ckn": "xvco",
            "fdiv": "xmmd"}
 READ_LEVELS = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "ckp": 0, "ckn": 0, "fdiv": 0}

@@ -127,8 +127,8 @@ the 8 cores.
 | ff_1v26_m40C | 2.2 | 51.4 | 1.048 | 0.5018 | -0.0004 | 0.952 | 3.26 | 2.41 | 679 | 893 | 24 |
 
 The CPU and wall times of that run are high by about a quarter, because
-other simulations shared the machine with it (section 6 of the design notes,
-note 52).
+other simulations shared the machine with it (design notes, section 6,
+note 31).
 
 The oscillator with its band bank is drawn by `layout/vco.py` in 189.2 by
 63.6 um (12040 um2), and `signoff/vco.toml` checks it alone: DRC, LVS
@@ -147,7 +147,7 @@ CI run (verdict SIGNOFF PASS), all from the extracted netlist.
 
 The extracted ring runs at 0.89 to 0.92 of the bare schematic's top
 frequency and 0.96 of its bottom, with its Kvco/f within 1.4 % and its power
-within 0.3 % (design notes, section 1, note 17). A planted layout slip, the
+within 0.3 % (design notes, section 1, note 13). A planted layout slip, the
 band lines of bits 0 and 1 swapped at the bank
 (`tests/faults/vco_band_lines_swapped.patch`), is caught by LVS in the
 faults check of the same configuration. Three more slips are planted in
@@ -191,7 +191,7 @@ is not part of the random figure.
 
 The bias noise dominates and leaves poor in-band phase noise, about
 -46 dBc/Hz at 20 kHz in lock, which the period-jitter row does not see
-(design notes, section 1, note 19). The phase noise by source is shown below.
+(design notes, section 1, note 16). The phase noise by source is shown below.
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 
