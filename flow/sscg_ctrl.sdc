@@ -46,9 +46,10 @@ set_output_delay -clock clk_ref -min 0.0                        $ref_outputs
 # ----------------------------------------------------------------------------
 # Divided-clock outputs
 # ----------------------------------------------------------------------------
-# The divider takes p on the rising edge of m2, at least two input cycles
-# (2.2 ns at 908.7 MHz) after fdiv, so div_p must settle within 2 ns of
-# clk_div. CP3's controls turn with it and get the same budget.
+# The divider's p register clocks 6.4 input cycles after fdiv at ratio 8
+# (6.7 ns at 954 MHz, the clockpath bench at ff), and its bench writes p
+# 2 ns after fdiv, so div_p must settle within 2 ns of clk_div. CP3's
+# controls turn with it and get the same budget.
 set div_outputs [get_ports {div_p[*] cp3_code[*] cp3_up cp3_en}]
 
 set_output_delay -clock clk_div -max [expr {$div_period - 2.0}] $div_outputs
