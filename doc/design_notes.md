@@ -215,6 +215,15 @@ the model or the extracted oscillator. A note marked open is not mended.
    the second write changed nothing, so every change of p came 0.2 ns after
    fdiv (clean-clone CI run at tt). Each ratio is written once, with writes
    alternating between 0.2 and 0.85 ns.
+9. **Write budget not simulated.** The logic is timed to settle div_p and
+   CP3's controls within 2 ns of clk_div, but the ratio sweep wrote p no
+   later than 0.85 ns after fdiv. The late write is now 2.0 ns, first in
+   each chain so that it falls in intervals of 8, where the p register
+   clocks soonest (6.4 input cycles after fdiv). Every ratio divided with a
+   latency of one interval, with at least 5.77, 7.24 and 4.70 ns from the
+   write to that clock at tt, ss and ff (clockpath bench under signoff sim,
+   schematic). A scratch run at ff with the write at 6.6 ns missed four
+   ratios, so the sweep catches a write past the clock.
 
 ## 5 Logic
 
