@@ -6,7 +6,7 @@ VENV   := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: loop blocks model logic layout tables test unit signoff drawn pending
+.PHONY: loop blocks model logic layout tables test unit signoff drawn pending datasheet
 
 # python environment
 $(VENV)/.ready: requirements.txt
@@ -77,6 +77,9 @@ layout: $(VENV)/.ready $(MERGED)
 
 drawn: $(VENV)/.ready $(MERGED)
 	signoff run -j 3 signoff/vco.toml
+
+datasheet: $(VENV)/.ready
+	python3 doc/datasheet.py
 
 pending:
 	@echo "signoff/pending (open items):"
