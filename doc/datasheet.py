@@ -41,7 +41,8 @@ SWEEPS = {
     "cold_start": dict(
         prefix=["corner", "n", "band"],
         columns=["cp3_code", "cal_error", "locked", "cold_lock_us", "vc_settled_v", "run"],
-        numbers=["n", "band", "cp3_code", "cal_error", "locked", "cold_lock_us", "vc_settled_v"]),
+        numbers=["n", "band", "cp3_code", "cold_lock_us", "vc_settled_v"],
+        blank=["cp3_code", "cold_lock_us", "vc_settled_v"], flags=["cal_error", "locked"]),
     "spread_periods": dict(
         prefix=["corner", "spread_pp_pct", "spread_top_pct", "emission_reduction_db",
                 "emission_peak_hold_db", "periods_read", "cpu_s", "run"],
@@ -59,6 +60,7 @@ SWEEPS = {
         numbers=["power_uw"]),
 }
 
+FLAGS = {"0": False, "1": True, "false": False, "true": True, "no": False, "yes": True}
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -70,7 +72,7 @@ class DatasheetError(Exception):
 # ----------------------------------------------------------------------------
 # Recorded results
 # ----------------------------------------------------------------------------
-def read_generated_csv(path, prefix, columns=(), numbers=(), blank=()):
+def read_generated_csv(path, prefix, columns=(), numbers=(), blank=(), flags=()):
     """Rows of a generated CSV file, checked line by line against its columns."""
     if not path.is_file():
         raise DatasheetError(f"missing results file {path}")
@@ -98,6 +100,12 @@ def read_generated_csv(path, prefix, columns=(), numbers=(), blank=()):
                 row[name] = float(text)
             else:
                 raise DatasheetError(f"{path}, line {number}: {name} '{text}' is not a number")
+        for name in flags:
+            text = row[name].strip().lower()
+            if text not in FLAGS:
+                raise DatasheetError(f"{path}, line {number}: {name} '{row[name]}' is not "
+                                     "0 or 1")
+            row[name] = FLAGS[text]
         rows.append(row)
     if not rows:
         raise DatasheetError(f"{path}: no data lines")
@@ -240,7 +248,8 @@ def source_text(row, record):
     made_by = record["made_by"]
     kind = source_kind(row["bench"], made_by)
     if row["bench"] == "flow":
-        return "flow, OpenROAD"
+        detail = made_by.split("routed, ")[-1] if "routed, " in made_by else ""
+        return "flow (OpenROAD)" + (f", {detail}" if detail else "")
     if row["bench"] == "logic":
         return "RTL, " + made_by.split(" (")[0]
     names = run_names(made_by)
@@ -537,19 +546,20 @@ def cold_start_section(path=None):
     body = []
     for corner in sorted({row["corner"] for row in rows}, key=corner_order):
         group = [row for row in rows if row["corner"] == corner]
-        locked = [row for row in group if row["locked"] == 1]
+        locked = [row for row in group if row["locked"] and row["cold_lock_us"] is not None]
         slowest = max(locked, key=lambda row: row["cold_lock_us"]) if locked else None
+        settled = [row["vc_settled_v"] for row in locked if row["vc_settled_v"] is not None]
         body.append([corner, len(group), len(locked),
-                     sum(1 for row in group if row["cal_error"] == 1),
+                     sum(1 for row in group if row["cal_error"]),
                      f"{slowest['cold_lock_us']:.4g} (N = {slowest['n']:.0f})" if slowest else "",
-                     number(min(row["vc_settled_v"] for row in locked)) if locked else "",
-                     number(max(row["vc_settled_v"] for row in locked)) if locked else ""])
-    intro = (f"The cold start was run from reset at every N and corner ({runs_of(rows)}). "
+                     number(min(settled)) if settled else "",
+                     number(max(settled)) if settled else "", runs_of(group)])
+    intro = ("The cold start was run from reset at every N and corner. "
              "The table below gives, for each corner, the starts that locked, those that "
              "set CAL_ERROR, the slowest lock against the specification's 150 us and the "
              "range of the settled control voltage.")
     header = ["Corner", "Starts", "Locked", "CAL_ERROR", "Slowest lock (us)", "Least vc (V)",
-              "Greatest vc (V)"]
+              "Greatest vc (V)", "Run"]
     return "\n".join([intro, "", table(header, body)])
 
 
@@ -577,7 +587,7 @@ def crossings_section(path=None):
                 + " The earlier run of the block benches at the crossings, on the schematic "
                 "with its former estimated wire loads, is kept in doc/results/crossings.txt, "
                 "and its two findings stand in the pending list of section 8.")
-    missed = [row for row in rows if row["verdict"] != "met"]
+    missed = [row for row in rows if not row["verdict"].startswith("met")]
     body = [[row["crossing"], row["row"], row["bench"], number(row["value"]) or "not measured",
              row["unit"], bound_text(row), row["verdict"]] for row in missed]
     crossings = sorted({row["crossing"] for row in rows})

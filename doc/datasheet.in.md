@@ -102,6 +102,7 @@ register as it was and sets WRITE_ERROR.
 | 2 | 6 | CAL_ERROR | 0 | read only |
 | 2 | 7 | WRITE_ERROR | 0 | sticky, write 1 to clear |
 | 3 | 4:0 | BAND | 16 | band in use (read), override band (write) |
+| 3 | 6:5 | | 0 | must be written 0 |
 | 3 | 7 | OVERRIDE | 0 | use the written band, and a write after the bias wait restarts |
 
 The sequence after reset is given below in reference cycles of 40 ns.
