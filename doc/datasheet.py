@@ -520,9 +520,7 @@ def power_cell(values, name, corner, scale):
 
 def source_run(record):
     names = run_names(record["made_by"])
-    kind = "schematic"
-    if "extracted oscillator" in record["made_by"]:
-        kind = "extracted oscillator"
+    kind = source_kind(record["name"].split(".")[0], record["made_by"])
     return f"{kind}, {joined(names)}" if names else kind
 
 
@@ -732,8 +730,9 @@ def build(values, label):
         "vco_drawn": f"{vco_drawn:.0f}",
         "filter_devices": f"{filter_devices:.0f}",
         "power_table": power,
-        "logic_power": number(logic_power["value"]),
-        "logic_power_run": logic_power["made_by"],
+        "logic_power": table(["Figure", "Value", "Conditions"],
+                             [["logic_power_mw", f"{number(logic_power['value'])} mW",
+                               logic_power["made_by"]]]),
         "cold_start": cold_start_section(),
         "spread_periods": spread_section(),
         "crossings": crossings_section(),

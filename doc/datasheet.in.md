@@ -184,9 +184,11 @@ dominate the analog estimate.
 
 @@power_table@@
 
-The logic's flow reports @@logic_power@@ mW (@@logic_power_run@@). Every
-clock is at its fastest in that run, so the figure is well above what the
-logic draws in lock with clk_div near 25 MHz.
+The logic's power, as its flow reports it, is given below. Every clock is at
+its fastest in that run, so the figure is well above what the logic draws in
+lock with clk_div near 25 MHz.
+
+@@logic_power@@
 
 ## 6 Plots
 
