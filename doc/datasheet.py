@@ -302,9 +302,9 @@ def corner_table(values, config, rows):
         if place is not None and row["bench"] in NO_CORNER_BENCHES:
             margin_cell = margin_cell.replace("(tt)", "(no corner)")
         record = records.get(place) if place else None
-        body.append([row_title(row), limit_text(row)] + cells
+        body.append([row_title(row), row["about"], limit_text(row)] + cells
                     + [margin_cell, source_text(row, record)])
-    return table(["Row", "Limit", "tt", "ss", "ff", "Margin", "Source"], body)
+    return table(["Row", "Meaning", "Limit", "tt", "ss", "ff", "Margin", "Source"], body)
 
 
 def sample_table(values, config, rows):
@@ -324,9 +324,9 @@ def sample_table(values, config, rows):
             margin_cell = (f"{signed(margin(figures[place], row['low'], row['high']))}{unit} "
                            f"({place_name(place)})")
         record = records.get(place) if place else None
-        body.append([row_title(row), limit_text(row)] + cells
+        body.append([row_title(row), row["about"], limit_text(row)] + cells
                     + [margin_cell, source_text(row, record)])
-    header = ["Row", "Limit"] + [f"Sample {k}" for k in range(1, count + 1)] + ["Margin",
+    header = ["Row", "Meaning", "Limit"] + [f"Sample {k}" for k in range(1, count + 1)] + ["Margin",
                                                                                  "Source"]
     return table(header, body)
 

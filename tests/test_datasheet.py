@@ -18,7 +18,7 @@ CASES = ROOT / "tests" / "cases"
 
 def row(name, low=None, high=None, corners=None, unit="V"):
     return dict(name=name, bench="blocks", figure="x", low=low, high=high, unit=unit,
-                about="", stretch=False, corners=corners, samples=0, reason="")
+                about="a test row", stretch=False, corners=corners, samples=0, reason="")
 
 
 def body_line(text, name):
@@ -60,26 +60,26 @@ def test_corner_table_margin_and_sign():
     values = datasheet.read_signoff_values(CASES / "datasheet_signoff_values.csv")
     text = datasheet.corner_table(values, "sscg", [row("low_row", low=0.45)])
     cells = body_line(text, "low_row")
-    assert cells[2:5] == ["0.62", "0.41", "0.55"]
-    assert cells[5] == "-0.04 V (ss)"
-    assert cells[6] == "extracted oscillator, vco_hold"
+    assert cells[3:6] == ["0.62", "0.41", "0.55"]
+    assert cells[6] == "-0.04 V (ss)"
+    assert cells[7] == "extracted oscillator, vco_hold"
 
 
 def test_row_held_at_one_corner():
     values = datasheet.read_signoff_values(CASES / "datasheet_signoff_values.csv")
     held = row("typical_row", high=7, corners=["tt_1v20_27C"], unit="ps")
     cells = body_line(datasheet.corner_table(values, "sscg", [held]), "typical_row")
-    assert cells[2:5] == ["3.2", "not held", "not held"]
-    assert cells[5] == "+3.8 ps (tt)"
-    assert cells[6].startswith("estimate")
+    assert cells[3:6] == ["3.2", "not held", "not held"]
+    assert cells[6] == "+3.8 ps (tt)"
+    assert cells[7].startswith("estimate")
 
 
 def test_row_without_figures_is_not_measured():
     values = datasheet.read_signoff_values(CASES / "datasheet_signoff_values.csv")
     cells = body_line(datasheet.corner_table(values, "sscg", [row("absent_row", high=1)]),
                       "absent_row")
-    assert cells[2:5] == ["not measured"] * 3
-    assert cells[6] == "not measured"
+    assert cells[3:6] == ["not measured"] * 3
+    assert cells[7] == "not measured"
 
 
 # ----------------------------------------------------------------------------
