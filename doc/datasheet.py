@@ -527,10 +527,10 @@ def source_run(record):
 # ----------------------------------------------------------------------------
 # Sweeps
 # ----------------------------------------------------------------------------
-def not_run(what):
-    print(f"datasheet: warning: the {what} has not been run; its section says so",
+def not_run(what, verb="has"):
+    print(f"datasheet: warning: the {what} {verb} not been run; its section says so",
           file=sys.stderr)
-    return f"The {what} has not been run yet, so this datasheet has no figure from it."
+    return f"The {what} {verb} not been run yet, so this datasheet has no figure from it."
 
 
 def runs_of(rows):
@@ -569,9 +569,10 @@ def spread_section(path=None):
              number(row["emission_reduction_db"]), number(row["emission_peak_hold_db"]),
              f"{row['periods_read']:.0f}", f"{row['cpu_s']:.0f}", row["run"]]
             for row in sorted(rows, key=lambda row: corner_order(row["corner"]))]
-    intro = ("Two whole spread periods were read at each corner. The table below gives "
-             "the spread, its top above N times the reference, and the emission reduction "
-             "with the average detector and with the swept peak-hold detector.")
+    intro = ("Whole spread periods were read at each corner, as many as the Periods column "
+             "gives. The table below gives the spread, its top above N times the reference, "
+             "and the emission reduction with the average detector and with the swept "
+             "peak-hold detector.")
     header = ["Corner", "spread_pp_pct", "spread_top_pct", "Reduction, average (dB)",
               "Reduction, peak-hold (dB)", "Periods", "CPU (s)", "Run"]
     return "\n".join([intro, "", table(header, body)])
@@ -580,8 +581,8 @@ def spread_section(path=None):
 def crossings_section(path=None):
     rows = read_sweep("crossings", path)
     if rows is None:
-        return (not_run("record of the corner crossings on the drawn oscillator "
-                        "(doc/results/crossings.csv)")
+        return (not_run("corner crossings on the drawn oscillator (doc/results/crossings.csv)",
+                        "have")
                 + " The earlier run of the block benches at the crossings, on the schematic "
                 "with its former estimated wire loads, is kept in doc/results/crossings.txt, "
                 "and its two findings stand in the pending list of section 8.")

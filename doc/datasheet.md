@@ -325,12 +325,11 @@ been run yet, so this datasheet has no figure from it.
 
 ### 7.3 Corner crossings
 
-The record of the corner crossings on the drawn oscillator
-(doc/results/crossings.csv) has not been run yet, so this datasheet has no
-figure from it. The earlier run of the block benches at the crossings, on the
-schematic with its former estimated wire loads, is kept in
-doc/results/crossings.txt, and its two findings stand in the pending list of
-section 8.
+The corner crossings on the drawn oscillator (doc/results/crossings.csv) have
+not been run yet, so this datasheet has no figure from it. The earlier run of
+the block benches at the crossings, on the schematic with its former estimated
+wire loads, is kept in doc/results/crossings.txt, and its two findings stand
+in the pending list of section 8.
 
 ## 8 What was run
 
