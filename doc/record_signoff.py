@@ -156,7 +156,7 @@ def layout_records(folder):
              "made_by": "drawn cell's boundary, vco sign-off (LVS)"}]
 
 
-def record(folder, label):
+def record(folder):
     records = []
     for config_name in CONFIGS:
         records += row_records(folder, config_name)
@@ -181,7 +181,7 @@ def main():
     if ";" in args.label or "\n" in args.label:
         raise SystemExit("record_signoff: the label must be one line without ';'")
     try:
-        records = record(args.folder, args.label)
+        records = record(args.folder)
     except RecordError as error:
         raise SystemExit(f"record_signoff: {error}")
     write(records, args.label, args.out)
