@@ -226,7 +226,7 @@ The project holds the rows below in addition to the specification.
 | outbuf_gate_open | Output pulses missing while the gate is open (schematic) | at most 0 | 0 | 0 | 0 | +0 (tt) | schematic, outbuf_gate_0 to _2 |
 | outbuf_gate_runts | Output excursions above 10 % of vdd that are not whole pulses (90 % of vdd and 45 % of the period), clk_en stepped across the 600 MHz period (schematic) | at most 0 | 0 | 0 | 0 | +0 (tt) | schematic, outbuf_gate_0 to _2 |
 | outbuf_gate_phases | Widest stretch within 80 ps of ck's rising edge that no close or open of clk_en reaches, at the block's pins (schematic) | at most 2.5 ps | 2 | 2 | 2 | +0.5 ps (tt) | schematic, outbuf_gate_0 to _2 |
-| mmd_ratios | Ratios of 8 to 31 that miss an interval, p changed within 1 ns after fdiv, at 1.05 times the top of the corner's tuning table and 660 MHz at least (schematic) | at most 0 | 0 | 0 | 0 | +0 (tt) | schematic, mmd_sweep_0 to _2 |
+| mmd_ratios | Ratios of 8 to 31 that miss an interval, p written 0.2 and 2 ns after fdiv, at 1.05 times the top of the corner's tuning table and 660 MHz at least (schematic) | at most 0 | 0 | 0 | 0 | +0 (tt) | schematic, mmd_sweep_0 to _2 |
 | mmd_latency | fdiv intervals from a write of p to the interval that it sets, as the modulator assumes (schematic) | exactly 1 | 1 | 1 | 1 | +0 (tt) | schematic, mmd_sweep_0 to _2 |
 | lf_force_settle | Slowest settling of vc and vx within 1 mV after a forced step of the filter (mid to lo, lo to hi, hi to mid), the sequencer's 25 reference cycles (schematic) | at most 1 us | 0.51 | 0.6989 | 0.3554 | +0.3011 us (ss) | schematic, lf_force |
 | lf_released_leak | Largest leak into vc or vx of the released filter at vc = vx = 0.4 and 0.8 V, in magnitude (schematic) | at most 0.5 nA | 0.01735 | 0.2601 | 0.0341 | +0.2399 nA (ss) | schematic, lf_ac |
@@ -262,18 +262,41 @@ um2 before the factor and dominate the analog estimate.
 
 ## 5 Power
 
-The power of the analog blocks in mW is given below. The total comes from the
-ten transistor cycles of the loop bench, and each block figure from that
-block's own run, so the block figures do not add up to the total exactly.
+The power of each block at each corner, from its own run, is given below in
+mW.
 
-| Block | tt | ss | ff | Conditions | Run |
-|---|---|---|---|---|---|
-| analog blocks in all | 2.57 | 2.01 | 3.26 | 600 MHz in lock, output buffer into 0.5 pF | schematic with the extracted oscillator, loop_cycles |
-| bias | 0.0298 | 0.0278 | 0.0323 | operating point | schematic, bias_op |
-| vco | 1.79 | 1.35 | 2.41 | band nearest 600 MHz, vc = 0.6 V | extracted oscillator, vco_tuning |
-| mmd | 0.112 | 0.0996 | 0.128 | 600 MHz, ratio 24 | schematic, mmd_power |
-| outbuf | 0.599 | 0.535 | 0.667 | 600 MHz into 0.5 pF | schematic, outbuf_load |
-| pfd, cp12, cp3, lf | not measured | not measured | not measured | included in the total only |  |
+| Corner | Block | Power (mW) | Run |
+|---|---|---|---|
+| tt_1v20_27C | pfd | 0.00991 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
+| tt_1v20_27C | cp12 | 0.02 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
+| tt_1v20_27C | cp3 | 0.00793 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
+| tt_1v20_27C | lf | 0.00111 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
+| tt_1v20_27C | vco | 1.78 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
+| tt_1v20_27C | mmd | 0.113 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
+| tt_1v20_27C | bias | 0.0298 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
+| tt_1v20_27C | outbuf | 0.601 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
+| tt_1v20_27C | sum | 2.57 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF), sum of the blocks |
+| tt_1v20_27C | total | 2.57 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF), the deck's whole supply, kit drivers included |
+| ss_1v14_125C | pfd | 0.00873 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
+| ss_1v14_125C | cp12 | 0.0183 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
+| ss_1v14_125C | cp3 | 0.00734 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
+| ss_1v14_125C | lf | 0.00105 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
+| ss_1v14_125C | vco | 1.31 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
+| ss_1v14_125C | mmd | 0.0987 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
+| ss_1v14_125C | bias | 0.0278 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
+| ss_1v14_125C | outbuf | 0.535 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
+| ss_1v14_125C | sum | 2.01 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF), sum of the blocks |
+| ss_1v14_125C | total | 2.01 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF), the deck's whole supply, kit drivers included |
+| ff_1v26_m40C | pfd | 0.0114 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
+| ff_1v26_m40C | cp12 | 0.0219 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
+| ff_1v26_m40C | cp3 | 0.00791 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
+| ff_1v26_m40C | lf | 0.0014 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
+| ff_1v26_m40C | vco | 2.37 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
+| ff_1v26_m40C | mmd | 0.132 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
+| ff_1v26_m40C | bias | 0.0323 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
+| ff_1v26_m40C | outbuf | 0.674 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
+| ff_1v26_m40C | sum | 3.25 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF), sum of the blocks |
+| ff_1v26_m40C | total | 3.25 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF), the deck's whole supply, kit drivers included |
 
 The logic's power, as its flow reports it, is given below. Every clock is at
 its fastest in that run, so the figure is well above what the logic draws in
@@ -315,8 +338,16 @@ The oscillator's layout, drawn by `layout/vco.py`, is shown below.
 
 ### 7.1 Cold start
 
-The cold start sweep (doc/results/cold_start.csv) has not been run yet, so
-this datasheet has no figure from it.
+The cold start was run from reset at every N and corner. The table below
+gives, for each corner, the starts that locked, those that set CAL_ERROR, the
+slowest lock against the specification's 150 us and the range of the settled
+control voltage.
+
+| Corner | Starts | Locked | CAL_ERROR | Slowest lock (us) | Least vc (V) | Greatest vc (V) | Run |
+|---|---|---|---|---|---|---|---|
+| tt_1v20_27C | 13 | 13 | 0 | 82.04 (N = 12) | 0.5853 | 0.6275 | model_cold_start at N = 12: band 23 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 13: band 20 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 14: band 17 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 15: band 15 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 16: band 13 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 17: band 11 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 18: band 9 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 19: band 8 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 20: band 7 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 21: band 6 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 22: band 5 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 23: band 4 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 24: band 3 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator) |
+| ss_1v14_125C | 13 | 13 | 0 | 82.04 (N = 12) | 0.5224 | 0.6025 | model_cold_start at N = 12: band 15 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 13: band 13 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 14: band 11 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 15: band 9 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 16: band 8 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 17: band 6 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 18: band 5 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 19: band 4 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 20: band 3 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 21: band 2 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 22: band 1 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 23: band 1 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 24: band 0 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator) |
+| ff_1v26_m40C | 13 | 13 | 0 | 82.04 (N = 13) | 0.561 | 0.6438 | model_cold_start at N = 12: band 31 chosen, force lo, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 13: band 29 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 14: band 26 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 15: band 23 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 16: band 20 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 17: band 18 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 18: band 16 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 19: band 14 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 20: band 12 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 21: band 10 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 22: band 9 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 23: band 8 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 24: band 7 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator) |
 
 ### 7.2 Whole spread periods
 
@@ -377,9 +408,7 @@ No release is cut while one stands.
 
 | Item | Reason |
 |---|---|
-| div-p-budget | The flow gives div_p, cp3_code, cp3_up and cp3_en 2 ns after clk_div, from the divider's design (it takes p on m2's rising edge, at least two input cycles after fdiv); the clockpath bench checks p changed up to 1 ns after fdiv only, so the 2 ns is not simulated. |
 | make-sweep | Not built yet: make target sweep (cold start, whole spread periods, the corner crossings). |
-| make-datasheet | Not built yet: make target datasheet, with area and what was and was not run. |
 | crossing-bias-box | At tt with bcs passives (a crossing outside the locked corners, doc/results/crossings.txt, schematic) ibias_cp and iref3 depart 20.3 % and 18.3 % from 2.5 and 1.0 uA, over the 15 % of the own rows bias_cp_box and bias_iref3_box; the beta multiplier's current goes as 1/R of its rppd, which bcs lowers, while the locked ff corner, also on bcs passives, stays inside 15 %; every other block row holds at the four crossings. |
 | crossing-force | At ss, -40 C and 1.14 V (a crossing outside the locked corners, blocks bench under signoff sim --at, schematic) the filter's slowest forced step takes 1.37 us against the sequencer's 1 us, which the own row lf_force_settle holds at the locked corners (0.51, 0.70 and 0.36 us); the hi pmos would need about twice its width there, and its leak at ff, 125 C and 1.14 V would then pass the 0.5 nA of lf_released_leak (design notes, corner crossings, note 10). |
 | pump-charge-mismatch | pump_charge_ratio_min reads 0.30 to 0.99 on the five fixed-seed mismatch samples at tt (blocks bench, schematic), against 0.997 to 1.005 at the three corners; the figure takes the charge a cycle whole, so the pumps' up and down mismatch at zero lead outweighs the charge of a 0.1 ns lead, which the loop's static phase offset takes up; the own row pump_charge is judged at the corners only and has no mismatch row. |
