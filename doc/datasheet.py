@@ -34,10 +34,19 @@ README_END = "<!-- end of results table -->"
 # Blocks not yet drawn take twice their summed device area for spacing and
 # routing. Gate area alone understates a transistor's footprint, which the
 # datasheet shows against the drawn oscillator.
-ROUTING_FACTOR = 2.0
 ANALOG_BLOCKS = ("bias", "pfd", "cp12", "cp3", "lf", "mmd", "outbuf")
 KIT_TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KIT_PASSIVES = ("cap_cmim", "rppd", "rhigh", "rsil")
+KIT_CAPACITORS = ("cap_cmim",)
+KIT_RESISTORS = ("rppd", "rhigh", "rsil")
+# MIM plates and resistor bodies with their spacing; transistors and cells
+# take the drawn oscillator's ratio
+CAPACITOR_FACTOR = 1.2
+RESISTOR_FACTOR = 1.5
+# a transistor's own box: its gate with a contacted source and drain along
+# the length and the diffusion's end caps across the width
+CONTACTED_UM = 0.9
+DIFFUSION_UM = 0.3
 
 SWEEPS = {
     "cold_start": dict(
@@ -410,13 +419,13 @@ def standard_cell_areas(lef_path):
             for match in re.finditer(r"MACRO (\S+)\s.*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S)}
 
 
-def device_area_um2(blocks, name, cells, source="netlist"):
-    """Summed device area of one subcircuit in um2: gate area W x L x m of the
-    transistors, W x L x m of the kit's capacitors and resistors, and the
-    kit's standard cells at their LEF size."""
+def device_areas_um2(blocks, name, cells, source="netlist"):
+    """Device area of one subcircuit in um2, as (active, resistor, capacitor):
+    the transistors' boxes with the kit's standard cells at their LEF size,
+    then W x L x m of the kit's resistors and of its MIM capacitors."""
     if name not in blocks:
         raise DatasheetError(f"{source}: no subcircuit {name}")
-    area = 0.0
+    areas = [0.0, 0.0, 0.0]
     for words in blocks[name]:
         parameters = dict(word.split("=", 1) for word in words if "=" in word)
         nodes = [word for word in words[1:] if "=" not in word]
@@ -425,48 +434,69 @@ def device_area_um2(blocks, name, cells, source="netlist"):
         if model in KIT_TRANSISTORS or model in KIT_PASSIVES:
             if "w" not in parameters or "l" not in parameters:
                 raise DatasheetError(f"{source}: {words[0]} has no w or l")
-            area += spice_number(parameters["w"]) * spice_number(parameters["l"]) * 1e12 * count
+            width = spice_number(parameters["w"]) * 1e6
+            length = spice_number(parameters["l"]) * 1e6
+            if model in KIT_TRANSISTORS:
+                fingers = spice_number(parameters.get("ng", "1"))
+                areas[0] += (width + DIFFUSION_UM * fingers) * (length + CONTACTED_UM) * count
+            else:
+                areas[2 if model in KIT_CAPACITORS else 1] += width * length * count
         elif model in cells:
-            area += cells[model] * count
+            areas[0] += cells[model] * count
         elif model in blocks:
-            area += device_area_um2(blocks, model, cells, source) * count
+            inner = device_areas_um2(blocks, model, cells, source)
+            areas = [total + part * count for total, part in zip(areas, inner)]
         else:
             raise DatasheetError(f"{source}: {words[0]} is a {model}, which has no area rule")
-    return area
+    return tuple(areas)
 
 
-def estimate_area_um2(netlist_text, name, cells, factor=ROUTING_FACTOR, source="netlist"):
+def device_area_um2(blocks, name, cells, source="netlist"):
+    return sum(device_areas_um2(blocks, name, cells, source))
+
+
+def estimate_area_um2(netlist_text, name, cells, factor, source="netlist"):
     return device_area_um2(subcircuits(netlist_text, source), name, cells, source) * factor
+
+
+def active_factor(areas, drawn):
+    """Layout area over gate area of the drawn oscillator's transistors, with
+    its resistors and capacitors at their own factors."""
+    active, resistor, capacitor = areas
+    rest = drawn - resistor * RESISTOR_FACTOR - capacitor * CAPACITOR_FACTOR
+    if active <= 0 or rest <= 0:
+        raise DatasheetError("the drawn oscillator leaves no area for its transistors")
+    return rest / active
 
 
 def area_section(values):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     cells = standard_cell_areas(pdk / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef"
                                 / "sg13g2_stdcell.lef")
-    body = []
-    total = 0.0
+    drawn = figure_value(values, "vco.area_um2", where="layout", config="vco")
+    vco_areas = device_areas_um2(
+        subcircuits((CIRCUITS / "vco.spice").read_text(), "circuits/vco.spice"), "vco", cells,
+        "circuits/vco.spice")
+    factor = active_factor(vco_areas, drawn["value"])
+    body = [["vco", f"{drawn['value']:.0f}", "drawn layout (vco sign-off)"]]
+    total = drawn["value"]
     for block in ANALOG_BLOCKS:
         path = CIRCUITS / f"{block}.spice"
         if not path.is_file():
             raise DatasheetError(f"missing circuit {path}")
-        area = estimate_area_um2(path.read_text(), block, cells, source=str(path))
+        active, resistor, capacitor = device_areas_um2(subcircuits(path.read_text(), str(path)),
+                                                       block, cells, str(path))
+        area = active * factor + resistor * RESISTOR_FACTOR + capacitor * CAPACITOR_FACTOR
         total += area
-        body.append([block, f"{area:.0f}", f"estimate, {ROUTING_FACTOR:g} x device area"])
-    drawn = figure_value(values, "vco.area_um2", where="layout", config="vco")
-    total += drawn["value"]
-    body.insert(0, ["vco", f"{drawn['value']:.0f}", "drawn layout (vco sign-off)"])
+        body.append([block, f"{area:.0f}", f"estimate: {active:.0f} um2 of transistors, {resistor:.0f} "
+                     f"of resistors, {capacitor:.0f} of MIM plates"])
     logic = figure_value(values, "flow.logic_area_um2")
     cells_count = figure_value(values, "flow.logic_cells")
     total += logic["value"]
     body.append(["sscg_ctrl (logic)", f"{logic['value']:.0f}",
                  f"flow, {cells_count['value']:.0f} standard cells without fill"])
     body.append(["in all", f"{total:.0f}", "sum of the above, top-level routing excluded"])
-    vco_text = (CIRCUITS / "vco.spice").read_text()
-    vco_estimate = estimate_area_um2(vco_text, "vco", cells, source="circuits/vco.spice")
-    filter_devices = estimate_area_um2((CIRCUITS / "lf.spice").read_text(), "lf", cells,
-                                       factor=1.0, source="circuits/lf.spice")
-    return (table(["Block", "Area (um2)", "Basis"], body), vco_estimate, drawn["value"],
-            filter_devices)
+    return (table(["Block", "Area (um2)", "Basis"], body), vco_areas, drawn["value"], factor)
 
 
 # ----------------------------------------------------------------------------
@@ -484,11 +514,7 @@ def power_section(values, path=None):
     measured = read_sweep("power", path)
     logic = figure_value(values, "flow.logic_power_mw")
     if measured is not None:
-        body = [[row["corner"], row["block"], f"{row['power_uw'] / 1e3:.3g}", row["run"]]
-                for row in measured]
-        intro = ("The power of each block at each corner, from its own run, is given below "
-                 "in mW.")
-        return "\n".join([intro, "", table(["Corner", "Block", "Power (mW)", "Run"], body)]), logic
+        return measured_power(measured), logic
     body = []
     total = figure_value(values, "loop.power_mw")
     body.append(["analog blocks in all", *[power_cell(values, "loop.power_mw", corner, 1.0)
@@ -505,6 +531,37 @@ def power_section(values, path=None):
              "block's own run, so the block figures do not add up to the total exactly.")
     header = ["Block", "tt", "ss", "ff", "Conditions", "Run"]
     return "\n".join([intro, "", table(header, body)]), logic
+
+
+def measured_power(measured):
+    """Blocks down, corners across, in uW, with the runs named once below."""
+    corners = sorted({row["corner"] for row in measured}, key=corner_order)
+    blocks = list(dict.fromkeys(row["block"] for row in measured))
+    found = {(row["corner"], row["block"]): row for row in measured}
+    body = []
+    for block in blocks:
+        cells = []
+        for corner in corners:
+            row = found.get((corner, block))
+            cells.append("not measured" if row is None or row["power_uw"] is None
+                         else f"{row['power_uw']:.4g}")
+        body.append([block, *cells])
+    plain = {re.sub(r" at [0-9.]+ MHz", "", row["run"]) for row in measured}
+    if len(plain) == 1:
+        speeds = {}
+        for row in measured:
+            match = re.search(r" at ([0-9.]+ MHz)", row["run"])
+            if match:
+                speeds.setdefault(row["corner"], match.group(1))
+        at = ", ".join(f"{speed} at {place_name(corner)}" for corner, speed in speeds.items())
+        made = f"Every figure is from {plain.pop()}" + (f", at {at}." if at else ".")
+    else:
+        made = "The runs were: " + "; ".join(dict.fromkeys(row["run"] for row in measured)) + "."
+    intro = ("The power of each analog block in lock at 600 MHz is given below in uW, each "
+             "block on a supply source of its own in one transistor run at each corner. "
+             "sum is the blocks' sum and total the deck's whole supply.")
+    header = ["Block", *[place_name(corner) for corner in corners]]
+    return "\n".join([intro, "", table(header, body), "", made])
 
 
 def power_cell(values, name, corner, scale):
@@ -707,7 +764,7 @@ def build(values, label):
     included = {row["name"] for row in rows_by_group["spec"]}
     rows_by_group["own"] = [row for row in rows_by_group["own"] if row["name"] not in included]
 
-    area, vco_estimate, vco_drawn, filter_devices = area_section(values)
+    area, vco_areas, vco_drawn, factor = area_section(values)
     power, logic_power = power_section(values)
     peak_hold = figure_value(values, "blocks.emission_peak_hold_db")
     average = values[("row", "sscg", "emission_reduction")]
@@ -720,10 +777,13 @@ def build(values, label):
         "oscillator_table": corner_table(values, "vco", rows_by_group["oscillator"]),
         "own_table": corner_table(values, "sscg", rows_by_group["own"]),
         "area_table": area,
-        "routing_factor": f"{ROUTING_FACTOR:g}",
-        "vco_estimate": f"{vco_estimate:.0f}",
+        "capacitor_factor": f"{CAPACITOR_FACTOR:g}",
+        "resistor_factor": f"{RESISTOR_FACTOR:g}",
+        "active_factor": f"{factor:.0f}",
+        "vco_active": f"{vco_areas[0]:.0f}",
+        "vco_resistor": f"{vco_areas[1]:.0f}",
+        "vco_capacitor": f"{vco_areas[2]:.0f}",
         "vco_drawn": f"{vco_drawn:.0f}",
-        "filter_devices": f"{filter_devices:.0f}",
         "power_table": power,
         "logic_power": table(["Figure", "Value", "Conditions"],
                              [["logic_power_mw", f"{number(logic_power['value'])} mW",

@@ -136,24 +136,35 @@ def test_readme_outside_the_markers_is_kept():
 # ----------------------------------------------------------------------------
 # Area estimate
 # ----------------------------------------------------------------------------
+def areas_of(text, name, cells=None):
+    return datasheet.device_areas_um2(datasheet.subcircuits(text, "case"), name, cells or {})
+
+
 def test_area_of_two_devices():
     text = (CASES / "datasheet_two_devices.spice").read_text()
-    # 2 x 0.5 um x 2 of gate and 10 x 10 um of MIM
-    assert datasheet.estimate_area_um2(text, "pair", {}, factor=1.0) == pytest.approx(102.0)
-    assert datasheet.estimate_area_um2(text, "pair", {}, factor=2.0) == pytest.approx(204.0)
-    assert datasheet.estimate_area_um2(text, "two", {}, factor=1.0) == pytest.approx(408.0)
+    # (2 + 0.3) x (0.5 + 0.9) um twice, and 10 x 10 um of MIM
+    assert areas_of(text, "pair") == pytest.approx((6.44, 0.0, 100.0))
+    assert areas_of(text, "two") == pytest.approx((25.76, 0.0, 400.0))
+    assert datasheet.estimate_area_um2(text, "pair", {}, factor=1.0) == pytest.approx(106.44)
 
 
 def test_area_of_a_standard_cell_from_its_size():
     text = ".subckt one a y vdd vss\nXi1 y a vdd vss sg13g2_inv_1 m=2\n.ends one\n"
-    assert datasheet.estimate_area_um2(text, "one", {"sg13g2_inv_1": 5.4432},
-                                       factor=1.0) == pytest.approx(10.8864)
+    assert areas_of(text, "one", {"sg13g2_inv_1": 5.4432}) == pytest.approx((10.8864, 0, 0))
+
+
+def test_factor_from_the_drawn_block():
+    # 1000 um2 drawn, 10 of resistors at 1.5 and 100 of MIM at 1.2 leave 865
+    factor = datasheet.active_factor((86.5, 10.0, 100.0), 1000.0)
+    assert factor == pytest.approx(10.0)
+    with pytest.raises(DatasheetError, match="no area"):
+        datasheet.active_factor((86.5, 10.0, 1000.0), 1000.0)
 
 
 def test_area_of_an_unknown_device_fails():
     text = (CASES / "datasheet_unknown_device.spice").read_text()
     with pytest.raises(DatasheetError, match="dantenna"):
-        datasheet.estimate_area_um2(text, "odd", {})
+        areas_of(text, "odd")
 
 
 # ----------------------------------------------------------------------------
@@ -176,9 +187,10 @@ def test_missing_bench_log_fails():
         record_signoff.log_figures(CASES / "datasheet_no_such.log")
 
 
-def test_power_by_block_in_milliwatts():
+def test_power_by_block_in_microwatts():
     values = datasheet.read_signoff_values(CASES / "datasheet_signoff_values.csv")
     text, logic = datasheet.power_section(values, CASES / "datasheet_power.csv")
-    assert "| tt_1v20_27C | vco | 1.79 | loop_cycles |" in text
-    assert "| tt_1v20_27C | bias | 0.0298 | bias_op |" in text
+    assert "| vco | 1789 |" in text
+    assert "| bias | 29.8 |" in text
+    assert "in uW" in text and "loop_cycles; bias_op" in text
     assert logic["value"] == pytest.approx(16.6)

@@ -165,20 +165,23 @@ The project holds the rows below in addition to the specification.
 ## 4 Area
 
 Only the oscillator is drawn. The other analog blocks are estimates from
-their netlists: the gate area (W x L x m) of every transistor, W x L x m of
-the kit's MIM capacitors and resistors and the LEF size of the kit's
-standard cells, summed through the hierarchy and multiplied by a routing
-factor of @@routing_factor@@. The logic's area is the standard cell area
-that the flow reports. The areas are given below.
+their netlists, scaled by the drawn oscillator. MIM plates are taken at
+@@capacitor_factor@@ times their area and resistor bodies at
+@@resistor_factor@@ times theirs, for their spacing. The oscillator holds
+@@vco_active@@ um2 of transistors (each (W + 0.3 um x fingers) x (L +
+0.9 um) x m for its contacted source and drain, the kit's standard cells at
+their LEF size), @@vco_resistor@@ um2 of resistors and @@vco_capacitor@@
+um2 of MIM plates, and it is drawn in @@vco_drawn@@ um2, so its transistors
+take @@active_factor@@ times that area with their wells, guard rings and
+wiring. Every other block is estimated with the same factors. The
+logic's area is the standard cell area that the flow reports. The areas are
+given below.
 
 @@area_table@@
 
-Note that gate area understates a transistor's footprint. The same estimate
-gives @@vco_estimate@@ um2 for the oscillator, which is drawn in
-@@vco_drawn@@ um2, so the estimate of a block made mostly of transistors is
-low by a large factor. The filter's devices, almost all of them the MIM
-plates of C1 and C2, take @@filter_devices@@ um2 before the factor and
-dominate the analog estimate.
+The filter's estimate is almost all the MIM plates of C1 and C2, whose area
+follows from their capacitance and is the firmest of the estimates. The
+others assume that each block is drawn as densely as the oscillator.
 
 ## 5 Power
 

@@ -235,68 +235,80 @@ The project holds the rows below in addition to the specification.
 ## 4 Area
 
 Only the oscillator is drawn. The other analog blocks are estimates from their
-netlists: the gate area (W x L x m) of every transistor, W x L x m of the
-kit's MIM capacitors and resistors and the LEF size of the kit's standard
-cells, summed through the hierarchy and multiplied by a routing factor of 2.
-The logic's area is the standard cell area that the flow reports. The areas
-are given below.
+netlists, scaled by the drawn oscillator. MIM plates are taken at 1.2 times
+their area and resistor bodies at 1.5 times theirs, for their spacing. The
+oscillator holds 1236 um2 of transistors (each (W + 0.3 um x fingers) x (L +
+0.9 um) x m for its contacted source and drain, the kit's standard cells at
+their LEF size), 50 um2 of resistors and 871 um2 of MIM plates, and it is
+drawn in 12040 um2, so its transistors take 9 times that area with their
+wells, guard rings and wiring. Every other block is estimated with the same
+factors. The logic's area is the standard cell area that the flow reports. The
+areas are given below.
 
 | Block | Area (um2) | Basis |
 |---|---|---|
 | vco | 12040 | drawn layout (vco sign-off) |
-| bias | 1800 | estimate, 2 x device area |
-| pfd | 259 | estimate, 2 x device area |
-| cp12 | 1246 | estimate, 2 x device area |
-| cp3 | 20174 | estimate, 2 x device area |
-| lf | 176648 | estimate, 2 x device area |
-| mmd | 49 | estimate, 2 x device area |
-| outbuf | 276 | estimate, 2 x device area |
+| bias | 6051 | estimate: 603 um2 of transistors, 166 of resistors, 400 of MIM plates |
+| pfd | 1362 | estimate: 154 um2 of transistors, 0 of resistors, 0 of MIM plates |
+| cp12 | 5069 | estimate: 530 um2 of transistors, 0 of resistors, 324 of MIM plates |
+| cp3 | 73603 | estimate: 7377 um2 of transistors, 419 of resistors, 6520 of MIM plates |
+| lf | 110690 | estimate: 535 um2 of transistors, 366 of resistors, 87845 of MIM plates |
+| mmd | 2258 | estimate: 256 um2 of transistors, 0 of resistors, 0 of MIM plates |
+| outbuf | 1623 | estimate: 184 um2 of transistors, 0 of resistors, 0 of MIM plates |
 | sscg_ctrl (logic) | 92217 | flow, 7314 standard cells without fill |
-| in all | 304709 | sum of the above, top-level routing excluded |
+| in all | 304913 | sum of the above, top-level routing excluded |
 
-Note that gate area understates a transistor's footprint. The same estimate
-gives 2361 um2 for the oscillator, which is drawn in 12040 um2, so the
-estimate of a block made mostly of transistors is low by a large factor. The
-filter's devices, almost all of them the MIM plates of C1 and C2, take 88324
-um2 before the factor and dominate the analog estimate.
+The filter's estimate is almost all the MIM plates of C1 and C2, whose area
+follows from their capacitance and is the firmest of the estimates. The others
+assume that each block is drawn as densely as the oscillator.
 
 ## 5 Power
 
-The power of each block at each corner, from its own run, is given below in
-mW.
+The power of each analog block in lock at 600 MHz is given below in uW, each
+block on a supply source of its own in one transistor run at each corner. sum
+is the blocks' sum and total the deck's whole supply.
 
-| Corner | Block | Power (mW) | Run |
+| Block | tt | ss | ff |
 |---|---|---|---|
-| tt_1v20_27C | pfd | 0.00991 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
-| tt_1v20_27C | cp12 | 0.02 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
-| tt_1v20_27C | cp3 | 0.00793 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
-| tt_1v20_27C | lf | 0.00111 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
-| tt_1v20_27C | vco | 1.78 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
-| tt_1v20_27C | mmd | 0.113 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
-| tt_1v20_27C | bias | 0.0298 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
-| tt_1v20_27C | outbuf | 0.601 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF) |
-| tt_1v20_27C | sum | 2.57 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF), sum of the blocks |
-| tt_1v20_27C | total | 2.57 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF), the deck's whole supply, kit drivers included |
-| ss_1v14_125C | pfd | 0.00873 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
-| ss_1v14_125C | cp12 | 0.0183 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
-| ss_1v14_125C | cp3 | 0.00734 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
-| ss_1v14_125C | lf | 0.00105 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
-| ss_1v14_125C | vco | 1.31 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
-| ss_1v14_125C | mmd | 0.0987 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
-| ss_1v14_125C | bias | 0.0278 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
-| ss_1v14_125C | outbuf | 0.535 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF) |
-| ss_1v14_125C | sum | 2.01 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF), sum of the blocks |
-| ss_1v14_125C | total | 2.01 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5 pF), the deck's whole supply, kit drivers included |
-| ff_1v26_m40C | pfd | 0.0114 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
-| ff_1v26_m40C | cp12 | 0.0219 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
-| ff_1v26_m40C | cp3 | 0.00791 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
-| ff_1v26_m40C | lf | 0.0014 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
-| ff_1v26_m40C | vco | 2.37 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
-| ff_1v26_m40C | mmd | 0.132 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
-| ff_1v26_m40C | bias | 0.0323 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
-| ff_1v26_m40C | outbuf | 0.674 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF) |
-| ff_1v26_m40C | sum | 3.25 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF), sum of the blocks |
-| ff_1v26_m40C | total | 3.25 | loop_power (schematic, oscillator extracted: every analog block on transistors, as loop_cycles but started in lock, each block on a supply source of its own, 3 reference cycles at 599.98 MHz, output into 0.5 pF), the deck's whole supply, kit drivers included |
+| pfd | 9.909 | 8.735 | 11.38 |
+| cp12 | 19.99 | 18.33 | 21.85 |
+| cp3 | 7.929 | 7.335 | 7.912 |
+| lf | 1.115 | 1.054 | 1.404 |
+| vco | 1785 | 1315 | 2372 |
+| mmd | 112.9 | 98.66 | 131.5 |
+| bias | 29.82 | 27.8 | 32.34 |
+| outbuf | 601.2 | 535.3 | 674.1 |
+| sum | 2568 | 2012 | 3252 |
+| total | 2569 | 2013 | 3253 |
+
+The runs were: loop_power (schematic, oscillator extracted: every analog block
+on transistors, as loop_cycles but started in lock, each block on a supply
+source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF);
+loop_power (schematic, oscillator extracted: every analog block on
+transistors, as loop_cycles but started in lock, each block on a supply source
+of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF), sum of the
+blocks; loop_power (schematic, oscillator extracted: every analog block on
+transistors, as loop_cycles but started in lock, each block on a supply source
+of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF), the deck's
+whole supply, kit drivers included; loop_power (schematic, oscillator
+extracted: every analog block on transistors, as loop_cycles but started in
+lock, each block on a supply source of its own, 3 reference cycles at 600.21
+MHz, output into 0.5 pF); loop_power (schematic, oscillator extracted: every
+analog block on transistors, as loop_cycles but started in lock, each block on
+a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5
+pF), sum of the blocks; loop_power (schematic, oscillator extracted: every
+analog block on transistors, as loop_cycles but started in lock, each block on
+a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5
+pF), the deck's whole supply, kit drivers included; loop_power (schematic,
+oscillator extracted: every analog block on transistors, as loop_cycles but
+started in lock, each block on a supply source of its own, 3 reference cycles
+at 599.98 MHz, output into 0.5 pF); loop_power (schematic, oscillator
+extracted: every analog block on transistors, as loop_cycles but started in
+lock, each block on a supply source of its own, 3 reference cycles at 599.98
+MHz, output into 0.5 pF), sum of the blocks; loop_power (schematic, oscillator
+extracted: every analog block on transistors, as loop_cycles but started in
+lock, each block on a supply source of its own, 3 reference cycles at 599.98
+MHz, output into 0.5 pF), the deck's whole supply, kit drivers included.
 
 The logic's power, as its flow reports it, is given below. Every clock is at
 its fastest in that run, so the figure is well above what the logic draws in
