@@ -6,7 +6,7 @@ VENV   := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: loop blocks model logic layout tables test unit signoff drawn pending datasheet
+.PHONY: loop blocks model logic layout tables test unit signoff drawn pending sweep datasheet
 
 # python environment
 $(VENV)/.ready: requirements.txt
@@ -80,6 +80,18 @@ drawn: $(VENV)/.ready $(MERGED)
 
 datasheet: $(VENV)/.ready
 	python3 doc/datasheet.py
+
+# Outside CI, about two hours on 8 cores: cold start at every N, two whole
+# spread periods of the loop, the block benches and the loop's settling run
+# at the corner crossings, and the power by block, at the locked corners or
+# the crossings of sweep/sscg_sweep.toml. Each script records its results in
+# doc/results even where a run fails, and make fails after the last one.
+SWEEPS := cold_start spread crossings power
+
+sweep: $(VENV)/.ready $(MERGED)
+	@status=0; for script in $(SWEEPS); do \
+		python3 sweep/$$script.py || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending (open items):"
