@@ -1,75 +1,143 @@
 # ----------------------------------------------------------------------------
-# test_crossings.py: figures and bounds of the crossings record
+# test_crossings.py: reading and judging of the crossings record
 # ----------------------------------------------------------------------------
+import json
+import math
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "sweep"))
 
-from crossings import block_rows, bound_lines, figures_of  # noqa: E402
+import crossings  # noqa: E402
+from crossings import LogError, bench_result, figures_of, judge, judged_rows, table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
-ROWS = [("bias_iref3_box", "iref3_pvt_pct", None, 15, None),
-        ("range_low", "vco_low_mhz", None, 298.5, None),
-        ("range_high", "vco_high_mhz", 600, None, None),
-        ("lf_force_settle", "lf_settle_us", None, 1.0, None),
-        ("jitter", "jitter_rms_ps", None, 7, ["tt_1v20_27C"])]
+SETTLE = dict(name="lf_force_settle", bench="blocks", figure="lf_settle_us", unit="us",
+              min=None, max=1.0, corners=None)
+HIGH   = dict(name="range_high", bench="blocks", figure="vco_high_mhz", unit="MHz",
+              min=600, max=None, corners=None)
+SPREAD = dict(name="spread", bench="blocks", figure="spread_pp_pct", unit="%",
+              min=0.45, max=0.55, corners=None)
+JITTER = dict(name="jitter", bench="blocks", figure="jitter_rms_ps", unit="ps",
+              min=None, max=7, corners=["tt_1v20_27C"])
 
 
-def figures():
-    return figures_of((CASES / "crossing_blocks.log").read_text())
+def case(name="crossing_blocks.log"):
+    return (CASES / name).read_text()
 
 
-def line_of(lines, name):
-    found = [line for line in lines if line.split()[0] == name]
-    assert len(found) == 1
-    return found[0]
-
-
-def test_figures_keep_their_runs_and_every_value():
-    found = figures()
-    assert found["ibias_cp_ua"] == [(2.55, "bias_op operating point (schematic)")]
+# ----------------------------------------------------------------------------
+# reading
+# ----------------------------------------------------------------------------
+def test_figures_keep_every_value_and_its_run():
+    found = figures_of(case(), "blocks", "ss_1v14_m40C")
+    assert found["ibias_cp_ua"] == [(2.4456, "bias_op operating point (schematic)")]
     assert found["vco_low_mhz"] == [(296.1, "")]
-    assert found["force_settle_us"] == [(0.81, "model_force (model)")]
+    assert math.isnan(found["vco_high_mhz"][0][0])
     assert [value for value, _ in found["lf_settle_us"]] == pytest.approx([0.42, 0.95])
-    assert "mismatch" not in " ".join(found)
+    assert "jitter" not in " ".join(found)
 
 
-def test_bounds_flag_a_miss_on_either_side():
-    found = figures()
-    lines = bound_lines(found, ROWS)
-    assert line_of(lines, "bias_iref3_box").endswith("OUTSIDE")
-    assert "OUTSIDE" not in line_of(lines, "range_low")
-    found["vco_low_mhz"] = [(300.0, "")]
-    assert line_of(bound_lines(found, ROWS), "range_low").endswith("OUTSIDE")
+def test_a_garbled_figure_line_fails():
+    with pytest.raises(LogError, match="iref3_pvt_pct = 18.3 %%"):
+        figures_of(case("crossing_garbled.log"), "blocks", "ss_1v14_m40C")
+
+
+@pytest.mark.parametrize("bench, crossing", [("blocks", "ff_1v14_125C"), ("clockpath", "ss_1v14_m40C")])
+def test_a_log_of_another_run_fails(bench, crossing):
+    with pytest.raises(LogError, match="is that of bench blocks at ss_1v14_m40C"):
+        figures_of(case(), bench, crossing)
+
+
+def test_a_log_without_its_first_line_fails():
+    with pytest.raises(LogError, match="no line 'bench blocks at ss_1v14_m40C'"):
+        figures_of(case().split("\n", 1)[1], "blocks", "ss_1v14_m40C")
+
+
+# ----------------------------------------------------------------------------
+# judging
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("row, value, verdict", [
+    (SETTLE, 0.98, "met"), (SETTLE, 1.02, "missed"),
+    (HIGH, 612.0, "met"), (HIGH, 596.0, "missed"),
+    (SPREAD, 0.46, "met"), (SPREAD, 0.44, "missed"),
+    (SPREAD, 0.54, "met"), (SPREAD, 0.56, "missed"),
+])
+def test_each_bound_is_met_and_missed(row, value, verdict):
+    assert judge(row, {row["figure"]: [(value, "run")]}, False) == (value, verdict, "run")
 
 
 @pytest.mark.parametrize("values", [[0.42, 1.02], [1.02, 0.42]])
-def test_every_value_of_a_name_is_judged(values):
-    found = figures()
-    assert "OUTSIDE" not in line_of(bound_lines(found, ROWS), "lf_force_settle")
-    found["lf_settle_us"] = [(value, "") for value in values]
-    line = line_of(bound_lines(found, ROWS), "lf_force_settle")
-    assert line.endswith("OUTSIDE")
-    assert "0.42 and 1.02" in line or "1.02 and 0.42" in line
+def test_the_value_nearest_a_miss_is_kept(values):
+    entries = [(value, f"run {value}") for value in values]
+    assert judge(SETTLE, {"lf_settle_us": entries}, False) == (1.02, "missed", "run 1.02")
 
 
-def test_a_nan_or_missing_figure_is_never_inside():
-    lines = bound_lines(figures(), ROWS)
-    assert line_of(lines, "range_high").endswith("OUTSIDE")
-    assert "not printed" in line_of(lines, "jitter")
-    assert "held at tt_1v20_27C only" in line_of(lines, "jitter")
+def test_nan_is_missed():
+    found = figures_of(case(), "blocks", "ss_1v14_m40C")
+    assert judge(HIGH, found, False)[1] == "missed"
+
+
+def test_a_missing_figure_is_not_printed_or_a_failed_run():
+    found = figures_of(case(), "blocks", "ss_1v14_m40C")
+    assert judge(JITTER, found, False) == (None, "not printed", "")
+    assert judge(JITTER, found, True) == (None, "failed run", "")
+    assert judge(SETTLE, found, True)[1] == "failed run"
 
 
 def test_rows_come_from_the_configuration(tmp_path):
-    names = [row[0] for row in block_rows()]
-    assert "range_low" in names and "bias_cp_box" in names and "lf_force_settle" in names
-    assert "emission_reduction_stretch" not in names
+    rows, left_out = judged_rows()
+    names = [row["name"] for row in rows]
+    assert {"range_low", "bias_cp_box", "lf_force_settle", "outbuf_rise", "lock_corners"} <= set(names)
+    assert ("emission_reduction_stretch", "stretch row") in left_out
+    assert ("ref_spur_mismatch", "mismatch row") in left_out
+    assert "logic_bench" not in names
     empty = tmp_path / "empty.toml"
-    empty.write_text('[[spec]]\nname = "x"\nfigure = "loop.lock_error_ps"\nmax = 1\n')
+    empty.write_text('[[spec]]\nname = "x"\nfigure = "flow.setup_slack_ns"\nmin = 0\n')
     with pytest.raises(RuntimeError, match="no row"):
-        block_rows([empty])
+        judged_rows([empty])
+
+
+# ----------------------------------------------------------------------------
+# a finished run
+# ----------------------------------------------------------------------------
+def finished(tmp_path, monkeypatch, summary, exit_code=1):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "BUILD", tmp_path / "build")
+    folder = tmp_path / "build" / "ss_1v14_m40C" / "blocks"
+    run = folder / "sim" / "spec" / "blocks" / "ss_1v14_m40C"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(case())
+    (folder / "record.json").write_text(json.dumps(dict(exit=exit_code)))
+    (folder / "signoff.log").write_text(
+        f"blocks ss_1v14_m40C: {summary}\n"
+        "Not a sign-off. Extracted netlists; runs in build/ss_1v14_m40C/blocks/sim/spec\n")
+
+
+def test_a_finished_run_names_its_netlists(tmp_path, monkeypatch):
+    finished(tmp_path, monkeypatch, "ibias_cp_ua=2.4456, lf_settle_us=0.42")
+    figures, failure, where = bench_result("ss_1v14_m40C", "blocks", "blocks")
+    assert failure is None
+    assert where == "extracted oscillator, build/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C"
+    lines = table([SETTLE, JITTER], {("ss_1v14_m40C", "blocks"): {"blocks": (figures, failure, where)}})
+    assert [line[8] for line in lines] == ["met", "not printed"]
+    assert lines[1][1] == "jitter (held at tt_1v20_27C only)"
+
+
+def test_a_failed_bench_is_a_failed_run(tmp_path, monkeypatch):
+    finished(tmp_path, monkeypatch, "the command exited with 1; see command.log")
+    result = bench_result("ss_1v14_m40C", "blocks", "blocks")
+    assert result[1].startswith("the command exited with 1")
+    lines = table([SETTLE], {("ss_1v14_m40C", "blocks"): {"blocks": result}})
+    assert lines[0][8] == "failed run"
+    assert lines[0][4] == "0.95"
+
+
+def test_a_run_without_a_record_or_a_log_is_a_failed_run(tmp_path, monkeypatch):
+    finished(tmp_path, monkeypatch, "ibias_cp_ua=2.4456")
+    assert bench_result("ff_1v14_125C", "blocks", "blocks")[1] == "never ran"
+    assert bench_result("ss_1v14_m40C", "blocks", "clockpath")[1] == "signoff printed 0 summaries of bench clockpath"
