@@ -152,8 +152,9 @@ def run_job(job):
     folder = folder_of(crossing, group)
     folder.mkdir(parents=True, exist_ok=True)
     out = (folder / "sim").relative_to(ROOT)
+    # no mismatch samples, whose rows are left out here
     command = ["signoff", "sim", str(CONFIG), *GROUPS[group], "--corner", crossing,
-               "-j", "1", "--out", str(out)]
+               "--samples", "0", "-j", "1", "--out", str(out)]
 
     # one ngspice run at a time in each bench, so that the jobs side by side
     # are the cores taken
@@ -170,13 +171,22 @@ def run_job(job):
     return record
 
 
+def extracted_cells(path=SOURCES[1]):
+    return [cell["name"] for cell in tomllib.loads((ROOT / path).read_text()).get("cell", [])
+            if cell.get("extracted")]
+
+
 def netlists_of(printed):
-    """The netlists that signoff says it simulated, from its last line."""
+    """The netlists that signoff says it simulated, from its closing line."""
     last = [line for line in printed.splitlines() if line.startswith("Not a sign-off.")]
     if not last:
         return None
     words = last[-1].removeprefix("Not a sign-off.").split(";")[0].strip()
-    return "extracted oscillator" if words == "Extracted netlists" else words.lower()
+    if words == "Extracted netlists":
+        return "extracted netlists"
+    named = re.split(r", | and ", words.removeprefix("Schematic of "))
+    drawn = [cell for cell in extracted_cells() if cell not in named]
+    return words.lower() + "".join(f", {cell} extracted" for cell in drawn)
 
 
 def bench_result(crossing, group, bench):
@@ -243,6 +253,14 @@ def write_results(rows, left_out, results, path=RESULTS):
         names = [name for name, why in left_out if why == reason]
         if names:
             stream.write(f"# left out, {reason}s: {' '.join(names)}\n")
+    for crossing, group in results:
+        record_path = folder_of(crossing, group) / "record.json"
+        if record_path.exists():
+            record = json.loads(record_path.read_text())
+            stream.write(f"# run {crossing} {group}: {record['command']}, exit {record['exit']}, "
+                         f"{record['cpu_s'] / 60:.1f} CPU min, {record['wall_s'] / 60:.1f} min wall\n")
+        else:
+            stream.write(f"# run {crossing} {group}: never ran\n")
     writer = csv.writer(stream, lineterminator="\n")
     writer.writerow(COLUMNS)
     writer.writerows(table(rows, results))

@@ -122,7 +122,7 @@ def test_a_finished_run_names_its_netlists(tmp_path, monkeypatch):
     finished(tmp_path, monkeypatch, "ibias_cp_ua=2.4456, lf_settle_us=0.42")
     figures, failure, where = bench_result("ss_1v14_m40C", "blocks", "blocks")
     assert failure is None
-    assert where == "extracted oscillator, build/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C"
+    assert where == "extracted netlists, build/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C"
     lines = table([SETTLE, JITTER], {("ss_1v14_m40C", "blocks"): {"blocks": (figures, failure, where)}})
     assert [line[8] for line in lines] == ["met", "not printed"]
     assert lines[1][1] == "jitter (held at tt_1v20_27C only)"
@@ -141,3 +141,13 @@ def test_a_run_without_a_record_or_a_log_is_a_failed_run(tmp_path, monkeypatch):
     finished(tmp_path, monkeypatch, "ibias_cp_ua=2.4456")
     assert bench_result("ff_1v14_125C", "blocks", "blocks")[1] == "never ran"
     assert bench_result("ss_1v14_m40C", "blocks", "clockpath")[1] == "signoff printed 0 summaries of bench clockpath"
+
+
+@pytest.mark.parametrize("named, netlists", [
+    ("pfd, cp12, cp3, lf, mmd and 2 more", "schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted"),
+    ("pfd, vco and bias", "schematic of pfd, vco and bias"),
+])
+def test_the_netlists_follow_signoff_closing_line(named, netlists):
+    printed = f"row x, met\nNot a sign-off. Schematic of {named}; runs in build/spec\n"
+    assert crossings.netlists_of(printed) == netlists
+    assert crossings.netlists_of("row x, met\n") is None
