@@ -69,18 +69,20 @@ Cst    st  vss 2f
 * Outputs: PTAT and CTAT units summed into the consumers' NMOS diodes
 * ----------------------------------------------------------------------------
 * ibias_cp and iref3 take 0.4 and 0.375 of their current from the PTAT
-* line, which cancels the CTAT slope. ibias_vco takes 6 of 43 units from it
+* line, which cancels the CTAT slope. Their units are drawn 6 and 4 % long,
+* so that the rppd corners (-10 and +10 %) leave both inside 15 % of 2.5
+* and 1.0 uA at tt with either end of the passives. ibias_vco takes 6 of 43 units from it
 * and falls by about 1.4e-3 /K, which holds the ring's frequency at the
 * filter's mid force level against the V2I's falling Vgs. iref3 uses half
 * units, two 1u/2u in series, for the finer ratio.
-XMOCPP ibias_cp  pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=4  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA, 4 PTAT
-XMOCPC ibias_cp  pc vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=6  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; and 6 CTAT units
+XMOCPP ibias_cp  pg vdd vdd sg13_lv_pmos w=1u l=2.12u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.42 uA, 4 PTAT
+XMOCPC ibias_cp  pc vdd vdd sg13_lv_pmos w=1u l=2.12u ng=1 m=6 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; and 6 CTAT units
 XMOVP  ibias_vco pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=6  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 11 uA at 27 C, 6 PTAT
 XMOVC  ibias_vco pc vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=37 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; and 37 CTAT units
-XMOR3P r3p       pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=3  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.0 uA, 3 PTAT
-XMOR3Q iref3     pg r3p vdd sg13_lv_pmos w=1u l=2u ng=1 m=3  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half units
-XMOR3C r3c       pc vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=5  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; and 5 CTAT
-XMOR3D iref3     pc r3c vdd sg13_lv_pmos w=1u l=2u ng=1 m=5  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half units
+XMOR3P r3p       pg vdd vdd sg13_lv_pmos w=1u l=2.08u ng=1 m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.98 uA, 3 PTAT
+XMOR3Q iref3     pg r3p vdd sg13_lv_pmos w=1u l=2.08u ng=1 m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half units
+XMOR3C r3c       pc vdd vdd sg13_lv_pmos w=1u l=2.08u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; and 5 CTAT
+XMOR3D iref3     pc r3c vdd sg13_lv_pmos w=1u l=2.08u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half units
 Cr3p   r3p vss 1f
 Cr3c   r3c vss 1f
 .ends bias
