@@ -174,9 +174,32 @@ def run_loop(ctx):
     return found
 
 
+def run_periods(ctx):
+    """The loop's block runs, then the fitted loop over whole spread periods."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from sscg import loop
+
+    began = time.monotonic()
+    blocks = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for stage in [["bias", "pumps"], ["cp3", "vco"]]:
+            known = dict(blocks)
+            futures = {name: pool.submit(loop_step(name), ctx, known) for name in stage}
+            blocks.update({name: future.result() for name, future in futures.items()})
+    for step in ["bias", "pumps", "cp3", "vco"]:
+        emit_all(blocks[step])
+    found = loop.periods(ctx, blocks)
+    emit_all(found)
+    emit("periods_bench_cpu_s", sum(ctx.cpu.values()),
+         "periods bench (CPU time of all its ngspice runs, blocks included)")
+    emit("periods_bench_wall_s", time.monotonic() - began, "periods bench (wall time)")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description="point-spread block and loop benches")
-    parser.add_argument("bench", choices=["blocks", "clockpath", "loop", "tuning"])
+    parser.add_argument("bench", choices=["blocks", "clockpath", "loop", "periods", "tuning"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
     parser.add_argument("--only", nargs="*", help="block steps to run (outside signoff)")
@@ -197,6 +220,8 @@ def main():
                 spice.RUN_SLOTS = threading.BoundedSemaphore(LOOP_SLOTS)
             spice.NICE = dict(LOOP_NICE)
             run_loop(ctx)
+        elif args.bench == "periods":
+            run_periods(ctx)
         else:
             os.nice(BLOCKS_NICE)
             bench = {"blocks": run_blocks, "clockpath": run_clockpath, "tuning": run_tuning}

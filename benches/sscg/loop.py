@@ -797,3 +797,107 @@ def measure(ctx, blocks):
     return dict(figures=figures, data=dict(oscillator=oscillator, settle=settle, spread=spread,
                                            trim=trim, cycles=cycles, cp3_target=target,
                                            cp3_chosen=chosen, model=model, replay=replay))
+
+
+# ----------------------------------------------------------------------------
+# Whole spread periods
+# ----------------------------------------------------------------------------
+PERIODS_READ = 2
+PERIODS_GUARD = 1e-6         # run beyond the end of the read periods
+PERIODS_STOP = SPREAD_START + PERIODS_READ / F_MOD + PERIODS_GUARD
+PERIODS_RUN = ("loop_periods ({views}: transistor PFD, pumps, CP3, bias and filter switches, "
+               "filter as drawn; oscillator and divider fitted to their runs; started in lock, "
+               "spreading enabled after 1 us, {periods} whole spread periods read from the top "
+               "turn, the logic's outputs replayed from loop_periods_logic in d_cosim)")
+PERIODS_COLUMNS = ("time", "v(ref)", "v(vc)", "v(ph)")
+
+
+def oscillator_frequency(oscillator, vc):
+    dv = np.asarray(vc, dtype=float) - oscillator["vc0"]
+    return oscillator["f0"] + oscillator["f1"] * dv + oscillator["f2"] * dv * dv
+
+
+def read_periods(t, vc, ph, ref_edges, oscillator, start, periods=PERIODS_READ):
+    """Spread and emission of a fitted run over whole spread periods from START.
+
+    The frequency profile is the fitted oscillator's f(vc) averaged over each
+    reference cycle whose middle lies in the window. The phase (cycles) is
+    N x fref (t + ph), with ph in ns as the deck integrates it, taken once a
+    reference cycle from START to the window's end.
+    """
+    t, vc, ph = readers.checked_series(t, vc, ph)
+    ref_edges = readers.checked_edges(ref_edges, "ref_edges")
+    if periods < 1 or periods != int(periods):
+        raise ValueError(f"{periods} spread periods: need a whole number, one or more")
+    end = start + periods / F_MOD
+    if not t[0] <= start < end <= t[-1]:
+        raise ValueError(f"the run spans {t[0] * 1e6:.3f} to {t[-1] * 1e6:.3f} us, the "
+                         f"{periods} spread periods {start * 1e6:.3f} to {end * 1e6:.3f} us")
+
+    # frequency profile
+    mid, f_avg = readers.cycle_average(t, oscillator_frequency(oscillator, vc), ref_edges)
+    inside = (mid >= start) & (mid <= end)
+    profile = (mid[inside], f_avg[inside])
+    if profile[0].size < 2 or profile[0][0] - start > 1 / F_REF or end - profile[0][-1] > 1 / F_REF:
+        raise ValueError(f"the reference edges do not cover {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    found = readers.spread(*profile, F_OUT, F_MOD)
+
+    # phase once a reference cycle
+    samples = start + np.arange(int(round(periods * F_REF / F_MOD)) + 1) / F_REF
+    phase = N_LOOP * F_REF * (samples + 1e-9 * np.interp(samples, t, ph))
+    spectrum = readers.emission(samples, phase, F_OUT, F_MOD)
+    return dict(spread=found, emission=spectrum, profile=profile, window=(start, end))
+
+
+def periods_result(ctx, folder, oscillator, replay, periods=PERIODS_READ):
+    """The periods' spread and emission from the top turn of a fitted run."""
+    wave = read_wrdata(folder / "settle.dat")
+    missing = [name for name in PERIODS_COLUMNS if name not in wave]
+    if missing:
+        raise SimulationError(f"{folder.name}/settle.dat: no {', '.join(missing)}")
+    top, _ = spread_turns(replay)
+    try:
+        ref_edges = readers.edge_times(wave["time"], wave["v(ref)"], ctx.vdd / 2)
+        return read_periods(wave["time"], wave["v(vc)"], wave["v(ph)"], ref_edges, oscillator,
+                            top, periods)
+    except ValueError as exc:
+        raise SimulationError(f"{folder.name}: {exc}") from exc
+
+
+def write_profile(path, profile):
+    """Frequency profile of the read periods, in us and % of N x fref."""
+    mid, f_avg = profile
+    rows = [f"{a * 1e6:.5f},{(b / F_OUT - 1) * 100:.6f}" for a, b in zip(mid, f_avg)]
+    Path(path).write_text("time_us,offset_pct\n" + "\n".join(rows) + "\n")
+
+
+def periods(ctx, blocks, stop=PERIODS_STOP):
+    """The fitted loop from lock over whole spread periods."""
+    for step in ("vco", "pumps", "cp3"):
+        if step not in blocks:
+            raise SimulationError(f"the loop needs the {step} block results")
+    vco, pumps, cp3 = (blocks[s]["data"] for s in ("vco", "pumps", "cp3"))
+    oscillator = fit_oscillator(vco)
+    code, _, _ = cp3_preset(cp3, pumps, oscillator["kvco"])
+
+    replay = logic_run(ctx, "loop_periods_logic", stop + REPLAY_MARGIN, SPREAD_START)
+    spec = dict(oscillator=oscillator, code=code, cp3=cp3, phase_step=0.0, replay=replay)
+    folder = fitted_run(ctx, "loop_periods", spec, stop)
+    found = periods_result(ctx, folder, oscillator, replay)
+    write_profile(ctx.workdir / "periods_profile.csv", found["profile"])
+
+    run = PERIODS_RUN.format(views=views(ctx), periods=PERIODS_READ)
+    spread, spectrum = found["spread"], found["emission"]
+    figures = {
+        "loop_periods_spread_pp_pct":         (spread["spread_pp_pct"], run),
+        "loop_periods_spread_top_pct":        (spread["spread_top_pct"], run),
+        "loop_periods_emission_reduction_db": (spectrum["reduction_db"],
+                                               run + ", average detector, 100 kHz Gaussian RBW"),
+        "loop_periods_emission_peak_hold_db": (spectrum["peak_hold_db"],
+                                               run + ", swept peak-hold, 100 kHz Gaussian RBW"),
+        "loop_periods_read":                  (PERIODS_READ, run),
+    }
+    for name in ("loop_periods_logic", "loop_periods"):
+        figures[f"{name}_cpu_s"] = (ctx.cpu[name], f"{name} (CPU time of its ngspice run)")
+    return dict(figures=figures, data=dict(oscillator=oscillator, code=code, replay=replay,
+                                           **found))
