@@ -17,6 +17,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sweep"))
+
+from source import source_line  # noqa: E402
 
 CONFIG  = Path("sweep/sscg_sweep.toml")
 SOURCES = (Path("signoff/sscg.limits.toml"), Path("signoff/sscg.toml"))
@@ -159,12 +162,14 @@ def run_job(job):
     # one ngspice run at a time in each bench, so that the jobs side by side
     # are the cores taken
     env = dict(os.environ, SSCG_NGSPICE_SLOTS="1")
+    source = source_line().removeprefix("# ")
     began = time.monotonic()
     with (folder / "signoff.log").open("w") as log:
         process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, env=env)
         _, status, usage = os.wait4(process.pid, 0)
     record = dict(command=" ".join(command), exit=os.waitstatus_to_exitcode(status),
-                  cpu_s=usage.ru_utime + usage.ru_stime, wall_s=time.monotonic() - began)
+                  cpu_s=usage.ru_utime + usage.ru_stime, wall_s=time.monotonic() - began,
+                  source=source)
     (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"{crossing} {group}: signoff exited {record['exit']} after "
           f"{record['wall_s'] / 60:.1f} min, {record['cpu_s'] / 60:.1f} CPU min", flush=True)
@@ -257,8 +262,11 @@ def write_results(rows, left_out, results, path=RESULTS):
         record_path = folder_of(crossing, group) / "record.json"
         if record_path.exists():
             record = json.loads(record_path.read_text())
+            if "source" not in record:
+                raise RuntimeError(f"{record_path}: the run does not say what it ran on")
             stream.write(f"# run {crossing} {group}: {record['command']}, exit {record['exit']}, "
-                         f"{record['cpu_s'] / 60:.1f} CPU min, {record['wall_s'] / 60:.1f} min wall\n")
+                         f"{record['cpu_s'] / 60:.1f} CPU min, {record['wall_s'] / 60:.1f} min wall, "
+                         f"{record['source']}\n")
         else:
             stream.write(f"# run {crossing} {group}: never ran\n")
     writer = csv.writer(stream, lineterminator="\n")

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import csv
+import re
 import resource
 import shutil
 import subprocess
@@ -12,9 +13,30 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "sweep"))
 
-from crossings import figures_of  # noqa: E402
+from source import source_line  # noqa: E402
+
+FIGURE  = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$")
+MADE_BY = re.compile(r"^\s+made by: (.+)$")
+
+
+def figures_of(log):
+    """Figures printed as 'name = value', each a list of (value, run) in the
+    order printed; the run is the 'made by' line that follows a figure."""
+    figures = {}
+    last = None
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            last = [float(match.group(2)), ""]
+            figures.setdefault(match.group(1), []).append(last)
+            continue
+        made = MADE_BY.match(line)
+        if made and last is not None:
+            last[1] = made.group(1)
+        last = None
+    return {name: [tuple(entry) for entry in entries] for name, entries in figures.items()}
 
 CONFIG  = "sweep/sscg_sweep.toml"
 BENCH   = "power"
@@ -77,7 +99,7 @@ def failed_rows(corner, error):
 def write(rows, path=RESULTS):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        handle.write(HEADER + "\n")
+        handle.write(HEADER + "\n" + source_line() + "\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["corner", "block", "power_uw", "run"])
         for corner, block, value, run in rows:

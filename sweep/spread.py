@@ -12,6 +12,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sweep"))
+
+from source import source_line  # noqa: E402
 CONFIG = "sweep/sscg_sweep.toml"
 BENCH = "periods"
 CORNERS = ["tt_1v20_27C", "ss_1v14_125C", "ff_1v26_m40C"]
@@ -108,7 +111,7 @@ def write_table(path, rows):
     path = ROOT / path
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        handle.write(HEADER + "\n")
+        handle.write(HEADER + "\n" + source_line() + "\n")
         writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)

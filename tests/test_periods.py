@@ -224,8 +224,9 @@ def test_failed_corner_keeps_its_row_with_the_cause(tmp_path):
     sweep.write_table(table, [good, bad])
     lines = table.read_text().splitlines()
     assert lines[0] == sweep.HEADER
-    assert lines[1] == ",".join(sweep.COLUMNS)
-    assert len(lines) == 4
+    assert lines[1].startswith("# run on commit ")
+    assert lines[2] == ",".join(sweep.COLUMNS)
+    assert len(lines) == 5
 
 
 def test_garbled_profile_fails(tmp_path):
