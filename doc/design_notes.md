@@ -441,10 +441,13 @@ the model or the extracted oscillator. A note marked open is not mended.
 
 ## 7 Corner crossings
 
-The blocks bench was run once outside CI at the crossings that the
+The blocks and clockpath benches run outside CI at the crossings that the
 specification's ranges allow, which are ss at -40 C, ff at 125 C and 1.14 V,
-and tt with wcs and with bcs passives. `benches/crossings.py` runs them and
-writes `doc/results/crossings.txt`.
+and tt with wcs and with bcs passives, and the loop bench at the first two.
+`sweep/crossings.py` runs them under signoff on `sweep/sscg_sweep.toml`,
+which adds the crossings as corners, on the extracted oscillator, and writes
+`doc/results/crossings.csv`. The first notes below come from an earlier
+driver of its own, on the schematic oscillator.
 
 1. **Figures of two crossings mixed.** The passive crossings ran in threads of
    one process under a redirect of stdout, which is process-wide, so tt_bcs
@@ -472,22 +475,33 @@ writes `doc/results/crossings.txt`.
    17 % more. 24 units in the cascode diode for 18 in the mirror, with
    0.15u/28u cascodes and 0.5u/20u PMOS units, read +4.6 % (cp3 step alone at
    that corner). 0.5u/32u cascodes read +5.3 % but -4.5 % of turn error at tt.
-7. **Bias currents at tt with bcs passives (open).** ibias_cp_pvt_pct read
-   20.3 % and iref3_pvt_pct 18.3 %, over the rows' 15 % (blocks bench at the
-   crossing). Every output follows 1/R of rppd, and from tt_wcs to tt_bcs the
-   box spans -9.8 to +20.3 %, so no unit counts meet 15 % at both. It needs a
-   reference that does not follow rppd, or a trim.
+7. **Bias currents at tt with bcs passives.** ibias_cp_pvt_pct read 20.3 %
+   and iref3_pvt_pct 18.3 %, over the rows' 15 % (blocks bench at the
+   crossing, and again on the extracted oscillator). Every output follows 1/R
+   of rppd (-10 and +10 % at bcs and wcs), and the box spanned -9.8 to
+   +20.3 % for ibias_cp and -10.8 to +18.3 % for iref3 from tt_wcs to tt_bcs,
+   about 30 % wide but centred 5 % high, so no whole count of units met 15 %
+   at both ends. The output units of ibias_cp and iref3 are now drawn 6 and
+   4 % long (2.12 and 2.08 um), which lowers both by about 5 and 3.5 % and
+   leaves ibias_vco alone. The bias step alone read 14.4 and 13.8 % for
+   ibias_cp and 14.0 and 14.1 % for iref3 at tt_wcs and tt_bcs, and at most
+   7.1 % at the locked corners (sscg_bench.py blocks --only bias, schematic).
 8. **Stiffer force switches undone.** The switches of note 3 held the loop
    278 ps off at ss (section 6, note 20), so the filter went back to its
    earlier switches, and the slowest step at the locked ss corner took 1.25 us
-   again. The crossings record keeps the filter figures of note 3.
+   again.
 9. **Force switches, third attempt (open).** The hi pmos leaks along its
    drain's gate edge in proportion to width, and the nmos drains leak out of
    vx by tunnelling to their gates. The kept switch is a 6 um pmos whose well
    is switched to fhi while hi is forced and otherwise to fpark. At ss, -40 C
    and 1.14 V its slowest step still takes 1.37 us (blocks bench under signoff
-   with --at). An 8 um pmos took 1.25 us there but leaked 0.52 nA at ff, 125 C
-   and 1.14 V, over the 0.5 nA of lf_released_leak (lf_ac and lf_force alone).
+   with --at, and again at the crossing on the extracted oscillator). An 8 um
+   pmos took 1.25 us there but leaked 0.52 nA at ff, 125 C and 1.14 V, over
+   the 0.5 nA of lf_released_leak (lf_ac and lf_force alone). Notes 3, 8 and
+   9 are the three attempts. The hi level at 7/12 of vdd leaves either switch
+   device little gate drive when cold at 1.14 V, and the width that settles
+   the step in 1 us leaks past 0.5 nA when hot, so a plain switch cannot hold
+   both; a bootstrapped gate or a longer force time would be needed.
 
 ## 8 Model
 
