@@ -497,8 +497,9 @@ driver of its own, on the schematic oscillator.
    and 1.14 V its slowest step still takes 1.37 us (blocks bench under signoff
    with --at, and again at the crossing on the extracted oscillator). An 8 um
    pmos took 1.25 us there but leaked 0.52 nA at ff, 125 C and 1.14 V, over
-   the 0.5 nA of lf_released_leak (lf_ac and lf_force alone). Notes 3, 8 and
-   9 are the three attempts. The hi level at 7/12 of vdd leaves either switch
+   the 0.5 nA of lf_released_leak (lf_ac and lf_force alone), and with its
+   well tied to fhi it leaked 66 nA there. These and the 32 um pmos of note 3
+   are the three recorded attempts. The hi level at 7/12 of vdd leaves either switch
    device little gate drive when cold at 1.14 V, and the width that settles
    the step in 1 us leaks past 0.5 nA when hot, so a plain switch cannot hold
    both; a bootstrapped gate or a longer force time would be needed.
