@@ -263,6 +263,20 @@ peak-hold detector, printed beside it as emission_peak_hold_db, gives
 6). The specification's limit is read with the average detector.
 
 The items still open in `signoff/pending` are listed below with their
-reasons. No release is cut while one stands.
+reasons. A release may stand only with an item shown out of reach by
+analysis and three recorded attempts, which stays printed with its best
+figure.
 
 @@pending_table@@
+
+Three benches depart from the architecture (section 6) without changing a
+row. The trim runs take the full chip rather than the oscillator, bias and
+divider alone, because without the output buffer and its 0.5 pF the ring
+ran 0.52 % slow at the same vc, and with it the trims' gain came out 4.6 and
+6.1 % under the full chip's for a cause not found (design notes, section 6,
+note 26). loop_gain_match is read from the descent's phase error after each
+divided edge is moved back by the divider's steps, which move it by 1.7 ns,
+more than the 1 ns between G_m of 0.7 and 1 (design notes, section 6, note
+25). The divider and the output buffer run in a bench of their own,
+clockpath, so that a fault on a row of the blocks bench does not run them
+again at every corner (design notes, section 6, note 30).

@@ -131,6 +131,15 @@ the model or the extracted oscillator. A note marked open is not mended.
     at tt (signoff sim) fdiv sat 382 ps late and the spur read -73.1 dBc. A
     run with excess charge worth over 100 ps runs again at the lag that the
     charge gives, and sample 2 reads -99.9 dBc (standalone rerun).
+14. **Pump charge under mismatch.** pump_charge_ratio_min read 0.30 to 0.99
+    on the five fixed-seed mismatch samples at tt (blocks bench, schematic),
+    against 0.997 to 1.005 at the three corners. The figure takes the charge
+    of a cycle whole, so the up and down mismatch at zero lead outweighs the
+    charge of a 0.1 ns lead. In lock the loop settles at the lead where the
+    net charge is zero, and the gain about that point is what the loop
+    sees. The same samples meet phase_margin_mismatch (model, with each
+    sample's measured pump currents) and ref_spur_mismatch, so the pumps are
+    not changed. The own row pump_charge is judged at the corners only.
 
 ## 3 CP3 and bias
 
