@@ -173,14 +173,11 @@ The bias noise dominates and leaves poor in-band phase noise, about
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 
-Items that are not met or not built yet are listed in `signoff/pending`,
-which CI prints: the divider's budget behind the logic's output timing, the make targets
-`sweep` and `datasheet`, two findings at the corner crossings, the pump
-charge figure under mismatch, and three departures from the plan (the
-blocks of the trim runs, the read of the loop's G_m and the divider and
-output buffer in a bench of their own). The crossings are recorded in
-`doc/results/crossings.txt`, from runs on the schematic with its former
-estimated wire loads. The plots in `doc/plots` are made by
+Items that are not met are listed in `signoff/pending`, which CI prints.
+One remains: the filter's forced step at ss, -40 C and 1.14 V, a crossing
+outside the locked corners, takes 1.37 us against 1 us, and is shown out of
+reach of a plain switch by analysis and three recorded attempts (design
+notes, section 7, note 9). The plots in `doc/plots` are made by
 `doc/plots/make_plots.py` from one loop bench run, and the phase noise by
 `doc/plots/plot_phase_noise.py` from one blocks bench run.
 
@@ -216,10 +213,14 @@ The make targets are listed below.
 | `make layout` | the drawn oscillator: its layout and merged extracted netlist into `build/layout`, DRC, LVS and extraction (`signoff run signoff/vco.toml --only drc,lvs,pex`), then `make loop` on its extraction at `CORNER` |
 | `make drawn` | the drawn oscillator: its layout and merged extracted netlist into `build/layout`, then `signoff run signoff/vco.toml` (DRC, LVS, extraction, tuning table at each corner, the layout fault) |
 | `make test` | the pending list, then `unit` beside `signoff run -j 16 signoff/sscg.toml` (every bench at once) and `make drawn` |
+| `make sweep` | outside CI, about two hours: cold start at every N and corner (model), two whole spread periods of the loop at each corner, the block benches and the loop at the corner crossings, and the power by block, each recorded in `doc/results/` |
+| `make datasheet` | `doc/datasheet.md` and the results table above from the recorded figures in `doc/results/` |
 
-The corner crossings (ss at -40 C, ff at 125 C and 1.14 V, tt with wcs and
-bcs passives) are run outside CI by `benches/crossings.py`, which writes
-`doc/results/crossings.txt`.
+The sweeps run through `signoff sim` on `sweep/sscg_sweep.toml`, which
+includes the sign-off configuration and adds the corner crossings (ss at
+-40 C, ff at 125 C and 1.14 V, tt with wcs and with bcs passives) as corners
+and the sweep benches. Each record names the commit it ran on, and
+`doc/record_signoff.py` records the figures of a CI run for the datasheet.
 
 ## 4 Blocks
 
