@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# make_plots.py: datasheet plots from a loop bench run folder
+# make_plots.py: datasheet plots from loop and blocks bench runs
 # ----------------------------------------------------------------------------
-"""Usage: make_plots.py RUN_FOLDER [OUT_FOLDER]
+"""Draw the datasheet's loop and tuning plots.
 
-RUN_FOLDER is the folder of one loop bench run (signoff's spec/loop/CORNER or
-the --dir of sscg_bench.py). The PNG files name that folder in their titles.
+LOOP_RUN is the folder of one loop bench run and BLOCKS_RUN that of one blocks
+bench run at the same corner (signoff's spec/BENCH/CORNER), because the loop
+bench runs the tuning table only up to the band that it is fitted to. Every
+title names its bench, corner and the commit given with --commit.
 """
+import argparse
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -23,23 +27,63 @@ from sscg import measure, vco  # noqa: E402
 from sscg.spice import read_wrdata  # noqa: E402
 
 
-def tuning_curves(run, out, vdd):
+# ----------------------------------------------------------------------------
+# Run folders and titles
+# ----------------------------------------------------------------------------
+OSCILLATOR  = "oscillator extracted with merged fingers"
+FITTED      = ("transistor PFD, pumps, CP3, bias and filter (schematic), "
+               "oscillator and divider fitted to the block runs")
+TITLE_SIZE  = 7
+TITLE_WIDTH = 80
+
+
+def run_name(run, runs, commit):
+    """The line of a title that names the run: bench, corner, decks, commit."""
+    return f"{run.parent.name} bench at {run.name}, {runs}, signoff sim on {commit}"
+
+
+def title(axes, *lines):
+    text = "\n".join(textwrap.fill(line, TITLE_WIDTH) for line in lines)
+    axes.set_title(text, fontsize=TITLE_SIZE)
+
+
+def check_folder(run, needed):
+    missing = [name for name in needed if not (run / name).is_dir()]
+    if missing:
+        raise SystemExit(f"{run} holds no {', '.join(missing)} run")
+
+
+def supply(run):
+    header = run / "header.spice"
+    if not header.is_file():
+        raise SystemExit(f"{header} is missing")
+    found = re.search(r"\.param vdd=([-+0-9.eE]+)", header.read_text())
+    if not found:
+        raise SystemExit(f"{header} sets no vdd")
+    return float(found.group(1))
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+def tuning_curves(run, out, vdd, commit):
     plt.figure(figsize=(5, 3.6))
-    for code in range(vco.BANDS):
-        folder = run / f"vco_tuning_{next(k for k, chunk in enumerate(vco.CHUNKS) if code in chunk)}"
-        row, _ = vco.read_band(folder / f"vco_band_{code}", vdd)
-        plt.plot(vco.VC, np.array(row) / 1e6, color="tab:blue", lw=0.8)
+    for k, chunk in enumerate(vco.CHUNKS):
+        for code in chunk:
+            row, _ = vco.read_band(run / f"vco_tuning_{k}" / f"vco_band_{code}", vdd)
+            plt.plot(vco.VC, np.array(row) / 1e6, color="tab:blue", lw=0.8)
     plt.axhline(600, color="gray", lw=0.6, ls="--")
     plt.axhline(298.5, color="gray", lw=0.6, ls="--")
     plt.xlabel("vc (V)")
     plt.ylabel("frequency (MHz)")
-    plt.title(f"Tuning curves, 32 bands (schematic, fed by the bias block)\n{run.name}", fontsize=8)
+    title(plt.gca(), f"Tuning curves, 32 bands ({OSCILLATOR}, capacitance only, bias schematic)",
+          run_name(run, "vco_tuning_0 to 2", commit))
     plt.tight_layout()
     plt.savefig(out / "tuning_curves.png", dpi=110)
     plt.close()
 
 
-def lock_transient(run, out, vdd):
+def lock_transient(run, out, vdd, commit):
     wave = read_wrdata(run / "loop_settle" / "settle.dat")
     t = wave["time"]
     ref = measure.edge_times(t, wave["v(ref)"], vdd / 2)
@@ -51,13 +95,14 @@ def lock_transient(run, out, vdd):
     axes[1].plot(t * 1e6, wave["v(vc)"] * 1e3, lw=0.6)
     axes[1].set_ylabel("vc (mV)")
     axes[1].set_xlabel("time (us)")
-    axes[0].set_title(f"Settling from a 2 ns step (schematic, fitted oscillator)\n{run.name}", fontsize=8)
+    title(axes[0], f"Settling from a 2 ns step, spreading off ({FITTED})",
+          run_name(run, "loop_settle", commit))
     fig.tight_layout()
     fig.savefig(out / "lock_transient.png", dpi=110)
     plt.close(fig)
 
 
-def spread_profile(run, out, vdd, vc0, slope, curve):
+def spread_profile(run, out, vdd, vc0, slope, curve, commit):
     wave = read_wrdata(run / "loop_spread" / "settle.dat")
     t = wave["time"]
     ref = measure.edge_times(t, wave["v(ref)"], vdd / 2)
@@ -67,13 +112,14 @@ def spread_profile(run, out, vdd, vc0, slope, curve):
     plt.plot(mid * 1e6, (f / 600e6 - 1) * 100, lw=0.8)
     plt.xlabel("time (us)")
     plt.ylabel("deviation from N x fref (%)")
-    plt.title(f"Frequency profile, both paths on (schematic, fitted oscillator)\n{run.name}", fontsize=8)
+    title(plt.gca(), f"Frequency profile from vc through the fitted oscillator, both paths on ({FITTED})",
+          run_name(run, "loop_spread", commit))
     plt.tight_layout()
     plt.savefig(out / "spread_profile.png", dpi=110)
     plt.close()
 
 
-def ten_cycles(run, out, vdd):
+def ten_cycles(run, out, vdd, commit):
     """Phase error of the ten transistor cycles beside the same start with the pumps off."""
     deck = (run / "loop_cycles" / "loop_cycles.spice").read_text()
     found = re.search(r"^vcpen\s+\S+\s+0\s+pwl\(0 0 ([-+0-9.eE]+) ", deck, re.M)
@@ -94,32 +140,40 @@ def ten_cycles(run, out, vdd):
     axes[0].legend(fontsize=7)
     axes[1].set_ylabel("vc (mV)")
     axes[1].set_xlabel("time (ns)")
-    axes[0].set_title(f"Ten cycles at 600 MHz from a 1 ns start (schematic, all transistors)\n{run.name}",
-                      fontsize=8)
+    title(axes[0], f"Ten cycles at 600 MHz from a 1 ns start, every block on transistors "
+                   f"({OSCILLATOR}, the other blocks schematic)",
+          run_name(run, "loop_cycles and loop_open", commit))
     fig.tight_layout()
     fig.savefig(out / "ten_cycles.png", dpi=110)
     plt.close(fig)
 
 
 def main():
-    if len(sys.argv) < 2:
-        raise SystemExit(__doc__)
-    run = Path(sys.argv[1]).resolve()
-    out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc" / "plots"
-    if not (run / "vco_tuning_0").is_dir():
-        raise SystemExit(f"{run} holds no vco_tuning run")
-    header = (run / "header.spice").read_text()
-    vdd = float(header.split(".param vdd=")[1].split()[0])
-    tuning_curves(run, out, vdd)
-    lock_transient(run, out, vdd)
-    deck = (run / "loop_spread" / "loop_spread.spice").read_text()
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("loop_run", type=Path, help="loop bench run folder")
+    parser.add_argument("blocks_run", type=Path, help="blocks bench run folder")
+    parser.add_argument("--commit", required=True, help="commit that the runs were made on")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    args = parser.parse_args()
+    loop_run, blocks_run = args.loop_run.resolve(), args.blocks_run.resolve()
+
+    check_folder(blocks_run, [f"vco_tuning_{k}" for k in range(len(vco.CHUNKS))])
+    check_folder(loop_run, ["loop_settle", "loop_spread", "loop_cycles", "loop_open"])
+    vdd = supply(loop_run)
+    if supply(blocks_run) != vdd:
+        raise SystemExit(f"{loop_run} and {blocks_run} differ in supply")
+
+    tuning_curves(blocks_run, args.out, vdd, args.commit)
+    lock_transient(loop_run, args.out, vdd, args.commit)
+
+    deck = (loop_run / "loop_spread" / "loop_spread.spice").read_text()
     number = r"([-+0-9.eE]+)"
     found = re.search(rf"\({number} \+ {number} \* \(v\(vc\) - {number}\) \+ {number} \*", deck)
     if not found:
         raise SystemExit("no fitted oscillator in the spreading deck")
     _, f1, vc0, f2 = (float(x) for x in found.groups())
-    spread_profile(run, out, vdd, vc0, f1, f2)
-    ten_cycles(run, out, vdd)
+    spread_profile(loop_run, args.out, vdd, vc0, f1, f2, args.commit)
+    ten_cycles(loop_run, args.out, vdd, args.commit)
 
 
 if __name__ == "__main__":
