@@ -178,8 +178,9 @@ One remains: the filter's forced step at ss, -40 C and 1.14 V, a crossing
 outside the locked corners, takes 1.37 us against 1 us, and is shown out of
 reach of a plain switch by analysis and three recorded attempts (design
 notes, section 7, note 9). The plots in `doc/plots` are made by
-`doc/plots/make_plots.py` from one loop bench run, and the phase noise by
-`doc/plots/plot_phase_noise.py` from one blocks bench run.
+`doc/plots/make_plots.py` from one blocks and one loop bench run, the phase
+noise by `doc/plots/plot_phase_noise.py` from one blocks bench run, and the
+whole spread periods by `sweep/spread.py`.
 
 ## 3 Use
 

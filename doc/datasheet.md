@@ -320,21 +320,28 @@ lock with clk_div near 25 MHz.
 
 ## 6 Plots
 
-The tuning curves of the 32 bands, shown below, come from the loop bench of
-the clean-clone CI run of commit 314f30b at tt_1v20_27C, made before the
-oscillator was drawn, so they are the schematic's.
+The plots below were drawn by `doc/plots/make_plots.py` from the blocks and
+loop benches at tt_1v20_27C under `signoff sim` on commit 0910798, before the
+bias block's ibias_cp and iref3 units were lengthened (design notes, section
+7, note 7). Both simulate the extracted oscillator. The tuning curves of the
+32 bands come from the blocks bench and are shown below.
 
 ![Tuning curves](plots/tuning_curves.png)
 
-The lock transient below is the settling run of the same loop bench, a 2 ns
-phase step with spreading off.
+The lock transient below is the loop bench's settling run, a 2 ns phase step
+with spreading off, around an oscillator and divider fitted to the block runs.
 
 ![Lock transient](plots/lock_transient.png)
 
-The spread profile below is the spreading run of the same loop bench, started
-in lock with spreading enabled after 1 us.
+The spread profile below is the loop bench's spreading run, started in lock
+with spreading enabled after 1 us.
 
 ![Spread profile](plots/spread_profile.png)
+
+The ten reference cycles with every block on transistors, started in lock with
+a 1 ns phase offset beside the same start left open, are shown below.
+
+![Ten transistor cycles](plots/ten_cycles.png)
 
 The phase noise by source below was drawn by `doc/plots/plot_phase_noise.py`
 from a blocks bench run at tt_1v20_27C under `signoff sim` on the extracted
