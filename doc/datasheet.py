@@ -143,6 +143,22 @@ def read_signoff_values(path):
     return values
 
 
+def sweep_source(name, path=None):
+    """The commit that a sweep ran on, from its '# run on commit' line."""
+    path = path or RESULTS / f"{name}.csv"
+    found = [match.group(1) for line in path.read_text().splitlines() if line.startswith("#")
+             for match in [re.search(r"run (on commit \S+?(?: with changes to .*)?)$", line)]
+             if match]
+    if not found:
+        raise DatasheetError(f"{path}: no 'run on commit' line")
+    return " and ".join(dict.fromkeys(found))
+
+
+def common_run(rows):
+    """The run text shared by every row, with 'at N = k: ...' cut off."""
+    return "; ".join(sorted({re.sub(r" at N = \d+:[^(]*", "", row["run"]) for row in rows}))
+
+
 def read_sweep(name, path=None):
     """A sweep's rows, or None while the sweep has not been run."""
     path = path or RESULTS / f"{name}.csv"
@@ -596,8 +612,9 @@ def cold_start_section(path=None):
     rows = read_sweep("cold_start", path)
     if rows is None:
         return not_run("cold start sweep (doc/results/cold_start.csv)")
+    corners = sorted({row["corner"] for row in rows}, key=corner_order)
     body = []
-    for corner in sorted({row["corner"] for row in rows}, key=corner_order):
+    for corner in corners:
         group = [row for row in rows if row["corner"] == corner]
         locked = [row for row in group if row["locked"] and row["cold_lock_us"] is not None]
         slowest = max(locked, key=lambda row: row["cold_lock_us"]) if locked else None
@@ -606,14 +623,30 @@ def cold_start_section(path=None):
                      sum(1 for row in group if row["cal_error"]),
                      f"{slowest['cold_lock_us']:.4g} (N = {slowest['n']:.0f})" if slowest else "",
                      number(min(settled)) if settled else "",
-                     number(max(settled)) if settled else "", runs_of(group)])
-    intro = ("The cold start was run from reset at every N and corner. "
+                     number(max(settled)) if settled else ""])
+    intro = ("The cold start was run from reset at every N and corner, from "
+             f"{common_run(rows)}, {sweep_source('cold_start', path)}. "
              "The table below gives, for each corner, the starts that locked, those that "
              "set CAL_ERROR, the slowest lock against the specification's 150 us and the "
              "range of the settled control voltage.")
     header = ["Corner", "Starts", "Locked", "CAL_ERROR", "Slowest lock (us)", "Least vc (V)",
-              "Greatest vc (V)", "Run"]
-    return "\n".join([intro, "", table(header, body)])
+              "Greatest vc (V)"]
+    found = {(row["corner"], int(row["n"])): row for row in rows}
+    detail = []
+    for n in sorted({int(row["n"]) for row in rows}):
+        cells = []
+        for corner in corners:
+            row = found.get((corner, n))
+            if row is None or row["cold_lock_us"] is None:
+                cells.append("no lock" if row else "not run")
+            else:
+                cells.append(f"{row['band']:.0f}, {row['cp3_code']:.0f}, "
+                             f"{row['cold_lock_us']:.4g}")
+        detail.append([str(n), *cells])
+    second = ("The band chosen, the CP3 code and the lock time in us of each start are "
+              "given below.")
+    return "\n".join([intro, "", table(header, body), "", second, "",
+                      table(["N", *[place_name(corner) for corner in corners]], detail)])
 
 
 def spread_section(path=None):
@@ -622,14 +655,15 @@ def spread_section(path=None):
         return not_run("sweep of whole spread periods (doc/results/spread_periods.csv)")
     body = [[row["corner"], number(row["spread_pp_pct"]), number(row["spread_top_pct"]),
              number(row["emission_reduction_db"]), number(row["emission_peak_hold_db"]),
-             f"{row['periods_read']:.0f}", f"{row['cpu_s']:.0f}", row["run"]]
+             f"{row['periods_read']:.0f}", f"{row['cpu_s']:.0f}"]
             for row in sorted(rows, key=lambda row: corner_order(row["corner"]))]
-    intro = ("Whole spread periods were read at each corner, as many as the Periods column "
-             "gives. The table below gives the spread, its top above N times the reference, "
-             "and the emission reduction with the average detector and with the swept "
-             "peak-hold detector.")
+    intro = ("Whole spread periods of the loop were read at each corner, as many as the "
+             f"Periods column gives, from {common_run(rows)}, "
+             f"{sweep_source('spread_periods', path)}. The table below gives the spread, its "
+             "top above N times the reference, and the emission reduction with the average "
+             "detector and with the swept peak-hold detector.")
     header = ["Corner", "spread_pp_pct", "spread_top_pct", "Reduction, average (dB)",
-              "Reduction, peak-hold (dB)", "Periods", "CPU (s)", "Run"]
+              "Reduction, peak-hold (dB)", "Periods", "CPU (s)"]
     return "\n".join([intro, "", table(header, body)])
 
 
@@ -645,9 +679,10 @@ def crossings_section(path=None):
     body = [[row["crossing"], row["row"], row["bench"], number(row["value"]) or "not measured",
              row["unit"], bound_text(row), row["verdict"]] for row in missed]
     crossings = sorted({row["crossing"] for row in rows})
-    intro = (f"The block benches were run once at the crossings {', '.join(crossings)} "
-             f"({runs_of(rows)}), outside CI. {len(rows) - len(missed)} of {len(rows)} "
-             "figures met their rows.")
+    intro = (f"The block benches were run once at the crossings {', '.join(crossings)}, "
+             "and the loop bench at the first two, outside CI under signoff sim on the "
+             f"extracted oscillator, {sweep_source('crossings', path)}. "
+             f"{len(rows) - len(missed)} of {len(rows)} figures met their rows.")
     if not missed:
         return intro
     return "\n".join([intro + " The others are listed below.", "",

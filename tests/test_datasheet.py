@@ -115,11 +115,20 @@ def test_cold_start_takes_the_slowest_lock():
     assert body_line(text, "ss_1v14_125C")[1:5] == ["2", "2", "0", "95.1 (N = 24)"]
     assert body_line(text, "tt_1v20_27C")[1:5] == ["2", "2", "0", "82 (N = 12)"]
     assert body_line(text, "ff_1v26_m40C")[1:7] == ["2", "1", "1", "88 (N = 24)", "0.49", "0.49"]
+    assert "on commit 1234567" in text
+
+
+def test_sweep_without_its_commit_fails(tmp_path):
+    lines = (CASES / "datasheet_cold_start.csv").read_text().splitlines()
+    bare = tmp_path / "cold_start.csv"
+    bare.write_text("\n".join(line for line in lines if "run on commit" not in line) + "\n")
+    with pytest.raises(DatasheetError, match="run on commit"):
+        datasheet.cold_start_section(bare)
 
 
 def test_crossings_list_what_was_not_met():
     text = datasheet.crossings_section(CASES / "datasheet_crossings.csv")
-    assert "1 of 4 figures met" in text
+    assert "1 of 4 figures met" in text and "on commit 1234567" in text
     assert "| ss_1v14_m40C | lf_force_settle | blocks | 1.37 | us | at most 1 | missed |" in text
     assert "| tt_1v20_27C_bcs | jitter | blocks | not measured |" in text
 
