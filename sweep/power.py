@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import argparse
 import csv
-import re
 import resource
 import shutil
 import subprocess
@@ -15,28 +14,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sweep"))
 
+from crossings import LogError, figures_of  # noqa: E402
 from source import source_line  # noqa: E402
 
-FIGURE  = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$")
-MADE_BY = re.compile(r"^\s+made by: (.+)$")
-
-
-def figures_of(log):
-    """Figures printed as 'name = value', each a list of (value, run) in the
-    order printed; the run is the 'made by' line that follows a figure."""
-    figures = {}
-    last = None
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            last = [float(match.group(2)), ""]
-            figures.setdefault(match.group(1), []).append(last)
-            continue
-        made = MADE_BY.match(line)
-        if made and last is not None:
-            last[1] = made.group(1)
-        last = None
-    return {name: [tuple(entry) for entry in entries] for name, entries in figures.items()}
 
 CONFIG  = "sweep/sscg_sweep.toml"
 BENCH   = "power"
@@ -72,7 +52,10 @@ def run_corner(corner):
         lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
         return None, (f"expected one command log under {out}, found {len(logs)}; signoff exited "
                       f"{done.returncode}: {(lines or ['no output'])[-1][:300]}")
-    figures = figures_of(logs[0].read_text())
+    try:
+        figures = figures_of(logs[0].read_text(), BENCH, corner)
+    except LogError as exc:
+        return None, str(exc)
     rows, missing = [], []
     for block in BLOCKS + TOTALS:
         found = figures.get(f"power_{block}_uw")

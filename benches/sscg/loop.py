@@ -53,6 +53,17 @@ def fit_oscillator(vco):
                 kvco=float(slope), fit_residual=float(residual))
 
 
+def fitted_blocks(blocks, who):
+    """The oscillator fitted to the block runs, the pumps, CP3 and the preset
+    CP3 code with its target and the code chosen."""
+    for step in ("vco", "pumps", "cp3"):
+        if step not in blocks:
+            raise SimulationError(f"{who} needs the {step} block results")
+    vco, pumps, cp3 = (blocks[s]["data"] for s in ("vco", "pumps", "cp3"))
+    oscillator = fit_oscillator(vco)
+    return oscillator, pumps, cp3, cp3_preset(cp3, pumps, oscillator["kvco"])
+
+
 def cp3_preset(cp3, pumps, kvco):
     """CP3 code whose up and down currents come nearest the two-point match."""
     target = DEPTH * F_OUT * 2 * F_MOD * (pumps["c1"] + pumps["c2"]) / kvco
@@ -744,12 +755,7 @@ def model_error(settle, pumps, oscillator):
 
 def measure(ctx, blocks):
     """Loop runs from the block results: the fitted runs beside the transistor runs."""
-    for step in ("vco", "pumps", "cp3"):
-        if step not in blocks:
-            raise SimulationError(f"the loop needs the {step} block results")
-    vco, pumps, cp3 = (blocks[s]["data"] for s in ("vco", "pumps", "cp3"))
-    oscillator = fit_oscillator(vco)
-    code, target, chosen = cp3_preset(cp3, pumps, oscillator["kvco"])
+    oscillator, pumps, cp3, (code, target, chosen) = fitted_blocks(blocks, "the loop")
 
     # the spreading run is the longest, so it starts first; every run holds
     # one of the bench's ngspice slots while it runs
@@ -861,12 +867,7 @@ def split_deck(deck, path=TOP):
 
 def power_by_block(ctx, blocks):
     """Mean power of each analog block over POWER_CYCLES reference cycles in lock."""
-    for step in ("vco", "pumps", "cp3"):
-        if step not in blocks:
-            raise SimulationError(f"the power run needs the {step} block results")
-    vco, pumps, cp3 = (blocks[s]["data"] for s in ("vco", "pumps", "cp3"))
-    oscillator = fit_oscillator(vco)
-    code, _, _ = cp3_preset(cp3, pumps, oscillator["kvco"])
+    oscillator, pumps, cp3, (code, _, _) = fitted_blocks(blocks, "the power run")
     start_point = parts_point(ctx, "loop_parts", oscillator["vc0"], oscillator["band"], code, cp3)
     trim = trim_runs(ctx, oscillator, code, start_point)
 
@@ -973,12 +974,7 @@ def write_profile(path, profile):
 
 def periods(ctx, blocks, stop=PERIODS_STOP):
     """The fitted loop from lock over whole spread periods."""
-    for step in ("vco", "pumps", "cp3"):
-        if step not in blocks:
-            raise SimulationError(f"the loop needs the {step} block results")
-    vco, pumps, cp3 = (blocks[s]["data"] for s in ("vco", "pumps", "cp3"))
-    oscillator = fit_oscillator(vco)
-    code, _, _ = cp3_preset(cp3, pumps, oscillator["kvco"])
+    oscillator, pumps, cp3, (code, _, _) = fitted_blocks(blocks, "the loop")
 
     replay = logic_run(ctx, "loop_periods_logic", stop + REPLAY_MARGIN, SPREAD_START)
     spec = dict(oscillator=oscillator, code=code, cp3=cp3, phase_step=0.0, replay=replay)
