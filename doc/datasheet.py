@@ -156,7 +156,7 @@ def sweep_source(name, path=None):
 
 def common_run(rows):
     """The run text shared by every row, with 'at N = k: ...' cut off."""
-    return "; ".join(sorted({re.sub(r" at N = \d+:[^(]*", "", row["run"]) for row in rows}))
+    return "; ".join(sorted({re.sub(r" at N = \d+:[^(]*", " ", row["run"]) for row in rows}))
 
 
 def read_sweep(name, path=None):
@@ -682,7 +682,9 @@ def crossings_section(path=None):
     intro = (f"The block benches were run once at the crossings {', '.join(crossings)}, "
              "and the loop bench at the first two, outside CI under signoff sim on the "
              f"extracted oscillator, {sweep_source('crossings', path)}. "
-             f"{len(rows) - len(missed)} of {len(rows)} figures met their rows.")
+             f"{len(rows) - len(missed)} of {len(rows)} figures met their rows. Rows held at "
+             "tt_1v20_27C alone are judged there too and read not printed where the bench "
+             "does not measure them.")
     if not missed:
         return intro
     return "\n".join([intro + " The others are listed below.", "",

@@ -270,44 +270,44 @@ is the blocks' sum and total the deck's whole supply.
 
 | Block | tt | ss | ff |
 |---|---|---|---|
-| pfd | 9.909 | 8.735 | 11.38 |
-| cp12 | 19.99 | 18.33 | 21.85 |
-| cp3 | 7.929 | 7.335 | 7.912 |
+| pfd | 9.967 | 8.76 | 11.43 |
+| cp12 | 19.09 | 17.47 | 20.86 |
+| cp3 | 7.886 | 7.29 | 7.904 |
 | lf | 1.115 | 1.054 | 1.404 |
 | vco | 1785 | 1315 | 2372 |
-| mmd | 112.9 | 98.66 | 131.5 |
-| bias | 29.82 | 27.8 | 32.34 |
-| outbuf | 601.2 | 535.3 | 674.1 |
-| sum | 2568 | 2012 | 3252 |
-| total | 2569 | 2013 | 3253 |
+| mmd | 113.1 | 98.7 | 131.1 |
+| bias | 29.62 | 27.61 | 32.12 |
+| outbuf | 601.8 | 535.2 | 674 |
+| sum | 2568 | 2012 | 3251 |
+| total | 2568 | 2012 | 3252 |
 
 The runs were: loop_power (schematic, oscillator extracted: every analog block
 on transistors, as loop_cycles but started in lock, each block on a supply
-source of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF);
+source of its own, 3 reference cycles at 600.11 MHz, output into 0.5 pF);
 loop_power (schematic, oscillator extracted: every analog block on
 transistors, as loop_cycles but started in lock, each block on a supply source
-of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF), sum of the
+of its own, 3 reference cycles at 600.11 MHz, output into 0.5 pF), sum of the
 blocks; loop_power (schematic, oscillator extracted: every analog block on
 transistors, as loop_cycles but started in lock, each block on a supply source
-of its own, 3 reference cycles at 599.88 MHz, output into 0.5 pF), the deck's
+of its own, 3 reference cycles at 600.11 MHz, output into 0.5 pF), the deck's
 whole supply, kit drivers included; loop_power (schematic, oscillator
 extracted: every analog block on transistors, as loop_cycles but started in
-lock, each block on a supply source of its own, 3 reference cycles at 600.21
+lock, each block on a supply source of its own, 3 reference cycles at 600.23
 MHz, output into 0.5 pF); loop_power (schematic, oscillator extracted: every
 analog block on transistors, as loop_cycles but started in lock, each block on
-a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5
+a supply source of its own, 3 reference cycles at 600.23 MHz, output into 0.5
 pF), sum of the blocks; loop_power (schematic, oscillator extracted: every
 analog block on transistors, as loop_cycles but started in lock, each block on
-a supply source of its own, 3 reference cycles at 600.21 MHz, output into 0.5
+a supply source of its own, 3 reference cycles at 600.23 MHz, output into 0.5
 pF), the deck's whole supply, kit drivers included; loop_power (schematic,
 oscillator extracted: every analog block on transistors, as loop_cycles but
 started in lock, each block on a supply source of its own, 3 reference cycles
-at 599.98 MHz, output into 0.5 pF); loop_power (schematic, oscillator
+at 599.96 MHz, output into 0.5 pF); loop_power (schematic, oscillator
 extracted: every analog block on transistors, as loop_cycles but started in
-lock, each block on a supply source of its own, 3 reference cycles at 599.98
+lock, each block on a supply source of its own, 3 reference cycles at 599.96
 MHz, output into 0.5 pF), sum of the blocks; loop_power (schematic, oscillator
 extracted: every analog block on transistors, as loop_cycles but started in
-lock, each block on a supply source of its own, 3 reference cycles at 599.98
+lock, each block on a supply source of its own, 3 reference cycles at 599.96
 MHz, output into 0.5 pF), the deck's whole supply, kit drivers included.
 
 The logic's power, as its flow reports it, is given below. Every clock is at
@@ -357,370 +357,64 @@ The oscillator's layout, drawn by `layout/vco.py`, is shown below.
 
 ### 7.1 Cold start
 
-The cold start was run from reset at every N and corner. The table below
-gives, for each corner, the starts that locked, those that set CAL_ERROR, the
-slowest lock against the specification's 150 us and the range of the settled
-control voltage.
+The cold start was run from reset at every N and corner, from model_cold_start
+(model, fitted to the block runs at this corner on the schematic and the
+extracted oscillator), on commit 36f485f. The table below gives, for each
+corner, the starts that locked, those that set CAL_ERROR, the slowest lock
+against the specification's 150 us and the range of the settled control
+voltage.
 
-| Corner | Starts | Locked | CAL_ERROR | Slowest lock (us) | Least vc (V) | Greatest vc (V) | Run |
-|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 13 | 13 | 0 | 82.04 (N = 12) | 0.5853 | 0.6275 | model_cold_start at N = 12: band 23 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 13: band 20 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 14: band 17 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 15: band 15 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 16: band 13 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 17: band 11 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 18: band 9 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 19: band 8 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 20: band 7 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 21: band 6 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 22: band 5 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 23: band 4 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 24: band 3 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator) |
-| ss_1v14_125C | 13 | 13 | 0 | 82.04 (N = 12) | 0.5224 | 0.6025 | model_cold_start at N = 12: band 15 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 13: band 13 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 14: band 11 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 15: band 9 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 16: band 8 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 17: band 6 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 18: band 5 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 19: band 4 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 20: band 3 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 21: band 2 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 22: band 1 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 23: band 1 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 24: band 0 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator) |
-| ff_1v26_m40C | 13 | 13 | 0 | 82.04 (N = 13) | 0.561 | 0.6438 | model_cold_start at N = 12: band 31 chosen, force lo, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 13: band 29 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 14: band 26 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 15: band 23 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 16: band 20 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 17: band 18 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 18: band 16 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 19: band 14 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 20: band 12 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 21: band 10 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 22: band 9 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 23: band 8 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator), model_cold_start at N = 24: band 7 chosen, force mid, locked (model, fitted to the block runs at this corner on the schematic and the extracted oscillator) |
+| Corner | Starts | Locked | CAL_ERROR | Slowest lock (us) | Least vc (V) | Greatest vc (V) |
+|---|---|---|---|---|---|---|
+| tt_1v20_27C | 13 | 13 | 0 | 82.04 (N = 12) | 0.5845 | 0.6274 |
+| ss_1v14_125C | 13 | 13 | 0 | 82.04 (N = 12) | 0.5224 | 0.6025 |
+| ff_1v26_m40C | 13 | 13 | 0 | 82.04 (N = 13) | 0.5615 | 0.6441 |
+
+The band chosen, the CP3 code and the lock time in us of each start are given
+below.
+
+| N | tt | ss | ff |
+|---|---|---|---|
+| 12 | 23, 28, 82.04 | 16, 35, 82.04 | 31, 24, 70.8 |
+| 13 | 20, 28, 82.04 | 13, 35, 82.04 | 29, 25, 82.04 |
+| 14 | 17, 28, 82.04 | 11, 35, 70.8 | 26, 25, 82.04 |
+| 15 | 15, 28, 82.04 | 9, 35, 82.04 | 23, 25, 82.04 |
+| 16 | 13, 28, 82.04 | 8, 36, 82.04 | 20, 26, 82.04 |
+| 17 | 11, 29, 82.04 | 6, 34, 82.04 | 18, 25, 82.04 |
+| 18 | 9, 28, 82.04 | 5, 35, 82.04 | 15, 25, 82.04 |
+| 19 | 8, 29, 82.04 | 4, 36, 70.8 | 14, 26, 82.04 |
+| 20 | 7, 29, 82.04 | 3, 35, 82.04 | 12, 25, 82.04 |
+| 21 | 6, 29, 82.04 | 2, 35, 82.04 | 10, 25, 82.04 |
+| 22 | 5, 29, 82.04 | 1, 36, 82.04 | 9, 26, 70.8 |
+| 23 | 4, 29, 82.04 | 1, 36, 82.04 | 8, 26, 82.04 |
+| 24 | 3, 29, 82.04 | 0, 36, 70.8 | 7, 26, 82.04 |
 
 ### 7.2 Whole spread periods
 
-The sweep of whole spread periods (doc/results/spread_periods.csv) has not
-been run yet, so this datasheet has no figure from it.
+Whole spread periods of the loop were read at each corner, as many as the
+Periods column gives, from loop_periods (schematic, oscillator extracted:
+transistor PFD, pumps, CP3, bias and filter switches, filter as drawn;
+oscillator and divider fitted to their runs; started in lock, spreading
+enabled after 1 us, 2 whole spread periods read from the top turn, the logic's
+outputs replayed from loop_periods_logic in d_cosim), on commit 36f485f. The
+table below gives the spread, its top above N times the reference, and the
+emission reduction with the average detector and with the swept peak-hold
+detector.
+
+| Corner | spread_pp_pct | spread_top_pct | Reduction, average (dB) | Reduction, peak-hold (dB) | Periods | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt_1v20_27C | 0.5105 | 0.002718 | 12.84 | 4.894 | 2 | 1668 |
+| ss_1v14_125C | 0.5075 | 0.00442 | 12.83 | 4.878 | 2 | 1635 |
+| ff_1v26_m40C | 0.5052 | 0.003288 | 12.87 | 4.938 | 2 | 1700 |
 
 ### 7.3 Corner crossings
 
 The block benches were run once at the crossings ff_1v14_125C, ss_1v14_m40C,
-tt_1v20_27C_bcs, tt_1v20_27C_wcs (bias_op operating points over -40 to 125 C
-and 1.14 to 1.26 V (schematic); schematic of pfd, cp12, cp3, lf, mmd and 2
-more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-bias_op operating points over -40 to 125 C and 1.14 to 1.26 V (schematic);
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-bias_op operating points over -40 to 125 C and 1.14 to 1.26 V (schematic);
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-bias_op operating points over -40 to 125 C and 1.14 to 1.26 V (schematic);
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-cp3_table, lf_ac and lf_force (schematic); schematic of pfd, cp12, cp3, lf,
-mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-cp3_table, lf_ac and lf_force (schematic); schematic of pfd, cp12, cp3, lf,
-mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-cp3_table, lf_ac and lf_force (schematic); schematic of pfd, cp12, cp3, lf,
-mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-cp3_table, lf_ac and lf_force (schematic); schematic of pfd, cp12, cp3, lf,
-mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-larger of loop_settle (schematic, oscillator extracted: transistor PFD, pumps,
-CP3, bias and filter switches, filter as drawn; oscillator and divider fitted
-to their runs; 2 ns step, spreading off) and loop_cycles (schematic,
-oscillator extracted: every analog block on transistors, 600 MHz, 1 ns start);
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/loop/sim/spec/loop/ff_1v14_125C, larger of
-loop_settle (schematic, oscillator extracted: transistor PFD, pumps, CP3, bias
-and filter switches, filter as drawn; oscillator and divider fitted to their
-runs; 2 ns step, spreading off) and loop_cycles (schematic, oscillator
-extracted: every analog block on transistors, 600 MHz, 1 ns start); schematic
-of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/loop/sim/spec/loop/ss_1v14_m40C, lf_ac
-(schematic); schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C, lf_ac
-(schematic); schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C, lf_ac
-(schematic); schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-lf_ac (schematic); schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-lf_force (schematic, filter from its own force string); schematic of pfd,
-cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-lf_force (schematic, filter from its own force string); schematic of pfd,
-cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-lf_force (schematic, filter from its own force string); schematic of pfd,
-cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-lf_force (schematic, filter from its own force string); schematic of pfd,
-cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-loop_cycles (schematic, oscillator extracted: every analog block on
-transistors, 600 MHz, 1 ns start), analog blocks only; schematic of pfd, cp12,
-cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/loop/sim/spec/loop/ff_1v14_125C,
-loop_cycles (schematic, oscillator extracted: every analog block on
-transistors, 600 MHz, 1 ns start), analog blocks only; schematic of pfd, cp12,
-cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/loop/sim/spec/loop/ss_1v14_m40C,
-loop_cycles (schematic, oscillator extracted: every analog block on
-transistors, 600 MHz, 1 ns start); schematic of pfd, cp12, cp3, lf, mmd and 2
-more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/loop/sim/spec/loop/ff_1v14_125C,
-loop_cycles (schematic, oscillator extracted: every analog block on
-transistors, 600 MHz, 1 ns start); schematic of pfd, cp12, cp3, lf, mmd and 2
-more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/loop/sim/spec/loop/ss_1v14_m40C,
-loop_settle against the linear dual-path loop (model) from the measured pumps,
-filter, detector reset overlap and the fitted oscillator's gain; schematic of
-pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/loop/sim/spec/loop/ff_1v14_125C,
-loop_settle against the linear dual-path loop (model) from the measured pumps,
-filter, detector reset overlap and the fitted oscillator's gain; schematic of
-pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/loop/sim/spec/loop/ss_1v14_m40C,
-loop_spread (schematic, oscillator extracted: as loop_settle, started in lock,
-spreading enabled after 1 us, through the first descent and about 8 us of the
-ascent, the logic's outputs replayed from loop_logic in d_cosim) against the
-linear dual-path loop (model) with loop_logic's ratios and CP3 dead, from the
-measured pumps, filter and the fitted oscillator's gain; schematic of pfd,
-cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/loop/sim/spec/loop/ff_1v14_125C,
-loop_spread (schematic, oscillator extracted: as loop_settle, started in lock,
-spreading enabled after 1 us, through the first descent and about 8 us of the
-ascent, the logic's outputs replayed from loop_logic in d_cosim) against the
-linear dual-path loop (model) with loop_logic's ratios and CP3 dead, from the
-measured pumps, filter and the fitted oscillator's gain; schematic of pfd,
-cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/loop/sim/spec/loop/ss_1v14_m40C,
-loop_spread (schematic, oscillator extracted: as loop_settle, started in lock,
-spreading enabled after 1 us, through the first descent and about 8 us of the
-ascent, the logic's outputs replayed from loop_logic in d_cosim); schematic of
-pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/loop/sim/spec/loop/ff_1v14_125C,
-loop_spread (schematic, oscillator extracted: as loop_settle, started in lock,
-spreading enabled after 1 us, through the first descent and about 8 us of the
-ascent, the logic's outputs replayed from loop_logic in d_cosim); schematic of
-pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/loop/sim/spec/loop/ss_1v14_m40C,
-mmd_sweep_0 to _2 (schematic, 740 MHz); schematic of pfd, cp12, cp3, lf, mmd
-and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/clockpath/ss_1v14_m40C,
-mmd_sweep_0 to _2 (schematic, 768 MHz); schematic of pfd, cp12, cp3, lf, mmd
-and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/clockpath/tt_1v20_27C_wcs,
-mmd_sweep_0 to _2 (schematic, 899 MHz); schematic of pfd, cp12, cp3, lf, mmd
-and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/clockpath/tt_1v20_27C_bcs,
-mmd_sweep_0 to _2 (schematic, 901 MHz); schematic of pfd, cp12, cp3, lf, mmd
-and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/clockpath/ff_1v14_125C,
-model_calibration at N = 24: CP3 code 28, band 1 (model, fitted to the block
-runs at this corner); schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-model_calibration at N = 24: CP3 code 29, band 0 (model, fitted to the block
-runs at this corner); schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-model_calibration at N = 24: CP3 code 29, band 5 (model, fitted to the block
-runs at this corner); schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-model_calibration at N = 24: CP3 code 34, band 6 (model, fitted to the block
-runs at this corner); schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-model_cold_start, slowest: N = 24, band 0 held, lock point at the bottom edge,
-force lo; the output gate opens 10.24 us after lock (model, fitted to the
-block runs at this corner); schematic of pfd, cp12, cp3, lf, mmd and 2 more,
-vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-model_cold_start, slowest: N = 24, band 1 held, lock point at the top edge,
-force hi; the output gate opens 10.24 us after lock (model, fitted to the
-block runs at this corner); schematic of pfd, cp12, cp3, lf, mmd and 2 more,
-vco extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-model_cold_start, slowest: N = 24, band 5 held, lock point at the top edge,
-force hi; the output gate opens 10.24 us after lock (model, fitted to the
-block runs at this corner); schematic of pfd, cp12, cp3, lf, mmd and 2 more,
-vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-model_cold_start, slowest: N = 24, band 6 held, lock point at the top edge,
-force hi; the output gate opens 10.24 us after lock (model, fitted to the
-block runs at this corner); schematic of pfd, cp12, cp3, lf, mmd and 2 more,
-vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-model_margin, least over every band and N with its lock point in 0.4 to 0.8 V
-and the bands the search chose: N = 14, band 28, vc = 0.796 V (model, fitted
-to the block runs at this corner); schematic of pfd, cp12, cp3, lf, mmd and 2
-more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-model_margin, least over every band and N with its lock point in 0.4 to 0.8 V
-and the bands the search chose: N = 14, band 8, vc = 0.413 V (model, fitted to
-the block runs at this corner); schematic of pfd, cp12, cp3, lf, mmd and 2
-more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-model_margin, least over every band and N with its lock point in 0.4 to 0.8 V
-and the bands the search chose: N = 14, band 9, vc = 0.403 V (model, fitted to
-the block runs at this corner); schematic of pfd, cp12, cp3, lf, mmd and 2
-more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-model_margin, least over every band and N with its lock point in 0.4 to 0.8 V
-and the bands the search chose: N = 21, band 13, vc = 0.795 V (model, fitted
-to the block runs at this corner); schematic of pfd, cp12, cp3, lf, mmd and 2
-more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-model_spectrum, average detector, 100 kHz Gaussian RBW, 3 spread periods at
-600 MHz (model, fitted to the block runs at this corner); schematic of pfd,
-cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-model_spectrum, average detector, 100 kHz Gaussian RBW, 3 spread periods at
-600 MHz (model, fitted to the block runs at this corner); schematic of pfd,
-cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-model_spectrum, average detector, 100 kHz Gaussian RBW, 3 spread periods at
-600 MHz (model, fitted to the block runs at this corner); schematic of pfd,
-cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-model_spectrum, average detector, 100 kHz Gaussian RBW, 3 spread periods at
-600 MHz (model, fitted to the block runs at this corner); schematic of pfd,
-cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-model_spread (cold start, calibration and 3 spread periods after 1, N = 24)
-(model, fitted to the block runs at this corner); schematic of pfd, cp12, cp3,
-lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-model_spread (cold start, calibration and 3 spread periods after 1, N = 24)
-(model, fitted to the block runs at this corner); schematic of pfd, cp12, cp3,
-lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-model_spread (cold start, calibration and 3 spread periods after 1, N = 24)
-(model, fitted to the block runs at this corner); schematic of pfd, cp12, cp3,
-lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-model_spread (cold start, calibration and 3 spread periods after 1, N = 24)
-(model, fitted to the block runs at this corner); schematic of pfd, cp12, cp3,
-lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-outbuf_gate_0 to _2 (schematic); schematic of pfd, cp12, cp3, lf, mmd and 2
-more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/clockpath/ff_1v14_125C,
-outbuf_gate_0 to _2 (schematic); schematic of pfd, cp12, cp3, lf, mmd and 2
-more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/clockpath/ss_1v14_m40C,
-outbuf_gate_0 to _2 (schematic); schematic of pfd, cp12, cp3, lf, mmd and 2
-more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/clockpath/tt_1v20_27C_bcs,
-outbuf_gate_0 to _2 (schematic); schematic of pfd, cp12, cp3, lf, mmd and 2
-more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/clockpath/tt_1v20_27C_wcs,
-outbuf_load (schematic); schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/clockpath/ff_1v14_125C,
-outbuf_load (schematic); schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/clockpath/ss_1v14_m40C,
-outbuf_load (schematic); schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/clockpath/tt_1v20_27C_bcs,
-outbuf_load (schematic); schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/clockpath/tt_1v20_27C_wcs,
-pfd_sign and cp12_static (schematic, PFD on cp12 into lf, bias block);
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-pfd_sign and cp12_static (schematic, PFD on cp12 into lf, bias block);
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-pfd_sign and cp12_static (schematic, PFD on cp12 into lf, bias block);
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-pfd_sign and cp12_static (schematic, PFD on cp12 into lf, bias block);
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-ref_spur (schematic, PFD, CP1/CP2, CP3 at its calibrated code and bias block
-into lf), 4 cycles after 2, fdiv -1075 ps after ref (moved from -18 ps of
-pfd_sign (schematic, PFD on cp12 into lf, bias block) by the 0.606 fC a cycle
-of a first run), CP3 code 29, drift -15.5 mV/us taken out, net charge beyond
-CP3's -0.503 fC a cycle; schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-ref_spur (schematic, PFD, CP1/CP2, CP3 at its calibrated code and bias block
-into lf), 4 cycles after 2, fdiv -271 ps after ref (moved from 19 ps of
-pfd_sign (schematic, PFD on cp12 into lf, bias block) by the 0.171 fC a cycle
-of a first run), CP3 code 31, drift 0.817 mV/us taken out, net charge beyond
-CP3's -0.312 fC a cycle; schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-ref_spur (schematic, PFD, CP1/CP2, CP3 at its calibrated code and bias block
-into lf), 4 cycles after 2, fdiv -29 ps after ref (from pfd_sign (schematic,
-PFD on cp12 into lf, bias block)), CP3 code 33, drift 0.631 mV/us taken out,
-net charge beyond CP3's 0.0169 fC a cycle; schematic of pfd, cp12, cp3, lf,
-mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-ref_spur (schematic, PFD, CP1/CP2, CP3 at its calibrated code and bias block
-into lf), 4 cycles after 2, fdiv -34 ps after ref (from pfd_sign (schematic,
-PFD on cp12 into lf, bias block)), CP3 code 30, drift 0.464 mV/us taken out,
-net charge beyond CP3's 0.00623 fC a cycle; schematic of pfd, cp12, cp3, lf,
-mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-vco_hold, with vco_tuning at the corner's own point (extracted oscillator, fed
-by the bias block, vmid from lf_force), 300 MHz, band 15 chosen at -40 C 1.14
-V, run at 125 C 1.26 V; schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-vco_hold, with vco_tuning at the corner's own point (extracted oscillator, fed
-by the bias block, vmid from lf_force), 300 MHz, band 17 chosen at -40 C 1.14
-V, run at 125 C 1.26 V; schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-vco_hold, with vco_tuning at the corner's own point (extracted oscillator, fed
-by the bias block, vmid from lf_force), 300 MHz, band 28 chosen at -40 C 1.14
-V, run at 125 C 1.26 V; schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-vco_hold, with vco_tuning at the corner's own point (extracted oscillator, fed
-by the bias block, vmid from lf_force), 300 MHz, band 31 chosen at -40 C 1.14
-V, run at 125 C 1.26 V; schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-vco_hold, with vco_tuning at the corner's own point (extracted oscillator, fed
-by the bias block, vmid from lf_force), 600 MHz, band 1 chosen at -40 C 1.26
-V, run at 125 C 1.14 V; schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-vco_hold, with vco_tuning at the corner's own point (extracted oscillator, fed
-by the bias block, vmid from lf_force), 600 MHz, band 2 chosen at -40 C 1.26
-V, run at 125 C 1.14 V; schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-vco_hold, with vco_tuning at the corner's own point (extracted oscillator, fed
-by the bias block, vmid from lf_force), 600 MHz, band 6 chosen at -40 C 1.26
-V, run at 125 C 1.14 V; schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-vco_hold, with vco_tuning at the corner's own point (extracted oscillator, fed
-by the bias block, vmid from lf_force), 600 MHz, band 7 chosen at -40 C 1.26
-V, run at 125 C 1.14 V; schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco
-extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-vco_hold, with vco_tuning at the corner's own point (extracted oscillator, fed
-by the bias block, vmid from lf_force); schematic of pfd, cp12, cp3, lf, mmd
-and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-vco_hold, with vco_tuning at the corner's own point (extracted oscillator, fed
-by the bias block, vmid from lf_force); schematic of pfd, cp12, cp3, lf, mmd
-and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-vco_hold, with vco_tuning at the corner's own point (extracted oscillator, fed
-by the bias block, vmid from lf_force); schematic of pfd, cp12, cp3, lf, mmd
-and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-vco_hold, with vco_tuning at the corner's own point (extracted oscillator, fed
-by the bias block, vmid from lf_force); schematic of pfd, cp12, cp3, lf, mmd
-and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs,
-vco_tuning (extracted oscillator, capacitance only, fed by the bias block);
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ff_1v14_125C/blocks/sim/spec/blocks/ff_1v14_125C,
-vco_tuning (extracted oscillator, capacitance only, fed by the bias block);
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/ss_1v14_m40C/blocks/sim/spec/blocks/ss_1v14_m40C,
-vco_tuning (extracted oscillator, capacitance only, fed by the bias block);
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_bcs/blocks/sim/spec/blocks/tt_1v20_27C_bcs,
-vco_tuning (extracted oscillator, capacitance only, fed by the bias block);
-schematic of pfd, cp12, cp3, lf, mmd and 2 more, vco extracted,
-build/sweep/crossings/tt_1v20_27C_wcs/blocks/sim/spec/blocks/tt_1v20_27C_wcs),
-outside CI. 127 of 134 figures met their rows. The others are listed below.
+tt_1v20_27C_bcs, tt_1v20_27C_wcs, and the loop bench at the first two, outside
+CI under signoff sim on the extracted oscillator, on commit 36f485f. 129 of
+134 figures met their rows. Rows held at tt_1v20_27C alone are judged there
+too and read not printed where the bench does not measure them. The others are
+listed below.
 
 | Crossing | Row | Bench | Figure | Unit | Limit | Verdict |
 |---|---|---|---|---|---|---|
@@ -729,8 +423,6 @@ outside CI. 127 of 134 figures met their rows. The others are listed below.
 | ff_1v14_125C | jitter (held at tt_1v20_27C only) | blocks | not measured | ps | at most 7 | not printed |
 | tt_1v20_27C_wcs | jitter (held at tt_1v20_27C only) | blocks | not measured | ps | at most 7 | not printed |
 | tt_1v20_27C_bcs | jitter (held at tt_1v20_27C only) | blocks | not measured | ps | at most 7 | not printed |
-| tt_1v20_27C_bcs | bias_cp_box | blocks | 20.25 | % | at most 15 | missed |
-| tt_1v20_27C_bcs | bias_iref3_box | blocks | 18.3 | % | at most 15 | missed |
 
 ## 8 What was run
 

@@ -455,8 +455,11 @@ specification's ranges allow, which are ss at -40 C, ff at 125 C and 1.14 V,
 and tt with wcs and with bcs passives, and the loop bench at the first two.
 `sweep/crossings.py` runs them under signoff on `sweep/sscg_sweep.toml`,
 which adds the crossings as corners, on the extracted oscillator, and writes
-`doc/results/crossings.csv`. The first notes below come from an earlier
-driver of its own, on the schematic oscillator.
+`doc/results/crossings.csv`. On commit 36f485f the loop's settling run
+finished at both, with lock errors of 11.3 and 36.7 ps, and every row but
+lf_force_settle at ss, -40 C and 1.14 V (note 9) was met at the four
+crossings. The first notes below come from an earlier driver of its own, on
+the schematic oscillator.
 
 1. **Figures of two crossings mixed.** The passive crossings ran in threads of
    one process under a redirect of stdout, which is process-wide, so tt_bcs
