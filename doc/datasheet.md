@@ -128,7 +128,7 @@ gate, sets LOST_LOCK and restarts at band search.
 ## 3 Performance
 
 Every figure in this section comes from the clean-clone .ci/run of commit
-1be8865. The corners are tt_1v20_27C, ss_1v14_125C (wcs passives) and
+1e583c6. The corners are tt_1v20_27C, ss_1v14_125C (wcs passives) and
 ff_1v26_m40C (bcs passives). The margin is the distance inside the limit at
 the corner nearest it, in the row's unit, and is negative where the limit is
 missed. The Source column gives what was simulated (the model, the schematic
@@ -144,26 +144,26 @@ gate nothing.
 
 | Row | Meaning | Limit | tt | ss | ff | Margin | Source |
 |---|---|---|---|---|---|---|---|
-| range_low | Lowest band reaches 300 MHz less the 0.5 % down-spread (transistors) | at most 298.5 MHz | 216.5 | 181.3 | 264.7 | +33.76 MHz (ff) | extracted oscillator, vco_tuning |
-| range_high | Highest band reaches 600 MHz (transistors) | at least 600 MHz | 789.9 | 670.7 | 908.7 | +70.73 MHz (ss) | extracted oscillator, vco_tuning |
-| band_overlap | Least overlap of adjacent bands, share of the narrower band (transistors) | at least 10 % | 80.26 | 73.97 | 83.77 | +63.97 % (ss) | extracted oscillator, vco_tuning |
-| spread | Peak-to-peak down-spread after gain calibration (model) | 0.45 to 0.55 % | 0.505 | 0.5075 | 0.5026 | +0.04249 % (ss) | model, model_spread |
-| spread_top | Highest smoothed frequency above N times the reference, spreading on (model) | at most 0.05 % | 0.003797 | 0.004974 | 0.001458 | +0.04503 % (ss) | model, model_spread |
-| gain_match | Oscillator path gain over divider path gain after calibration, G_m (model) | 0.7 to 1.3 | 0.9857 | 0.978 | 1.001 | +0.278 (ss) | model, model_calibration |
-| emission_reduction | Peak reduction at 600 MHz, 100 kHz RBW (model) | at least 9 dB | 12.8 | 12.83 | 12.77 | +3.768 dB (ff) | model, model_spectrum |
-| emission_reduction_stretch (stretch) | Peak reduction at 600 MHz, 100 kHz RBW, stretch (model) | at least 11 dB | 12.8 | 12.83 | 12.77 | +1.768 dB (ff) | model, model_spectrum |
-| phase_margin | Least phase margin over every band and N (model) | at least 55 deg | 72.57 | 72.63 | 71.33 | +16.33 deg (ff) | model, model_margin |
+| range_low | Lowest band reaches 300 MHz less the 0.5 % down-spread (transistors) | at most 298.5 MHz | 216.6 | 181.5 | 263.8 | +34.66 MHz (ff) | extracted oscillator, vco_tuning |
+| range_high | Highest band reaches 600 MHz (transistors) | at least 600 MHz | 789.3 | 670.7 | 908.2 | +70.74 MHz (ss) | extracted oscillator, vco_tuning |
+| band_overlap | Least overlap of adjacent bands, share of the narrower band (transistors) | at least 10 % | 80.28 | 73.97 | 83.7 | +63.97 % (ss) | extracted oscillator, vco_tuning |
+| spread | Peak-to-peak down-spread after gain calibration (model) | 0.45 to 0.55 % | 0.5052 | 0.5079 | 0.5039 | +0.04213 % (ss) | model, model_spread |
+| spread_top | Highest smoothed frequency above N times the reference, spreading on (model) | at most 0.05 % | 0.003688 | 0.005196 | 0.002068 | +0.0448 % (ss) | model, model_spread |
+| gain_match | Oscillator path gain over divider path gain after calibration, G_m (model) | 0.7 to 1.3 | 0.9864 | 0.9776 | 0.9807 | +0.2776 (ss) | model, model_calibration |
+| emission_reduction | Peak reduction at 600 MHz, 100 kHz RBW (model) | at least 9 dB | 12.8 | 12.82 | 12.73 | +3.727 dB (ff) | model, model_spectrum |
+| emission_reduction_stretch (stretch) | Peak reduction at 600 MHz, 100 kHz RBW, stretch (model) | at least 11 dB | 12.8 | 12.82 | 12.73 | +1.727 dB (ff) | model, model_spectrum |
+| phase_margin | Least phase margin over every band and N (model) | at least 55 deg | 72.38 | 72.62 | 71.15 | +16.15 deg (ff) | model, model_margin |
 | cold_lock | Cold start to lock, band search and calibration included (model) | at most 150 us | 82.04 | 82.04 | 82.04 | +67.96 us (tt) | model, model_cold_start |
-| jitter | Random period jitter at 600 MHz, spreading on (estimate) | at most 7 ps | 3.168 | not held | not held | +3.832 ps (tt) | estimate, vco_isf and vco_noise |
-| ref_spur | Reference spur at 600 MHz (transistors) | at most -30 dBc | -90.85 | -93.63 | -95.57 | +60.85 dBc (tt) | schematic, ref_spur |
-| ref_spur_stretch (stretch) | Reference spur at 600 MHz, stretch (transistors) | at most -35 dBc | -90.85 | -93.63 | -95.57 | +55.85 dBc (tt) | schematic, ref_spur |
-| lock_typical | Largest phase error once settled, at 600 MHz (transistors) | at most 250 ps | 29.63 | not held | not held | +220.4 ps (tt) | schematic with the extracted oscillator, loop_settle and loop_cycles |
-| lock_corners | Largest phase error once settled, at 600 MHz (transistors) | at most 250 ps | 29.63 | 75.41 | 51.39 | +174.6 ps (ss) | schematic with the extracted oscillator, loop_settle and loop_cycles |
-| correction_typical | Pump correction against the linear loop, sign and size (transistors) | 0.5 to 2 | 1.056 | not held | not held | +0.5555 (tt) | schematic with the extracted oscillator, loop_cycles |
-| correction_corners | Pump correction against the linear loop, sign and size (transistors) | 0.5 to 2 | 1.056 | 1.063 | 1.048 | +0.5476 (ff) | schematic with the extracted oscillator, loop_cycles |
-| spread_loop | Peak-to-peak down-spread of the closed loop with both modulation paths (transistors) | 0.45 to 0.55 % | 0.5032 | 0.5038 | 0.5018 | +0.04625 % (ss) | schematic with the extracted oscillator, loop_spread |
-| power | Supply power at 600 MHz, output buffer into 0.5 pF included (transistors) | at most 10 mW | 2.57 | not held | not held | +7.43 mW (tt) | schematic with the extracted oscillator, loop_cycles |
-| model_agreement | Model against transistors on the phase-step response | at most 20 % | 2.746 | 3.391 | 2.409 | +16.61 % (ss) | schematic against model, loop_settle |
+| jitter | Random period jitter at 600 MHz, spreading on (estimate) | at most 7 ps | 3.171 | not held | not held | +3.829 ps (tt) | estimate, vco_isf and vco_noise |
+| ref_spur | Reference spur at 600 MHz (transistors) | at most -30 dBc | -94.6 | -94.5 | -93.89 | +63.89 dBc (ff) | schematic, ref_spur |
+| ref_spur_stretch (stretch) | Reference spur at 600 MHz, stretch (transistors) | at most -35 dBc | -94.6 | -94.5 | -93.89 | +58.89 dBc (ff) | schematic, ref_spur |
+| lock_typical | Largest phase error once settled, at 600 MHz (transistors) | at most 250 ps | 34.34 | not held | not held | +215.7 ps (tt) | schematic with the extracted oscillator, loop_settle and loop_cycles |
+| lock_corners | Largest phase error once settled, at 600 MHz (transistors) | at most 250 ps | 34.34 | 74.78 | 22.51 | +175.2 ps (ss) | schematic with the extracted oscillator, loop_settle and loop_cycles |
+| correction_typical | Pump correction against the linear loop, sign and size (transistors) | 0.5 to 2 | 1.057 | not held | not held | +0.5572 (tt) | schematic with the extracted oscillator, loop_cycles |
+| correction_corners | Pump correction against the linear loop, sign and size (transistors) | 0.5 to 2 | 1.057 | 1.071 | 1.045 | +0.5449 (ff) | schematic with the extracted oscillator, loop_cycles |
+| spread_loop | Peak-to-peak down-spread of the closed loop with both modulation paths (transistors) | 0.45 to 0.55 % | 0.5068 | 0.504 | 0.5021 | +0.04321 % (tt) | schematic with the extracted oscillator, loop_spread |
+| power | Supply power at 600 MHz, output buffer into 0.5 pF included (transistors) | at most 10 mW | 2.569 | not held | not held | +7.431 mW (tt) | schematic with the extracted oscillator, loop_cycles |
+| model_agreement | Model against transistors on the phase-step response | at most 20 % | 2.818 | 3.632 | 2.432 | +16.37 % (ss) | schematic against model, loop_settle |
 | logic_bench | Self-checking bench failures, loops closed around the model | at most 0 | 0 | not held | not held | +0 (no corner) | RTL, logic bench |
 | reset_test | Outputs unknown after reset (Icarus) | at most 0 | 0 | not held | not held | +0 (no corner) | RTL, reset test |
 | setup_slack | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.012 | not held | not held | +0.012 ns (no corner) | flow (OpenROAD), worst at the slow corner |
@@ -175,9 +175,9 @@ as given below.
 
 | Row | Meaning | Limit | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 | Margin | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| ref_spur_mismatch | Reference spur under mismatch (transistors) | at most -30 dBc | -97.71 | -84.88 | -77.92 | -60.11 | -82.88 | +30.11 dBc (sample 4) | schematic, ref_spur |
-| phase_margin_mismatch | Least phase margin under mismatch (model) | at least 55 deg | 72.26 | 71.72 | 72.11 | 72.96 | 72.8 | +16.72 deg (sample 2) | model, model_margin |
-| spread_mismatch | Down-spread after calibration under mismatch (model) | 0.45 to 0.55 % | 0.5058 | 0.5021 | 0.5033 | 0.5053 | 0.5081 | +0.04186 % (sample 5) | model, model_spread |
+| ref_spur_mismatch | Reference spur under mismatch (transistors) | at most -30 dBc | -81.37 | -80.75 | -79.76 | -67.11 | -84.17 | +37.11 dBc (sample 4) | schematic, ref_spur |
+| phase_margin_mismatch | Least phase margin under mismatch (model) | at least 55 deg | 72.11 | 71.44 | 72 | 72.78 | 72.61 | +16.44 deg (sample 2) | model, model_margin |
+| spread_mismatch | Down-spread after calibration under mismatch (model) | 0.45 to 0.55 % | 0.5042 | 0.5021 | 0.5033 | 0.5055 | 0.5084 | +0.04161 % (sample 5) | model, model_spread |
 
 The rows below are held at one corner only, for the reason given in the
 configuration.
@@ -201,9 +201,9 @@ LVS and its tuning table at each corner. Its rows are given below.
 
 | Row | Meaning | Limit | tt | ss | ff | Margin | Source |
 |---|---|---|---|---|---|---|---|
-| range_low | Lowest band reaches 300 MHz less the 0.5 % down-spread (extracted oscillator) | at most 298.5 MHz | 216.5 | 181.3 | 264.7 | +33.76 MHz (ff) | extracted oscillator, vco_tuning |
-| range_high | Highest band reaches 600 MHz (extracted oscillator) | at least 600 MHz | 789.9 | 670.7 | 908.7 | +70.73 MHz (ss) | extracted oscillator, vco_tuning |
-| band_overlap | Least overlap of adjacent bands, share of the narrower band (extracted oscillator) | at least 10 % | 80.26 | 73.97 | 83.77 | +63.97 % (ss) | extracted oscillator, vco_tuning |
+| range_low | Lowest band reaches 300 MHz less the 0.5 % down-spread (extracted oscillator) | at most 298.5 MHz | 216.6 | 181.5 | 263.8 | +34.66 MHz (ff) | extracted oscillator, vco_tuning |
+| range_high | Highest band reaches 600 MHz (extracted oscillator) | at least 600 MHz | 789.3 | 670.7 | 908.2 | +70.74 MHz (ss) | extracted oscillator, vco_tuning |
+| band_overlap | Least overlap of adjacent bands, share of the narrower band (extracted oscillator) | at least 10 % | 80.28 | 73.97 | 83.7 | +63.97 % (ss) | extracted oscillator, vco_tuning |
 
 ### 3.3 Design rows
 
@@ -211,14 +211,14 @@ The project holds the rows below in addition to the specification.
 
 | Row | Meaning | Limit | tt | ss | ff | Margin | Source |
 |---|---|---|---|---|---|---|---|
-| band_drift | Largest frequency ratio over -40 to 125 C and 1.14 to 1.26 V at a fixed band and vc = 0.6 V, ring fed by the bias block (transistors) | at most 5.5 % | 1.946 | 3.757 | 1.443 | +1.743 % (ss) | extracted oscillator, vco_hold and vco_tuning |
-| band_hold_low | Lowest vc for the spread's bottom when a band picked at one point of the box runs at another (transistors) | at least 0.4 V | 0.5046 | 0.4987 | 0.5375 | +0.09867 V (ss) | extracted oscillator, vco_hold and vco_tuning |
-| band_hold_high | Highest vc for the target when a band picked at one point of the box runs at another (transistors) | at most 0.8 V | 0.6568 | 0.6892 | 0.665 | +0.1108 V (ss) | extracted oscillator, vco_hold and vco_tuning |
-| bias_cp_box | Largest departure of ibias_cp from 2.5 uA over -40 to 125 C and 1.14 to 1.26 V (transistors) | at most 15 % | 4.197 | 2.176 | 9.057 | +5.943 % (ff) | schematic, bias_op |
-| bias_iref3_box | Largest departure of iref3 from 1.0 uA over -40 to 125 C and 1.14 to 1.26 V (transistors) | at most 15 % | 2.383 | 1.543 | 6.687 | +8.313 % (ff) | schematic, bias_op |
-| pump_charge | Least charge a cycle on vc over the linear loop's, leads of 0.1 to 1 ns both ways (schematic) | at least 0.8 | 1.001 | 1.005 | 0.9975 | +0.1975 (ff) | schematic, pfd_sign and cp12_static |
-| correction_tight | Change of vc over the ten transistor cycles over the linear loop's, at every corner (transistors) | 0.8 to 1.25 | 1.056 | 1.063 | 1.048 | +0.1869 (ss) | schematic with the extracted oscillator, loop_cycles |
-| cp3_tracking | CP3 step against 2.2 nA x (C1 + C2) / 132 pF x force step / 0.2 V (schematic) | -5 to 5 % | -1.357 | -0.6523 | -1.023 | +3.643 % (tt) | schematic, cp3_table, lf_ac and lf_force |
+| band_drift | Largest frequency ratio over -40 to 125 C and 1.14 to 1.26 V at a fixed band and vc = 0.6 V, ring fed by the bias block (transistors) | at most 5.5 % | 2.245 | 3.758 | 1.66 | +1.742 % (ss) | extracted oscillator, vco_hold and vco_tuning |
+| band_hold_low | Lowest vc for the spread's bottom when a band picked at one point of the box runs at another (transistors) | at least 0.4 V | 0.501 | 0.4981 | 0.5356 | +0.0981 V (ss) | extracted oscillator, vco_hold and vco_tuning |
+| band_hold_high | Highest vc for the target when a band picked at one point of the box runs at another (transistors) | at most 0.8 V | 0.6567 | 0.6892 | 0.6654 | +0.1108 V (ss) | extracted oscillator, vco_hold and vco_tuning |
+| bias_cp_box | Largest departure of ibias_cp from 2.5 uA over -40 to 125 C and 1.14 to 1.26 V (transistors) | at most 15 % | 4.388 | 7.116 | 3.24 | +7.884 % (ss) | schematic, bias_op |
+| bias_iref3_box | Largest departure of iref3 from 1.0 uA over -40 to 125 C and 1.14 to 1.26 V (transistors) | at most 15 % | 2.525 | 5.063 | 2.904 | +9.937 % (ss) | schematic, bias_op |
+| pump_charge | Least charge a cycle on vc over the linear loop's, leads of 0.1 to 1 ns both ways (schematic) | at least 0.8 | 1.002 | 1.006 | 0.998 | +0.198 (ff) | schematic, pfd_sign and cp12_static |
+| correction_tight | Change of vc over the ten transistor cycles over the linear loop's, at every corner (transistors) | 0.8 to 1.25 | 1.057 | 1.071 | 1.045 | +0.1792 (ss) | schematic with the extracted oscillator, loop_cycles |
+| cp3_tracking | CP3 step against 2.2 nA x (C1 + C2) / 132 pF x force step / 0.2 V (schematic) | -5 to 5 % | -1.376 | -0.6882 | -1.033 | +3.624 % (tt) | schematic, cp3_table, lf_ac and lf_force |
 | outbuf_rise | Output 20 to 80 % rise into 0.5 pF, a fifth of the 600 MHz period (schematic) | at most 333 ps | 150.5 | 211.8 | 103.9 | +121.2 ps (ss) | schematic, outbuf_load |
 | outbuf_fall | Output 80 to 20 % fall into 0.5 pF, a fifth of the 600 MHz period (schematic) | at most 333 ps | 134.5 | 197.8 | 100 | +135.2 ps (ss) | schematic, outbuf_load |
 | outbuf_gate_pulse | Shortest output pulse while the gate toggles at every phase, of a half period (schematic) | at least 90 % | 96.32 | 95.47 | 97.44 | +5.475 % (ss) | schematic, outbuf_gate_0 to _2 |
@@ -230,7 +230,7 @@ The project holds the rows below in addition to the specification.
 | mmd_latency | fdiv intervals from a write of p to the interval that it sets, as the modulator assumes (schematic) | exactly 1 | 1 | 1 | 1 | +0 (tt) | schematic, mmd_sweep_0 to _2 |
 | lf_force_settle | Slowest settling of vc and vx within 1 mV after a forced step of the filter (mid to lo, lo to hi, hi to mid), the sequencer's 25 reference cycles (schematic) | at most 1 us | 0.51 | 0.6989 | 0.3554 | +0.3011 us (ss) | schematic, lf_force |
 | lf_released_leak | Largest leak into vc or vx of the released filter at vc = vx = 0.4 and 0.8 V, in magnitude (schematic) | at most 0.5 nA | 0.01735 | 0.2601 | 0.0341 | +0.2399 nA (ss) | schematic, lf_ac |
-| loop_gain_match | G_m of the closed loop, 1 less the spreading run's largest phase error in the descent over the linear loop's with CP3 dead (schematic against model) | 0.7 to 1.3 | 0.9554 | 0.9629 | 0.9522 | +0.2522 (ff) | schematic against model, loop_spread and loop_logic |
+| loop_gain_match | G_m of the closed loop, 1 less the spreading run's largest phase error in the descent over the linear loop's with CP3 dead (schematic against model) | 0.7 to 1.3 | 0.954 | 0.9636 | 0.9533 | +0.2533 (ff) | schematic against model, loop_spread and loop_logic |
 
 ## 4 Area
 
@@ -453,15 +453,15 @@ The shares of the jitter at the typical corner are given below.
 
 | Source | Period jitter (ps rms) |
 |---|---|
-| starve bias (V2I and bias block) | 3.113 |
-| ring, white noise | 0.5851 |
-| ring, flicker | 0.004885 |
-| R1 and pumps (pumps estimated from their currents) | 0.0201 |
-| modulator, deterministic (not in the random figure) | 0.09074 |
+| starve bias (V2I and bias block) | 3.116 |
+| ring, white noise | 0.5852 |
+| ring, flicker | 0.004865 |
+| R1 and pumps (pumps estimated from their currents) | 0.02008 |
+| modulator, deterministic (not in the random figure) | 0.08609 |
 
 The emission row reads the average detector over whole spread periods, which
 gives 12.8 dB of reduction at tt_1v20_27C. The swept peak-hold detector,
-printed beside it as emission_peak_hold_db, gives 4.944 dB for the same
+printed beside it as emission_peak_hold_db, gives 4.94 dB for the same
 spectrum (the architecture, section 6). The specification's limit is read with
 the average detector.
 
