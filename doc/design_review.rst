@@ -428,3 +428,23 @@ benches' measured costs. The findings are below.
      - Own row ``loop_gain_match`` (0.7 to 1.3) at every corner; reader tests with CP3 dead
        and inverted.
      - fixed: loop_gain_match 0.958, 0.960 and 0.951 at tt, ss and ff (clean-clone CI run of commit 314f30b, schematic against the model); reader tests read a dead CP3 near 0 and an inverted one near -1
+
+8 Review of the documents against the sign-off
+==============================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 27 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - G1
+     - The power row hid that the logic is left out; range_high's reliance on merged fingers went unsaid.
+     - medium
+     - Both stated in the row's description and the datasheet.
+     - Documents only.
+     - fixed

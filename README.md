@@ -45,7 +45,10 @@ power by block, the sweeps and what was and was not run. Every bench
 simulates the drawn oscillator from its extraction (capacitance only, with
 the fingers merged) and the other blocks from their schematics; signoff's
 own table calls such a mix schematic, and the Source column names the
-extracted oscillator where a figure depends on it. Model figures come from
+extracted oscillator where a figure depends on it. The range rows hold on
+this view. On Magic's netlist as written, with each finger a device of its
+own, the kit's model gives the ring more gate capacitance, and it runs about
+10 % slower (design notes, section 1, note 12). Model figures come from
 the phase-domain model fitted to the block runs of the same bench at the
 same corner, and the jitter is an estimate (section 2 below).
 
@@ -82,6 +85,19 @@ The figures in this table come from the clean-clone .ci/run of commit 1e583c6.
 | setup_slack | setup_slack_ns | 0.012 | 0.012 (no corner) | at least 0 ns | flow (OpenROAD), worst at the slow corner |
 | hold_slack | hold_slack_ns | 0.0548 | 0.0548 (no corner) | at least 0 ns | flow (OpenROAD), worst at the fast corner |
 | route_violations | route_violations | 0 | 0 (no corner) | at most 0 | flow (OpenROAD), detailed-route and antenna violations |
+| phase_jitter | phase_jitter_rms_ps |  | not measured | at most 100 ps | not measured |
+| jitter_stretch (stretch) | jitter_rms_ps |  | not measured | at most 2 ps | not measured |
+| range_high_centre | vco_high_mhz |  | not measured | at least 601.5 MHz | not measured |
+| spread_centre | spread_centre_pp_pct |  | not measured | 0.45 to 0.55 % | not measured |
+| centre_offset | centre_offset_pct |  | not measured | at most 0.01 % | not measured |
+| spread_top_centre | spread_centre_top_pct |  | not measured | at most 0.3 % | not measured |
+| emission_reduction_centre | emission_reduction_centre_db |  | not measured | at least 9 dB | not measured |
+| emission_reduction_profile | emission_reduction_profile_db |  | not measured | at least 13 dB | not measured |
+| emission_reduction_profile_stretch (stretch) | emission_reduction_profile_db |  | not measured | at least 13.5 dB | not measured |
+| spread_profile | spread_profile_pp_pct |  | not measured | 0.45 to 0.55 % | not measured |
+| spread_top_profile | spread_profile_top_pct |  | not measured | at most 0.05 % | not measured |
+| gain_match_profile | gain_match_profile |  | not measured | 0.7 to 1.3 | not measured |
+| spread_loop_modes | spread_modes_pp_pct |  | not measured | 0.45 to 0.55 % | not measured |
 | band_drift | vco_drift_pct | 2.245 | 3.758 (ss) | at most 5.5 % | extracted oscillator, vco_hold and vco_tuning |
 | band_hold_low | band_hold_vc_min_v | 0.501 | 0.4981 (ss) | at least 0.4 V | extracted oscillator, vco_hold and vco_tuning |
 | band_hold_high | band_hold_vc_max_v | 0.6567 | 0.6892 (ss) | at most 0.8 V | extracted oscillator, vco_hold and vco_tuning |
@@ -143,9 +159,9 @@ lock). The logic, placed and routed by the kit's OpenROAD flow at the slow
 and fast corners with a 5 % derate, takes 7314 cells in 92217 um2 of
 standard cells, and its flow reports 16.6 mW at the fast corner with every
 clock at its fastest (clk_div at 113.6 MHz) and the default activity of
-0.1, well above what it draws in lock with clk_div near 25 MHz. Its setup
-slack is 0.012 ns at the slow corner, its hold slack 0.055 ns at the fast
-corner, and its routing has no violation (flow bench of the clean-clone CI
+0.1. The logic's power in lock at the typical corner was not measured. Its
+setup slack is 0.012 ns at the slow corner, its hold slack 0.055 ns at the
+fast corner, and its routing has no violation (flow bench of the clean-clone CI
 run of commit 1e583c6, 24.2 CPU minutes of flow on three cores).
 
 The random period jitter at 600 MHz with spreading on is an estimate, since
@@ -172,11 +188,16 @@ The bias noise dominates and leaves poor in-band phase noise, about
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 
-Items that are not met are listed in `signoff/pending`, which CI prints.
-One remains: the filter's forced step at ss, -40 C and 1.14 V, a crossing
-outside the locked corners, takes 1.37 us against 1 us, and is shown out of
-reach of a plain switch by analysis and three recorded attempts (design
-notes, section 7, note 9). The plots in `doc/plots` are made by
+Items that are not met or not built yet are listed in `signoff/pending`,
+which CI prints. The filter's forced step at ss, -40 C and 1.14 V, a
+crossing outside the locked corners, takes 1.37 us against 1 us, and is
+shown out of reach of a plain switch by analysis and three recorded attempts
+(design notes, section 7, note 9). The period jitter estimate, 3.17 ps in
+the clean-clone CI run of commit 1e583c6, misses the 2 ps of the stretch row
+jitter_stretch. The locked rows of phase jitter, centre spread and the
+higher-order profile, and the locked limits of the drawn divider and filter,
+are not built yet, so the sign-off of `signoff/sscg.toml` reads
+`SIGNOFF OPEN`. The plots in `doc/plots` are made by
 `doc/plots/make_plots.py` from one blocks and one loop bench run, the phase
 noise by `doc/plots/plot_phase_noise.py` from one blocks bench run, and the
 whole spread periods by `sweep/spread.py`.

@@ -133,7 +133,10 @@ row's unit, and is negative where the limit is missed. The Source column
 gives what was simulated (the model, the schematic or the extracted
 oscillator) and the bench's own run that made the figure. Every circuit bench
 simulates the drawn oscillator from its extraction (capacitance only, with
-the fingers merged) and the other blocks from their schematics.
+the fingers merged) and the other blocks from their schematics. The range
+rows hold on this view. On Magic's netlist as written, with each finger a
+device of its own, the kit's model gives the ring more gate capacitance, and
+it runs about 10 % slower (design notes, section 1, note 12).
 
 ### 3.1 Specification
 
@@ -188,8 +191,8 @@ others assume that each block is drawn as densely as the oscillator.
 @@power_table@@
 
 The logic's power, as its flow reports it, is given below. Every clock is at
-its fastest in that run, so the figure is well above what the logic draws in
-lock with clk_div near 25 MHz.
+its fastest in that run. The logic's power in lock at the typical corner was
+not measured.
 
 @@logic_power@@
 

@@ -135,7 +135,9 @@ missed. The Source column gives what was simulated (the model, the schematic
 or the extracted oscillator) and the bench's own run that made the figure.
 Every circuit bench simulates the drawn oscillator from its extraction
 (capacitance only, with the fingers merged) and the other blocks from their
-schematics.
+schematics. The range rows hold on this view. On Magic's netlist as written,
+with each finger a device of its own, the kit's model gives the ring more gate
+capacitance, and it runs about 10 % slower (design notes, section 1, note 12).
 
 ### 3.1 Specification
 
@@ -157,18 +159,31 @@ gate nothing.
 | jitter | Random period jitter at 600 MHz, spreading on (estimate) | at most 7 ps | 3.171 | not held | not held | +3.829 ps (tt) | estimate, vco_isf and vco_noise |
 | ref_spur | Reference spur at 600 MHz (transistors) | at most -30 dBc | -94.6 | -94.5 | -93.89 | +63.89 dBc (ff) | schematic, ref_spur |
 | ref_spur_stretch (stretch) | Reference spur at 600 MHz, stretch (transistors) | at most -35 dBc | -94.6 | -94.5 | -93.89 | +58.89 dBc (ff) | schematic, ref_spur |
-| lock_typical | Largest phase error once settled, at 600 MHz (transistors) | at most 250 ps | 34.34 | not held | not held | +215.7 ps (tt) | schematic with the extracted oscillator, loop_settle and loop_cycles |
-| lock_corners | Largest phase error once settled, at 600 MHz (transistors) | at most 250 ps | 34.34 | 74.78 | 22.51 | +175.2 ps (ss) | schematic with the extracted oscillator, loop_settle and loop_cycles |
+| lock_typical | Largest phase error once settled, at 600 MHz (fitted settling run around transistor pumps, CP3, filter and bias, and ten cycles all on transistors) | at most 250 ps | 34.34 | not held | not held | +215.7 ps (tt) | schematic with the extracted oscillator, loop_settle and loop_cycles |
+| lock_corners | Largest phase error once settled, at 600 MHz (fitted settling run around transistor pumps, CP3, filter and bias, and ten cycles all on transistors) | at most 250 ps | 34.34 | 74.78 | 22.51 | +175.2 ps (ss) | schematic with the extracted oscillator, loop_settle and loop_cycles |
 | correction_typical | Pump correction against the linear loop, sign and size (transistors) | 0.5 to 2 | 1.057 | not held | not held | +0.5572 (tt) | schematic with the extracted oscillator, loop_cycles |
 | correction_corners | Pump correction against the linear loop, sign and size (transistors) | 0.5 to 2 | 1.057 | 1.071 | 1.045 | +0.5449 (ff) | schematic with the extracted oscillator, loop_cycles |
-| spread_loop | Peak-to-peak down-spread of the closed loop with both modulation paths (transistors) | 0.45 to 0.55 % | 0.5068 | 0.504 | 0.5021 | +0.04321 % (tt) | schematic with the extracted oscillator, loop_spread |
-| power | Supply power at 600 MHz, output buffer into 0.5 pF included (transistors) | at most 10 mW | 2.569 | not held | not held | +7.431 mW (tt) | schematic with the extracted oscillator, loop_cycles |
+| spread_loop | Peak-to-peak down-spread of the closed loop with both modulation paths (fitted spreading run around transistor pumps, CP3, filter and bias) | 0.45 to 0.55 % | 0.5068 | 0.504 | 0.5021 | +0.04321 % (tt) | schematic with the extracted oscillator, loop_spread |
+| power | Supply power of the analog blocks at 600 MHz, output buffer into 0.5 pF included, logic not included (transistors) | at most 10 mW | 2.569 | not held | not held | +7.431 mW (tt) | schematic with the extracted oscillator, loop_cycles |
 | model_agreement | Model against transistors on the phase-step response | at most 20 % | 2.818 | 3.632 | 2.432 | +16.37 % (ss) | schematic against model, loop_settle |
 | logic_bench | Self-checking bench failures, loops closed around the model | at most 0 | 0 | not held | not held | +0 (no corner) | RTL, logic bench |
 | reset_test | Outputs unknown after reset (Icarus) | at most 0 | 0 | not held | not held | +0 (no corner) | RTL, reset test |
 | setup_slack | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.012 | not held | not held | +0.012 ns (no corner) | flow (OpenROAD), worst at the slow corner |
 | hold_slack | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.0548 | not held | not held | +0.0548 ns (no corner) | flow (OpenROAD), worst at the fast corner |
 | route_violations | Routing and antenna violations after detailed routing | at most 0 | 0 | not held | not held | +0 (no corner) | flow (OpenROAD), detailed-route and antenna violations |
+| phase_jitter | Random phase jitter from 12 kHz to 20 MHz in lock at 600 MHz, the worse end of the spread (estimate) | at most 100 ps | not measured | not held | not held |  | not measured |
+| jitter_stretch (stretch) | Random period jitter at 600 MHz, spreading on, stretch (estimate) | at most 2 ps | not measured | not held | not held |  | not measured |
+| range_high_centre | Highest band reaches 600 MHz plus the 0.25 % of centre spread (extracted oscillator) | at least 601.5 MHz | not measured | not measured | not measured |  | not measured |
+| spread_centre | Peak-to-peak centre spread after gain calibration (model) | 0.45 to 0.55 % | not measured | not measured | not measured |  | not measured |
+| centre_offset | Mean frequency in centre spread against N times the reference, in magnitude (model) | at most 0.01 % | not measured | not measured | not measured |  | not measured |
+| spread_top_centre | Highest smoothed frequency above N times the reference in centre spread (model) | at most 0.3 % | not measured | not measured | not measured |  | not measured |
+| emission_reduction_centre | Peak reduction at 600 MHz, 100 kHz RBW, centre spread (model) | at least 9 dB | not measured | not measured | not measured |  | not measured |
+| emission_reduction_profile | Peak reduction at 600 MHz, 100 kHz RBW, higher-order profile, above the ideal triangle's 12.7 dB (model) | at least 13 dB | not measured | not measured | not measured |  | not measured |
+| emission_reduction_profile_stretch (stretch) | Peak reduction at 600 MHz, 100 kHz RBW, higher-order profile, stretch (model) | at least 13.5 dB | not measured | not measured | not measured |  | not measured |
+| spread_profile | Peak-to-peak down-spread with the higher-order profile, after gain calibration (model) | 0.45 to 0.55 % | not measured | not measured | not measured |  | not measured |
+| spread_top_profile | Highest smoothed frequency above N times the reference with the higher-order profile (model) | at most 0.05 % | not measured | not measured | not measured |  | not measured |
+| gain_match_profile | G_m of the worst segment of the higher-order profile after calibration (model) | 0.7 to 1.3 | not measured | not measured | not measured |  | not measured |
+| spread_loop_modes | Peak-to-peak spread of the closed loop in centre spread with the higher-order profile, top vertex less bottom vertex (fitted spreading run around transistor pumps, CP3, filter and bias) | 0.45 to 0.55 % | not measured | not held | not held |  | not measured |
 
 The mismatch rows were run on five fixed-seed samples at the typical corner,
 as given below.
@@ -193,6 +208,9 @@ configuration.
 | setup_slack | tt_1v20_27C | the flow times the kit's slow and fast corners with a 5 % derate in one run |
 | hold_slack | tt_1v20_27C | the flow times the kit's slow and fast corners with a 5 % derate in one run |
 | route_violations | tt_1v20_27C | the routed logic is the same at every corner |
+| phase_jitter | tt_1v20_27C | random jitter is estimated at the typical corner, as the specification's period row is |
+| jitter_stretch | tt_1v20_27C | random jitter is estimated at the typical corner, as the specification's period row is |
+| spread_loop_modes | tt_1v20_27C | the modes' closed-loop run is held at the typical corner within CI's budget; the model holds both modes at every corner |
 
 ### 3.2 Drawn oscillator
 
@@ -204,6 +222,7 @@ LVS and its tuning table at each corner. Its rows are given below.
 | range_low | Lowest band reaches 300 MHz less the 0.5 % down-spread (extracted oscillator) | at most 298.5 MHz | 216.6 | 181.5 | 263.8 | +34.66 MHz (ff) | extracted oscillator, vco_tuning |
 | range_high | Highest band reaches 600 MHz (extracted oscillator) | at least 600 MHz | 789.3 | 670.7 | 908.2 | +70.74 MHz (ss) | extracted oscillator, vco_tuning |
 | band_overlap | Least overlap of adjacent bands, share of the narrower band (extracted oscillator) | at least 10 % | 80.28 | 73.97 | 83.7 | +63.97 % (ss) | extracted oscillator, vco_tuning |
+| range_high_centre | Highest band reaches 600 MHz plus the 0.25 % of centre spread (extracted oscillator) | at least 601.5 MHz | not measured | not measured | not measured |  | not measured |
 
 ### 3.3 Design rows
 
@@ -311,8 +330,8 @@ lock, each block on a supply source of its own, 3 reference cycles at 599.96
 MHz, output into 0.5 pF), the deck's whole supply, kit drivers included.
 
 The logic's power, as its flow reports it, is given below. Every clock is at
-its fastest in that run, so the figure is well above what the logic draws in
-lock with clk_div near 25 MHz.
+its fastest in that run. The logic's power in lock at the typical corner was
+not measured.
 
 | Figure | Value | Conditions |
 |---|---|---|
@@ -442,6 +461,7 @@ once outside CI. Sources of the figures in section 3 are given below.
 | from a schematic run compared with the linear loop (model) | model_agreement, loop_gain_match |
 | from the RTL in Icarus | logic_bench, reset_test |
 | from the OpenROAD flow | setup_slack, hold_slack, route_violations |
+| not measured in the recorded run | phase_jitter, jitter_stretch, range_high_centre, spread_centre, centre_offset, spread_top_centre, emission_reduction_centre, emission_reduction_profile, emission_reduction_profile_stretch, spread_profile, spread_top_profile, gain_match_profile, spread_loop_modes, range_high_centre |
 
 The random jitter, the phase noise and the area of the analog blocks other
 than the oscillator are estimates. The jitter and the phase noise come from
@@ -472,6 +492,20 @@ recorded attempts, which stays printed with its best figure.
 | Item | Reason |
 |---|---|
 | crossing-force | Out of reach, best figure 1.37 us: at ss, -40 C and 1.14 V (a crossing outside the locked corners, sweep/crossings.py, extracted oscillator with the filter's schematic) the filter's slowest forced step takes 1.37 us against the 1 us of the own row lf_force_settle, which holds at the locked corners (0.70 us at ss); the hi level at 7/12 of vdd leaves its switch little gate drive when cold, and the width that settles it in 1 us leaks past the 0.5 nA of lf_released_leak at ff, 125 C and 1.14 V; three recorded attempts (design notes, section 7, notes 3 and 9). |
+| sscg:spec:phase_jitter | Not built yet: no bench prints phase_jitter_rms_ps; the jitter estimate gives period jitter only (point-spread architecture, section 8.2). |
+| sscg:spec:spread_centre | Not built yet: there is no centre-spread mode in the logic, the model or the benches (point-spread architecture, section 8.4). |
+| sscg:spec:centre_offset | Not built yet: there is no centre-spread mode in the logic, the model or the benches (point-spread architecture, section 8.4). |
+| sscg:spec:spread_top_centre | Not built yet: there is no centre-spread mode in the logic, the model or the benches (point-spread architecture, section 8.4). |
+| sscg:spec:emission_reduction_centre | Not built yet: there is no centre-spread mode in the logic, the model or the benches (point-spread architecture, section 8.4). |
+| sscg:spec:spread_loop_modes | Not built yet: the loop has neither the centre-spread mode nor the higher-order profile, so no spreading run of the two together exists (point-spread architecture, sections 8.4 and 8.5). |
+| sscg:spec:emission_reduction_profile | Not built yet: there is no higher-order profile in the logic, the model or the benches (point-spread architecture, section 8.5). |
+| sscg:spec:spread_profile | Not built yet: there is no higher-order profile in the logic, the model or the benches (point-spread architecture, section 8.5). |
+| sscg:spec:spread_top_profile | Not built yet: there is no higher-order profile in the logic, the model or the benches (point-spread architecture, section 8.5). |
+| sscg:spec:gain_match_profile | Not built yet: there is no higher-order profile in the logic, the model or the benches (point-spread architecture, section 8.5). |
+| jitter_stretch | Unmet, best figure 3.17 ps: the stretch row of sscg on period jitter at 600 MHz with spreading on (2 ps) reads 3.171 ps at tt (estimate, blocks bench of the clean-clone CI run of commit 1e583c6), 3.11 ps of it from the starve bias (design notes, section 1, note 16); signoff prints a stretch row and gates nothing, so it stands here under a key of its own. |
+| emission_reduction_profile_stretch | Not built yet: stretch row of sscg with no higher-order profile; signoff prints an unmeasured stretch row as a note and gates nothing, so it cannot stand under sscg:spec. |
+| mmd:* | Not built yet: the divider is not drawn, and no configuration includes its locked limits (mmd_ratios_extracted on the extracted divider; point-spread architecture, section 8.6). |
+| lf:* | Not built yet: the filter is not drawn, and no configuration includes its locked limits (lf_leak_extracted on the extracted filter; point-spread architecture, section 8.6). |
 
 Three benches depart from the architecture (section 6) without changing a row.
 The trim runs take the full chip rather than the oscillator, bias and divider
