@@ -716,11 +716,11 @@ def kinds_text(values, rows_by_group):
         for row in rows_by_group[group]:
             records = values.get(("row", config, row["name"]), {})
             if not records:
-                kinds.setdefault("not measured", []).append(row["name"])
-                continue
-            record = next(iter(records.values()))
-            kind = "extracted oscillator" if config == "vco" else source_kind(row["bench"],
-                                                                    record["made_by"])
+                kind = "not measured"
+            else:
+                record = next(iter(records.values()))
+                kind = "extracted oscillator" if config == "vco" else source_kind(
+                    row["bench"], record["made_by"])
             names = kinds.setdefault(kind, [])
             if row["name"] not in names:
                 names.append(row["name"])
@@ -738,7 +738,24 @@ def kinds_text(values, rows_by_group):
         "not measured": "not measured in the recorded run",
     }
     body = [[words[kind], ", ".join(names)] for kind, names in kinds.items()]
-    return table(["Figures", "Rows"], body)
+    return "\n".join([table(["Figures", "Rows"], body)] + shared_figures_text(values,
+                                                                             rows_by_group))
+
+
+def shared_figures_text(values, rows_by_group):
+    """Unmeasured rows whose figure the recorded run holds under another row."""
+    lines = []
+    for group, config in (("spec", "sscg"), ("oscillator", "vco"), ("own", "sscg")):
+        rows = rows_by_group[group]
+        recorded = {(row["bench"], row["figure"]): row["name"] for row in rows
+                    if values.get(("row", config, row["name"]))}
+        for row in rows:
+            other = recorded.get((row["bench"], row["figure"]))
+            if other and not values.get(("row", config, row["name"])):
+                lines.append(f"The recorded run holds no figure of {row['name']} "
+                             f"({config}), a row that came into the limits after it; its "
+                             f"figure {row['figure']} is given under {other}.")
+    return ["", " ".join(lines)] if lines else []
 
 
 def pending_text():

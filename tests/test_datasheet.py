@@ -82,6 +82,27 @@ def test_row_without_figures_is_not_measured():
     assert cells[7] == "not measured"
 
 
+def test_row_unmeasured_in_two_configurations_is_named_once():
+    values = datasheet.read_signoff_values(CASES / "datasheet_signoff_values.csv")
+    rows = {"spec": [row("absent_row", high=1)], "oscillator": [row("absent_row", high=1)],
+            "own": []}
+    line = next(line for line in datasheet.kinds_text(values, rows).splitlines()
+                if "not measured" in line)
+    assert line.count("absent_row") == 1
+
+
+def test_unmeasured_row_names_the_row_that_holds_its_figure():
+    values = datasheet.read_signoff_values(CASES / "datasheet_signoff_values.csv")
+    measured = next(name for kind, config, name in values if kind == "row" and config == "sscg")
+    spec = dict(row(measured), figure="shared")
+    rows = {"spec": [dict(row("new_row"), figure="shared"), spec], "oscillator": [], "own": []}
+    text = datasheet.kinds_text(values, rows)
+    assert "no figure of new_row (sscg)" in text
+    assert f"is given under {measured}." in text
+    rows["spec"][0]["figure"] = "other"
+    assert "no figure of new_row" not in datasheet.kinds_text(values, rows)
+
+
 # ----------------------------------------------------------------------------
 # Results files
 # ----------------------------------------------------------------------------

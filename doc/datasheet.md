@@ -461,7 +461,14 @@ once outside CI. Sources of the figures in section 3 are given below.
 | from a schematic run compared with the linear loop (model) | model_agreement, loop_gain_match |
 | from the RTL in Icarus | logic_bench, reset_test |
 | from the OpenROAD flow | setup_slack, hold_slack, route_violations |
-| not measured in the recorded run | phase_jitter, jitter_stretch, range_high_centre, spread_centre, centre_offset, spread_top_centre, emission_reduction_centre, emission_reduction_profile, emission_reduction_profile_stretch, spread_profile, spread_top_profile, gain_match_profile, spread_loop_modes, range_high_centre |
+| not measured in the recorded run | phase_jitter, jitter_stretch, range_high_centre, spread_centre, centre_offset, spread_top_centre, emission_reduction_centre, emission_reduction_profile, emission_reduction_profile_stretch, spread_profile, spread_top_profile, gain_match_profile, spread_loop_modes |
+
+The recorded run holds no figure of jitter_stretch (sscg), a row that came
+into the limits after it; its figure jitter_rms_ps is given under jitter. The
+recorded run holds no figure of range_high_centre (sscg), a row that came into
+the limits after it; its figure vco_high_mhz is given under range_high. The
+recorded run holds no figure of range_high_centre (vco), a row that came into
+the limits after it; its figure vco_high_mhz is given under range_high.
 
 The random jitter, the phase noise and the area of the analog blocks other
 than the oscillator are estimates. The jitter and the phase noise come from
