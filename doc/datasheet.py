@@ -745,16 +745,18 @@ def kinds_text(values, rows_by_group):
 def shared_figures_text(values, rows_by_group):
     """Unmeasured rows whose figure the recorded run holds under another row."""
     lines = []
-    for group, config in (("spec", "sscg"), ("oscillator", "vco"), ("own", "sscg")):
-        rows = rows_by_group[group]
-        recorded = {(row["bench"], row["figure"]): row["name"] for row in rows
-                    if values.get(("row", config, row["name"]))}
+    for config, groups in (("sscg", ("spec", "own")), ("vco", ("oscillator",))):
+        rows = [row for group in groups for row in rows_by_group[group]]
+        recorded = {}
+        for row in rows:
+            if values.get(("row", config, row["name"])):
+                recorded.setdefault((row["bench"], row["figure"]), row["name"])
         for row in rows:
             other = recorded.get((row["bench"], row["figure"]))
             if other and not values.get(("row", config, row["name"])):
                 lines.append(f"The recorded run holds no figure of {row['name']} "
-                             f"({config}), a row that came into the limits after it; its "
-                             f"figure {row['figure']} is given under {other}.")
+                             f"({config}), a row that came into the configuration after "
+                             f"it; its figure {row['figure']} is given under {other}.")
     return ["", " ".join(lines)] if lines else []
 
 

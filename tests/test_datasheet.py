@@ -103,6 +103,16 @@ def test_unmeasured_row_names_the_row_that_holds_its_figure():
     assert "no figure of new_row" not in datasheet.kinds_text(values, rows)
 
 
+def test_unmeasured_own_row_finds_its_figure_under_a_specification_row():
+    values = datasheet.read_signoff_values(CASES / "datasheet_signoff_values.csv")
+    measured = next(name for kind, config, name in values if kind == "row" and config == "sscg")
+    rows = {"spec": [dict(row(measured), figure="shared")], "oscillator": [],
+            "own": [dict(row("new_own_row"), figure="shared")]}
+    assert (f"no figure of new_own_row (sscg), a row that came into the configuration after "
+            f"it; its figure shared is given under {measured}."
+            in " ".join(datasheet.kinds_text(values, rows).split()))
+
+
 # ----------------------------------------------------------------------------
 # Results files
 # ----------------------------------------------------------------------------

@@ -464,11 +464,12 @@ once outside CI. Sources of the figures in section 3 are given below.
 | not measured in the recorded run | phase_jitter, jitter_stretch, range_high_centre, spread_centre, centre_offset, spread_top_centre, emission_reduction_centre, emission_reduction_profile, emission_reduction_profile_stretch, spread_profile, spread_top_profile, gain_match_profile, spread_loop_modes |
 
 The recorded run holds no figure of jitter_stretch (sscg), a row that came
-into the limits after it; its figure jitter_rms_ps is given under jitter. The
-recorded run holds no figure of range_high_centre (sscg), a row that came into
-the limits after it; its figure vco_high_mhz is given under range_high. The
-recorded run holds no figure of range_high_centre (vco), a row that came into
-the limits after it; its figure vco_high_mhz is given under range_high.
+into the configuration after it; its figure jitter_rms_ps is given under
+jitter. The recorded run holds no figure of range_high_centre (sscg), a row
+that came into the configuration after it; its figure vco_high_mhz is given
+under range_high. The recorded run holds no figure of range_high_centre (vco),
+a row that came into the configuration after it; its figure vco_high_mhz is
+given under range_high.
 
 The random jitter, the phase noise and the area of the analog blocks other
 than the oscillator are estimates. The jitter and the phase noise come from

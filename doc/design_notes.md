@@ -55,9 +55,10 @@ the model or the extracted oscillator. A note marked open is not mended.
 12. **Unmerged fingers in the extracted netlist.** Magic writes every finger
     as a device of its own, and the kit's model gives a lone finger more
     capacitance (62.0 against 52.4 fF of gate for 9 fingers of 3 um, tt). On
-    that netlist the ring ran 10 % slow (712.7 against 789.9 MHz at the top of
-    the table at tt). The benches merge parallel fingers
-    (`layout/vco_netlist.py`).
+    that netlist the ring ran 10 % slow (712.7 MHz at the top of the table at
+    tt in `make drawn` on commit 013ddf5, against 789.9 MHz merged in the
+    clean-clone CI run of 350b753, the same layout). The benches merge
+    parallel fingers (`layout/vco_netlist.py`).
 13. **Wiring beyond the estimates.** The schematic estimated 10 fF of wiring a
     ring node, and the drawn ring extracts 48.6 to 49.2 fF, about 15 fF of it
     to the bank units' own bottom plates. Every bench that holds the
@@ -447,6 +448,16 @@ the model or the extracted oscillator. A note marked open is not mended.
     the plan's 230, its settling and spreading runs 542 to 576 and 754 to
     788 CPU s a corner. The run of 350b753 took 197 CPU minutes, high by about
     a quarter because other simulations shared the machine.
+32. **Loop figures off the record (open).** The clean-clone CI runs of
+    c5e2c0c and 49d989e agree in every figure but the flow's times, yet give
+    lock_corners 36.49 ps and correction_corners 1.0245 at ff against the
+    22.51 ps and 1.0449 recorded from the run of 1e583c6, and 16 loop
+    figures differ in all, each inside its limit. `signoff sim
+    signoff/sscg.toml loop --corner ff_1v26_m40C` on 5848ddb, whose benches
+    and circuits are those of 1e583c6, gives 36.49 ps and 1.0245 too, so the
+    change of commit does not cause it; the earlier machine or its tools
+    gave other loop results, and the cause is not found. The datasheet
+    still quotes the record of 1e583c6 until it is recorded again.
 
 ## 7 Corner crossings
 
