@@ -47,8 +47,7 @@ def reset_test(folder):
     image = folder / "reset.vvp"
     subprocess.run([tool("iverilog"), "-g2012", "-s", "tb_sscg_ctrl_reset", "-o", str(image)]
                    + [str(p) for p in RTL] + [str(RESET_BENCH)], check=True)
-    done = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True,
-                          timeout=600)
+    done = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True)
     (folder / "reset.log").write_text(done.stdout + done.stderr)
     for line in done.stdout.splitlines():
         if line.startswith("unknown output "):

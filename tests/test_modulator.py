@@ -58,8 +58,7 @@ def run_rtl(tmp_path, vectors, bleed):
     (tmp_path / "vectors.txt").write_text("".join(f"{e} {n} {d}\n" for e, n, d in vectors))
     subprocess.run([tool("iverilog"), "-g2012", "-o", "tb.vvp", "-s", "tb_mod_vectors",
                     str(ROOT / "rtl" / "sscg_mod.sv"), "tb.sv"], cwd=tmp_path, check=True)
-    subprocess.run([tool("vvp"), "-n", "tb.vvp"], cwd=tmp_path, check=True, capture_output=True,
-                   timeout=300)
+    subprocess.run([tool("vvp"), "-n", "tb.vvp"], cwd=tmp_path, check=True, capture_output=True)
     rows = (tmp_path / "results.txt").read_text().split("\n")[:-1]
     return np.array([[int(word) for word in row.split()] for row in rows])
 

@@ -94,7 +94,7 @@ def test_singular_matrix_without_stepping_fails():
 
 
 # ----------------------------------------------------------------------------
-# ngspice runs: log, CPU time and time limit
+# ngspice runs: log and CPU time
 # ----------------------------------------------------------------------------
 def fake_ngspice(tmp_path, body):
     tool = tmp_path / "bin" / "ngspice"
@@ -111,17 +111,19 @@ def test_ngspice_run_gives_log_and_cpu_time(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tool.parent}:/usr/bin:/bin")
     folder = tmp_path / "run"
     folder.mkdir()
-    code, log, cpu, wall = _ngspice(folder, "deck.spice", dict(PATH=f"{tool.parent}:/usr/bin:/bin"), 60)
+    code, log, cpu, wall = _ngspice(folder, "deck.spice", dict(PATH=f"{tool.parent}:/usr/bin:/bin"))
     assert code == 3
     assert "run of deck.spice" in log and "warning here" in log
     assert 0 < cpu <= wall + 0.5
     assert not any(folder.iterdir())
 
 
-def test_ngspice_run_past_its_limit_fails(tmp_path):
+def test_slow_ngspice_run_ends_by_itself(tmp_path):
+    # no clock ends a run: a slow machine gives the same log, later
     from sscg.spice import _ngspice
-    tool = fake_ngspice(tmp_path, "sleep 5\n")
+    tool = fake_ngspice(tmp_path, "sleep 2\necho done after the wait\n")
     folder = tmp_path / "run"
     folder.mkdir()
-    with pytest.raises(SimulationError):
-        _ngspice(folder, "deck.spice", dict(PATH=f"{tool.parent}:/usr/bin:/bin"), 0.5)
+    code, log, cpu, wall = _ngspice(folder, "deck.spice", dict(PATH=f"{tool.parent}:/usr/bin:/bin"))
+    assert code == 0 and "done after the wait" in log
+    assert wall >= 2

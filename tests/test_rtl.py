@@ -35,7 +35,7 @@ def test_testbench_passes(tmp_path):
     subprocess.run([tool("iverilog"), "-g2012", "-s", "tb_sscg_mod", "-o", str(image),
                     str(RTL / "sscg_mod.sv"), str(BENCH)], check=True)
     done = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True,
-                          cwd=tmp_path, timeout=600)
+                          cwd=tmp_path)
     log = done.stdout + done.stderr
     (tmp_path / "tb.log").write_text(log)
     assert done.returncode == 0, log[-2000:]
@@ -58,7 +58,7 @@ def test_synthesises(tmp_path):
     script = (f"read_slang --top sscg_mod {RTL / 'sscg_mod.sv'} {RTL / 'sscg_mod_cosim.sv'}; "
               f"synth -top sscg_mod; tee -o {tmp_path / 'stat.txt'} stat")
     subprocess.run([tool("yosys"), "-q", "-p", script], check=True, env=env,
-                   capture_output=True, timeout=300)
+                   capture_output=True)
     stat = (tmp_path / "stat.txt").read_text()
     cells = int(re.search(r"^\s+(\d+) cells$", stat, re.M).group(1))
     assert 500 < cells < 3000
@@ -329,8 +329,7 @@ def test_ctrl_reset_leaves_no_unknown_output(tmp_path):
     subprocess.run([tool("iverilog"), "-g2012", "-s", "tb_sscg_ctrl_reset", "-o", str(image)]
                    + [str(p) for p in CTRL_SOURCES]
                    + [str(ROOT / "tests" / "rtl" / "tb_sscg_ctrl_reset.sv")], check=True)
-    done = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True,
-                          timeout=300)
+    done = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:]
     assert re.search(r"^unknown_outputs = 0$", done.stdout, re.M), done.stdout[-2000:]
     assert int(re.search(r"^samples = (\d+)$", done.stdout, re.M).group(1)) > 5000
@@ -341,7 +340,7 @@ def test_ctrl_synthesises_without_latches(tmp_path):
     script = (f"read_slang --top sscg_ctrl {' '.join(str(p) for p in CTRL_SOURCES)}; "
               f"synth -top sscg_ctrl; check -assert; tee -o {tmp_path / 'stat.txt'} stat")
     subprocess.run([tool("yosys"), "-q", "-p", script], check=True, env=env,
-                   capture_output=True, timeout=600)
+                   capture_output=True)
     stat = (tmp_path / "stat.txt").read_text()
     cells = int(re.search(r"^\s+(\d+) cells$", stat, re.M).group(1))
     assert 2000 < cells < 8000

@@ -85,7 +85,7 @@ def test_deck_that_prints_without_control_is_refused():
 # Runs
 # ----------------------------------------------------------------------------
 def fake_run(tmp_path, monkeypatch, log):
-    monkeypatch.setattr(spice, "_ngspice", lambda folder, deck, env, timeout, nice=0: (0, log, 12.4, 13.0))
+    monkeypatch.setattr(spice, "_ngspice", lambda folder, deck, env, nice=0: (0, log, 12.4, 13.0))
     return Context(corner="tt_1v20_27C", vdd=1.2, temp=27, header=tmp_path / "h.spice",
                    netlist=tmp_path / "n.spice", workdir=tmp_path)
 

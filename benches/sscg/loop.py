@@ -273,7 +273,7 @@ def fitted_run(ctx, name, spec, stop):
     A run that ngspice stops fails the bench: a retry's error text would
     void the run all the same.
     """
-    folder, _ = run_deck(ctx, name, fitted_deck(ctx, spec, stop), timeout=RUN_TIMEOUT)
+    folder, _ = run_deck(ctx, name, fitted_deck(ctx, spec, stop))
     return folder
 
 
@@ -706,12 +706,6 @@ CYCLES_RUN = "loop_cycles ({views}: every analog block on transistors, 600 MHz, 
 TRIM_RUN = "loop_trim0 and loop_trim1 ({views}: open loop, 5 mV apart)"
 
 
-# A fitted run is one ngspice run of 20 or 25 us, about half an hour of CPU,
-# and CI shares the cores between every bench; the bench's own limit is
-# 115 minutes.
-RUN_TIMEOUT = 6000
-
-
 def start(ctx, name, deck=None, work=None):
     """An ngspice run, or WORK, in a thread of its own; join() gives its
     folder or raises."""
@@ -722,7 +716,7 @@ def start(ctx, name, deck=None, work=None):
             if work is not None:
                 outcome["folder"] = work()
             else:
-                outcome["folder"], _ = run_deck(ctx, name, deck, timeout=RUN_TIMEOUT)
+                outcome["folder"], _ = run_deck(ctx, name, deck)
         except Exception as exc:  # re-raised in the caller's thread
             outcome["error"] = exc
 

@@ -70,7 +70,7 @@ def _run(rows):
         subprocess.run([tools["iverilog"], "-g2012", "-o", "cal.vvp", "-s", "tb_cal_code",
                         str(SOURCE), "tb.sv"], cwd=folder, check=True, capture_output=True, text=True)
         subprocess.run([tools["vvp"], "-n", "cal.vvp"], cwd=folder, check=True,
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True)
         lines = (folder / "results.txt").read_text().split("\n")[:-1]
 
     if len(lines) != len(rows):

@@ -147,32 +147,25 @@ def niceness(name):
     return NICE[max(found, key=len)] if found else 0
 
 
-def _ngspice(folder, deck_name, env, timeout, nice=0):
-    """Run ngspice in FOLDER; returns (return code, log, CPU seconds, wall seconds)."""
+def _ngspice(folder, deck_name, env, nice=0):
+    """Run ngspice in FOLDER; returns (return code, log, CPU seconds, wall seconds).
+
+    No clock ends a run: its analyses end it at their stop time, and ngspice
+    ends one whose step falls below its minimum. A run that hangs is ended
+    by its bench's time in the sign-off configuration, which fails the bench.
+    """
     out_path, err_path = folder / "ngspice.out", folder / "ngspice.err"
-    expired = threading.Event()
     began = time.monotonic()
     with RUN_SLOTS, out_path.open("w") as out, err_path.open("w") as err:
         proc = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, env=env, stdout=out,
                                 stderr=err, preexec_fn=(lambda: os.nice(nice)) if nice else None)
-
-        def kill():
-            expired.set()
-            proc.kill()
-        timer = threading.Timer(timeout, kill)
-        timer.start()
-        try:
-            # wait4 gives the child's own CPU time, which the waits of
-            # subprocess do not
-            _, status, usage = os.wait4(proc.pid, 0)
-        finally:
-            timer.cancel()
+        # wait4 gives the child's own CPU time, which the waits of
+        # subprocess do not
+        _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     log = out_path.read_text(errors="replace") + err_path.read_text(errors="replace")
     out_path.unlink()
     err_path.unlink()
-    if expired.is_set():
-        raise SimulationError(f"{folder.name}: ngspice ran past {timeout} s")
     return proc.returncode, log, usage.ru_utime + usage.ru_stime, time.monotonic() - began
 
 
@@ -195,7 +188,7 @@ def recovered(log, position):
     return done is not None and (trouble is None or done.start() < trouble.start())
 
 
-def run_deck(ctx, name, deck, timeout=1800, allow=()):
+def run_deck(ctx, name, deck, allow=()):
     """Write DECK as NAME.spice in its own folder under the run folder and run ngspice."""
     deck = counted_deck(deck, name)
     folder = ctx.workdir / name
@@ -204,7 +197,7 @@ def run_deck(ctx, name, deck, timeout=1800, allow=()):
     path = folder / f"{name}.spice"
     path.write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    code, log, cpu, wall = _ngspice(folder, path.name, env, timeout, niceness(name))
+    code, log, cpu, wall = _ngspice(folder, path.name, env, niceness(name))
     ctx.cpu[name] = ctx.cpu.get(name, 0.0) + cpu
     (folder / f"{name}.log").write_text(log)
     # run times and counts go to stderr; they gate nothing

@@ -436,8 +436,8 @@ the model or the extracted oscillator. A note marked open is not mended.
 29. **Block benches starved at niceness 19.** CI starts every bench at once
     and nices the runs off the loop's longest chain. At niceness 19 the block
     benches got almost no CPU while the loop ran, outbuf_gate_0 at tt passed
-    the 1800 s limit of one ngspice run, and the verdict was SIGNOFF FAIL
-    (clean-clone CI run of fb6b209). They run at niceness 10.
+    the 1800 s limit that one ngspice run then had, and the verdict was
+    SIGNOFF FAIL (clean-clone CI run of fb6b209). They run at niceness 10.
 30. **Divider and buffer in the blocks bench.** signoff reruns a faulted row's
     bench at every corner, so the fault on gain_match reran the divider and
     output buffer, about 490 of the blocks bench's 1000 CPU seconds at tt
@@ -448,16 +448,27 @@ the model or the extracted oscillator. A note marked open is not mended.
     the plan's 230, its settling and spreading runs 542 to 576 and 754 to
     788 CPU s a corner. The run of 350b753 took 197 CPU minutes, high by about
     a quarter because other simulations shared the machine.
-32. **Loop figures off the record (open).** The clean-clone CI runs of
-    c5e2c0c and 49d989e agree in every figure but the flow's times, yet give
-    lock_corners 36.49 ps and correction_corners 1.0245 at ff against the
-    22.51 ps and 1.0449 recorded from the run of 1e583c6, and 16 loop
-    figures differ in all, each inside its limit. `signoff sim
-    signoff/sscg.toml loop --corner ff_1v26_m40C` on 5848ddb, whose benches
-    and circuits are those of 1e583c6, gives 36.49 ps and 1.0245 too, so the
-    change of commit does not cause it; the earlier machine or its tools
-    gave other loop results, and the cause is not found. The datasheet
-    still quotes the record of 1e583c6 until it is recorded again.
+32. **Loop figures follow the machine's CPU.** The clean-clone CI runs of
+    c5e2c0c and 49d989e give lock_corners 36.49 ps and correction_corners
+    1.0245 at ff against the 22.51 ps and 1.0449 recorded from the run of
+    1e583c6 in an earlier checkout, and 16 loop figures differ in all, each
+    inside its limit. glibc picks the versions of its maths functions (exp,
+    log and pow among them) by the CPU's features, and a test program of
+    2 million values gave other results with FMA, AVX and AVX2 hidden from
+    it. `signoff sim signoff/sscg.toml loop --corner ff_1v26_m40C` on
+    e33bbdb with those hidden (GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,...)
+    gives 34.75 ps and 1.0493 on the same machine, so the CPU's features
+    alone move the loop figures; across these runs lock_corners moved by up
+    to 14 ps and correction_corners by up to 0.025 at ff. The datasheet
+    quotes the record of 1e583c6.
+33. **Runs ended by the clock.** Each ngspice run had a limit of its own in
+    seconds, 1800 s (6000 s for the fitted loop runs). In the clean-clone CI
+    run of e33bbdb held to four cores (taskset), the niced tuning bench of
+    the drawn oscillator passed it at every corner, as did the blocks bench
+    at ss and tt and in three mismatch samples, while the loop benches took
+    the cores; held to two cores, the tuning bench failed the same way. The
+    runs now end at their own stop times, and a bench's minutes in the
+    sign-off configuration, near CI's limit, are the only clock.
 
 ## 7 Corner crossings
 
