@@ -138,6 +138,14 @@ rows hold on this view. On Magic's netlist as written, with each finger a
 device of its own, the kit's model gives the ring more gate capacitance, and
 it runs about 10 % slower (design notes, section 1, note 12).
 
+The loop bench's figures move from one machine to another, because the C
+library picks its maths functions by the CPU's features. Over the recorded
+run, the clean-clone CI runs of c5e2c0c and 49d989e, and a loop bench run
+at ff with the CPU's FMA and AVX hidden from the C library, lock_corners at
+ff read 22.5 to 36.5 ps and correction_corners 1.024 to 1.049, each inside
+its limit, on the schematic with the extracted oscillator (design notes,
+section 6, note 32).
+
 ### 3.1 Specification
 
 The rows of the specification are given below. Stretch rows are printed and
